@@ -1,0 +1,39 @@
+# Nowvane-Clock: the two commands of the README, and the design's own targets.
+#   make loop   - set up, then run the typical closed loop on transistors and print its figures
+#   make test   - set up, then run what CI runs: the known-answer tests and `signoff run`, whole
+BASE_PY ?= /usr/bin/python3
+PY      := build/venv/bin/python
+CONFIG  := signoff/nowvane.toml
+SIGNOFF_LOG := build/signoff.log
+
+.PHONY: setup loop test kat signoff behavioural plots clean
+
+setup: $(PY)
+$(PY): requirements.txt
+	$(BASE_PY) -m venv build/venv
+	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $(PY)
+
+# The typical closed loop: block benches, the codes for tt, then the whole transistor deck.
+loop: setup
+	$(PY) scripts/bench.py loop --corner tt
+
+# The first step of the design: every block ideal, locking at 64 MHz from V_CNTRL = VPRE.
+behavioural: setup
+	$(PY) scripts/spice_run.py benches/loop_behavioural.sp --corner tt
+
+kat: setup
+	$(PY) -m pytest -q
+
+# The sign-off, whole. Its verdict is the last line; OPEN means every miss is listed in signoff/pending.
+signoff: setup
+	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
+	@tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is not PASS or OPEN"; exit 1; }
+
+test: kat signoff
+
+plots: setup
+	$(PY) scripts/plots.py
+
+clean:
+	rm -rf build

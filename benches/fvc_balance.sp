@@ -1,0 +1,44 @@
+Nowvane balance bench: V-I converter, FVC and OTA clocked through a real source impedance
+* The loop's reference without the ring: vref_div, vi_conv, fvc_core, fvc_phases and the OTA, with
+* the divider's outputs D2..D16 emulated by ideal pulse sources at ring frequency @fring@ Hz, each
+* through 2 kOhm (the output impedance of a small TSPC stage) and with 100 ps of ripple a stage, as
+* div16 gives them. V_CNTRL is held by a source at @vcn@ V; the OTA's output current into it and V_H
+* say how far this clock is from balance. scripts/bench.py turns one run into the balance frequency
+* F_bal = F * VH / (VREF + Vos), Vos from the OTA's current and its G_m.
+* Parameters: fring, vcn, tr (ring period), t1 t2 (window: the last two FVC periods), tstop,
+*             and a codes file (RNC, RNF one-hot and CS) included by the driver.
+VDD vdd 0 {vdd}
+Ven en 0 {vdd}
+Ven_ring en_ring 0 PWL(0 0 2n 0 2.1n {vdd})
+Vzero zero 0 0
+* divider outputs: bit k rises at 2^k*Tr + (k+1)*100p and falls 2^k*Tr later (ripple up-counter)
+VD2 d2s 0 PULSE(0 {vdd} {1*@tr@+100p} 50p 50p {1*@tr@-50p} {2*@tr@})
+VD4 d4s 0 PULSE(0 {vdd} {2*@tr@+200p} 50p 50p {2*@tr@-50p} {4*@tr@})
+VD8 d8s 0 PULSE(0 {vdd} {4*@tr@+300p} 50p 50p {4*@tr@-50p} {8*@tr@})
+VD16 d16s 0 PULSE(0 {vdd} {8*@tr@+400p} 50p 50p {8*@tr@-50p} {16*@tr@})
+RD2 d2s d2 2k
+RD4 d4s d4 2k
+RD8 d8s d8 2k
+RD16 d16s d16 2k
+Xvref vdd 0 en vref vref_div
+Xvi vdd 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15
++ rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota vi_conv
+Xph vdd 0 en_ring d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
+Xfvc vdd 0 ifvc vref vh ph1 ph1b ph2 ph2b phs phsb pre preb cs0 cs1 cs2 cs3 cs4 cs5 cs6 fvc_core
+Xota vdd 0 en iota vref vh vref zero zero vcntrl ota
+Vcn vcntrl 0 @vcn@
+.control
+option noinit
+tran 0.2n @tstop@ 0 0.5n
+meas tran vh_avg avg v(vh) from=@t1@ to=@t2@
+meas tran vref_avg avg v(vref) from=@t1@ to=@t2@
+meas tran iout avg i(vcn) from=@t1@ to=@t2@
+meas tran ifvc_avg avg i(vdd) from=@t1@ to=@t2@
+let iout_na = iout*1e9
+echo "vh_v = $&vh_avg"
+echo "vref_v = $&vref_avg"
+echo "iout_na = $&iout_na"
+rusage time
+quit
+.endc
+.end

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Run one plain ngspice bench deck of Nowvane and return the figures it prints.
+
+A bench deck in benches/ holds only its title line, its stimulus and its measures: the kit's
+models, the corner and the cells come from outside, so the same deck serves while designing and
+under the sign-off. Under `signoff` the header and the netlist are the ones that the sign-off
+supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); standalone, this script writes an equivalent header
+for the corner asked for and concatenates the leaf cells of spice/.
+
+Figures are the lines a deck prints as `name = number`. A deck that fails (ngspice error, a
+measure that failed, a missing figure) raises SpiceError: a check that can't run never passes.
+
+    python3 scripts/spice_run.py benches/ring_tune.sp --corner tt [--temp 27] [--vdd 1.2]
+                                 [--dir RUN_FOLDER] [-D name=value ...]
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+
+# The three corners of the locked limits: process, supply, temperature and passives move together.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "ss": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+LEAF_CELLS = ["vref_div", "vi_conv", "fvc_core", "fvc_phases", "ota", "ring", "div16", "outbuf"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
+FAILED = re.compile(r"(measure.*failed|failed.*measure|Error|error:|singular matrix|"
+                    r"timestep too small|doAnalyses: TRAN:  Timestep too small|"
+                    r"no such vector|not available or has zero length|Simulation interrupted)", re.I)
+
+
+class SpiceError(RuntimeError):
+    """A simulation, a measure or a file failed; the caller must fail its run."""
+
+
+def corner_header(corner, temp=None, vdd=None):
+    """The header that `signoff` would give this corner: model libraries, .temp and vdd."""
+    c = CORNERS[corner]
+    t = c["temp"] if temp is None else temp
+    v = c["vdd"] if vdd is None else vdd
+    p = c["process"]
+    lines = [
+        f"* {corner} temp={t} vdd={v} (written by scripts/spice_run.py for a standalone run)",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        f".temp {t}",
+        f".param vdd={v}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_netlist():
+    """All leaf cells of spice/, as signoff's netlist would hold them."""
+    parts = ["* Nowvane leaf cells, concatenated by scripts/spice_run.py"]
+    for cell in LEAF_CELLS:
+        f = ROOT / "spice" / f"{cell}.spice"
+        if f.exists():
+            parts.append(f.read_text())
+    return "\n".join(parts) + "\n"
+
+
+def prepare_dir(run_dir):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    init = (ROOT / "spice" / "spiceinit").read_text().replace("$PDK_ROOT", PDK_ROOT)
+    (run_dir / ".spiceinit").write_text(init)
+    return run_dir
+
+
+def compose(deck_text, header_path, netlist_path, extra_includes=(), params=None):
+    """Title line of the deck, then header, cells, the top levels it needs, then the deck's body.
+
+    Parameters become .param lines, and @name@ in the deck's text is replaced by the value.
+    """
+    lines = deck_text.splitlines()
+    title, body = lines[0], lines[1:]
+    out = [title, f".include {header_path}", f".include {netlist_path}"]
+    for inc in extra_includes:
+        out.append(f".include {inc}")
+    for k, v in (params or {}).items():
+        out.append(f".param {k}={v}")
+    out.extend(body)
+    text = "\n".join(out) + "\n"
+    # inside .control, where {} expressions don't reach, @name@ stands for a parameter's value
+    for k, v in (params or {}).items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Za-z_][A-Za-z0-9_]*@", text)
+    if left:
+        raise SpiceError(f"the deck uses {left[0]} but no such parameter was given")
+    return text
+
+
+def parse_figures(log_text):
+    figs = {}
+    for line in log_text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figs[m.group(1).lower()] = float(m.group(2))
+    return figs
+
+
+def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expect=(),
+             extra_includes=(), timeout_s=None, name=None):
+    """Run one bench deck; return (figures, log text). Raises SpiceError on any failure.
+
+    Under the sign-off (SIGNOFF_HEADER set), the header and netlist are signoff's own; the
+    temperature or supply can still be moved by `temp`/`vdd`, which follow the header's lines.
+    """
+    run_dir = prepare_dir(run_dir)
+    deck = Path(deck)
+    if not deck.is_absolute():
+        deck = ROOT / deck
+    if not deck.exists():
+        raise SpiceError(f"bench deck {deck} is missing")
+    name = name or deck.stem
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        if temp is not None:
+            header_text = re.sub(r"^\.temp .*$", f".temp {temp}", header_text, flags=re.M)
+        if vdd is not None:
+            header_text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", header_text, flags=re.M)
+    else:
+        header_text = corner_header(corner, temp, vdd)
+        netlist_path = run_dir / "cells.spice"
+        netlist_path.write_text(leaf_netlist())
+    header_path = run_dir / f"{name}.header.spice"
+    header_path.write_text(header_text)
+    includes = [str((ROOT / i) if not Path(i).is_absolute() else i) for i in extra_includes]
+    text = compose(deck.read_text(), header_path, netlist_path, includes, params)
+    text = text.replace("$ROOT", str(ROOT))
+    run_deck_path = run_dir / f"{name}.sp"
+    run_deck_path.write_text(text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", run_deck_path.name], cwd=run_dir,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s")
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {run_dir / (name + '.log')}")
+    bad = [l for l in log.splitlines() if FAILED.search(l)
+           and "warning" not in l.lower() and "redefinition" not in l.lower()]
+    if bad:
+        raise SpiceError(f"{name}: {bad[0].strip()} (see {run_dir / (name + '.log')})")
+    figs = parse_figures(log)
+    missing = [e for e in expect if e not in figs]
+    if missing:
+        raise SpiceError(f"{name}: no figure printed for {', '.join(missing)}")
+    return figs, log
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--dir", default=None, help="run folder (default: build/runs/DECK)")
+    ap.add_argument("--include", action="append", default=[], help="top-level netlist to include")
+    ap.add_argument("-D", action="append", default=[], help="name=value parameter")
+    a = ap.parse_args(argv)
+    params = dict(kv.split("=", 1) for kv in a.D)
+    run_dir = a.dir or ROOT / "build" / "runs" / Path(a.deck).stem
+    try:
+        figs, _ = run_deck(a.deck, run_dir, a.corner, a.temp, a.vdd, params, extra_includes=a.include)
+    except SpiceError as e:
+        print(f"FAILED: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
