@@ -5,11 +5,12 @@ Nowvane balance bench: V-I converter, FVC and OTA clocked through a real source 
 * div16 gives them. V_CNTRL is held by a source at @vcn@ V; the OTA's output current into it and V_H
 * say how far this clock is from balance. scripts/bench.py turns one run into the balance frequency
 * F_bal = F * VH / (VREF + Vos), Vos from the OTA's current and its G_m.
-* Parameters: fring, vcn, tr (ring period), t1 t2 (window: the last two FVC periods), tstop,
+* Parameters: fring, vcn, tr (ring period), t1 t2 (window: the ninth FVC period, when V_H has
+*             settled within 0.1 mV), tstop,
 *             and a codes file (RNC, RNF one-hot and CS) included by the driver.
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
-Ven_ring en_ring 0 PWL(0 0 2n 0 2.1n {vdd})
+Ven_ring en_ring 0 PWL(0 0 20n 0 20.1n {vdd})
 Vzero zero 0 0
 * divider outputs: bit k rises at 2^k*Tr + (k+1)*100p and falls 2^k*Tr later (ripple up-counter)
 VD2 d2s 0 PULSE(0 {vdd} {1*@tr@+100p} 50p 50p {1*@tr@-50p} {2*@tr@})
@@ -27,9 +28,10 @@ Xph vdd 0 en_ring d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
 Xfvc vdd 0 ifvc vref vh ph1 ph1b ph2 ph2b phs phsb pre preb cs0 cs1 cs2 cs3 cs4 cs5 cs6 fvc_core
 Xota vdd 0 en iota vref vh vref zero zero vcntrl ota
 Vcn vcntrl 0 @vcn@
+* the run starts from the operating point (the V-I converter needs ~6 us to start from power-on),
+* with fvc_phases stopped (PH2 and PRE high) until EN_RING rises at 20 ns
 .control
-option noinit
-tran 0.2n @tstop@ 0 0.5n
+tran 0.5n @tstop@ 0 2n
 meas tran vh_avg avg v(vh) from=@t1@ to=@t2@
 meas tran vref_avg avg v(vref) from=@t1@ to=@t2@
 meas tran iout avg i(vcn) from=@t1@ to=@t2@

@@ -42,6 +42,8 @@ T_FVC = N_DIV / F_TARGET  # 250 ns
 C_F = 7e-12               # the OTA's integrating capacitor (spice/ota.spice), with the pass gate's share
 A_SHARE = 1 / 3           # a = C_L/(C_L + C_S): fvc_core's C_L ~ 1 pF against C_S ~ 2 pF
 CS_CODES = 128
+CS_BASE = 1.495e-12       # fvc_core's C_S at code 0 with its parasitics (fvc_core bench, tt: 1.498 pF)
+CS_STEP = 9.37e-15        # one C_S code (fvc_core bench, tt)
 RN_CODES = 256
 TC_TEMPS = (0.0, 85.0)    # architecture section 5: symmetric about 42.5 C, the range's centre
 TRIM_TEMP = 27.0
@@ -143,14 +145,33 @@ def balance(pt, rn, cs, temp, gm, f_clk=F_TARGET, vcn=None):
     tr = 1 / f_clk
     t_fvc = N_DIV * tr
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
+    t_on = 20e-9                           # the deck's EN_RING rises at 20 ns
+    # V_H's error shrinks about 0.42 a period after PRE's release (65 mV at the first sample), so the
+    # ninth period is within 0.1 mV of balance (docs/failures.md F30)
     p = dict(fring=f"{f_clk:.6g}", tr=f"{tr:.6e}", vcn=f"{(vcn or pt.vdd / 2):.4f}",
-             t1=f"{4 * t_fvc:.6e}", t2=f"{6 * t_fvc:.6e}", tstop=f"{6 * t_fvc:.6e}")
+             t1=f"{t_on + 8 * t_fvc:.6e}", t2=f"{t_on + 9 * t_fvc:.6e}", tstop=f"{t_on + 9 * t_fvc:.6e}")
     f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes],
                expect=("vh_v", "vref_v", "iout_na"), tag=f"bal_rn{rn}_cs{cs}_{temp:g}C")
-    # the OTA pushes current into V_CNTRL while VREF + Vos > VH: i(vcn) is minus that current
-    i_ota = -f["iout_na"] * 1e-9
+    # i(vcn) is the OTA's current into V_CNTRL: positive while VREF + Vos > VH. The OTA's G_m is taken
+    # from its own bench, so the correction is only trusted near balance (callers run there).
+    i_ota = f["iout_na"] * 1e-9
     vh_bal = f["vh_v"] + i_ota / gm
     return f_clk * f["vh_v"] / vh_bal, f
+
+
+def cs_for(f_bal, cs, f_goal=F_TARGET):
+    """The C_S code that moves a balance frequency f_bal (at code cs) to f_goal: 1/F is linear in C_S."""
+    c_eff = CS_BASE + cs * CS_STEP
+    return (c_eff * f_bal / f_goal - CS_BASE) / CS_STEP
+
+
+def coarse_cs(pt, gm27):
+    """A first C_S code near 64 MHz at mid R_N code, so that every later balance run sits near balance."""
+    f0, _ = balance(pt, RN_CODES // 2, 64, TRIM_TEMP, gm27)
+    f1, _ = balance(pt, RN_CODES // 2, 64, TRIM_TEMP, gm27, f_clk=f0)
+    c = int(round(min(max(cs_for(f1, 64), 0), CS_CODES - 1)))
+    log(f"coarse C_S: balance {f1 / 1e6:.3f} MHz at code 64, code {c} for 64 MHz")
+    return c
 
 
 def trim_rn(pt, cs_mid, gm):
@@ -189,23 +210,34 @@ def trim_rn(pt, cs_mid, gm):
     return code
 
 
-def trim_cs(pt, rn, gm27):
-    """Calibration step 3: the C_S code at 27 C whose balance frequency is nearest 64 MHz (R4)."""
-    f0, _ = balance(pt, rn, 0, TRIM_TEMP, gm27)
-    f1, _ = balance(pt, rn, CS_CODES - 1, TRIM_TEMP, gm27)
-    # 1/F is linear in C_S, and C_S in the code
-    y0, y1 = 1 / f0, 1 / f1
-    c = (1 / F_TARGET - y0) / ((y1 - y0) / (CS_CODES - 1))
-    print(f"cs_bal0_mhz = {f0 / 1e6:.4f}")
-    print(f"cs_bal127_mhz = {f1 / 1e6:.4f}")
+def trim_cs(pt, rn, cs_guess, gm27):
+    """Calibration step 3: the C_S code at 27 C whose balance frequency is nearest 64 MHz. The
+    logic's seven binary steps end on a code c; c and c + 1 are then compared and the nearer kept
+    (R4). Here the step to c is taken from the C_S law (1/F linear in the code) from one run near
+    balance; c and c + 1 are run, and c moves a code at a time until the pair brackets 64 MHz."""
+    f_g, _ = balance(pt, rn, cs_guess, TRIM_TEMP, gm27)
+    c = cs_for(f_g, cs_guess)
+    print(f"cs_guess_bal_mhz = {f_g / 1e6:.4f}")
     if not (0 <= c <= CS_CODES - 1):
         raise BenchError(f"64 MHz needs C_S code {c:.1f}, beyond the trim range: err_range")
-    lo = int(math.floor(c))
+    lo = min(int(math.floor(c)), CS_CODES - 2)
     cands = {}
-    for k in (lo, min(lo + 1, CS_CODES - 1)):
-        cands[k], _ = balance(pt, rn, k, TRIM_TEMP, gm27)
-    code = min(cands, key=lambda k: abs(cands[k] - F_TARGET))
-    print(f"cs_bal_trim_mhz = {cands[code] / 1e6:.4f}")
+    for _ in range(6):
+        for k in (lo, lo + 1):
+            if k not in cands:
+                cands[k], _ = balance(pt, rn, k, TRIM_TEMP, gm27)
+        # a larger code is a larger C_S and a lower frequency: step until c, c + 1 bracket 64 MHz
+        if cands[lo] < F_TARGET and lo > 0:
+            lo -= 1
+        elif cands[lo + 1] > F_TARGET and lo + 1 < CS_CODES - 1:
+            lo += 1
+        else:
+            break
+    else:
+        raise BenchError("the C_S search found no pair of codes around 64 MHz")
+    code = min((lo, lo + 1), key=lambda k: abs(cands[k] - F_TARGET))
+    for k in sorted(cands):
+        print(f"cs_bal_code{k}_mhz = {cands[k] / 1e6:.4f}")
     return code, cands[code]
 
 
@@ -226,11 +258,36 @@ def loop_dynamics(gm, kvco, vref):
 
 # ---------------------------------------------------------------- closed loop
 
-def closed_loop(pt, band, rn, cs, vc0, tstop=14e-6, t_meas=6e-6, tstep=0.3e-9):
+# nets of benches/loop_op.sp that are the top level's ports (driven by the loop deck's own sources)
+PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
+    | {f"cs{i}" for i in range(7)}
+OP_LINE = __import__("re").compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
+
+
+def initial_conditions(pt, rn, cs, vc0):
+    """Operating point of the analog core (benches/loop_op.sp) as initial conditions of the deck."""
+    codes = pt.codes_file(rn=rn, cs=cs, name="op")
+    pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
+           tag="loop_op")
+    logtext = (pt.dir / f"{pt.n:02d}_loop_op.log").read_text()
+    lines = ["* initial conditions written by scripts/bench.py from benches/loop_op.sp"]
+    for line in logtext.splitlines():
+        m = OP_LINE.match(line.strip())
+        if m and m.group(1) not in PORT_NETS:
+            lines.append(f".ic v(xdut.{m.group(1)})={m.group(2)}")
+    if len(lines) < 100:
+        raise BenchError(f"the analog core's operating point gave only {len(lines) - 1} node voltages")
+    ic = pt.dir / "loop_ic.spice"
+    ic.write_text("\n".join(lines) + "\n")
+    return ic
+
+
+def closed_loop(pt, band, rn, cs, vc0, tstop=12e-6, t_meas=5e-6, tstep=0.3e-9):
+    ic = initial_conditions(pt, rn, cs, vc0)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
     t0 = time.time()
     pt.run("benches/loop.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{tstop:.4e}", tstep=f"{tstep:.3e}"),
-           includes=["spice/nowvane.spice", codes], tag="loop")
+           includes=["spice/nowvane.spice", codes, ic], tag="loop")
     minutes = (time.time() - t0) / 60
     data = pt.dir / "loop.dat"
     if not data.exists():
@@ -261,16 +318,40 @@ def closed_loop(pt, band, rn, cs, vc0, tstop=14e-6, t_meas=6e-6, tstep=0.3e-9):
                 loop_minutes=minutes, loop_sim_us=tstop * 1e6, loop_points=steps)
 
 
+def block_benches(pt):
+    """The review's block figures, printed in every loop run so that CI's log carries them:
+    R2 (V_H against the C_S top plate) and R3 (VREF with PRE high and low) from the FVC bench,
+    R9 (the OTA's G_m at -40, 27 and 125 C), the divider's ratio and the output buffer."""
+    wanted = {
+        "benches/fvc_core.sp": ("fvc", ("r2_vh_minus_ct_mv", "vref_pre_hi_v", "vref_pre_lo_v",
+                                        "r3_vref_shift_mv", "vcap_min_v", "vcap_max_v", "cs_pf_eff")),
+        "benches/ota_gm.sp": ("ota", ("gm_us_tm40", "gm_us_t27", "gm_us_t125", "gm_spread_pct",
+                                      "gain_db", "vos_mv", "i_vdd_ua")),
+        "benches/div16.sp": ("div16", ("ratio", "power_uw")),
+        "benches/outbuf.sp": ("outbuf", ("duty_pct", "power_uw")),
+    }
+    for deck, (prefix, names) in wanted.items():
+        t0 = time.time()
+        temp = TRIM_TEMP if prefix == "ota" else None
+        params = {"fclk": "64e6"} if prefix == "div16" else {}
+        f = pt.run(deck, params, temp=temp, expect=names, tag=f"block_{prefix}")
+        for n in names:
+            print(f"{prefix}_{n} = {f[n]:.6g}")
+        print(f"{prefix}_minutes = {(time.time() - t0) / 60:.2f}")
+
+
 def bench_loop(corner, temp, vdd, run_dir):
     pt = Point(corner, temp, vdd, run_dir)
     t_start = time.time()
+    block_benches(pt)
     band = choose_band(pt)
     print(f"band = {band}")
     gm = {T: ota_gm(pt, T) for T in sorted(set(TC_TEMPS + (TRIM_TEMP, temp)))}
     print(f"gm_us = {gm[temp] * 1e6:.4f}")
-    rn = trim_rn(pt, 64, gm)
+    cs0 = coarse_cs(pt, gm[TRIM_TEMP])
+    rn = trim_rn(pt, cs0, gm)
     print(f"rn_code = {rn}")
-    cs, f_bal27 = trim_cs(pt, rn, gm[TRIM_TEMP])
+    cs, f_bal27 = trim_cs(pt, rn, cs0, gm[TRIM_TEMP])
     print(f"cs_code = {cs}")
     f_bal, _ = balance(pt, rn, cs, temp, gm[temp]) if temp != TRIM_TEMP else (f_bal27, None)
     print(f"f_bal_mhz = {f_bal / 1e6:.4f}")

@@ -91,9 +91,10 @@ def compose(deck_text, header_path, netlist_path, extra_includes=(), params=None
     out = [title, f".include {header_path}", f".include {netlist_path}"]
     for inc in extra_includes:
         out.append(f".include {inc}")
-    for k, v in (params or {}).items():
-        out.append(f".param {k}={v}")
     out.extend(body)
+    # parameters go last, before .end, so that they override the deck's own defaults
+    end = next((i for i in range(len(out) - 1, 0, -1) if out[i].strip().lower() == ".end"), len(out))
+    out[end:end] = [f".param {k}={v}" for k, v in (params or {}).items()]
     text = "\n".join(out) + "\n"
     # inside .control, where {} expressions don't reach, @name@ stands for a parameter's value
     for k, v in (params or {}).items():

@@ -1,0 +1,92 @@
+* fvc_core: switched-capacitor current sink of the FLL (frequency-to-voltage converter).
+*
+* IIN (the V-I converter's PMOS cascode, ~4.8 uA) charges VCAP (C_L ~1 pF). In PH1 the reset
+* C_S joins VCAP through a transmission gate; in PH2 C_S is reset to VSS; PHS samples the top
+* plate of C_S itself (node ct, R2) onto C_H in the last ring cycle of PH1 and opens with PH1.
+* Charge balance: V_e = IIN*T/C_S at the end of PH1 (T = 16/F_ring), so at V_H = V_REF
+* F = 16*IIN/(C_S*V_REF).
+* C_S = 1.45 pF fixed + 7-bit bank of 9.4 fF*2^k (code CSk high = capacitor in); the bank's
+* switches sit on the bottom plates, NMOS to VSS (R2), so no switch is in series with the
+* top plate that PHS samples; an unselected capacitor's bottom plate floats and adds only its
+* small bottom-plate and junction parasitic.
+* PRE high (R3): IIN is steered into a diode-connected NMOS (not VCAP), so the source stays
+* near its running voltage (~0.4-0.5 V, inside VCAP's range) instead of collapsing to 0 V and
+* saturating the V-I loop, and it recovers with no jump at release; VCAP and VH are
+* precharged to VREF through NMOS switches that carry only the charge of C_L and C_H, no DC:
+* VREF is a 50 kOhm divider that drives gates only.
+* Transistors: 20 (budget 35). Capacitors are cap_cmim (1.5 fF/um2 + 40 aF/um perimeter).
+* The top plate (PLUS, TopMetal) of every capacitor is on the switched node; bottom plates on
+* VSS or on the bank switches.
+.subckt fvc_core VDD VSS IIN VREF VH PH1 PH1B PH2 PH2B PHS PHSB PRE PREB CS0 CS1 CS2 CS3 CS4 CS5 CS6
+* --- IIN steering (PRE low: IIN -> VCAP through a TG; PRE high: IIN -> diode NMOS)
+* TG in series with the source: 4.8 uA x ~2.5 kOhm = 12 mV of the source's compliance
+* (VCAP reaches ~0.8 V at code 127); a TG, not one device, because VCAP spans 0.2..0.8 V.
+XMIN VCAP PREB IIN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMIP VCAP PRE IIN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* dump: switch plus diode NMOS, W/L 1/1: Vgs ~0.45 V at 4.8 uA, near VCAP's mean
+XMDS IIN PRE dmp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDD dmp dmp VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+* --- precharge of VCAP and VH to VREF while PRE is high: no DC path, so small and long
+* (L 0.5 um cuts off-state leakage at 125 C; the settling, ~50 ns, is far inside PRE)
+XMPV VCAP PRE VREF VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMPH VH PRE VREF VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+* --- PH1 TG, VCAP <-> ct: ~2/3 of IIN flows through it all through PH1, so its drop
+* (3.2 uA x ~2.5 kOhm = 8 mV) adds to VCAP's peak; charge sharing C_L with C_S settles in
+* R*C_L*C_S/(C_L+C_S) ~ 2 ns (14 ring cycles available). Not larger: the channel charge left
+* on VCAP when it opens (balance error q/(C_S*V_e): 0.08 % per fC) stays under 0.5 fC, and
+* the NMOS and PMOS charges cancel in part.
+XM1N VCAP PH1 ct VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM1P VCAP PH1B ct VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* --- PH2 reset of C_S: R_on ~1 kOhm at ss (W/L 7.7, Vgs = VDD): 2.64 pF settles in 2.6 ns,
+* to < 0.1 mV in ~25 ns of the ~28 ns PH2. Not larger: its channel charge (~1 fC, half into ct
+* when it opens) is an error of C_S that moves with VDD (0.1 %/V budget for injection).
+XM2 ct PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- PHS TG ct <-> VH with a dummy on VH. PHS opens while ct still ramps (1.4 mV/ns), so VH
+* lags ct by slope*R_on*C_H: a 0.6/1.2 um TG gave 3.1 mV of lag, moving ~2.5x/V with VDD
+* (mid-rail overdrive ~0.2 V); 6/4.8 um brings R_on to ~1 kOhm and the lag to 0.2-0.4 mV.
+* Its channel and overlap charge then matter: PHS falls ~0.07 ns before PHSB rises, so the
+* NMOS opens first (its charge partly escapes to ct through the PMOS) and the PMOS's charge
+* lands last; the dummies (source and drain on VH, driven by the complements) are set so that
+* what reaches VH does not move with VDD: NMOS dummy 3 um (half the NMOS), PMOS dummy 3 um
+* (5/8 of the PMOS; +0.6 um moves V_H by -2.4 mV). Measured (VREF = VDD/2, I ~ VDD):
+* V_H - V(ct) = -2.0 (ss) .. -2.3 (tt, ff) mV, within 0.1 mV from 1.14 to 1.26 V at every
+* corner (half-size dummies: 0 mV at 1.14 V but +2.5 mV/V). Balance frequency against VDD
+* with VREF = VDD/2 and IIN ~ VDD: +0.36 (ss) / +0.45 (tt) / +0.57 (ff) %/V. This is the floor
+* of this sampling: lag falls and injection rises with the switch width, and their sum is
+* least near 6 um whatever C_H is (both scale with R_on*C_H and Q/C_H).
+* Over the 0.2 %/V that architecture.md allots to injection and C_H tracking.
+XMSN ct PHS VH VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMSP ct PHSB VH VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMSDN VH PHSB VH VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMSDP VH PHS VH VDD sg13_lv_pmos w=3u l=0.13u ng=1
+* --- C_S: 1.45 pF fixed (31.05 um square: 1446 fF area + 5 fF perimeter)
+XCS0 ct VSS cap_cmim w=31.05u l=31.05u
+* binary bank: unit 2.45 um square = 9.0 fF + 0.4 fF perimeter = 9.4 fF; bit k = 2^k units
+* (m), so the ratios hold perimeter and all. Bottom-plate NMOS sized for R_on*C_k < 1 ns at
+* ss; the small bits stay at 0.3 um (their junction is the off-state parasitic).
+XCB0 ct b0 cap_cmim w=2.45u l=2.45u m=1
+XCB1 ct b1 cap_cmim w=2.45u l=2.45u m=2
+XCB2 ct b2 cap_cmim w=2.45u l=2.45u m=4
+XCB3 ct b3 cap_cmim w=2.45u l=2.45u m=8
+XCB4 ct b4 cap_cmim w=2.45u l=2.45u m=16
+XCB5 ct b5 cap_cmim w=2.45u l=2.45u m=32
+XCB6 ct b6 cap_cmim w=2.45u l=2.45u m=64
+XMB0 b0 CS0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB1 b1 CS1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB2 b2 CS2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB3 b3 CS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB4 b4 CS4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMB5 b5 CS5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB6 b6 CS6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- C_L on VCAP: 1.0 pF (25.8 um square), sets a = C_L/(C_L+C_S) ~ 1/3 at lock
+XCL VCAP VSS cap_cmim w=25.8u l=25.8u
+* --- C_H on VH: 0.25 pF (12.85 um square); VH drives only the OTA's gate
+XCH VH VSS cap_cmim w=12.85u l=12.85u
+* --- estimated wire capacitance (undrawn cell), plain capacitors to VSS:
+* ct: top-plate bus over the 31 um C_S and the bank (~8 caps, ~150 um of Metal at ~0.2 fF/um)
+Cwct ct VSS 30f
+* VCAP: from the V-I output, IIN TG, PH1 TG, precharge switch and C_L (~50 um)
+Cwvcap VCAP VSS 10f
+* VH: from the PHS TG and dummy, C_H, precharge switch, to the OTA gate (~25 um)
+Cwvh VH VSS 5f
+.ends fvc_core

@@ -27,3 +27,238 @@ the sign-off, with the same decks.
   V_H continuously, and V_H dips while PHS joins C_H to the still-rising top plate of C_S in the last
   ring cycle, so lock lands where the average of V_H equals V_REF. The C_S trim absorbs it.
 - Run: as F1, 2026-12-20.
+
+## F4. OTA gain of a plain five-transistor stage: 33 dB
+- What: the first ota cell gave about 33 dB of DC gain.
+- Cause: the kit's long lv NMOS has an Early voltage of only 2 to 3 V in weak inversion, even at
+  L = 10 um (pocket implants).
+- Fix: each input is two NMOS in series on one gate (3/10 um at the source, 10/2 um at the drain),
+  which lifts the pair's Early voltage to about 20 V: 41 to 50 dB at V_CNTRL 0.6 to 0.9 V.
+- Run: scratch decks gds.sp and sc.sp of the OTA, then `python3 scripts/spice_run.py benches/ota_gm.sp
+  --corner tt`, 2026-12-20.
+
+## F5. OTA tail switch leaked with EN low at 125 C
+- What: with EN low the OTA drew 13 nA at tt 125 C and 49 nA at ff 125 C.
+- Cause: the first EN switch (2/0.5 um) was long and wide; the kit's shortest NMOS has the highest VT.
+- Fix: a 0.5/0.13 um switch: 2.9 nA and 11 nA.
+- Run: `python3 scripts/spice_run.py benches/ota_gm.sp --corner tt --temp 125`, 2026-12-20.
+
+## F6. OTA output range: no gain below 0.45 to 0.69 V (open)
+- What: the OTA's gain is 0 dB at V_CNTRL = 0.3 V at every corner but ss −40 C; it stays at 40 dB or
+  more only above 0.45 to 0.69 V (0.64 V at tt 125 C), and falls to 25 to 35 dB at 0.6 V at 125 C.
+- Cause: the input pair's tail sits at VREF − 0.25 V (0.32 to 0.39 V), which bounds the output from
+  below; the pair's size moves this by 0.03 V at most.
+- Not fixed: the ring's bands place lock above VPRE = 0.6 V where they can. The finite gain moves the
+  loop's balance by dV_CNTRL/A, which enters the TC and supply rows of the model bench (pending).
+- Run: `python3 scripts/spice_run.py benches/ota_gm.sp --corner C --temp T`, tt/ss/ff, -40/27/125 C,
+  2026-12-20 (table in the OTA helper's run folder, corners_table.txt).
+
+## F7. PHS switch lag: V_H 3.35 mV below the C_S top plate (R2)
+- What: with a 0.6/1.2 um PHS switch, V_H ended each sample 3.35 mV below V(ct) at tt.
+- Cause: R_on·C_H of about 2.2 ns against a top plate still ramping at 1.4 mV/ns when PHS opens.
+- Fix: a 6/4.8 um transmission gate with re-sized dummies: −2.2 mV, constant within 0.1 mV over
+  1.14 to 1.26 V. Half-size dummies moved it by 2.5 mV/V; the PMOS dummy is 5/8 of its switch.
+- Run: `python3 scripts/spice_run.py benches/fvc_core.sp --corner tt`, 2026-12-20.
+
+## F8. PHS opening after PH1 costs 1.7 %/V
+- What: an experiment with PHS opening 1.5 ns after PH1 gave +1.7 %/V of supply sensitivity.
+- Cause: the PHS switch's channel charge then stays on the isolated C_S and is lost each cycle.
+- Fix: PHS opens first, 0.13 to 0.27 ns before PH1 (as architecture section 3 asks).
+- Run: scratch runs of fvc_core with moved phases, 2026-12-20.
+
+## F9. Phase non-overlap at ff 125 C, 1.26 V: 1.34 ns
+- Fix: the delay resistor of the non-overlap latch went from 50 to 60 um: 1.60 ns, the least over
+  all corners and temperatures (3.0 to 3.3 ns at tt).
+- Run: `python3 scripts/spice_run.py benches/fvc_phases.sp --corner ff --temp 125 --vdd 1.26`, 2026-12-20.
+
+## F10. FVC supply sensitivity +0.36 to +0.57 %/V (open)
+- What: the FVC alone, with VREF = VDD/2 and I_FVC proportional to VDD, moves its balance frequency by
+  +0.44 %/V at tt (+0.36 ss, +0.57 ff), against the 0.2 %/V of the budget for injection and C_H.
+- Cause: the PHS switch opens while the top plate still ramps; lag and charge injection together leave
+  a −2.0 to −2.3 mV offset of V_H, a fraction of V_REF that moves with VDD.
+- Not fixed yet: a larger C_L (slower ramp) or bottom-plate sampling onto C_H (one more phase) are
+  the two cures; the supply_sens row is judged by the model bench, which is pending.
+- Run: fvc_core at 1.14 and 1.26 V, tt/ss/ff, 2026-12-20.
+
+## F11. A bench whose title held the word "error" failed the runner
+- What: benches/fvc_core.sp failed although ngspice succeeded: the runner fails on "Error" lines.
+- Fix: the title says "offset". The runner's rule stays: any ngspice error line fails a run.
+- Run: `python3 scripts/spice_run.py benches/fvc_core.sp --corner tt`, 2026-12-20.
+
+## F12. The whole deck's operating point failed; then V_CNTRL ignored its start voltage
+- What: the closed loop's transient operating point failed (gmin and source stepping failed, "timestep
+  too small"), with the ring stopped and the TSPC divider static; each block alone converged, ring and
+  divider together did not. Started from power-on instead (uic), V_CNTRL then began at 0 V although
+  `.ic` named it.
+- Cause: the stopped ring, the divider's dynamic nodes and the self-biased V-I converter leave the
+  operating point with several solutions or none. Under uic, a cap_cmim is a 55 mOhm resistor into an
+  internal node that starts at 0 V, which dragged V_CNTRL to 0 V at once.
+- Fix: the loop and balance decks start from power-on (uic) with VDD named, and the internal nodes of
+  C_F's two MIM halves get the start voltage too.
+- Run: `python3 scripts/spice_run.py benches/loop.sp ...` and benches/ota_standby.sp at tt, 2026-12-20.
+
+## F13. Ring pass PMOS in triode: tuning flat, then a cliff
+- What: the first ring's frequency was flat below V_CNTRL = 0.45 V and fell off a cliff above it, with
+  |K_vco| of 300 MHz/V and more.
+- Cause: the ring drew its current at VRING ~ 0.96 V, leaving the pass PMOS in triode.
+- Fix: an rppd degeneration resistor (2 kOhm), a wider pass PMOS, and stronger, more heavily loaded
+  stages, so that the ring sits near VRING = 0.6 V with the PMOS in saturation.
+- Run: the ring helper's sweep of benches/ring_tune.sp at tt, band 0, 2026-12-20.
+
+## F14. RO stuck at V_CNTRL >= 0.75 V
+- What: RO stopped toggling when VRING fell to about 0.53 V.
+- Cause: the level-restoring latch's NMOS (2/0.13 um), driven by the ring's reduced swing, lost to
+  its PMOS (0.3/0.13 um).
+- Fix: NMOS 4 um, PMOS 0.22/0.5 um. A stronger PMOS (0.3/0.3 um), tried later, drew 6 uA of
+  contention at ss −40 C and pulled the duty to 42.8%; reverted.
+- Run: `python3 scripts/spice_run.py benches/ring_tune.sp --corner tt -D vc=0.75 -D b0=1 -D b1=0`, 2026-12-20.
+
+## F15. "Timestep too small" at the node between the degeneration resistor and the pass PMOS
+- Cause: the node had no capacitance. Fix: 10 fF of estimated wire capacitance on it and on VRING.
+- Run: benches/ring_tune.sp at ss, vc = 0.45, 2026-12-20.
+
+## F16. RO duty 41.5 to 54.5% across the lock points
+- Cause: the tap inverter (0.5/0.25 um) slowed as VRING fell. Fix: tap inverter 1/0.5 um and an
+  NMOS-heavy output inverter: 48.4 to 54.5% at RO, 48.9 to 54.8% at CLK_OUT.
+- Run: ring_tune at ±0.02 V around each lock point, nine corner and temperature points, 2026-12-20.
+
+## F17. outbuf's first cut inverted the enable
+- What: NAND plus two inverters gave OUT = NAND(IN, EN): EN low forced CLK_OUT high.
+- Fix: NAND plus one inverter. Run: benches/outbuf.sp at tt, 2026-12-20.
+
+## F18. |K_vco| at lock spreads 138 to 312 MHz/V (open)
+- What: with the band that calibration picks (nearest 64 MHz at VPRE), |K_vco| at lock is 229 MHz/V
+  at tt but 138 (tt 125 C) to 312 (ss −40 C) over the nine corner and temperature points, against
+  the 160 to 250 MHz/V that architecture section 2 sets to hold K_I within ×/÷1.55.
+- Cause: the bands scale the load capacitance, so the lock current scales with the band, while the
+  bands must cover about 0.4 V of shift of the pass PMOS's zero-current point across corners (the
+  supply's ±60 mV alone is 0.12 V). K/F ~ 0.8/(I_lock·(R + 1/gm)) then spreads at least 2.2×.
+- Not fixed: K_I stays within 0.13 to 0.30 (104 to 393 kHz by the section 2 equations), at the edges
+  of the window. Options: pick the band by K as well as by frequency, or a degeneration resistor
+  with a positive TC (rsil). The loop bench prints K_vco, K_I and the predicted bandwidth at each point.
+- Run: the ring helper's grid of benches/ring_tune.sp, tt/ss/ff at −40, 27, 125 C, 2026-12-20.
+
+## F19. Standby loses V_CNTRL in well under a millisecond at 125 C (issue-4 case 1)
+- What: with HOLD high and EN_AMP, EN_VI low (VREF = VPRE = 0 V), V_CNTRL falls from 0.65 V at
+  −250 mV/ms at tt and ss 125 C, −28 mV/ms at tt 27 C, −0.4 mV/ms at tt −40 C.
+- Cause: subthreshold leakage of the PRESET switch (to VPRE = 0 V) and the OTA's off output into C_F.
+- Not fixed in the circuit: no switch holds 7 pF to a 1% frequency error (3.4 mV) for more than about
+  13 us at 125 C, so the cure is the sequencer's: wake from standby through the PRESET sequence
+  (the logic is not built yet; its rule is in signoff/pending and docs/review.md).
+- Run: `python3 scripts/spice_run.py benches/ota_standby.sp --corner C --temp T -D vc0=0.65`, tt/ss/ff
+  at −40, 27, 125 C, 2026-12-20.
+
+## F20. CLK_OUT's last pulse is a runt when EN_RING falls (issue-4 case 3)
+- What: EN_RING falling at one of 8 phases across a period left last high pulses of 1.37, 3.32 and
+  5.28 ns against a whole pulse of 8.19 ns.
+- Cause: ring and outbuf share EN_RING; the ring stops at once and outbuf's NAND cuts the pulse.
+- Run: `python3 scripts/spice_run.py benches/outbuf_stop.sp --corner tt -D toff=T -D tstop=T+40n`,
+  T = 500 to 513.7 ns in steps of 1.95 ns, 2026-12-20 (the cells before the fix).
+- Fix: the ring's enable is latched so that it falls only while RO is high (stage 1's pull-down is cut
+  with n1 low, so the RO pulse in progress completes and the ring stops with RO low); a drain-side
+  supply switch opens at the next RO fall, so VRING holds through the stop; outbuf gates the clock
+  through a latch that passes EN only while IN is low. Last pulse after EN falls, 16 phases a period:
+  at least 99.7% of a whole pulse at tt, 99.8% at ss, 99.9% at ff. First pulse after a restart, at the
+  bench's V_CNTRL = 0.632 V: 121% (tt), 129% (ss), 105% (ff) of a normal pulse, never short.
+  Ring 27 to 38 transistors, outbuf 6 to 14; tuning moved by −0.08% (71.18 to 71.12 MHz at tt, band 1,
+  0.6 V).
+- Still open: at V_CNTRL = 0.3 V (about 130 MHz) the first pulse after a restart is 93% (tt) and 83%
+  (ff) of a whole one; the 1.2 pF charge bucket that compensates VRING at restart fits one operating
+  point. Where VRING drifts during a long standby was not simulated.
+- Runs: `python3 scripts/spice_run.py benches/outbuf_stop.sp --corner C -D toff=500n+k*15.625n/16`,
+  k = 0..15, C = tt, ss, ff, 2026-12-20 (the stop helper's sweep).
+
+## F29. Restarting the ring: the first pulse was a runt (1.96 ns), then 70 to 91%
+- Cause: with the ring stopped, the pass PMOS charged VRING to 1.18 V; a supply switch on the source
+  side added to the degeneration (−0.6% of frequency) and emptied into VRING; a drain-side switch
+  alone left the pass device's drain (~0.8 pF) at VDD, which lifted VRING by ~80 mV at restart; a
+  4 um bucket switch shared its charge too slowly (30 ns).
+- Fix: drain-side switch (20/0.13 um), and a 1.2 pF MIM bucket on VRING that is emptied while
+  stopped, through a 40 um switch.
+- Runs: the stop helper's scratch decks restart0.sp and stop_bucket.sp and sweeps sw1/sw2, 2026-12-20.
+
+## F21. The 256-tap Kelvin tree made the closed loop too slow to run
+- What: the whole transistor deck ran at about 105 s of CPU per simulated microsecond at tt (3 us in
+  5.2 minutes), against the 8-minute budget of a closed-loop point (R8) for about 10 us. The balance
+  bench took 55 to 90 s a run.
+- Cause: vi_conv's first potentiometer selected each of 256 taps through its own switch (a tree of
+  272 NMOS over 256 rhigh units). Every PSP transistor costs about 8.5 us of CPU each Newton
+  iteration (2.4 us a kit resistor), measured on this machine, whether it switches or not, so the
+  idle tree was half of every iteration.
+- Fix: a two-level potentiometer of the same 8-bit law beta = (16k + j)/256: RNC_k puts the ends of
+  coarse segment k on two buses, across which a fine string of 16 units (575 kOhm, 550 times a
+  segment) hangs, and RNF_j joins its tap to the amplifier's gate. 48 switches and 32 resistors. The
+  fine switches still carry only gate current; the coarse ones carry the fine string's 9 nA, 25 uV
+  across their R_on, less than 0.1 of a fine step. R_N's segments equal the first cut's 16-unit
+  segments within 0.05% and in TC, and I_FVC at code 128 moved by 0.02% (4.9000 to 4.8989 uA).
+- Run: `python3 scripts/spice_run.py benches/vi_conv.sp --corner tt -D rnc=8 -D rnf=0` before and after;
+  the closed-loop timing from scripts/bench.py's closed_loop() at tt, 3 us, 2026-12-20.
+
+## F22. V-I converter: first topology never started, then latched at 28 uA
+- Cause: NMOS input pair with a PMOS common-source second stage over an NMOS sink mirrored from
+  I_REF: the first stage's output floated low, and the sink that follows I_REF was positive feedback
+  on the output VG, which made a high-current latch.
+- Fix: PMOS input pair with an NMOS mirror, tail from VG; NMOS common-source second stage with a PMOS
+  load from the beta multiplier (a load from I_REF's own mirror made a diode on VG: 23 dB of loop gain).
+- Run: benches/vi_conv.sp at tt, the V-I helper's scratch decks, 2026-12-20.
+
+## F23. V-I converter: relaxation oscillation at start-up
+- What: loop phase at −180 degrees at 1.7 MHz with 17 dB of gain left.
+- Cause: the Miller right-half-plane zero below the unity-gain frequency, and the pole of RTOP (130 kOhm
+  with about 0.5 pF of rhigh) near 2.5 MHz.
+- Fix: C_C 5 pF with R_Z ~100 kOhm, tail ~0.09 uA. AC with the loop broken at VG: 0.2 to 1.5 MHz unity
+  gain, 61 to 80 degrees of margin, 7.7 to 18 dB of gain margin (least at ff −40 C).
+- Run: the V-I helper's scan of the loop's AC response, tt/ss/ff, 2026-12-20.
+
+## F24. V-I converter: stuck at 0.4 uA, and 4.7 uA drawn with EN low
+- Cause: at EN rising, VG's fall pulled the first stage's output below VSS through C_C; with EN low,
+  a path through the enable device and the input pair stayed on.
+- Fix: a device holds that node at VDD while EN is low; the mirror's sources moved onto the switched
+  node. Off current 2 nA at tt (116 nA at ff 125 C, leakage).
+- Run: benches/vi_conv.sp at tt, 2026-12-20.
+
+## F25. Beta multiplier: 112 mV instead of ~54 mV, then runaway at ff 125 C
+- Cause: one 96 um finger behaves unlike eight (the kit's threshold depends on finger width), and the
+  8x device's drain sat 0.5 V above the 1x device's; at W/L = 6 the 1x device left saturation at
+  ff 125 C.
+- Fix: ng = 8 with a cascode that levels the two drains; the 1x device at W/L = 1.
+- Run: the V-I helper's scratch beta-multiplier decks, 2026-12-20.
+
+## F26. I_FVC moved 0.22 to 1.08% over the FVC's swing
+- Cause: a diode-biased cascode let the output device's V_SD move between 0.09 and 0.38 V; then a
+  64 um single-finger cascode had |Vth| 0.16 V above its 8 um replica.
+- Fix: 8 um fingers throughout the mirror, and a cascode bias from R_C·I_C with I_C following I_REF:
+  0.053 to 0.055% at −40 to 27 C; 0.165 to 0.168% at 125 C (open: the target is 0.1%). The loop sees
+  I_FVC/V_REF, which moves 0.003 to 0.04 %/V over 1.14 to 1.26 V (budget 0.15 %/V).
+- Run: the V-I helper's output-resistance sweeps of benches/vi_conv.sp, 2026-12-20.
+
+## F27. IOTA's G_m falls 15% from 27 to 125 C (open)
+- Cause: the beta multiplier's 1x device runs at about 0.12 uA/square, in moderate rather than weak
+  inversion, so gm = ln(8)/(n R_B) holds only roughly. A wider device lost saturation at ff 125 C.
+- Not fixed: lifting its V_DS with one or two devices is the likely cure. The loop bench prints the
+  OTA's G_m at each point; K_I and the bandwidth follow it.
+- Run: benches/vi_conv.sp with a bench diode at −40, 27, 125 C, tt/ss/ff, 2026-12-20.
+
+## F28. The balance frequency's correction for the OTA's current had its sign inverted
+- What: the R_N search found slopes of +175 ppm/C at code 0 and −56 ppm/C at 255, the opposite sign of
+  I_FVC's own slopes (−188 and +142 ppm/C), though the zero fell at the same code.
+- Cause: scripts/bench.py took i(Vcn) as minus the OTA's current into V_CNTRL; it is the current itself.
+  The correction (V_H at balance = V_H + I_OTA/G_m) then doubled V_H's distance from balance; and with
+  the bench 27 mV from balance, the OTA's G_m from its own bench (another bias) made it temperature
+  dependent.
+- Fix: the sign, and every balance run is now taken within about a code of balance: a first run at
+  mid R_N code sets a C_S code near 64 MHz, which the R_N search uses.
+- Run: `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-20.
+
+## F30. The balance bench read 0.8% low: the loop locked at +0.99%
+- What: with the codes the trim found at tt (R_N 154, C_S 52), the balance bench gave 64.05 MHz and
+  the closed loop settled at 64.635 MHz (+0.99%, outside lock_typ's ±0.5%), with V_CNTRL flat.
+- Cause: the balance bench measured V_H in the fifth FVC period after PRE's release. V_H's error
+  shrinks only about 0.42 a period (C_H and the parasitics on top of a = C_L/(C_L + C_S)) from 65 mV at
+  the first sample, so it was still 2 to 5 mV short: 0.4 to 0.8% of balance frequency. The step size
+  was not the cause (0.3 and 2 ns maximum steps agreed within 0.02 mV), nor the divider's outputs
+  (ideal pulses and the real div16 agreed within 0.02 mV), nor I_FVC (flat at 4.815 uA from the
+  first period).
+- Fix: the balance bench measures the ninth period, within 0.1 mV of balance.
+- Runs: `build/venv/bin/python scripts/bench.py loop --corner tt` (64.635 MHz), then benches/fvc_balance.sp
+  with R_N 154, C_S 52 at tt over 5 us, V_H at the end of each period, 2026-12-20.
