@@ -32,8 +32,10 @@ signoff: setup
 
 test: kat signoff
 
+# docs/plots/: the ring's tuning curves (ring bench at tt), and the lock transient of the last `make loop`
 plots: setup
-	$(PY) scripts/plots.py
+	$(PY) scripts/plots.py tuning
+	$(PY) scripts/plots.py lock build/runs/loop_tt_27
 
 clean:
 	rm -rf build

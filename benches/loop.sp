@@ -28,6 +28,9 @@ Cdiv clk_div 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+* a charge tolerance 100 times tighter than ngspice's default: at -40 C the default stopped the run
+* with "timestep too small" (docs/failures.md F32)
+option chgtol=1e-16
 tran @tstep@ @tstop@ 0 @tstep@ uic
 wrdata loop.dat v(clk_out) i(vdd) v(xdut.vcntrl) v(clk_div) v(xdut.vh) v(xdut.vref)
 rusage time

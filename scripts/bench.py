@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Nowvane bench driver: the command of the sign-off's bench `loop` (architecture section 7).
+"""Nowvane bench driver: the command of the sign-off's benches `loop` (architecture section 7) and
+`stop` (review case 3: CLK_OUT's last and first pulses around a stop of the ring).
+
+Bench loop:
 
 At one corner and temperature it
   1. measures the blocks through the plain decks of benches/: the ring's tuning per band, the OTA's
@@ -18,6 +21,7 @@ with a non-zero exit and a one-line reason: a check that can't run never passes.
 Under `signoff` the corner comes from SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_VDD and the header and
 netlist from SIGNOFF_HEADER and SIGNOFF_NETLIST; standalone:
     python3 scripts/bench.py loop --corner tt [--temp 27]
+    python3 scripts/bench.py stop --corner tt
 """
 import argparse
 import math
@@ -377,9 +381,28 @@ def bench_loop(corner, temp, vdd, run_dir):
     print(f"runs = {pt.n}")
 
 
+def bench_stop(corner, temp, vdd, run_dir):
+    """Review case 3: CLK_OUT's last pulse when EN_RING falls, and its first after a restart, with
+    the fall swept over 16 phases of one 64 MHz period (benches/outbuf_stop.sp)."""
+    pt = Point(corner, temp, vdd, run_dir)
+    last, first, ro_stop = [], [], []
+    for k in range(16):
+        toff = 500e-9 + k * 15.625e-9 / 16
+        f = pt.run("benches/outbuf_stop.sp", dict(toff=f"{toff:.6e}"), temp=temp,
+                   expect=("last_pct", "first_pct", "ro_stopped_v"), tag=f"stop_k{k}")
+        last.append(f["last_pct"])
+        first.append(f["first_pct"])
+        ro_stop.append(f["ro_stopped_v"])
+    print(f"last_pct_min = {min(last):.2f}")
+    print(f"first_pct_min = {min(first):.2f}")
+    print(f"first_pct_max = {max(first):.2f}")
+    print(f"ro_stopped_max_v = {max(ro_stop):.4g}")
+    print(f"runs = {pt.n}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("bench", choices=["loop"])
+    ap.add_argument("bench", choices=["loop", "stop"])
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--temp", type=float)
     ap.add_argument("--dir")
@@ -390,7 +413,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else CORNERS[corner]["vdd"]
     run_dir = os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"{a.bench}_{corner}_{temp:g}"
     try:
-        bench_loop(corner, temp, vdd, run_dir)
+        {"loop": bench_loop, "stop": bench_stop}[a.bench](corner, temp, vdd, run_dir)
     except (SpiceError, BenchError) as err:
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")

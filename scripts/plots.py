@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import edges  # noqa: E402
-from spice_run import run_deck  # noqa: E402
+from spice_run import SpiceError, run_deck  # noqa: E402
 
 OUT = ROOT / "docs" / "plots"
 
@@ -42,10 +42,14 @@ def tuning(corners=("tt",)):
         for band in range(4):
             fs = []
             for vc in vcs:
-                figs, _ = run_deck("benches/ring_tune.sp", ROOT / "build" / "runs" / "plot_tuning", corner,
-                                   params=dict(vc=vc, b0=band & 1, b1=band >> 1), expect=("f_mhz",),
-                                   name=f"tune_{corner}_b{band}")
-                fs.append(figs["f_mhz"])
+                try:
+                    figs, _ = run_deck("benches/ring_tune.sp", ROOT / "build" / "runs" / "plot_tuning", corner,
+                                       params=dict(vc=vc, b0=band & 1, b1=band >> 1), expect=("f_mhz",),
+                                       name=f"tune_{corner}_b{band}")
+                    fs.append(figs["f_mhz"])
+                except SpiceError:
+                    # below ~19 MHz the bench's 20 cycles don't fit in its window: off the curve
+                    fs.append(np.nan)
             ax.plot(vcs, fs, marker=".", label=f"{corner} band {band}")
     ax.axhline(64, color="k", lw=0.8, ls="--")
     ax.axvspan(0.3, 0.9, color="0.9", zorder=0)
@@ -55,7 +59,7 @@ def tuning(corners=("tt",)):
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.text(0.01, 0.01, f"benches/ring_tune.sp at {', '.join(corners)}, {datetime.date.today()}, "
-             f"commit {commit()}", fontsize=6)
+             f"commit {commit()}; points under ~19 MHz are not drawn", fontsize=6)
     fig.tight_layout()
     OUT.mkdir(parents=True, exist_ok=True)
     fig.savefig(OUT / "ring_tuning.png")
@@ -79,7 +83,8 @@ def lock(run_dir):
     a2.set_ylabel("V_CNTRL (V)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
-    a1.set_title("Closed loop on transistors from a +2% start (shaded: 64 MHz +-0.5%)", fontsize=9)
+    a1.set_title("Closed loop on transistors: V_CNTRL set for +2%; PRE's release kicks it (shaded: 64 MHz +-0.5%)",
+                  fontsize=8)
     fig.text(0.01, 0.01, f"scripts/bench.py loop, {Path(run_dir).name}, {datetime.date.today()}, "
              f"commit {commit()}", fontsize=6)
     fig.tight_layout()

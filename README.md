@@ -24,13 +24,34 @@ in `benches/`.
 
 ## Results
 
-Figures from the whole transistor deck (every block as transistors) and the block benches, run by
-`make loop` (= `scripts/bench.py loop --corner tt`) on 2026-12-20 at commit RESULTS_COMMIT, tt,
-1.2 V, 27 C, with the codes that the bench's own search found at that corner (band 1, R_N code 154,
-C_S code CS_CODE). "Pending" rows are listed in `signoff/pending` with their reasons; every row is run
-and printed by `signoff run`.
+Figures of the whole transistor deck (every block as transistors), each point with the codes that the
+bench's own search found at its corner. Runs: `signoff run signoff/nowvane.toml` on 2026-12-20 with the
+cells of commit 136a7cf (seven points); the two −40 C points (†) are that run's composed decks rerun
+alone with the charge tolerance that benches/loop.sp now sets (docs/failures.md F32). CI reruns all
+nine. Codes: tt band 1, R_N 152, C_S 54; ss band 0, R_N 110, C_S 20; ff band 3, R_N 198, C_S 101.
 
-RESULTS_TABLE
+| Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Status |
+|---|---|---|---|---|
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 64.103 MHz | 64.131 MHz | 63.960 MHz | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.853† / 63.881 MHz | 63.858 / 63.795 MHz | 63.690† / **60.87 MHz** | pending: div16 miscounts at ff 125 C (F33) |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.596† / 0.631 / 0.710 V | 0.546 / 0.582 / 0.663 V | 0.594† / 0.623 / 0.714 V | met |
+| Spur at 4 MHz (≤ −35 dBc) | −64.3† / −58.1 / −59.5 dBc | −66.8 / −63.9 / −60.7 dBc | −61.5† / −64.2 / **−13.0** dBc | pending: ff 125 C (F33) |
+| Power at typical (≤ 400 µW) | 125.2 µW at 27 C | (90.3 µW) | (198.0 µW) | met |
+| Duty cycle, stretch (45 to 55%) | 51.1† / 51.9 / 52.3% | 48.6 / 50.2 / 50.8% | 53.4† / 53.9 / 54.3% | met |
+| K_I; bandwidth, phase margin by architecture §2 (100 to 400 kHz, ≥ 45°) | 0.243 / 0.225 / 0.195; 300 / 268 / 214 kHz; 63 / 65 / 68° | 0.285 / 0.265 / 0.231; 370 / 337 / 278 kHz; 58 / 61 / 64° | 0.180 / 0.165 / 0.134; 188 / 165 / 121 kHz; 70 / 71 / 75° | predicted from block benches; rows loop_bw, loop_pm pending (model bench) |
+| CLK_OUT's last pulse at a stop (≥ 95% of a whole one, 16 phases) | 99.73% | (99.8%) | (99.9%) | met at tt under `signoff sim`; ss, ff from the stop bench's sweep |
+| TC, supply sensitivity, jitter, enable time, model against transistors | | | | pending: the model bench is not built |
+
+Block figures at tt (the loop bench prints them at every point): V_H minus the C_S top plate −2.2 mV
+(R2); VREF with PRE high and low differs by 0.009 mV (R3); the OTA's G_m 2.97 / 2.93 / 2.75 µS at
+−40 / 27 / 125 C (R9); divide ratio 16.0003; a closed-loop point takes about 10 minutes for the loop
+and 11 to 13 minutes for the block benches and the code search on one core (R8's budget is 8 minutes
+for the loop point: over). docs/plots/ holds the ring's tuning curves and the lock transient.
+
+![Lock transient at tt](docs/plots/lock_transient.png)
+
+"Pending" rows are listed in `signoff/pending` with their reasons; every row is run and printed by
+`signoff run`, whose verdict is SIGNOFF OPEN while that list holds anything.
 
 ## Commands
 

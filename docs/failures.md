@@ -262,3 +262,44 @@ the sign-off, with the same decks.
 - Fix: the balance bench measures the ninth period, within 0.1 mV of balance.
 - Runs: `build/venv/bin/python scripts/bench.py loop --corner tt` (64.635 MHz), then benches/fvc_balance.sp
   with R_N 154, C_S 52 at tt over 5 us, V_H at the end of each period, 2026-12-20.
+
+## F31. The first FVC samples after PRE's release kick V_CNTRL by about 25 mV (open)
+- What: the closed loop at tt starts with V_CNTRL at the voltage for a +2% frequency error, but within
+  the first microsecond V_CNTRL rises by about 25 mV and the frequency falls to about −12%; the loop
+  then settles inside ±0.5% by about 3 us (docs/plots/lock_transient.png).
+- Cause: PRE holds VCAP at VREF, not at the voltage VCAP has before a PH1 in steady state (about
+  0.75 V), so the first samples of the top plate read 50 to 65 mV low, and the OTA integrates that.
+  The same happens at every enable and at every wake from standby (R6).
+- Not fixed: the loop bench measures after 5 us, where the drift is −0.013% over the window. A
+  precharge of VCAP to a voltage nearer its steady state, or holding the OTA (HOLD) for the first two
+  FVC periods after PRE's release, would remove most of it; the enable_time row of the model bench
+  (pending) will count it.
+- Run: `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-20; plot by
+  `build/venv/bin/python scripts/plots.py lock build/runs/loop_tt_27`.
+
+## F32. The closed loop stopped with "timestep too small" at −40 C
+- What: in the sign-off run, the whole deck at tt −40 C stopped at 11.5 us and at ff −40 C at 0.65 us,
+  both with "timestep too small" (ngspice named xdut.xvref.enb, which the other runs showed to be no
+  guide).
+- Cause: ngspice's Newton iteration could not meet its default charge tolerance (1e-14 C) at a
+  switching instant; the circuit itself was settled and locking (the tt −40 C point had run 11.5 of
+  its 12 us).
+- Fix: `option chgtol=1e-16` in benches/loop.sp (tighter, not looser). With it, the failing ff −40 C
+  deck runs through; so did a looser abstol (1e-11 A) and gear integration, which were not kept.
+- Runs: `signoff run signoff/nowvane.toml` (2026-12-20), then the composed decks of those two points,
+  rerun alone with the option.
+
+## F33. div16 miscounts at ff 125 C: the loop locks 4.9% low with a −13 dBc spur (open)
+- What: in the sign-off run, the closed loop at ff 125 C measured 60.87 MHz (limit 63.04 to 64.96 at
+  the temperature ends) and a 4 MHz spur of −13.0 dBc; CLK_OUT over CLK_DIV was 12.02, not 16. Every
+  other point divided by 16.000 (±0.0005). The loop nearly settles (63.5 MHz) and is knocked off again
+  every few microseconds, as short FVC periods pull V_H down.
+- Cause (by analysis, not yet simulated alone): the TSPC divide-by-2 stages leave their outputs and
+  inner nodes floating for part of each cycle of their own clock (D16 up to 62 ns); at ff 125 C a
+  leakage of ~1 nA into ~20 fF moves such a node ~50 mV/ns. The divider bench passed at ff 125 C with a
+  20 MHz clock, without fvc_phases' load on D2 to D16.
+- Not fixed yet: stages 2 to 4 (32 MHz and below) can be static master-slave flip-flops, or the
+  floating nodes can get weak keepers; the fix needs the divider bench at ff 125 C with the phase
+  generator as its load, then the closed loop there. freq_trim_ends and spur_4mhz are listed in
+  signoff/pending until then.
+- Run: `signoff run signoff/nowvane.toml`, 2026-12-20 (commit 136a7cf cells), point ff 125 C.
