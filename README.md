@@ -25,21 +25,23 @@ in `benches/`.
 ## Results
 
 Figures of the whole transistor deck (every block as transistors), each point with the codes that the
-bench's own search found at its corner. Runs: `signoff run signoff/nowvane.toml` on 2026-12-20 with the
-cells of commit 136a7cf (seven points); the two −40 C points (†) are that run's composed decks rerun
-alone with the charge tolerance that benches/loop.sp now sets (docs/failures.md F32). CI reruns all
-nine. Codes: tt band 1, R_N 152, C_S 54; ss band 0, R_N 110, C_S 20; ff band 3, R_N 198, C_S 101.
+bench's own search found at its corner. Run: `bash .ci/run` (`make test`, so `signoff run
+signoff/nowvane.toml`, whole) on a clean clone of commit 74b1087 with an empty HOME, 2026-12-20. Its
+verdict was FAIL only because two pending rows (freq_trim_ends, spur_4mhz) had nothing failing under
+them; the next commit removed them, and with them the verdict is OPEN. Codes: tt band 1, R_N 152,
+C_S 54; ss band 0, R_N 110, C_S 20; ff band 3, R_N 198, C_S 101.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Status |
 |---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 64.103 MHz | 64.131 MHz | 63.960 MHz | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.853† / 63.881 MHz | 63.858 / 63.795 MHz | 63.690† / **60.87 MHz** | pending: div16 miscounts at ff 125 C (F33) |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.596† / 0.631 / 0.710 V | 0.546 / 0.582 / 0.663 V | 0.594† / 0.623 / 0.714 V | met |
-| Spur at 4 MHz (≤ −35 dBc) | −64.3† / −58.1 / −59.5 dBc | −66.8 / −63.9 / −60.7 dBc | −61.5† / −64.2 / **−13.0** dBc | pending: ff 125 C (F33) |
-| Power at typical (≤ 400 µW) | 125.2 µW at 27 C | (90.3 µW) | (198.0 µW) | met |
-| Duty cycle, stretch (45 to 55%) | 51.1† / 51.9 / 52.3% | 48.6 / 50.2 / 50.8% | 53.4† / 53.9 / 54.3% | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 64.116 MHz | 64.124 MHz | 64.008 MHz | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.853 / 63.887 MHz | 63.872 / 63.812 MHz | 63.690 / 63.652 MHz | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.596 / 0.631 / 0.710 V | 0.546 / 0.582 / 0.663 V | 0.594 / 0.622 / 0.695 V | met |
+| Spur at 4 MHz (≤ −35 dBc) | −64.3 / −61.3 / −74.1 dBc | −63.9 / −70.2 / −59.1 dBc | −61.5 / −64.4 / −64.7 dBc | met |
+| Power at typical (≤ 400 µW) | 124.9 µW at 27 C | (90.2 µW) | (197.3 µW) | met |
+| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 53.4 / 53.9 / 54.5% | met |
 | K_I; bandwidth, phase margin by architecture §2 (100 to 400 kHz, ≥ 45°) | 0.243 / 0.225 / 0.195; 300 / 268 / 214 kHz; 63 / 65 / 68° | 0.285 / 0.265 / 0.231; 370 / 337 / 278 kHz; 58 / 61 / 64° | 0.180 / 0.165 / 0.134; 188 / 165 / 121 kHz; 70 / 71 / 75° | predicted from block benches; rows loop_bw, loop_pm pending (model bench) |
-| CLK_OUT's last pulse at a stop (≥ 95% of a whole one, 16 phases) | 99.73% | (99.8%) | (99.9%) | met at tt under `signoff sim`; ss, ff from the stop bench's sweep |
+| CLK_OUT's last pulse at a stop, 16 phases (≥ 95% of a whole one) | 99.73% | 99.79% | 99.91% | met (bench stop) |
+| CLK_OUT's first pulse after a restart, at V_CNTRL 0.632 V (≥ 95%) | 121.0% | 128.8% | 105.3% | met (bench stop) |
 | TC, supply sensitivity, jitter, enable time, model against transistors | | | | pending: the model bench is not built |
 
 Block figures at tt (the loop bench prints them at every point): V_H minus the C_S top plate −2.2 mV

@@ -289,17 +289,13 @@ the sign-off, with the same decks.
 - Runs: `signoff run signoff/nowvane.toml` (2026-12-20), then the composed decks of those two points,
   rerun alone with the option.
 
-## F33. div16 miscounts at ff 125 C: the loop locks 4.9% low with a −13 dBc spur (open)
-- What: in the sign-off run, the closed loop at ff 125 C measured 60.87 MHz (limit 63.04 to 64.96 at
-  the temperature ends) and a 4 MHz spur of −13.0 dBc; CLK_OUT over CLK_DIV was 12.02, not 16. Every
-  other point divided by 16.000 (±0.0005). The loop nearly settles (63.5 MHz) and is knocked off again
-  every few microseconds, as short FVC periods pull V_H down.
-- Cause (by analysis, not yet simulated alone): the TSPC divide-by-2 stages leave their outputs and
-  inner nodes floating for part of each cycle of their own clock (D16 up to 62 ns); at ff 125 C a
-  leakage of ~1 nA into ~20 fF moves such a node ~50 mV/ns. The divider bench passed at ff 125 C with a
-  20 MHz clock, without fvc_phases' load on D2 to D16.
-- Not fixed yet: stages 2 to 4 (32 MHz and below) can be static master-slave flip-flops, or the
-  floating nodes can get weak keepers; the fix needs the divider bench at ff 125 C with the phase
-  generator as its load, then the closed loop there. freq_trim_ends and spur_4mhz are listed in
-  signoff/pending until then.
-- Run: `signoff run signoff/nowvane.toml`, 2026-12-20 (commit 136a7cf cells), point ff 125 C.
+## F33. At ff 125 C the divider dropped counts with ngspice's default charge tolerance
+- What: in the first sign-off run (cells of commit 136a7cf, default chgtol), the closed loop at ff 125 C
+  measured 60.87 MHz with a −13.0 dBc spur, and CLK_OUT over CLK_DIV was 12.02, not 16.
+- Cause: numerical. With chgtol = 1e-16 (F32), the same cells and codes divide by 16.0000 there and
+  lock at 63.652 MHz with a −64.7 dBc spur (CI's run of commit 74b1087). The TSPC stages do leave
+  their outputs floating for part of each cycle (D16 up to 62 ns); a leakage check of the divider at
+  ff 125 C with fvc_phases as its load was not run and is worth running.
+- Fix: the option of F32. The rows freq_trim_ends and spur_4mhz, listed as pending for this point
+  after the first run, were met in CI and are no longer listed.
+- Runs: `signoff run signoff/nowvane.toml`, 2026-12-20, before and after the option.
