@@ -26,6 +26,7 @@ netlist from SIGNOFF_HEADER and SIGNOFF_NETLIST; standalone:
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -69,15 +70,13 @@ class Point:
         self.dir = Path(run_dir)
         self.dir.mkdir(parents=True, exist_ok=True)
         self.n = 0
-        self.sim_s = 0.0
+        self.last_log = ""        # ngspice's log of the latest run
 
     def run(self, deck, params=None, temp=None, includes=(), expect=(), tag=None):
         self.n += 1
         name = f"{self.n:02d}_{tag or Path(deck).stem}"
-        t0 = time.time()
-        figs, logtext = run_deck(deck, self.dir, self.corner, temp=temp, vdd=self.vdd,
-                                 params=params, expect=expect, extra_includes=includes, name=name)
-        self.sim_s += time.time() - t0
+        figs, self.last_log = run_deck(deck, self.dir, self.corner, temp=temp, vdd=self.vdd,
+                                       params=params, expect=expect, extra_includes=includes, name=name)
         return figs
 
     def codes_file(self, band=None, rn=None, cs=None, name="codes"):
@@ -265,7 +264,7 @@ def loop_dynamics(gm, kvco, vref):
 # nets of benches/loop_op.sp that are the top level's ports (driven by the loop deck's own sources)
 PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
     | {f"cs{i}" for i in range(7)}
-OP_LINE = __import__("re").compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
+OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
 
 
 def initial_conditions(pt, rn, cs, vc0):
@@ -273,9 +272,8 @@ def initial_conditions(pt, rn, cs, vc0):
     codes = pt.codes_file(rn=rn, cs=cs, name="op")
     pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
            tag="loop_op")
-    logtext = (pt.dir / f"{pt.n:02d}_loop_op.log").read_text()
     lines = ["* initial conditions written by scripts/bench.py from benches/loop_op.sp"]
-    for line in logtext.splitlines():
+    for line in pt.last_log.splitlines():
         m = OP_LINE.match(line.strip())
         if m and m.group(1) not in PORT_NETS:
             lines.append(f".ic v(xdut.{m.group(1)})={m.group(2)}")
