@@ -1,12 +1,14 @@
 # Nowvane-Clock: the two commands of the README, and the design's own targets.
 #   make loop   - set up, then run the typical closed loop on transistors and print its figures
 #   make test   - set up, then run what CI runs: the known-answer tests and `signoff run`, whole
+#   make logic  - set up, then the logic's reset test and its cocotb cases against the model
+#   make synth  - Yosys synthesis of nowvane_ctrl (read_slang), with its cell count
 BASE_PY ?= /usr/bin/python3
 PY      := build/venv/bin/python
 CONFIG  := signoff/nowvane.toml
 SIGNOFF_LOG := build/signoff.log
 
-.PHONY: setup loop test kat signoff behavioural plots clean
+.PHONY: setup loop test kat signoff behavioural plots logic synth cases d1 clean
 
 setup: $(PY)
 $(PY): requirements.txt
@@ -32,10 +34,30 @@ signoff: setup
 
 test: kat signoff
 
-# docs/plots/: the ring's tuning curves (ring bench at tt), and the lock transient of the last `make loop`
+# doc/plots/: the ring's tuning curves (ring bench at tt), and the lock transient of the last `make loop`
 plots: setup
 	$(PY) scripts/plots.py tuning
 	$(PY) scripts/plots.py lock build/runs/loop_tt_27
 
+# tests/cases/model_*.json: block measurements at each corner, fitted by the loop model (6 to 10 minutes a corner)
+cases: setup
+	$(PY) scripts/model_cases.py --corner tt
+	$(PY) scripts/model_cases.py --corner ss
+	$(PY) scripts/model_cases.py --corner ff
+
+# The logic: reset test, then every case at tt, ss and ff, closed around the model.
+logic: setup
+	$(PY) scripts/logic_bench.py bench
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang rtl/*.sv --top nowvane_ctrl; synth -top nowvane_ctrl; check -assert; stat"
+	@! grep -Eq '_DLATCH_|[$$]dlatch' build/synth/yosys.log || { echo "latch in nowvane_ctrl"; exit 1; }
+	@grep -E '^ +[0-9]+ +cells$$' build/synth/yosys.log | tail -n 1
+
 clean:
 	rm -rf build
+
+# Finding D1: four closed loops at tt, 125 C, one band either side of calibration's (doc/d1.md)
+d1: setup
+	$(PY) scripts/bench.py d1

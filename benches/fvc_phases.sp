@@ -1,7 +1,8 @@
 fvc_phases bench: phase widths, non-overlaps, PHS-to-PH1 skew, PRE release and power
 * div16 is emulated by ideal sources: a binary up-count (D16 D8 D4 D2) stepping on each rising
 * ring edge at fring; D2 toggles rip after the ring edge, D4 rip after D2 falls, and so on
-* (a ripple step of rip, 100 ps). EN is low (PRE, PH2 forced), then rises at ten, mid-period.
+* (a ripple step of rip, 100 ps). EN is low (PRE, PH2 forced), then rises at ten, in count 5
+* (-D ten moves it: 0.7109u is count 13, 0.7266u count 14, 0.7422u count 15, 0.7578u count 0).
 * Each output carries the fvc_core switch gates it drives plus wire: 30 fF on PHS and PHSB
 * (6/4.8 um TG, 3/3 um dummies), 10 fF on PH1, PH1B, PH2, PRE, 5 fF on PH2B and PREB.
 .param fring=64e6 rip=100p ten=0.586u
@@ -9,6 +10,7 @@ fvc_phases bench: phase widths, non-overlaps, PHS-to-PH1 skew, PRE release and p
 .csparam tr_c={tring}
 .csparam ten_c={ten}
 .csparam vdd_c={vdd}
+.csparam rip_c={rip}
 
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
@@ -33,7 +35,7 @@ option method=trap
 let tr = $&tr_c
 let ten = $&ten_c
 let vh = $&vdd_c/2
-let tstop = ten + 4*16*tr
+let tstop = ten + 5*16*tr
 let tmax = tr/50
 tran 10p $&tstop 0 $&tmax
 
@@ -44,10 +46,15 @@ meas tran en_lo_phs_max max v(phs) from=20n to=$&tpre
 meas tran en_lo_ph2_min min v(ph2) from=20n to=$&tpre
 meas tran en_lo_pre_min min v(pre) from=20n to=$&tpre
 
-* first PH1 after EN and the release of PRE
-meas tran t_ph1_first when v(ph1)=$&vh rise=1 td=$&ten
+* release of PRE after EN, and the first PH1: PH1, PHS stay low and PH2 high until then
 meas tran t_pre_rel when v(pre)=$&vh fall=1 td=$&ten
-let pre_rel_ns = (t_pre_rel - t_ph1_first)*1e9
+meas tran t_ph1_first when v(ph1)=$&vh rise=1 td=$&ten
+meas tran wait_ph1_max max v(ph1) from=$&ten to=$&t_pre_rel
+meas tran wait_phs_max max v(phs) from=$&ten to=$&t_pre_rel
+meas tran wait_ph2_min min v(ph2) from=$&ten to=$&t_pre_rel
+let pre_to_ph1_ns = (t_ph1_first - t_pre_rel)*1e9
+* the count PRE falls in: D2 rises at n*tring + rip
+let pre_count = floor((t_pre_rel - $&rip_c)/tr + 1e-3) - 16*floor((t_pre_rel - $&rip_c)/tr/16 + 1e-3/16)
 
 * one steady FVC period, two periods after EN
 let tm = ten + 2*16*tr
@@ -56,8 +63,14 @@ meas tran t_ph2f when v(ph2)=$&vh fall=1 td=$&t_ph2r
 meas tran t_ph1r when v(ph1)=$&vh rise=1 td=$&t_ph2f
 meas tran t_ph1f when v(ph1)=$&vh fall=1 td=$&t_ph1r
 meas tran t_ph2r2 when v(ph2)=$&vh rise=1 td=$&t_ph1f
+meas tran t_ph1r2 when v(ph1)=$&vh rise=1 td=$&t_ph1f
 meas tran t_phsr when v(phs)=$&vh rise=1 td=$&t_ph1r
 meas tran t_phsf when v(phs)=$&vh fall=1 td=$&t_phsr
+* the ripple race: D2B must rise (closing the PMOS clocks of X and REL) before K7N falls
+* in count 14, D4 rising a ripple step after D2 fell
+meas tran t_k7f when v(xph.k7n)=$&vh fall=1 td=$&tm
+let t_k7f0 = t_k7f - 5n
+meas tran t_d2br when v(xph.d2b)=$&vh rise=1 td=$&t_k7f0
 * complements: PH1B against PH1, PHSB against PHS
 meas tran t_ph1bf when v(ph1b)=$&vh fall=1 td=$&t_ph2f
 meas tran t_phsbr when v(phsb)=$&vh rise=1 td=$&t_phsr
@@ -83,6 +96,11 @@ let ph1b_skew_ns = (t_ph1bf - t_ph1r)*1e9
 let phsb_skew_ns = (t_phsbr - t_phsf)*1e9
 let p_uw = -ivdd*$&vdd_c*1e6
 let fvc_period_ns = 16*tr*1e9
+* VCAP charges on C_L alone from PH1's fall to the next PH1, and after PRE's release until the
+* first PH1: the two spans must agree
+let ph1_gap_ns = (t_ph1r2 - t_ph1f)*1e9
+let pre_gap_err_ns = pre_to_ph1_ns - ph1_gap_ns
+let race_ps = (t_k7f - t_d2br)*1e12
 echo "fvc_period_ns = $&fvc_period_ns"
 echo "ph2_w_ns = $&ph2_w_ns"
 echo "ph1_w_ns = $&ph1_w_ns"
@@ -92,7 +110,14 @@ echo "phs_w_ns = $&phs_w_ns"
 echo "phs_skew_ns = $&phs_skew_ns"
 echo "ph1b_skew_ns = $&ph1b_skew_ns"
 echo "phsb_skew_ns = $&phsb_skew_ns"
-echo "pre_rel_ns = $&pre_rel_ns"
+echo "race_ps = $&race_ps"
+echo "pre_count = $&pre_count"
+echo "pre_to_ph1_ns = $&pre_to_ph1_ns"
+echo "ph1_gap_ns = $&ph1_gap_ns"
+echo "pre_gap_err_ns = $&pre_gap_err_ns"
+echo "wait_ph1_max_v = $&wait_ph1_max"
+echo "wait_phs_max_v = $&wait_phs_max"
+echo "wait_ph2_min_v = $&wait_ph2_min"
 echo "en_lo_ph1_max_v = $&en_lo_ph1_max"
 echo "en_lo_phs_max_v = $&en_lo_phs_max"
 echo "en_lo_ph2_min_v = $&en_lo_ph2_min"

@@ -4,7 +4,7 @@ Nowvane analog core at its operating point: the start of the closed loop
 * condition of the whole deck (prefixed xdut.). The analog core is as the sequencer leaves it before
 * EN_RING: V-I converter and amplifier on, PRESET released, fvc_phases with EN low (PH2 and PRE high,
 * PH1 and PHS low), and V_CNTRL held at the start voltage @vc0@ V by a source. The ring and divider are
-* not here: with the ring stopped they give the operating point no solution (docs/failures.md F12).
+* not here: with the ring stopped they give the operating point no solution (failure note F12).
 VDD vdd 0 {vdd}
 Ven en 0 {vdd}
 Vlo lo 0 0

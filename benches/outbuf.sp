@@ -3,15 +3,16 @@ outbuf: output buffer into 100 fF at 64 MHz, duty, edges, power and the EN-low s
 *   python3 scripts/spice_run.py benches/outbuf.sp --corner tt --dir RUNFOLDER
 * Figures: duty_pct of OUT (input is an ideal 50% square wave with 100 ps edges through 200 ohm),
 * trise_ps / tfall_ps (10-90% of OUT), power_uw (from VDD, load included; CV^2f of 100 fF is 9.2 uW at tt),
-* out_off_v (OUT with EN low, must be near 0) and ioff_na (supply current with EN low).
-* EN falls at 600 ns; IN stops low at 610 ns (in a low half at 64 MHz), as RO does when the ring stops,
-* so that ioff_na is the static current (with IN still running, the clock-gating latch's INB inverter
-* alone draws ~0.1 uA).
+* out_gated_v (OUT with EN low while IN still runs, as in the reference cycle before EN_RING falls),
+* out_off_v (OUT with EN low and IN stopped, must be near 0) and ioff_na (supply current then).
+* EN falls at 600 ns, inside a high half of IN; IN stops low at 690 ns (in a low half at 64 MHz), as RO
+* does when the ring stops, so that ioff_na is the static current (with IN still running, the
+* clock-gating latch's INB inverter alone draws ~0.1 uA).
 .param fin=64e6
 .csparam fin_v={fin}
 VDD vdd 0 {vdd}
 VIN inp 0 PULSE(0 {vdd} {0.25/fin} 100p 100p {0.5/fin-100p} {1/fin})
-BIN in0 0 V = v(inp) * (time < 610n ? 1 : 0)
+BIN in0 0 V = v(inp) * (time < 690n ? 1 : 0)
 RIN in0 in 200
 VEN en 0 PWL(0 {vdd} 600n {vdd} 600.1n 0)
 XB vdd 0 en in out outbuf
@@ -37,6 +38,7 @@ let tr = (rb-ra)*1e12
 let tf = (fb-fa)*1e12
 meas tran iavg avg i(VDD) from=$&t1 to=$&t21
 let p = -iavg*v(vdd)[0]*1e6
+meas tran vgate max v(out) from=620n to=690n
 meas tran voff max v(out) from=700n to=800n
 meas tran ioff avg i(VDD) from=700n to=800n
 let ina = -ioff*1e9
@@ -44,6 +46,7 @@ echo "duty_pct = $&duty"
 echo "trise_ps = $&tr"
 echo "tfall_ps = $&tf"
 echo "power_uw = $&p"
+echo "out_gated_v = $&vgate"
 echo "out_off_v = $&voff"
 echo "ioff_na = $&ina"
 quit

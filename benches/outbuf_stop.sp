@@ -1,55 +1,67 @@
-outbuf_stop: CLK_OUT's last pulse when EN_RING falls at any phase of the clock, and its first after a restart
-* Ring and output buffer share EN_RING at the top level (spice/nowvane.spice). EN_RING rises at 5 ns,
-* falls at toff, stays low for 100 ns and rises again. How to run (from /work/main), one fall time a call:
+outbuf_stop: CLK_OUT's last pulse when EN_OUT falls at any phase of the clock, and its first when EN_OUT rises again
+* Ring and output buffer with their own enables, driven as the logic drives them around a standby:
+* EN_OUT falls at toff, EN_RING a reference cycle later; EN_RING rises 100 ns after its fall, and EN_OUT
+* a reference cycle after that. The reference cycle (30.5 us) is shortened to tref, which leaves the
+* ring time to stop and to settle after its restart. EN_OUT's rise is moved by toff - 500 ns too, so
+* that a sweep of toff over one period moves both edges over the clock's phases.
+* How to run (from /work/main), one fall time a call:
 *   python3 scripts/spice_run.py benches/outbuf_stop.sp --corner tt --dir RUNFOLDER -D toff=507.8125n
 *   (toff = 500n + k*15.625n/16, k = 0..15, spreads the fall over one 64 MHz period; a -D tstop is
-*   accepted and ignored: the run always ends 170 ns after toff)
+*   accepted and ignored: the run ends 40 ns after EN_OUT rises again)
 * Figures (OUT into 100 fF, widths at VDD/2, in ns):
 *   high_ns       a normal high pulse of OUT (the first one starting after toff - 40 ns)
-*   last_high_ns  width of the last high pulse of OUT after EN falls (must be >= 95% of high_ns)
-*   first_high_ns width of the first high pulse of OUT after EN rises again (>= 95% of high_ns)
+*   last_high_ns  width of the last high pulse of OUT before EN_OUT rises again (must be >= 95% of
+*                 high_ns; a pulse cut by EN_OUT, or a glitch while OUT is gated, shows here)
+*   first_high_ns width of the first high pulse of OUT after EN_OUT rises again (>= 95% of high_ns)
 *   last_pct, first_pct  the two as a percentage of high_ns
-*   ro_stopped_v  RO 30 ns after EN falls (the ring must stop with RO low)
-*   vring_stop_v  the ring's supply just before EN rises again (held near its running value)
-*   ioff_na       VDD current of ring + outbuf with EN low, mean over the 20 ns before EN rises
+*   ro_stopped_v  RO 30 ns after EN_RING falls (the ring must stop with RO low)
+*   vring_stop_v  the ring's supply just before EN_RING rises again (held near its running value)
+*   ioff_na       VDD current of ring + outbuf with both enables low, mean over the 20 ns before EN_RING rises
 * The ring and its latches have no usable operating point with EN low (several states), so the run
-* starts from power-on (uic) with VDD given, EN low until 5 ns (the ring's defined stopped state).
-.param toff=507.8125n
+* starts from power-on (uic) with VDD given, EN_RING low until 5 ns (the ring's defined stopped state).
+.param toff=507.8125n tref=50n
+.param tring_off={toff+tref} tring_on={toff+tref+100n} tout_on={toff+2*tref+100n+(toff-500n)}
 .csparam toff_v={toff}
+.csparam tring_off_v={tring_off}
+.csparam tring_on_v={tring_on}
+.csparam tout_on_v={tout_on}
 VDD vdd 0 {vdd}
-Ven en 0 PWL(0 0 5n 0 5.1n {vdd} {toff} {vdd} {toff+0.1n} 0 {toff+100n} 0 {toff+100.1n} {vdd})
+Ven en_ring 0 PWL(0 0 5n 0 5.1n {vdd} {tring_off} {vdd} {tring_off+0.1n} 0 {tring_on} 0 {tring_on+0.1n} {vdd})
+Veo en_out 0 PWL(0 0 {5n+tref} 0 {5.1n+tref} {vdd} {toff} {vdd} {toff+0.1n} 0 {tout_on} 0 {tout_on+0.1n} {vdd})
 Vvc vc 0 0.632
 Vb0 b0 0 {vdd}
 Vb1 b1 0 0
-Xring vdd 0 en vc b0 b1 ro ring
-Xbuf vdd 0 en ro out outbuf
+Xring vdd 0 en_ring vc b0 b1 ro ring
+Xbuf vdd 0 en_out ro out outbuf
 Cl out 0 100f
 .ic v(vdd)={vdd}
 .control
 option method=trap
 let t_off = toff_v
-let t_on = toff_v + 100n
-let t_end = toff_v + 170n
+let t_ring_off = tring_off_v
+let t_ring_on = tring_on_v
+let t_out_on = tout_on_v
+let t_end = t_out_on + 40n
 tran 0.05n $&t_end 0 0.05n uic
 let vh = v(vdd)[0]/2
 * a normal pulse, well before the stop
 let t_ref = t_off - 40n
 meas tran tr0 when v(out)=$&vh rise=1 td=$&t_ref
 meas tran tf0 when v(out)=$&vh fall=1 td=$&tr0
-* the last pulse before the restart: OUT masked to zero from 60 ns after the fall on
-let t_mask = t_off + 60n
+* the last pulse before EN_OUT rises again: OUT masked to zero from then on
+let t_mask = t_out_on
 let outm = v(out) * (time lt t_mask)
 meas tran tlr when outm=$&vh rise=last
 meas tran tlf when outm=$&vh fall=last
-* the first pulse after the restart
-meas tran tfr when v(out)=$&vh rise=1 td=$&t_on
+* the first pulse after EN_OUT rises
+meas tran tfr when v(out)=$&vh rise=1 td=$&t_out_on
 meas tran tff when v(out)=$&vh fall=1 td=$&tfr
-let t_ro = t_off + 30n
+let t_ro = t_ring_off + 30n
 meas tran ros find v(ro) at=$&t_ro
-let t_vr = t_on - 1n
+let t_vr = t_ring_on - 1n
 meas tran vrs find v(xring.vring) at=$&t_vr
-let t_i0 = t_on - 20n
-meas tran ioff avg i(VDD) from=$&t_i0 to=$&t_on
+let t_i0 = t_ring_on - 20n
+meas tran ioff avg i(VDD) from=$&t_i0 to=$&t_ring_on
 let high_ns = (tf0 - tr0)*1e9
 let last_ns = (tlf - tlr)*1e9
 let first_ns = (tff - tfr)*1e9

@@ -1,64 +1,120 @@
-Design review: cases of the second review of the plan
-======================================================
+Design review
+=============
 
-A second review read the plan and the specification and raised four cases; nothing was simulated in
-it. Each case below was checked with the shortest run that shows it, on the cells as they stand
-(2026-12-20). Those that held for the plan are entered here; the project's review table of R1 to R9
-is docs/review.md, and each design failure's note is in docs/failures.md.
+Three reviews found faults in the plan and the first transistor loop: R1 to R9 in the plan, cases 1
+to 4 in a second reading of the plan, and D1 to D6 in the landed loop. Each row gives the failing
+case, its severity, what was done, and the test or run that covers it now. "CI" is `bash .ci/run`,
+which runs `signoff run signoff/nowvane.toml` whole; its figures for the commit that closes this
+table are in the README's results.
 
-Case 1: V_CNTRL leaks away in a long standby
----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 30 30
 
-*Held, and worse than the case assumed.* In standby (HOLD high, EN_AMP and EN_VI low, so VREF =
-VPRE = 0 V) the 7 pF of C_F cannot keep V_CNTRL: benches/ota_standby.sp shows it falling at about
-250 mV/ms at 125 C (tt and ss), 28 mV/ms at tt 27 C and 0.4 mV/ms at −40 C, towards VSS (the PRESET
-switch and the OTA's idle output leak to 0 V). At 125 C a 1% frequency error builds in about 13 us, a
-fraction of one 32.768 kHz reference cycle. No switch holds 7 pF that long at that temperature, so the
-cure is the sequencer's.
-
-Rule for the sequencer (not built yet; listed in signoff/pending as ``case_standby_wake``): leave
-standby through the PRESET sequence (EN_VI; then EN_AMP with PRESET; then EN_RING with PRESET
-released) unless the standby lasted less than one reference cycle, counted in reference cycles; and
-count a wake-up whose first window returns no CLK_DIV count as outside ±30%, which restarts as off to
-run, so that a ring that never starts can't end in err_div alone.
-
-Case 2: amplifier offsets against the 1%/V supply limit
---------------------------------------------------------
-
-*Held, by analysis.* F = N/(R_REF·C_S)·(1 + (V_os,VI − V_os,OTA)/V_REF) to first order, and V_REF =
-VDD/2, so a fixed offset becomes a supply sensitivity of about ΔV_os/(V_REF·VDD): 0.7 %/V for 5 mV.
-The OTA's fixed-seed mismatch run gives sigma(V_os) = 1.37 mV at tt (200 samples); the V-I
-amplifier's input pair is sized for about 1.5 mV. Together about 2 mV sigma, 6 mV at 3 sigma: 0.8 %/V
-from offsets alone, on top of the FVC's own +0.44 %/V (docs/failures.md F10). The limit can fail in
-the tails while the supply_sens row, run without mismatch, passes.
-
-Kept as a row of the project's configuration: ``supply_sens_mismatch`` (model.supply_pct_per_v at
-most 1 %/V in each of the six fixed-seed mismatch samples), pending with the model bench that prints
-it. The design's options, not yet taken: larger input pairs in both amplifiers, or a combined offset
-budget at 3 sigma that the FVC's own term leaves room for.
-
-Case 3: a runt pulse on CLK_OUT when the ring stops
-----------------------------------------------------
-
-*Held, and fixed.* Ring and output buffer share EN_RING; benches/outbuf_stop.sp with EN_RING falling
-at eight phases across a period left last pulses of 1.37, 3.32 and 5.28 ns against a whole 8.19 ns at
-tt. The ring's enable is now latched so that the ring stops only after the RO pulse in progress, with
-RO low, and outbuf passes its enable through a latch that follows EN only while its input is low. Over
-16 phases the last pulse is at least 99.7% (tt), 99.8% (ss) and 99.9% (ff) of a whole one, and the
-first pulse after a restart at the lock voltage at least 105%. Open and listed
-(``case_restart_pulse``): at V_CNTRL = 0.3 V (130 MHz) the first pulse after a restart is 93% (tt)
-and 83% (ff) of a whole one.
-
-Case 4: the enable time from the CTRL write
---------------------------------------------
-
-*Held, by analysis.* A write to CTRL on clk_bus crosses into the 32.768 kHz domain through two flip-
-flops; at the worst phase EN_VI rises 91.6 us after the write, EN_RING at 152.6 us, and with the loop's
-60 us budget the clock is ready at 213 us, over the 200 us limit, while a figure counted from EN_VI
-would read about 121 us. The transistor loop settles from a 2% error in a few microseconds
-(docs/failures.md and the loop bench), far inside 45 us, but the settling from the PRESET voltage,
-where the band's error may reach 30%, is the model's to show.
-
-Rule for the model bench (not built yet; listed as ``case_enable_from_write``): enable_time is
-measured from the CTRL write at the worst clk_ref phase to within 0.5% of the final frequency, and the
-loop's share of the budget is 45 us.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - R1
+     - Loop bandwidth below 100 kHz at the slow corner (K_I 0.13 and a flat G_m bias)
+     - high
+     - K_I centred at 0.19; C_F about 7 pF with the pass gate; G_m from a constant-gm tail bias
+     - Model bench: k_i, bw_khz and pm_deg at tt, ss and ff (rows loop_bw, loop_pm)
+   * - R2
+     - The held voltage is not what C_S carries away (PHS sampled VCAP)
+     - high
+     - PHS samples the C_S top plate; the bank switches sit on the bottom plates
+     - Bench fvc prints r2_vh_minus_ct_mv at every corner; row supply_sens
+   * - R3
+     - PRE pushed I_FVC into VREF
+     - high
+     - PRE steers IIN to VSS and precharges VCAP and VH with no DC current
+     - Row r3_vref_shift (bench fvc): VREF with PRE high and low within 1 mV at tt, ss and ff
+   * - R4
+     - The seven-step C_S search can end a whole step off
+     - high
+     - c and c + 1 counted over 32 reference cycles, the nearer kept; err_range outside 1,953 ± 9
+     - Logic bench case cs_code_edge at tt, ss and ff; row freq_trim_27c with the RTL's codes
+   * - R5
+     - A missing clk_ref or CLK_DIV is never flagged
+     - high
+     - Register port and STATUS on clk_bus; clk_bus watchdog on clk_ref; CLK_DIV watchdog; err_div
+     - Logic bench cases ref_absent, ref_stops_in_calibration, ring_dead, div_stops
+   * - R6
+     - Standby to run restarts from pumped and stale nodes
+     - high
+     - EN_RING, EN_AMP and EN_VI fall together after HOLD; PRE holds VCAP and VH until the first
+       count 15; a wake outside ±30% restarts as off to run
+     - Logic bench cases standby_short, standby_long, wake_restart; benches/fvc_restart.sp
+   * - R7
+     - A TC trim beyond its reach is never flagged
+     - high
+     - R_N codes 0 and 255 measured first; slopes of one sign set err_range
+     - Logic bench case tc_beyond_reach
+   * - R8
+     - The sign-off run does not fit in 30 minutes
+     - high
+     - Closed loop from the model's lock voltage with a set error; few balance runs; budgets in the
+       architecture
+     - Every bench prints its minutes; CI's whole time in the README (over budget, see D5)
+   * - R9
+     - A degenerated OTA has no headroom and magnifies load mismatch
+     - high
+     - No degeneration; pair and load in weak inversion with about equal gm/I
+     - Model bench prints G_m at 0, 27 and 85 C from the balance runs; row tc_box_mismatch
+   * - Case 1
+     - V_CNTRL leaks away in a long standby (250 mV/ms at 125 C)
+     - high
+     - No switch holds C_F that long; a standby of more than one reference cycle wakes through PRESET
+     - Logic bench case standby_long at 125 C
+   * - Case 2
+     - Amplifier offsets against the 1 %/V supply limit
+     - high
+     - Each mismatch sample is held to the supply limit
+     - Row supply_sens_mismatch, six fixed-seed samples of the model bench
+   * - Case 3
+     - A runt pulse on CLK_OUT when the ring stops
+     - medium
+     - Latched ring enable, clock-gating latch in outbuf, drain-side supply switch with a bucket
+     - Rows stop_last_pulse and stop_first_pulse (bench stop); the first pulse after a restart at
+       V_CNTRL 0.3 V is still 83 to 93% (listed as case_restart_pulse)
+   * - Case 4
+     - The enable time counted from EN_VI hides the synchroniser and the sequence
+     - high
+     - Enable time counted from the CTRL write at the worst clk_ref phase
+     - Logic bench case enable_time_from_write; row enable_time (t_enable_us of the model bench)
+   * - D1
+     - The band rule can put lock below the OTA's range of full gain
+     - high
+     - Calibration keeps the slowest band whose count at VPRE is at least 1,953
+     - `make d1`: the loop bench at tt, 125 C, 1.14 and 1.26 V, band one step either side of
+       calibration's, printing V_CNTRL, the OTA's gain there and K_I (doc/d1.md)
+   * - D2
+     - The balance bench held V_CNTRL at VDD/2, not at the lock voltage
+     - high
+     - Every balance run holds V_CNTRL at the model's lock voltage for its temperature and supply
+     - Rows tc_box and supply_sens from the corrected bench
+   * - D3
+     - The supply row fails at the slow corner before any offset
+     - high
+     - See the failure notes on the FVC's own term and the sample switch
+     - Rows supply_sens and supply_sens_mismatch
+   * - D4
+     - CLK_OUT runs through calibration and every enable
+     - high
+     - outbuf's enable is the top-level port EN_OUT, raised a reference cycle after EN_RING
+     - Logic bench case no_clk_out_before_en_out; the stop bench drives EN_OUT
+   * - D5
+     - The sign-off run cannot reach 30 minutes and times out on a loaded machine
+     - high
+     - Codes from the RTL against a model fitted in the same run; a 5 us closed loop that starts
+       running and settled; the remaining overrun is the balance runs of the fit
+     - Each bench prints its minutes; CI's time in the README; the overrun in the failure notes
+   * - D6
+     - An unsettled balance run was taken as a balance frequency
+     - high
+     - Guards on SENSE, the OTA's current and V_H's last step; an unsettled run is rerun from EN
+       or longer, else the bench fails
+     - tests/test_model.py feeds the guard a recorded unsettled run, which must fail; row
+       vi_startup (bench vi_start) at tt, ss and ff, 1.14 V, −40 C; crossings (doc/crossings.md)

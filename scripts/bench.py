@@ -1,32 +1,14 @@
 #!/usr/bin/env python3
-"""Nowvane bench driver: the command of the sign-off's benches `loop` (architecture section 7) and
-`stop` (review case 3: CLK_OUT's last and first pulses around a stop of the ring).
+"""Command of the sign-off's benches model, loop and stop.
 
-Bench loop:
-
-At one corner and temperature it
-  1. measures the blocks through the plain decks of benches/: the ring's tuning per band, the OTA's
-     G_m, and the balance bench (V-I converter, FVC and OTA clocked through a real source impedance);
-  2. finds the codes for its corner, as calibration will (architecture section 5): the band nearest
-     64 MHz at V_CNTRL = VPRE, the R_N code with the smallest slope of the balance frequency between
-     0 and 85 C, then the C_S code at 27 C that puts the balance frequency nearest 64 MHz;
-  3. prints K_I and the bandwidth and phase margin of the sampled loop of architecture section 2;
-  4. runs the whole transistor deck (benches/loop.sp) with those codes, from the lock voltage
-     that the ring's tuning predicts, less the offset of a +2% frequency error; it settles, then
-     measures frequency, V_CNTRL, the 4 MHz spur, supply power and the output's duty cycle.
-
-Every figure is printed as `name = value`. Any failed simulation, measure or file ends the run
-with a non-zero exit and a one-line reason: a check that can't run never passes.
-
-Under `signoff` the corner comes from SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_VDD and the header and
-netlist from SIGNOFF_HEADER and SIGNOFF_NETLIST; standalone:
-    python3 scripts/bench.py loop --corner tt [--temp 27]
-    python3 scripts/bench.py stop --corner tt
+    build/venv/bin/python scripts/bench.py model --corner tt
+    build/venv/bin/python scripts/bench.py loop --corner tt [--temp 27] [--band-step -1|1] [--vdd 1.14]
+    build/venv/bin/python scripts/bench.py stop --corner tt
 """
 import argparse
-import math
+import json
 import os
-import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -37,356 +19,171 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from measure import duty, edges, frequency, spur_dbc  # noqa: E402
+import loop_run  # noqa: E402
+from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
+from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
-from spice_run import CORNERS, SpiceError, run_deck  # noqa: E402
+from measure.step import step_error_pct  # noqa: E402
+from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
+from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response  # noqa: E402
+from spice_run import CORNERS, SpiceError  # noqa: E402
 
-N_DIV = 16                # ring cycles per FVC period
-F_TARGET = 64e6           # Hz
-T_FVC = N_DIV / F_TARGET  # 250 ns
-C_F = 7e-12               # the OTA's integrating capacitor (spice/ota.spice), with the pass gate's share
-A_SHARE = 1 / 3           # a = C_L/(C_L + C_S): fvc_core's C_L ~ 1 pF against C_S ~ 2 pF
-CS_CODES = 128
-CS_BASE = 1.495e-12       # fvc_core's C_S at code 0 with its parasitics (fvc_core bench, tt: 1.498 pF)
-CS_STEP = 9.37e-15        # one C_S code (fvc_core bench, tt)
-RN_CODES = 256
-TC_TEMPS = (0.0, 85.0)    # architecture section 5: symmetric about 42.5 C, the range's centre
-TRIM_TEMP = 27.0
-
-
-class BenchError(RuntimeError):
-    pass
+TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
+SUPPLY_SWEEP = (1.14, 1.26)
+STEP_LSB = 8
+START_ERROR = 0.01        # the closed loop starts 1% fast of lock
+T_MEAS = 2.0e-6           # settled by then from the start
+T_STEP = 3.0e-6           # the +8 LSB C_S step, at the first PH2 after this
+T_AFTER = 2.0e-6          # the step's response, about eight loop time constants at 200 kHz
 
 
-def log(msg):
-    print(f"# {msg}", file=sys.stderr, flush=True)
+# ---------------------------------------------------------------- MODEL AND CALIBRATION
 
-
-class Point:
-    """One corner and temperature, with its own run folder (benches share no results)."""
-
-    def __init__(self, corner, temp, vdd, run_dir):
-        self.corner, self.temp, self.vdd = corner, temp, vdd
-        self.dir = Path(run_dir)
-        self.dir.mkdir(parents=True, exist_ok=True)
-        self.n = 0
-        self.last_log = ""        # ngspice's log of the latest run
-
-    def run(self, deck, params=None, temp=None, includes=(), expect=(), tag=None):
-        self.n += 1
-        name = f"{self.n:02d}_{tag or Path(deck).stem}"
-        figs, self.last_log = run_deck(deck, self.dir, self.corner, temp=temp, vdd=self.vdd,
-                                       params=params, expect=expect, extra_includes=includes, name=name)
-        return figs
-
-    def codes_file(self, band=None, rn=None, cs=None, name="codes"):
-        """Static sources for the digital inputs of the analog top (as the logic drives them)."""
-        lines = [f"* codes written by scripts/bench.py: band={band} rn={rn} cs={cs}"]
-        v = "{vdd}"
-        if band is not None:
-            for i in range(2):
-                lines.append(f"Vband{i} band{i} 0 {v if (band >> i) & 1 else 0}")
-        if rn is not None:
-            k, j = divmod(rn, 16)
-            for i in range(16):
-                lines.append(f"Vrnc{i} rnc{i} 0 {v if i == k else 0}")
-                lines.append(f"Vrnf{i} rnf{i} 0 {v if i == j else 0}")
-        if cs is not None:
-            for i in range(7):
-                lines.append(f"Vcs{i} cs{i} 0 {v if (cs >> i) & 1 else 0}")
-        p = self.dir / f"{name}_b{band}_rn{rn}_cs{cs}.spice"
-        p.write_text("\n".join(lines) + "\n")
-        return p
-
-
-# ---------------------------------------------------------------- block benches
-
-def ring_freq(pt, band, vc, temp):
-    f = pt.run("benches/ring_tune.sp", dict(vc=vc, b0=band & 1, b1=(band >> 1) & 1), temp=temp,
-               expect=("f_mhz",), tag=f"ring_b{band}_{vc:.3f}_{temp:g}C")
-    return f["f_mhz"] * 1e6
-
-
-def choose_band(pt):
-    """Calibration step 1: with V_CNTRL at VPRE = VDD/2, the band whose frequency is nearest 64 MHz."""
-    vpre = pt.vdd / 2
-    best = None
-    for band in range(4):
-        f = ring_freq(pt, band, vpre, TRIM_TEMP)
-        print(f"ring_b{band}_vpre_mhz = {f / 1e6:.4f}")
-        if best is None or abs(f - F_TARGET) < abs(best[1] - F_TARGET):
-            best = (band, f)
-    if abs(best[1] / F_TARGET - 1) > 0.30:
-        raise BenchError(f"no band within 30% of 64 MHz at VPRE (best {best[1] / 1e6:.2f} MHz): err_range")
-    return best[0]
-
-
-def lock_voltage(pt, band, f_goal, temp):
-    """V_CNTRL where the ring runs f_goal at this temperature, and |K_vco| there (secant search)."""
-    v0, v1 = pt.vdd / 2 - 0.05, pt.vdd / 2 + 0.05
-    f0, f1 = ring_freq(pt, band, v0, temp), ring_freq(pt, band, v1, temp)
-    for _ in range(4):
-        if f1 == f0:
-            raise BenchError("the ring's frequency does not move with V_CNTRL")
-        v2 = v1 + (f_goal - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.1), pt.vdd - 0.1)
-        f2 = ring_freq(pt, band, v2, temp)
-        v0, f0, v1, f1 = v1, f1, v2, f2
-        if abs(f2 / f_goal - 1) < 0.002:
-            break
-    kvco = abs((f1 - f0) / (v1 - v0))
-    return v1, kvco
-
-
-def ota_gm(pt, temp):
-    f = pt.run("benches/ota_gm.sp", {}, temp=temp, expect=("gm_us",), tag=f"ota_gm_{temp:g}C")
-    return f["gm_us"] * 1e-6
-
-
-def balance(pt, rn, cs, temp, gm, f_clk=F_TARGET, vcn=None):
-    """Balance frequency of the V-I/FVC/OTA bench for these codes: where the OTA's current is zero."""
-    tr = 1 / f_clk
-    t_fvc = N_DIV * tr
-    codes = pt.codes_file(rn=rn, cs=cs, name="bal")
-    t_on = 20e-9                           # the deck's EN_RING rises at 20 ns
-    # V_H's error shrinks about 0.42 a period after PRE's release (65 mV at the first sample), so the
-    # ninth period is within 0.1 mV of balance (docs/failures.md F30)
-    p = dict(fring=f"{f_clk:.6g}", tr=f"{tr:.6e}", vcn=f"{(vcn or pt.vdd / 2):.4f}",
-             t1=f"{t_on + 8 * t_fvc:.6e}", t2=f"{t_on + 9 * t_fvc:.6e}", tstop=f"{t_on + 9 * t_fvc:.6e}")
-    f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes],
-               expect=("vh_v", "vref_v", "iout_na"), tag=f"bal_rn{rn}_cs{cs}_{temp:g}C")
-    # i(vcn) is the OTA's current into V_CNTRL: positive while VREF + Vos > VH. The OTA's G_m is taken
-    # from its own bench, so the correction is only trusted near balance (callers run there).
-    i_ota = f["iout_na"] * 1e-9
-    vh_bal = f["vh_v"] + i_ota / gm
-    return f_clk * f["vh_v"] / vh_bal, f
-
-
-def cs_for(f_bal, cs, f_goal=F_TARGET):
-    """The C_S code that moves a balance frequency f_bal (at code cs) to f_goal: 1/F is linear in C_S."""
-    c_eff = CS_BASE + cs * CS_STEP
-    return (c_eff * f_bal / f_goal - CS_BASE) / CS_STEP
-
-
-def coarse_cs(pt, gm27):
-    """A first C_S code near 64 MHz at mid R_N code, so that every later balance run sits near balance."""
-    f0, _ = balance(pt, RN_CODES // 2, 64, TRIM_TEMP, gm27)
-    f1, _ = balance(pt, RN_CODES // 2, 64, TRIM_TEMP, gm27, f_clk=f0)
-    c = int(round(min(max(cs_for(f1, 64), 0), CS_CODES - 1)))
-    log(f"coarse C_S: balance {f1 / 1e6:.3f} MHz at code 64, code {c} for 64 MHz")
-    return c
-
-
-def trim_rn(pt, cs_mid, gm):
-    """Calibration step 2: the R_N code whose balance frequency moves least from 0 to 85 C."""
-    def slope(rn):
-        fa, _ = balance(pt, rn, cs_mid, TC_TEMPS[0], gm[TC_TEMPS[0]])
-        fb, _ = balance(pt, rn, cs_mid, TC_TEMPS[1], gm[TC_TEMPS[1]])
-        s = (fb - fa) / ((fa + fb) / 2) / (TC_TEMPS[1] - TC_TEMPS[0]) * 1e6   # ppm/C
-        log(f"rn {rn}: slope {s:+.2f} ppm/C")
-        return s
-
-    lo, hi = 0, RN_CODES - 1
-    s_lo, s_hi = slope(lo), slope(hi)
-    print(f"tc_slope_rn0_ppm = {s_lo:.3f}")
-    print(f"tc_slope_rn255_ppm = {s_hi:.3f}")
-    if s_lo * s_hi > 0:
-        raise BenchError(f"TC slopes at R_N codes 0 and 255 share a sign ({s_lo:+.1f}, {s_hi:+.1f} ppm/C): err_range")
-    measured = {lo: s_lo, hi: s_hi}
-    for _ in range(3):
-        c = int(round(lo + (0 - s_lo) * (hi - lo) / (s_hi - s_lo)))
-        c = min(max(c, lo + 1), hi - 1) if hi - lo > 1 else lo
-        if c in measured:
-            break
-        s = slope(c)
-        measured[c] = s
-        if s * s_lo > 0:
-            lo, s_lo = c, s
-        else:
-            hi, s_hi = c, s
-        if hi - lo <= 1:
-            break
-    # the code where the slope, interpolated between the bracketing pair, is smallest
-    c_zero = lo + (0 - s_lo) * (hi - lo) / (s_hi - s_lo)
-    code = int(round(c_zero))
-    print(f"tc_slope_trim_ppm = {np.interp(code, sorted(measured), [measured[k] for k in sorted(measured)]):.3f}")
-    return code
-
-
-def trim_cs(pt, rn, cs_guess, gm27):
-    """Calibration step 3: the C_S code at 27 C whose balance frequency is nearest 64 MHz. The
-    logic's seven binary steps end on a code c; c and c + 1 are then compared and the nearer kept
-    (R4). Here the step to c is taken from the C_S law (1/F linear in the code) from one run near
-    balance; c and c + 1 are run, and c moves a code at a time until the pair brackets 64 MHz."""
-    f_g, _ = balance(pt, rn, cs_guess, TRIM_TEMP, gm27)
-    c = cs_for(f_g, cs_guess)
-    print(f"cs_guess_bal_mhz = {f_g / 1e6:.4f}")
-    if not (0 <= c <= CS_CODES - 1):
-        raise BenchError(f"64 MHz needs C_S code {c:.1f}, beyond the trim range: err_range")
-    lo = min(int(math.floor(c)), CS_CODES - 2)
-    cands = {}
-    for _ in range(6):
-        for k in (lo, lo + 1):
-            if k not in cands:
-                cands[k], _ = balance(pt, rn, k, TRIM_TEMP, gm27)
-        # a larger code is a larger C_S and a lower frequency: step until c, c + 1 bracket 64 MHz
-        if cands[lo] < F_TARGET and lo > 0:
-            lo -= 1
-        elif cands[lo + 1] > F_TARGET and lo + 1 < CS_CODES - 1:
-            lo += 1
-        else:
-            break
-    else:
-        raise BenchError("the C_S search found no pair of codes around 64 MHz")
-    code = min((lo, lo + 1), key=lambda k: abs(cands[k] - F_TARGET))
-    for k in sorted(cands):
-        print(f"cs_bal_code{k}_mhz = {cands[k] / 1e6:.4f}")
-    return code, cands[code]
-
-
-def loop_dynamics(gm, kvco, vref):
-    """Architecture section 2: K_I and the sampled loop's -3 dB bandwidth and phase margin."""
-    ki = (gm * T_FVC / C_F) * kvco * vref / F_TARGET
-    fs = 1 / T_FVC
-    f = np.logspace(3, math.log10(fs / 2 * 0.999), 20000)
-    z = np.exp(1j * 2 * np.pi * f / fs)
-    lg = ki * (1 - A_SHARE) * z ** -2 / ((1 - 1 / z) * (1 - A_SHARE / z))
-    mag = np.abs(lg / (1 + lg))
-    below = np.nonzero(mag < 10 ** (-3 / 20))[0]
-    cross = np.nonzero(np.abs(lg) < 1)[0]
-    if len(below) == 0 or len(cross) == 0:
-        raise BenchError(f"the sampled loop at K_I = {ki:.3f} has no bandwidth below fs/2")
-    return ki, f[below[0]] / 1e3, 180 + math.degrees(np.angle(lg[cross[0]]))
-
-
-# ---------------------------------------------------------------- closed loop
-
-# nets of benches/loop_op.sp that are the top level's ports (driven by the loop deck's own sources)
-PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
-    | {f"cs{i}" for i in range(7)}
-OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
-
-
-def initial_conditions(pt, rn, cs, vc0):
-    """Operating point of the analog core (benches/loop_op.sp) as initial conditions of the deck."""
-    codes = pt.codes_file(rn=rn, cs=cs, name="op")
-    pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
-           tag="loop_op")
-    lines = ["* initial conditions written by scripts/bench.py from benches/loop_op.sp"]
-    for line in pt.last_log.splitlines():
-        m = OP_LINE.match(line.strip())
-        if m and m.group(1) not in PORT_NETS:
-            lines.append(f".ic v(xdut.{m.group(1)})={m.group(2)}")
-    if len(lines) < 100:
-        raise BenchError(f"the analog core's operating point gave only {len(lines) - 1} node voltages")
-    ic = pt.dir / "loop_ic.spice"
-    ic.write_text("\n".join(lines) + "\n")
-    return ic
-
-
-def closed_loop(pt, band, rn, cs, vc0, tstop=12e-6, t_meas=5e-6, tstep=0.3e-9):
-    ic = initial_conditions(pt, rn, cs, vc0)
-    codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
+def fitted_model(pt):
+    """The block benches of this corner, fitted into the model's parameter set."""
     t0 = time.time()
-    pt.run("benches/loop.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{tstop:.4e}", tstep=f"{tstep:.3e}"),
-           includes=["spice/nowvane.spice", codes, ic], tag="loop")
-    minutes = (time.time() - t0) / 60
-    data = pt.dir / "loop.dat"
-    if not data.exists():
-        raise BenchError("the closed loop wrote no waveform")
-    d = np.loadtxt(data, skiprows=1)
-    t, clk, ivdd, vcn, cdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
-    w = t >= t_meas
-    half = t_meas + (tstop - t_meas) / 2
-    try:
-        f_all = frequency(t, clk, pt.vdd / 2, t_from=t_meas)
-        f_a = frequency(t, clk, pt.vdd / 2, t_from=t_meas, t_to=half)
-        f_b = frequency(t, clk, pt.vdd / 2, t_from=half)
-        dc = duty(t, clk, pt.vdd / 2, t_from=t_meas)
-        e = edges(t, clk, pt.vdd / 2)
-        e = e[e >= t_meas]
-        spur = spur_dbc(e, F_TARGET / N_DIV * (f_all / F_TARGET))
-        f_div = frequency(t, cdiv, pt.vdd / 2, t_from=t_meas)
-    except MeasureError as err:
-        raise BenchError(f"closed loop: {err}")
-    # supply power: the mean of the supply current over whole FVC periods of the window
-    n_per = int((tstop - t_meas) * f_all / N_DIV)
-    t_end = t_meas + n_per * N_DIV / f_all
-    sel = (t >= t_meas) & (t <= t_end)
-    p_uw = -np.trapezoid(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * pt.vdd * 1e6
-    steps = len(t)
-    return dict(freq_mhz=f_all / 1e6, drift_pct=(f_b / f_a - 1) * 100, vcntrl_v=float(np.mean(vcn[w])),
-                spur_4mhz_dbc=spur, power_uw=p_uw, duty_pct=dc * 100, div_ratio=f_all / f_div,
-                loop_minutes=minutes, loop_sim_us=tstop * 1e6, loop_points=steps)
+    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks")
+    params = fit(data)
+    save_params(params, pt.dir / "model_params.json")
+    print(f"fit_minutes = {(time.time() - t0) / 60:.2f}")
+    return params
 
 
-def block_benches(pt):
-    """The review's block figures, printed in every loop run so that CI's log carries them:
-    R2 (V_H against the C_S top plate) and R3 (VREF with PRE high and low) from the FVC bench,
-    R9 (the OTA's G_m at -40, 27 and 125 C), the divider's ratio and the output buffer."""
-    wanted = {
-        "benches/fvc_core.sp": ("fvc", ("r2_vh_minus_ct_mv", "vref_pre_hi_v", "vref_pre_lo_v",
-                                        "r3_vref_shift_mv", "vcap_min_v", "vcap_max_v", "cs_pf_eff")),
-        "benches/ota_gm.sp": ("ota", ("gm_us_tm40", "gm_us_t27", "gm_us_t125", "gm_spread_pct",
-                                      "gain_db", "vos_mv", "i_vdd_ua")),
-        "benches/div16.sp": ("div16", ("ratio", "power_uw")),
-        "benches/outbuf.sp": ("outbuf", ("duty_pct", "power_uw")),
-    }
-    for deck, (prefix, names) in wanted.items():
-        t0 = time.time()
-        temp = TRIM_TEMP if prefix == "ota" else None
-        params = {"fclk": "64e6"} if prefix == "div16" else {}
-        f = pt.run(deck, params, temp=temp, expect=names, tag=f"block_{prefix}")
-        for n in names:
-            print(f"{prefix}_{n} = {f[n]:.6g}")
-        print(f"{prefix}_minutes = {(time.time() - t0) / 60:.2f}")
+def calibrate(pt):
+    """The RTL's calibration under cocotb and Icarus, around the model fitted in this run."""
+    t0 = time.time()
+    out = pt.dir / "calibration.json"
+    cmd = [sys.executable, str(ROOT / "scripts" / "logic_bench.py"), "calibrate",
+           "--params", str(pt.dir / "model_params.json"), "--out", str(out)]
+    env = dict(os.environ, SIGNOFF_DIR=str(pt.dir / "logic"))
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, env=env)
+    (pt.dir / "calibration.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not out.exists():
+        raise BenchError(f"the RTL calibration did not run (exit {proc.returncode}); "
+                         f"see {pt.dir / 'calibration.log'}")
+    codes = json.loads(out.read_text())
+    for key in ("band", "rn", "cs", "t_enable_us", "err_range", "err_ref", "err_div"):
+        if key not in codes:
+            raise BenchError(f"the RTL calibration gave no {key}")
+    flags = [k for k in ("err_range", "err_ref", "err_div") if codes[k]]
+    if flags:
+        raise BenchError(f"the RTL calibration ended in {', '.join(flags)}")
+    print(f"band = {codes['band']}")
+    print(f"rn_code = {codes['rn']}")
+    print(f"cs_code = {codes['cs']}")
+    print(f"calibration_minutes = {(time.time() - t0) / 60:.2f}")
+    return codes
 
 
-def bench_loop(corner, temp, vdd, run_dir):
-    pt = Point(corner, temp, vdd, run_dir)
+def balance_at(pt, params, codes, temp, vdd=None):
+    """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2)."""
+    lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd)
+    f, _ = balance(pt, codes["rn"], codes["cs"], temp, None, lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
+                   vdd=vdd)
+    return f
+
+
+def bench_model(pt, args):
     t_start = time.time()
-    block_benches(pt)
-    band = choose_band(pt)
-    print(f"band = {band}")
-    gm = {T: ota_gm(pt, T) for T in sorted(set(TC_TEMPS + (TRIM_TEMP, temp)))}
-    print(f"gm_us = {gm[temp] * 1e6:.4f}")
-    cs0 = coarse_cs(pt, gm[TRIM_TEMP])
-    rn = trim_rn(pt, cs0, gm)
-    print(f"rn_code = {rn}")
-    cs, f_bal27 = trim_cs(pt, rn, cs0, gm[TRIM_TEMP])
-    print(f"cs_code = {cs}")
-    f_bal, _ = balance(pt, rn, cs, temp, gm[temp]) if temp != TRIM_TEMP else (f_bal27, None)
-    print(f"f_bal_mhz = {f_bal / 1e6:.4f}")
-    v_lock, kvco = lock_voltage(pt, band, f_bal, temp)
-    print(f"vcntrl_pred_v = {v_lock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    ki, bw, pm = loop_dynamics(gm[temp], kvco, vdd / 2)
-    print(f"k_i = {ki:.4f}")
-    print(f"bw_khz_pred = {bw:.1f}")
-    print(f"pm_deg_pred = {pm:.1f}")
-    vc0 = v_lock - 0.02 * f_bal / kvco       # +2% frequency error: the ring runs faster below v_lock
+    params = fitted_model(pt)
+    codes = calibrate(pt)
+
+    # TC by the box method after trim
+    f_tc = [balance_at(pt, params, codes, T) for T in TC_SWEEP]
+    for T, f in zip(TC_SWEEP, f_tc):
+        print(f"f_bal_{T:g}c_mhz = {f / 1e6:.5f}")
+    print(f"tc_ppm = {box_tc_ppm(TC_SWEEP, f_tc):.3f}")
+
+    # supply sensitivity after trim, 1.14 to 1.26 V at 27 C
+    f_lo, f_hi = (balance_at(pt, params, codes, TRIM_TEMP, v) for v in SUPPLY_SWEEP)
+    sens = (f_hi - f_lo) / ((f_hi + f_lo) / 2) / (SUPPLY_SWEEP[1] - SUPPLY_SWEEP[0]) * 100
+    print(f"f_bal_1v14_mhz = {f_lo / 1e6:.5f}")
+    print(f"f_bal_1v26_mhz = {f_hi / 1e6:.5f}")
+    print(f"supply_signed_pct_per_v = {sens:.4f}")
+    print(f"supply_pct_per_v = {abs(sens):.4f}")
+
+    # the fitted loop at this corner's temperature
+    dyn = dynamics(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
+    print(f"k_i = {dyn['ki']:.4f}")
+    print(f"bw_khz = {dyn['bw_hz'] / 1e3:.2f}")
+    print(f"pm_deg = {dyn['pm_deg']:.2f}")
+    print(f"t_enable_us = {codes['t_enable_us']:.2f}")
+    drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"])
+    print(f"ramp_drift_pct = {drift:.4f}")
+    print(f"ramp_lag_pct = {lag:.4f}")
+    print(f"minutes = {(time.time() - t_start) / 60:.2f}")
+
+
+# ---------------------------------------------------------------- CLOSED LOOP
+
+def model_step(params, codes, band, temp, vdd, index):
+    """The model's frequency per FVC period around the same +8 LSB step, from lock: before the step
+    its lock frequency, then one value a period from the step on."""
+    n_after = int(index.max()) + 1
+    t, f, f0 = step_response(params, band, codes["rn"], codes["cs"], temp, step=STEP_LSB,
+                             span_s=(n_after + 2) * N_DIV / F_TARGET * 1.2, vdd=vdd)
+    after = f[t > 0]
+    if len(after) < n_after:
+        raise BenchError(f"the model's step response has {len(after)} periods, not {n_after}")
+    return np.array([f0 if k < 0 else after[k] for k in index])
+
+
+def bench_loop(pt, args):
+    t_start = time.time()
+    params = fitted_model(pt)
+    codes = calibrate(pt)
+    band = codes["band"] + args.band_step
+    if not 0 <= band <= 3:
+        raise BenchError(f"band {band} does not exist")
+    print(f"band_run = {band}")
+    lock = lock_point(params, band, codes["rn"], codes["cs"], pt.temp)
+    dyn = dynamics(params, band, codes["rn"], codes["cs"], pt.temp)
+    print(f"vcntrl_pred_v = {lock['vcntrl_v']:.4f}")
+    print(f"kvco_mhz_per_v = {lock['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"k_i = {dyn['ki']:.4f}")
+    print(f"ota_gain_db = {LoopModel(params, temp_c=pt.temp).gain(lock['vcntrl_v']):.2f}")
+    # the ring runs faster below the lock voltage
+    vc0 = lock["vcntrl_v"] - START_ERROR * lock["f_bal_hz"] / lock["kvco_hz_per_v"]
     print(f"vcntrl_start_v = {vc0:.4f}")
+    cs_after = codes["cs"] + STEP_LSB
+    if cs_after > 127:
+        raise BenchError(f"C_S code {codes['cs']} has no room for a +{STEP_LSB} LSB step")
     blocks_min = (time.time() - t_start) / 60
-    figs = closed_loop(pt, band, rn, cs, vc0)
+    r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, T_MEAS, T_STEP, T_AFTER)
     for k in ("freq_mhz", "vcntrl_v", "spur_4mhz_dbc", "power_uw", "duty_pct"):
-        print(f"{k} = {figs[k]:.5g}")
-    print(f"settle_drift_pct = {figs['drift_pct']:.4f}")
-    print(f"div_ratio = {figs['div_ratio']:.4f}")
+        print(f"{k} = {r[k]:.5g}")
+    print(f"settle_drift_pct = {r['drift_pct']:.4f}")
+    print(f"div_ratio = {r['div_ratio']:.4f}")
+
+    # the +8 LSB step against the model
+    index, f_meas = r["block_index"], r["block_f"]
+    n_before = int(((index < 0) & (index >= -4)).sum())
+    f_mod = model_step(params, codes, band, pt.temp, pt.vdd, index)
+    step_hz = (balance_frequency(params, codes["rn"], cs_after, pt.temp, pt.vdd)
+               - balance_frequency(params, codes["rn"], codes["cs"], pt.temp, pt.vdd))
+    try:
+        err = step_error_pct(index, f_meas, f_mod, step_hz, n_before)
+    except MeasureError as e:
+        raise BenchError(f"step comparison: {e}")
+    np.savetxt(pt.dir / "step.txt", np.column_stack([index, r["block_t"], f_meas, f_mod]),
+               header="index t_s f_transistors_hz f_model_hz")
+    print(f"step_hz = {step_hz:.0f}")
+    print(f"model_err_pct = {err:.2f}")
     print(f"blocks_minutes = {blocks_min:.2f}")
-    print(f"loop_minutes = {figs['loop_minutes']:.2f}")
-    print(f"loop_sim_us = {figs['loop_sim_us']:.1f}")
-    print(f"loop_points = {figs['loop_points']}")
-    print(f"runs = {pt.n}")
+    print(f"loop_minutes = {r['loop_minutes']:.2f}")
+    print(f"loop_sim_us = {r['loop_sim_us']:.2f}")
+    print(f"minutes = {(time.time() - t_start) / 60:.2f}")
 
 
-def bench_stop(corner, temp, vdd, run_dir):
-    """Review case 3: CLK_OUT's last pulse when EN_RING falls, and its first after a restart, with
-    the fall swept over 16 phases of one 64 MHz period (benches/outbuf_stop.sp)."""
-    pt = Point(corner, temp, vdd, run_dir)
+# ---------------------------------------------------------------- STOP
+
+def bench_stop(pt, args):
+    """Review case 3: EN_OUT falls at 16 phases of one 64 MHz period, EN_RING after it; CLK_OUT's last
+    pulse, and its first after a restart (benches/outbuf_stop.sp)."""
     last, first, ro_stop = [], [], []
     for k in range(16):
         toff = 500e-9 + k * 15.625e-9 / 16
-        f = pt.run("benches/outbuf_stop.sp", dict(toff=f"{toff:.6e}"), temp=temp,
+        f = pt.run("benches/outbuf_stop.sp", dict(toff=f"{toff:.6e}"), temp=pt.temp,
                    expect=("last_pct", "first_pct", "ro_stopped_v"), tag=f"stop_k{k}")
         last.append(f["last_pct"])
         first.append(f["first_pct"])
@@ -398,21 +195,61 @@ def bench_stop(corner, temp, vdd, run_dir):
     print(f"runs = {pt.n}")
 
 
+# ---------------------------------------------------------------- D1
+
+D1_FIGURES = ("band_run", "vcntrl_v", "ota_gain_db", "k_i", "freq_mhz", "model_err_pct")
+
+
+def d1_table(out):
+    """Finding D1: the loop at tt, 125 C, 1.14 and 1.26 V, one band either side of calibration's."""
+    runs = {}
+    for vdd in SUPPLY_SWEEP:
+        for step in (-1, 1):
+            cmd = [sys.executable, str(ROOT / "scripts" / "bench.py"), "loop", "--corner", "tt", "--temp", "125",
+                   "--vdd", f"{vdd}", "--band-step", f"{step}",
+                   "--dir", str(ROOT / "build" / "runs" / f"d1_{vdd:g}V_{step:+d}")]
+            runs[(vdd, step)] = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                 text=True)
+    lines = ["<!-- Generated by `make d1` (scripts/bench.py d1); do not edit by hand. -->",
+             "# Finding D1: lock one band either side of calibration's",
+             "",
+             f"The whole transistor loop at tt, 125 C, with the RTL's codes but the band one step faster (-1) "
+             f"or slower (+1), run {time.strftime('%Y-%m-%d')}. Schematic cells.",
+             "",
+             "| VDD | Band step | " + " | ".join(D1_FIGURES) + " | Result |",
+             "|---|---|" + "---|" * len(D1_FIGURES) + "---|"]
+    for (vdd, step), proc in runs.items():
+        text = proc.communicate()[0]
+        figs = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line and not line.startswith("#"))
+        failed = [line for line in text.splitlines() if line.startswith("FAILED")]
+        lines.append(f"| {vdd:g} | {step:+d} | " + " | ".join(figs.get(k, "") for k in D1_FIGURES)
+                     + f" | {failed[0] if failed else 'ran'} |")
+    Path(out).write_text("\n".join(lines) + "\n")
+    print(f"d1 table: {out}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("bench", choices=["loop", "stop"])
+    ap.add_argument("bench", choices=["model", "loop", "stop", "d1"])
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--temp", type=float)
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--band-step", type=int, default=0, help="loop: run one band off calibration's (D1)")
     ap.add_argument("--dir")
     a = ap.parse_args(argv)
+    if a.bench == "d1":
+        d1_table(ROOT / "doc" / "d1.md")
+        return 0
     corner = os.environ.get("SIGNOFF_CORNER") or a.corner or "tt"
     temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else (
         a.temp if a.temp is not None else CORNERS[corner]["temp"])
-    vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else CORNERS[corner]["vdd"]
+    vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else (
+        a.vdd if a.vdd is not None else CORNERS[corner]["vdd"])
     run_dir = os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"{a.bench}_{corner}_{temp:g}"
+    pt = Point(corner, temp, vdd, Path(run_dir).resolve())
     try:
-        {"loop": bench_loop, "stop": bench_stop}[a.bench](corner, temp, vdd, run_dir)
-    except (SpiceError, BenchError) as err:
+        {"model": bench_model, "loop": bench_loop, "stop": bench_stop}[a.bench](pt, a)
+    except (SpiceError, BenchError, loop_run.LoopError, AnalysisError, ParamError) as err:
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")
         return 1

@@ -5,7 +5,7 @@
     python3 scripts/plots.py lock DIR    lock transient from a closed-loop run folder (DIR/loop.dat,
                                          written by `scripts/bench.py loop`)
 
-Output: docs/plots/ring_tuning.png, docs/plots/lock_transient.png.
+Output: doc/plots/ring_tuning.png, doc/plots/lock_transient.png.
 """
 import datetime
 import subprocess
@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from measure import edges  # noqa: E402
 from spice_run import SpiceError, run_deck  # noqa: E402
 
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 
 
 def commit():

@@ -115,7 +115,7 @@ def parse_figures(log_text):
 
 
 def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expect=(),
-             extra_includes=(), timeout_s=None, name=None):
+             extra_includes=(), timeout_s=None, name=None, header_text=None):
     """Run one bench deck; return (figures, log text). Raises SpiceError on any failure.
 
     Under the sign-off (SIGNOFF_HEADER set), the header and netlist are signoff's own; the
@@ -128,7 +128,11 @@ def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expec
     if not deck.exists():
         raise SpiceError(f"bench deck {deck} is missing")
     name = name or deck.stem
-    if os.environ.get("SIGNOFF_HEADER"):
+    if header_text is not None:
+        header_text = header_text.replace("$PDK_ROOT", PDK_ROOT)
+        netlist_path = run_dir / "cells.spice"
+        netlist_path.write_text(leaf_netlist())
+    elif os.environ.get("SIGNOFF_HEADER"):
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist_path = os.environ["SIGNOFF_NETLIST"]
         if temp is not None:
@@ -157,6 +161,12 @@ def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expec
         raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {run_dir / (name + '.log')}")
     bad = [l for l in log.splitlines() if FAILED.search(l)
            and "warning" not in l.lower() and "redefinition" not in l.lower()]
+    # a deck's own `stop when` pauses the run with this message; it then resumes
+    stops = log.count("condition met: stop")
+    if stops:
+        interrupted = [l for l in bad if l.strip() == "tran simulation interrupted"]
+        if len(interrupted) <= stops:
+            bad = [l for l in bad if l not in interrupted]
     if bad:
         raise SpiceError(f"{name}: {bad[0].strip()} (see {run_dir / (name + '.log')})")
     figs = parse_figures(log)

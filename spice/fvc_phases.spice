@@ -6,7 +6,8 @@
 * all-ones state k = 7 is never passed through transiently: K7N = NAND(D4,D8,D16) is clean.
 *   X    = K7N inverted, latched while D2 is high (clocked inverter, transparent in the odd
 *          counts, when D4..D16 are still): high in counts 15 and 0 = the PH2 (reset) region.
-*          EN low forces X high (PH2 on, PH1 and PHS off) and opens the latch's pull-down.
+*          PREB low (EN low, or EN high before the first count 15) forces X high and opens the
+*          latch's pull-down.
 *   PH1  = NOR(X, PH2 delayed), PH2 = X AND NOT(PH1 delayed): >= 1 ns non-overlap both ways
 *          (1.6 ff 125 C .. 5.7 ss -40 C ns), set by an rhigh-MIM RC in each feedback path (no
 *          transistors, almost no power). PH2 is 28-29 ns, PH1 216 ns at 64 MHz.
@@ -14,16 +15,23 @@
 *          edge through one gate; PH1 falls on the same edge through INV, latch and NOR, so PHS
 *          opens 2 gate delays (0.13 ff .. 0.27 ss ns) before PH1, never after. Gating by PH1B
 *          keeps the count-0 ripple state (D2 low, K7N not yet high) out of PHS.
-*   PRE  = NAND(EN, PREB), PREB = NAND(PH1B, PRE): set while EN is low, released by the
-*          first PH1 after EN rises (R6). Nothing flows from it at DC.
-* After EN rises, the first PH1 starts at the next odd count outside k = 7 (at once if EN
-* rises in one), so the first FVC period can be short; PRE keeps VCAP and VH at VREF until
-* that PH1 and falls 0.4-0.8 ns after it.
-* Transistors: 42 (budget 45). Power 1.2-1.6 uW (D2 at 32 MHz drives three gates).
+*   PRE  = NOT REL, PREB = NOT PRE. ENLB is high while EN is low and is pulled low in the
+*          first even count after EN rises (D2 low), so an EN that rises in count 15 is not
+*          seen until count 0. REL is pulled high in count 15 (D2 high, k = 7) once ENLB is
+*          low, and pulled low by ENLB high; a weak keeper holds it in between. PREB low
+*          forces X high (PH2 on, PH1 and PHS off).
+* After EN rises, PRE falls on D2's rise in the next count 15 entered with EN high, within
+* 0.1 ns of where PH1 falls in steady state, so VCAP charges on C_L alone for the same two ring
+* cycles before the first PH1 as before every other one. Nothing flows at DC (the keeper only
+* fights the release and EN's fall).
+* Transistors: 47 (budget 45). The two over it buffer PREB: PREB is not the keeper's node, so
+* VCAP's swing, coupled through the gate of fvc_core's IIN switch, cannot move it.
+* Power 1.3-1.7 uW.
 * Sizes: L = 0.13 um everywhere (speed, small gate charge); logic NMOS 0.3 um, PMOS 0.6 um
 * (PMOS ~2x weaker); stacks of three get wider devices so that no edge is much slower.
 .subckt fvc_phases VDD VSS EN D2 D4 D8 D16 PH1 PH1B PH2 PH2B PHS PHSB PRE PREB
-* --- D2 inverted, for the latch's PMOS clock: fast, so the PMOS side closes before D4 moves
+* --- D2 inverted, for the latch's PMOS clock and PRE's release: fast, so the PMOS side
+* closes before D4 moves
 XMI1P D2B D2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMI1N D2B D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * --- K7N = NAND3(D4, D8, D16): clean (k = 7 is never a ripple transient)
@@ -39,10 +47,10 @@ XMK3N nk2 D16 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMXP1 px1 K7N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMXP2 X D2B px1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMXN1 X D2 nx1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMXN2 nx1 EN nx2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMXN2 nx1 PREB nx2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMXN3 nx2 K7N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* EN low: X forced high (its pull-down is opened by XMXN2)
-XMXE X EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* PREB low: X forced high (its pull-down is opened by XMXN2)
+XMXE X PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * --- PH1 = NOR2(X, PH2D); drives the PH1 TG's NMOS gate and PH1B
 XMP1P1 pp1 PH2D VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMP1P2 PH1 X pp1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
@@ -80,13 +88,28 @@ XMS3N PHS PH1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * the TG's PMOS half opens within ~0.1 ns of its NMOS half
 XMBSP PHSB PHS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMBSN PHSB PHS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* --- PRE latch: PRE = NAND2(EN, PREB), PREB = NAND2(PH1B, PRE)
-XMR1P PRE EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMR2P PRE PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMR1N PRE EN nr1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMR2N nr1 PREB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMQ1P PREB PH1B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMQ2P PREB PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMQ1N PREB PH1B nq1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMQ2N nq1 PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* --- ENLB: EN low sets it (static); EN high clears it only while D2 is low. The clock device
+* sits next to ENLB, so EN rising while D2 is high shares no charge onto it; it then floats
+* high until the next ring edge (the ring restarts with EN, so at most a ring cycle).
+XMEP ENLB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMEN1 ENLB D2B ne1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMEN2 ne1 EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* --- REL: stack of ENLB, K7N, D2B pulls it high in count 15 (clock device next to REL);
+* ENLB high pulls it low. The stack and the pull-down share the gate ENLB, so they never
+* fight; the stack is 1 um so that PRE falls with PH1's steady-state fall (within 0.1 ns).
+XMQ1P pq1 ENLB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMQ2P pq2 K7N pq1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMQ3P REL D2B pq2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMQN REL ENLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* keeper: REL is driven only at the edges (count 15, EN falling) and must hold through
+* standby and run; W/L 0.15 against the stack's ~2.5, so the release wins at every corner
+XMKP REL PRE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMKN REL PRE VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+* PRE = INV(REL): ~10 fF (IIN steering, dump and precharge switches of fvc_core)
+XMRP PRE REL VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMRN PRE REL VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+* PREB = INV(PRE): the IIN TG's NMOS in fvc_core and X's forcing devices (~8 fF); sized
+* for 30 fF so that a load on VCAP's side of fvc_core still sees an edge under 0.3 ns
+XMBP PREB PRE VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMBN PREB PRE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends fvc_phases

@@ -1,8 +1,10 @@
 * outbuf: clock-gated, tapered output buffer of Nowvane: OUT = IN and ENO, into 100 fF (CLK_OUT route and pad)
-* Ports: VDD VSS EN IN OUT. ENO is EN through a latch that is transparent only while IN is low (a
-* clock-gating latch), so the enable the output sees changes only while the clock is low: when EN falls,
-* a high pulse in progress completes and OUT stays low; when EN rises, OUT starts with a whole pulse.
-* EN low (ring stopped, IN low) forces OUT low; no static current.
+* Ports: VDD VSS EN IN OUT. EN is the top level's EN_OUT, which the logic raises a reference cycle after
+* EN_RING rises and drops a reference cycle before EN_RING falls, so IN runs on either side of each EN edge. ENO is EN
+* through a latch that is transparent only while IN is low (a clock-gating latch), so the enable the
+* output sees changes only while the clock is low: when EN falls, a high pulse in progress completes and
+* OUT stays low; when EN rises, OUT starts with a whole pulse. EN low holds OUT low whether IN runs or
+* not; no static current once IN stops.
 * Taper: RO's inverter (about 10 fF of drive) -> NAND2 (about 4 fF on IN) -> inverter (13 fF of input)
 * -> 100 fF: an effort of about 3 and 8 a stage, edges near 150 ps at tt; the latch adds ~1.5 fF on IN.
 .subckt outbuf VDD VSS EN IN OUT

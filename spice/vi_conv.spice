@@ -9,7 +9,7 @@
 * amplifier's gate current; the coarse ones carry the fine string's 9 nA, which moves beta by less
 * than 0.1 of a fine step. The loop forces V(SENSE) = V_REF, so I_REF = V_REF/(R_P + beta*R_N).
 * (A first cut selected 256 taps through a 272-switch Kelvin tree: 528 devices that tripled the
-* closed loop's simulation time; docs/failures.md F21.)
+* closed loop's simulation time; failure note F21.)
 * TC1 cancels at beta*R_N/R_P = 170/2300 = 0.074; R_N/R_P = 0.147 puts it near mid code. With the
 * transistors' own drift the zero-slope code (0/85 C) came out at 148 (tt), 136 (ss, wcs) and 162
 * (ff, bcs); the slope moves ~1.2 ppm/C a code and spans -190..+120 ppm/C over 0..255.

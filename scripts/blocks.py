@@ -1,0 +1,545 @@
+#!/usr/bin/env python3
+"""Block measurements of one corner point for the loop model: the ring's tuning per band, the OTA,
+the balance bench (V-I converter, FVC and OTA), the standby droop and the V-I converter's start-up.
+
+    python3 scripts/blocks.py --corner tt [--temp 27] [--dir RUN_FOLDER] [--out data.json]
+
+Prints every figure as `name = value` and writes the measured data set (the input of model/fit.py)
+as JSON. Any failed run, measure or guard ends with a non-zero exit and a one-line reason.
+"""
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from measure import edges  # noqa: E402
+from model.loop import Curve, poly_in_temp  # noqa: E402
+from spice_run import CORNERS, SpiceError, run_deck  # noqa: E402
+
+N_DIV = 16                # ring cycles per FVC period
+F_TARGET = 64e6           # Hz
+T_FVC = N_DIV / F_TARGET  # 250 ns
+C_F = 7e-12               # the OTA's integrating capacitor (spice/ota.spice), with the pass gate's share
+PASS_GATE_C = 0.6e-12     # the ring's pass PMOS seen from V_CNTRL (spice/ota.spice)
+A_SHARE = 1 / 3           # a = C_L/(C_L + C_S): fvc_core's C_L ~ 1 pF against C_S ~ 2 pF
+CS_CODES = 128
+CS_BASE = 1.495e-12       # fvc_core's C_S at code 0 with its parasitics (fvc_core bench, tt: 1.498 pF)
+CS_STEP = 9.37e-15        # one C_S code (fvc_core bench, tt)
+RN_CODES = 256
+TC_TEMPS = (0.0, 85.0)    # architecture section 5: symmetric about 42.5 C, the range's centre
+TRIM_TEMP = 27.0
+RING_TEMPS = (-40.0, 27.0, 125.0)
+
+# first guesses of the balance frequency: the tt trim (R_N 152, C_S 54 at 64.116 MHz), R_N/R_P of
+# vi_conv, I_FVC's own slopes at R_N codes 0 and 255, and the kit's corners of rppd, rhigh and MIM
+F_TT_TRIM = (64.116e6, 152, 54)
+RN_RATIO = 17e3 / 116e3
+SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6
+PASSIVES = {"typ": (1.0, 1.0, 1.0), "wcs": (1.1, 1.25, 1.1), "bcs": (0.9, 0.75, 0.9)}  # rppd, rhigh, MIM
+
+# balance runs for the law: R_N codes 0 and 255 at the trim temperatures and 27 C, a second C_S
+# code at 27 C, and a middle R_N code at 27 C, since I_FVC is not quite linear in 1/beta (0.4% at
+# mid code at tt)
+CS_MID = 64
+BALANCE_POINTS = [(TRIM_TEMP, 0, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_TEMP, 0, CS_MID + 40),
+                  (TRIM_TEMP, 128, CS_MID),
+                  (TC_TEMPS[0], 0, CS_MID), (TC_TEMPS[0], 255, CS_MID),
+                  (TC_TEMPS[1], 0, CS_MID), (TC_TEMPS[1], 255, CS_MID)]
+
+# balance guards
+BAL_START = 12e-6         # clock start after EN rises: the V-I converter starts in 6 to 10 us (D6)
+BAL_PERIODS = 10          # FVC periods of a first run; V_H's error shrinks about 0.4 a period
+BAL_MORE = 4              # periods added to each rerun of an unsettled run
+BAL_TRIES = 3
+SENSE_TOL = 1e-3          # SENSE within 1 mV of VREF
+OTA_LINEAR = 30e-9        # |I_OTA| where its correction I/G_m (10 mV) is within 1% of linear
+VH_STEP_TOL = 0.25e-3     # V_H moves less than this from one period to the next (0.04% of F)
+RATIO_RANGE = (0.15, 0.7)
+RATIO_SPREAD = 0.15
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(msg):
+    print(f"# {msg}", file=sys.stderr, flush=True)
+
+
+class Point:
+    """One corner and temperature, with its own run folder (benches share no results)."""
+
+    def __init__(self, corner, temp, vdd, run_dir):
+        self.corner, self.temp, self.vdd = corner, temp, vdd
+        self.dir = Path(run_dir)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.n = 0
+        self.last_log = ""        # ngspice's log of the latest run
+        self.en_start = set()     # R_N codes whose balance runs start from EN rising
+
+    def run(self, deck, params=None, temp=None, includes=(), expect=(), tag=None, vdd=None):
+        self.n += 1
+        name = f"{self.n:02d}_{tag or Path(deck).stem}"
+        figs, self.last_log = run_deck(deck, self.dir, self.corner, temp=self.temp if temp is None else temp,
+                                       vdd=vdd or self.vdd,
+                                       params=params, expect=expect, extra_includes=includes, name=name)
+        return figs
+
+    def codes_file(self, band=None, rn=None, cs=None, name="codes"):
+        """Static sources for the digital inputs of the analog top (as the logic drives them)."""
+        lines = [f"* codes written by scripts/blocks.py: band={band} rn={rn} cs={cs}"]
+        v = "{vdd}"
+        if band is not None:
+            for i in range(2):
+                lines.append(f"Vband{i} band{i} 0 {v if (band >> i) & 1 else 0}")
+        if rn is not None:
+            k, j = divmod(rn, 16)
+            for i in range(16):
+                lines.append(f"Vrnc{i} rnc{i} 0 {v if i == k else 0}")
+                lines.append(f"Vrnf{i} rnf{i} 0 {v if i == j else 0}")
+        if cs is not None:
+            for i in range(7):
+                lines.append(f"Vcs{i} cs{i} 0 {v if (cs >> i) & 1 else 0}")
+        p = self.dir / f"{name}_b{band}_rn{rn}_cs{cs}.spice"
+        p.write_text("\n".join(lines) + "\n")
+        return p
+
+
+# ---------------------------------------------------------------- RING
+
+def ring_freq(pt, band, vc, temp):
+    f = pt.run("benches/ring_tune.sp", dict(vc=vc, b0=band & 1, b1=(band >> 1) & 1), temp=temp,
+               expect=("f_mhz",), tag=f"ring_b{band}_{vc:.3f}_{temp:g}C")
+    return f["f_mhz"] * 1e6
+
+
+def lock_voltage(pt, band, f_goal, temp):
+    """V_CNTRL where the ring runs f_goal at this temperature, and |K_vco| there (secant search)."""
+    v0, v1 = pt.vdd / 2 - 0.05, pt.vdd / 2 + 0.05
+    f0, f1 = ring_freq(pt, band, v0, temp), ring_freq(pt, band, v1, temp)
+    for _ in range(4):
+        if f1 == f0:
+            raise BenchError("the ring's frequency does not move with V_CNTRL")
+        v2 = v1 + (f_goal - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.1), pt.vdd - 0.1)
+        f2 = ring_freq(pt, band, v2, temp)
+        v0, f0, v1, f1 = v1, f1, v2, f2
+        if abs(f2 / f_goal - 1) < 0.002:
+            break
+    kvco = abs((f1 - f0) / (v1 - v0))
+    return v1, kvco
+
+
+RING_LEVELS = (-0.15, -0.075, 0.0, 0.075, 0.15, 0.2)   # V_CNTRL about VPRE
+RING_FIRST, RING_STAIR = 200e-9, 150e-9
+RING_SETTLE = 50e-9
+
+
+def ring_levels(vdd):
+    return [round(vdd / 2 + d, 4) for d in RING_LEVELS]
+
+
+def ring_tuning(pt, band, temp):
+    """Frequency at each V_CNTRL level of benches/ring_grid.sp for one band, and the ring's lag
+    after the steps: the area between the normalised step response of frequency and 1."""
+    levels = ring_levels(pt.vdd)
+    tstop = RING_FIRST + (len(levels) - 1) * RING_STAIR
+    params = {f"v{k + 1}": f"{v:.4f}" for k, v in enumerate(levels)}
+    params.update(tfirst=f"{RING_FIRST:.4e}", tstair=f"{RING_STAIR:.4e}", tstop=f"{tstop:.4e}",
+                  b0=band & 1, b1=band >> 1)
+    pt.run("benches/ring_grid.sp", params, temp=temp, expect=("grid_tstop_s",), tag=f"ring_b{band}_{temp:g}C")
+    wave = pt.dir / "ring.dat"
+    d = np.loadtxt(wave, skiprows=1)
+    t, ro = d[:, 0], d[:, 1]
+    e = edges(t, ro, pt.vdd / 2)
+    period = np.diff(e)
+    mid = e[1:] - period / 2
+    f_levels, lags = [], []
+    for k in range(len(levels)):
+        start = 0.0 if k == 0 else RING_FIRST + (k - 1) * RING_STAIR
+        end = RING_FIRST + k * RING_STAIR
+        settled = (e[:-1] >= start + RING_SETTLE) & (e[1:] <= end)
+        if settled.sum() < 2:
+            f_levels.append(None)                      # too slow for the level: off the curve
+            continue
+        f_levels.append(float(settled.sum() / period[settled].sum()))
+        if k > 0 and f_levels[k - 1] is not None:
+            w = (mid > start) & (mid < end)
+            y = (1 / period[w] - f_levels[k - 1]) / (f_levels[k] - f_levels[k - 1])
+            lags.append(float(np.sum((1 - y) * period[w])))
+    return f_levels, (float(np.median(lags)) if lags else 0.0)
+
+
+def measure_ring(pt):
+    """All bands at the trim temperature; at the ends of the range the band that calibration will
+    keep (the slowest at or above 64 MHz at VPRE), with the other bands scaled by its ratio, since a
+    band only scales the stages' load."""
+    levels = ring_levels(pt.vdd)
+    at_trim, lags = [], []
+    for band in range(4):
+        f, lag = ring_tuning(pt, band, TRIM_TEMP)
+        at_trim.append(f)
+        lags.append(lag)
+    k_pre = levels.index(round(pt.vdd / 2, 4))
+    fast_enough = [b for b in range(4) if at_trim[b][k_pre] is not None and at_trim[b][k_pre] >= F_TARGET]
+    if not fast_enough:
+        raise BenchError("no band reaches 64 MHz at VPRE: err_range")
+    band = max(fast_enough)
+    f_hz = [[None] * len(RING_TEMPS) for _ in range(4)]
+    it = RING_TEMPS.index(TRIM_TEMP)
+    for b in range(4):
+        f_hz[b][it] = at_trim[b]
+    for temp in RING_TEMPS:
+        if temp == TRIM_TEMP:
+            continue
+        f, lag = ring_tuning(pt, band, temp)
+        lags.append(lag)
+        k = RING_TEMPS.index(temp)
+        for b in range(4):
+            if b == band:
+                f_hz[b][k] = f
+                continue
+            f_hz[b][k] = [None if (x is None or y is None or z is None) else x * y / z
+                          for x, y, z in zip(at_trim[b], f, at_trim[band])]
+    for k, temp in enumerate(RING_TEMPS):
+        print(f"ring_b{band}_{temp:g}c_mhz = " + " ".join("nan" if x is None else f"{x / 1e6:.3f}" for x in f_hz[band][k]))
+    for b in range(4):
+        print(f"ring_b{b}_vpre_mhz = {at_trim[b][k_pre] / 1e6 if at_trim[b][k_pre] else float('nan'):.3f}")
+    print(f"ring_band = {band}")
+    print(f"ring_lag_ns = {np.median(lags) * 1e9:.2f}")
+    return band, dict(temps=list(RING_TEMPS), vcntrl=levels, f_hz=f_hz, lag_s=float(np.median(lags)),
+                      band=band, scaled_bands=[b for b in range(4) if b != band])
+
+
+def ring_lock(ring, band, f_goal, temp):
+    """V_CNTRL where the measured tuning of a band gives f_goal at a temperature, and |K_vco|."""
+    f = np.array([[np.nan if x is None else x for x in c] for c in ring["f_hz"][band]])
+    temps = np.asarray(ring["temps"], float)
+    col = []
+    for k in range(f.shape[1]):
+        ok = np.isfinite(f[:, k])
+        inside = ok.any() and temps[ok].min() - 5 <= temp <= temps[ok].max() + 5
+        col.append(poly_in_temp(temps[ok], f[ok, k], temp) if inside else np.nan)
+    curve = Curve(ring["vcntrl"], col)
+    lo, hi = ring["vcntrl"][0] - 0.2, ring["vcntrl"][-1] + 0.2
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if curve(mid) > f_goal:
+            lo = mid
+        else:
+            hi = mid
+    v = (lo + hi) / 2
+    return v, abs(curve.slope(v))
+
+
+# ---------------------------------------------------------------- OTA, STANDBY, V-I
+
+def ota_gm(pt, temp):
+    f = pt.run("benches/ota_gm.sp", {}, temp=temp, expect=("gm_us",), tag=f"ota_gm_{temp:g}C")
+    return f["gm_us"] * 1e-6
+
+
+def measure_ota(pt):
+    """benches/ota_gm.sp at the ends and the trim temperature: gain against V_CNTRL, offset and
+    C_F (the cell's, from its integration slope, plus the pass gate). Its G_m comes from an ideal
+    bias, so the loop's G_m is taken from the balance runs instead."""
+    gain_temps, gains, gm_ideal = [], [], []
+    c_f = vos = None
+    for temp in RING_TEMPS:
+        f = pt.run("benches/ota_gm.sp", {}, temp=temp,
+                   expect=("gm_us", "vos_mv", "gain_db_0p3", "gain_db_0p6", "gain_db_0p9", "vout_min_v",
+                           "gm_over_cf_per_us"), tag=f"ota_gm_{temp:g}C")
+        points = {0.3: f["gain_db_0p3"], 0.6: f["gain_db_0p6"], 0.9: f["gain_db_0p9"]}
+        v40 = round(f["vout_min_v"], 3)
+        if 0.3 < v40 < 0.9 and v40 not in points:
+            points[v40] = 40.0
+        gain_temps.append(temp)
+        gains.append(points)
+        gm_ideal.append(f["gm_us"] * 1e-6)
+        if temp == TRIM_TEMP:
+            c_f = f["gm_us"] / f["gm_over_cf_per_us"] * 1e-12 + PASS_GATE_C
+            vos = f["vos_mv"] * 1e-3
+        print(f"ota_{temp:g}c_gain_db = " + " ".join(f"{v:g}:{g:.1f}" for v, g in sorted(points.items())))
+    # one V_CNTRL grid for every temperature: each curve interpolated onto the union of points
+    grid = sorted({v for g in gains for v in g})
+    gain_db = [list(np.interp(grid, sorted(g), [g[v] for v in sorted(g)])) for g in gains]
+    print(f"c_f_pf = {c_f * 1e12:.3f}")
+    return dict(gain_temps=gain_temps, gain_vcntrl=grid, gain_db=gain_db, vos_v=vos,
+                gm_ideal_temps=gain_temps, gm_ideal_s=gm_ideal), c_f
+
+
+def measure_standby(pt, vc0):
+    rates = []
+    for temp in RING_TEMPS:
+        f = pt.run("benches/ota_standby.sp", dict(vc0=f"{vc0:.4f}"), temp=temp,
+                   expect=("standby_drift_mv_per_ms",), tag=f"standby_{temp:g}C")
+        rates.append(f["standby_drift_mv_per_ms"])
+        print(f"standby_{temp:g}c_mv_per_ms = {rates[-1]:.3f}")
+    return dict(temps=list(RING_TEMPS), rate=rates)
+
+
+def measure_vi_startup(pt):
+    """Start-up of the V-I converter from EN rising (benches/vi_conv.sp), at the corner's own
+    temperature and at -40 C, the slowest; the longer is kept."""
+    worst = 0.0
+    for temp in sorted({-40.0, pt.temp}):
+        f = pt.run("benches/vi_conv.sp", {}, temp=temp, expect=("t_start_us", "i_fvc_ua"), tag=f"vi_{temp:g}C")
+        print(f"vi_startup_{temp:g}c_us = {f['t_start_us']:.3f}")
+        worst = max(worst, f["t_start_us"] * 1e-6)
+    return worst
+
+
+# ---------------------------------------------------------------- BALANCE
+
+class Unsettled(BenchError):
+    pass
+
+
+def period_averages(t, y, t_fvc):
+    n = int(t[-1] / t_fvc + 1e-9)
+    out = []
+    for k in range(n):
+        w = (t >= k * t_fvc) & (t <= (k + 1) * t_fvc)
+        tw = t[w]
+        out.append(float(np.trapezoid(y[w], tw) / (tw[-1] - tw[0])))
+    return np.array(out)
+
+
+def settle_check(t, vh, vref, sense, iota, f_clk):
+    """Guards of a balance run (review finding D6), on its waveform. Returns the per-period figures,
+    or raises Unsettled with the guard that failed.
+
+    Settled means: SENSE within SENSE_TOL of VREF over the last period, V_H moving less than
+    VH_STEP_TOL over the last period, and |I_OTA| within OTA_LINEAR. Where the last steps still
+    decay geometrically (two ratios within RATIO_RANGE and within RATIO_SPREAD of each other), the
+    remaining tail is added to the last period's V_H."""
+    t_fvc = N_DIV / f_clk
+    vh_p = period_averages(t, vh, t_fvc)
+    if len(vh_p) < 5:
+        raise Unsettled(f"only {len(vh_p)} whole FVC periods")
+    sense_err = period_averages(t, sense - vref, t_fvc)[-1]
+    i_p = period_averages(t, iota, t_fvc)
+    vref_p = period_averages(t, vref, t_fvc)
+    steps = np.diff(vh_p)
+    if abs(sense_err) > SENSE_TOL:
+        raise Unsettled(f"SENSE is {sense_err * 1e3:.2f} mV from VREF: the V-I converter has not settled")
+    if abs(steps[-1]) > VH_STEP_TOL:
+        raise Unsettled(f"V_H moved {steps[-1] * 1e3:.3f} mV over the last period")
+    if abs(i_p[-1]) > OTA_LINEAR:
+        raise Unsettled(f"the OTA's current {i_p[-1] * 1e9:.1f} nA is outside its linear range")
+    # the remaining tail of a geometric settling; none where the steps are down in the noise
+    r1 = steps[-1] / steps[-2] if steps[-2] != 0 else 0.0
+    r0 = steps[-2] / steps[-3] if steps[-3] != 0 else 0.0
+    geometric = (RATIO_RANGE[0] <= r1 <= RATIO_RANGE[1] and RATIO_RANGE[0] <= r0 <= RATIO_RANGE[1]
+                 and abs(r1 - r0) <= RATIO_SPREAD)
+    tail = steps[-1] * r1 / (1 - r1) if geometric else 0.0
+    return dict(vh_p=vh_p, i_p=i_p, vref_p=vref_p, vh_inf=vh_p[-1] + tail, tail=tail,
+                ratio=(r0 + r1) / 2 if geometric else None, sense_err=sense_err)
+
+
+def held_samples(t, vh, f_clk):
+    """V_H just before each PHS sample (count 13.5 of every period): the value taken a period earlier."""
+    tr = 1 / f_clk
+    t_fvc = N_DIV * tr
+    n = int(t[-1] / t_fvc)
+    return np.interp([k * t_fvc + 13.5 * tr for k in range(n)], t, vh)
+
+
+def in_situ_gm(vh_p, i_p):
+    """G_m from the OTA's current against V_H while V_H settles (the V-I converter's own bias)."""
+    w = np.abs(i_p) < 100e-9
+    w[:2] = False
+    if w.sum() < 3 or np.ptp(vh_p[w]) < 2e-3:
+        return None
+    return float(-np.polyfit(vh_p[w], i_p[w], 1)[0])
+
+
+def read_wave(path):
+    d = np.loadtxt(path, skiprows=1)
+    return d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
+
+
+def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
+    """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn (the
+    ring's lock voltage at this temperature and supply), read once the guards of settle_check()
+    pass. A run whose V-I converter has not started is rerun from EN rising (and that R_N code
+    starts from EN from then on); one whose OTA is out of its linear range is rerun nearer balance;
+    one still settling is rerun longer; at most BAL_TRIES runs in all. The OTA's remaining current is corrected with the G_m that the run
+    itself shows while V_H settles, else with gm."""
+    periods = BAL_PERIODS
+    enstart = int(rn in pt.en_start)
+    codes = pt.codes_file(rn=rn, cs=cs, name="bal")
+    last = None
+    for attempt in range(BAL_TRIES):
+        tr = 1 / f_clk
+        t_fvc = N_DIV * tr
+        t_clk = BAL_START if enstart else 0.0
+        tstop = t_clk + periods * t_fvc
+        p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=enstart, tclk=f"{t_clk:.4e}",
+                 t1=f"{tstop - t_fvc:.6e}", t2=f"{tstop:.6e}", tstop=f"{tstop:.6e}")
+        tag = f"bal_rn{rn}_cs{cs}_{temp:g}C" + (f"_{vdd:g}V" if vdd else "") + (f"_try{attempt}" if attempt else "")
+        f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd,
+                   expect=("vh_v", "vref_v", "iout_na"), tag=tag)
+        wave = pt.dir / f"{pt.n:02d}_{tag}.dat"
+        os.replace(pt.dir / "balance.dat", wave)
+        t, vh, vref, sense, iota = read_wave(wave)
+        clocked = t >= t_clk
+        t, vh, vref, sense, iota = t[clocked] - t_clk, vh[clocked], vref[clocked], sense[clocked], iota[clocked]
+        try:
+            s = settle_check(t, vh, vref, sense, iota, f_clk)
+        except Unsettled as err:
+            last = err
+            log(f"{tag}: {err}")
+            vh_p = period_averages(t, vh, t_fvc)
+            vref_p = period_averages(t, vref, t_fvc)
+            i_p = period_averages(t, iota, t_fvc)
+            if abs(np.mean(sense[t >= t[-1] - t_fvc] - vref[t >= t[-1] - t_fvc])) > SENSE_TOL:
+                enstart = 1
+                pt.en_start.add(rn)
+            elif abs(i_p[-1]) > OTA_LINEAR:
+                # move the clock to where V_H would sit at VREF: V_H is linear in the period
+                f_clk = f_clk * vh_p[-1] / vref_p[-1]
+            else:
+                periods += BAL_MORE
+            continue
+        g = in_situ_gm(s["vh_p"], s["i_p"]) or gm
+        if g is None:
+            raise BenchError(f"{tag}: V_H settled too little to give G_m, and none was given")
+        vh_bal = s["vh_p"][-1] + s["i_p"][-1] / g
+        f_bal = f_clk * s["vh_inf"] / vh_bal
+        held = held_samples(t, vh, f_clk)
+        err = held[1:] - s["vh_inf"]
+        decay = [err[k + 1] / err[k] for k in range(len(err) - 1) if abs(err[k]) > 1e-3]
+        return f_bal, dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=vh_bal, i_last=s["i_p"][-1], gm=g,
+                           gm_in_situ=in_situ_gm(s["vh_p"], s["i_p"]), tail=s["tail"],
+                           a=float(np.median(decay)) if decay else None, first_sample=float(held[1]),
+                           vref=float(s["vref_p"][-1]), periods=periods, enstart=enstart,
+                           sense_err=s["sense_err"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"])
+    raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
+
+
+def cs_for(f_bal, cs, f_goal=F_TARGET):
+    """The C_S code that moves a balance frequency f_bal (at code cs) to f_goal: 1/F is linear in C_S."""
+    c_eff = CS_BASE + cs * CS_STEP
+    return (c_eff * f_bal / f_goal - CS_BASE) / CS_STEP
+
+
+def balance_guess(corner, rn, cs, temp):
+    """A first clock for a balance run from the tt trim and the kit's passive corners."""
+    k_rppd, k_rhigh, k_cap = PASSIVES[CORNERS[corner]["res"]]
+    f_ref, rn_ref, cs_ref = F_TT_TRIM
+    ratio = RN_RATIO * k_rhigh / k_rppd
+    base = CS_BASE / CS_STEP
+    f = f_ref / (k_rppd * k_cap) * (base + cs_ref) / (base + cs) * (1 + ratio * rn_ref / 256) / (1 + ratio * rn / 256)
+    slope = SLOPE_RN0 + (SLOPE_RN255 - SLOPE_RN0) * rn / 255
+    return f * (1 + slope * (temp - TRIM_TEMP))
+
+
+def measure_balance(pt, ring, band):
+    entries, runs = [], []
+    scale = 1.0
+    for temp, rn, cs in BALANCE_POINTS:
+        guess = balance_guess(pt.corner, rn, cs, temp) * scale
+        vcn, _ = ring_lock(ring, band, guess, temp)
+        f_bal, info = balance(pt, rn, cs, temp, None, vcn, f_clk=guess)
+        scale *= f_bal / guess
+        entries.append(dict(temp=temp, rn=rn, cs=cs, vdd=pt.vdd, vcntrl=round(vcn, 4), f_bal_hz=f_bal))
+        runs.append(info)
+        print(f"bal_rn{rn}_cs{cs}_{temp:g}c_mhz = {f_bal / 1e6:.5f}")
+        log(f"balance R_N {rn} C_S {cs} {temp:g} C: {f_bal / 1e6:.4f} MHz at V_CNTRL {vcn:.3f} V, "
+            f"{info['periods']} periods, G_m {info['gm'] * 1e6:.2f} uS, a {info['a']}, "
+            f"tail {info['tail'] * 1e3:.3f} mV, start from {'EN' if info['enstart'] else 'op'}")
+    return entries, runs
+
+
+# ---------------------------------------------------------------- ONE CORNER
+
+def measure_corner(corner, temp, vdd, run_dir):
+    """The measured data set of one corner point, as model/fit.py takes it."""
+    pt = Point(corner, temp, vdd, run_dir)
+    t0 = time.time()
+    band, ring = measure_ring(pt)
+    t_ring = time.time()
+    ota, c_f = measure_ota(pt)
+    v_lock27, _ = ring_lock(ring, band, F_TARGET, TRIM_TEMP)
+    droop = measure_standby(pt, v_lock27)
+    vi_startup = measure_vi_startup(pt)
+    t_small = time.time()
+    entries, runs = measure_balance(pt, ring, band)
+    t_bal = time.time()
+
+    # the OTA's G_m with its own bias, from the settling of each balance run
+    gm_by_temp = {}
+    for e, r in zip(entries, runs):
+        if r["gm_in_situ"]:
+            gm_by_temp.setdefault(e["temp"], []).append(r["gm_in_situ"])
+    gm_temps = sorted(gm_by_temp)
+    if len(gm_temps) < 2:
+        raise BenchError("the balance runs gave G_m at fewer than two temperatures")
+    ota["temps"] = gm_temps
+    ota["gm_s"] = [float(np.median(gm_by_temp[T])) for T in gm_temps]
+    ota["isat_a"] = None
+    decays = [r["a"] for r in runs if r["a"] is not None]
+    if not decays:
+        raise BenchError("no balance run settled from a kick large enough to give a")
+    a = float(np.median(decays))
+    kicks = [r["vh_inf"] - r["first_sample"] for r in runs]
+    data = {
+        "corner": corner, "vdd": vdd, "temp": temp,
+        "ring": ring,
+        "ota": ota,
+        "balance": entries,
+        "c_f": c_f,
+        "a": a,
+        "standby_droop_v_per_s": droop,
+        "pre_kick_v": float(np.median(kicks)),
+        "vi_startup_s": vi_startup,
+        "minutes": dict(ring=(t_ring - t0) / 60, small=(t_small - t_ring) / 60, balance=(t_bal - t_small) / 60,
+                        total=(t_bal - t0) / 60),
+        "runs": pt.n,
+    }
+    for T, g in zip(ota["temps"], ota["gm_s"]):
+        print(f"gm_{T:g}c_us = {g * 1e6:.3f}")
+    print(f"a = {a:.4f}")
+    print(f"pre_kick_mv = {data['pre_kick_v'] * 1e3:.2f}")
+    print(f"vi_startup_us = {vi_startup * 1e6:.2f}")
+    for k, v in data["minutes"].items():
+        print(f"minutes_{k} = {v:.2f}")
+    print(f"runs = {pt.n}")
+    return data
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", choices=sorted(CORNERS))
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--dir")
+    ap.add_argument("--out")
+    a = ap.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER") or a.corner or "tt"
+    temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else (
+        a.temp if a.temp is not None else CORNERS[corner]["temp"])
+    vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else CORNERS[corner]["vdd"]
+    run_dir = os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"blocks_{corner}"
+    try:
+        data = measure_corner(corner, temp, vdd, run_dir)
+    except (SpiceError, BenchError) as err:
+        print(f"blocks failed at {corner}: {err}", file=sys.stderr)
+        print(f"FAILED: {err}")
+        return 1
+    out = Path(a.out or Path(run_dir) / "blocks.json")
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    log(f"measured data in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

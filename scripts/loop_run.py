@@ -1,0 +1,112 @@
+import re
+import sys
+import time
+
+import numpy as np
+
+from measure import duty, edges, frequency, spur_dbc
+from measure.frequency import MeasureError
+from measure.step import period_frequencies
+from spice_run import SpiceError
+
+N_DIV = 16
+F_TARGET = 64e6
+
+# nets of benches/loop_op.sp that are ports of the top level, driven by the loop deck's own sources
+PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
+    | {f"cs{i}" for i in range(7)}
+OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def log(msg):
+    print(f"# {msg}", file=sys.stderr, flush=True)
+
+
+def initial_conditions(pt, rn, cs, vc0):
+    """Operating point of the analog core (benches/loop_op.sp) as initial conditions of the deck."""
+    codes = pt.codes_file(rn=rn, cs=cs, name="op")
+    pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
+           tag="loop_op")
+    lines = ["* initial conditions written by scripts/loop_run.py from benches/loop_op.sp"]
+    for line in pt.last_log.splitlines():
+        m = OP_LINE.match(line.strip())
+        if m and m.group(1) not in PORT_NETS:
+            lines.append(f".ic v(xdut.{m.group(1)})={m.group(2)}")
+    if len(lines) < 100:
+        raise LoopError(f"the analog core's operating point gave only {len(lines) - 1} node voltages")
+    ic = pt.dir / "loop_ic.spice"
+    ic.write_text("\n".join(lines) + "\n")
+    return ic
+
+
+def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
+    """The whole transistor deck: settle from vc0, measure over [t_meas, step], then a C_S step.
+
+    Returns the figures of the settled loop and the step response per FVC period.
+    """
+    ic = initial_conditions(pt, rn, cs, vc0)
+    codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
+    params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
+                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}")
+    for i in range(7):
+        params[f"cs{i}_after"] = f"{pt.vdd if (cs_after >> i) & 1 else 0}"
+    t0 = time.time()
+    try:
+        figs = pt.run("benches/loop.sp", dict(params, chgtol="1e-14"),
+                      includes=["spice/nowvane.spice", codes, ic], expect=("t_step_s",), tag="loop")
+    except SpiceError as err:
+        # ngspice's default charge tolerance stopped some -40 C runs (failure note F32); a run
+        # that stops so is run once more with it 100 times tighter, at about 1.6 times the cost
+        if "timestep too small" not in str(err).lower():
+            raise
+        log(f"closed loop stopped ({err}); again with chgtol = 1e-16")
+        figs = pt.run("benches/loop.sp", dict(params, chgtol="1e-16"),
+                      includes=["spice/nowvane.spice", codes, ic], expect=("t_step_s",), tag="loop_tight")
+    r = analyse(pt, figs["t_step_s"], t_meas, t_step + t_after)
+    r["loop_minutes"] = (time.time() - t0) / 60
+    return r
+
+
+def analyse(pt, t_s, t_meas, t_stop):
+    """Figures of the settled loop and the step's response per FVC period, from the deck's waveform."""
+    data = pt.dir / "loop.dat"
+    if not data.exists():
+        raise LoopError("the closed loop wrote no waveform")
+    d = np.loadtxt(data, skiprows=1)
+    t, clk, ivdd, vcn, cdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
+    if not t_meas < t_s < t_meas + (t_stop - t_meas) / 2:
+        raise LoopError(f"the C_S step came at {t_s * 1e6:.3f} us")
+    if t[-1] < t_stop * 0.999:
+        raise LoopError(f"the closed loop stopped at {t[-1] * 1e6:.3f} us")
+    vth = pt.vdd / 2
+    try:
+        f_all = frequency(t, clk, vth, t_from=t_meas, t_to=t_s)
+        f_a = frequency(t, clk, vth, t_from=t_meas, t_to=(t_meas + t_s) / 2)
+        f_b = frequency(t, clk, vth, t_from=(t_meas + t_s) / 2, t_to=t_s)
+        dc = duty(t, clk, vth, t_from=t_meas, t_to=t_s)
+        e = edges(t, clk, vth)
+        spur = spur_dbc(e[(e >= t_meas) & (e <= t_s)], f_all / N_DIV)
+        f_div = frequency(t, cdiv, vth, t_from=t_meas, t_to=t_s)
+        index, t_block, f_block = period_frequencies(e, t_s, N_DIV)
+    except MeasureError as err:
+        raise LoopError(f"closed loop: {err}")
+    # every CLK_DIV period of the window holds exactly 16 CLK_OUT cycles (failure note F33)
+    e_div = edges(t, cdiv, vth)
+    e_div = e_div[(e_div >= t_meas) & (e_div <= t_s)]
+    counts = [int(((e > a) & (e <= b)).sum()) for a, b in zip(e_div[:-1], e_div[1:])]
+    if not counts or any(c != N_DIV for c in counts):
+        raise LoopError(f"CLK_OUT cycles per CLK_DIV period in the window: {counts}")
+    w = (t >= t_meas) & (t <= t_s)
+    # supply power over whole FVC periods of the window
+    n_per = int((t_s - t_meas) * f_all / N_DIV)
+    t_end = t_meas + n_per * N_DIV / f_all
+    sel = (t >= t_meas) & (t <= t_end)
+    p_uw = -np.trapezoid(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * pt.vdd * 1e6
+    return dict(freq_mhz=f_all / 1e6, drift_pct=(f_b / f_a - 1) * 100, vcntrl_v=float(np.mean(vcn[w])),
+                spur_4mhz_dbc=spur, power_uw=p_uw, duty_pct=dc * 100, div_ratio=f_all / f_div,
+                loop_sim_us=t_stop * 1e6, t_step_s=t_s,
+                block_index=index, block_t=t_block, block_f=f_block)

@@ -1,0 +1,296 @@
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from model import LoopModel, ParamError, balance_frequency, fit, load_params, save_params
+from model.analysis import dynamics, locked_model, step_response
+from model.defaults import TT_DATA, default_params
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+
+def linear_params(gm=3e-6, kvco=220e6, a=0.41):
+    """The tt set with a linear ring, a linear OTA of unlimited gain, and the equations' own timing."""
+    p = default_params()
+    p["ring"]["vcntrl"] = [0.3, 0.9]
+    p["ring"]["f_hz"] = [[[64e6 + kvco * (0.63 - v) for v in (0.3, 0.9)] for _ in p["ring"]["temps"]]
+                         for _ in range(4)]
+    p["ota"]["gm_s"] = [gm] * len(p["ota"]["temps"])
+    p["ota"]["isat_a"] = 1e-4
+    p["ota"]["gain_db"] = [[200.0] * len(p["ota"]["gain_vcntrl"]) for _ in p["ota"]["gain_temps"]] \
+        if "gain_temps" in p["ota"] else [200.0] * len(p["ota"]["gain_vcntrl"])
+    p["a"] = a
+    p["sample_phase"] = 1.0
+    p["delay"] = 0.0
+    return p
+
+
+def start_run(m, band=1, rn=152, cs=54, t=0.0):
+    """The sequencer's off -> run steps, 10 us apart."""
+    m.set_inputs(en_vi=1, band=band, rn=rn, cs=cs)
+    m.advance_to(t + 10e-6)
+    m.set_inputs(en_amp=1, preset=1)
+    m.advance_to(t + 20e-6)
+    m.set_inputs(en_ring=1, preset=0)
+
+
+# ---------------------------------------------------------------- KNOWN ANSWERS
+
+def test_step_matches_closed_form_of_linear_loop():
+    p = linear_params()
+    cs = 54
+    m = locked_model(p, 1, 152, cs, 27.0)
+    f0 = m.f_ring_hz
+    f_bal0 = m.f_bal_hz
+    m.set_inputs(cs=cs + 1)
+    f_bal1 = m.f_bal_hz
+    n = 40
+    for _ in range(n):
+        m._step_running(m.f_ring(m.vcntrl_v))
+    f = np.array([x[1] for x in m.trace[-n:]])
+
+    period = 16 / f_bal0
+    ki = 3e-6 * period / p["c_f"] * 220e6 * 0.6 / f_bal0
+    a = p["a"]
+    system = signal.dlti([ki * (1 - a)], [1, -(1 + a), a + ki * (1 - a)], dt=1)
+    _, (s,) = signal.dstep(system, n=n)
+    expected = f0 + (f_bal1 - f_bal0) * s[:, 0]
+    assert np.max(np.abs(f - expected)) < 0.02 * abs(f_bal1 - f_bal0)
+    # a response twice as fast would be far outside
+    _, (s2,) = signal.dstep(signal.dlti([2 * ki * (1 - a)], [1, -(1 + a), a + 2 * ki * (1 - a)], dt=1), n=n)
+    assert np.max(np.abs(f - (f0 + (f_bal1 - f_bal0) * s2[:, 0]))) > 0.1 * abs(f_bal1 - f_bal0)
+
+
+def test_locks_at_balance_frequency_from_preset():
+    p = linear_params()
+    m = LoopModel(p, temp_c=27.0)
+    start_run(m)
+    m.advance_to(200e-6)
+    assert m.f_ring_hz == pytest.approx(m.f_bal_hz, rel=1e-5)
+    assert m.f_bal_hz == pytest.approx(balance_frequency(p, 152, 54, 27.0), rel=1e-12)
+
+
+def test_locks_near_balance_with_finite_gain():
+    p = default_params()
+    m = LoopModel(p, temp_c=27.0)
+    start_run(m)
+    m.advance_to(200e-6)
+    assert m.f_ring_hz == pytest.approx(m.f_bal_hz, rel=5e-4)
+    assert 0.3 < m.vcntrl_v < 0.9
+
+
+def test_gm_doubled_moves_bandwidth():
+    low = dynamics(linear_params(gm=2e-6), 1, 152, 54, 27.0)
+    high = dynamics(linear_params(gm=4e-6), 1, 152, 54, 27.0)
+    assert high["ki"] == pytest.approx(2 * low["ki"], rel=1e-6)
+    assert high["bw_hz"] > 1.6 * low["bw_hz"]
+    assert high["pm_deg"] < low["pm_deg"]
+
+
+def test_bandwidth_of_architecture_figures():
+    # K_I 0.19 with a = 1/3 and the equations' timing: 206 kHz, 69 degrees
+    gm = 0.19 / ((16 / 64e6) / default_params()["c_f"] * 220e6 * 0.6 / 64e6)
+    p = linear_params(gm=gm, a=1 / 3)
+    d = dynamics(p, 1, 0, 0, 27.0)
+    p["balance_law"]["r0"] = [x * d["f_bal_hz"] / 64e6 for x in p["balance_law"]["r0"]]
+    p["balance_law"]["r1"] = [x * d["f_bal_hz"] / 64e6 for x in p["balance_law"]["r1"]]
+    d = dynamics(p, 1, 0, 0, 27.0)
+    assert d["ki"] == pytest.approx(0.19, rel=0.01)
+    assert d["bw_hz"] == pytest.approx(206e3, rel=0.03)
+    assert d["pm_deg"] == pytest.approx(69, abs=1.5)
+
+
+def test_step_response_settles_to_new_balance():
+    p = default_params()
+    t, f, f0 = step_response(p, 1, 152, 54, 27.0, step=8, span_s=20e-6)
+    target = balance_frequency(p, 152, 62, 27.0)
+    assert f0 > target
+    assert f[-1] == pytest.approx(target, rel=5e-4)
+
+
+# ---------------------------------------------------------------- MODES
+
+def test_ring_stopped_and_output_gate():
+    m = LoopModel(default_params(), temp_c=27.0)
+    start_run(m)
+    m.advance_to(60e-6)
+    assert m.f_ring_hz > 0 and m.f_div_hz == pytest.approx(m.f_ring_hz / 16)
+    assert not m.clk_out_running
+    m.set_inputs(en_out=1)
+    m.advance_to(61e-6)
+    assert m.clk_out_running
+    m.set_inputs(en_ring=0)
+    m.advance_to(62e-6)
+    assert m.f_ring_hz == 0.0 and m.f_div_hz == 0.0 and not m.clk_out_running
+
+
+def test_ring_dead_never_starts():
+    p = default_params()
+    p["ring_dead"] = True
+    m = LoopModel(p, temp_c=27.0)
+    start_run(m)
+    m.advance_to(100e-6)
+    assert m.f_ring_hz == 0.0 and m.f_div_hz == 0.0
+
+
+def test_preset_and_hold_droop():
+    p = default_params()
+    m = LoopModel(p, temp_c=27.0)
+    start_run(m)
+    m.set_inputs(preset=1)
+    m.advance_to(30e-6)
+    assert m.vcntrl_v == pytest.approx(0.6)
+    m.set_inputs(preset=0, hold=1, en_ring=0, en_amp=0, en_vi=0)
+    m.advance_to(1.03e-3)
+    rate = p["standby_droop_v_per_s"]["rate"][1]
+    assert m.vcntrl_v - 0.6 == pytest.approx(rate * 1e-3, rel=0.02)
+
+
+def test_vi_startup_delays_the_loop():
+    p = default_params()
+    m = LoopModel(p, temp_c=27.0)
+    m.set_inputs(en_vi=1, en_amp=1, en_ring=1, band=1, rn=152, cs=54)
+    m.vcntrl_v = 0.631
+    m.advance_to(0.5 * p["vi_startup_s"])
+    # no I_FVC and no OTA bias yet: V_CNTRL has not moved
+    assert m.vcntrl_v == pytest.approx(0.631)
+
+
+def test_cs_scale_and_tc_scale():
+    p = default_params()
+    f = balance_frequency(p, 152, 54, 27.0)
+    q = copy.deepcopy(p)
+    q["cs_scale"] = 2.0
+    assert balance_frequency(q, 152, 54, 27.0) == pytest.approx(f / 2)
+    q = copy.deepcopy(p)
+    q["tc_scale"] = 3.0
+    assert balance_frequency(q, 152, 54, 27.0) == pytest.approx(f)
+
+    def slope(params, rn):
+        return balance_frequency(params, rn, 54, 85.0) / balance_frequency(params, rn, 54, 0.0) - 1
+
+    assert slope(p, 0) * slope(p, 255) < 0
+    assert slope(q, 0) * slope(q, 255) > 0
+
+
+# ---------------------------------------------------------------- FIT AND FILES
+
+def test_fit_reproduces_balance_runs():
+    p = fit(TT_DATA)
+    for e in TT_DATA["balance"]:
+        assert balance_frequency(p, e["rn"], e["cs"], e["temp"]) == pytest.approx(e["f_bal_hz"], rel=1e-6)
+
+
+def test_fit_follows_curvature_in_beta():
+    # a law with 0.4% of curvature at mid code, seen only at 27 C: the fit must carry it to 0 and 85 C
+    def f_true(rn, cs, temp):
+        beta = rn / 256
+        r0 = 6.7e-11 * (1 + 190e-6 * (temp - 27))
+        r1 = 0.147 * 6.7e-11 * (1 - 2000e-6 * (temp - 27))
+        return 1 / ((160 + cs) * (r0 + r1 * (beta - 0.2 * beta * beta)))
+
+    data = copy.deepcopy(TT_DATA)
+    points = [(27.0, 0, 64), (27.0, 255, 64), (27.0, 0, 104), (27.0, 128, 64),
+              (0.0, 0, 64), (0.0, 255, 64), (85.0, 0, 64), (85.0, 255, 64)]
+    data["balance"] = [dict(temp=T, rn=rn, cs=cs, vdd=1.2, vcntrl=0.63, f_bal_hz=f_true(rn, cs, T))
+                       for T, rn, cs in points]
+    p = fit(data)
+    for temp in (0.0, 27.0, 85.0):
+        for rn in (64, 139, 200):
+            assert balance_frequency(p, rn, 55, temp) == pytest.approx(f_true(rn, 55, temp), rel=2e-6)
+    linear = [e for e in data["balance"] if e["rn"] != 128]
+    data["balance"] = linear
+    assert balance_frequency(fit(data), 139, 55, 27.0) != pytest.approx(f_true(139, 55, 27.0), rel=1e-3)
+
+
+def test_fit_needs_two_cs_codes():
+    data = copy.deepcopy(TT_DATA)
+    data["balance"] = [e for e in data["balance"] if e["cs"] == 54]
+    with pytest.raises(ParamError):
+        fit(data)
+
+
+def test_save_and_load(tmp_path):
+    path = tmp_path / "p.json"
+    save_params(default_params(), path, generated_by="pytest")
+    assert next(iter(json.loads(path.read_text()))) == "generated"
+    p = load_params(path)
+    assert balance_frequency(p, 152, 54, 27.0) == pytest.approx(balance_frequency(default_params(), 152, 54, 27.0))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParamError):
+        load_params(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("garble", ["text", "no_a", "gm_nan", "ring_shape", "a_range", "string"])
+def test_garbled_parameter_file_fails(tmp_path, garble):
+    path = tmp_path / "p.json"
+    save_params(default_params(), path)
+    raw = json.loads(path.read_text())
+    if garble == "text":
+        path.write_text(path.read_text()[:-40])
+    else:
+        if garble == "no_a":
+            del raw["a"]
+        elif garble == "gm_nan":
+            raw["ota"]["gm_s"][0] = "nan"
+        elif garble == "ring_shape":
+            raw["ring"]["f_hz"][1].pop()
+        elif garble == "a_range":
+            raw["a"] = 1.5
+        elif garble == "string":
+            raw["c_f"] = "7p"
+        path.write_text(json.dumps(raw))
+    with pytest.raises(ParamError):
+        load_params(path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_generated_parameter_files_load(corner):
+    path = CASES / f"model_{corner}.json"
+    raw = json.loads(path.read_text())
+    assert next(iter(raw)) == "generated"
+    p = load_params(path)
+    assert p["corner"] == corner
+
+
+# ---------------------------------------------------------------- BALANCE GUARDS
+
+def _trace(name):
+    d = np.loadtxt(CASES / name, delimiter=",", skiprows=1)
+    return d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
+
+
+def test_balance_guard_rejects_short_run():
+    import blocks
+    meta = json.loads((CASES / "balance_tt.json").read_text())
+    t, vh, vref, sense, iota = _trace("balance_tt_short.csv")
+    with pytest.raises(blocks.Unsettled):
+        blocks.settle_check(t, vh, vref, sense, iota, meta["f_clk_hz"])
+
+
+def test_balance_guard_accepts_settled_run():
+    import blocks
+    meta = json.loads((CASES / "balance_tt.json").read_text())
+    t, vh, vref, sense, iota = _trace("balance_tt_settled.csv")
+    s = blocks.settle_check(t, vh, vref, sense, iota, meta["f_clk_hz"])
+    assert s["vh_inf"] == pytest.approx(0.5998, abs=0.2e-3)
+    assert 2.5e-6 < blocks.in_situ_gm(s["vh_p"], s["i_p"]) < 4e-6
+
+
+def test_balance_guard_rejects_stalled_converter():
+    import blocks
+    meta = json.loads((CASES / "balance_tt.json").read_text())
+    t, vh, vref, sense, iota = _trace("balance_tt_settled.csv")
+    with pytest.raises(blocks.Unsettled):
+        blocks.settle_check(t, vh, vref, sense - 0.38, iota, meta["f_clk_hz"])
+    with pytest.raises(blocks.Unsettled):
+        blocks.settle_check(t, vh, vref, sense, iota + 150e-9, meta["f_clk_hz"])

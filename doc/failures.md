@@ -144,7 +144,7 @@ the sign-off, with the same decks.
 - Cause: subthreshold leakage of the PRESET switch (to VPRE = 0 V) and the OTA's off output into C_F.
 - Not fixed in the circuit: no switch holds 7 pF to a 1% frequency error (3.4 mV) for more than about
   13 us at 125 C, so the cure is the sequencer's: wake from standby through the PRESET sequence
-  (the logic is not built yet; its rule is in signoff/pending and docs/review.md).
+  (rtl/sequencer.sv; the logic bench case standby_long).
 - Run: `python3 scripts/spice_run.py benches/ota_standby.sp --corner C --temp T -D vc0=0.65`, tt/ss/ff
   at −40, 27, 125 C, 2026-12-20.
 
@@ -263,19 +263,23 @@ the sign-off, with the same decks.
 - Runs: `build/venv/bin/python scripts/bench.py loop --corner tt` (64.635 MHz), then benches/fvc_balance.sp
   with R_N 154, C_S 52 at tt over 5 us, V_H at the end of each period, 2026-12-20.
 
-## F31. The first FVC samples after PRE's release kick V_CNTRL by about 25 mV (open)
+## F31. The first FVC samples after PRE's release kick V_CNTRL by about 25 mV (fixed in part)
 - What: the closed loop at tt starts with V_CNTRL at the voltage for a +2% frequency error, but within
   the first microsecond V_CNTRL rises by about 25 mV and the frequency falls to about −12%; the loop
-  then settles inside ±0.5% by about 3 us (docs/plots/lock_transient.png).
-- Cause: PRE holds VCAP at VREF, not at the voltage VCAP has before a PH1 in steady state (about
-  0.75 V), so the first samples of the top plate read 50 to 65 mV low, and the OTA integrates that.
-  The same happens at every enable and at every wake from standby (R6).
-- Not fixed: the loop bench measures after 5 us, where the drift is −0.013% over the window. A
-  precharge of VCAP to a voltage nearer its steady state, or holding the OTA (HOLD) for the first two
-  FVC periods after PRE's release, would remove most of it; the enable_time row of the model bench
-  (pending) will count it.
-- Run: `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-20; plot by
-  `build/venv/bin/python scripts/plots.py lock build/runs/loop_tt_27`.
+  then settles inside ±0.5% by about 3 us.
+- Cause: PRE was released by the first PH1 itself, so VCAP had not charged on C_L alone through a PH2
+  region as it does before every other PH1: it started 150 to 167 mV low, and the first samples of
+  the top plate read 56 to 66 mV low. The OTA integrates that. The same happens at every enable and
+  every wake from standby (R6).
+- Fix: fvc_phases releases PRE on D2's rise in count 15, armed only after a D2-low phase with EN
+  high, and holds PH2 on until then, so VCAP charges for the same two ring cycles before the first
+  PH1 as before every other. The first V_H errors went from −63, −27, −12 mV to −9.8, −4.1, −1.6 mV
+  at tt (ss −56 to −9.9 mV, ff −66 to −6.8 mV), and the closed loop's excursion from +36 to +12 mV.
+  47 transistors, two over the cell's budget of 45, for a buffered PREB.
+- Still open: VCAP is still 25 to 30 mV low at the first PH1 (F39).
+- Runs: benches/fvc_balance.sp with the waveforms written, tt/ss/ff, codes 152/54, 110/20 and
+  198/101, V_H at the end of each of the first 9 periods, before and after; the closed loop at tt,
+  3 us, band 1, R_N 152, C_S 54, 2026-12-20.
 
 ## F32. The closed loop stopped with "timestep too small" at −40 C
 - What: in the sign-off run, the whole deck at tt −40 C stopped at 11.5 us and at ff −40 C at 0.65 us,
@@ -299,3 +303,164 @@ the sign-off, with the same decks.
 - Fix: the option of F32. The rows freq_trim_ends and spur_4mhz, listed as pending for this point
   after the first run, were met in CI and are no longer listed.
 - Runs: `signoff run signoff/nowvane.toml`, 2026-12-20, before and after the option.
+
+## F34. Host writes of BAND, RN and CS were lost to the write toggle's parity
+- What: the logic bench's cold start locked at 62.06 MHz (COUNT 1894, out_of_range) with the codes
+  written just before it, though the model locks at 64.06 MHz with the same codes.
+- Cause: three code writes crossed into clk_ref in two handshakes. The clk_ref side loaded the codes
+  only when their write toggle changed, and after three writes the second bundle carried the same
+  toggle as the first, so RN and CS never reached the outputs.
+- Fix: any change of the codes or of their toggle in a new bundle loads them (nowvane_ctrl).
+- Run: `scripts/logic_bench.py`, case cold_start at tt, with a stand-in parameter set made from the
+  model's typical data (the corner files did not exist yet), 2026-12-20.
+
+## F35. The band search flagged err_range with a band within 30%
+- What: at a fast corner the slowest band that reached 1,953 counted 2,709 (+39%) and the logic set
+  err_range, though the next slower band ran only 4% below the target.
+- Cause: err_range looked only at the band kept, while the rule is that no band comes within ±30%.
+- Fix: the search remembers whether any band it measured came within ±30% and flags err_range only
+  when none did. The bench's calibration case now checks the flag after the band search against the
+  model's own bands.
+- Run: `scripts/logic_bench.py bench` at ff with a stand-in parameter set whose ring grid was the
+  typical one scaled by 1.25, 2026-12-20.
+
+## F36. The balance bench's operating point left the V-I converter stalled at R_N code 0, at tt
+- What: with R_N code 0 at tt, 27 C, the balance bench read SENSE 455 mV below VREF (I_FVC near
+  1 uA) for its whole run, V_H fell towards 0.03 V and the OTA's current sat at 248 nA. At R_N code
+  152 the same deck started correctly. This is review finding D6 at the typical corner.
+- Cause: the operating point with EN high has a second, slow solution of the self-biased converter
+  (ngspice's gmin and source stepping fail and its transient operating point lands there). Initial
+  conditions or nodesets on SENSE, RJ and RTOP, and on the amplifier's VG and X, did not hold it:
+  SENSE fell back from 0.6 V within 40 ns.
+- Fix: the bench's guards (SENSE within 1 mV of VREF, the OTA's current within 30 nA, V_H moving less
+  than 0.25 mV over the last FVC period) reject such a run, and scripts/blocks.py reruns it with
+  every block off at the start, EN rising at 50 ns and the clock from 12 us. From EN the converter
+  starts in 6.3 us at tt 27 C and 5.2 us at −40 C. The start costs about 15 s of a 50 s run, so it
+  is used only for codes whose operating point failed. Longer time steps (5 ns throughout, or 25 ns
+  before the clock) left 0.2 to 0.6 mV of numerical noise on V_H's step from one period to the next,
+  where 2 ns throughout settles smoothly; they were not kept.
+- Run: `build/venv/bin/python scripts/blocks.py --corner tt`, 2026-12-20.
+
+## F37. The balance law is not bilinear in beta: 0.4% off at the middle R_N codes
+- What: the loop model, fitted to balance runs at R_N codes 0 and 255 only, predicted 63.967 MHz at
+  tt, 27 C for R_N 139, C_S 55, where the balance bench gave 64.226 MHz (−0.40%); at ss the trim
+  codes were 0.51% off.
+- Cause: I_FVC is not linear in 1/beta. benches/vi_conv.sp at tt gives 5.2120, 4.8713 and 4.5885 uA
+  at codes 0, 139 and 255, where a line in 1/I through the ends gives 4.8526 uA at 139 (0.39% less).
+  The cause inside the converter was not looked for.
+- Fix: the model's law has a term in beta squared (1/F = (cs_base + cs)(r0 + r1 beta + r2 beta^2)),
+  and scripts/blocks.py adds a balance run at R_N 128 at 27 C; at 0 and 85 C r2 keeps its ratio to
+  r1. The law then misses the bench at the model's trim codes by −0.08% at tt and −0.18% at ss.
+- Runs: `build/venv/bin/python scripts/blocks.py --corner tt` and `--corner ss`, balance runs at
+  the codes above, and `scripts/spice_run.py benches/vi_conv.sp --corner tt -D rnc=K -D rnf=J`,
+  2026-12-20 and 21.
+
+## F38. Skipping PRE's arming in count 14 raced the divider's ripple (reverted)
+- What: with a K7N gate on the clear of ENLB, EN rising in count 13 still released PRE in that
+  period's count 15.
+- Cause: K7N falls a ripple step after D2B rises, so the clear path conducted for about 100 ps at the
+  change from count 13 to 14.
+- Fix: the gate was dropped. A restart from count 14 therefore gives VCAP 3.9 to 6.8 ns more charging
+  (+17 to +29 mV), of the opposite sign to F39's deficit.
+- Run: benches/fvc_phases.sp with `-D ten=0.7109u` at tt, and benches/fvc_restart.sp, 2026-12-20.
+
+## F39. After PRE's new release VCAP is still 25 to 30 mV low at the first PH1 (open)
+- What: the first V_H samples after an enable are −7 to −10 mV, so V_H is within 2 mV of its settled
+  value only from the third period at tt and the fourth at ss.
+- Cause: PRE precharges VCAP to VREF, but in steady state VCAP sits about 18 mV above V_H when PH1
+  falls (the PH1 switch's drop and R2's offset), and about 2 mV more is lost when IIN leaves the dump.
+  fvc_phases has no edge inside a ring cycle that could make up the difference.
+- Not fixed: a 25 fF MIM from VCAP to PREB in fvc_core, tried in a scratch copy, brought the first
+  errors to −1.4, −0.5, −0.1 mV at tt and the closed loop's settling from 2.37 to 2.15 us; it was not
+  taken into the cell, whose sampling was being redesigned at the same time (F43).
+- Run: the balance bench with VCAP traced, tt/ss/ff, 2026-12-20.
+
+## F40. The closed loop's cost: a charge tolerance 100 times tight and a start far from lock
+- What: a closed-loop point took about 10 minutes alone and did not finish in 30 with eight at once
+  (review finding D5). The deck costs about 6 ms of CPU a Newton iteration (242 PSP transistors and
+  41 resistors, 90% of it in the devices' load) and ran 35,000 iterations a simulated microsecond.
+- Cause: chgtol = 1e-16 (F32) made ngspice take 1.6 times the iterations of its default (9,446
+  against 5,879 in 0.3 us at tt 27 C; 27,739 at 1e-15 against 21,398 at the default in 1 us at
+  ff −40 C), and the run started 12% off lock (F31) and measured only after 5 us.
+- Fix: the default charge tolerance, with two guards: every CLK_DIV period of the window must hold
+  exactly 16 CLK_OUT cycles (F33's miscount), and a run that stops with "timestep too small" is run
+  again at 1e-16. The loop starts running near lock (F41), measures from 2 us, steps C_S at 3 us
+  and ends at 5 us. The default ran ff −40 C for 1 us and ff 125 C for 1.5 us with 16 cycles in
+  every CLK_DIV period.
+- Runs: copies of the composed loop deck, 0.3 us at tt 27 C, 1 us at ff −40 C and 1.5 us at ff
+  125 C (band 3, R_N 198, C_S 101), `rusage all`, 2026-12-20.
+
+## F41. The closed loop did not start at its initial conditions
+- What: under uic the deck's VREF read 0.02 V at t = 0 although the initial conditions gave 0.599 V,
+  V_CNTRL moved 0.58, 0.69, 0.64 V in the first 25 ns, and the loop was thrown to −5% and took
+  2.5 us to settle. Started from an operating point instead (no uic, the analog core's nodes held by
+  .ic), the ring's start at EN_RING moved V_CNTRL by −70 mV in 3 ns, with 850 uA from VDD; at ff
+  125 C that operating point was not found at all ("timestep too small", gmin and source stepping
+  failed).
+- Cause: under uic, nodes with no capacitance, such as the divider's middle and the resistor models'
+  inner nodes, start at 0 V. The kick at EN_RING is the pass PMOS's gate charge: stopped, its drain
+  sits at VDD and the 270 um device is in triode; running, it is in saturation (F42). The operating
+  point at ff 125 C failed on the TSPC divider's floating nodes.
+- Fix: the deck starts with the ring running, from a state with one stage in conflict, and finds its
+  operating point with the analog core held by .ic and `rshunt = 1e12` (1 pA a volt on every node,
+  far below every current that the loop uses). At tt the loop then started 1.5% fast, without a
+  kick, and was within 0.1% of lock by 1.5 us; spur −51.7 dBc against −40.9 dBc from the uic start's
+  shorter settled window.
+- Runs: `build/venv/bin/python scripts/bench.py loop --corner tt` (uic), the same deck without uic
+  and with the ring running, 0.6 us, and at ff 125 C with and without rshunt, 2026-12-21.
+
+## F42. EN_RING's rise kicks V_CNTRL by about −70 mV (open)
+- What: with V_CNTRL at its lock voltage and the ring stopped, the ring's start drops V_CNTRL by about
+  70 mV within 3 ns at tt, about 13 MHz of ring frequency.
+- Cause: the pass PMOS's drain charges to VDD while the ring is stopped, so the 270/1 um device is in
+  triode with most of its 2 pF of gate on the channel; when the supply switch closes it goes into
+  saturation and its gate charge moves onto C_F.
+- Not fixed: the sequencer releases PRESET (or HOLD, on a short wake) in the reference cycle in which
+  EN_RING rises, so the kick lands on the loop at every enable. It has a whole reference cycle
+  (30.5 us, about 40 loop time constants) to settle before EN_OUT rises. The model does not include
+  it, so the enable time is counted with the model's own start only.
+- Run: the closed-loop deck at tt without uic, EN_RING at 20 ns, 0.1 us, 2026-12-21.
+
+## F43. Supply sensitivity +1.22 %/V at ss after trim (open)
+- What: the model bench at ss, with the RTL's codes (band 0, R_N 122, C_S 18), V_CNTRL at the lock
+  voltage for each supply and 27 C, gives +1.22 %/V over 1.14 to 1.26 V against the 1 %/V limit
+  (tt +0.69, ff +0.62 %/V). Review finding D3.
+- Cause, split term by term with the balance bench at 27 C and the earlier codes: V_H against the C_S
+  top plate (the PHS switch opening on a ramping plate with about 0.2 V of overdrive) +0.47, +1.21,
+  +0.36 %/V at tt, ss, ff; the OTA's offset at the lock voltage +0.30, +0.21, +0.68; I_FVC/V_REF
+  about 0, −0.26, +0.06.
+- Attempts, each in a scratch copy of the cells:
+  1. A latch holds the sample switch closed from PHS until 1 to 3 ns after PH1 opens, so C_H settles on
+     a still top plate, with one late NMOS dummy: the FVC alone went from +0.45/+0.95/+0.32 to
+     −0.59/−0.57/−0.57 %/V; the first dummy arrangement stepped V_H by −4 to −8 mV and gave −2.25 %/V.
+  2. The OTA's mirror load from 6/3 to 1/10 um, so that its own balance sits near the lock voltage:
+     offset at lock from 1.0 to 0.30 mV (tt), 0.86 to 0.06 (ss), 1.45 to 0.74 (ff); W/L 0.05 cut the
+     range at ss 125 C to 0.78 V and was dropped. A skewed input pair (+3.4 mV) overshot to +0.60 %/V
+     at ff and was dropped.
+  3. vi_conv's coarse potentiometer switches from 1 to 4 um: I_FVC/V_REF at ss from −0.24 to −0.07 %/V;
+     raising R_C by 24% did nothing.
+  With all three the balance bench gave −0.20, −0.11, +0.17 %/V at tt, ss, ff, but only at reltol 1e-4:
+  at ngspice's default the floating top plate picks up 1 to 2 mV of Newton error each period (tt then
+  read +1.07 and ss +1.89 %/V). The 3 sigma offset of the two amplifiers still takes about 0.75 %/V.
+- Not taken into the cells yet: reltol 1e-4 in the balance bench and the closed loop slows both, the
+  TC rows and the closed loop were not run with these cells, and the sign-off run already exceeds its
+  time budget (F44). The row supply_sens stays pending at ss with this design as the next step.
+- Runs: `build/venv/bin/python scripts/bench.py model --corner ss` (+1.22 %/V), 2026-12-21; the
+  scratch balance and block benches of the attempts, tt/ss/ff at 1.14, 1.20 and 1.26 V, and 12
+  fixed-seed mismatch samples of the OTA and V-I benches, 2026-12-20 and 21.
+
+## F45. The logic bench's long standby waited for "settled" at 125 C
+- What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
+- Cause: the case starts the loop at 125 C with codes trimmed at 27 C, where the TC may hold the count
+  outside the ±0.5% settled window (ss: −0.7%, within the ±1.5% of the temperature ends).
+- Fix: away from the trim temperature the case waits for a run that is not out of range; the wake
+  after the standby was already judged so.
+- Run: `build/venv/bin/python scripts/logic_bench.py bench` with the fitted parameter sets, 2026-12-21.
+
+## F46. vref_div draws 7.3 uA at 125 C with low-sheet resistors
+- What: at ff and at ss with bcs passives, 125 C, 1.14 V, the divider draws 7.3 uA against the 6 uA
+  budget of architecture section 3 (3.0 uA at ss −40 C).
+- Cause: rhigh's −2300 ppm/C and its bcs sheet take the legs to about 0.6 of their typical value.
+- Not fixed: the budget is not a specification row, and the power row at tt is met with a wide margin;
+  longer legs are the cure. Listed in doc/crossings.md.
+- Run: `build/venv/bin/python scripts/crossings.py`, 2026-12-21.
