@@ -1,5 +1,4 @@
 import re
-import sys
 import time
 
 import numpy as np
@@ -7,7 +6,6 @@ import numpy as np
 from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
-from spice_run import SpiceError
 
 N_DIV = 16
 F_TARGET = 64e6
@@ -20,10 +18,6 @@ OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
 
 class LoopError(RuntimeError):
     pass
-
-
-def log(msg):
-    print(f"# {msg}", file=sys.stderr, flush=True)
 
 
 def initial_conditions(pt, rn, cs, vc0):
@@ -55,17 +49,8 @@ def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
     for i in range(7):
         params[f"cs{i}_after"] = f"{pt.vdd if (cs_after >> i) & 1 else 0}"
     t0 = time.time()
-    try:
-        figs = pt.run("benches/loop.sp", dict(params, chgtol="1e-14"),
-                      includes=["spice/nowvane.spice", codes, ic], expect=("t_step_s",), tag="loop")
-    except SpiceError as err:
-        # ngspice's default charge tolerance stopped some -40 C runs (failure note F32); a run
-        # that stops so is run once more with it 100 times tighter, at about 1.6 times the cost
-        if "timestep too small" not in str(err).lower():
-            raise
-        log(f"closed loop stopped ({err}); again with chgtol = 1e-16")
-        figs = pt.run("benches/loop.sp", dict(params, chgtol="1e-16"),
-                      includes=["spice/nowvane.spice", codes, ic], expect=("t_step_s",), tag="loop_tight")
+    figs = pt.run("benches/loop.sp", params, includes=["spice/nowvane.spice", codes, ic],
+                  expect=("t_step_s",), tag="loop")
     r = analyse(pt, figs["t_step_s"], t_meas, t_step + t_after)
     r["loop_minutes"] = (time.time() - t0) / 60
     return r

@@ -379,16 +379,19 @@ the sign-off, with the same decks.
 - What: a closed-loop point took about 10 minutes alone and did not finish in 30 with eight at once
   (review finding D5). The deck costs about 6 ms of CPU a Newton iteration (242 PSP transistors and
   41 resistors, 90% of it in the devices' load) and ran 35,000 iterations a simulated microsecond.
-- Cause: chgtol = 1e-16 (F32) made ngspice take 1.6 times the iterations of its default (9,446
+- Cause: chgtol = 1e-16 (F32) makes ngspice take 1.6 times the iterations of its default (9,446
   against 5,879 in 0.3 us at tt 27 C; 27,739 at 1e-15 against 21,398 at the default in 1 us at
   ff −40 C), and the run started 12% off lock (F31) and measured only after 5 us.
-- Fix: the default charge tolerance, with two guards: every CLK_DIV period of the window must hold
-  exactly 16 CLK_OUT cycles (F33's miscount), and a run that stops with "timestep too small" is run
-  again at 1e-16. The loop starts running near lock (F41), measures from 2 us, steps C_S at 3 us
-  and ends at 5 us. The default ran ff −40 C for 1 us and ff 125 C for 1.5 us with 16 cycles in
-  every CLK_DIV period.
+- Tried: the default tolerance, with a retry at 1e-16 after "timestep too small". At ff 125 C the
+  TSPC divider then dropped counts after the start (CLK_DIV periods of 11 and 13 ring cycles at
+  0.9 to 1.2 us), a short FVC period put the first V_H sample 190 mV low, and the loop had not
+  settled by the step (drift 3%, spur −17.5 dBc). This is F33 again; the default was dropped.
+- Fix: the tolerance stays at 1e-16. The time comes from the start instead: the loop starts running
+  within 1% of lock (F41), measures from 2 us, steps C_S at 3 us and ends at 5 us, against 12 us
+  before, and every CLK_DIV period of the window must hold exactly 16 CLK_OUT cycles.
 - Runs: copies of the composed loop deck, 0.3 us at tt 27 C, 1 us at ff −40 C and 1.5 us at ff
-  125 C (band 3, R_N 198, C_S 101), `rusage all`, 2026-12-20.
+  125 C (band 3, R_N 198, C_S 101), `rusage all`; `build/venv/bin/python scripts/bench.py loop
+  --corner ff --temp 125`, 2026-12-20 and 21.
 
 ## F41. The closed loop did not start at its initial conditions
 - What: under uic the deck's VREF read 0.02 V at t = 0 although the initial conditions gave 0.599 V,
