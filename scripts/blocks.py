@@ -59,7 +59,9 @@ BAL_START = 12e-6         # clock start after EN rises: the V-I converter starts
 BAL_PERIODS = 10          # FVC periods of a first run; V_H's error shrinks about 0.4 a period
 BAL_MORE = 4              # periods added to each rerun of an unsettled run
 BAL_TRIES = 3
-SENSE_TOL = 1e-3          # SENSE within 1 mV of VREF
+SENSE_TOL = 20e-3         # SENSE within 20 mV of VREF: a mismatch sample's offset (sigma 1.5 mV) is
+                          # far inside, a stalled start (about 450 mV) far outside (failure note F47)
+SENSE_STEP_TOL = 0.1e-3   # and SENSE steady within 0.1 mV from one FVC period to the next
 OTA_LINEAR = 30e-9        # |I_OTA| where its correction I/G_m (10 mV) is within 1% of linear
 VH_STEP_TOL = 0.25e-3     # V_H moves less than this from one period to the next (0.04% of F)
 RATIO_RANGE = (0.15, 0.7)
@@ -317,8 +319,9 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
     """Guards of a balance run (review finding D6), on its waveform. Returns the per-period figures,
     or raises Unsettled with the guard that failed.
 
-    Settled means: SENSE within SENSE_TOL of VREF over the last period, V_H moving less than
-    VH_STEP_TOL over the last period, and |I_OTA| within OTA_LINEAR. Where the last steps still
+    Settled means: SENSE within SENSE_TOL of VREF and moving less than SENSE_STEP_TOL over the last
+    period, V_H moving less than VH_STEP_TOL over the last period, and |I_OTA| within OTA_LINEAR.
+    Where the last steps still
     decay geometrically (two ratios within RATIO_RANGE and within RATIO_SPREAD of each other), the
     remaining tail is added to the last period's V_H."""
     t_fvc = N_DIV / f_clk
@@ -329,8 +332,11 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
     i_p = period_averages(t, iota, t_fvc)
     vref_p = period_averages(t, vref, t_fvc)
     steps = np.diff(vh_p)
-    if abs(sense_err) > SENSE_TOL:
-        raise Unsettled(f"SENSE is {sense_err * 1e3:.2f} mV from VREF: the V-I converter has not settled")
+    sense_p = period_averages(t, sense - vref, t_fvc)
+    if abs(sense_err) > SENSE_TOL or abs(sense_p[-1] - sense_p[-2]) > SENSE_STEP_TOL:
+        raise Unsettled(f"SENSE is {sense_err * 1e3:.2f} mV from VREF and moved "
+                        f"{(sense_p[-1] - sense_p[-2]) * 1e3:.3f} mV over the last period: "
+                        f"the V-I converter has not settled")
     if abs(steps[-1]) > VH_STEP_TOL:
         raise Unsettled(f"V_H moved {steps[-1] * 1e3:.3f} mV over the last period")
     if abs(i_p[-1]) > OTA_LINEAR:

@@ -467,3 +467,14 @@ the sign-off, with the same decks.
 - Not fixed: the budget is not a specification row, and the power row at tt is met with a wide margin;
   longer legs are the cure. Listed in doc/crossings.md.
 - Run: `build/venv/bin/python scripts/crossings.py`, 2026-12-21.
+
+## F47. The balance bench's guard rejected every mismatch sample's offset as a stalled start
+- What: in the sign-off run, the model bench's mismatch samples 1 and 3 at tt failed: "SENSE is 1.67
+  mV (3.47 mV) from VREF: the V-I converter has not settled", three runs each.
+- Cause: the guard of finding D6 held SENSE within 1 mV of VREF. With mismatch the V-I amplifier's
+  offset (sigma about 1.5 mV) is that distance in a settled converter; the stall it must catch is
+  about 450 mV.
+- Fix: SENSE within 20 mV of VREF and steady within 0.1 mV from one FVC period to the next. The
+  recorded stalled run of tests/cases still fails the guard.
+- Run: `bash .ci/run` on a clean clone of commit 6ce9982, 2026-12-21 (build/signoff/nowvane/spec/
+  model/tt_sample_1 and tt_sample_3).
