@@ -24,7 +24,42 @@ logic's own bench.
 
 ## Results
 
-RESULTS_TABLE
+Figures of `bash .ci/run` (so `signoff run signoff/nowvane.toml`, whole) on a clean clone of commit
+dcc9928 with an empty HOME, 2026-12-21, on 8 cores. Every cell is simulated from its hand-written
+schematic (nothing is drawn yet). Each loop point uses the codes that the RTL calibration found
+against the model fitted in the same run: tt band 1, R_N 149, C_S 55; ss band 0, R_N 122, C_S 18;
+ff band 2, R_N 190, C_S 102. The verdict is SIGNOFF OPEN: what fails is on `signoff/pending`.
+
+| Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
+|---|---|---|---|---|---|
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.757 MHz | 64.197 MHz | 63.986 MHz | transistor loop | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.600 / 63.627 MHz | 64.144 / 64.079 MHz | 63.767 / 63.594 MHz | transistor loop | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.545 / 0.582 / 0.662 V | 0.668 / 0.701 / 0.779 V | transistor loop | met |
+| Spur at 4 MHz (≤ −35 dBc) | −46.3 / −49.5 / −72.3 dBc | −41.5 / −41.1 / −85.3 dBc | −44.6 / −61.9 / −65.3 dBc | transistor loop | met |
+| Power at typical (≤ 400 µW) | 124.2 µW at 27 C | (90.3 µW) | (162.6 µW) | transistor loop | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.7 / 12.2 / 5.0% | 5.7 / 10.9 / 8.9% | 8.2 / 5.3 / 3.9% | model and transistor loop | met |
+| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.5 / 50.0 / 50.8% | 52.1 / 52.7 / 53.1% | transistor loop | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 24.6 ppm/C | 35.6 ppm/C | 37.5 ppm/C | balance bench on transistors, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 27.7, 26.6, 24.0, 21.7, 24.8, 23.6 ppm/C | | | balance bench on transistors | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.79 %/V | 1.22 %/V | 0.62 %/V | balance bench on transistors | not met at ss (pending, failure note F43) |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.55, 0.90, 0.49, 1.07, 0.82, 1.14 %/V | | | balance bench on transistors | not met (pending, F43) |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 224 kHz; 70° | 142 kHz; 76° | 269 kHz; 68° | fitted model | met |
+| Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 183.0 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.38% | 0.09% | 0.51% | model | printed |
+| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 46 cases | | | RTL in Icarus | met |
+| Period jitter at the slow corner (≤ 60 ps) | | | | | not built (pending) |
+| OpenROAD flow: violations, setup and hold slack | | | | | not built (pending) |
+
+The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
+−0.036, −0.001 mV against ±1 mV); the V-I converter's start-up from EN at 1.14 V and −40 C (5.1, 5.8,
+4.4 µs against one reference cycle, 30.5 µs); the last CLK_OUT pulse before a stop (99.78, 99.92,
+99.83% of a whole one) and the first after a restart (100.11, 100.74, 99.95%), at least 95%. Both
+planted faults were caught. The crossings of the ranges, run outside CI, are in doc/crossings.md.
+
+The whole of `.ci/run` took 55 minutes on 8 cores (the rows 43 minutes with every point at once, the
+faults 12), against the 30 minutes that the architecture budgets: loop points ran 15 to 18 minutes
+and model points 12 to 14, each refitting the model from eight balance runs (failure note F44).
+
 
 ## Commands
 

@@ -452,6 +452,19 @@ the sign-off, with the same decks.
   scratch balance and block benches of the attempts, tt/ss/ff at 1.14, 1.20 and 1.26 V, and 12
   fixed-seed mismatch samples of the OTA and V-I benches, 2026-12-20 and 21.
 
+## F44. The whole sign-off run takes about an hour on 8 cores, against 30 minutes (open)
+- What: `bash .ci/run` on a clean clone of commit dcc9928 spent 43 minutes on the specification's
+  rows with all points at once (2,585 s), then the faults; loop points took 15 to 18 minutes each and
+  model points 12 to 14, where architecture section 4 budgets 12 and 8.
+- Cause: each loop and model point fits the model again (benches share no results): eight balance
+  runs of 40 to 60 s each with eight at once, 4 to 7 minutes of the fit, and reruns from EN where the
+  V-I converter's operating point stalls (F36). The closed loop itself takes 8 to 9 minutes for its
+  5 us at chgtol 1e-16 (F40). The model bench adds nine more balance runs for the TC and supply rows,
+  and fault_circuit_model reruns the model bench at three corners.
+- Not fixed: the balance runs are the lever (chained points within one transient, fewer periods once
+  F39's first-sample error is gone). Every point still finishes within half of its bench's 40 minutes.
+- Run: `bash .ci/run`, clean clone of dcc9928, empty HOME, 8 cores, 2026-12-21 (55 minutes in all).
+
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
 - Cause: the case starts the loop at 125 C with codes trimmed at 27 C, where the TC may hold the count
