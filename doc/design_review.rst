@@ -57,7 +57,7 @@ table are in the README's results.
      - high
      - Closed loop from the model's lock voltage with a set error; few balance runs; budgets in the
        architecture
-     - Every bench prints its minutes; CI's whole time in the README (over budget, see D5)
+     - Every bench prints its minutes; CI's whole time in the README: 55 minutes (see D5)
    * - R9
      - A degenerated OTA has no headroom and magnifies load mismatch
      - high
@@ -88,8 +88,9 @@ table are in the README's results.
      - The band rule can put lock below the OTA's range of full gain
      - high
      - Calibration keeps the slowest band whose count at VPRE is at least 1,953
-     - `make d1`: the loop bench at tt, 125 C, 1.14 and 1.26 V, band one step either side of
-       calibration's, printing V_CNTRL, the OTA's gain there and K_I (doc/d1.md)
+     - `make d1` (doc/d1.md): at tt, 125 C, one band slower than calibration's locks at 0.51 V with
+       27.8 dB of OTA gain and K_I 0.107 at 1.14 V, the case the rule avoids; one band faster locks
+       at 0.76 to 0.88 V with K_I 0.25 to 0.30. Calibration's own band is in the loop rows
    * - D2
      - The balance bench held V_CNTRL at VDD/2, not at the lock voltage
      - high
@@ -99,7 +100,8 @@ table are in the README's results.
      - The supply row fails at the slow corner before any offset
      - high
      - See the failure notes on the FVC's own term and the sample switch
-     - Rows supply_sens and supply_sens_mismatch
+     - Rows supply_sens and supply_sens_mismatch: met at tt (0.79 %/V) and ff (0.62), not at ss
+       (1.22) nor in two of six samples; the next cure is recorded in failure note F43
    * - D4
      - CLK_OUT runs through calibration and every enable
      - high
@@ -110,7 +112,8 @@ table are in the README's results.
      - high
      - Codes from the RTL against a model fitted in the same run; a 5 us closed loop that starts
        running and settled; the remaining overrun is the balance runs of the fit
-     - Each bench prints its minutes; CI's time in the README; the overrun in the failure notes
+     - Each bench prints its minutes; 55 minutes for the whole CI, loop points 15 to 18 and model
+       points 12 to 14 with every point at once, within half of their benches' 40 (failure note F44)
    * - D6
      - An unsettled balance run was taken as a balance frequency
      - high

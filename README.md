@@ -54,7 +54,8 @@ The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift wi
 −0.036, −0.001 mV against ±1 mV); the V-I converter's start-up from EN at 1.14 V and −40 C (5.1, 5.8,
 4.4 µs against one reference cycle, 30.5 µs); the last CLK_OUT pulse before a stop (99.78, 99.92,
 99.83% of a whole one) and the first after a restart (100.11, 100.74, 99.95%), at least 95%. Both
-planted faults were caught. The crossings of the ranges, run outside CI, are in doc/crossings.md.
+planted faults were caught. The crossings of the ranges, run outside CI, are in doc/crossings.md, and
+finding D1's four loops (`make d1`) in doc/d1.md.
 
 The whole of `.ci/run` took 55 minutes on 8 cores (the rows 43 minutes with every point at once, the
 faults 12), against the 30 minutes that the architecture budgets: loop points ran 15 to 18 minutes
