@@ -328,11 +328,11 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
     vh_p = period_averages(t, vh, t_fvc)
     if len(vh_p) < 5:
         raise Unsettled(f"only {len(vh_p)} whole FVC periods")
-    sense_err = period_averages(t, sense - vref, t_fvc)[-1]
+    sense_p = period_averages(t, sense - vref, t_fvc)
+    sense_err = sense_p[-1]
     i_p = period_averages(t, iota, t_fvc)
     vref_p = period_averages(t, vref, t_fvc)
     steps = np.diff(vh_p)
-    sense_p = period_averages(t, sense - vref, t_fvc)
     if abs(sense_err) > SENSE_TOL or abs(sense_p[-1] - sense_p[-2]) > SENSE_STEP_TOL:
         raise Unsettled(f"SENSE is {sense_err * 1e3:.2f} mV from VREF and moved "
                         f"{(sense_p[-1] - sense_p[-2]) * 1e3:.3f} mV over the last period: "

@@ -6,9 +6,7 @@ import numpy as np
 from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
-
-N_DIV = 16
-F_TARGET = 64e6
+from blocks import N_DIV
 
 # nets of benches/loop_op.sp that are ports of the top level, driven by the loop deck's own sources
 PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \

@@ -19,10 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
 from model.analysis import AnalysisError, dynamics, ramp_drift_pct, settling_time, step_response  # noqa: E402
-
-F_TARGET = 64e6
-TC_TEMPS = (0.0, 85.0)
-TRIM_TEMP = 27.0
+from blocks import F_TARGET, TC_TEMPS, TRIM_TEMP  # noqa: E402
 
 
 def calibrate(p):
