@@ -35,6 +35,11 @@ Vcn vcntrl 0 @vcn@
 * driver then reruns with enstart = 1: everything starts off, EN rises at 50 ns, and the divider's
 * outputs, with EN_RING 20 ns after them, start at tclk, once the converter has started. Until then
 * fvc_phases holds PH2 and PRE high.
+* reltol 1e-4: ct floats between PH1 and PH2 while the sample gate is still closed, and at
+* ngspice's default (1e-3, 0.6 mV at 0.6 V) each period's Newton error stays on it: 1 to 2 mV on V_H,
+* -2.5 %/V of apparent supply slope at tt (failure note F43). No rshunt: it leads the operating point
+* into the V-I converter's stalled state at ss (F48).
+.option reltol=1e-4
 .control
 tran 0.5n @tstop@ 0 2n
 set wr_singlescale

@@ -99,9 +99,11 @@ table are in the README's results.
    * - D3
      - The supply row fails at the slow corner before any offset
      - high
-     - See the failure notes on the FVC's own term and the sample switch
-     - Rows supply_sens and supply_sens_mismatch: met at tt (0.79 %/V) and ff (0.62), not at ss
-       (1.22) nor in two of six samples; the next cure is recorded in failure note F43
+     - The sample gate stays closed until ct is still, the OTA's load moves its own balance to the
+       lock voltage, and wider coarse switches in vi_conv (failure note F43)
+     - Rows supply_sens and supply_sens_mismatch: +0.40, +0.63, +0.37 %/V at tt, ss, ff and 0.09 to
+       0.80 %/V over the six samples (`bench.py model` and `signoff sim ... model --corner tt`,
+       2026-12-21), met
    * - D4
      - CLK_OUT runs through calibration and every enable
      - high

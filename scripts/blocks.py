@@ -377,7 +377,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
     """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn (the
     ring's lock voltage at this temperature and supply), read once the guards of settle_check()
     pass. A run whose V-I converter has not started is rerun from EN rising (and that R_N code
-    starts from EN from then on); one whose OTA is out of its linear range is rerun nearer balance;
+    starts from EN from then on), as is one whose operating point ngspice can't find; one whose OTA is out of its linear range is rerun nearer balance;
     one still settling is rerun longer; at most BAL_TRIES runs in all. The OTA's remaining current is corrected with the G_m that the run
     itself shows while V_H settles, else with gm."""
     periods = BAL_PERIODS
@@ -392,8 +392,18 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
         p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=enstart, tclk=f"{t_clk:.4e}",
                  t1=f"{tstop - t_fvc:.6e}", t2=f"{tstop:.6e}", tstop=f"{tstop:.6e}")
         tag = f"bal_rn{rn}_cs{cs}_{temp:g}C" + (f"_{vdd:g}V" if vdd else "") + (f"_try{attempt}" if attempt else "")
-        f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd,
-                   expect=("vh_v", "vref_v", "iout_na"), tag=tag)
+        try:
+            f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd,
+                       expect=("vh_v", "vref_v", "iout_na"), tag=tag)
+        except SpiceError as err:
+            # an operating point with EN high that ngspice can't find: start this run from EN
+            # rising, where everything starts off (F48)
+            if enstart or "op failed" not in str(err):
+                raise
+            last = err
+            log(f"{tag}: {err}")
+            enstart = 1
+            continue
         wave = pt.dir / f"{pt.n:02d}_{tag}.dat"
         os.replace(pt.dir / "balance.dat", wave)
         t, vh, vref, sense, iota = read_wave(wave)

@@ -1,20 +1,21 @@
 * fvc_core: switched-capacitor current sink of the FLL (frequency-to-voltage converter).
 *
 * IIN (the V-I converter's PMOS cascode, ~4.8 uA) charges VCAP (C_L ~1 pF). In PH1 the reset
-* C_S joins VCAP through a transmission gate; in PH2 C_S is reset to VSS; PHS samples the top
-* plate of C_S itself (node ct, R2) onto C_H in the last ring cycle of PH1 and opens with PH1.
+* C_S joins VCAP through a transmission gate; in PH2 C_S is reset to VSS; the sample gate SG
+* samples the top plate of C_S itself (node ct, R2) onto C_H from the last ring cycle of PH1
+* (PHS) until about 1 ns after PH1 opens.
 * Charge balance: V_e = IIN*T/C_S at the end of PH1 (T = 16/F_ring), so at V_H = V_REF
 * F = 16*IIN/(C_S*V_REF).
 * C_S = 1.45 pF fixed + 7-bit bank of 9.4 fF*2^k (code CSk high = capacitor in); the bank's
 * switches sit on the bottom plates, NMOS to VSS (R2), so no switch is in series with the
-* top plate that PHS samples; an unselected capacitor's bottom plate floats and adds only its
+* top plate that SG samples; an unselected capacitor's bottom plate floats and adds only its
 * small bottom-plate and junction parasitic.
 * PRE high (R3): IIN is steered into a diode-connected NMOS (not VCAP), so the source stays
 * near its running voltage (~0.4-0.5 V, inside VCAP's range) instead of collapsing to 0 V and
 * saturating the V-I loop, and it recovers with no jump at release; VCAP and VH are
 * precharged to VREF through NMOS switches that carry only the charge of C_L and C_H, no DC:
 * VREF is a 50 kOhm divider that drives gates only.
-* Transistors: 20 (budget 35). Capacitors are cap_cmim (1.5 fF/um2 + 40 aF/um perimeter).
+* Transistors: 29 (budget 35). Capacitors are cap_cmim (1.5 fF/um2 + 40 aF/um perimeter).
 * The top plate (PLUS, TopMetal) of every capacitor is on the switched node; bottom plates on
 * VSS or on the bank switches.
 .subckt fvc_core VDD VSS IIN VREF VH PH1 PH1B PH2 PH2B PHS PHSB PRE PREB CS0 CS1 CS2 CS3 CS4 CS5 CS6
@@ -41,24 +42,36 @@ XM1P VCAP PH1B ct VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * to < 0.1 mV in ~25 ns of the ~28 ns PH2. Not larger: its channel charge (~1 fC, half into ct
 * when it opens) is an error of C_S that moves with VDD (0.1 %/V budget for injection).
 XM2 ct PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* --- PHS TG ct <-> VH with a dummy on VH. PHS opens while ct still ramps (1.4 mV/ns), so VH
-* lags ct by slope*R_on*C_H: a 0.6/1.2 um TG gave 3.1 mV of lag, moving ~2.5x/V with VDD
-* (mid-rail overdrive ~0.2 V); 6/4.8 um brings R_on to ~1 kOhm and the lag to 0.2-0.4 mV.
-* Its channel and overlap charge then matter: PHS falls ~0.07 ns before PHSB rises, so the
-* NMOS opens first (its charge partly escapes to ct through the PMOS) and the PMOS's charge
-* lands last; the dummies (source and drain on VH, driven by the complements) are set so that
-* what reaches VH does not move with VDD: NMOS dummy 3 um (half the NMOS), PMOS dummy 3 um
-* (5/8 of the PMOS; +0.6 um moves V_H by -2.4 mV). Measured (VREF = VDD/2, I ~ VDD):
-* V_H - V(ct) = -2.0 (ss) .. -2.3 (tt, ff) mV, within 0.1 mV from 1.14 to 1.26 V at every
-* corner (half-size dummies: 0 mV at 1.14 V but +2.5 mV/V). Balance frequency against VDD
-* with VREF = VDD/2 and IIN ~ VDD: +0.36 (ss) / +0.45 (tt) / +0.57 (ff) %/V. This is the floor
-* of this sampling: lag falls and injection rises with the switch width, and their sum is
-* least near 6 um whatever C_H is (both scale with R_on*C_H and Q/C_H).
-* Over the 0.2 %/V that architecture.md allots to injection and C_H tracking.
-XMSN ct PHS VH VSS sg13_lv_nmos w=6u l=0.13u ng=1
-XMSP ct PHSB VH VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMSDN VH PHSB VH VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMSDP VH PHS VH VDD sg13_lv_pmos w=3u l=0.13u ng=1
+* --- sample gate SG = PHS OR (PHS delayed). It closes with PHS (count 14, the last ring cycle of
+* PH1) and opens after PH1 has opened, when no current flows into ct any more (ct floats until
+* PH2), so C_H settles on a still top plate. Sampling while ct still ramped (1.4 mV/ns) left a lag
+* of slope*R_on*C_H that moved with VDD: +0.45 (tt), +0.95 (ss), +0.32 (ff) %/V from this switch
+* alone (F43). Combinational, not a latch, so every operating point is unique.
+* PHSDB = PHSB delayed: a weak pull-down (0.3/2.5 um) discharges 14 fF of MIM, then an inverter.
+* L 2.5 um puts SG's fall 0.5 ns (ff -40 C) to 1.5 ns (ss 125 C) after PH1's, at least 0.68 ns
+* before PH2 closes (ff 125 C, 1.14 V); at 1.3 um the fall came 0.25 ns after PH1's at ff -40 C,
+* with the plate not yet still (+0.53 %/V at ss against +0.23 at 2.5 um).
+XMDP p1d PHSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMDN p1d PHSB VSS VSS sg13_lv_nmos w=0.3u l=2.5u ng=1
+XCDL p1d VSS cap_cmim w=3u l=3u
+XMRP PHSDB p1d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRN PHSDB p1d VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* SG = NAND(PHSB, PHSDB): its fall, the sampling edge, through two 2 um NMOS in series (SG carries
+* ~12 fF); SGB follows one inverter later, so the switch's PMOS half opens after its NMOS half,
+* and the NMOS's channel charge escapes mostly to ct (2.6 pF) through the PMOS still on.
+XMG1P SG PHSB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMG2P SG PHSDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMG1N SG PHSDB ng1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMG2N ng1 PHSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMGIP SGB SG VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMGIN SGB SG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- sample TG ct <-> VH: 6/4.8 um, R_on ~1 kOhm, so C_H (0.37 pF with the OTA's gate) settles
+* in ~0.4 ns. One NMOS dummy on VH, driven by SGB, which rises after SG falls: 1.2 um set the
+* balance frequency's supply slope to +0.15 (tt), +0.23 (ss), +0.17 (ff) %/V with the OTA and
+* vi_conv of F43; 2.4 um gave -0.13, +0.80, +1.56 %/V. The PMOS dummy of the earlier sampling is gone.
+XMSN ct SG VH VSS sg13_lv_nmos w=6u l=0.13u ng=1
+XMSP ct SGB VH VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMSDN VH SGB VH VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 * --- C_S: 1.45 pF fixed (31.05 um square: 1446 fF area + 5 fF perimeter)
 XCS0 ct VSS cap_cmim w=31.05u l=31.05u
 * binary bank: unit 2.45 um square = 9.0 fF + 0.4 fF perimeter = 9.4 fF; bit k = 2^k units

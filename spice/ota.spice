@@ -18,7 +18,7 @@
 * Output range: the pair's tail sits at VREF - 0.25 V (0.32 to 0.39 V: the lv NMOS's VT is only
 * ~0.23 V at long L), so the gain is >= 40 dB only for VCNTRL from 0.52 V (tt 27 C), 0.59 V
 * (ss 125 C) or 0.64 V (tt 125 C) up to VDD - 0.2 V; 0.3 V is out of reach of an NMOS pair at
-* VDD/2. The OTA's own balance point is VDD - 0.33 V; lock near VCNTRL = 0.75 V suits it best.
+* VDD/2. The mirror load is sized so that the OTA's own balance point lies near the lock voltage.
 * Load on VH: 0.12 pF (count it in C_H). Output-current phase lag from the mirror node: 3.1 deg at
 * 200 kHz (about 43 ns). Devices: 14 PSP transistors, 2 MIM.
 .subckt ota VDD VSS EN IB VREF VH VPRE PRESET HOLD VCNTRL
@@ -32,10 +32,13 @@ XMI2L n2m  VH   ntail VSS sg13_lv_nmos w=3u  l=10u ng=1
 *            mismatch is divided by its own gain, so its size is set by area, not matching.
 XMI1H nd   VREF n1m   VSS sg13_lv_nmos w=10u l=2u  ng=1
 XMI2H nout VH   n2m   VSS sg13_lv_nmos w=10u l=2u  ng=1
-* PMOS mirror load: W/L 2 gives gm/I (26 /V) about equal to the pair's; 18 um2 each (sigma(VT)
-* 0.52 mV); not larger, since node nd's capacitance sets the mirror's delay (43 ns, 3 deg at 206 kHz).
-XML1 nd   nd VDD VDD sg13_lv_pmos w=6u l=3u ng=1
-XML2 nout nd VDD VDD sg13_lv_pmos w=6u l=3u ng=1
+* PMOS mirror load: W/L 0.1 (1/10 um) in moderate inversion. Its larger |V_GS| brings the OTA's own
+* balance (the output voltage where both branches match) down near the ring's lock voltage, so the
+* systematic offset at lock, which moves with VDD, fell from 1.0 to 0.3 mV at tt and 0.86 to 0.06 mV
+* at ss against W/L 2 (6/3 um); W/L 0.05 cut the output range at ss 125 C to 0.78 V (F43). Lower
+* gm/I also weighs the load's mismatch (10 um2, sigma(VT) ~0.7 mV) less in the input offset.
+XML1 nd   nd VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+XML2 nout nd VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 * tail mirror 1:1 from IB: W/L 0.1, L 10 um puts MT0/MT1 in moderate inversion (gm/I 13.5 /V),
 * so sigma(VT) = 1.2 mV moves the tail, and G_m, by ~1.7% rather than ~4% in weak inversion.
 XMT0 IB    IB VSS  VSS sg13_lv_nmos w=1u l=10u ng=1

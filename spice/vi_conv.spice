@@ -60,41 +60,42 @@ XN14 T14 T15 VSS rhigh w=2u l=1.363u
 XN15 T15 RTOP VSS rhigh w=2u l=1.363u
 * Coarse level: RNC_k puts segment k's ends on buses A (T_k) and B (T_k+1). The switches carry only
 * the fine string's current, V_seg/R_I = 5 mV/575 kOhm ~ 9 nA (0.2% of I_REF); at ~3 kOhm of R_on
-* that is ~25 uV each, 0.5% of a coarse step (0.08 of a fine step). w = 1 um for that R_on at
-* 1.14 V and 125 C; minimum L. Off switches leak into A and B at 125 C; through a quarter of R_I at
-* most, 0.3 nA gives ~40 uV.
-XCA0  T0   RNC0  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB0  T1   RNC0  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA1  T1   RNC1  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB1  T2   RNC1  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA2  T2   RNC2  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB2  T3   RNC2  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA3  T3   RNC3  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB3  T4   RNC3  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA4  T4   RNC4  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB4  T5   RNC4  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA5  T5   RNC5  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB5  T6   RNC5  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA6  T6   RNC6  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB6  T7   RNC6  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA7  T7   RNC7  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB7  T8   RNC7  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA8  T8   RNC8  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB8  T9   RNC8  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA9  T9   RNC9  A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB9  T10  RNC9  B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA10 T10  RNC10 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB10 T11  RNC10 B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA11 T11  RNC11 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB11 T12  RNC11 B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA12 T12  RNC12 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB12 T13  RNC12 B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA13 T13  RNC13 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB13 T14  RNC13 B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA14 T14  RNC14 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB14 T15  RNC14 B VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCA15 T15  RNC15 A VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCB15 RTOP RNC15 B VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* that is ~25 uV each at w = 1 um, 0.5% of a coarse step (0.08 of a fine step). w = 4 um: R_on's
+* share moves with VDD through the gate drive, and at 1 um it took I_FVC/V_REF -0.24 %/V at ss
+* (failure note F43); at 4 um -0.07 %/V. Minimum L. Off switches leak into A and B at 125 C;
+* through a quarter of R_I at most, 0.3 nA at 1 um (four times that at 4 um) gives ~40 uV (160 uV).
+XCA0  T0   RNC0  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB0  T1   RNC0  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA1  T1   RNC1  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB1  T2   RNC1  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA2  T2   RNC2  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB2  T3   RNC2  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA3  T3   RNC3  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB3  T4   RNC3  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA4  T4   RNC4  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB4  T5   RNC4  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA5  T5   RNC5  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB5  T6   RNC5  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA6  T6   RNC6  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB6  T7   RNC6  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA7  T7   RNC7  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB7  T8   RNC7  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA8  T8   RNC8  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB8  T9   RNC8  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA9  T9   RNC9  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB9  T10  RNC9  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA10 T10  RNC10 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB10 T11  RNC10 B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA11 T11  RNC11 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB11 T12  RNC11 B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA12 T12  RNC12 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB12 T13  RNC12 B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA13 T13  RNC13 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB13 T14  RNC13 B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA14 T14  RNC14 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB14 T15  RNC14 B VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA15 T15  RNC15 A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCB15 RTOP RNC15 B VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * Fine level: R_I, 16 units of rhigh w = 0.5 um, l = 11 um (35.9 kOhm, 575 kOhm in all, 550 times a
 * segment, so it loads the selected segment by 0.2% of its value, 2 ohm of R_REF), from A to B;
 * F_j lies j/16 of the way, and RNF_j joins it to SENSE, the amplifier's gate: these switches carry
