@@ -92,6 +92,12 @@ end
 if t_in >= tt[n-1]
   echo "start-up check failed: I_FVC not settled within 1% at the end of the run"
 end
+* a converter that settles in its stalled state (SENSE far below VREF, I_FVC a few tenths of a uA)
+* has not started, however steady its current
+if abs(v_tap_err_mv) > 20
+  echo "start-up check failed: SENSE ends $&v_tap_err_mv mV from VREF, the stalled state"
+  let t_in = tt[n-1]
+end
 let t_start_us = (t_in - 2u)*1e6
 echo "i_fvc_ua = $&i_fvc_ua"
 echo "i_ota_ua = $&i_ota_ua"

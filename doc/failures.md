@@ -520,3 +520,15 @@ the sign-off, with the same decks.
 - Runs: the scratch balance deck at ss −40 C, 1.14 V, R_N 128 and 125, with and without rshunt, reltol
   and gmin; the ss deck at R_N 255, C_S 64, 27 C, 20 ns, with and without rshunt, nodeset and .ic;
   `build/venv/bin/python scripts/bench.py model --corner ss`, 2026-12-21.
+
+## F49. The V-I start-up bench counted a stalled converter as started
+- What: with M_E3's gate wired to VDD (the planted fault_circuit), benches/vi_conv.sp at tt, −40 C,
+  1.14 V printed t_start_us = 6.4 and met the vi_startup row, while I_FVC ended at 0.30 uA against
+  4.6 uA and SENSE 439 mV from VREF.
+- Cause: the start time was the last time I_FVC left ±1% of its own final value, and a converter
+  that settles in its stalled state has a steady final value too.
+- Fix: a run that ends with SENSE more than 20 mV from VREF (the balance bench's guard) has not
+  started, and its start time is the whole run (38 us, over the 30.5 us limit). The product's cells
+  give 5.1 us there, SENSE within 0.2 mV.
+- Runs: `signoff sim signoff/nowvane.toml vi_start --corner tt` (and ss, ff) on a copy with the patch,
+  and on the product, 2026-12-21.
