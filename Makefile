@@ -1,14 +1,20 @@
 # Nowvane-Clock: the two commands of the README, and the design's own targets.
 #   make loop   - set up, then run the typical closed loop on transistors and print its figures
-#   make test   - set up, then run what CI runs: the known-answer tests and `signoff run`, whole
+#   make test   - set up, then run what CI runs: the known-answer tests, the layout and `signoff run`, whole
 #   make logic  - set up, then the logic's reset test and its cocotb cases against the model
 #   make synth  - Yosys synthesis of nowvane_ctrl (read_slang), with its cell count
+#   make layout - fvc_core's GDS from layout/fvc_core.py, its plot in doc/plots and its extraction
 BASE_PY ?= /usr/bin/python3
 PY      := build/venv/bin/python
 CONFIG  := signoff/nowvane.toml
 SIGNOFF_LOG := build/signoff.log
+CORE_CONFIG := signoff/fvc_core.toml
+CORE_LOG := build/signoff_fvc_core.log
 
-.PHONY: setup loop test kat signoff behavioural plots logic synth cases d1 clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: setup loop test kat signoff behavioural plots logic synth cases d1 clean layout
 
 setup: $(PY)
 $(PY): requirements.txt
@@ -17,19 +23,24 @@ $(PY): requirements.txt
 	touch $(PY)
 
 # The typical closed loop: block benches, the codes for tt, then the whole transistor deck.
-loop: setup
+loop: setup layout
 	$(PY) scripts/bench.py loop --corner tt
 
 # The first step of the design: every block ideal, locking at 64 MHz from V_CNTRL = VPRE.
-behavioural: setup
+behavioural: setup layout
 	$(PY) scripts/spice_run.py benches/loop_behavioural.sp --corner tt
 
 kat: setup
 	$(PY) -m pytest -q
 
-# The sign-off, whole. Its verdict is the last line; OPEN means every miss is listed in signoff/pending.
-signoff: setup
-	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
+# The sign-off, whole: the drawn FVC core alone, in the background, beside the IP. Each verdict is
+# the last line of its log; OPEN means every miss is listed in signoff/pending.
+signoff: setup layout
+	signoff run $(CORE_CONFIG) > $(CORE_LOG) 2>&1 & core=$$!; \
+	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG); \
+	wait $$core || true
+	@cat $(CORE_LOG)
+	@tail -n 1 $(CORE_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "fvc_core sign-off verdict is not PASS or OPEN"; exit 1; }
 	@tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is not PASS or OPEN"; exit 1; }
 
 test: kat signoff
@@ -40,7 +51,7 @@ plots: setup
 	$(PY) scripts/plots.py lock build/runs/loop_tt_27
 
 # tests/cases/model_*.json: block measurements at each corner, fitted by the loop model (6 to 10 minutes a corner)
-cases: setup
+cases: setup layout
 	$(PY) scripts/model_cases.py --corner tt
 	$(PY) scripts/model_cases.py --corner ss
 	$(PY) scripts/model_cases.py --corner ff
@@ -59,5 +70,12 @@ clean:
 	rm -rf build
 
 # Finding D1: four closed loops at tt, 125 C, one band either side of calibration's (doc/d1.md)
-d1: setup
+d1: setup layout
 	$(PY) scripts/bench.py d1
+
+# The drawn FVC core: the kit's PCells placed and wired by a klayout.db script, then a picture of it
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/fvc_core.py
+	$(KLAYOUT) -r layout/plot.py
+	signoff extract $(CORE_CONFIG)

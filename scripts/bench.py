@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import loop_run  # noqa: E402
+from area import AreaError, areas  # noqa: E402
 from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
@@ -85,6 +86,7 @@ def balance_at(pt, params, codes, temp, vdd=None):
 
 def bench_model(pt, args):
     t_start = time.time()
+    table = areas()     # fvc_core as drawn, the other cells estimated from their devices
     params = fitted_model(pt)
     codes = calibrate(pt)
 
@@ -111,6 +113,10 @@ def bench_model(pt, args):
     drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"])
     print(f"ramp_drift_pct = {drift:.4f}")
     print(f"ramp_lag_pct = {lag:.4f}")
+
+    for cell, (source, um2) in table.items():
+        print(f"area_{cell}_{source}_um2 = {um2:.0f}")
+    print(f"area_um2 = {sum(um2 for _, um2 in table.values()):.0f}")
     print(f"minutes = {(time.time() - t_start) / 60:.2f}")
 
 
@@ -249,7 +255,7 @@ def main(argv=None):
     pt = Point(corner, temp, vdd, Path(run_dir).resolve())
     try:
         {"model": bench_model, "loop": bench_loop, "stop": bench_stop}[a.bench](pt, a)
-    except (SpiceError, BenchError, loop_run.LoopError, AnalysisError, ParamError) as err:
+    except (SpiceError, BenchError, loop_run.LoopError, AnalysisError, ParamError, AreaError) as err:
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")
         return 1

@@ -532,3 +532,51 @@ the sign-off, with the same decks.
   give 5.1 us there, SENSE within 0.2 mV.
 - Runs: `signoff sim signoff/nowvane.toml vi_start --corner tt` (and ss, ff) on a copy with the patch,
   and on the product, 2026-12-21.
+++ b/doc/failures.md
+
+## F50. First drawing of fvc_core: Metal5 spacing and minimum areas
+- What: the kit's DRC deck found M5.e (456 places, 0.24 um needed beside plates wider than 0.39 um),
+  M5.f (C_S's 32 um plate 0.21 um from the bank's frame, 0.6 um needed), M1.d (drain and source
+  pads of the 0.3 um devices) and M3.d (four short tracks). LVS matched on that first drawing.
+- Cause: the bank's plates were spaced at the plain Metal5 rule, and the pads and tracks were cut to
+  the via enclosures alone.
+- Fix: 0.5 um between a unit's plate and the ct mesh, 0.6 um around C_S's plate, 0.31 um pads and
+  tracks of at least 0.8 um.
+- Run: `signoff run signoff/fvc_core.toml --only drc,lvs`, 2026-12-21.
+
+## F51. The bank's ct mesh at minimum space added 3.5 fF to each 9.4 fF unit
+- What: in the extracted netlist every unit's bottom plate had 3.5 fF to ct besides its MIM, so a
+  step of C_S came to about 14 fF instead of 9.4 fF.
+- Cause: Magic takes Metal5 sidewall coupling as 53 aF/um divided by the spacing plus 0.02 um, along
+  all four sides of a plate 0.24 um from the mesh. TopMetal1 over the plate's 0.6 um margin adds
+  about 0.8 fF more.
+- Fix: 0.5 um between plate and mesh (unit pitch 4.85 um) brings it to 2.4 fF. The mesh stays,
+  because it gives every unit the same surroundings and keeps one bit's plate from coupling to the
+  next bit's.
+- Run: `signoff extract signoff/fvc_core.toml`, capacitances summed by bit from
+  build/extracted/fvc_core.spice, 2026-12-21.
+
+## F52. C_S steps off by 0.38 LSB on the extracted core: bottom-plate wiring out of proportion
+- What: the bench fvc on the extracted core at tt gave cs_dnl 0.38 LSB, the step at codes 63-64 being
+  the one above the mean. That run still had the default chgtol, which scatters a step by up to 0.2
+  LSB (F53); the extracted capacitances alone, solved for each code, put that step 0.24 LSB high.
+- Cause: an unselected bit adds its bottom plate's wiring capacitance to VSS, in series, to C_S, so
+  that capacitance must follow the bits' weights. Per unit, bit 6 had less than the others: bit 4's
+  bus spanned half the bank for 16 units and ran 1.8 um from the switches' VSS line, while bit 6's
+  ran furthest from it.
+- Fix: bit 4's two columns in the middle of the bank (a 5 um bus), and the buses in the order 4, 5, 6
+  from the bank, so that bit 6's is the one beside the VSS line. Extracted, with chgtol 1e-15 C,
+  cs_dnl is 0.067 (tt), 0.058 (ss) and 0.060 (ff) LSB.
+- Run: `signoff sim signoff/fvc_core.toml fvc --corner tt` before, `signoff run
+  signoff/fvc_core.toml` after, 2026-12-21.
+
+## F53. The fvc bench scattered the schematic's steps by 0.2 LSB
+- What: on the schematic at tt, where the bank is ideal but for its switches, cs_dnl came out at
+  0.21 LSB, with single steps 1 to 2 fF off.
+- Cause: the row must resolve well under 1 fC in each period's charge of about 1.1 pC, and ngspice's
+  default charge tolerance (chgtol 1e-14 C) lets the time-step control pass larger errors.
+- Fix: chgtol 1e-15 C with reltol 1e-4. At 1e-16 C the schematic gave 0.075 LSB, but a corner took
+  12 minutes on the schematic, and the extracted run was stopped unfinished after 25 minutes. At
+  1e-15 C an extracted corner takes 7 to 9 minutes, with 5 to 10 FVC periods a code instead of 9.
+- Run: `signoff sim signoff/fvc_core.toml fvc --corner tt --schematic`, and the same deck with
+  chgtol 1e-16 by hand, 2026-12-21.
