@@ -10,6 +10,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from harness_bench import (BAND, CMD_BAND, CMD_CS, CMD_TC_FIRST, CMD_TC_SECOND, COUNT, CS, F_TARGET,
                            OFF, REF_S, RN, RUN, SETTLED, STANDBY, TARGET, Bench, CaseFailure, check,
                            describe, enables, lock_frequency, reference_codes, relative_error)
+from integration import nowvane_sequences as sequences
 from model import load_params
 
 CORNER = os.environ.get("NOWVANE_CORNER", "tt")
@@ -462,6 +463,46 @@ async def enable_time_from_write(dut, figures):
     await bench.set_codes(_references.get("calibrated") or references())
     t_enable = await measure_enable(bench, figures)
     check(t_enable <= ENABLE_LIMIT_S, f"enable time {t_enable * 1e6:.1f} us over 200 us")
+
+
+async def replay_on_bench(steps, bench):
+    """integration/nowvane_sequences.py's steps on the host port, the model holding the temperature."""
+    ops = sequences.operations(steps)
+    word = None
+    try:
+        while True:
+            op = ops.send(word)
+            word = None
+            if op[0] == "write":
+                await bench.write(op[1], op[2])
+            elif op[0] == "read":
+                word = await bench.read(op[1])
+            elif op[0] == "wait_us":
+                await bench.wait(op[1] * 1e-6)
+            else:
+                bench.set_temp(op[1])
+    except StopIteration as done:
+        return done.value
+    except sequences.SequenceError as error:
+        raise CaseFailure(f"register sequence: {error}") from None
+
+
+@case
+async def register_sequences(dut, figures):
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    codes = await replay_on_bench(sequences.production_calibration(), bench)
+    figures.update(codes)
+    await replay_on_bench(sequences.off(), bench)
+    await replay_on_bench(sequences.cold_start(codes), bench)
+    figures["f_mhz"] = round(await settled_frequency(bench, "cold start with the stored codes") / 1e6, 4)
+    await replay_on_bench(sequences.standby_and_back(10), bench)
+    await replay_on_bench(sequences.standby_and_back(1000), bench)
+    words = await replay_on_bench(sequences.read_status(), bench)
+    figures.update(words)
+    check(words["status"] & sequences.STATE == sequences.STATE_RUN, f"STATUS {words['status']:#x} not in run")
+    await replay_on_bench(sequences.off(), bench)
+    check(not bench.violations, "; ".join(bench.violations[:3]))
 
 
 # CALIBRATE COMMAND

@@ -84,3 +84,12 @@ logic's outputs once a reference cycle, steps the model every 6.1 µs and sets t
 CLK_DIV that Icarus generates in tests/logic/harness.sv. `scripts/logic_bench.py calibrate` runs the
 calibration alone with one parameter set and writes the codes it finds. The planted logic fault is
 tests/cases/fault_logic.patch.
+
+## Register sequences for integrators
+
+integration/nowvane_sequences.py holds the host-port sequences as data: cold start with stored codes,
+the production calibration (band at 27 °C, the TC trim at 0 and 85 °C, C_S at 27 °C, then the codes to
+store), run → standby → run, off, and reading STATUS. Each step is a write, a poll with its timeout, a
+single expected read, a wait, a temperature to hold the part at, or a read to keep. `replay(steps,
+port)` runs them on any port with write, read, wait_us and hold_temperature. The logic bench replays
+them in the case register_sequences at tt, ss and ff against the RTL and the model.
