@@ -431,12 +431,14 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
             raise BenchError(f"{tag}: V_H settled too little to give G_m, and none was given")
         vh_bal = s["vh_p"][-1] + s["i_p"][-1] / g
         f_bal = f_clk * s["vh_inf"] / vh_bal
+        # a from the held samples' steps, not their distance from the period average: on the
+        # extracted core ct couples onto V_H, so the two differ by a steady offset (F54)
         held = held_samples(t, vh, f_clk)
-        err = held[1:] - s["vh_inf"]
-        decay = [err[k + 1] / err[k] for k in range(len(err) - 1) if abs(err[k]) > 1e-3]
+        steps = np.diff(held[1:])
+        decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > 0.5e-3]
         return f_bal, dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=vh_bal, i_last=s["i_p"][-1], gm=g,
                            gm_in_situ=in_situ_gm(s["vh_p"], s["i_p"]), tail=s["tail"],
-                           a=float(np.median(decay)) if decay else None, first_sample=float(held[1]),
+                           a=float(np.median(decay)) if decay else None, first_sample=float(held[1]), held_last=float(held[-1]),
                            vref=float(s["vref_p"][-1]), periods=periods, enstart=enstart,
                            sense_err=s["sense_err"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"])
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
@@ -507,7 +509,7 @@ def measure_corner(corner, temp, vdd, run_dir):
     if not decays:
         raise BenchError("no balance run settled from a kick large enough to give a")
     a = float(np.median(decays))
-    kicks = [r["vh_inf"] - r["first_sample"] for r in runs]
+    kicks = [r["held_last"] - r["first_sample"] for r in runs]
     data = {
         "corner": corner, "vdd": vdd, "temp": temp,
         "ring": ring,

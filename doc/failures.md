@@ -580,3 +580,16 @@ the sign-off, with the same decks.
   1e-15 C an extracted corner takes 7 to 9 minutes, with 5 to 10 FVC periods a code instead of 9.
 - Run: `signoff sim signoff/fvc_core.toml fvc --corner tt --schematic`, and the same deck with
   chgtol 1e-16 by hand, 2026-12-21.
+
+## F54. On the extracted core the fit measured a = 1.02 and stopped
+- What: the model bench at ss and ff with the extracted fvc_core stopped in the fit, "a = 1.019 lies
+  outside 0.0 to 0.95", where the schematic gave 0.36 to 0.37.
+- Cause: the extraction has about 6 fF between VH and ct, so V_H follows ct's ramp by up to 10 mV
+  within each period (R2 moved from +1.5 mV on the schematic to −4 to −11 mV). The bench took a from
+  the held samples' distance to the period average of V_H, and that coupling is a steady offset
+  between the two, so the ratio tended to 1.
+- Fix: a from the ratio of successive steps of the held samples, and PRE's kick from the last held
+  sample, which cancel any steady offset. On the same waves a is 0.36 to 0.50. The coupling itself
+  stays in the drawing: it is a fixed share of V_E, which the trim absorbs, and a shield between the
+  VH and ct routes is the next change of the layout.
+- Run: `signoff sim signoff/nowvane.toml model --corner ss` (and ff, on a copy), 2026-12-21.
