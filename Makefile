@@ -3,7 +3,8 @@
 #   make test   - set up, then run what CI runs: the known-answer tests, the layout and `signoff run`, whole
 #   make logic  - set up, then the logic's reset test and its cocotb cases against the model
 #   make synth  - Yosys synthesis of nowvane_ctrl (read_slang), with its cell count
-#   make layout - fvc_core's GDS from layout/fvc_core.py, its plot in doc/plots and its extraction
+#   make flow   - nowvane_ctrl through the stock OpenROAD flow to GDS, then its slack and route violations
+#   make layout - fvc_core's GDS from layout/fvc_core.py, its plot in doc/plots, its LVS netlist and extraction
 BASE_PY ?= /usr/bin/python3
 PY      := build/venv/bin/python
 CONFIG  := signoff/nowvane.toml
@@ -14,7 +15,7 @@ CORE_LOG := build/signoff_fvc_core.log
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup loop test kat signoff behavioural plots logic synth cases d1 clean layout
+.PHONY: setup loop test kat signoff behavioural plots logic synth flow cases d1 clean layout
 
 setup: $(PY)
 $(PY): requirements.txt
@@ -66,6 +67,10 @@ synth:
 	@! grep -Eq '_DLATCH_|[$$]dlatch' build/synth/yosys.log || { echo "latch in nowvane_ctrl"; exit 1; }
 	@grep -E '^ +[0-9]+ +cells$$' build/synth/yosys.log | tail -n 1
 
+# The logic to GDS in build/flow/, timed at the slow and fast corners with 5% derates (NUM_CORES, 3 by default)
+flow:
+	python3 flow/run.py
+
 clean:
 	rm -rf build
 
@@ -78,4 +83,5 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/fvc_core.py
 	$(KLAYOUT) -r layout/plot.py
+	sed '/^Cw/d' spice/fvc_core.spice > build/layout/fvc_core.lvs.spice
 	signoff extract $(CORE_CONFIG)

@@ -63,17 +63,13 @@ def corner_header(corner, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-# drawn cells are simulated from their extraction (`make layout` writes it), as the sign-off does
-EXTRACTED = {"fvc_core": ROOT / "build" / "extracted" / "fvc_core.spice"}
-
-
 def leaf_netlist():
-    """All leaf cells, as signoff's netlist would hold them: drawn ones extracted, the others from spice/."""
+    """All leaf cells of spice/, as signoff's netlist would hold them."""
     parts = ["* Nowvane leaf cells, concatenated by scripts/spice_run.py"]
     for cell in LEAF_CELLS:
-        f = EXTRACTED.get(cell, ROOT / "spice" / f"{cell}.spice")
+        f = ROOT / "spice" / f"{cell}.spice"
         if not f.exists():
-            raise SpiceError(f"{f} is missing" + (" (run `make layout`)" if cell in EXTRACTED else ""))
+            raise SpiceError(f"{f} is missing")
         parts.append(f.read_text())
     return "\n".join(parts) + "\n"
 

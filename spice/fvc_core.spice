@@ -95,4 +95,12 @@ XMB6 b6 CS6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCL VCAP VSS cap_cmim w=25.8u l=25.8u
 * --- C_H on VH: 0.25 pF (12.85 um square); VH drives only the OTA's gate
 XCH VH VSS cap_cmim w=12.85u l=12.85u
+* --- estimated wire capacitance, plain capacitors to VSS. The loop still simulates this schematic
+* (failure note F56), so they stay; `make layout` writes the netlist for LVS without them.
+* ct: top-plate bus over the 31 um C_S and the bank (~8 caps, ~150 um of Metal at ~0.2 fF/um)
+Cwct ct VSS 30f
+* VCAP: from the V-I output, IIN TG, PH1 TG, precharge switch and C_L (~50 um)
+Cwvcap VCAP VSS 10f
+* VH: from the PHS TG and dummy, C_H, precharge switch, to the OTA gate (~25 um)
+Cwvh VH VSS 5f
 .ends fvc_core

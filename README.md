@@ -6,9 +6,11 @@ level. A switched-capacitor frequency-to-voltage converter (FVC) sets the output
 F = N/(R_REF·C_S), with N = 16 and R_REF·C_S = 250 ns. The loop compares the charge that C_S takes
 each FVC period with a current V_REF/R_REF and trims the ring until they balance, so V_REF divides out.
 R_REF is rppd in series with an 8-bit share of rhigh, whose temperature coefficients cancel, and C_S is
-a 7-bit MIM bank. Control logic in SystemVerilog starts, calibrates and watches the loop, and a
-sampled model of the loop, fitted to the block benches at each corner, serves integrators and the
-logic's own bench.
+a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py) and signed off
+alone on its extraction; the loop and model figures still simulate its schematic (failure note F56). Control logic in SystemVerilog starts, calibrates and
+watches the loop, and a sampled model of the loop, fitted to the block benches at each corner, serves
+integrators and the logic's own bench. doc/datasheet.md is the integrator's datasheet, and
+integration/nowvane_sequences.py holds the register sequences to replay on the host port.
 
 ```
  VDD ─┬─ vref_div ── VREF = VDD/2 (gates only) ─────────┬───────────────┬──────────────┐
@@ -68,9 +70,10 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
 `requirements.txt`, with cocotb for the logic bench) and the work, on a machine with the tools below:
 
     make loop     # the typical closed loop on transistors: fit, RTL calibration, the loop and its step; prints its figures
-    make test     # what CI runs: the known-answer tests, then `signoff run signoff/nowvane.toml`, whole
+    make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core and of the IP, whole
 
-Other targets: `make logic` (the logic bench), `make synth` (Yosys on the RTL), `make cases` (the
+Other targets: `make layout` (the FVC core's GDS, its picture and its extraction), `make logic` (the
+logic bench), `make synth` (Yosys on the RTL), `make cases` (the
 model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1's four loops),
 `make behavioural` (the loop with every block ideal), `make plots`.
 
@@ -79,9 +82,13 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), whose ngspice models
   and OSDI files the decks load (`spice/spiceinit` becomes each run's `.spiceinit`).
 - Icarus Verilog 13 and Yosys with read_slang.
+- KLayout 0.30 with its Python module (`klayout -zz`), and the kit's KLayout technology, for the
+  drawn FVC core.
 - Python 3 with venv (the Makefile installs numpy, scipy, matplotlib, pytest and cocotb).
 - `signoff`, the project's sign-off: `signoff run signoff/nowvane.toml` runs the benches at the three
-  corners of the locked limits and holds each figure to the specification. Its last line is its
+  corners of the locked limits and holds each figure to the specification, and `signoff run
+  signoff/fvc_core.toml` checks the drawn FVC core alone (DRC, LVS with Magic and Netgen, and its
+  C_S steps on the extraction); `signoff extract` writes the extraction that the standalone scripts use. Its last line is its
   verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list (`signoff/pending`), so the design is not signed off while it says OPEN.
   `make test` accepts PASS or OPEN, and fails otherwise.
@@ -91,6 +98,8 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 | Path | What |
 |---|---|
 | spice/ | the eight leaf cells and the top level (instances only) |
+| layout/ | the FVC core drawn by a klayout.db script, and its picture |
+| integration/ | the register sequences for integrators (cold start, production calibration, standby, off, STATUS) |
 | benches/ | plain ngspice decks: one per block, the balance bench, the closed loop, the review cases |
 | rtl/ | the control logic (top nowvane_ctrl); its registers and sequences are in doc/logic.md |
 | model/ | the sampled z-domain model of the loop, its fit and its loop analysis |
@@ -99,7 +108,8 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 | scripts/loop_run.py | the whole transistor deck: settle, measure, then the +8 LSB C_S step |
 | scripts/logic_bench.py | the logic bench (reset test and cocotb cases) and the RTL calibration for the benches |
 | scripts/model_cases.py | writes tests/cases/model_CORNER.json |
+| scripts/area.py | the analog blocks' area: the drawn core's, the others' estimated from their devices |
 | scripts/crossings.py | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
 | measure/ | frequency, duty, box-method TC, spur and step comparison, with known-answer tests in tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design_review.rst, failures.md, logic.md, crossings.md, d1.md, plots/ |
+| signoff/ | the configurations (nowvane.toml, fvc_core.toml), the locked limits and the pending list |
+| doc/ | datasheet.md, design_review.rst, failures.md, logic.md, crossings.md, d1.md, plots/ |

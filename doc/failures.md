@@ -593,3 +593,46 @@ the sign-off, with the same decks.
   stays in the drawing: it is a fixed share of V_E, which the trim absorbs, and a shield between the
   VH and ct routes is the next change of the layout.
 - Run: `signoff sim signoff/nowvane.toml model --corner ss` (and ff, on a copy), 2026-12-21.
+
+## F55. With the extracted core the C_S search ends at code 7 at ss (open)
+- What: the RTL calibration against the model fitted on the extracted core gives C_S code 7 at ss,
+  38 at tt and 74 at ff, against 20, 58 and 106 on the schematic. At ss the bank then keeps about 4%
+  of frequency below the code it found.
+- Cause: the drawing adds about 0.13 pF to C_S at code 0 (1.58 pF at tt against 1.45 pF, F51), and
+  each unit about 2.4 fF, so every corner needs a smaller code for 64 MHz.
+- Not fixed yet: the fixed part of C_S (31.05 um square) shrinks by the extracted excess, about 0.13
+  pF, in the next drawing, which puts the codes back near the middle of the bank.
+- Run: `signoff sim signoff/nowvane.toml model --corner ss` and `loop --corner tt`, and the model
+  bench at ff on a copy, 2026-12-21.
+
+## F56. With the extracted core the closed loop at tt −40 C and a TC run at ff 125 C failed (open)
+- What: with fvc_core's layout key in signoff/nowvane.toml, so that every row simulated the extracted
+  core, the loop bench at tt −40 C ended with "only 0 rising edges in the window" of the closed loop,
+  and the model bench at ff stopped at the TC run at 125 C (R_N 180, C_S 74): "V_H moved 0.443 mV
+  over the last period" after three runs. At tt 125 C the loop met its rows (63.677 MHz, model_err
+  12.3%), and at ss the model bench gave TC 36.8 ppm/C and supply 0.49 %/V.
+- Cause: not found yet. Both are rows that the schematic meets, and the extraction changes the core
+  by the ct to VH coupling (F54), C_S's larger base and steps (F51, F55) and the wires' loads.
+- Not fixed: the layout key is out of signoff/nowvane.toml again, so the loop and model rows simulate
+  fvc_core's schematic with its estimated wire loads, and `make layout` writes the LVS netlist
+  without them. The drawn core is signed off alone by signoff/fvc_core.toml. Next: the VH shield and
+  the smaller fixed C_S of F54 and F55, then the two failing points again.
+- Runs: `signoff sim signoff/nowvane.toml loop --corner tt` and `model --corner ss`, and `model
+  --corner ff` on a copy, with the layout key, 2026-12-21.
+## F57. The logic's flow took 22 minutes on 3 cores, 16 of them in detailed routing
+- What: the first run of flow/ (CORE_UTILIZATION 45, PLACE_DENSITY 0.60, no cell padding) routed
+  with no violation and met every slack, but took 22.0 minutes on 3 cores, and detailed routing 15.9
+  of them. The flow must finish well under 15 minutes because the whole sign-off shares 8 cores.
+- Cause: synthesis gives 6,026 cells on the kit (Yosys's generic count is about 4,500), and global
+  routing kept almost every wire on Metal2 and Metal3 (Metal4 held 1% of its capacity, Metal5 0.3%).
+  Metal2 carries the pins' vias as well as the vertical wires, so the first pass of the detailed
+  router left 1,845 violations, mostly Metal2 shorts and spacing, and each of the first three passes
+  took 3.5 to 4 minutes.
+- Fix: one free site beside each cell in global and detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT
+  and CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1, PLACE_DENSITY 0.65, die unchanged). Pin access fell from
+  81 to 12 seconds and the flow to 13.3 minutes. Global routing then keeps its 0.3 adjustment on
+  every layer but takes 0.7 on Metal2 and 0.5 on Metal3, so long wires climb to Metal4 (10.6% used).
+  The first pass leaves 1,075 violations, detailed routing takes 5.5 minutes and the whole flow 10.8,
+  still clean and with every slack met.
+- Run: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` with NUM_CORES=3, three runs on
+  2026-12-21 (before the fix, with padding alone, with both parts).

@@ -1,0 +1,100 @@
+# Nowvane-Clock datasheet
+
+Nowvane is a crystal-less 64 MHz clock for the always-on domain of a battery SoC, in IHP SG13G2 1.2 V
+CMOS. A frequency-locked loop holds a five-stage ring oscillator at F = N/(R_REF·C_S), with N = 16. A
+switched-capacitor frequency-to-voltage converter (FVC) takes a charge C_S·V from its input current
+every 16 ring cycles, and an OTA integrates the difference between the held sample and V_REF on C_F
+to give the ring's control voltage. The input current is V_REF/R_REF from a self-biased V-I converter,
+so V_REF divides out. R_REF is rppd in series with an 8-bit share of rhigh, whose temperature
+coefficients cancel at one R_N code, and C_S is a 7-bit MIM bank. The FVC core (switches, C_S with its
+bank, C_L and C_H) is drawn, and its C_S steps are characterised on the extraction. The loop's
+figures come from the schematics with estimated wire loads, the drawn core included.
+
+The control logic starts the analog blocks in order, runs the production calibration (ring band, a
+two-temperature TC trim of R_N, a C_S search at 27 °C), and watches the loop against a 32.768 kHz
+reference. The host sees it as six 16-bit registers.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.2 V ± 5% |
+| CLK_OUT | output | VDD | 64 MHz clock, low while EN_OUT is low |
+| clk_bus | input | logic | host port clock, 2 to 50 MHz |
+| clk_ref | input | logic | 32.768 kHz reference |
+| rst_n | input | logic | asynchronous reset, released on each clock |
+| addr[3:0], wdata[15:0], we | input | clk_bus | register write |
+| rdata[15:0] | output | clk_bus | register read, combinational from addr |
+
+The logic drives the analog core through EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, BAND[1:0],
+RNC[15:0] and RNF[15:0] (R_N = 16k + j, one-hot), and CS[6:0], all from clk_ref flops. CLK_DIV, the
+ring over 16, returns to the logic's counter.
+
+## Registers
+
+| Address | Register | Field | Bits | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | mode | [1:0] | 0 | 0 off, 1 standby, 2 run, 3 off |
+| | | command | [4:2] | 0 | 1 band, 2 TC trim at the first temperature, 3 at the second, 4 C_S; reads 0 |
+| | | limit | [11:8] | 6 | err_ref after 2^(limit + 6) clk_bus cycles without a clk_ref edge |
+| 0x1 | BAND | band | [1:0] | 1 | ring band, 0 the fastest |
+| 0x2 | RN | code | [7:0] | 128 | R_N code (TC trim) |
+| 0x3 | CS | code | [6:0] | 64 | C_S code (frequency trim) |
+| 0x4 | STATUS | state | [2:0] | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby, 5 calibration, 6 waking |
+| | | settled | [3] | 0 | last 16-cycle count within 1,953 ± 9 |
+| | | out_of_range | [4] | 0 | last count beyond 1,953 ± 58, or none |
+| | | err_ref | [5] | 0 | no clk_ref edge within the CTRL limit |
+| | | err_range | [6] | 0 | the last command could not reach its target |
+| | | err_div | [7] | 0 | no CLK_DIV edge, or no count within two windows |
+| | | busy | [8] | 0 | a command is waiting or running |
+| 0x5 | COUNT | count | [15:0] | 0 | CLK_DIV count of the last window |
+
+doc/logic.md gives the rules for clearing the flags and for writes during a command.
+
+## Modes and sequences
+
+Each step takes one reference cycle (30.5 µs). A CTRL write reaches the sequencer after two
+synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) after the write.
+
+| Change | Steps | Time to CLK_OUT |
+|---|---|---|
+| off → run | EN_VI with PRESET; EN_AMP; EN_RING with PRESET released; EN_OUT | 183 µs from the write, worst clk_ref phase |
+| run → standby | EN_OUT low; HOLD; EN_RING, EN_AMP and EN_VI low | |
+| standby → run, standby up to one reference cycle | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | V_CNTRL kept |
+| standby → run, longer standby | as off → run | as off → run |
+| any → off | EN_OUT low; everything low with PRESET high | |
+
+Calibration runs with EN_OUT low. The host runs the band search and the C_S search at 27 °C, and the
+two halves of the TC trim with the part held at 0 °C and then at 85 °C. The band command takes about
+2 ms, each TC command 63 ms and the C_S command 5.4 ms. integration/nowvane_sequences.py holds these
+sequences as data that a host can replay, and the logic bench replays them at tt, ss and ff.
+
+## Electrical characteristics
+
+RESULTS_TABLE
+
+## Power by block
+
+Each block's own testbench at tt, 27 °C, 1.2 V, with the loop's codes (band 1, V_CNTRL 0.632 V),
+`scripts/spice_run.py` on the schematics, 2026-12-21. The closed loop's total at the same point is in
+the table above.
+
+| Block | Power (µW) | Condition |
+|---|---|---|
+| Ring with its pass PMOS | 86.8 | 63.85 MHz, V_CNTRL 0.632 V |
+| V-I converter | 15.9 | I_FVC and IOTA on, R_N code 128 |
+| Output buffer | 12.1 | 100 fF load at 64 MHz |
+| V_REF divider | 5.5 | |
+| ÷16 | 1.8 | 64 MHz |
+| Phase generator | 1.5 | 64 MHz |
+| OTA | 0.3 | |
+| Sum | 123.9 | |
+
+## Plots
+
+- doc/plots/ring_tuning.png: the ring's tuning curves per band at tt.
+- doc/plots/lock_transient.png: V_CNTRL and the frequency of the closed loop at tt.
+- doc/plots/fvc_core_layout.png: the drawn FVC core.
+
+The phase noise by source is not given yet, because the impulse-sensitivity estimate of the jitter is
+not built (it stands on the pending list).
