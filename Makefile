@@ -4,7 +4,7 @@
 #   make logic  - set up, then the logic's reset test and its cocotb cases against the model
 #   make synth  - Yosys synthesis of nowvane_ctrl (read_slang), with its cell count
 #   make flow   - nowvane_ctrl through the stock OpenROAD flow to GDS, then its slack and route violations
-#   make layout - fvc_core's GDS from layout/fvc_core.py, its plot in doc/plots, its LVS netlist and extraction
+#   make layout - fvc_core's GDS from layout/fvc_core.py, its plot in doc/plots and its LVS netlist
 BASE_PY ?= /usr/bin/python3
 PY      := build/venv/bin/python
 CONFIG  := signoff/nowvane.toml
@@ -84,4 +84,3 @@ layout:
 	$(KLAYOUT) -r layout/fvc_core.py
 	$(KLAYOUT) -r layout/plot.py
 	sed '/^Cw/d' spice/fvc_core.spice > build/layout/fvc_core.lvs.spice
-	signoff extract $(CORE_CONFIG)

@@ -72,7 +72,7 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
     make loop     # the typical closed loop on transistors: fit, RTL calibration, the loop and its step; prints its figures
     make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core and of the IP, whole
 
-Other targets: `make layout` (the FVC core's GDS, its picture and its extraction), `make logic` (the
+Other targets: `make layout` (the FVC core's GDS, its picture and its LVS netlist), `make logic` (the
 logic bench), `make synth` (Yosys on the RTL), `make cases` (the
 model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1's four loops),
 `make behavioural` (the loop with every block ideal), `make plots`.
@@ -88,7 +88,7 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 - `signoff`, the project's sign-off: `signoff run signoff/nowvane.toml` runs the benches at the three
   corners of the locked limits and holds each figure to the specification, and `signoff run
   signoff/fvc_core.toml` checks the drawn FVC core alone (DRC, LVS with Magic and Netgen, and its
-  C_S steps on the extraction); `signoff extract` writes the extraction that the standalone scripts use. Its last line is its
+  C_S steps on the extraction). Its last line is its
   verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
   on the pending list (`signoff/pending`), so the design is not signed off while it says OPEN.
   `make test` accepts PASS or OPEN, and fails otherwise.
