@@ -7,10 +7,11 @@ F = N/(R_REF·C_S), with N = 16 and R_REF·C_S = 250 ns. The loop compares the c
 each FVC period with a current V_REF/R_REF and trims the ring until they balance, so V_REF divides out.
 R_REF is rppd in series with an 8-bit share of rhigh, whose temperature coefficients cancel, and C_S is
 a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py) and signed off
-alone on its extraction; the loop and model figures still simulate its schematic (failure note F56). Control logic in SystemVerilog starts, calibrates and
-watches the loop, and a sampled model of the loop, fitted to the block benches at each corner, serves
-integrators and the logic's own bench. doc/datasheet.md is the integrator's datasheet, and
-integration/nowvane_sequences.py holds the register sequences to replay on the host port.
+alone on its extraction; the loop and model figures still simulate its schematic (failure note F56).
+Control logic in SystemVerilog starts, calibrates and watches the loop, and a sampled model of the
+loop, fitted to the block benches at each corner, serves integrators and the logic's own bench.
+doc/datasheet.md is the integrator's datasheet, and integration/nowvane_sequences.py holds the
+register sequences to replay on the host port.
 
 ```
  VDD ─┬─ vref_div ── VREF = VDD/2 (gates only) ─────────┬───────────────┬──────────────┐
@@ -84,14 +85,16 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 - Icarus Verilog 13 and Yosys with read_slang.
 - KLayout 0.30 with its Python module (`klayout -zz`), and the kit's KLayout technology, for the
   drawn FVC core.
+- OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) with its ihp-sg13g2 platform, for the
+  logic's flow (flow/run.py).
 - Python 3 with venv (the Makefile installs numpy, scipy, matplotlib, pytest and cocotb).
 - `signoff`, the project's sign-off: `signoff run signoff/nowvane.toml` runs the benches at the three
   corners of the locked limits and holds each figure to the specification, and `signoff run
   signoff/fvc_core.toml` checks the drawn FVC core alone (DRC, LVS with Magic and Netgen, and its
-  C_S steps on the extraction). Its last line is its
-  verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
-  on the pending list (`signoff/pending`), so the design is not signed off while it says OPEN.
-  `make test` accepts PASS or OPEN, and fails otherwise.
+  C_S steps on the extraction). Its last line is its verdict, and only **SIGNOFF PASS** is signed
+  off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so
+  the design is not signed off while it says OPEN. `make test` accepts PASS or OPEN, and fails
+  otherwise.
 
 ## Where things are
 
@@ -99,6 +102,7 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 |---|---|
 | spice/ | the eight leaf cells and the top level (instances only) |
 | layout/ | the FVC core drawn by a klayout.db script, and its picture |
+| flow/ | the logic through the stock OpenROAD flow: config, constraints and the script that runs and times it |
 | integration/ | the register sequences for integrators (cold start, production calibration, standby, off, STATUS) |
 | benches/ | plain ngspice decks: one per block, the balance bench, the closed loop, the review cases |
 | rtl/ | the control logic (top nowvane_ctrl); its registers and sequences are in doc/logic.md |

@@ -636,3 +636,17 @@ the sign-off, with the same decks.
   still clean and with every slack met.
 - Run: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` with NUM_CORES=3, three runs on
   2026-12-21 (before the fix, with padding alone, with both parts).
+
+## F58. The closed loop did not start at −40 C with the new sample gate
+- What: in `bash .ci/run` on a clean clone of commit 7cec4be, the loop bench at tt −40 C stopped at
+  its operating point ("Transient op failed, timestep too small"), and at ss −40 C the operating
+  point put V_CNTRL at 0.658 V against its initial condition of 0.544 V, with the ring stopped, so
+  the window held no CLK_OUT edge. Every other loop point met its rows.
+- Cause: the sample gate of F43 adds nodes that tip ngspice's operating-point stepping over at −40 C,
+  as in the balance bench (F48). With fvc_core's earlier sampling the same deck converged at tt
+  −40 C; with the new OTA and vi_conv alone it still failed.
+- Fix: rshunt from 1e12 to 1e10 (100 pA a volt on every node) in the closed loop. The operating point
+  then converges at tt −40 C, ss −40 C, tt 27 C, ss 125 C and ff 125 C, the ring runs, and SENSE sits
+  within 0.03 to 1.7 mV of VREF (0.3% of I_FVC at most). The loop's figures with it come from the
+  landing CI run, not from a run of this session.
+- Runs: the CI's decks of those five points with rshunt 1e10, 30 ns to 2 us, 2026-12-21.
