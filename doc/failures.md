@@ -464,18 +464,22 @@ the sign-off, with the same decks.
   `signoff sim signoff/nowvane.toml model --corner tt` (tt and its six samples) and
   `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-21.
 
-## F44. The whole sign-off run takes about an hour on 8 cores, against 30 minutes (open)
+## F44. The whole sign-off run takes about an hour and a half on 8 cores, against 30 minutes (open)
 - What: `bash .ci/run` on a clean clone of commit dcc9928 spent 43 minutes on the specification's
-  rows with all points at once (2,585 s), then the faults; loop points took 15 to 18 minutes each and
-  model points 12 to 14, where architecture section 4 budgets 12 and 8.
+  rows with all points at once, then the faults, 55 minutes in all; loop points took 15 to 18
+  minutes and model points 12 to 14, where architecture section 4 budgets 12 and 8. On a clean clone
+  of commit 7cec4be (the balance bench at reltol 1e-4, the flow bench and the drawn core's own
+  sign-off beside it) loop points took 22 to 26 minutes and model points 22 to 35, over half of the
+  benches' 40 minutes, so both limits went to 60 minutes.
 - Cause: each loop and model point fits the model again (benches share no results): eight balance
-  runs of 40 to 60 s each with eight at once, 4 to 7 minutes of the fit, and reruns from EN where the
-  V-I converter's operating point stalls (F36). The closed loop itself takes 8 to 9 minutes for its
-  5 us at chgtol 1e-16 (F40). The model bench adds nine more balance runs for the TC and supply rows,
-  and fault_circuit_model reruns the model bench at three corners.
+  runs of 40 to 90 s each with eight at once, and reruns from EN where the V-I converter's operating
+  point stalls (F36). The closed loop itself takes 8 to 9 minutes for its 5 us at chgtol 1e-16 (F40).
+  The model bench adds nine more balance runs for the TC and supply rows, and fault_circuit_model
+  reruns the model bench at three corners. reltol 1e-4 (F43) costs 1.25 to 1.35 times a balance run.
 - Not fixed: the balance runs are the lever (chained points within one transient, fewer periods once
-  F39's first-sample error is gone). Every point still finishes within half of its bench's 40 minutes.
-- Run: `bash .ci/run`, clean clone of dcc9928, empty HOME, 8 cores, 2026-12-21 (55 minutes in all).
+  F39's first-sample error is gone); with ten periods, nine gave figures 100 to 800 ppm off, and
+  eight failed the settling guard.
+- Runs: `bash .ci/run`, clean clones of dcc9928 and 7cec4be, empty HOME, 8 cores, 2026-12-21.
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
