@@ -11,6 +11,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ from spice_run import CORNERS, SpiceError  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
 SUPPLY_SWEEP = (1.14, 1.26)
+BALANCE_WORKERS = 3        # ngspice runs at once for the TC and supply points of one model point
 STEP_LSB = 8
 START_ERROR = 0.01        # the closed loop starts 1% fast of lock
 T_MEAS = 2.0e-6           # settled by then from the start
@@ -90,14 +92,25 @@ def bench_model(pt, args):
     params = fitted_model(pt)
     codes = calibrate(pt)
 
+    # the TC and supply runs are independent: a few at once, each in a run folder of its own
+    points = [(T, None) for T in TC_SWEEP] + [(TRIM_TEMP, v) for v in SUPPLY_SWEEP]
+
+    def run_point(k):
+        temp, vdd = points[k]
+        worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
+        return balance_at(worker, params, codes, temp, vdd)
+
+    with ThreadPoolExecutor(max_workers=BALANCE_WORKERS) as pool:
+        f_points = list(pool.map(run_point, range(len(points))))
+
     # TC by the box method after trim
-    f_tc = [balance_at(pt, params, codes, T) for T in TC_SWEEP]
+    f_tc = f_points[:len(TC_SWEEP)]
     for T, f in zip(TC_SWEEP, f_tc):
         print(f"f_bal_{T:g}c_mhz = {f / 1e6:.5f}")
     print(f"tc_ppm = {box_tc_ppm(TC_SWEEP, f_tc):.3f}")
 
     # supply sensitivity after trim, 1.14 to 1.26 V at 27 C
-    f_lo, f_hi = (balance_at(pt, params, codes, TRIM_TEMP, v) for v in SUPPLY_SWEEP)
+    f_lo, f_hi = f_points[len(TC_SWEEP):]
     sens = (f_hi - f_lo) / ((f_hi + f_lo) / 2) / (SUPPLY_SWEEP[1] - SUPPLY_SWEEP[0]) * 100
     print(f"f_bal_1v14_mhz = {f_lo / 1e6:.5f}")
     print(f"f_bal_1v26_mhz = {f_hi / 1e6:.5f}")
