@@ -29,9 +29,9 @@ Cdiv clk_div 0 10f
 set wr_singlescale
 set wr_vecnames
 * 100 times ngspice's default charge tolerance: the default let the TSPC divider drop counts at
-* ff 125 C (failure notes F33, F40); rshunt lets the operating point converge there (F41) and, at
-* 100 pA a volt, at -40 C with fvc_core's sample gate (F58)
-option chgtol=1e-16 rshunt=1e10
+* ff 125 C (failure notes F33, F40); rshunt lets the operating point converge there (F41), and at
+* -40 C scripts/loop_run.py gives it ten times the current (F58)
+option chgtol=1e-16 rshunt=@rshunt@
 stop when time > @t_step@ when v(xdut.ph2) > @vhalf@
 tran @tstep@ @tstop@ 0 @tstep@
 let t_at_step = time[length(time) - 1]

@@ -10,11 +10,11 @@ SLOPE_N = 1.3                   # weak-inversion slope factor: I_sat = 2*n*U_T*G
 INPUTS = ("en_vi", "en_amp", "preset", "hold", "en_ring", "en_out", "band", "rn", "cs")
 
 
-def poly_in_temp(temps, values, temp_c):
-    """Quadratic through three or more temperatures, a line through two, flat for one."""
+def poly_in_temp(temps, values, temp_c, degree=2):
+    """Quadratic (or the given degree) through the temperatures, least squares where they are more."""
     temps = np.asarray(temps, float)
     values = np.asarray(values, float)
-    deg = min(2, len(temps) - 1)
+    deg = min(degree, len(temps) - 1)
     if deg == 0:
         return float(values[0])
     return float(np.polyval(np.polyfit(temps, values, deg), temp_c))
@@ -98,7 +98,9 @@ class LoopModel:
         self.temp_c = float(temp_c)
         p = self.p
         ota = p["ota"]
-        self.gm = poly_in_temp(ota["temps"], ota["gm_s"], self.temp_c)
+        # a line: the in-situ G_m at 0, 27 and 85 C scatters by 10%, and a quadratic through it
+        # put the loop's G_m at -40 and 125 C 30% low (failure note F59)
+        self.gm = poly_in_temp(ota["temps"], ota["gm_s"], self.temp_c, degree=1)
         u_t = BOLTZMANN_OVER_Q * (self.temp_c + 273.15)
         self.i_sat = float(ota.get("isat_a") or self.gm * 2 * SLOPE_N * u_t)
         gain_db = np.asarray(ota["gain_db"], float)

@@ -35,6 +35,12 @@ def initial_conditions(pt, rn, cs, vc0):
     return ic
 
 
+# rshunt of the closed loop's deck: 1 pA a volt finds its operating point (F41), but not at -40 C
+# with fvc_core's sample gate, where 10 pA a volt does (F58)
+RSHUNT = "1e12"
+RSHUNT_COLD = "1e11"
+
+
 def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
     """The whole transistor deck: settle from vc0, measure over [t_meas, step], then a C_S step.
 
@@ -43,7 +49,7 @@ def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
     ic = initial_conditions(pt, rn, cs, vc0)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
-                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}")
+                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}", rshunt=RSHUNT_COLD if pt.temp < 0 else RSHUNT)
     for i in range(7):
         params[f"cs{i}_after"] = f"{pt.vdd if (cs_after >> i) & 1 else 0}"
     t0 = time.time()

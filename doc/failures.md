@@ -649,8 +649,24 @@ the sign-off, with the same decks.
 - Cause: the sample gate of F43 adds nodes that tip ngspice's operating-point stepping over at −40 C,
   as in the balance bench (F48). With fvc_core's earlier sampling the same deck converged at tt
   −40 C; with the new OTA and vi_conv alone it still failed.
-- Fix: rshunt from 1e12 to 1e10 (100 pA a volt on every node) in the closed loop. The operating point
-  then converges at tt −40 C, ss −40 C, tt 27 C, ss 125 C and ff 125 C, the ring runs, and SENSE sits
-  within 0.03 to 1.7 mV of VREF (0.3% of I_FVC at most). The loop's figures with it come from the
-  landing CI run, not from a run of this session.
-- Runs: the CI's decks of those five points with rshunt 1e10, 30 ns to 2 us, 2026-12-21.
+- Fix: at −40 C the closed loop's rshunt is 1e11 (10 pA a volt on every node) instead of 1e12. The
+  operating point then converges at tt and ss −40 C with V_CNTRL at its initial condition and the
+  ring running. 1e10 converged too, at tt −40 C, ss −40 C, tt 27 C, ss 125 C and ff 125 C, but moved
+  SENSE by 1.7 mV (0.3% of I_FVC) at tt 27 C against 1e12, so the other temperatures keep 1e12 and
+  the figures that the CI run gave there. The −40 C figures with 1e11 come from the landing CI run,
+  not from a run of this session.
+- Runs: the CI's decks of those points with rshunt 1e10 and 1e11, 30 ns to 2 us, 2026-12-21.
+
+## F59. model_err at ff −40 C and ff 125 C rose to 31% and 27%
+- What: in `bash .ci/run` on a clean clone of commit 7cec4be, the +8 LSB step of the closed loop
+  differed from the model by 31.0% at ff −40 C and 27.5% at ff 125 C (limit 20%), where the earlier
+  cells gave 8.2% and 3.9%.
+- Cause: the model took G_m at each temperature from a quadratic through the in-situ G_m of the
+  balance runs at 0, 27 and 85 C. With the new cells those scatter by 10% (ff: 3.18, 3.51, 3.02 uS,
+  the R_N 0 runs lower than the R_N 255 runs), and the quadratic through them fell to about 2.3 uS
+  at −40 C and at 125 C, so the model's K_I was 30% low there.
+- Fix: a least-squares line through the three G_m values. On the same runs' step data model_err is
+  then 12.7, 3.3 and 5.1% at ff −40, 27 and 125 C, 11.8 and 7.3% at tt 27 and 125 C, and 8.8 and 3.0%
+  at ss 27 and 125 C. Why the R_N 0 runs give a lower in-situ G_m was not found.
+- Run: the CI run's step.txt and model_params.json of each loop point, recomputed with the model's
+  step response, 2026-12-21.
