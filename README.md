@@ -27,43 +27,51 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` (so `signoff run signoff/nowvane.toml`, whole) on a clean clone of commit
-dcc9928 with an empty HOME, 2026-12-21, on 8 cores. Every cell is simulated from its hand-written
-schematic (nothing is drawn yet). Each loop point uses the codes that the RTL calibration found
-against the model fitted in the same run: tt band 1, R_N 149, C_S 55; ss band 0, R_N 122, C_S 18;
-ff band 2, R_N 190, C_S 102. The verdict is SIGNOFF OPEN: what fails is on `signoff/pending`.
+Figures of `bash .ci/run` on a clean clone of commit 7cec4be with an empty HOME, 2026-12-21, on 8
+cores. The loop and model rows simulate every cell from its schematic with estimated wire loads; the
+drawn FVC core is signed off alone on its extraction. Each loop point uses the codes that the RTL
+calibration found against the model fitted in the same run: tt band 1, R_N 136, C_S 58; ss band 0,
+R_N 127, C_S 19; ff band 2, R_N 175, C_S 106. That run ended in SIGNOFF FAIL. Its loop points at tt
+and ss −40 C did not start (failure note F58), and the model missed the transistors' step by 31.0%
+and 27.5% at ff −40 and 125 C (F59). Both were mended after it (commit 3fc6754), and their new
+figures come from the next full run. The F59 figures below were recomputed from that run's own step
+data, and the bandwidths from its fitted parameters.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.757 MHz | 64.197 MHz | 63.986 MHz | transistor loop | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.600 / 63.627 MHz | 64.144 / 64.079 MHz | 63.767 / 63.594 MHz | transistor loop | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.545 / 0.582 / 0.662 V | 0.668 / 0.701 / 0.779 V | transistor loop | met |
-| Spur at 4 MHz (≤ −35 dBc) | −46.3 / −49.5 / −72.3 dBc | −41.5 / −41.1 / −85.3 dBc | −44.6 / −61.9 / −65.3 dBc | transistor loop | met |
-| Power at typical (≤ 400 µW) | 124.2 µW at 27 C | (90.3 µW) | (162.6 µW) | transistor loop | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.7 / 12.2 / 5.0% | 5.7 / 10.9 / 8.9% | 8.2 / 5.3 / 3.9% | model and transistor loop | met |
-| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.5 / 50.0 / 50.8% | 52.1 / 52.7 / 53.1% | transistor loop | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 24.6 ppm/C | 35.6 ppm/C | 37.5 ppm/C | balance bench on transistors, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 27.7, 26.6, 24.0, 21.7, 24.8, 23.6 ppm/C | | | balance bench on transistors | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.79 %/V | 1.22 %/V | 0.62 %/V | balance bench on transistors | not met at ss (pending, failure note F43) |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.55, 0.90, 0.49, 1.07, 0.82, 1.14 %/V | | | balance bench on transistors | not met (pending, F43) |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 224 kHz; 70° | 142 kHz; 76° | 269 kHz; 68° | fitted model | met |
-| Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 183.0 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.38% | 0.09% | 0.51% | model | printed |
-| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 46 cases | | | RTL in Icarus | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.699 MHz | 64.123 MHz | 63.827 MHz | transistor loop, schematic | met |
+| Frequency at −40 and 125 C (±1.5%) | failed (F58) / 63.511 MHz | failed (F58) / 64.120 MHz | 63.588 / 63.415 MHz | transistor loop, schematic | met where run |
+| V_CNTRL at lock (0.3 to 0.9 V) | failed / 0.633 / 0.712 V | failed / 0.582 / 0.662 V | 0.668 / 0.702 / 0.780 V | transistor loop, schematic | met where run |
+| Spur at 4 MHz (≤ −35 dBc) | failed / −49.0 / −63.0 dBc | failed / −42.2 / −70.2 dBc | −39.1 / −62.0 / −60.5 dBc | transistor loop, schematic | met where run |
+| Power at typical (≤ 400 µW) | 124.5 µW at 27 C | (90.4 µW) | (162.4 µW) | transistor loop, schematic | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | failed / 11.8 / 7.3% | failed / 8.8 / 3.0% | 12.7 / 3.3 / 5.1% | model (line for G_m, F59) and transistor loop | met where run, after F59 |
+| Duty cycle, stretch (45 to 55%) | failed / 51.8 / 52.4% | failed / 50.0 / 50.7% | 52.2 / 52.6 / 53.1% | transistor loop, schematic | met where run |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 28.5 ppm/C | 47.7 ppm/C | 39.2 ppm/C | balance bench, schematic, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 34.7, 26.9, 34.3, 28.5, 30.5, 30.4 ppm/C | | | balance bench, schematic | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.37 %/V | 0.63 %/V | 0.36 %/V | balance bench, schematic | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.15, 0.32, 0.23, 0.85, 0.08, 0.68 %/V | | | balance bench, schematic | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 198 kHz; 71° | 110 kHz; 77° | 292 kHz; 65° | fitted model (line for G_m) | met |
+| Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.88% | 0.15% | 0.77% | model | printed |
+| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 49 cases | | | RTL in Icarus | met |
+| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.27 ns slow, 10.84 / 0.09 ns fast | | | flow/run.py, 6,115 cells | met |
 | Period jitter at the slow corner (≤ 60 ps) | | | | | not built (pending) |
-| OpenROAD flow: violations, setup and hold slack | | | | | not built (pending) |
+| Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
-The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
-−0.036, −0.001 mV against ±1 mV); the V-I converter's start-up from EN at 1.14 V and −40 C (5.1, 5.8,
-4.4 µs against one reference cycle, 30.5 µs); the last CLK_OUT pulse before a stop (99.78, 99.92,
-99.83% of a whole one) and the first after a restart (100.11, 100.74, 99.95%), at least 95%. Both
-planted faults were caught. The crossings of the ranges, run outside CI, are in doc/crossings.md, and
-finding D1's four loops (`make d1`) in doc/d1.md.
+The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE, the V-I
+converter's start-up from EN at 1.14 V and −40 C (one reference cycle, 30.5 µs, at most, and SENSE
+within 20 mV of VREF at the end), the last CLK_OUT pulse before a stop (99.78, 99.92, 99.83% of a
+whole one) and the first after a restart (100.11, 100.74, 99.95%). The drawn FVC core alone
+(`signoff run signoff/fvc_core.toml`) passed DRC, LVS and its C_S step row in that run, 0.067, 0.058
+and 0.060 LSB against 0.5 at tt, ss and ff, but its planted layout fault's build failed, because
+`make layout` then ran the extraction's match. Without it (commit 91f907c) the same command gave
+SIGNOFF PASS with the fault caught by LVS. The crossings of the ranges, run outside CI, are in doc/crossings.md,
+and finding D1's four loops (`make d1`) in doc/d1.md.
 
-The whole of `.ci/run` took 55 minutes on 8 cores (the rows 43 minutes with every point at once, the
-faults 12), against the 30 minutes that the architecture budgets: loop points ran 15 to 18 minutes
-and model points 12 to 14, each refitting the model from eight balance runs (failure note F44).
-
+That run took over 100 minutes on 8 cores, against the 30 minutes that the architecture budgets:
+loop points ran 22 to 26 minutes and model points 22 to 35, each refitting the model from eight
+balance runs at reltol 1e-4 (failure note F44). The loop and model benches' limits are 60 minutes
+since then, and the model bench runs its TC and supply points three at once.
 
 ## Commands
 
