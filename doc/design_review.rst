@@ -57,7 +57,7 @@ table are in the README's results.
      - high
      - Closed loop from the model's lock voltage with a set error; few balance runs; budgets in the
        architecture
-     - Every bench prints its minutes; CI's whole time in the README: 55 minutes (see D5)
+     - Every bench prints its minutes; CI's whole time in the README (see D5)
    * - R9
      - A degenerated OTA has no headroom and magnifies load mismatch
      - high
@@ -101,9 +101,8 @@ table are in the README's results.
      - high
      - The sample gate stays closed until ct is still, the OTA's load moves its own balance to the
        lock voltage, and wider coarse switches in vi_conv (failure note F43)
-     - Rows supply_sens and supply_sens_mismatch: +0.40, +0.63, +0.37 %/V at tt, ss, ff and 0.09 to
-       0.80 %/V over the six samples (`bench.py model` and `signoff sim ... model --corner tt`,
-       2026-12-21), met
+     - Rows supply_sens and supply_sens_mismatch: 0.37, 0.63, 0.36 %/V at tt, ss, ff and 0.08 to
+       0.85 %/V over the six samples (`bash .ci/run` on a clean clone of 7cec4be), met
    * - D4
      - CLK_OUT runs through calibration and every enable
      - high
@@ -114,8 +113,10 @@ table are in the README's results.
      - high
      - Codes from the RTL against a model fitted in the same run; a 5 us closed loop that starts
        running and settled; the remaining overrun is the balance runs of the fit
-     - Each bench prints its minutes; 55 minutes for the whole CI, loop points 15 to 18 and model
-       points 12 to 14 with every point at once, within half of their benches' 40 (failure note F44)
+     - Each bench prints its minutes. The CI of dcc9928 took 55 minutes (loop points 15 to 18, model
+       points 12 to 14); with reltol 1e-4 in the balance bench the CI of 7cec4be took over 100, loop
+       points 22 to 26 and model points 22 to 35, so the benches' limits are 60 minutes; open
+       (failure note F44)
    * - D6
      - An unsettled balance run was taken as a balance frequency
      - high
