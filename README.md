@@ -33,19 +33,20 @@ drawn FVC core is signed off alone on its extraction. Each loop point uses the c
 calibration found against the model fitted in the same run: tt band 1, R_N 136, C_S 58; ss band 0,
 R_N 127, C_S 19; ff band 2, R_N 175, C_S 106. That run ended in SIGNOFF FAIL. Its loop points at tt
 and ss −40 C did not start (failure note F58), and the model missed the transistors' step by 31.0%
-and 27.5% at ff −40 and 125 C (F59). Both were mended after it (commit 3fc6754), and their new
-figures come from the next full run. The F59 figures below were recomputed from that run's own step
-data, and the bandwidths from its fitted parameters.
+and 27.5% at ff −40 and 125 C (F59). Both were mended after it (commit 3fc6754). The −40 C loop
+points at tt and ss then ran alone with the same codes (`build/venv/bin/python scripts/bench.py loop
+--corner tt --temp -40`, and ss), 2026-12-21, and those figures are marked "alone". The F59 figures
+were recomputed from the CI run's own step data, and the bandwidths from its fitted parameters.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
 | Frequency after trim, 27 C (64 MHz ±0.5%) | 63.699 MHz | 64.123 MHz | 63.827 MHz | transistor loop, schematic | met |
-| Frequency at −40 and 125 C (±1.5%) | failed (F58) / 63.511 MHz | failed (F58) / 64.120 MHz | 63.588 / 63.415 MHz | transistor loop, schematic | met where run |
-| V_CNTRL at lock (0.3 to 0.9 V) | failed / 0.633 / 0.712 V | failed / 0.582 / 0.662 V | 0.668 / 0.702 / 0.780 V | transistor loop, schematic | met where run |
-| Spur at 4 MHz (≤ −35 dBc) | failed / −49.0 / −63.0 dBc | failed / −42.2 / −70.2 dBc | −39.1 / −62.0 / −60.5 dBc | transistor loop, schematic | met where run |
+| Frequency at −40 and 125 C (±1.5%) | 63.618 alone / 63.511 MHz | 64.040 alone / 64.120 MHz | 63.588 / 63.415 MHz | transistor loop, schematic | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 alone / 0.633 / 0.712 V | 0.545 alone / 0.582 / 0.662 V | 0.668 / 0.702 / 0.780 V | transistor loop, schematic | met |
+| Spur at 4 MHz (≤ −35 dBc) | −45.3 alone / −49.0 / −63.0 dBc | −40.2 alone / −42.2 / −70.2 dBc | −39.1 / −62.0 / −60.5 dBc | transistor loop, schematic | met |
 | Power at typical (≤ 400 µW) | 124.5 µW at 27 C | (90.4 µW) | (162.4 µW) | transistor loop, schematic | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | failed / 11.8 / 7.3% | failed / 8.8 / 3.0% | 12.7 / 3.3 / 5.1% | model (line for G_m, F59) and transistor loop | met where run, after F59 |
-| Duty cycle, stretch (45 to 55%) | failed / 51.8 / 52.4% | failed / 50.0 / 50.7% | 52.2 / 52.6 / 53.1% | transistor loop, schematic | met where run |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 8.1 alone / 11.8 / 7.3% | 4.2 alone / 8.8 / 3.0% | 12.7 / 3.3 / 5.1% | model (line for G_m, F59) and transistor loop | met after F59 |
+| Duty cycle, stretch (45 to 55%) | 51.1 alone / 51.8 / 52.4% | 48.4 alone / 50.0 / 50.7% | 52.2 / 52.6 / 53.1% | transistor loop, schematic | met |
 | TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 28.5 ppm/C | 47.7 ppm/C | 39.2 ppm/C | balance bench, schematic, 7 temperatures | met |
 | TC, six mismatch samples at tt (≤ 60 ppm/C) | 34.7, 26.9, 34.3, 28.5, 30.5, 30.4 ppm/C | | | balance bench, schematic | met |
 | Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.37 %/V | 0.63 %/V | 0.36 %/V | balance bench, schematic | met |
@@ -68,7 +69,8 @@ and 0.060 LSB against 0.5 at tt, ss and ff, but its planted layout fault's build
 SIGNOFF PASS with the fault caught by LVS. The crossings of the ranges, run outside CI, are in doc/crossings.md,
 and finding D1's four loops (`make d1`) in doc/d1.md.
 
-That run took over 100 minutes on 8 cores, against the 30 minutes that the architecture budgets:
+That run took more than 105 minutes on 8 cores (its faults were still running then), against the
+30 minutes that the architecture budgets:
 loop points ran 22 to 26 minutes and model points 22 to 35, each refitting the model from eight
 balance runs at reltol 1e-4 (failure note F44). The loop and model benches' limits are 60 minutes
 since then, and the model bench runs its TC and supply points three at once.

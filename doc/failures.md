@@ -653,9 +653,11 @@ the sign-off, with the same decks.
   operating point then converges at tt and ss −40 C with V_CNTRL at its initial condition and the
   ring running. 1e10 converged too, at tt −40 C, ss −40 C, tt 27 C, ss 125 C and ff 125 C, but moved
   SENSE by 1.7 mV (0.3% of I_FVC) at tt 27 C against 1e12, so the other temperatures keep 1e12 and
-  the figures that the CI run gave there. The −40 C figures with 1e11 come from the landing CI run,
-  not from a run of this session.
-- Runs: the CI's decks of those points with rshunt 1e10 and 1e11, 30 ns to 2 us, 2026-12-21.
+  the figures that the CI run gave there. Run alone with 1e11 and the CI's codes, the loop at tt −40 C
+  gave 63.618 MHz, V_CNTRL 0.597 V, spur −45.3 dBc, model_err 8.1%, and at ss −40 C 64.040 MHz,
+  0.545 V, −40.2 dBc, 4.2%.
+- Runs: the CI's decks of those points with rshunt 1e10 and 1e11, 30 ns to 2 us; `build/venv/bin/python
+  scripts/bench.py loop --corner tt --temp -40` (and ss), 2026-12-21.
 
 ## F59. model_err at ff −40 C and ff 125 C rose to 31% and 27%
 - What: in `bash .ci/run` on a clean clone of commit 7cec4be, the +8 LSB step of the closed loop
