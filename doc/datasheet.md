@@ -78,12 +78,12 @@ otherwise. Schematic means the transistors of every cell with estimated wire loa
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output frequency after trim | 27 °C, tt, ss, ff | 63.699 | 63.827 | 64.123 | MHz | schematic, closed loop |
-| Output frequency | −40 and 125 °C, tt 125 °C, ss 125 °C, ff −40 and 125 °C | 63.415 | | 64.120 | MHz | schematic, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.415 | | 64.120 | MHz | schematic, closed loop |
 | Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 28.5 | 47.7 | ppm/°C | schematic, balance bench |
 | Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.37 | 0.63 | %/V | schematic, balance bench |
 | Supply sensitivity, amplifier mismatch | six samples at tt | 0.08 | | 0.85 | %/V | schematic, balance bench |
 | Spur at 4 MHz | settled loop | | −49.0 | −39.1 | dBc | schematic, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 50.0 | 51.8 | 53.1 | % | schematic, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.8 | 53.1 | % | schematic, closed loop |
 | Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 110 | 198 | 292 | kHz | model, fitted (line for G_m) |
 | Phase margin | same points | 65 | 71 | 77 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 182.9 | µs | RTL and model |
@@ -93,7 +93,8 @@ otherwise. Schematic means the transistors of every cell with estimated wire loa
 | Analog area | | | 49,139 | | µm² | FVC core drawn (9,450), others estimated |
 
 The loop points at tt and ss −40 °C did not start in that run and were mended after it (failure note
-F58), so the −40 °C figures above come from ff alone. The bandwidth and phase margin are from the
+F58). Their figures above come from those two points run alone afterwards with the same codes
+(`scripts/bench.py loop --temp -40`, 2026-12-21). The bandwidth and phase margin are from the
 same run's fitted parameters with G_m taken as a line in temperature (F59).
 
 ## Power by block
