@@ -4,7 +4,7 @@
 #   make logic  - set up, then the logic's reset test and its cocotb cases against the model
 #   make synth  - Yosys synthesis of nowvane_ctrl (read_slang), with its cell count
 #   make flow   - nowvane_ctrl through the stock OpenROAD flow to GDS, then its slack and route violations
-#   make layout - fvc_core's GDS from layout/fvc_core.py, its plot in doc/plots and its LVS netlist
+#   make layout - fvc_core's GDS from layout/fvc_core.py and its plot in doc/plots
 BASE_PY ?= /usr/bin/python3
 PY      := build/venv/bin/python
 CONFIG  := signoff/nowvane.toml
@@ -23,9 +23,10 @@ $(PY): requirements.txt
 	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $(PY)
 
-# The typical closed loop: block benches, the codes for tt, then the whole transistor deck.
+# The typical closed loop at 27 C, on the extracted FVC core: block benches, the codes for tt, then
+# the whole transistor deck; signoff prints each row's figure (not a sign-off).
 loop: setup layout
-	$(PY) scripts/bench.py loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt --at temp=27
 
 # The first step of the design: every block ideal, locking at 64 MHz from V_CNTRL = VPRE.
 behavioural: setup layout
@@ -49,7 +50,7 @@ test: kat signoff
 # doc/plots/: the ring's tuning curves (ring bench at tt), and the lock transient of the last `make loop`
 plots: setup
 	$(PY) scripts/plots.py tuning
-	$(PY) scripts/plots.py lock build/runs/loop_tt_27
+	$(PY) scripts/plots.py lock build/signoff/nowvane.sim.loop/spec/loop/tt_temp_27.0
 
 # tests/cases/model_*.json: block measurements at each corner, fitted by the loop model (6 to 10 minutes a corner)
 cases: setup layout
@@ -83,4 +84,3 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/fvc_core.py
 	$(KLAYOUT) -r layout/plot.py
-	sed '/^Cw/d' spice/fvc_core.spice > build/layout/fvc_core.lvs.spice

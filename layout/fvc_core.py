@@ -95,7 +95,7 @@ NMOS = [
     ("XMG2N", "ng1 PHSB VSS", 2, 0.13),
     ("XMGIN", "SGB SG VSS", 1, 0.13),
     ("XMRN", "PHSDB p1d VSS", 0.3, 0.13),
-    ("XMDN", "p1d PHSB VSS", 0.3, 2.5),
+    ("XMDN", "p1d PHSB VSS", 0.3, 1.1),
 ]
 # bank switches, bit k on the bottom plates of bit k
 SWITCHES = [
@@ -107,7 +107,9 @@ SWITCHES = [
     ("XMB5", "b5 CS5 VSS", 0.5),
     ("XMB6", "b6 CS6 VSS", 1),
 ]
-TRACKS = ["VSS", "VDD", "ct", "VH", "VCAP", "IIN", "VREF", "PRE", "PREB", "PH1", "PH1B", "PH2", "PHSB", "SG", "SGB", "PHSDB", "p1d", "ng1", "dmp"]
+# VH lies between the supply tracks, which run the whole length of ct, VH and VCAP: ct and VH side by
+# side coupled 6 fF, and with VDD only partly between them 3 fF (failure note F54)
+TRACKS = ["ct", "VSS", "VH", "VDD", "VCAP", "VREF", "IIN", "PRE", "PREB", "PH1", "PH1B", "PH2", "PHSB", "SG", "SGB", "PHSDB", "p1d", "ng1", "dmp"]
 GAP = 0.3  # between diffusions of neighbours
 TRACK_PITCH = 0.5
 ROW_Y = -8.4  # diffusion bottom of the transistor row; y = 0 is the bottom of C_S and of the bank
@@ -183,7 +185,7 @@ terminals["VSS"].append((row_end + 0.55, tap_y + 0.18, 2))
 # C_S at the left of the bank; its bottom plate is VSS, its top plate one TopMetal1 sheet with the bank
 BANK_X, BANK_Y, PITCH = 0.0, 0.0, 4.85  # lower left MIM of the bank's ring of dummies; unit pitch
 UNIT = 2.45
-CS_SIZE, CL_SIZE, CH_SIZE, CD_SIZE = 31.05, 25.8, 12.85, 3.0
+CS_SIZE, CL_SIZE, CH_SIZE, CD_SIZE = 29.6, 25.8, 12.85, 3.0  # C_S as spice/fvc_core.spice gives it
 MARGIN = 0.6 + (PITCH - UNIT - 1.2) / 2  # from a MIM's edge to the middle of the mesh line beside it
 HOLE = 0.5  # Metal5 space between a unit's plate and the ct mesh: at 0.24 um the mesh added 3 fF to each unit
 FRAME = 0.4
@@ -193,7 +195,9 @@ cs_x = frame_left - 0.6 - 0.6 - CS_SIZE  # wide Metal5 keeps 0.6 um from other M
 pcell("cmim", cs_x, BANK_Y, w=CS_SIZE, l=CS_SIZE)
 
 # C_L over the transistor row, its bottom plate joined to C_S's
-cl_x, cl_top = cs_x, BANK_Y - 1.71  # its TopMetal1 1.64 um below the ct sheet
+vcap_x, vcap_y = row_end + 1.3, ROW_Y - 2.0  # C_L's top plate leaves through a via stack here
+# its TopMetal1 1.64 um below the ct sheet; its Metal5 0.6 um clear of the VCAP stack's
+cl_x, cl_top = min(cs_x, vcap_x - 0.31 - 1.2 - CL_SIZE), BANK_Y - 1.71
 pcell("cmim", cl_x, cl_top - CL_SIZE, w=CL_SIZE, l=CL_SIZE)
 rect("Metal5", cl_x - 0.6, cl_top + 0.5, cl_x + CL_SIZE + 0.6, BANK_Y - 0.5)
 
@@ -203,7 +207,6 @@ vias(vss_drop_x, BANK_Y - 0.3, 4, 5)
 terminals["VSS"].append((vss_drop_x, BANK_Y - 0.3, 4))
 
 # C_L's top plate (VCAP): a TopMetal1 arm to a Metal5 island right of C_L, then down in Metal4
-vcap_x, vcap_y = row_end + 1.3, ROW_Y - 2.0
 rect("TopMetal1", cl_x + CL_SIZE - 1.0, vcap_y - 0.9, vcap_x + 0.9, vcap_y + 0.9)
 topvia(vcap_x, vcap_y)
 vias(vcap_x, vcap_y, 4, 5)
@@ -358,10 +361,13 @@ terminals["VSS"].append((ch_vss_x, ch_top + 0.3, 4))
 
 # CHANNEL
 # one Metal3 track a net; Metal2 and Metal4 drops end on it with Via2 and Via3
+SHIELDS = ("VSS", "VDD")
 for number, net in enumerate(TRACKS):
     y = ROW_Y - 0.6 - number * TRACK_PITCH
     points = terminals[net]
     xs = [px for px, _, _ in points]
+    if net in SHIELDS:
+        xs += [px for each in ("ct", "VH", "VCAP") for px, _, _ in terminals[each]]
     hwire(3, min(xs), max(xs), y)
     for px, py, level in points:
         if level == 2:

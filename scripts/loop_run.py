@@ -6,12 +6,13 @@ import numpy as np
 from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
-from blocks import N_DIV
+from blocks import N_DIV, SENSE_TOL, log
 
 # nets of benches/loop_op.sp that are ports of the top level, driven by the loop deck's own sources
 PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
     | {f"cs{i}" for i in range(7)}
 OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
+START_US = 30  # after EN rises: within one reference cycle (30.5 us) the V-I converter has started (row vi_startup)
 
 
 class LoopError(RuntimeError):
@@ -19,20 +20,47 @@ class LoopError(RuntimeError):
 
 
 def initial_conditions(pt, rn, cs, vc0):
-    """Operating point of the analog core (benches/loop_op.sp) as initial conditions of the deck."""
+    """Operating point of the analog core (benches/loop_op.sp) as initial conditions of the deck; where
+    that point leaves the V-I converter stalled, the core's state after a start from EN rising."""
     codes = pt.codes_file(rn=rn, cs=cs, name="op")
     pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
            tag="loop_op")
-    lines = ["* initial conditions written by scripts/loop_run.py from benches/loop_op.sp"]
+    values = {}
     for line in pt.last_log.splitlines():
         m = OP_LINE.match(line.strip())
         if m and m.group(1) not in PORT_NETS:
-            lines.append(f".ic v(xdut.{m.group(1)})={m.group(2)}")
-    if len(lines) < 100:
-        raise LoopError(f"the analog core's operating point gave only {len(lines) - 1} node voltages")
+            values[m.group(1)] = m.group(2)
+    if len(values) < 100:
+        raise LoopError(f"the analog core's operating point gave only {len(values)} node voltages")
+    if "xvi.sense" not in values or "vref" not in values:
+        raise LoopError("the analog core's operating point printed no SENSE or VREF")
+    if abs(float(values["xvi.sense"]) - float(values["vref"])) > SENSE_TOL:
+        log(f"loop_op: SENSE {float(values['xvi.sense']):.3f} V against VREF {float(values['vref']):.3f} V, "
+            f"the V-I converter's stalled state; starting the core from EN rising instead (F61)")
+        values = started_core(pt, codes, vc0, sorted(values))
+    lines = ["* initial conditions written by scripts/loop_run.py from benches/loop_op.sp or loop_start.sp"]
+    lines += [f".ic v(xdut.{name})={value}" for name, value in values.items()]
     ic = pt.dir / "loop_ic.spice"
     ic.write_text("\n".join(lines) + "\n")
     return ic
+
+
+def started_core(pt, codes, vc0, names):
+    """Every node of the analog core START_US after EN rises (benches/loop_start.sp)."""
+    figs = pt.run("benches/loop_start.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{START_US}u"),
+                  includes=[codes], expect=("sense_v", "vref_v"), tag="loop_start")
+    if abs(figs["sense_v"] - figs["vref_v"]) > SENSE_TOL:
+        raise LoopError(f"the analog core started from EN has SENSE {figs['sense_v']:.3f} V against VREF "
+                        f"{figs['vref_v']:.3f} V after {START_US} us")
+    path = pt.dir / "start.dat"
+    with open(path) as handle:
+        columns = handle.readline().split()
+    last = np.atleast_2d(np.loadtxt(path, skiprows=1))[-1]
+    found = dict(zip(columns, last))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LoopError(f"start.dat has no value for {len(missing)} nodes, such as {missing[0]}")
+    return {name: f"{found[name]:.6e}" for name in names}
 
 
 # rshunt of the closed loop's deck: 1 pA a volt finds its operating point (F41), but not at -40 C

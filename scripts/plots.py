@@ -3,7 +3,7 @@
 
     python3 scripts/plots.py tuning      ring tuning curves per band at tt (runs benches/ring_tune.sp)
     python3 scripts/plots.py lock DIR    lock transient from a closed-loop run folder (DIR/loop.dat,
-                                         written by `scripts/bench.py loop`)
+                                         written by `make loop`)
 
 Output: doc/plots/ring_tuning.png, doc/plots/lock_transient.png.
 """
@@ -65,6 +65,10 @@ def tuning(corners=("tt",)):
     fig.savefig(OUT / "ring_tuning.png")
 
 
+# the run folder of `make loop`
+LAST_LOOP = ROOT / "build" / "signoff" / "nowvane.sim.loop" / "spec" / "loop" / "tt_temp_27.0"
+
+
 def lock(run_dir):
     d = np.loadtxt(Path(run_dir) / "loop.dat", skiprows=1)
     t, clk, vcn = d[:, 0], d[:, 1], d[:, 3]
@@ -98,4 +102,4 @@ if __name__ == "__main__":
     if sys.argv[1] == "tuning":
         tuning(tuple(sys.argv[2:]) or ("tt",))
     else:
-        lock(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build" / "runs" / "loop_tt_27")
+        lock(sys.argv[2] if len(sys.argv) > 2 else LAST_LOOP)

@@ -6,10 +6,10 @@
 * (PHS) until about 1 ns after PH1 opens.
 * Charge balance: V_e = IIN*T/C_S at the end of PH1 (T = 16/F_ring), so at V_H = V_REF
 * F = 16*IIN/(C_S*V_REF).
-* C_S = 1.45 pF fixed + 7-bit bank of 9.4 fF*2^k (code CSk high = capacitor in); the bank's
-* switches sit on the bottom plates, NMOS to VSS (R2), so no switch is in series with the
-* top plate that SG samples; an unselected capacitor's bottom plate floats and adds only its
-* small bottom-plate and junction parasitic.
+* C_S = 1.32 pF fixed (about 1.45 pF drawn) + 7-bit bank of 9.4 fF*2^k (code CSk high =
+* capacitor in); the bank's switches sit on the bottom plates, NMOS to VSS (R2), so no switch
+* is in series with the top plate that SG samples; an unselected capacitor's bottom plate
+* floats and adds only its small bottom-plate and junction parasitic.
 * PRE high (R3): IIN is steered into a diode-connected NMOS (not VCAP), so the source stays
 * near its running voltage (~0.4-0.5 V, inside VCAP's range) instead of collapsing to 0 V and
 * saturating the V-I loop, and it recovers with no jump at release; VCAP and VH are
@@ -47,12 +47,13 @@ XM2 ct PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * PH2), so C_H settles on a still top plate. Sampling while ct still ramped (1.4 mV/ns) left a lag
 * of slope*R_on*C_H that moved with VDD: +0.45 (tt), +0.95 (ss), +0.32 (ff) %/V from this switch
 * alone (F43). Combinational, not a latch, so every operating point is unique.
-* PHSDB = PHSB delayed: a weak pull-down (0.3/2.5 um) discharges 14 fF of MIM, then an inverter.
-* L 2.5 um puts SG's fall 0.5 ns (ff -40 C) to 1.5 ns (ss 125 C) after PH1's, at least 0.68 ns
-* before PH2 closes (ff 125 C, 1.14 V); at 1.3 um the fall came 0.25 ns after PH1's at ff -40 C,
-* with the plate not yet still (+0.53 %/V at ss against +0.23 at 2.5 um).
+* PHSDB = PHSB delayed: a weak pull-down (0.3/1.1 um) discharges 14 fF of MIM and about 16 fF of
+* drawn wiring, then an inverter. On the extracted core L 1.1 um puts SG's fall 0.67 ns (ff -40 C)
+* to 1.79 ns (ss 125 C) after PH1's and at least 0.59 ns before PH2 closes (ff 125 C, 1.14 V);
+* L 2.5 um, chosen on the schematic, overlapped PH2 by 0.54 ns there once drawn (F60). At least
+* 0.5 ns after PH1: earlier, the plate is not yet still (+0.53 %/V at ss, F43).
 XMDP p1d PHSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMDN p1d PHSB VSS VSS sg13_lv_nmos w=0.3u l=2.5u ng=1
+XMDN p1d PHSB VSS VSS sg13_lv_nmos w=0.3u l=1.1u ng=1
 XCDL p1d VSS cap_cmim w=3u l=3u
 XMRP PHSDB p1d VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMRN PHSDB p1d VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -72,8 +73,9 @@ XMGIN SGB SG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSN ct SG VH VSS sg13_lv_nmos w=6u l=0.13u ng=1
 XMSP ct SGB VH VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMSDN VH SGB VH VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-* --- C_S: 1.45 pF fixed (31.05 um square: 1446 fF area + 5 fF perimeter)
-XCS0 ct VSS cap_cmim w=31.05u l=31.05u
+* --- C_S: 1.32 pF fixed (29.6 um square: 1314 fF area + 5 fF perimeter). The drawn ct sheet,
+* mesh and bank wiring add about 0.13 pF at code 0, so the extracted C_S is near 1.45 pF (F55).
+XCS0 ct VSS cap_cmim w=29.6u l=29.6u
 * binary bank: unit 2.45 um square = 9.0 fF + 0.4 fF perimeter = 9.4 fF; bit k = 2^k units
 * (m), so the ratios hold perimeter and all. Bottom-plate NMOS sized for R_on*C_k < 1 ns at
 * ss; the small bits stay at 0.3 um (their junction is the off-state parasitic).
@@ -95,12 +97,4 @@ XMB6 b6 CS6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCL VCAP VSS cap_cmim w=25.8u l=25.8u
 * --- C_H on VH: 0.25 pF (12.85 um square); VH drives only the OTA's gate
 XCH VH VSS cap_cmim w=12.85u l=12.85u
-* --- estimated wire capacitance, plain capacitors to VSS. The loop still simulates this schematic
-* (failure note F56), so they stay; `make layout` writes the netlist for LVS without them.
-* ct: top-plate bus over the 31 um C_S and the bank (~8 caps, ~150 um of Metal at ~0.2 fF/um)
-Cwct ct VSS 30f
-* VCAP: from the V-I output, IIN TG, PH1 TG, precharge switch and C_L (~50 um)
-Cwvcap VCAP VSS 10f
-* VH: from the PHS TG and dummy, C_H, precharge switch, to the OTA gate (~25 um)
-Cwvh VH VSS 5f
 .ends fvc_core

@@ -6,8 +6,8 @@ level. A switched-capacitor frequency-to-voltage converter (FVC) sets the output
 F = N/(R_REF·C_S), with N = 16 and R_REF·C_S = 250 ns. The loop compares the charge that C_S takes
 each FVC period with a current V_REF/R_REF and trims the ring until they balance, so V_REF divides out.
 R_REF is rppd in series with an 8-bit share of rhigh, whose temperature coefficients cancel, and C_S is
-a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py) and signed off
-alone on its extraction; the loop and model figures still simulate its schematic (failure note F56).
+a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py), signed off
+alone on its extraction, and simulated from that extraction in every loop and model row.
 Control logic in SystemVerilog starts, calibrates and watches the loop, and a sampled model of the
 loop, fitted to the block benches at each corner, serves integrators and the logic's own bench.
 doc/datasheet.md is the integrator's datasheet, and integration/nowvane_sequences.py holds the
@@ -80,10 +80,10 @@ since then, and the model bench runs its TC and supply points three at once.
 Two commands do all the set-up (a Python virtual environment in `build/venv` from
 `requirements.txt`, with cocotb for the logic bench) and the work, on a machine with the tools below:
 
-    make loop     # the typical closed loop on transistors: fit, RTL calibration, the loop and its step; prints its figures
+    make loop     # the typical closed loop at 27 C on transistors and the extracted FVC core: fit, RTL calibration, the loop and its step; prints its figures
     make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core and of the IP, whole
 
-Other targets: `make layout` (the FVC core's GDS, its picture and its LVS netlist), `make logic` (the
+Other targets: `make layout` (the FVC core's GDS and its picture), `make logic` (the
 logic bench), `make synth` (Yosys on the RTL), `make cases` (the
 model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1's four loops),
 `make behavioural` (the loop with every block ideal), `make plots`.

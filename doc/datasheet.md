@@ -7,8 +7,8 @@ every 16 ring cycles, and an OTA integrates the difference between the held samp
 to give the ring's control voltage. The input current is V_REF/R_REF from a self-biased V-I converter,
 so V_REF divides out. R_REF is rppd in series with an 8-bit share of rhigh, whose temperature
 coefficients cancel at one R_N code, and C_S is a 7-bit MIM bank. The FVC core (switches, C_S with its
-bank, C_L and C_H) is drawn, and its C_S steps are characterised on the extraction. The loop's
-figures come from the schematics with estimated wire loads, the drawn core included.
+bank, C_L and C_H) is drawn, and the loop's figures simulate its extraction with the other cells'
+schematics and their estimated wire loads.
 
 The control logic starts the analog blocks in order, runs the production calibration (ring band, a
 two-temperature TC trim of R_N, a C_S search at 27 °C), and watches the loop against a 32.768 kHz

@@ -593,36 +593,42 @@ the sign-off, with the same decks.
   the held samples' distance to the period average of V_H, and that coupling is a steady offset
   between the two, so the ratio tended to 1.
 - Fix: a from the ratio of successive steps of the held samples, and PRE's kick from the last held
-  sample, which cancel any steady offset. On the same waves a is 0.36 to 0.50. The coupling itself
-  stays in the drawing: it is a fixed share of V_E, which the trim absorbs, and a shield between the
-  VH and ct routes is the next change of the layout.
-- Run: `signoff sim signoff/nowvane.toml model --corner ss` (and ff, on a copy), 2026-12-21.
+  sample, which cancel any steady offset. On the same waves a is 0.36 to 0.50. Then the drawing:
+  ct's and VH's Metal3 tracks had lain side by side along the transistor row. With the VDD track
+  between them, but shorter than they are, the extraction gave 3.1 fF. With VH between the VSS and
+  VDD tracks, both drawn the whole length of ct, VH and VCAP, it gives 1.6 fF, and R2 on the
+  extracted core is −1.4 to −3.0 mV (fvc bench).
+- Runs: `signoff sim signoff/nowvane.toml model --corner ss` (and ff, on a copy); `signoff extract
+  signoff/fvc_core.toml` and `signoff run signoff/fvc_core.toml` on each drawing, 2026-12-21.
 
-## F55. With the extracted core the C_S search ends at code 7 at ss (open)
+## F55. With the extracted core the C_S search ended at code 7 at ss
 - What: the RTL calibration against the model fitted on the extracted core gives C_S code 7 at ss,
   38 at tt and 74 at ff, against 20, 58 and 106 on the schematic. At ss the bank then keeps about 4%
   of frequency below the code it found.
 - Cause: the drawing adds about 0.13 pF to C_S at code 0 (1.58 pF at tt against 1.45 pF, F51), and
   each unit about 2.4 fF, so every corner needs a smaller code for 64 MHz.
-- Not fixed yet: the fixed part of C_S (31.05 um square) shrinks by the extracted excess, about 0.13
-  pF, in the next drawing, which puts the codes back near the middle of the bank.
-- Run: `signoff sim signoff/nowvane.toml model --corner ss` and `loop --corner tt`, and the model
-  bench at ff on a copy, 2026-12-21.
+- Fix: the fixed part of C_S is 29.6 um square (1.32 pF) instead of 31.05 um. On the extraction C_S
+  at code 0 is 1446, 1578 and 1314 fF at tt, ss and ff (1580, 1725 and 1435 before), and the RTL
+  calibration ends at C_S 51, 21 and 88.
+- Runs: `signoff sim signoff/nowvane.toml model --corner ss` and `loop --corner tt`, and the model
+  bench at ff on a copy; after the fix `signoff run signoff/fvc_core.toml` and `make signoff` on a
+  copy of the tree, 2026-12-21.
 
-## F56. With the extracted core the closed loop at tt −40 C and a TC run at ff 125 C failed (open)
+## F56. With the extracted core the closed loop at tt −40 C and a TC run at ff 125 C failed
 - What: with fvc_core's layout key in signoff/nowvane.toml, so that every row simulated the extracted
   core, the loop bench at tt −40 C ended with "only 0 rising edges in the window" of the closed loop,
   and the model bench at ff stopped at the TC run at 125 C (R_N 180, C_S 74): "V_H moved 0.443 mV
   over the last period" after three runs. At tt 125 C the loop met its rows (63.677 MHz, model_err
   12.3%), and at ss the model bench gave TC 36.8 ppm/C and supply 0.49 %/V.
-- Cause: not found yet. Both are rows that the schematic meets, and the extraction changes the core
-  by the ct to VH coupling (F54), C_S's larger base and steps (F51, F55) and the wires' loads.
-- Not fixed: the layout key is out of signoff/nowvane.toml again, so the loop and model rows simulate
-  fvc_core's schematic with its estimated wire loads, and `make layout` writes the LVS netlist
-  without them. The drawn core is signed off alone by signoff/fvc_core.toml. Next: the VH shield and
-  the smaller fixed C_S of F54 and F55, then the two failing points again.
+- Causes: at tt −40 C the closed loop's operating point, as on the schematic (F58); at ff 125 C the
+  sample gate, which the drawn wiring kept open into PH2 (F60). Met on the way back: the loop's
+  operating point in the V-I converter's stalled state at tt 27 C (F61).
+- Fix: the layout key is back in signoff/nowvane.toml, with the fixes of F54, F55, F58, F60 and F61,
+  and the schematic has lost its estimated wire capacitors. A whole `make signoff` on a copy of the
+  tree then met every loop and model row at tt, ss and ff on the extracted core.
 - Runs: `signoff sim signoff/nowvane.toml loop --corner tt` and `model --corner ss`, and `model
-  --corner ff` on a copy, with the layout key, 2026-12-21.
+  --corner ff` on a copy, with the layout key; `make signoff` on a copy of the tree, 2026-12-21.
+
 ## F57. The logic's flow took 22 minutes on 3 cores, 16 of them in detailed routing
 - What: the first run of flow/ (CORE_UTILIZATION 45, PLACE_DENSITY 0.60, no cell padding) routed
   with no violation and met every slack, but took 22.0 minutes on 3 cores, and detailed routing 15.9
@@ -672,3 +678,32 @@ the sign-off, with the same decks.
   at ss 27 and 125 C. Why the R_N 0 runs give a lower in-situ G_m was not found.
 - Run: the CI run's step.txt and model_params.json of each loop point, recomputed with the model's
   step response, 2026-12-21.
+
+## F60. On the extracted core the sample gate stayed open into PH2 when hot
+- What: with the drawn core of F54 and F55 in the model bench at ff, the balance frequency was
+  63.66 to 63.93 MHz from −40 to 90 C and 60.36 MHz at 125 C, so tc_ppm was 338.6 ppm/C. The earlier
+  drawing had stopped at the same point with V_H never settling (F56).
+- Cause: SG's delay (PHSB through a 0.3/2.5 um pull-down into 14 fF) gained about 16 fF of drawn
+  wiring on p1d and 14 to 19 fF on PHSDB, SG and SGB, so SG fell 2.26 ns after PH1 and 0.54 ns after
+  PH2 rose at ff 125 C, 1.14 V (0.17 ns after it at ss 125 C). C_H then shared charge with the top
+  plate that PH2 was resetting. On the schematic the same gate fell 0.72 ns before PH2.
+- Fix: the pull-down's L is 1.1 um. On the extracted core SG falls 0.67 ns (ff −40 C) to 1.79 ns
+  (ss 125 C) after PH1 and at least 0.59 ns before PH2 (ff 125 C, 1.14 V). Not done: gating SG with
+  PH2 as well, which would bound the window whatever the wiring.
+- Runs: the balance deck of the failing point with the schematic core, the extracted core and the
+  extracted core without its junction areas (only the schematic balanced near 63.9 MHz); its first
+  700 ns at ff 125 C 1.14 and 1.26 V, ff −40 C, ss 125 and −40 C and tt 27 C on each extraction
+  (`signoff extract signoff/fvc_core.toml`), 2026-12-21.
+
+## F61. On the extracted core the closed loop at tt 27 C started from a stalled V-I converter
+- What: `signoff sim signoff/nowvane.toml loop --corner tt` with the extracted core ended at tt 27 C
+  with CLK_OUT at 46.01 MHz, a divide ratio of 15.82, a spur of −6.0 dBc and model_err 516%; V_H fell
+  from 0.549 V to 0.05 V within 1 us. The points at −40 and 125 C locked.
+- Cause: the deck's operating point (benches/loop_op.sp) put the V-I converter in its stalled state
+  (SENSE 0.153 V against VREF 0.599 V, F36), so I_FVC was near zero and the top plate barely rose.
+  The other solution is found or not depending on the netlist, as in F48.
+- Fix: where the operating point leaves SENSE more than 20 mV from VREF, scripts/loop_run.py starts
+  the same circuit from EN rising for 30 us (benches/loop_start.sp) and takes every node's last value
+  as the initial condition. At that point SENSE then starts at 0.5989 V against VREF 0.5988 V; the
+  start costs 14 s.
+- Run: the point's own decks, and `scripts/loop_run.initial_conditions` on them, 2026-12-21.
