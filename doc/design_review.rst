@@ -101,8 +101,9 @@ table are in the README's results.
      - high
      - The sample gate stays closed until ct is still, the OTA's load moves its own balance to the
        lock voltage, and wider coarse switches in vi_conv (failure note F43)
-     - Rows supply_sens and supply_sens_mismatch: 0.37, 0.63, 0.36 %/V at tt, ss, ff and 0.08 to
-       0.85 %/V over the six samples (`bash .ci/run` on a clean clone of 7cec4be), met
+     - Rows supply_sens and supply_sens_mismatch on the extracted core: 0.31, 0.82, 0.34 %/V at tt,
+       ss, ff and 0.08 to 0.66 %/V over the six samples (`bash .ci/run` on a clean clone of
+       ac30663), met
    * - D4
      - CLK_OUT runs through calibration and every enable
      - high
@@ -115,8 +116,10 @@ table are in the README's results.
        running and settled; the remaining overrun is the balance runs of the fit
      - Each bench prints its minutes. The CI of dcc9928 took 55 minutes (loop points 15 to 18, model
        points 12 to 14); with reltol 1e-4 in the balance bench the CI of 7cec4be took over 100, loop
-       points 22 to 26 and model points 22 to 35, so the benches' limits are 60 minutes; open
-       (failure note F44)
+       points 22 to 26 and model points 22 to 35, so the benches' limits are 60 minutes. The landed
+       874a6b0 passed in 82 minutes; on the extracted core (16d27ea) loop points took 27 to 54
+       minutes and model points 22 to 26, and ff −40 C's slow loop is mended (F62); open (failure
+       note F44)
    * - D6
      - An unsettled balance run was taken as a balance frequency
      - high

@@ -32,7 +32,7 @@ from spice_run import CORNERS, SpiceError  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
 SUPPLY_SWEEP = (1.14, 1.26)
-BALANCE_WORKERS = 3        # ngspice runs at once for the TC and supply points of one model point, at most
+BALANCE_WORKERS = 3        # ngspice runs at once for the TC and supply points of one model point
 STEP_LSB = 8
 START_ERROR = 0.01        # the closed loop starts 1% fast of lock
 T_MEAS = 2.0e-6           # settled by then from the start
@@ -86,13 +86,6 @@ def balance_at(pt, params, codes, temp, vdd=None):
     return f
 
 
-def balance_workers():
-    """BALANCE_WORKERS, or fewer where the machine has fewer idle cores: with every point of the
-    sign-off running at once, more threads only starve the other points (failure note F44)."""
-    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
-    return max(1, min(BALANCE_WORKERS, int(idle)))
-
-
 def bench_model(pt, args):
     t_start = time.time()
     table = areas()     # fvc_core as drawn, the other cells estimated from their devices
@@ -107,9 +100,7 @@ def bench_model(pt, args):
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
         return balance_at(worker, params, codes, temp, vdd)
 
-    workers = balance_workers()
-    print(f"balance_workers = {workers}")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=BALANCE_WORKERS) as pool:
         f_points = list(pool.map(run_point, range(len(points))))
 
     # TC by the box method after trim

@@ -63,8 +63,9 @@ def started_core(pt, codes, vc0, names):
     return {name: f"{found[name]:.6e}" for name in names}
 
 
-# rshunt of the closed loop's deck: 1 pA a volt finds its operating point (F41), but not at -40 C
-# with fvc_core's sample gate, where 10 pA a volt does (F58)
+# rshunt of the closed loop's deck: 1 pA a volt finds its operating point (F41), but not at tt and ss
+# -40 C with fvc_core's sample gate, where 10 pA a volt does (F58). At ff -40 C the larger current
+# tripled the rejected time steps (F62).
 RSHUNT = "1e12"
 RSHUNT_COLD = "1e11"
 
@@ -76,8 +77,9 @@ def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
     """
     ic = initial_conditions(pt, rn, cs, vc0)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
+    cold = pt.temp < 0 and pt.corner != "ff"
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
-                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}", rshunt=RSHUNT_COLD if pt.temp < 0 else RSHUNT)
+                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}", rshunt=RSHUNT_COLD if cold else RSHUNT)
     for i in range(7):
         params[f"cs{i}_after"] = f"{pt.vdd if (cs_after >> i) & 1 else 0}"
     t0 = time.time()

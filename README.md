@@ -27,53 +27,57 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 7cec4be with an empty HOME, 2026-12-21, on 8
-cores. The loop and model rows simulate every cell from its schematic with estimated wire loads; the
-drawn FVC core is signed off alone on its extraction. Each loop point uses the codes that the RTL
-calibration found against the model fitted in the same run: tt band 1, R_N 136, C_S 58; ss band 0,
-R_N 127, C_S 19; ff band 2, R_N 175, C_S 106. That run ended in SIGNOFF FAIL. Its loop points at tt
-and ss −40 C did not start (failure note F58), and the model missed the transistors' step by 31.0%
-and 27.5% at ff −40 and 125 C (F59). Both were mended after it (commit 3fc6754). The −40 C loop
-points at tt and ss then ran alone with the same codes (`build/venv/bin/python scripts/bench.py loop
---corner tt --temp -40`, and ss), 2026-12-21, and those figures are marked "alone". The F59 figures
-were recomputed from the CI run's own step data, and the bandwidths from its fitted parameters.
+Figures of `bash .ci/run` on a clean clone of commit ac30663 with an empty HOME, 2026-12-21, on 8
+cores, except the loop point at ff −40 C (see below); that run's verdict was not reached (see below). The loop and model rows simulate the drawn FVC core from its extraction
+and every other cell from its schematic with estimated wire loads. Each loop point uses the codes
+that the RTL calibration found against the model fitted in the same run: tt band 1, R_N 134, C_S 51;
+ss band 0, R_N 127, C_S 21; ff band 2, R_N 172, C_S 88.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.699 MHz | 64.123 MHz | 63.827 MHz | transistor loop, schematic | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.618 alone / 63.511 MHz | 64.040 alone / 64.120 MHz | 63.588 / 63.415 MHz | transistor loop, schematic | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 alone / 0.633 / 0.712 V | 0.545 alone / 0.582 / 0.662 V | 0.668 / 0.702 / 0.780 V | transistor loop, schematic | met |
-| Spur at 4 MHz (≤ −35 dBc) | −45.3 alone / −49.0 / −63.0 dBc | −40.2 alone / −42.2 / −70.2 dBc | −39.1 / −62.0 / −60.5 dBc | transistor loop, schematic | met |
-| Power at typical (≤ 400 µW) | 124.5 µW at 27 C | (90.4 µW) | (162.4 µW) | transistor loop, schematic | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 8.1 alone / 11.8 / 7.3% | 4.2 alone / 8.8 / 3.0% | 12.7 / 3.3 / 5.1% | model (line for G_m, F59) and transistor loop | met after F59 |
-| Duty cycle, stretch (45 to 55%) | 51.1 alone / 51.8 / 52.4% | 48.4 alone / 50.0 / 50.7% | 52.2 / 52.6 / 53.1% | transistor loop, schematic | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 28.5 ppm/C | 47.7 ppm/C | 39.2 ppm/C | balance bench, schematic, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 34.7, 26.9, 34.3, 28.5, 30.5, 30.4 ppm/C | | | balance bench, schematic | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.37 %/V | 0.63 %/V | 0.36 %/V | balance bench, schematic | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.15, 0.32, 0.23, 0.85, 0.08, 0.68 %/V | | | balance bench, schematic | met |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 198 kHz; 71° | 110 kHz; 77° | 292 kHz; 65° | fitted model (line for G_m) | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.700 MHz | 63.798 MHz | 63.742 MHz | transistor loop, extracted core | met (tt by 0.03%) |
+| Frequency at −40 and 125 C (±1.5%) | 63.613 / 63.485 MHz | 63.697 / 63.675 MHz | 63.578 / 63.304 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.633 / 0.712 V | 0.546 / 0.583 / 0.664 V | 0.668 / 0.702 / 0.781 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | −43.1 / −49.3 / −63.0 dBc | −40.5 / −43.1 / −66.9 dBc | −42.5 / −62.2 / −71.9 dBc | transistor loop, extracted core | met |
+| Power at typical (≤ 400 µW) | 125.0 µW at 27 C | (90.4 µW) | (163.0 µW) | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.1 / 8.2 / 4.8% | 3.4 / 8.4 / 5.6% | 6.4 / 4.5 / 4.8% | model and transistor loop | met |
+| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 49.9 / 50.7% | 52.1 / 52.7 / 53.2% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 27.6 ppm/C | 34.6 ppm/C | 39.7 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 43.7, 38.5, 36.6, 27.1, 27.4, 30.5 ppm/C | | | balance bench, extracted core | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.31 %/V | 0.82 %/V | 0.34 %/V | balance bench, extracted core | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.10, 0.44, 0.43, 0.66, 0.08, 0.63 %/V | | | balance bench, extracted core | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 190 kHz; 71.5° | 111 kHz; 77.2° | 266 kHz; 66.7° | fitted model | met |
 | Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.88% | 0.15% | 0.77% | model | printed |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 1.06% | 0.63% | 0.83% | model | printed, missed |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 49 cases | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.27 ns slow, 10.84 / 0.09 ns fast | | | flow/run.py, 6,115 cells | met |
 | Period jitter at the slow corner (≤ 60 ps) | | | | | not built (pending) |
 | Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
-The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE, the V-I
-converter's start-up from EN at 1.14 V and −40 C (one reference cycle, 30.5 µs, at most, and SENSE
-within 20 mV of VREF at the end), the last CLK_OUT pulse before a stop (99.78, 99.92, 99.83% of a
-whole one) and the first after a restart (100.11, 100.74, 99.95%). The drawn FVC core alone
-(`signoff run signoff/fvc_core.toml`) passed DRC, LVS and its C_S step row in that run, 0.067, 0.058
-and 0.060 LSB against 0.5 at tt, ss and ff, but its planted layout fault's build failed, because
-`make layout` then ran the extraction's match. Without it (commit 91f907c) the same command gave
-SIGNOFF PASS with the fault caught by LVS. The crossings of the ranges, run outside CI, are in doc/crossings.md,
-and finding D1's four loops (`make d1`) in doc/d1.md.
+The frequency after trim at tt is 0.03% inside its limit. Each loop point measures while the loop is
+still settling from its start 2% away (settle_drift_pct, 0.23% at tt 27 C), and one C_S code moves
+the frequency about 0.6%, so the calibration's rounding can take up to 0.3% of the 0.5%.
 
-That run took more than 105 minutes on 8 cores (its faults were still running then), against the
-30 minutes that the architecture budgets:
-loop points ran 22 to 26 minutes and model points 22 to 35, each refitting the model from eight
-balance runs at reltol 1e-4 (failure note F44). The loop and model benches' limits are 60 minutes
-since then, and the model bench runs its TC and supply points three at once.
+The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
+−0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.06, 5.75, 4.44 µs,
+against one reference cycle, 30.5 µs, with SENSE within 20 mV of VREF at the end), the last CLK_OUT
+pulse before a stop (99.78, 99.92, 99.83% of a whole one) and the first after a restart (100.11,
+100.74, 99.95%). The drawn FVC core alone (`signoff run signoff/fvc_core.toml`, in the same run)
+gave SIGNOFF PASS: no DRC error, an LVS match, and C_S steps within 0.070, 0.057 and 0.057 LSB of
+their weight at tt, ss and ff (limit 0.5), with its planted layout fault caught by LVS. The
+crossings of the ranges, run outside CI, are in doc/crossings.md (on the schematics), and finding
+D1's four loops (`make d1`) in doc/d1.md.
+
+That run was not finished when these figures were taken: after 92 minutes on 8 cores its last
+model points were still running, with the faults to follow, against the 30 minutes that the
+architecture budgets (failure note F44). Its loop points took 29 to 33 minutes, except ff −40 C at
+56.4 of its 60 (F62), and its model points 30 to 39, because that commit ran one balance thread per
+model point under load. The next commit brings back three threads, which gave model points of 22 to
+26 minutes in the CI run of 16d27ea, and runs the ff −40 C loop with rshunt 1e12 (F62). That point's
+figures in the table come from `signoff sim signoff/nowvane.toml loop --corner ff --at temp=-40` on
+the next commit's tree, 2026-12-21, which took 36.4 minutes beside the unfinished CI run. No
+whole CI run was made of that last commit. The run of commit 874a6b0 that landed before passed in
+4,940 s (82 minutes).
 
 ## Commands
 

@@ -72,30 +72,31 @@ sequences as data that a host can replay, and the logic bench replays them at tt
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on commit 7cec4be, 2026-12-21 (the README gives every point), except where a note says
-otherwise. Schematic means the transistors of every cell with estimated wire loads.
+`bash .ci/run` on a clean clone of commit ac30663, 2026-12-21 (the README gives every point and the
+run of the ff −40 °C loop point), except where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
+schematics and their estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after trim | 27 °C, tt, ss, ff | 63.699 | 63.827 | 64.123 | MHz | schematic, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.415 | | 64.120 | MHz | schematic, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 28.5 | 47.7 | ppm/°C | schematic, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.37 | 0.63 | %/V | schematic, balance bench |
-| Supply sensitivity, amplifier mismatch | six samples at tt | 0.08 | | 0.85 | %/V | schematic, balance bench |
-| Spur at 4 MHz | settled loop | | −49.0 | −39.1 | dBc | schematic, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.8 | 53.1 | % | schematic, closed loop |
-| Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 110 | 198 | 292 | kHz | model, fitted (line for G_m) |
-| Phase margin | same points | 65 | 71 | 77 | ° | model, fitted |
+| Output frequency after trim | 27 °C, tt, ss, ff | 63.700 | 63.700 | 63.798 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.304 | | 63.697 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 27.6 | 39.7 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, amplifier mismatch | six samples at tt | 27.1 | | 43.7 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.31 | 0.82 | %/V | extracted, balance bench |
+| Supply sensitivity, amplifier mismatch | six samples at tt | 0.08 | | 0.66 | %/V | extracted, balance bench |
+| Spur at 4 MHz | settled loop | | −49.3 | −40.5 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.2 | % | extracted, closed loop |
+| Loop bandwidth | tt 27 °C, ss, ff | 111 | 190 | 266 | kHz | model, fitted |
+| Phase margin | same points | 66.7 | 71.5 | 77.2 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 182.9 | µs | RTL and model |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 124.5 | | µW | schematic, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.4 | | 162.4 | µW | schematic, closed loop |
+| V-I converter start, EN to I_FVC within 1% | 1.14 V, −40 °C, tt, ss, ff | | 5.06 | 5.75 | µs | schematic, block bench |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.0 | | µW | extracted, closed loop |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.4 | | 163.0 | µW | extracted, closed loop |
 | Period jitter | slow corner | | | | ps | not estimated yet |
 | Analog area | | | 49,139 | | µm² | FVC core drawn (9,450), others estimated |
 
-The loop points at tt and ss −40 °C did not start in that run and were mended after it (failure note
-F58). Their figures above come from those two points run alone afterwards with the same codes
-(`scripts/bench.py loop --temp -40`, 2026-12-21). The bandwidth and phase margin are from the
-same run's fitted parameters with G_m taken as a line in temperature (F59).
+The typical column is the tt point at 27 °C where one is given. The frequency after trim at tt is
+0.03% inside the ±0.5% limit (README, Results).
 
 ## Power by block
 

@@ -479,7 +479,16 @@ the sign-off, with the same decks.
 - Not fixed: the balance runs are the lever (chained points within one transient, fewer periods once
   F39's first-sample error is gone); with ten periods, nine gave figures 100 to 800 ppm off, and
   eight failed the settling guard.
-- Runs: `bash .ci/run`, clean clones of dcc9928 and 7cec4be, empty HOME, 8 cores, 2026-12-21.
+- With the extracted core (commit 16d27ea) the first eight loop points took 27 to 28.5 minutes, the
+  model points 22 to 26, and the ninth loop point, ff −40 C, 54 of its 60 minutes: its closed loop
+  ran beside the model points, whose three balance threads each put about 24 ngspice runs on the 8
+  cores: its closed loop took 37.7 minutes (ngspice's analysis 2,258 s) where ff 27 C's, run beside
+  the other loop points, took 706 s. Commit ac30663 let the model bench start no more balance
+  threads than the machine had idle cores (one when every point ran). In its CI run the ff −40 C
+  point still took 56.4 minutes, its closed loop 36.9 at full CPU, so the load was not the cause
+  (F62), and the model points took 30 to 39 minutes instead of 22 to 26. The three threads are back.
+- Runs: `bash .ci/run`, clean clones of dcc9928, 7cec4be, 16d27ea (stopped during its faults, once
+  its loop and model points had given their figures) and ac30663, empty HOME, 8 cores, 2026-12-21.
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
@@ -707,3 +716,16 @@ the sign-off, with the same decks.
   as the initial condition. At that point SENSE then starts at 0.5989 V against VREF 0.5988 V; the
   start costs 14 s.
 - Run: the point's own decks, and `scripts/loop_run.initial_conditions` on them, 2026-12-21.
+
+## F62. The closed loop at ff −40 C took three times the others' simulation
+- What: in the CI runs of 16d27ea and ac30663 the loop point at ff −40 C took 54.2 and 56.4 of its
+  60 minutes, where the other loop points took 27 to 33. Its closed loop alone took 36.9 minutes at
+  full CPU, and on an earlier copy ngspice rejected 37,275 time points against 12,110 at ff 27 C.
+- Cause: the deck's rshunt of 1e11 below 0 C (F58). The run of 7cec4be, with 1e12 at ff −40 C,
+  rejected 13,005 time points there and took 699 s. tt and ss −40 C run at normal speed with 1e11.
+- Fix: 1e11 only at tt and ss −40 C. With 1e12 the ff −40 C point's operating point converges,
+  ngspice rejects 13,264 time points, its closed loop takes 15.1 minutes beside a CI run, and every
+  loop row is met there (63.578 MHz, spur −42.5 dBc, model_err 6.4%).
+- Runs: `bash .ci/run` on clean clones of 7cec4be, 16d27ea and ac30663; `make signoff` on a copy
+  of the tree; `signoff sim signoff/nowvane.toml loop --corner ff --at temp=-40` with the fix,
+  2026-12-21.
