@@ -50,7 +50,7 @@ test: kat signoff
 # doc/plots/: the ring's tuning curves (ring bench at tt), and the lock transient of the last `make loop`
 plots: setup
 	$(PY) scripts/plots.py tuning
-	$(PY) scripts/plots.py lock build/signoff/nowvane.sim.loop/spec/loop/tt_temp_27.0
+	$(PY) scripts/plots.py lock
 
 # tests/cases/model_*.json: block measurements at each corner, fitted by the loop model (6 to 10 minutes a corner)
 cases: setup layout
