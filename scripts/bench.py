@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
+from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner_shared  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
@@ -45,7 +45,7 @@ T_AFTER = 2.0e-6          # the step's response, about eight loop time constants
 def fitted_model(pt):
     """The block benches of this corner, fitted into the model's parameter set."""
     t0 = time.time()
-    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks")
+    data = measure_corner_shared(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks")
     params = fit(data)
     save_params(params, pt.dir / "model_params.json")
     print(f"fit_minutes = {(time.time() - t0) / 60:.2f}")

@@ -8,10 +8,15 @@ Prints every figure as `name = value` and writes the measured data set (the inpu
 as JSON. Any failed run, measure or guard ends with a non-zero exit and a one-line reason.
 """
 import argparse
+import contextlib
+import fcntl
+import hashlib
+import io
 import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +43,13 @@ TC_TEMPS = (0.0, 85.0)    # architecture section 5: symmetric about 42.5 C, the 
 TRIM_TEMP = 27.0
 RING_TEMPS = (-40.0, 27.0, 125.0)
 
-# first guesses of the balance frequency: the tt trim (R_N 152, C_S 54 at 64.116 MHz), R_N/R_P of
-# vi_conv, I_FVC's own slopes at R_N codes 0 and 255, and the kit's corners of rppd, rhigh and MIM
-F_TT_TRIM = (64.116e6, 152, 54)
-RN_RATIO = 17e3 / 116e3
+# first guesses of the balance frequency, from the balance runs on the extracted core at tt (CI run
+# of ac30663): R_N 0, C_S 64 at 63.546 MHz; 1/F linear in C_S with its zero 127 codes below code 0
+# (C_L and the wiring besides C_S); 1 + 0.136 beta for R_N; I_FVC's own slopes at R_N codes 0 and 255;
+# the kit's corners of rppd, rhigh and MIM
+F_TT_TRIM = (63.546e6, 0, 64)
+CS_GUESS_BASE = 127.0
+RN_RATIO = 0.136
 SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6
 PASSIVES = {"typ": (1.0, 1.0, 1.0), "wcs": (1.1, 1.25, 1.1), "bcs": (0.9, 0.75, 0.9)}  # rppd, rhigh, MIM
 
@@ -59,6 +67,8 @@ BAL_START = 12e-6         # clock start after EN rises: the V-I converter starts
 BAL_PERIODS = 10          # FVC periods of a first run; V_H's error shrinks about 0.4 a period
 BAL_MORE = 4              # periods added to each rerun of an unsettled run
 BAL_TRIES = 3
+BLOCK_WORKERS = 3         # balance runs at once once the first has set the corner's scale
+CACHE = ROOT / "build" / "blocks_cache"   # one corner's block data, shared by its points (F63)
 SENSE_TOL = 20e-3         # SENSE within 20 mV of VREF: a mismatch sample's offset (sigma 1.5 mV) is
                           # far inside, a stalled start (about 450 mV) far outside (failure note F47)
 SENSE_STEP_TOL = 0.1e-3   # and SENSE steady within 0.1 mV from one FVC period to the next
@@ -77,7 +87,8 @@ def log(msg):
 
 
 class Point:
-    """One corner and temperature, with its own run folder (benches share no results)."""
+    """One corner and temperature, with its own run folder; points share only their corner's block
+    data (measure_corner_shared)."""
 
     def __init__(self, corner, temp, vdd, run_dir):
         self.corner, self.temp, self.vdd = corner, temp, vdd
@@ -289,10 +300,10 @@ def measure_standby(pt, vc0):
 
 
 def measure_vi_startup(pt):
-    """Start-up of the V-I converter from EN rising (benches/vi_conv.sp), at the corner's own
-    temperature and at -40 C, the slowest; the longer is kept."""
+    """Start-up of the V-I converter from EN rising (benches/vi_conv.sp), at the trim temperature
+    and at -40 C, the slowest; the longer is kept."""
     worst = 0.0
-    for temp in sorted({-40.0, pt.temp}):
+    for temp in (-40.0, TRIM_TEMP):
         f = pt.run("benches/vi_conv.sp", {}, temp=temp, expect=("t_start_us", "i_fvc_ua"), tag=f"vi_{temp:g}C")
         print(f"vi_startup_{temp:g}c_us = {f['t_start_us']:.3f}")
         worst = max(worst, f["t_start_us"] * 1e-6)
@@ -455,25 +466,40 @@ def balance_guess(corner, rn, cs, temp):
     k_rppd, k_rhigh, k_cap = PASSIVES[CORNERS[corner]["res"]]
     f_ref, rn_ref, cs_ref = F_TT_TRIM
     ratio = RN_RATIO * k_rhigh / k_rppd
-    base = CS_BASE / CS_STEP
+    base = CS_GUESS_BASE
     f = f_ref / (k_rppd * k_cap) * (base + cs_ref) / (base + cs) * (1 + ratio * rn_ref / 256) / (1 + ratio * rn / 256)
     slope = SLOPE_RN0 + (SLOPE_RN255 - SLOPE_RN0) * rn / 255
     return f * (1 + slope * (temp - TRIM_TEMP))
 
 
-def measure_balance(pt, ring, band):
-    entries, runs = [], []
-    scale = 1.0
-    for temp, rn, cs in BALANCE_POINTS:
+def bench_gm(ota, temp):
+    """The OTA bench's G_m (ideal bias) at temp: the stand-in where a balance run's V_H moved too
+    little to show its own."""
+    return float(np.interp(temp, ota["gm_ideal_temps"], ota["gm_ideal_s"]))
+
+
+def measure_balance(pt, ring, band, ota):
+    """The balance runs of BALANCE_POINTS: the first alone, whose result scales every later guess,
+    then the rest BLOCK_WORKERS at once, each in a run folder of its own."""
+    def one(k, scale):
+        temp, rn, cs = BALANCE_POINTS[k]
+        worker = pt if k == 0 else Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"bal_{k}")
         guess = balance_guess(pt.corner, rn, cs, temp) * scale
         vcn, _ = ring_lock(ring, band, guess, temp)
-        f_bal, info = balance(pt, rn, cs, temp, None, vcn, f_clk=guess)
-        scale *= f_bal / guess
+        f_bal, info = balance(worker, rn, cs, temp, bench_gm(ota, temp), vcn, f_clk=guess)
+        return guess, vcn, f_bal, info
+
+    first = one(0, 1.0)
+    scale = first[2] / first[0]
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        rest = list(pool.map(lambda k: one(k, scale), range(1, len(BALANCE_POINTS))))
+    entries, runs = [], []
+    for (temp, rn, cs), (guess, vcn, f_bal, info) in zip(BALANCE_POINTS, [first] + rest):
         entries.append(dict(temp=temp, rn=rn, cs=cs, vdd=pt.vdd, vcntrl=round(vcn, 4), f_bal_hz=f_bal))
         runs.append(info)
         print(f"bal_rn{rn}_cs{cs}_{temp:g}c_mhz = {f_bal / 1e6:.5f}")
-        log(f"balance R_N {rn} C_S {cs} {temp:g} C: {f_bal / 1e6:.4f} MHz at V_CNTRL {vcn:.3f} V, "
-            f"{info['periods']} periods, G_m {info['gm'] * 1e6:.2f} uS, a {info['a']}, "
+        log(f"balance R_N {rn} C_S {cs} {temp:g} C: {f_bal / 1e6:.4f} MHz at V_CNTRL {vcn:.3f} V "
+            f"(guess {guess / 1e6:.4f}), {info['periods']} periods, G_m {info['gm'] * 1e6:.2f} uS, a {info['a']}, "
             f"tail {info['tail'] * 1e3:.3f} mV, start from {'EN' if info['enstart'] else 'op'}")
     return entries, runs
 
@@ -491,19 +517,25 @@ def measure_corner(corner, temp, vdd, run_dir):
     droop = measure_standby(pt, v_lock27)
     vi_startup = measure_vi_startup(pt)
     t_small = time.time()
-    entries, runs = measure_balance(pt, ring, band)
+    entries, runs = measure_balance(pt, ring, band, ota)
     t_bal = time.time()
 
-    # the OTA's G_m with its own bias, from the settling of each balance run
-    gm_by_temp = {}
+    # the OTA's G_m with its own bias, from the settling of each balance run; at a temperature
+    # where no run's V_H moved enough to show it, the OTA bench's G_m with its ideal bias
+    gm_by_temp, from_bench = {}, []
     for e, r in zip(entries, runs):
         if r["gm_in_situ"]:
             gm_by_temp.setdefault(e["temp"], []).append(r["gm_in_situ"])
+    for T in sorted({e["temp"] for e in entries} - set(gm_by_temp)):
+        gm_by_temp[T] = [bench_gm(ota, T)]
+        from_bench.append(T)
+        log(f"G_m at {T:g} C from the OTA bench's ideal bias: no balance run there settled far enough to show its own")
     gm_temps = sorted(gm_by_temp)
     if len(gm_temps) < 2:
         raise BenchError("the balance runs gave G_m at fewer than two temperatures")
     ota["temps"] = gm_temps
     ota["gm_s"] = [float(np.median(gm_by_temp[T])) for T in gm_temps]
+    ota["gm_from_bench_temps"] = from_bench
     ota["isat_a"] = None
     decays = [r["a"] for r in runs if r["a"] is not None]
     if not decays:
@@ -533,6 +565,60 @@ def measure_corner(corner, temp, vdd, run_dir):
         print(f"minutes_{k} = {v:.2f}")
     print(f"runs = {pt.n}")
     return data
+
+
+def corner_key(corner, vdd):
+    """What one corner's block data depend on: the corner and supply, signoff's header without its
+    temperature (each run sets its own), the cells' netlist, and the decks and scripts that measure."""
+    h = hashlib.sha256(f"{corner} {vdd}\n".encode())
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if os.environ.get(var):
+            lines = Path(os.environ[var]).read_text().splitlines()
+            h.update("\n".join(l for l in lines if not l.startswith("*") and not l.startswith(".temp")).encode())
+    files = sorted((ROOT / "benches").glob("*")) + sorted((ROOT / "spice").glob("*.spice")) + [
+        ROOT / "scripts" / "blocks.py", ROOT / "scripts" / "spice_run.py"]
+    for f in files:
+        h.update(f.name.encode() + f.read_bytes())
+    return h.hexdigest()[:20]
+
+
+class Tee(io.TextIOBase):
+    def __init__(self, *outs):
+        self.outs = outs
+
+    def write(self, text):
+        for o in self.outs:
+            o.write(text)
+        return len(text)
+
+    def flush(self):
+        for o in self.outs:
+            o.flush()
+
+
+def measure_corner_shared(corner, temp, vdd, run_dir):
+    """measure_corner() once for each corner, supply, sample and netlist: the points of one corner
+    (the loop at three temperatures and the model bench) measure the same blocks, so the first to
+    come measures them and the others, waiting on the lock, read its data and its printed figures."""
+    folder = CACHE / corner_key(corner, vdd)
+    folder.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "blocks.json"
+        if done.exists():
+            shared = json.loads(done.read_text())
+            sys.stdout.write(shared["printed"])
+            print(f"blocks_wait_minutes = {(time.time() - t0) / 60:.2f}")
+            log(f"block data of this corner measured by another point in {shared['run_dir']}")
+            return shared["data"]
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(Tee(sys.stdout, printed)):
+            data = measure_corner(corner, temp, vdd, run_dir)
+        tmp = folder / "blocks.json.tmp"
+        tmp.write_text(json.dumps(dict(data=data, printed=printed.getvalue(), run_dir=str(run_dir))) + "\n")
+        os.replace(tmp, done)
+        return data
 
 
 def main(argv=None):

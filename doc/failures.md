@@ -729,3 +729,55 @@ the sign-off, with the same decks.
 - Runs: `bash .ci/run` on clean clones of 7cec4be, 16d27ea and ac30663; `make signoff` on a copy
   of the tree; `signoff sim signoff/nowvane.toml loop --corner ff --at temp=-40` with the fix,
   2026-12-21.
+
+## F63. fault_circuit_model stopped the model bench instead of moving loop_bw
+- What: in the CI run of 5d24c17 the fault check failed: with the planted OTA (its tail mirror at a
+  quarter of its width) the model bench stopped at its first balance run, "V_H settled too little to
+  give G_m, and none was given", so loop_bw gave no value at tt, ss and ff instead of a failing one.
+  A crash is no catch.
+- Cause: the balance run corrects its last OTA current with the G_m that V_H's own settling shows,
+  and needs V_H to move 2 mV for it. With a quarter of the tail current V_H moved 1.8 mV after its
+  first two periods, and the first balance run of a point had no other G_m to fall back on. A first
+  guess close enough to balance would stop the bench the same way on the intact design.
+- Fix: each balance run falls back on the OTA bench's G_m (ideal bias) at its temperature, and the
+  fit takes that G_m at a temperature where no balance run shows its own, and logs it. With the
+  planted fault the model bench at tt now gives bw_khz 52.91 (limit at least 100) in 14.3 minutes.
+- Runs: `signoff sim signoff/nowvane.toml model --corner tt --samples 0` on a copy with
+  tests/cases/fault_circuit_model.patch applied, before and after the fix, 2026-12-21.
+
+## F64. Each corner's block benches ran four times, and a far first guess moved the balance frequency
+- What: in the CI run of ac30663 every loop point spent 19.2 to 19.8 minutes on its block benches
+  (14 of them on balance runs) before its closed loop, and each model point as long again; the three
+  loop points and the model point of a corner measured the same blocks. Three of the eight balance
+  runs at tt were rerun because the OTA's current was outside its linear range, their first guesses
+  2 to 5% off.
+- Cause: the points shared no results, and the guesses came from constants of the schematic core
+  (the tt trim of an earlier design and C_S's base of 1.495 pF, where the extracted core balances
+  as if 127 codes lay below code 0).
+- Fix: the first point of a corner to come measures its blocks and writes them to build/blocks_cache
+  under a key of the corner, supply, signoff's header without its temperature, the cells' netlist,
+  and the decks and scripts that measure; the corner's other points wait on its lock and read them.
+  A mismatch sample or a planted fault has a key of its own. The first balance run sets the corner's
+  scale and the other seven run three at once. The guesses use the extracted core's figures.
+- Found on the way: the balance frequency at tt, 0 C, R_N 0 came out 63.5276 MHz from a clock 1.45%
+  off (the chained guess) and 63.7749 MHz from one 0.16% off: V_H is not quite proportional to the
+  period, so the correction from a far clock carries about a quarter of its distance. The nearer
+  guess is the more accurate, and the trim codes at tt moved from R_N 134, C_S 51 to R_N 145, C_S 50.
+- Runs: `signoff sim signoff/nowvane.toml loop --corner tt` on a copy, 2026-12-21: the tt −40 C
+  point measured the blocks in 7.0 minutes (balance 5.5), the 27 and 125 C points waited 7.0 minutes
+  and read them.
+
+## F65. The start from EN (F61) leaves the closed loop 0.23% from its settled frequency (open)
+- What: at tt 27 C with the codes R_N 145, C_S 50 the closed loop started from the operating point
+  measured 63.834 MHz with a settling drift of 0.0012%, and took 24.5 minutes (ngspice rejected
+  38,955 time points). The same point started from EN rising (F61's path, forced on a copy) took 8.6
+  minutes (12,202 rejected) and measured 63.667 MHz, below the 63.68 MHz limit, with a drift of
+  0.226% while it measured.
+- Cause: not found. The 30 us from EN leave a node of the analog core still settling when the loop
+  starts, so the loop measures on its way to lock, as the 0.23% at tt 27 C in the CI run of ac30663
+  did. Why the operating point's start costs ngspice three times the rejected steps is not known
+  either.
+- Not fixed: the loop keeps the operating point wherever the V-I converter has not stalled there,
+  and the start from EN only where it has.
+- Runs: `signoff sim signoff/nowvane.toml loop --corner tt` and, with the start from EN forced,
+  `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27`, on a copy, 2026-12-21.
