@@ -35,8 +35,9 @@ SUPPLY_SWEEP = (1.14, 1.26)
 BALANCE_WORKERS = 3        # ngspice runs at once for the TC and supply points of one model point
 STEP_LSB = 8
 START_ERROR = 0.01        # the closed loop starts 1% fast of lock
-T_MEAS = 2.0e-6           # settled by then from the start
-T_STEP = 3.0e-6           # the +8 LSB C_S step, at the first PH2 after this
+T_MEAS = 3.0e-6           # settled by then from the start: V_H dips 30 mV at the first periods (F39), and
+                          # the loop is back within 0.05% of lock by 3 us at tt 27 C (F65)
+T_STEP = 4.0e-6           # the +8 LSB C_S step, at the first PH2 after this
 T_AFTER = 2.0e-6          # the step's response, about eight loop time constants at 200 kHz
 
 

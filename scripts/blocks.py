@@ -44,29 +44,36 @@ TRIM_TEMP = 27.0
 RING_TEMPS = (-40.0, 27.0, 125.0)
 
 # first guesses of the balance frequency, from the balance runs on the extracted core at tt (CI run
-# of ac30663): R_N 0, C_S 64 at 63.546 MHz; 1/F linear in C_S with its zero 127 codes below code 0
-# (C_L and the wiring besides C_S); 1 + 0.136 beta for R_N; I_FVC's own slopes at R_N codes 0 and 255;
+# of ac30663): R_N 16, C_S 64 at 63.546 MHz; 1/F linear in C_S with its zero 127 codes below code 0
+# (C_L and the wiring besides C_S); R_N/R_P of vi_conv; I_FVC's own slopes at R_N codes 0 and 255;
 # the kit's corners of rppd, rhigh and MIM
-F_TT_TRIM = (63.546e6, 0, 64)
+F_TT_TRIM = (63.546e6, 16, 64)
 CS_GUESS_BASE = 127.0
-RN_RATIO = 0.136
+RN_RATIO = 17e3 / 116e3
 SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6
 PASSIVES = {"typ": (1.0, 1.0, 1.0), "wcs": (1.1, 1.25, 1.1), "bcs": (0.9, 0.75, 0.9)}  # rppd, rhigh, MIM
+# what the passives leave out at R_N 16, C_S 64, 27 C: 53.093 MHz at ss, 77.385 at ff (same CI run)
+CORNER_FACTOR = {"tt": 1.0, "ss": 1.011, "ff": 0.986}
 
-# balance runs for the law: R_N codes 0 and 255 at the trim temperatures and 27 C, a second C_S
-# code at 27 C, and a middle R_N code at 27 C, since I_FVC is not quite linear in 1/beta (0.4% at
-# mid code at tt)
+# balance runs for the law: R_N codes 16 and 255 at the trim temperatures and 27 C, a second C_S
+# code at 27 C, and a middle R_N code at 27 C, which shows any curvature in beta. Code 16, not 0:
+# at code 0 the operating point leaves the V-I converter stalled and the run must start from EN
+# (2.2 times as long, F66), and the law is linear through codes 0 to 16.
 CS_MID = 64
-BALANCE_POINTS = [(TRIM_TEMP, 0, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_TEMP, 0, CS_MID + 40),
+RN_LOW = 16
+BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_TEMP, RN_LOW, CS_MID + 40),
                   (TRIM_TEMP, 128, CS_MID),
-                  (TC_TEMPS[0], 0, CS_MID), (TC_TEMPS[0], 255, CS_MID),
-                  (TC_TEMPS[1], 0, CS_MID), (TC_TEMPS[1], 255, CS_MID)]
+                  (TC_TEMPS[0], RN_LOW, CS_MID), (TC_TEMPS[0], 255, CS_MID),
+                  (TC_TEMPS[1], RN_LOW, CS_MID), (TC_TEMPS[1], 255, CS_MID)]
 
 # balance guards
 BAL_START = 12e-6         # clock start after EN rises: the V-I converter starts in 6 to 10 us (D6)
 BAL_PERIODS = 10          # FVC periods of a first run; V_H's error shrinks about 0.4 a period
 BAL_MORE = 4              # periods added to each rerun of an unsettled run
-BAL_TRIES = 3
+BAL_TRIES = 4
+CLOCK_TOL = 0.005         # the clock within 0.5% of the balance it gives, else a rerun there: V_H is
+                          # not quite proportional to the period, and a clock 1.45% off moved the
+                          # result by 0.39% (F64), one 2.8% off by 1.4% (F67)
 BLOCK_WORKERS = 3         # balance runs at once once the first has set the corner's scale
 CACHE = ROOT / "build" / "blocks_cache"   # one corner's block data, shared by its points (F63)
 SENSE_TOL = 20e-3         # SENSE within 20 mV of VREF: a mismatch sample's offset (sigma 1.5 mV) is
@@ -388,8 +395,9 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
     """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn (the
     ring's lock voltage at this temperature and supply), read once the guards of settle_check()
     pass. A run whose V-I converter has not started is rerun from EN rising (and that R_N code
-    starts from EN from then on), as is one whose operating point ngspice can't find; one whose OTA is out of its linear range is rerun nearer balance;
-    one still settling is rerun longer; at most BAL_TRIES runs in all. The OTA's remaining current is corrected with the G_m that the run
+    starts from EN from then on), as is one whose operating point ngspice can't find; one whose
+    OTA is out of its linear range, or whose clock is more than CLOCK_TOL from the balance it
+    gives, is rerun nearer balance; one still settling is rerun longer; at most BAL_TRIES runs. The OTA's remaining current is corrected with the G_m that the run
     itself shows while V_H settles, else with gm."""
     periods = BAL_PERIODS
     enstart = int(rn in pt.en_start)
@@ -442,6 +450,11 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
             raise BenchError(f"{tag}: V_H settled too little to give G_m, and none was given")
         vh_bal = s["vh_p"][-1] + s["i_p"][-1] / g
         f_bal = f_clk * s["vh_inf"] / vh_bal
+        if abs(f_bal / f_clk - 1) > CLOCK_TOL:
+            last = f"the clock {(f_clk / f_bal - 1) * 100:+.2f}% from the balance that it gives"
+            log(f"{tag}: {last}; rerun at {f_bal / 1e6:.4f} MHz")
+            f_clk = f_bal
+            continue
         # a from the held samples' steps, not their distance from the period average: on the
         # extracted core ct couples onto V_H, so the two differ by a steady offset (F54)
         held = held_samples(t, vh, f_clk)
@@ -464,7 +477,8 @@ def cs_for(f_bal, cs, f_goal=F_TARGET):
 def balance_guess(corner, rn, cs, temp):
     """A first clock for a balance run from the tt trim and the kit's passive corners."""
     k_rppd, k_rhigh, k_cap = PASSIVES[CORNERS[corner]["res"]]
-    f_ref, rn_ref, cs_ref = F_TT_TRIM
+    f_ref = F_TT_TRIM[0] * CORNER_FACTOR.get(corner, 1.0)
+    _, rn_ref, cs_ref = F_TT_TRIM
     ratio = RN_RATIO * k_rhigh / k_rppd
     base = CS_GUESS_BASE
     f = f_ref / (k_rppd * k_cap) * (base + cs_ref) / (base + cs) * (1 + ratio * rn_ref / 256) / (1 + ratio * rn / 256)

@@ -64,7 +64,7 @@ XN15 T15 RTOP VSS rhigh w=2u l=1.363u
 * share moves with VDD through the gate drive, and at 1 um it took I_FVC/V_REF -0.24 %/V at ss
 * (failure note F43); at 4 um -0.07 %/V. Minimum L. Off switches leak into A and B at 125 C;
 * through a quarter of R_I at most, 0.3 nA at 1 um (four times that at 4 um) gives ~40 uV (160 uV).
-XCA0  T0   RNC0  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XCA0  RJ   RNC0  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCB0  T1   RNC0  B VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCA1  T1   RNC1  A VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCB1  T2   RNC1  B VSS sg13_lv_nmos w=4u l=0.13u ng=1

@@ -347,7 +347,7 @@ the sign-off, with the same decks.
   codes were 0.51% off.
 - Cause: I_FVC is not linear in 1/beta. benches/vi_conv.sp at tt gives 5.2120, 4.8713 and 4.5885 uA
   at codes 0, 139 and 255, where a line in 1/I through the ends gives 4.8526 uA at 139 (0.39% less).
-  The cause inside the converter was not looked for.
+  The cause inside the converter was not looked for then; it was the floating node of F66.
 - Fix: the model's law has a term in beta squared (1/F = (cs_base + cs)(r0 + r1 beta + r2 beta^2)),
   and scripts/blocks.py adds a balance run at R_N 128 at 27 C; at 0 and 85 C r2 keeps its ratio to
   r1. The law then misses the bench at the model's trim codes by −0.08% at tt and −0.18% at ss.
@@ -767,17 +767,48 @@ the sign-off, with the same decks.
   point measured the blocks in 7.0 minutes (balance 5.5), the 27 and 125 C points waited 7.0 minutes
   and read them.
 
-## F65. The start from EN (F61) leaves the closed loop 0.23% from its settled frequency (open)
-- What: at tt 27 C with the codes R_N 145, C_S 50 the closed loop started from the operating point
-  measured 63.834 MHz with a settling drift of 0.0012%, and took 24.5 minutes (ngspice rejected
-  38,955 time points). The same point started from EN rising (F61's path, forced on a copy) took 8.6
-  minutes (12,202 rejected) and measured 63.667 MHz, below the 63.68 MHz limit, with a drift of
-  0.226% while it measured.
-- Cause: not found. The 30 us from EN leave a node of the analog core still settling when the loop
-  starts, so the loop measures on its way to lock, as the 0.23% at tt 27 C in the CI run of ac30663
-  did. Why the operating point's start costs ngspice three times the rejected steps is not known
-  either.
-- Not fixed: the loop keeps the operating point wherever the V-I converter has not stalled there,
-  and the start from EN only where it has.
-- Runs: `signoff sim signoff/nowvane.toml loop --corner tt` and, with the start from EN forced,
-  `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27`, on a copy, 2026-12-21.
+## F65. The closed loop measured 0.2% low at tt 27 C: its window lay in the recovery from V_H's dip
+- What: at tt 27 C the loop measured 63.667 to 63.70 MHz (limit at least 63.68) with a drift of
+  0.23% between the halves of its window, in the CI run of ac30663 and on copies of this tree; one
+  run with R_N 145, C_S 50 and the floating node of F66 measured 63.834 MHz with a drift of 0.0012%
+  and took 24.5 minutes (ngspice rejected 38,955 time points against 11,000 to 13,000 elsewhere).
+- Cause: the loop starts 1% fast, V_H falls about 30 mV in its first periods (F39), and the loop
+  undershoots to 63.32 MHz at 1.25 us and climbs back through 63.58 MHz at 2 us and 63.835 MHz at
+  3 us (frequency over 0.25 us windows of the R_N 144, C_S 50 run). The window of 2 to 3 us lay on
+  that climb. Why the one run settled at once, and slowly, was not found.
+- Fix: the window starts at 3 us and the C_S step comes at 4 us (6 us in all, 1 us more per loop
+  point). Not fixed: V_H's dip at the start (F39).
+- Runs: `signoff sim signoff/nowvane.toml loop --corner tt` and `... loop --corner tt --at temp=27`
+  on copies, with the start from EN forced once, 2026-12-21.
+
+## F66. R_N codes 0 to 15 gave one current: the coarse switch of segment 0 hung on a floating node
+- What: in spice/vi_conv.spice the coarse switch XCA0 joined bus A to node T0, which nothing else
+  touched (the comment above the string says T0 = RJ). With RNC0 high, bus A and the fine string
+  floated at T1's voltage, so codes 0 to 15 all set I_FVC as code 16 does. The operating point of
+  the loop's core showed it: T0 sat at 0.241 V from the operating point and 0.101 V 30 us after EN.
+- Effects: the first sixteen trim codes did nothing; the balance runs "at code 0" were at code 16,
+  which made the law look curved in beta (F37's 0.4% at mid codes is this: with code 16 in place of
+  0 the three 27 C runs at tt lie on one line within 0.02%); the calibration's model mapped codes
+  0 to 15 wrongly.
+- Fix: XCA0 joins RJ. At tt 27 C, C_S 64 (balance decks of the CI run of ac30663 with the netlist
+  mended): code 16 balances at 63.555 MHz, as "code 0" did before, and code 0, started from EN,
+  at 64.14 MHz, the bilinear law's value through codes 16 and 255 (64.139). From its operating
+  point code 0 still stalls the converter (V_H 0.034 V, the OTA at 247 nA, F36), so the balance
+  runs of the law now use code 16 for their low end.
+- Runs: the balance deck at codes 0 (from the operating point and from EN) and 16, on the mended
+  netlist, 2026-12-21.
+
+## F67. At ff the first balance run, 2.8% from balance, moved the law by 1.4% and the loop missed
+- What: in a clean-clone CI run of commit 2a3777e, stopped after its first loop points, the loop
+  at ff measured 63.13 MHz at 27 C (limit at least 63.68) and 62.745 MHz at −40 C (limit at least
+  63.04), with the codes R_N 193, C_S 88; the same corner's model had given R_N 172, C_S 88 before.
+- Cause: the first balance run at ff (R_N 16, C_S 64, 27 C) was clocked at its guess, 78.45 MHz,
+  and gave 76.32 MHz where earlier runs closer to balance gave 77.38; its G_m from V_H's settling
+  came out 1.68 uS against 3.1 to 3.7 uS in the other runs. The run passed every settling guard,
+  so the law and the calibration's codes carried the error into the loop (the far-clock effect of
+  F64, larger).
+- Fix: a balance run whose clock lies more than 0.5% from the balance that it gives is rerun at
+  that balance (at most four runs in all), and the first guesses at ss and ff carry the factor that
+  the kit's passive corners leave out (1.011 and 0.986, from the runs of ac30663).
+- Runs: `bash .ci/run` on a clean clone of 2a3777e, 2026-12-21 (stopped once its loop rows had
+  failed); `signoff sim signoff/nowvane.toml loop --corner ff --at temp=27` with the fix.
