@@ -87,8 +87,8 @@ def lock(run_dir):
     a2.set_ylabel("V_CNTRL (V)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
-    a1.set_title("Closed loop on transistors: V_CNTRL set for +2%; PRE's release kicks it (shaded: 64 MHz +-0.5%)",
-                  fontsize=8)
+    a1.set_title("Closed loop on transistors: started 1% fast, V_H dips at the start,\n"
+                 "+8 LSB C_S step at 4 us (shaded: 64 MHz +-0.5%)", fontsize=8)
     fig.text(0.01, 0.01, f"scripts/bench.py loop, {Path(run_dir).name}, {datetime.date.today()}, "
              f"commit {commit()}", fontsize=6)
     fig.tight_layout()

@@ -27,36 +27,37 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit ac30663 with an empty HOME, 2026-12-21, on 8
-cores, except the loop point at ff −40 C (see below); that run's verdict was not reached (see below). The loop and model rows simulate the drawn FVC core from its extraction
-and every other cell from its schematic with estimated wire loads. Each loop point uses the codes
-that the RTL calibration found against the model fitted in the same run: tt band 1, R_N 134, C_S 51;
-ss band 0, R_N 127, C_S 21; ff band 2, R_N 172, C_S 88.
+Figures of `bash .ci/run` on a clean clone of commit 4951652 with an empty HOME, 2026-12-21, on 8
+cores, with every point of a bench running at once. The loop and model rows simulate the drawn FVC
+core from its extraction and every other cell from its schematic with estimated wire loads. Each
+loop point uses the codes that the RTL calibration found against the model fitted in the same run:
+tt band 1, R_N 144, C_S 50; ss band 0, R_N 114, C_S 22; ff band 2, R_N 176, C_S 87.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.700 MHz | 63.798 MHz | 63.742 MHz | transistor loop, extracted core | met (tt by 0.03%) |
-| Frequency at −40 and 125 C (±1.5%) | 63.613 / 63.485 MHz | 63.697 / 63.675 MHz | 63.578 / 63.304 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.633 / 0.712 V | 0.546 / 0.583 / 0.664 V | 0.668 / 0.702 / 0.781 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −43.1 / −49.3 / −63.0 dBc | −40.5 / −43.1 / −66.9 dBc | −42.5 / −62.2 / −71.9 dBc | transistor loop, extracted core | met |
-| Power at typical (≤ 400 µW) | 125.0 µW at 27 C | (90.4 µW) | (163.0 µW) | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.1 / 8.2 / 4.8% | 3.4 / 8.4 / 5.6% | 6.4 / 4.5 / 4.8% | model and transistor loop | met |
-| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 49.9 / 50.7% | 52.1 / 52.7 / 53.2% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 27.6 ppm/C | 34.6 ppm/C | 39.7 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 43.7, 38.5, 36.6, 27.1, 27.4, 30.5 ppm/C | | | balance bench, extracted core | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.31 %/V | 0.82 %/V | 0.34 %/V | balance bench, extracted core | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.10, 0.44, 0.43, 0.66, 0.08, 0.63 %/V | | | balance bench, extracted core | met |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 190 kHz; 71.5° | 111 kHz; 77.2° | 266 kHz; 66.7° | fitted model | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.863 MHz | 63.988 MHz | 63.983 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.614 / 63.599 MHz | 63.724 / 63.740 MHz | 63.671 / 63.585 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | −58.0 / −64.2 / −69.1 dBc | −61.0 / −54.4 / −57.8 dBc | −59.4 / −61.4 / −63.2 dBc | transistor loop, extracted core | met |
+| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.7 µW) | (163.4 µW) | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 4.7 / 5.8 / 3.5% | 3.5 / 4.5 / 5.0% | 8.5 / 7.7 / 3.8% | model and transistor loop | met |
+| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 50.0 / 50.6% | 52.1 / 52.7 / 53.2% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 22.5 ppm/C | 29.9 ppm/C | 37.3 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, stretch (≤ 25 ppm/C) | 22.5 ppm/C | 29.9 ppm/C | 37.3 ppm/C | same runs | printed, missed at ss and ff |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 24.8, 28.4, 23.9, 23.7, 25.0, 25.2 ppm/C | | | balance bench, extracted core | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.33 %/V | 0.84 %/V | 0.33 %/V | balance bench, extracted core | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.08, 0.44, 0.41, 0.68, 0.09, 0.65 %/V | | | balance bench, extracted core | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 194 kHz; 71.2° | 124 kHz; 76.0° | 249 kHz; 67.8° | fitted model | met |
 | Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 1.06% | 0.63% | 0.83% | model | printed, missed |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.40% | 0.39% | 0.45% | model | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 49 cases | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.27 ns slow, 10.84 / 0.09 ns fast | | | flow/run.py, 6,115 cells | met |
 | Period jitter at the slow corner (≤ 60 ps) | | | | | not built (pending) |
 | Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
-The frequency after trim at tt is 0.03% inside its limit. Each loop point measures while the loop is
-still settling from its start 2% away (settle_drift_pct, 0.23% at tt 27 C), and one C_S code moves
-the frequency about 0.6%, so the calibration's rounding can take up to 0.3% of the 0.5%.
+Each loop point settles for 3 us from a start 1% fast of lock and measures over the next microsecond
+(settle_drift_pct 0.016 to 0.065% between the halves of that window); the figures before F65 were
+taken 2 to 3 us after the start, while the loop still climbed back from V_H's dip at the start.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
 −0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.06, 5.75, 4.44 µs,
@@ -66,18 +67,14 @@ pulse before a stop (99.78, 99.92, 99.83% of a whole one) and the first after a 
 gave SIGNOFF PASS: no DRC error, an LVS match, and C_S steps within 0.070, 0.057 and 0.057 LSB of
 their weight at tt, ss and ff (limit 0.5), with its planted layout fault caught by LVS. The
 crossings of the ranges, run outside CI, are in doc/crossings.md (on the schematics), and finding
-D1's four loops (`make d1`) in doc/d1.md.
+D1's four loops (`make d1`) in doc/d1.md; neither was run again after the mends of F64 to F67.
 
-That run was not finished when these figures were taken: after 92 minutes on 8 cores its last
-model points were still running, with the faults to follow, against the 30 minutes that the
-architecture budgets (failure note F44). Its loop points took 29 to 33 minutes, except ff −40 C at
-56.4 of its 60 (F62), and its model points 30 to 39, because that commit ran one balance thread per
-model point under load. The next commit brings back three threads, which gave model points of 22 to
-26 minutes in the CI run of 16d27ea, and runs the ff −40 C loop with rshunt 1e12 (F62). That point's
-figures in the table come from `signoff sim signoff/nowvane.toml loop --corner ff --at temp=-40` on
-the next commit's tree, 2026-12-21, which took 36.4 minutes beside the unfinished CI run. No
-whole CI run was made of that last commit. The run of commit 874a6b0 that landed before passed in
-4,940 s (82 minutes).
+The run took 79 minutes against the 30 that the architecture budgets (failure note F44): the
+specification's rows 58 minutes (3,467 s), the faults 21 (1,269 s). With every point at once the loop
+points took 21.4 to 23.3 minutes (block benches 8.1 to 9.5, the closed loop 12.5 to 14.3, and 20.8
+at ff 125 C, which ran beside the mismatch samples), the
+model points at the corners 6.7 to 8.2, the six mismatch samples 21.1 to 28.8 (each measures its
+own blocks), the logic bench 9.7 and the flow 17.7.
 
 ## Commands
 

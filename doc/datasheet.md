@@ -72,31 +72,30 @@ sequences as data that a host can replay, and the logic bench replays them at tt
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit ac30663, 2026-12-21 (the README gives every point and the
-run of the ff −40 °C loop point), except where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
+`bash .ci/run` on a clean clone of commit 4951652, 2026-12-21 (the README gives every point), except
+where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after trim | 27 °C, tt, ss, ff | 63.700 | 63.700 | 63.798 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.304 | | 63.697 | MHz | extracted, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 27.6 | 39.7 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, amplifier mismatch | six samples at tt | 27.1 | | 43.7 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.31 | 0.82 | %/V | extracted, balance bench |
-| Supply sensitivity, amplifier mismatch | six samples at tt | 0.08 | | 0.66 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −49.3 | −40.5 | dBc | extracted, closed loop |
+| Output frequency after trim | 27 °C, tt, ss, ff | 63.863 | 63.863 | 63.988 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.585 | | 63.740 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 22.5 | 37.3 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, mismatch | six samples at tt | 23.7 | | 28.4 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.33 | 0.84 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | six samples at tt | 0.08 | | 0.68 | %/V | extracted, balance bench |
+| Spur at 4 MHz | settled loop | | −64.2 | −54.4 | dBc | extracted, closed loop |
 | Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.2 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss, ff | 111 | 190 | 266 | kHz | model, fitted |
-| Phase margin | same points | 66.7 | 71.5 | 77.2 | ° | model, fitted |
+| Loop bandwidth | tt 27 °C, ss, ff | 124 | 194 | 249 | kHz | model, fitted |
+| Phase margin | same points | 67.8 | 71.2 | 76.0 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 182.9 | µs | RTL and model |
 | V-I converter start, EN to I_FVC within 1% | 1.14 V, −40 °C, tt, ss, ff | | 5.06 | 5.75 | µs | schematic, block bench |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.0 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.4 | | 163.0 | µW | extracted, closed loop |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.4 | | µW | extracted, closed loop |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.7 | | 163.4 | µW | extracted, closed loop |
 | Period jitter | slow corner | | | | ps | not estimated yet |
 | Analog area | | | 49,139 | | µm² | FVC core drawn (9,450), others estimated |
 
-The typical column is the tt point at 27 °C where one is given. The frequency after trim at tt is
-0.03% inside the ±0.5% limit (README, Results).
+The typical column is the tt point at 27 °C where one is given.
 
 ## Power by block
 

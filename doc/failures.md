@@ -464,7 +464,7 @@ the sign-off, with the same decks.
   `signoff sim signoff/nowvane.toml model --corner tt` (tt and its six samples) and
   `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-21.
 
-## F44. The whole sign-off run takes about an hour and a half on 8 cores, against 30 minutes (open)
+## F44. The whole sign-off run takes over an hour on 8 cores, against 30 minutes (open)
 - What: `bash .ci/run` on a clean clone of commit dcc9928 spent 43 minutes on the specification's
   rows with all points at once, then the faults, 55 minutes in all; loop points took 15 to 18
   minutes and model points 12 to 14, where architecture section 4 budgets 12 and 8. On a clean clone
@@ -489,6 +489,13 @@ the sign-off, with the same decks.
   (F62), and the model points took 30 to 39 minutes instead of 22 to 26. The three threads are back.
 - Runs: `bash .ci/run`, clean clones of dcc9928, 7cec4be, 16d27ea (stopped during its faults, once
   its loop and model points had given their figures) and ac30663, empty HOME, 8 cores, 2026-12-21.
+- The CI run of 5d24c17 failed its faults (F63) after 101 minutes. With the corner's block benches
+  measured once and shared (F64), balance runs three at once, and the loop's window moved to 3 us
+  (F65, one more microsecond a point), the CI run of 4951652 took the specification's rows in 58
+  minutes: loop points 21.4 to 23.3 minutes with every point at once (8.1 to 9.5 of them on block
+  benches), model points at the corners 6.7 to 8.2, the six mismatch samples 21.1 to 28.8, the flow
+  17.7. What is left: the closed loop, 12.5 to 14.3 minutes for its 6 us against 7 in the budget;
+  a balance run, about 80 s against 30; each sample's own block benches; and the flow.
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
