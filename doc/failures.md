@@ -496,6 +496,17 @@ the sign-off, with the same decks.
   benches), model points at the corners 6.7 to 8.2, the six mismatch samples 21.1 to 28.8, the flow
   17.7. What is left: the closed loop, 12.5 to 14.3 minutes for its 6 us against 7 in the budget;
   a balance run, about 80 s against 30; each sample's own block benches; and the flow.
+- Tried on copies of 3362244's tree at tt, three at a time, none kept (2026-12-21):
+  - The balance bench at reltol 1e-3 (`signoff sim signoff/nowvane.toml model --corner tt
+    --samples 0`): balance runs 0.02 to 0.03% higher at 0 and 27 C and 0.01 to 0.02% lower at 85 C,
+    so the trim moved from R_N 144 to 147 and the TC read 27.0 ppm/C against 22.5 at 1e-4; the
+    block benches took 5.6 minutes against 7.3. The TC's accuracy needs 1e-4 (F43).
+  - Eight FVC periods a first balance run in place of ten (same command): the same codes and TC
+    within 0.7 ppm/C, but three of the eight runs failed the settling guard and ran twelve, so the
+    block benches took longer (7.3 minutes, the model point 14.0 against 10.2).
+  - The closed loop's largest step at 0.4 ns in place of 0.3 (`... loop --corner tt --at
+    temp=27`): 39,640 accepted time points against 40,157, 63.866 MHz against 63.863; the step is
+    set by the charge tolerance of F40 (1e-16, for the divider), not by the largest step.
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
