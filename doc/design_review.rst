@@ -112,14 +112,15 @@ table are in the README's results.
    * - D5
      - The sign-off run cannot reach 30 minutes and times out on a loaded machine
      - high
-     - Codes from the RTL against a model fitted in the same run; a 5 us closed loop that starts
-       running and settled; the remaining overrun is the balance runs of the fit
+     - Codes from the RTL against a model fitted in the same run; a 6 us closed loop that starts
+       running; each corner's block benches measured once and shared by its points (F64); the
+       remaining overrun is the closed loop and the balance runs
      - Each bench prints its minutes. The CI of dcc9928 took 55 minutes (loop points 15 to 18, model
        points 12 to 14); with reltol 1e-4 in the balance bench the CI of 7cec4be took over 100, loop
        points 22 to 26 and model points 22 to 35, so the benches' limits are 60 minutes. The landed
-       874a6b0 passed in 82 minutes; on the extracted core (16d27ea) loop points took 27 to 54
-       minutes and model points 22 to 26, and ff −40 C's slow loop is mended (F62); open (failure
-       note F44)
+       874a6b0 passed in 82 minutes; on the extracted core the CI of 4951652 passed in 79, loop
+       points 21 to 23 minutes, model points 7 to 8 at the corners and 21 to 29 for the samples;
+       open (failure note F44)
    * - D6
      - An unsettled balance run was taken as a balance frequency
      - high
