@@ -70,11 +70,15 @@ crossings of the ranges, run outside CI, are in doc/crossings.md (on the schemat
 D1's four loops (`make d1`) in doc/d1.md; neither was run again after the mends of F64 to F67.
 
 The run took 79 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 58 minutes (3,467 s), the faults 21 (1,269 s). With every point at once the loop
-points took 21.4 to 23.3 minutes (block benches 8.1 to 9.5, the closed loop 12.5 to 14.3, and 20.8
-at ff 125 C, which ran beside the mismatch samples), the
-model points at the corners 6.7 to 8.2, the six mismatch samples 21.1 to 28.8 (each measures its
-own blocks), the logic bench 9.7 and the flow 17.7.
+specification's rows 58 minutes (3,467 s), the faults 21 (1,269 s). With every point at once the
+loop points took 21.4 to 23.3 minutes (block benches 8.1 to 9.5, the closed loop 12.5 to 14.3, and
+20.8 at ff 125 C, which ran beside the mismatch samples), the model points at the corners 6.7 to
+8.2, the six mismatch samples 21.1 to 28.8 (each measures its own blocks), the logic bench 9.7 and
+the flow 17.7, so every loop and model point finished within half of its bench's 60 minutes. The
+overrun against 30 minutes is the closed loop on transistors (12.5 to 14.3 minutes for its 6 us, at
+the charge tolerance that the divider needs, F40) and the balance runs (about 80 s each at reltol
+1e-4, which the TC's accuracy needs, F43): eight for each corner's or sample's block benches and
+nine more in each model point. F44 records what was tried.
 
 ## Commands
 
