@@ -75,7 +75,7 @@ CLOCK_TOL = 0.005         # the clock within 0.5% of the balance it gives, else 
                           # not quite proportional to the period, and a clock 1.45% off moved the
                           # result by 0.39% (F64), one 2.8% off by 1.4% (F67)
 BLOCK_WORKERS = 3         # balance runs at once once the first has set the corner's scale
-CACHE = ROOT / "build" / "blocks_cache"   # one corner's block data, shared by its points (F63)
+CACHE = ROOT / "build" / "blocks_cache"   # one corner's block data, shared by its points (F64)
 SENSE_TOL = 20e-3         # SENSE within 20 mV of VREF: a mismatch sample's offset (sigma 1.5 mV) is
                           # far inside, a stalled start (about 450 mV) far outside (failure note F47)
 SENSE_STEP_TOL = 0.1e-3   # and SENSE steady within 0.1 mV from one FVC period to the next
