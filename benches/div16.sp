@@ -1,17 +1,11 @@
 div16: TSPC ripple up-counter, frequency, ratio, power and the states it steps through
-* How to run (from /work/main):
-*   python3 scripts/spice_run.py benches/div16.sp --corner tt --dir RUNFOLDER -D fclk=64e6
-*   (fclk in Hz, 20e6 .. 150e6; the sign-off corners ss/ff with --corner, other temperatures with --temp)
-* Figures: f_d16_mhz (frequency of D16), ratio (fclk / f_D16, must be 16), ratio_ok (1 when 15.99..16.01),
-* power_uw (from VDD over whole D16 periods), states_seen (distinct values of D16 D8 D4 D2 over 32 CLK
-* cycles, must be 16), count_faults (samples that are not the previous sample + 1 mod 16, must be 0).
-* The clock is ideal (100 ps edges) through 200 ohm, standing in for the ring's RO output stage; each
-* output carries 5 fF, about the gate load of fvc_phases and the counter's synchroniser.
 .csparam fclk_v={fclk}
 VDD vdd 0 {vdd}
+* ideal clock, 200 ohm standing in for RO's output stage
 VCK ck0 0 PULSE(0 {vdd} {0.25/fclk} 100p 100p {0.5/fclk-100p} {1/fclk})
 RCK ck0 clk 200
 XD vdd 0 clk d2 d4 d8 d16 div16
+* gates of fvc_phases and the counter's synchroniser
 CL2 d2 0 5f
 CL4 d4 0 5f
 CL8 d8 0 5f
@@ -68,6 +62,7 @@ let nseen = mean(seen)*16
 echo "states_seen = $&nseen"
 echo "count_faults = $&nerr"
 echo "sequence: $&seq"
+* an "Error" line fails the run in scripts/spice_run.py
 if ratio_ok = 0
   echo "Error: divide ratio is not 16"
 end

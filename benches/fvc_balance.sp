@@ -1,19 +1,12 @@
 Nowvane balance bench: V-I converter, FVC and OTA clocked through a real source impedance
-* The loop's reference without the ring: vref_div, vi_conv, fvc_core, fvc_phases and the OTA, with
-* the divider's outputs D2..D16 emulated by ideal pulse sources at ring frequency @fring@ Hz, each
-* through 2 kOhm (the output impedance of a small TSPC stage) and with 100 ps of ripple a stage, as
-* div16 gives them. V_CNTRL is held by a source at @vcn@ V, the ring's lock voltage at this
-* temperature and supply, because the OTA's offset moves with its output voltage. The OTA's output
-* current into it and V_H say how far this clock is from balance.
-* Parameters: fring, vcn, tr (ring period), enstart, tclk (start of the clock), t1 t2 (window of
-*             the figures), tstop, and a codes file (RNC, RNF one-hot and CS). The run writes
-*             balance.dat (V_H, VREF, SENSE and the OTA's current), from which scripts/blocks.py
-*             checks that the run has settled, period by period.
+* V_CNTRL is held at the ring's lock voltage for this temperature and supply, because the OTA's
+* offset moves with its output voltage. The OTA's current and V_H show how far the clock is from
+* balance.
 VDD vdd 0 {vdd}
 Ven en 0 PWL(0 {vdd*(1 - enstart)} 50n {vdd*(1 - enstart)} 60n {vdd})
 Ven_ring en_ring 0 PWL(0 0 {tclk+20n} 0 {tclk+20.1n} {vdd})
 Vzero zero 0 0
-* divider outputs: bit k rises at 2^k*Tr + (k+1)*100p and falls 2^k*Tr later (ripple up-counter)
+* divider outputs: ripple up-count, 100 ps a stage, through a small TSPC stage's 2 kOhm
 VD2 d2s 0 PULSE(0 {vdd} {tclk+1*@tr@+100p} 50p 50p {1*@tr@-50p} {2*@tr@})
 VD4 d4s 0 PULSE(0 {vdd} {tclk+2*@tr@+200p} 50p 50p {2*@tr@-50p} {4*@tr@})
 VD8 d8s 0 PULSE(0 {vdd} {tclk+4*@tr@+300p} 50p 50p {4*@tr@-50p} {8*@tr@})
@@ -29,16 +22,12 @@ Xph vdd 0 en_ring d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
 Xfvc vdd 0 ifvc vref vh ph1 ph1b ph2 ph2b phs phsb pre preb cs0 cs1 cs2 cs3 cs4 cs5 cs6 fvc_core
 Xota vdd 0 en iota vref vh vref zero zero vcntrl ota
 Vcn vcntrl 0 @vcn@
-* With enstart = 0 the run starts from the operating point with EN high, and tclk is 0. That
-* operating point can hold the V-I converter in a second, slow state (SENSE near 0.14 V and I_FVC
-* near 1 uA at R_N code 0 at tt), which the transient leaves only after several microseconds; the
-* driver then reruns with enstart = 1: everything starts off, EN rises at 50 ns, and the divider's
-* outputs, with EN_RING 20 ns after them, start at tclk, once the converter has started. Until then
-* fvc_phases holds PH2 and PRE high.
-* reltol 1e-4: ct floats between PH1 and PH2 while the sample gate is still closed, and at
-* ngspice's default (1e-3, 0.6 mV at 0.6 V) each period's Newton error stays on it: 1 to 2 mV on V_H,
-* -2.5 %/V of apparent supply slope at tt (failure note F43). No rshunt: it leads the operating point
-* into the V-I converter's stalled state at ss (F48).
+* With enstart = 0 the run starts from the operating point with EN high. That point can leave the V-I
+* converter stalled (F36), and scripts/blocks.py then reruns with enstart = 1, where EN rises at 50 ns
+* and the clock starts at tclk, once the converter runs.
+* reltol 1e-4 because ct floats between PH1 and PH2, and at the default each period's Newton error
+* stays on it, 1 to 2 mV on V_H (F43). No rshunt, which leads the operating point into the stalled
+* state at ss (F48).
 .option reltol=1e-4
 .control
 tran 0.5n @tstop@ 0 2n

@@ -1,10 +1,6 @@
 fvc_core bench: held voltage, R2 sample offset, R3 VREF shift, VCAP range and balance frequency
-* fvc_core with an ideal current iin into IIN, VREF = 0.6 V through 50 kOhm (the divider's
-* source impedance), the C_S code from sources, and its phases from fvc_phases, driven by an
-* ideal ripple up-count (D16 D8 D4 D2) at the ring frequency (ripple step rip per bit).
-* EN (and so PRE) is low until ten, then the loop runs open: V_e settles as a^n, a ~ 1/3.
-* Two transient runs, at fring and at fring*fratio: V_H is linear in the period
-* (V_e = I*T/C_S), so the ring frequency where V_H = V_REF is interpolated between them.
+* The loop runs open from EN's rise at ten, and V_e settles as a^n with a ~ 1/3. V_H is linear in the
+* period, so two runs, at fring and fring*fratio, give the balance frequency by interpolation.
 .param fring=64e6 iin=4.8u code=64 fratio=0.95
 .param fsim={fring}
 .param rip=100p ten=0.6u nper=12 tedge=30p
@@ -27,8 +23,10 @@ fvc_core bench: held voltage, R2 sample offset, R3 VREF shift, VCAP range and ba
 VDD vdd 0 {vdd}
 II vdd iin DC {iin}
 VR0 vr0 0 0.6
+* the divider's source impedance
 RREF vr0 vref 50k
 VEN en 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
+* ideal ripple up-count at the ring frequency
 VD2  d2  0 PULSE(0 {vdd} {tring+rip}     {tedge} {tedge} {tring-tedge}   {2*tring})
 VD4  d4  0 PULSE(0 {vdd} {2*tring+2*rip} {tedge} {tedge} {2*tring-tedge} {4*tring})
 VD8  d8  0 PULSE(0 {vdd} {4*tring+3*rip} {tedge} {tedge} {4*tring-tedge} {8*tring})
@@ -54,7 +52,7 @@ let f1 = $&f1_c
 let f2 = $&f2_c
 let code = $&code_c
 
-* ---------- run 1 at fring
+* RUN 1 AT FRING
 let tr = 1/f1
 let tstop = ten + ($&nper_c + 0.5)*16*tr
 let tmax = tr/50
@@ -93,7 +91,7 @@ set s_vcmax = "$&vcap_max"
 set s_iinpre = "$&iin_pre"
 set s_iinmax = "$&iin_run_max"
 
-* ---------- run 2 at fring*fratio
+* RUN 2 AT FRING*FRATIO
 alterparam fsim = $&f2
 reset
 let tr = 1/f2
@@ -109,7 +107,7 @@ meas tran ve2 find v(xfvc.ct) at=$&t_ve2
 meas tran vh2 find v(vh) at=$&t_vh2
 let t2 = 16*tr
 
-* ---------- figures
+* FIGURES
 let t1 = $s_t1
 let vh_1 = $s_vh1
 let ve_1 = $s_ve1

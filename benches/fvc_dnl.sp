@@ -1,10 +1,7 @@
 fvc_dnl bench: C_S trim steps of fvc_core from the charge drawn from IIN, R2 sample offset, R3 VREF shift
-* fvc_core clocked by fvc_phases, whose divider inputs D2..D16 come from pulse sources at the ring
-* frequency through 2 kOhm, as div16's stages drive them. IIN is fed by a PMOS mirror (the size of
-* vi_conv's output device) from a 4.4 uA reference; VREF = VDD/2 through the divider's 50 kOhm.
-* EN rises at ten; from then on the code steps through 0 1 2 3 4 7 8 15 16 31 32 63 64. In the
-* last period of each code, C_S is the charge drawn from IIN over the period divided by the voltage
-* on C_S's top plate (ct) when PH2 starts to reset it.
+* The code steps through 0 1 2 3 4 7 8 15 16 31 32 63 64 after EN rises. C_S is the charge drawn
+* from IIN over a code's last period divided by ct's voltage when PH2 starts to reset it.
+* The fvc_core sign-off knows only fvc_core, so the deck includes fvc_phases itself.
 .include ../spice/fvc_phases.spice
 
 .param fring=64e6 iref=4.4u
@@ -14,15 +11,16 @@ fvc_dnl bench: C_S trim steps of fvc_core from the charge drawn from IIN, R2 sam
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
 VR0 vr0 0 {vdd/2}
+* the divider's source impedance
 RREF vr0 vref 50k
 
-* IIN: PMOS mirror from a reference current, then the ammeter
+* IIN: mirror sized as vi_conv's output device, then the ammeter
 IREF nmir 0 {iref}
 XMR nmir nmir vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 XMO isrc nmir vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 VMEAS isrc iin 0
 
-* divider outputs: bit k rises at 2^k*tring + k*rip after t = 0 (ripple up-counter)
+* divider outputs: ripple up-count through a div16 stage's 2 kOhm
 VD2  d2s  0 PULSE(0 {vdd} {tring+rip}     {tedge} {tedge} {tring-tedge}   {2*tring})
 VD4  d4s  0 PULSE(0 {vdd} {2*tring+2*rip} {tedge} {tedge} {2*tring-tedge} {4*tring})
 VD8  d8s  0 PULSE(0 {vdd} {4*tring+3*rip} {tedge} {tedge} {4*tring-tedge} {8*tring})
@@ -32,8 +30,8 @@ RD4 d4s d4 2k
 RD8 d8s d8 2k
 RD16 d16s d16 2k
 
-* code n (0 to 12) starts at s<n>; after a step of one LSB 5 FVC periods settle it, after a
-* larger jump up to 8 (the error falls by C_L/(C_L+C_S), about 1/3, each period)
+* code n starts at s<n>, with 5 FVC periods after a one-LSB step and up to 8 after a larger one
+* (the error shrinks about threefold each period)
 .param s0={ten+2*tfvc}
 .param s1={s0+10*tfvc}
 .param s2={s1+5*tfvc}
@@ -60,8 +58,7 @@ VC6 cs6 0 PWL(0 0 {s12} 0 {s12+tedge} {vdd})
 XPH vdd 0 en d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
 XFVC vdd 0 iin vref vh ph1 ph1b ph2 ph2b phs phsb pre preb cs0 cs1 cs2 cs3 cs4 cs5 cs6 fvc_core
 
-* A step is 0.5 to 0.8% of C_S. With reltol 1e-4 and the default chgtol (1e-14 C), the schematic's
-* steps scattered by 0.2 LSB; chgtol 1e-15 C resolves a tenth of that charge.
+* A step is 0.5 to 0.8% of C_S, and the default chgtol scattered the steps by 0.2 LSB (F53).
 .option reltol=1e-4 chgtol=1e-15
 .csparam s0_c={s0}
 .csparam s13_c={s13}

@@ -1,10 +1,6 @@
 fvc_phases bench: phase widths, non-overlaps, PHS-to-PH1 skew, PRE release and power
-* div16 is emulated by ideal sources: a binary up-count (D16 D8 D4 D2) stepping on each rising
-* ring edge at fring; D2 toggles rip after the ring edge, D4 rip after D2 falls, and so on
-* (a ripple step of rip, 100 ps). EN is low (PRE, PH2 forced), then rises at ten, in count 5
-* (-D ten moves it: 0.7109u is count 13, 0.7266u count 14, 0.7422u count 15, 0.7578u count 0).
-* Each output carries the fvc_core switch gates it drives plus wire: 30 fF on PHS and PHSB
-* (6/4.8 um TG, 3/3 um dummies), 10 fF on PH1, PH1B, PH2, PRE, 5 fF on PH2B and PREB.
+* EN rises at ten, in count 5 by default (0.7109u gives count 13, 0.7266u count 14, 0.7422u count 15
+* and 0.7578u count 0).
 .param fring=64e6 rip=100p ten=0.586u
 .param tring={1/fring} tedge=30p
 .csparam tr_c={tring}
@@ -14,12 +10,14 @@ fvc_phases bench: phase widths, non-overlaps, PHS-to-PH1 skew, PRE release and p
 
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
+* ideal ripple up-count at fring, rip a step
 VD2  d2  0 PULSE(0 {vdd} {tring+rip}     {tedge} {tedge} {tring-tedge}   {2*tring})
 VD4  d4  0 PULSE(0 {vdd} {2*tring+2*rip} {tedge} {tedge} {2*tring-tedge} {4*tring})
 VD8  d8  0 PULSE(0 {vdd} {4*tring+3*rip} {tedge} {tedge} {4*tring-tedge} {8*tring})
 VD16 d16 0 PULSE(0 {vdd} {8*tring+4*rip} {tedge} {tedge} {8*tring-tedge} {16*tring})
 
 XPH vdd 0 en d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
+* fvc_core's switch gates and wiring
 CL1 ph1 0 10f
 CL2 ph1b 0 10f
 CL3 ph2 0 10f

@@ -1,17 +1,6 @@
 fvc_restart: PRE and the first PH1 when the ring stops and restarts in any count
-* Ring, divider and phase generator as at the top level, V_CNTRL held. EN_RING rises at 5 ns, falls at
-* toff and rises again 100 ns later; the divider keeps the count the ring stopped in. Run it with toff
-* swept over 16 ring periods to stop in every count (at 0.632 V on band 1 the ring runs near 64 MHz):
-*   python3 scripts/spice_run.py benches/fvc_restart.sp --corner tt --dir RUNFOLDER -D toff=500n
-* Figures:
-*   stop_count        the count (D16 D8 D4 D2) held while the ring is stopped
-*   rel_count         the count in which PRE falls after the restart (must be 15)
-*   rel_after_on_ns   PRE's fall after EN_RING rises
-*   pre_to_ph1_ns     first PH1 after PRE's fall: VCAP's time on C_L alone before it
-*   ph1_gap_ns        the same span in steady state, from a PH1's fall to the next PH1
-*   wait_ph1_max_v, wait_phs_max_v  PH1 and PHS from EN_RING's fall until PRE's fall (must stay low)
-*   wait_ph2_min_v    PH2 over the same span, from 20 ns after the fall (must stay high)
-*   stop_pre_ns       PRE's rise after EN_RING falls
+* EN_RING falls at toff and rises 100 ns later, and the divider keeps the count the ring stopped in.
+* A sweep of toff over 16 ring periods stops the ring in every count (near 64 MHz at 0.632 V, band 1).
 .param toff=500n
 .csparam toff_v={toff}
 .csparam vdd_c={vdd}

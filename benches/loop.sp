@@ -1,9 +1,7 @@
 Nowvane closed loop: the whole transistor deck at one corner and temperature, started near lock
-* The driver (scripts/bench.py loop) includes spice/nowvane.spice, the codes as static sources and the
-* analog core's operating point (benches/loop_op.sp) as initial conditions, which hold those nodes
-* while ngspice finds the operating point of the rest. The ring starts from a set state with V_CNTRL
-* at @vc0@ V, a set frequency error from lock. After @t_step@ s, at the next PH2 (C_S reset), the C_S
-* code steps to the one given by the cs*_after parameters.
+* scripts/loop_run.py adds the code sources and, as initial conditions, the analog core's state from
+* benches/loop_op.sp or loop_start.sp. These hold the core while ngspice finds the rest's operating
+* point.
 VDD vdd 0 {vdd}
 Ven_vi en_vi 0 {vdd}
 Ven_amp en_amp 0 {vdd}
@@ -20,22 +18,21 @@ Xdut vdd 0 en_vi en_amp preset hold en_ring en_out band0 band1
 Cload clk_out 0 100f
 Cdiv clk_div 0 10f
 
-* With the ring stopped the deck has no operating point (failure note F12), and a ring started
-* from rest kicks V_CNTRL by about -70 mV through the pass PMOS's gate charge, so the ring runs
-* from t = 0, from a state with one stage in conflict.
+* The ring runs from t = 0, from a state with one stage in conflict. Stopped, it leaves the deck no
+* operating point (F12), and started from rest it kicks V_CNTRL by about -70 mV (F42).
 .ic v(xdut.vcntrl)=@vc0@
 .ic v(xdut.xring.n1)=0.6 v(xdut.xring.n2)=0 v(xdut.xring.n3)=0.6 v(xdut.xring.n4)=0 v(xdut.xring.n5)=0.6
 .control
 set wr_singlescale
 set wr_vecnames
-* 100 times ngspice's default charge tolerance: the default let the TSPC divider drop counts at
-* ff 125 C (failure notes F33, F40); rshunt lets the operating point converge there (F41), and at
-* -40 C scripts/loop_run.py gives it ten times the current (F58)
+* chgtol 100 times tighter than the default, which let the divider drop counts at ff 125 C (F33, F40)
+* rshunt is set by scripts/loop_run.py for the operating point (F41, F58).
 option chgtol=1e-16 rshunt=@rshunt@
 stop when time > @t_step@ when v(xdut.ph2) > @vhalf@
 tran @tstep@ @tstop@ 0 @tstep@
 let t_at_step = time[length(time) - 1]
 echo "t_step_s = $&t_at_step"
+* C_S step at the first PH2 after t_step
 alter vcs0 dc=@cs0_after@
 alter vcs1 dc=@cs1_after@
 alter vcs2 dc=@cs2_after@

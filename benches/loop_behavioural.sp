@@ -1,36 +1,30 @@
 Nowvane behavioural closed loop: every block an ideal model with the ports of architecture section 3
-* The first step of the design: it shows the loop's sign and its lock condition before any
-* transistor exists. F = N/(R_REF*C_S) with N = 16, R_REF*C_S = 250 ns, so lock is 64 MHz at any
-* V_REF. Run:  python3 scripts/spice_run.py benches/loop_behavioural.sp --corner tt
-* The deck starts with V_CNTRL preset to VPRE = VREF (0.6 V), where the ring runs 2% fast, and prints
-* the settled frequency, V_CNTRL at lock, and the settling time to 0.5%.
-*
-* Parameters of the ideal blocks (architecture section 2):
+* ideal blocks: lock at 16/(R_REF*C_S) = 64 MHz whatever V_REF, ring 2% fast at VPRE
 .param nfvc=16 rref=124.6k cs=2.0064p cl=1p ch=0.25p
 .param gm=3u cf=7p
-* ring: F = f0 + kvco*(VCNTRL - 0.6), kvco < 0: the ring slows as VCNTRL rises (pass PMOS gate)
+* ring: F = f0 + kvco*(VCNTRL - 0.6), kvco < 0 because the ring slows as VCNTRL rises
 .param f0=65.28e6 kvco=-190e6
 
-* ---- vref_div: VREF = VDD/2 while EN is high
+* vref_div
 .subckt vref_div_beh VDD VSS EN VREF
 BV VREF VSS v = v(EN,VSS) > 0.6 ? v(VDD,VSS)/2 : 0
 .ends
 
-* ---- vi_conv: I_FVC = VREF/R_REF into the FVC, from VDD; IOTA unused here (G_m is a parameter)
+* vi_conv, without IOTA (G_m is a parameter)
 .subckt vi_conv_beh VDD VSS EN VREF IFVC
 BI VDD IFVC i = v(EN,VSS) > 0.6 ? v(VREF,VSS)/{rref} : 0
 .ends
 
-* ---- ring: ideal VCO (current from VSS into PH charges it up); its phase in cycles is v(ph) (1 V a cycle), RO a square wave
+* ring: ideal VCO, its phase on PH at 1 V a cycle
 .subckt ring_beh VDD VSS EN VCNTRL RO PH
 Gph VSS PH cur = v(EN,VSS) > 0.6 ? {f0} + {kvco}*(v(VCNTRL,VSS) - 0.6) : 0
 Cph PH VSS 1
 BRO RO VSS v = (v(PH,VSS) - floor(v(PH,VSS))) < 0.5 ? v(VDD,VSS) : 0
 .ends
 
-* ---- div16 and fvc_phases together: p = ring cycles elapsed, mod 16 (one FVC period).
-* PH2 = counts 0 and 1, PH1 = counts 2..15, PHS = count 15 and falls with PH1; 0.064 cycle (1 ns)
-* of non-overlap on each side of PH2, as fvc_phases gives.
+* div16 and fvc_phases: CNT counts ring cycles mod 16
+* PH2 in counts 0 and 1, PH1 in 2 to 15, PHS in 15, with 1 ns (0.064 cycle) of non-overlap on each
+* side of PH2.
 .subckt phases_beh VDD VSS PH PH1 PH2 PHS
 Bcnt CNT VSS v = v(PH,VSS) - 16*floor(v(PH,VSS)/16)
 BP2 PH2 VSS v = (v(CNT,VSS) > 0.064) && (v(CNT,VSS) < 1.936) ? v(VDD,VSS) : 0
@@ -38,8 +32,7 @@ BP1 PH1 VSS v = (v(CNT,VSS) > 2) && (v(CNT,VSS) < 15.936) ? v(VDD,VSS) : 0
 BPS PHS VSS v = (v(CNT,VSS) > 15) && (v(CNT,VSS) < 15.936) ? v(VDD,VSS) : 0
 .ends
 
-* ---- fvc_core: current into VCAP on C_L; C_S joins in PH1, is reset in PH2; PHS samples its top
-* plate onto C_H (R2). Ideal switches.
+* fvc_core with ideal switches, PHS sampling the top plate of C_S
 .model swi sw vt=0.6 vh=0.05 ron=200 roff=1e12
 .subckt fvc_core_beh VDD VSS IIN VH PH1 PH2 PHS
 CL IIN VSS {cl}
@@ -50,7 +43,7 @@ S3 CT VH PHS VSS swi
 CH VH VSS {ch}
 .ends
 
-* ---- ota: G_m (VREF - VH) integrated on C_F, which returns to VDD
+* ota, C_F returned to VDD
 .subckt ota_beh VDD VSS VREF VH VCNTRL
 G1 VSS VCNTRL cur = {gm}*(v(VREF,VSS) - v(VH,VSS))
 CF VCNTRL VDD {cf}
@@ -75,7 +68,7 @@ meas tran p2 find v(ph) at=58u
 let f = (p2 - p1)/8e-6
 let fmhz = f/1e6
 meas tran vc find v(vcntrl) at=58u
-* enable-to-0.5% of the loop alone: last time the 1-us-averaged frequency is outside 0.5% of final
+* settling to 0.5%: the last fall of the frequency through 64.32 MHz
 let finst = deriv(v(ph))
 meas tran tset when finst=64.32e6 fall=last
 echo "freq_mhz = $&fmhz"

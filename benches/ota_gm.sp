@@ -1,44 +1,21 @@
 ota_gm: G_m, DC gain, supply current and input offset of the FLL's integrating OTA
-* Runner: python3 scripts/spice_run.py benches/ota_gm.sp --corner tt [--temp T] [--vdd V]
-* (the runner prepends the corner header and the cells).
-* IB: ideal current into the IB pin, ib scaled PTAT, ib*(T+273.15)/300.15, as the V-I converter's
-* constant-gm (beta-multiplier) branch gives; V(kptat)=0 makes it flat (printed as *_flat).
-* ib defaults to 0.25 uA below; -D ib=... overrides it (the runner writes -D lines last).
-* VREF = VPRE = VDD/2 (the top level's divider; 0.6 V at tt). VCNTRL is held by an ideal source,
-* whose current is the OTA's output current (positive into VCNTRL).
-* Figures:
-*   gm_us          G_m at VCNTRL = 0.6 V, slope dI_out/d(VREF-VH) at the balance point (PTAT IB)
-*   gm_us_flat     the same with a flat IB
-*   vos_mv         input offset VH - VREF at zero output current, VCNTRL = 0.6 V (under a mismatch
-*                  header, each sample's offset; with the nominal models, the systematic part)
-*   gain_db_0p3/0p6/0p9  open-loop DC gain with the output open on C_F, gm/gout, at VCNTRL = 0.3,
-*                  0.6, 0.9 V (0 dB: no gain left there); gain_db = at 0.6 V
-*   vout_min_v/vout_max_v  the VCNTRL range over which that gain is at least 40 dB
-*   i_vdd_ua       current from VDD at balance (the IB current comes from its own source)
-*   i_off_na       current from VDD with EN low
-*   preset_err_mv  VCNTRL - VPRE at the end of PRESET; preset_release_mv the step when it opens
-*   hold_droop_mv  VCNTRL drift over 4.4 us of HOLD with the OTA enabled and unbalanced
-*   hold_release_mv  the VCNTRL step when HOLD opens (the railed output node's charge)
-*   gm_over_cf_per_us  VCNTRL slope over the drive (VREF - VH = 5 mV plus the systematic offset
-*                  vos_mv), i.e. G_m/C_F with the cell's C_F only
-*                  (the ring's pass-PMOS gate adds to C_F at the top level), in 1/us
-*   gm_us_tm40/t27/t125 (and _flat)  G_m over temperature at this process and supply
-*   gm_spread_pct  (max-min)/mean of the three PTAT G_m values, in %
 .param ib=0.25u
 .param vref={vdd/2}
 Vdd  vdd 0 {vdd}
 Ven  en  0 {vdd}
 Vkp  kptat 0 1
+* IB: PTAT as the beta multiplier gives it, flat with kptat = 0 (the *_flat figures)
 Bib  0 ibn I = {ib}*(1 + V(kptat)*((temper+273.15)/300.15 - 1))
 Vref vref 0 {vref}
 Vh   vh   0 {vref}
 Vpre vpre 0 {vref}
 Vprs prs  0 0
 Vhld hld  0 0
+* VCNTRL held, its current is the OTA's output (positive into VCNTRL)
 Vc   vc   0 0.6
 Xota vdd 0 en ibn vref vh vpre prs hld vc ota
-* second copy, VCNTRL free on its own C_F: PRESET to VPRE until 5 us, HOLD until 10 us, then it
-* integrates VREF - VH = +5 mV (VCNTRL must rise)
+* second copy with VCNTRL free on C_F, PRESET until 5 us and HOLD until 10 us
+* It then integrates VREF - VH = +5 mV, so VCNTRL must rise.
 Bib2 0 ibn2 I = {ib}*(1 + V(kptat)*((temper+273.15)/300.15 - 1))
 Vh2  vh2  0 {vref - 5m}
 Vpr2 prs2 0 PWL(0 {vdd} 5u {vdd} 5.05u 0)
@@ -59,7 +36,7 @@ set lo = "$&lo0"
 set hi = "$&hi0"
 let ivdd = -i(vdd)*1e6
 set i_vdd_ua = "$&ivdd"
-* --- G_m and offset at VCNTRL = 0.6 V: sweep VH across the balance point
+* G_m and offset at VCNTRL = 0.6 V, VH swept across balance
 dc vh $lo $hi 0.5m
 let iout = i(vc)
 let g = -deriv(iout)
@@ -69,8 +46,8 @@ let x = gms*1e6
 set gm_us = "$&x"
 let x = (vh0 - $vr)*1e3
 set vos_mv = "$&x"
-* --- DC gain over the output range: VCNTRL swept with VH at VH0 -+ 1 mV (output open on C_F:
-*     gain = gm/gout at each VCNTRL); 0 dB means no gain (the pair has left saturation)
+* DC gain gm/gout over the output range, VH at VH0 -+ 1 mV
+* 0 dB means no gain left, where the pair has left saturation.
 let vtop0 = $vd - 0.04
 set vtop = "$&vtop0"
 let vha0 = vh0 - 0.001
@@ -104,7 +81,7 @@ set vout_min_v = "$&x"
 let x = vecmax(vcx*ok)
 set vout_max_v = "$&x"
 alter vc = 0.6
-* --- flat IB at this temperature
+* flat IB at this temperature
 alter vkp = 0
 dc vh $lo $hi 0.5m
 let iout = i(vc)
@@ -113,13 +90,13 @@ meas dc gmf find g when iout=0
 let x = gmf*1e6
 set gm_us_flat = "$&x"
 alter vkp = 1
-* --- EN low: no current
+* EN low
 alter ven = 0
 op
 let x = -i(vdd)*1e9
 set i_off_na = "$&x"
 alter ven = $vd
-* --- transient: preset, hold, then integration slope = G_m*5 mV/C_F (the cell's own C_F)
+* preset, hold, then the slope G_m*5 mV/C_F with the cell's own C_F
 option method=trap
 tran 20n 24u 0 50n
 meas tran vpa find v(vc2) at=4.9u
@@ -153,7 +130,7 @@ echo "preset_release_mv = $preset_release_mv"
 echo "hold_droop_mv = $hold_droop_mv"
 echo "hold_release_mv = $hold_release_mv"
 echo "gm_over_cf_per_us = $gm_over_cf_per_us"
-* --- G_m over temperature (the header's temperature is not restored: this comes last)
+* G_m over temperature, last because the header's temperature is not restored
 foreach tc -40 27 125
   option temp=$tc
   alter vkp = 1

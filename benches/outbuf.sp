@@ -1,16 +1,10 @@
 outbuf: output buffer into 100 fF at 64 MHz, duty, edges, power and the EN-low state
-* How to run (from /work/main):
-*   python3 scripts/spice_run.py benches/outbuf.sp --corner tt --dir RUNFOLDER
-* Figures: duty_pct of OUT (input is an ideal 50% square wave with 100 ps edges through 200 ohm),
-* trise_ps / tfall_ps (10-90% of OUT), power_uw (from VDD, load included; CV^2f of 100 fF is 9.2 uW at tt),
-* out_gated_v (OUT with EN low while IN still runs, as in the reference cycle before EN_RING falls),
-* out_off_v (OUT with EN low and IN stopped, must be near 0) and ioff_na (supply current then).
-* EN falls at 600 ns, inside a high half of IN; IN stops low at 690 ns (in a low half at 64 MHz), as RO
-* does when the ring stops, so that ioff_na is the static current (with IN still running, the
-* clock-gating latch's INB inverter alone draws ~0.1 uA).
+* EN falls at 600 ns, inside a high half of IN. IN then stops low at 690 ns, as RO does when the ring
+* stops, so that ioff_na is the static current (the latch's INB inverter draws ~0.1 uA while IN runs).
 .param fin=64e6
 .csparam fin_v={fin}
 VDD vdd 0 {vdd}
+* ideal 50% clock through 200 ohm
 VIN inp 0 PULSE(0 {vdd} {0.25/fin} 100p 100p {0.5/fin-100p} {1/fin})
 BIN in0 0 V = v(inp) * (time < 690n ? 1 : 0)
 RIN in0 in 200

@@ -1,24 +1,9 @@
 outbuf_stop: CLK_OUT's last pulse when EN_OUT falls at any phase of the clock, and its first when EN_OUT rises again
-* Ring and output buffer with their own enables, driven as the logic drives them around a standby:
-* EN_OUT falls at toff, EN_RING a reference cycle later; EN_RING rises 100 ns after its fall, and EN_OUT
-* a reference cycle after that. The reference cycle (30.5 us) is shortened to tref, which leaves the
-* ring time to stop and to settle after its restart. EN_OUT's rise is moved by toff - 500 ns too, so
-* that a sweep of toff over one period moves both edges over the clock's phases.
-* How to run (from /work/main), one fall time a call:
-*   python3 scripts/spice_run.py benches/outbuf_stop.sp --corner tt --dir RUNFOLDER -D toff=507.8125n
-*   (toff = 500n + k*15.625n/16, k = 0..15, spreads the fall over one 64 MHz period; a -D tstop is
-*   accepted and ignored: the run ends 40 ns after EN_OUT rises again)
-* Figures (OUT into 100 fF, widths at VDD/2, in ns):
-*   high_ns       a normal high pulse of OUT (the first one starting after toff - 40 ns)
-*   last_high_ns  width of the last high pulse of OUT before EN_OUT rises again (must be >= 95% of
-*                 high_ns; a pulse cut by EN_OUT, or a glitch while OUT is gated, shows here)
-*   first_high_ns width of the first high pulse of OUT after EN_OUT rises again (>= 95% of high_ns)
-*   last_pct, first_pct  the two as a percentage of high_ns
-*   ro_stopped_v  RO 30 ns after EN_RING falls (the ring must stop with RO low)
-*   vring_stop_v  the ring's supply just before EN_RING rises again (held near its running value)
-*   ioff_na       VDD current of ring + outbuf with both enables low, mean over the 20 ns before EN_RING rises
-* The ring and its latches have no usable operating point with EN low (several states), so the run
-* starts from power-on (uic) with VDD given, EN_RING low until 5 ns (the ring's defined stopped state).
+* The enables move as the logic moves them around a standby, with the reference cycle shortened to
+* tref. EN_OUT's rise also moves with toff - 500 ns, so a sweep of toff over one period moves both
+* edges over the clock's phases.
+* With EN low the ring and its latches have several operating points, so the run starts from
+* power-on (uic) with EN_RING low until 5 ns.
 .param toff=507.8125n tref=50n
 .param tring_off={toff+tref} tring_on={toff+tref+100n} tout_on={toff+2*tref+100n+(toff-500n)}
 .csparam toff_v={toff}

@@ -1,10 +1,7 @@
 ring_grid: tuning of one band at six V_CNTRL levels in one transient
-* The ring's V_CNTRL steps through six levels v1..v6 (low to high); the first level lasts @tfirst@ s
-* for the start from EN, the others @tstair@ s each; band = 2*b1 + b0. RO carries 20 fF (div16,
-* outbuf and route). The run writes ring.dat (RO and V_CNTRL), from which scripts/blocks.py takes
-* the frequency over the settled end of each level and the ring's lag after each step. A ring too
-* slow for a level gives no figure there (off the curve). One band a run: four rings in one
-* transient cost four times as many time points.
+* V_CNTRL steps through v1 to v6, low to high, and the first level also holds the start from EN.
+* scripts/blocks.py reads the frequencies and the ring's lag after each step from ring.dat. One band
+* a run, because four rings in one transient cost four times the time points.
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 5n 0 5.1n {vdd})
 VB0 b0 0 {b0*vdd}
@@ -13,6 +10,7 @@ VVC vc 0 PWL(0 {v1} {tfirst} {v1} {tfirst+1n} {v2} {tfirst+tstair} {v2} {tfirst+
 + {tfirst+2*tstair} {v3} {tfirst+2*tstair+1n} {v4} {tfirst+3*tstair} {v4} {tfirst+3*tstair+1n} {v5}
 + {tfirst+4*tstair} {v5} {tfirst+4*tstair+1n} {v6})
 XR vdd 0 en vc b0 b1 ro ring
+* div16, outbuf and route
 CL ro 0 20f
 .control
 option method=trap

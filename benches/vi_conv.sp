@@ -1,12 +1,10 @@
 * vi_conv bench: I_FVC, IOTA, supply current, tap offset and start-up from EN rising
-* IFVC into an ideal source at vout (the FVC's VCAP), IOTA into a diode NMOS like the OTA's IB
-* input; V_REF from the real vref_div on the same EN. Code (rnc, rnf) drives the one-hot lines.
-* Figures: the final values (averaged over 35..40 us) of a 40 us transient whose EN rises at 2 us.
 .param rnc=8 rnf=0 vout=0.5
 VDDV vddv 0 {vdd}
 VDDR vddr 0 {vdd}
 VEN en 0 pwl(0 0 2u 0 2.02u {vdd})
 XREF vddr 0 en vref vref_div
+* one-hot code lines
 VC0 rnc0 0 {vdd*(rnc==0)}
 VC1 rnc1 0 {vdd*(rnc==1)}
 VC2 rnc2 0 {vdd*(rnc==2)}
@@ -40,17 +38,17 @@ VF13 rnf13 0 {vdd*(rnf==13)}
 VF14 rnf14 0 {vdd*(rnf==14)}
 VF15 rnf15 0 {vdd*(rnf==15)}
 XVI vddv 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15 rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota vi_conv
-* IFVC: ideal VCAP; IOTA: ammeter into the OTA-like diode (W/L = 2u/2u, = M_B1: equal gm/I);
-* gm_ota_us is that diode's gm, the gm the constant-gm bias sets for an OTA device carrying IOTA
+* IFVC into an ideal VCAP, IOTA into a diode like M_B1 (equal gm/I)
+* gm_ota_us is that diode's gm, the gm that the bias sets for an OTA device carrying IOTA.
 VOUT ifvc 0 {vout}
 VIO iota iod 0
 XMD iod iod 0 0 sg13_lv_nmos w=2u l=2u ng=1
 .control
 save all @n.xmd.nsg13_lv_nmos[gm]
 tran 10n 40u 0 25n
-* Final figures: averages over the last 5 us. (Trapezoidal integration leaves an undamped
-* step-to-step alternation in the current of a capacitance held between two ideal sources, here the
-* IFVC drain junction between VOUT and VDD; the average is the current the FVC integrates.)
+* figures averaged over the last 5 us
+* Trapezoidal integration leaves an undamped alternation in the current of IFVC's drain junction,
+* held between two ideal sources. The average is the current that the FVC integrates.
 meas tran ifin AVG i(VOUT) from=35u to=40u
 meas tran iotaf AVG i(VIO) from=35u to=40u
 meas tran ivddf AVG i(VDDV) from=35u to=40u
@@ -93,7 +91,7 @@ if t_in >= tt[n-1]
   echo "start-up check failed: I_FVC not settled within 1% at the end of the run"
 end
 * a converter that settles in its stalled state (SENSE far below VREF, I_FVC a few tenths of a uA)
-* has not started, however steady its current
+* has not started, however steady its current (F49)
 if abs(v_tap_err_mv) > 20
   echo "start-up check failed: SENSE ends $&v_tap_err_mv mV from VREF, the stalled state"
   let t_in = tt[n-1]

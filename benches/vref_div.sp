@@ -1,8 +1,8 @@
 * vref_div bench: VREF and supply current with EN high and low
-* EN from an ideal source; VREF loaded by a gate-like 50 fF only (it drives gates).
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 XD vdd 0 en vref vref_div
+* VREF drives gates only
 CL vref 0 50f
 .control
 op

@@ -1,11 +1,14 @@
 Design review
 =============
 
-Three reviews found faults in the plan and the first transistor loop: R1 to R9 in the plan, cases 1
-to 4 in a second reading of the plan, and D1 to D6 in the landed loop. Each row gives the failing
-case, its severity, what was done, and the test or run that covers it now. "CI" is `bash .ci/run`,
-which runs `signoff run signoff/nowvane.toml` whole; its figures for the commit that closes this
-table are in the README's results.
+This table records the faults that three reviews found in the plan and in the first transistor loop,
+and what became of each. Findings R1 to R9 come from "Nowvane-Clock: design review of the
+architecture", cases 1 to 4 from a second review of the plan, and D1 to D6 from the section "Review
+of the first loop on transistors" of the same document. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it now.
+
+CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
+commit that closes this table are in the Results section of the README.
 
 .. list-table::
    :header-rows: 1
@@ -19,54 +22,57 @@ table are in the README's results.
    * - R1
      - Loop bandwidth below 100 kHz at the slow corner (K_I 0.13 and a flat G_m bias)
      - high
-     - K_I centred at 0.19; C_F about 7 pF with the pass gate; G_m from a constant-gm tail bias
-     - Model bench: k_i, bw_khz and pm_deg at tt, ss and ff (rows loop_bw, loop_pm)
+     - K_I centred at 0.19, C_F about 7 pF with the pass gate, and G_m from a constant-gm tail bias
+     - The model bench prints k_i, bw_khz and pm_deg at tt, ss and ff (rows loop_bw and loop_pm)
    * - R2
      - The held voltage is not what C_S carries away (PHS sampled VCAP)
      - high
-     - PHS samples the C_S top plate; the bank switches sit on the bottom plates
-     - Bench fvc prints r2_vh_minus_ct_mv at every corner; row supply_sens
+     - PHS samples the C_S top plate, and the bank switches sit on the bottom plates
+     - Bench fvc prints r2_vh_minus_ct_mv at every corner, and row supply_sens
    * - R3
      - PRE pushed I_FVC into VREF
      - high
      - PRE steers IIN to VSS and precharges VCAP and VH with no DC current
-     - Row r3_vref_shift (bench fvc): VREF with PRE high and low within 1 mV at tt, ss and ff
+     - Row r3_vref_shift (bench fvc) holds VREF with PRE high and low within 1 mV at tt, ss and ff
    * - R4
      - The seven-step C_S search can end a whole step off
      - high
-     - c and c + 1 counted over 32 reference cycles, the nearer kept; err_range outside 1,953 ± 9
-     - Logic bench case cs_code_edge at tt, ss and ff; row freq_trim_27c with the RTL's codes
+     - Codes c and c + 1 are counted over 32 reference cycles and the nearer is kept. err_range is
+       set outside 1,953 ± 9
+     - Logic bench case cs_code_edge at tt, ss and ff, and row freq_trim_27c with the RTL's codes
    * - R5
      - A missing clk_ref or CLK_DIV is never flagged
      - high
-     - Register port and STATUS on clk_bus; clk_bus watchdog on clk_ref; CLK_DIV watchdog; err_div
-     - Logic bench cases ref_absent, ref_stops_in_calibration, ring_dead, div_stops
+     - Register port and STATUS on clk_bus, a clk_bus watchdog on clk_ref, a CLK_DIV watchdog, and
+       err_div
+     - Logic bench cases ref_absent, ref_stops_in_calibration, ring_dead and div_stops
    * - R6
      - Standby to run restarts from pumped and stale nodes
      - high
-     - EN_RING, EN_AMP and EN_VI fall together after HOLD; PRE holds VCAP and VH until the first
-       count 15; a wake outside ±30% restarts as off to run
-     - Logic bench cases standby_short, standby_long, wake_restart; benches/fvc_restart.sp
+     - EN_RING, EN_AMP and EN_VI fall together after HOLD. PRE holds VCAP and VH until the first
+       count 15. A wake outside ±30% restarts as off to run
+     - Logic bench cases standby_short, standby_long and wake_restart, and benches/fvc_restart.sp
    * - R7
      - A TC trim beyond its reach is never flagged
      - high
-     - R_N codes 0 and 255 measured first; slopes of one sign set err_range
+     - R_N codes 0 and 255 are measured first, and slopes of one sign set err_range
      - Logic bench case tc_beyond_reach
    * - R8
      - The sign-off run does not fit in 30 minutes
      - high
-     - Closed loop from the model's lock voltage with a set error; few balance runs; budgets in the
-       architecture
-     - Every bench prints its minutes; CI's whole time in the README (see D5)
+     - Closed loop from the model's lock voltage with a set error, few balance runs, and budgets in
+       the architecture
+     - Every bench prints its minutes, and the README gives the whole time of CI (see D5)
    * - R9
      - A degenerated OTA has no headroom and magnifies load mismatch
      - high
-     - No degeneration; pair and load in weak inversion with about equal gm/I
-     - Model bench prints G_m at 0, 27 and 85 C from the balance runs; row tc_box_mismatch
+     - No degeneration. Pair and load are in weak inversion with about equal gm/I
+     - The model bench prints G_m at 0, 27 and 85 C from the balance runs, and row tc_box_mismatch
    * - Case 1
      - V_CNTRL leaks away in a long standby (250 mV/ms at 125 C)
      - high
-     - No switch holds C_F that long; a standby of more than one reference cycle wakes through PRESET
+     - A standby of more than one reference cycle wakes through PRESET, because no switch holds C_F
+       that long
      - Logic bench case standby_long at 125 C
    * - Case 2
      - Amplifier offsets against the 1 %/V supply limit
@@ -76,21 +82,23 @@ table are in the README's results.
    * - Case 3
      - A runt pulse on CLK_OUT when the ring stops
      - medium
-     - Latched ring enable, clock-gating latch in outbuf, drain-side supply switch with a bucket
-     - Rows stop_last_pulse and stop_first_pulse (bench stop); the first pulse after a restart at
-       V_CNTRL 0.3 V is still 83 to 93% (listed as case_restart_pulse)
+     - Latched ring enable, a clock-gating latch in outbuf, and a drain-side supply switch with a
+       bucket
+     - Rows stop_last_pulse and stop_first_pulse (bench stop). The first pulse after a restart at
+       V_CNTRL 0.3 V is still 83 to 93% and is listed as case_restart_pulse
    * - Case 4
      - The enable time counted from EN_VI hides the synchroniser and the sequence
      - high
-     - Enable time counted from the CTRL write at the worst clk_ref phase
-     - Logic bench case enable_time_from_write; row enable_time (t_enable_us of the model bench)
+     - The enable time is counted from the CTRL write at the worst clk_ref phase
+     - Logic bench case enable_time_from_write, and row enable_time (t_enable_us of the model bench)
    * - D1
      - The band rule can put lock below the OTA's range of full gain
      - high
      - Calibration keeps the slowest band whose count at VPRE is at least 1,953
-     - `make d1` (doc/d1.md): at tt, 125 C, one band slower than calibration's locks at 0.51 V with
-       27.8 dB of OTA gain and K_I 0.107 at 1.14 V, the case the rule avoids; one band faster locks
-       at 0.76 to 0.88 V with K_I 0.25 to 0.30. Calibration's own band is in the loop rows
+     - ``make d1`` ("Finding D1: lock one band either side of calibration's"). At tt and 125 C, one
+       band slower than calibration's locks at 0.51 V with 27.8 dB of OTA gain and K_I 0.107 at
+       1.14 V, which is the case the rule avoids. One band faster locks at 0.76 to 0.88 V with K_I
+       0.25 to 0.30. Calibration's own band is in the loop rows
    * - D2
      - The balance bench held V_CNTRL at VDD/2, not at the lock voltage
      - high
@@ -100,31 +108,30 @@ table are in the README's results.
      - The supply row fails at the slow corner before any offset
      - high
      - The sample gate stays closed until ct is still, the OTA's load moves its own balance to the
-       lock voltage, and wider coarse switches in vi_conv (failure note F43)
-     - Rows supply_sens and supply_sens_mismatch on the extracted core: 0.31, 0.82, 0.34 %/V at tt,
-       ss, ff and 0.08 to 0.66 %/V over the six samples (`bash .ci/run` on a clean clone of
-       ac30663), met
+       lock voltage, and vi_conv has wider coarse switches (F43 in "Design failures")
+     - Rows supply_sens and supply_sens_mismatch on the extracted core give 0.31, 0.82 and 0.34 %/V
+       at tt, ss and ff, and 0.08 to 0.66 %/V over the six samples (``bash .ci/run`` on a clean clone
+       of ac30663). Met
    * - D4
      - CLK_OUT runs through calibration and every enable
      - high
-     - outbuf's enable is the top-level port EN_OUT, raised a reference cycle after EN_RING
-     - Logic bench case no_clk_out_before_en_out; the stop bench drives EN_OUT
+     - The enable of outbuf is the top-level port EN_OUT, raised a reference cycle after EN_RING
+     - Logic bench case no_clk_out_before_en_out, and the stop bench drives EN_OUT
    * - D5
      - The sign-off run cannot reach 30 minutes and times out on a loaded machine
      - high
-     - Codes from the RTL against a model fitted in the same run; a 6 us closed loop that starts
-       running; each corner's block benches measured once and shared by its points (F64); the
-       remaining overrun is the closed loop and the balance runs
+     - Codes from the RTL against a model fitted in the same run, a 6 us closed loop that starts
+       running, and the block benches of each corner measured once and shared by its points (F64).
+       The remaining overrun is the closed loop and the balance runs
      - Each bench prints its minutes. The CI of dcc9928 took 55 minutes (loop points 15 to 18, model
-       points 12 to 14); with reltol 1e-4 in the balance bench the CI of 7cec4be took over 100, loop
-       points 22 to 26 and model points 22 to 35, so the benches' limits are 60 minutes. The landed
-       874a6b0 passed in 82 minutes; on the extracted core the CI of 4951652 passed in 79, loop
-       points 21 to 23 minutes, model points 7 to 8 at the corners and 21 to 29 for the samples;
-       open (failure note F44)
+       points 12 to 14). With reltol 1e-4 in the balance bench the CI of 7cec4be took over 100 (loop
+       points 22 to 26, model points 22 to 35), so the limits of the benches went to 60 minutes. The landed 874a6b0 passed in 82 minutes. On the extracted core the CI of 4951652 passed
+       in 79 (loop points 21 to 23 minutes, model points 7 to 8 at the corners and 21 to 29 for the
+       samples). Open (F44 in "Design failures")
    * - D6
      - An unsettled balance run was taken as a balance frequency
      - high
-     - Guards on SENSE, the OTA's current and V_H's last step; an unsettled run is rerun from EN
-       or longer, else the bench fails
-     - tests/test_model.py feeds the guard a recorded unsettled run, which must fail; row
-       vi_startup (bench vi_start) at tt, ss and ff, 1.14 V, −40 C; crossings (doc/crossings.md)
+     - Guards on SENSE, the OTA's current and the last step of V_H. An unsettled run is rerun from EN
+       or for longer, else the bench fails
+     - tests/test_model.py feeds the guard a recorded unsettled run, which must fail. Row vi_startup
+       (bench vi_start) at tt, ss and ff, 1.14 V and −40 C, and the crossings ("Crossings")

@@ -12,8 +12,8 @@ export SDC_FILE = $(FLOW_DIR)constraints.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # CORNERS
-# The flow times and repairs both corners in one session; hold is repaired with a margin because
-# the final check derates early paths by 5%.
+# Both corners are timed and repaired in one session. Hold is repaired with a margin because the
+# final check derates early paths by 5%.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

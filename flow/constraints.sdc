@@ -1,7 +1,7 @@
 current_design nowvane_ctrl
 
 # CLOCKS
-# clk_bus at its fastest (2 to 50 MHz), clk_ref at 32.768 kHz, CLK_DIV as the ring at 64 MHz over 16
+# clk_bus is timed at its fastest (2 to 50 MHz) and CLK_DIV at the 64 MHz ring over 16.
 create_clock -name clk_bus -period 20.0 [get_ports clk_bus]
 create_clock -name clk_ref -period 30517.578 [get_ports clk_ref]
 create_clock -name CLK_DIV -period 250.0 [get_ports clk_div]
@@ -26,8 +26,8 @@ set_output_delay -clock clk_ref -min 0.0 $analog_outputs
 
 # CROSSINGS
 # The three clocks are asynchronous, and every crossing lands on a two-flop synchroniser or on a
-# bundle held stable by a toggle handshake. Each keeps a 20 ns bound on its data path (one clk_bus
-# period) in place of a clock group, so a long wire across the block still shows.
+# bundle held stable by a toggle handshake. Each data path keeps a 20 ns bound (one clk_bus period)
+# in place of a clock group, so that a long wire across the block still shows.
 set clocks {clk_bus clk_ref CLK_DIV}
 foreach launch $clocks {
   foreach capture $clocks {

@@ -1,9 +1,9 @@
-# Sign-off style check of the routed block at one corner: only that corner's Liberty is loaded, so
-# clock latencies and data paths never mix corners.
 foreach name {LIB_FILE RESULTS_DIR REPORT CORNER_NAME} {
   if {![info exists ::env($name)]} { error "$name is not set" }
 }
 
+# ROUTED BLOCK
+# Only this corner's Liberty is loaded, so that clock latencies and data paths cannot mix corners.
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_liberty $::env(LIB_FILE)
 read_sdc $::env(RESULTS_DIR)/6_final.sdc

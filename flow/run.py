@@ -24,6 +24,7 @@ class FlowError(Exception):
     pass
 
 
+# OPENROAD FLOW
 def flow_home():
     home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (home / "Makefile").is_file():

@@ -1,4 +1,4 @@
-# The platform's tracks miss the cells' grid on Metal1 to Metal5
+# Metal1 to Metal5 get new tracks because the platform's tracks miss the cells' grid.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

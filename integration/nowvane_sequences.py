@@ -1,5 +1,3 @@
-"""Register sequences of Nowvane's host port, to replay on the integrator's bus."""
-
 # REGISTERS
 CTRL, BAND, RN, CS, STATUS, COUNT = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
 OFF, STANDBY, RUN = 0, 1, 2
@@ -26,7 +24,8 @@ def ctrl(mode, command=0, limit=LIMIT):
     return (limit << 8) | (command << 2) | mode
 
 
-# Steps, each a tuple:
+# STEPS
+# Each step is a tuple:
 #   ("write", address, value)
 #   ("poll", address, mask, value, timeout_us)   read until (word & mask) == value, else fail
 #   ("expect", address, mask, value)             one read that must match
@@ -35,11 +34,15 @@ def ctrl(mode, command=0, limit=LIMIT):
 #   ("store", address, name)                     read and keep the word under name
 
 def read_status():
+    """Store STATUS and COUNT."""
     return [("store", STATUS, "status"), ("store", COUNT, "count")]
 
 
 def cold_start(codes):
-    """From off, with the codes stored after production calibration."""
+    """From off to a settled run with the codes stored after production calibration.
+
+    SETTLED is awaited for up to 4 ms, and any error flag then fails the sequence.
+    """
     return [
         ("write", BAND, codes["band"]),
         ("write", RN, codes["rn"]),
@@ -51,6 +54,7 @@ def cold_start(codes):
 
 
 def command(number, timeout_us):
+    """Send one calibration command in run, wait for BUSY to clear and expect no error flag."""
     return [
         ("write", CTRL, ctrl(RUN, number)),
         ("poll", STATUS, BUSY, 0, timeout_us),
@@ -59,7 +63,12 @@ def command(number, timeout_us):
 
 
 def production_calibration():
-    """Band at 27 C, the TC trim at 0 and 85 C, C_S at 27 C; the codes to store come last."""
+    """Band at 27 C, the TC trim at 0 and 85 C, then C_S at 27 C.
+
+    The part is held 1 ms after each change of temperature before the next command. BUSY is
+    awaited for up to 5 ms for the band, 80 ms for each TC step and 12 ms for C_S. The BAND, RN and
+    CS words to store are read last, once the loop has settled again.
+    """
     return ([("temperature", TRIM_TEMP_C),
              ("write", CTRL, ctrl(RUN)),
              ("poll", STATUS, STATE, STATE_RUN, 1000)]
@@ -75,8 +84,11 @@ def production_calibration():
 
 
 def standby_and_back(standby_us):
-    """Run to standby and back. Up to one reference cycle (30.5 us) of standby, the wake keeps
-    V_CNTRL; after a longer one it starts again through PRESET."""
+    """Run to standby and back.
+
+    A standby of up to one reference cycle (30.5 us) keeps V_CNTRL on wake, and a longer one starts
+    again through PRESET. SETTLED is awaited for up to 4 ms after the wake.
+    """
     return [
         ("write", CTRL, ctrl(STANDBY)),
         ("poll", STATUS, STATE, STATE_STANDBY, 200),
@@ -88,6 +100,7 @@ def standby_and_back(standby_us):
 
 
 def off():
+    """To off, awaited for up to 200 us."""
     return [("write", CTRL, ctrl(OFF)), ("poll", STATUS, STATE, STATE_OFF, 200)]
 
 
@@ -99,9 +112,12 @@ POLL_US = 30.5                          # one reference cycle between polls
 
 
 def operations(steps):
-    """The bus operations of the steps, as a generator: it yields ("write", address, value),
-    ("read", address), ("wait_us", t) or ("temperature", celsius), takes each read's word back by
-    send(), and returns the stored words."""
+    """Generator of the bus operations of the steps.
+
+    It yields ("write", address, value), ("read", address), ("wait_us", t) or ("temperature",
+    celsius), takes each read's word back by send() and returns the stored words. A poll reads
+    every POLL_US until its timeout, and a failed poll or expect raises SequenceError.
+    """
     stored = {}
     for step in steps:
         kind = step[0]
@@ -131,8 +147,10 @@ def operations(steps):
 
 
 def replay(steps, port):
-    """Run the steps on a port with write(address, value), read(address), wait_us(t) and
-    hold_temperature(celsius); returns the stored words."""
+    """Run the steps on a port and return the stored words.
+
+    The port needs write(address, value), read(address), wait_us(t) and hold_temperature(celsius).
+    """
     ops = operations(steps)
     word = None
     try:

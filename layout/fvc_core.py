@@ -35,7 +35,7 @@ def square(layer, x, y, size):
 
 
 def hwire(level, x0, x1, y, width=0.2):
-    """A horizontal wire whose ends cover a via at x0 and at x1, at least 0.8 um long for its area."""
+    """Horizontal wire covering vias at x0 and x1, at least 0.8 um long for minimum area."""
     x0, x1 = min(x0, x1) - 0.15, max(x0, x1) + 0.15
     stretch = max(0.0, 0.8 - (x1 - x0)) / 2
     rect(METAL[level], x0 - stretch, y - width / 2, x1 + stretch, y + width / 2)
@@ -50,7 +50,7 @@ def label(level, text, x, y):
 
 
 def vias(x, y, low, high):
-    """A via stack from Metal{low} to Metal{high}: 0.19 um cuts, pads of minimum area between."""
+    """Via stack from Metal{low} to Metal{high} with 0.19 um cuts and minimum-area pads."""
     for level in range(low, high):
         square(f"Via{level}", x, y, 0.19)
     for level in range(low, high + 1):
@@ -58,7 +58,7 @@ def vias(x, y, low, high):
 
 
 def topvia(x, y):
-    """Metal5 to TopMetal1: the TopMetal1 around it is the caller's."""
+    """TopVia1 on a Metal5 pad. The caller draws the TopMetal1 around it."""
     square("TopVia1", x, y, 0.42)
     square("Metal5", x, y, 0.62)
 
@@ -70,7 +70,7 @@ def pcell(name, x, y, **params):
 
 
 # TRANSISTORS
-# Drain, gate, source as in spice/fvc_core.spice; bodies are VDD (PMOS) and VSS (NMOS).
+# Nets are drain, gate and source as in spice/fvc_core.spice. Bodies are VDD (PMOS) and VSS (NMOS).
 PMOS = [
     ("XMDP", "p1d PHSB VDD", 0.3, 0.13),
     ("XMRP", "PHSDB p1d VDD", 0.6, 0.13),
@@ -107,20 +107,19 @@ SWITCHES = [
     ("XMB5", "b5 CS5 VSS", 0.5),
     ("XMB6", "b6 CS6 VSS", 1),
 ]
-# VH lies between the supply tracks, which run the whole length of ct, VH and VCAP: ct and VH side by
-# side coupled 6 fF, and with VDD only partly between them 3 fF (failure note F54)
+# VH is placed between the supply tracks, which run the whole length of ct, VH and VCAP. Side by
+# side, ct and VH coupled 6 fF, and still 3 fF with VDD only partly between them (F54).
 TRACKS = ["ct", "VSS", "VH", "VDD", "VCAP", "VREF", "IIN", "PRE", "PREB", "PH1", "PH1B", "PH2", "PHSB", "SG", "SGB", "PHSDB", "p1d", "ng1", "dmp"]
 GAP = 0.3  # between diffusions of neighbours
 TRACK_PITCH = 0.5
-ROW_Y = -8.4  # diffusion bottom of the transistor row; y = 0 is the bottom of C_S and of the bank
+ROW_Y = -8.4  # diffusion bottom of the row (y = 0 at the bottom of C_S and the bank)
 TALLEST = max(w for _, _, w, _ in PMOS + NMOS)
 
 terminals = {}  # net: [(x, y, level)], level 2 for a drain or source via, 4 for a gate stack
 
 
 def mos(kind, w, l, x, y, gate_up=True):
-    """One device with Via1 on its left and right diffusion at one end and its gate pad at the other.
-    Returns the left via, the right via and the gate contact."""
+    """One device with Via1 on both diffusions at one end and its gate pad at the other."""
     pcell(kind, x, y, w=w, l=l, ng=1)
     left, right, xg = x + 0.15, x + 0.53 + l, x + 0.34 + l / 2
     end = y if gate_up else y + w - 0.29
@@ -140,7 +139,7 @@ def mos(kind, w, l, x, y, gate_up=True):
 
 
 def tap(kind, x0, x1, y):
-    """A row of contacts on Activ: kind 'p' in the substrate, 'n' in the n-well."""
+    """Row of contacts on Activ, kind 'p' in the substrate or 'n' in the n-well."""
     rect("Activ", x0, y, x1, y + 0.36)
     count = int((x1 - x0 - 0.14 + 0.18) / 0.34)
     start = (x0 + x1) / 2 - (count * 0.34 - 0.18) / 2
@@ -152,10 +151,11 @@ def tap(kind, x0, x1, y):
 
 
 # ROW OF TRANSISTORS
-# One row under C_S: drain and source vias at the bottom, gate pads at the top; every terminal drops
-# to its net's Metal3 track in the channel below (Metal2 from drains and sources, Metal4 from gates).
+# The row is placed under C_S with drain and source vias at the bottom and gate pads on top. Every
+# terminal drops to its net's Metal3 track in the channel below, in Metal2 from a diffusion and in
+# Metal4 from a gate.
 def row(kind, devices, x):
-    """Devices side by side from x; returns where the last one ends."""
+    """Devices side by side from x, returning where the last one ends."""
     for name, nets, w, l in devices:
         drain, gate, source = nets.split()
         (xd, yd), (xs, ys), (xg, yg) = mos(kind, w, l, x, ROW_Y)
@@ -182,12 +182,12 @@ square("Via1", row_end + 0.55, tap_y + 0.18, 0.19)
 terminals["VSS"].append((row_end + 0.55, tap_y + 0.18, 2))
 
 # CAPACITORS
-# C_S at the left of the bank; its bottom plate is VSS, its top plate one TopMetal1 sheet with the bank
-BANK_X, BANK_Y, PITCH = 0.0, 0.0, 4.85  # lower left MIM of the bank's ring of dummies; unit pitch
+# C_S is placed left of the bank, bottom plate on VSS, top plate in one TopMetal1 sheet with the bank
+BANK_X, BANK_Y, PITCH = 0.0, 0.0, 4.85  # lower left dummy MIM of the bank, unit pitch
 UNIT = 2.45
 CS_SIZE, CL_SIZE, CH_SIZE, CD_SIZE = 29.6, 25.8, 12.85, 3.0  # C_S as spice/fvc_core.spice gives it
 MARGIN = 0.6 + (PITCH - UNIT - 1.2) / 2  # from a MIM's edge to the middle of the mesh line beside it
-HOLE = 0.5  # Metal5 space between a unit's plate and the ct mesh: at 0.24 um the mesh added 3 fF to each unit
+HOLE = 0.5  # Metal5 space from a unit's plate to the ct mesh (0.24 um added 3 fF a unit)
 FRAME = 0.4
 
 frame_left = BANK_X - MARGIN - FRAME
@@ -196,7 +196,7 @@ pcell("cmim", cs_x, BANK_Y, w=CS_SIZE, l=CS_SIZE)
 
 # C_L over the transistor row, its bottom plate joined to C_S's
 vcap_x, vcap_y = row_end + 1.3, ROW_Y - 2.0  # C_L's top plate leaves through a via stack here
-# its TopMetal1 1.64 um below the ct sheet; its Metal5 0.6 um clear of the VCAP stack's
+# TopMetal1 1.64 um below the ct sheet, Metal5 0.6 um clear of the VCAP stack
 cl_x, cl_top = min(cs_x, vcap_x - 0.31 - 1.2 - CL_SIZE), BANK_Y - 1.71
 pcell("cmim", cl_x, cl_top - CL_SIZE, w=CL_SIZE, l=CL_SIZE)
 rect("Metal5", cl_x - 0.6, cl_top + 0.5, cl_x + CL_SIZE + 0.6, BANK_Y - 0.5)
@@ -206,20 +206,20 @@ vss_drop_x = row_end + 2.3
 vias(vss_drop_x, BANK_Y - 0.3, 4, 5)
 terminals["VSS"].append((vss_drop_x, BANK_Y - 0.3, 4))
 
-# C_L's top plate (VCAP): a TopMetal1 arm to a Metal5 island right of C_L, then down in Metal4
+# VCAP by a TopMetal1 arm to a Metal5 island right of C_L, then down in Metal4
 rect("TopMetal1", cl_x + CL_SIZE - 1.0, vcap_y - 0.9, vcap_x + 0.9, vcap_y + 0.9)
 topvia(vcap_x, vcap_y)
 vias(vcap_x, vcap_y, 4, 5)
 terminals["VCAP"].append((vcap_x, vcap_y, 4))
 
 # BANK
-# 16 columns of 8 units inside a ring of dummies. Columns of bits 6, 5 and 4 lie in mirrored pairs about
-# the centre, bit 4's in the middle so that its bus is short; bit 3 has a column of its own, and
-# bits 2, 1, 0 share the last with one dummy.
+# 16 columns of 8 units are placed inside a ring of dummies. Columns of bits 6, 5 and 4 are mirrored
+# pairs about the centre, with bit 4 in the middle to keep its bus short. Bit 3 has a column of its
+# own, and bits 2, 1 and 0 share the last with one dummy.
 COLUMNS = [6, 5, 6, 6, 5, 6, 3, 4, 4, None, 6, 5, 6, 6, 5, 6]
-SHARED = [0, 2, 1, 2, 2, 1, 2, None]  # column None, bottom to top; the dummy on top, where no line runs under it
+SHARED = [0, 2, 1, 2, 2, 1, 2, None]  # column None from the bottom, dummy on top where no line runs under it
 SHARED_LINE = {0: 0.0, 1: -0.7, 2: 0.7}  # x of each bit's Metal4 line under that column, from its centre
-SHARED_DROP = {0: 0.0, 1: -1.5, 2: 1.5}  # the same below the bank, where they reach their switches
+SHARED_DROP = {0: 0.0, 1: -1.5, 2: 1.5}  # the same below the bank, at their switches
 RING_COLUMNS, RING_ROWS = len(COLUMNS) + 2, len(SHARED) + 2
 
 
@@ -232,7 +232,7 @@ def centre(slot_x, slot_y):
     return BANK_X + slot_x * PITCH + UNIT / 2, BANK_Y + slot_y * PITCH + UNIT / 2
 
 
-# every slot is a kit MIM; an active unit's bottom plate is bit k's, a dummy's is the ct mesh
+# Every slot holds a kit MIM. An active unit's bottom plate is its bit's, a dummy's is the ct mesh.
 mesh = db.Region(db.Box(um(frame_left), um(BANK_Y - MARGIN - FRAME),
                         um(BANK_X + (RING_COLUMNS - 1) * PITCH + UNIT + MARGIN + FRAME),
                         um(BANK_Y + (RING_ROWS - 1) * PITCH + UNIT + MARGIN + FRAME)))
@@ -246,7 +246,7 @@ for slot_x in range(RING_COLUMNS):
             mesh -= db.Region(db.Box(um(x0), um(y0), um(x0 + size), um(y0 + size)))
 top.shapes(index["Metal5"]).insert(mesh)
 
-# the ct sheet: TopMetal1 over C_S, the bank and the frame, tied to the frame by TopVia1
+# ct sheet in TopMetal1 over C_S, bank and frame, tied to the frame by TopVia1
 sheet_right = BANK_X + (RING_COLUMNS - 1) * PITCH + UNIT + MARGIN + FRAME + 0.4
 sheet_top = BANK_Y + (RING_ROWS - 1) * PITCH + UNIT + MARGIN + FRAME + 0.4
 frame_bottom = BANK_Y - MARGIN - FRAME
@@ -264,9 +264,10 @@ ct_drop_x = frame_left + 0.31
 vias(ct_drop_x, frame_bottom + 0.31, 4, 5)
 terminals["ct"].append((ct_drop_x, frame_bottom + 0.31, 4))
 
-# bottom plates: Via4 from each unit into a Metal4 line under its column
-# Bit 6's bus lies beside the switches' VSS line and bit 4's nearest the bank, which keeps each bit's
-# wiring capacitance to VSS near its weight: an unselected bit adds that capacitance to C_S.
+# BOTTOM PLATES
+# Each unit has a Via4 into a Metal4 line under its column. Bit 6's bus is placed beside the
+# switches' VSS line and bit 4's nearest the bank, so that each bit's wiring capacitance to VSS stays
+# near its weight, because an unselected bit adds that capacitance to C_S.
 BUS_Y = {4: frame_bottom - 0.8, 5: frame_bottom - 3.8, 6: frame_bottom - 6.8}
 SWITCH_VSS_Y = frame_bottom - 8.6
 bank_lines = {}  # bit: [x] of the Metal4 lines that leave the bank downwards
@@ -293,7 +294,7 @@ for column, bit in enumerate(COLUMNS):
         square("Via3", cx, BUS_Y[bit], 0.19)
     bank_lines.setdefault(bit, []).append(cx)
 
-# Metal4 ct lines under the mesh between columns, so that no column's line couples to the next column's
+# Metal4 ct lines between the columns keep each column's line from coupling to the next
 for slot_x in range(1, RING_COLUMNS):
     x = BANK_X + slot_x * PITCH - (PITCH - UNIT) / 2
     vwire(4, x, BANK_Y + PITCH - (PITCH - UNIT) / 2 - 0.145, BANK_Y + (RING_ROWS - 1) * PITCH - (PITCH - UNIT) / 2 + 0.145)
@@ -305,7 +306,7 @@ for bit, y in BUS_Y.items():
     hwire(3, min(bank_lines[bit]), max(bank_lines[bit]), y, 0.3)
 
 # BANK SWITCHES
-# one row under the buses; drains and sources on top, gates below with the CS ports
+# one row under the buses, gates below with the CS ports
 shared_x = centre(COLUMNS.index(None) + 1, 1)[0]
 switch_drain_x = {0: bank_lines[0][0], 1: bank_lines[1][0], 2: bank_lines[2][0], 3: bank_lines[3][0],
                   4: sum(bank_lines[4]) / 2, 5: shared_x + 3.0, 6: shared_x + 4.4}
@@ -360,7 +361,7 @@ vias(ch_vss_x, ch_top + 0.3, 4, 5)
 terminals["VSS"].append((ch_vss_x, ch_top + 0.3, 4))
 
 # CHANNEL
-# one Metal3 track a net; Metal2 and Metal4 drops end on it with Via2 and Via3
+# one Metal3 track per net, with Via2 or Via3 under each drop
 SHIELDS = ("VSS", "VDD")
 for number, net in enumerate(TRACKS):
     y = ROW_Y - 0.6 - number * TRACK_PITCH
@@ -378,7 +379,7 @@ for number, net in enumerate(TRACKS):
             square("Via3", px, y, 0.19)
     label(3, net, min(xs), y)
 
-# PH2B and PHS are ports of the subcircuit that no device uses
+# PH2B and PHS, ports that no device uses
 for number, net in enumerate(["PH2B", "PHS"]):
     y = ROW_Y - 0.6 - (len(TRACKS) + number) * TRACK_PITCH - 0.4
     hwire(3, row_start, row_start + 1.0, y)
@@ -387,7 +388,7 @@ for number, net in enumerate(["PH2B", "PHS"]):
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
 
-# the drawn area for the model bench's area figure
+# drawn area for the area figure
 box = top.dbbox()
 with open(OUTPUT.replace(".gds", ".json"), "w") as handle:
     json.dump({"cell": "fvc_core", "width_um": box.width(), "height_um": box.height(), "area_um2": box.area()}, handle)

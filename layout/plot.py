@@ -12,7 +12,7 @@ view.load_layout(GDS, True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 
-# device, wiring and MIM layers only; TopMetal1 as an outline so that the bank shows through
+# Show device, wiring and MIM layers only, with TopMetal1 as an outline so that the bank shows through.
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()

@@ -1,4 +1,3 @@
-"""Nowvane measurement code: frequency, box-method TC and spur, from waveforms and sweeps."""
 from .frequency import edges, frequency, duty
 from .tc import box_tc_ppm
 from .spur import spur_dbc

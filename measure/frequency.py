@@ -1,17 +1,12 @@
-"""Frequency and duty of a clock waveform from its threshold crossings.
-
-Edges are found by linear interpolation between the two samples that straddle the threshold,
-so a waveform with a few tens of samples a cycle gives its period to a small part of a step.
-"""
 import numpy as np
 
 
 class MeasureError(ValueError):
-    """The waveform can't give the figure asked for (too few edges, empty window)."""
+    """The waveform cannot give the figure asked for (too few edges, empty window)."""
 
 
 def edges(t, v, threshold, rising=True):
-    """Times at which v crosses threshold (rising or falling), linearly interpolated."""
+    """Times at which v crosses threshold, interpolated between the two samples that straddle it."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float) - threshold
     if rising:

@@ -1,14 +1,12 @@
-"""Frequency per FVC period from a clock's edges, and the difference of two step responses."""
 import numpy as np
 
 from .frequency import MeasureError
 
 
 def period_frequencies(edge_times, t_ref, n_div=16):
-    """Mean frequency over each block of n_div cycles, the blocks aligned to t_ref.
+    """Index, first edge and mean frequency of each whole block of n_div cycles.
 
-    Returns (t_start, f) of every whole block, t_start being the block's first edge. The block that
-    starts at the first edge after t_ref has index 0; earlier blocks have negative indices.
+    Block 0 starts at the first edge after t_ref, and earlier blocks have negative indices.
     """
     e = np.asarray(edge_times, dtype=float)
     after = np.nonzero(e >= t_ref)[0]
@@ -24,10 +22,9 @@ def period_frequencies(edge_times, t_ref, n_div=16):
 
 
 def step_error_pct(index, f_measured, f_model, step_hz, n_before):
-    """Largest difference of two responses to one step, as a share of the step.
+    """Largest difference of two step responses in percent of the step, per block index.
 
-    f_measured and f_model are aligned per block (same index, 0 = first block after the step); each
-    response is taken relative to its own mean over the n_before blocks before the step.
+    Each response is taken from its own mean over the n_before blocks before the step.
     """
     index = np.asarray(index)
     fm = np.asarray(f_measured, dtype=float)

@@ -1,10 +1,3 @@
-"""Temperature coefficient by the box method.
-
-The box method takes the spread of a quantity over the whole temperature range, divided by its
-nominal value and by the width of the range:  TC = (max - min) / (x_nominal * (T_max - T_min)).
-Here x_nominal is the value at the reference temperature (27 C by default), or, if that is not
-among the points, the mean of the values.
-"""
 import numpy as np
 
 from .frequency import MeasureError
@@ -17,6 +10,8 @@ def box_tc_ppm(temps, values, t_ref=27.0):
         raise MeasureError("the box method needs at least two temperatures, one value each")
     if not np.all(np.isfinite(values)):
         raise MeasureError("a value is not finite")
+
+    # TC = (max - min)/(x_nominal*(T_max - T_min)), x_nominal at t_ref or else the mean
     hit = np.isclose(temps, t_ref)
     nominal = values[hit][0] if hit.any() else values.mean()
     span = temps.max() - temps.min()

@@ -29,8 +29,9 @@ def lock_point(params, band, rn, cs, temp_c, vdd=None):
 # ---------------------------------------------------------------- SMALL SIGNAL
 
 def loop_gain(params, ki, z):
-    """L(z) of the sampled loop with the model's sample phase and delay:
-    K_I(1 - a)(phase + (1 - phase)z)D(z)/((z - 1)(z - a)), D the ring's view of the V_CNTRL ramp."""
+    """L(z) = K_I(1 - a)(phase + (1 - phase)z)D(z)/((z - 1)(z - a)).
+
+    D(z) is the ring's view of the V_CNTRL ramp, set by the model's delay."""
     a, phase, delay = params["a"], params["sample_phase"], params["delay"]
     if delay <= 0:
         d = 1 - delay * (z - 1)
@@ -42,8 +43,11 @@ def loop_gain(params, ki, z):
 def dynamics(params, band, rn, cs, temp_c, vdd=None):
     """K_I, closed-loop -3 dB bandwidth (C_S code to output frequency) and phase margin."""
     lp = lock_point(params, band, rn, cs, temp_c, vdd)
+    # K_I = (G_m*T/C_F)*K_vco*V_REF/F_bal
     period = params["n_div"] / lp["f_bal_hz"]
     ki = lp["gm_s"] * period / params["c_f"] * lp["kvco_hz_per_v"] * lp["v_ref"] / lp["f_bal_hz"]
+
+    # bandwidth and phase margin below fs/2
     fs = 1 / period
     f = np.logspace(2, math.log10(fs / 2 * 0.9999), 40000)
     z = np.exp(2j * np.pi * f / fs)
@@ -53,7 +57,8 @@ def dynamics(params, band, rn, cs, temp_c, vdd=None):
     cross = np.nonzero(np.abs(lg) < 1)[0]
     if len(below) == 0 or len(cross) == 0:
         raise AnalysisError(f"the sampled loop at K_I = {ki:.3f} has no bandwidth below fs/2")
-    # stability: every closed-loop pole inside the unit circle
+
+    # stable with every closed-loop pole inside the unit circle
     a, phase, delay = params["a"], params["sample_phase"], params["delay"]
     poles = _closed_loop_poles(ki, a, phase, delay)
     return dict(ki=ki, bw_hz=float(f[below[0]]), pm_deg=float(180 + math.degrees(np.angle(lg[cross[0]]))),
@@ -109,11 +114,10 @@ def settling_time(t, f, f_final, tol=0.005):
 
 def ramp_drift_pct(params, band, rn, cs, rate_c_per_s=10.0, t_lo=-40.0, t_hi=125.0, points=12,
                    window_s=100e-6, t_ref=27.0, vdd=None):
-    """Frequency drift through a temperature ramp, against the frequency at t_ref.
+    """Frequency drift through a temperature ramp against the frequency at t_ref, and lag behind balance.
 
-    The loop settles in microseconds while the ramp takes seconds, so the whole ramp is not stepped:
-    at each of `points` temperatures the model runs a window of the ramp from lock, and the drift is
-    the largest departure of the window's last frequency."""
+    The loop settles in microseconds and the ramp takes seconds, so only a window of the ramp is run
+    from lock at each of `points` temperatures."""
     f_ref = locked_model(params, band, rn, cs, t_ref, vdd).f_ring_hz
     worst, lag = 0.0, 0.0
     for temp in np.linspace(t_lo, t_hi, points):

@@ -1,10 +1,11 @@
 from .fit import fit
 
 # TT FIGURES FROM THE FIRST TRANSISTOR LOOP
-# Until scripts/model_cases.py has written tests/cases/model_tt.json, the logic bench can start from
-# these: the README's codes and frequencies at tt, the OTA bench, failure notes F19 and F31, one run
-# of benches/fvc_balance.sp at R_N 152, C_S 54 (a = 0.41, first sample 61 mV low, G_m 3.45 uS with
-# the V-I converter's own bias) and benches/ring_tune.sp at tt (None where the ring was too slow).
+# The logic bench can start from these until scripts/model_cases.py has written
+# tests/cases/model_tt.json. They come from the README's codes and frequencies at tt, the OTA bench,
+# F19 and F31, one run of benches/fvc_balance.sp at R_N 152, C_S 54 (a = 0.41, first sample 61 mV
+# low, G_m 3.45 uS with the V-I converter's bias) and benches/ring_tune.sp at tt, with None where the
+# ring was too slow.
 RING_TEMPS = [-40.0, 27.0, 125.0]
 RING_VCNTRL = [0.45, 0.6, 0.75, 0.9]
 RING_MHZ = [
@@ -21,12 +22,13 @@ SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6  # I_FVC's own slopes, 0 to 85 C
 
 def _balance_entries():
     """Balance runs implied by the tt trim (R_N 152, C_S 54 at 64.116 MHz) and the slopes above."""
+    # 1/F = (CS_BASE + cs)*(r0 + r1*rn/256)
     r0 = 1 / (64.116e6 * (CS_BASE + 54) * (1 + RN_RATIO * 152 / 256))
     r1 = RN_RATIO * r0
     entries = []
     for temp in (0.0, 27.0, 85.0):
         dt = temp - 27.0
-        # 1/F rises where F falls: each term carries the opposite of its frequency slope
+        # each 1/F term with the opposite of its frequency slope
         r0_t = r0 * (1 - SLOPE_RN0 * dt + 0.4e-6 * dt * dt)
         r_end = (r0 + r1 * 255 / 256) * (1 - SLOPE_RN255 * dt + 0.6e-6 * dt * dt)
         r1_t = (r_end - r0_t) * 256 / 255

@@ -7,14 +7,13 @@ import numpy as np
 
 N_DIV = 16
 T_REF = 27.0                  # trim temperature, reference of tc_scale
-PASS_GATE_C = 0.6e-12         # ring pass PMOS seen from V_CNTRL (spice/ota.spice), added to the cell's C_F
 SAMPLE_PHASE = 15 / 16        # V_H takes its new sample in count 14, the last ring cycle of PH1
 DIV_MIN_HZ = 5e6              # slowest ring the TSPC divider is taken to count (estimate, not simulated)
 STOPPED_STEP_S = 1e-6
 
 
 class ParamError(ValueError):
-    """A parameter set or a measured data set that is missing, garbled or out of range."""
+    """A missing, garbled or out-of-range parameter set or measured data set."""
 
 
 # ---------------------------------------------------------------- PARAMETER FILES
@@ -42,10 +41,12 @@ def _section(p, name):
 
 
 def validate(params):
-    """A checked copy of a parameter set; raises ParamError on anything missing or garbled."""
+    """Checked copy of a parameter set."""
     if not isinstance(params, dict):
         raise ParamError("a parameter set is a JSON object")
     p = copy.deepcopy(params)
+
+    # scalars
     for key in ("vdd", "n_div", "c_f", "a", "sample_phase", "delay", "pre_kick_v", "vi_startup_s",
                 "div_min_hz", "stopped_step_s"):
         if key not in p:
@@ -66,6 +67,7 @@ def validate(params):
     if "ring_dead" in p and not isinstance(p["ring_dead"], bool):
         raise ParamError("ring_dead is true or false")
 
+    # ring
     ring = _section(p, "ring")
     temps = _numbers(ring.get("temps"), "ring.temps", lo=-60, hi=160)
     vcs = _numbers(ring.get("vcntrl"), "ring.vcntrl", lo=0.0, hi=2.0)
@@ -79,7 +81,7 @@ def validate(params):
         for k, curve in enumerate(per_band):
             if not isinstance(curve, list) or len(curve) != len(vcs):
                 raise ParamError(f"ring.f_hz[{b}][{k}] needs one frequency per V_CNTRL point")
-            # null marks a point off the curve (the ring too slow for its bench)
+            # null for a point off the curve, where the ring was too slow for its bench
             curve = [None if isinstance(x, float) and math.isnan(x) else x for x in curve]
             good = [x for x in curve if x is not None]
             if good:
@@ -89,6 +91,7 @@ def validate(params):
         if levels < 2:
             raise ParamError(f"ring.f_hz[{b}] has fewer than two V_CNTRL levels with a frequency")
 
+    # OTA
     ota = _section(p, "ota")
     n = len(_numbers(ota.get("temps"), "ota.temps", lo=-60, hi=160))
     _numbers(ota.get("gm_s"), "ota.gm_s", n, 1e-8, 1e-3)
@@ -106,6 +109,7 @@ def validate(params):
     if ota.get("isat_a") is not None:
         _number(ota["isat_a"], "ota.isat_a", 1e-10, 1e-4)
 
+    # balance law
     law = _section(p, "balance_law")
     n = len(_numbers(law.get("temps"), "balance_law.temps", lo=-60, hi=160))
     _numbers(law.get("r0"), "balance_law.r0", n, 1e-15, 1e-6)
@@ -117,6 +121,7 @@ def validate(params):
     _number(law.get("t_ref"), "balance_law.t_ref", -60, 160)
     _number(law.get("supply_per_v", 0.0), "balance_law.supply_per_v", -1.0, 1.0)
 
+    # standby droop
     droop = _section(p, "standby_droop_v_per_s")
     n = len(_numbers(droop.get("temps"), "standby_droop_v_per_s.temps", lo=-60, hi=160))
     _numbers(droop.get("rate"), "standby_droop_v_per_s.rate", n, -1e4, 1e4)
@@ -149,7 +154,7 @@ def load_params(path):
 
 
 def save_params(params, path, generated_by=None):
-    """Write a parameter set as JSON; `generated_by` becomes its first key."""
+    """Write a parameter set as JSON with `generated_by` as its first key."""
     validate(params)
     out = {}
     if generated_by:
@@ -163,10 +168,8 @@ def save_params(params, path, generated_by=None):
 def fit_balance_law(entries, vdd0, t_ref=T_REF):
     """1/F_bal = (cs_base + cs)*(r0(T) + r1(T)*beta + r2(T)*beta^2), beta = rn/256, from the balance runs.
 
-    cs_base comes from pairs at one temperature, supply and R_N code that differ in C_S. At a
-    temperature with three or more R_N codes r0, r1 and r2 are a least-squares parabola in beta;
-    at one with two, r2 keeps the ratio r2/r1 of the others and r0, r1 make a line. Runs at another
-    supply give the supply coefficient against the law at vdd0."""
+    At a temperature with only two R_N codes, r2 keeps the mean ratio r2/r1 of the others."""
+    # cs_base from pairs that differ only in C_S
     nominal = [e for e in entries if abs(e["vdd"] - vdd0) < 1e-6]
     bases = []
     for i, e in enumerate(nominal):
@@ -178,6 +181,7 @@ def fit_balance_law(entries, vdd0, t_ref=T_REF):
         raise ParamError("the balance runs hold no two C_S codes at one temperature and R_N code")
     cs_base = float(np.mean(bases))
 
+    # r0, r1, r2 at each temperature
     temps = sorted({e["temp"] for e in nominal})
     rows = {}
     for temp in temps:
@@ -207,6 +211,7 @@ def fit_balance_law(entries, vdd0, t_ref=T_REF):
     law = dict(temps=temps, r0=r0s, r1=r1s, r2=r2s, cs_base=cs_base, t_ref=t_ref, vcntrl=vcs,
                residual_ppm=worst * 1e6)
 
+    # supply coefficient against the law at vdd0
     slopes = []
     for e in entries:
         if abs(e["vdd"] - vdd0) >= 1e-6:
@@ -219,7 +224,7 @@ def fit_balance_law(entries, vdd0, t_ref=T_REF):
 
 
 def fit(data):
-    """Measured data of one corner (scripts/blocks.py) -> parameter set."""
+    """Parameter set from the measured data of one corner (scripts/blocks.py)."""
     try:
         vdd = float(data["vdd"])
         ring = data["ring"]
@@ -237,7 +242,7 @@ def fit(data):
             "c_f": float(data["c_f"]),
             "a": float(data["a"]),
             "sample_phase": float(data.get("sample_phase", SAMPLE_PHASE)),
-            # the ring sees V_CNTRL ramp through each period (half a period early on average), late by its own lag
+            # half a period early on average as V_CNTRL ramps, and late by the ring's lag
             "delay": float(data.get("delay", -0.5 + lag / t_fvc)),
             "standby_droop_v_per_s": data["standby_droop_v_per_s"],
             "pre_kick_v": float(data["pre_kick_v"]),

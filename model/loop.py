@@ -6,12 +6,12 @@ from scipy.interpolate import PchipInterpolator
 from .fit import ParamError, validate
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
-SLOPE_N = 1.3                   # weak-inversion slope factor: I_sat = 2*n*U_T*G_m for a tanh pair
+SLOPE_N = 1.3                   # weak-inversion slope, I_sat = 2*n*U_T*G_m for a tanh pair
 INPUTS = ("en_vi", "en_amp", "preset", "hold", "en_ring", "en_out", "band", "rn", "cs")
 
 
 def poly_in_temp(temps, values, temp_c, degree=2):
-    """Quadratic (or the given degree) through the temperatures, least squares where they are more."""
+    """Polynomial of the given degree in temperature, least squares where there are more points."""
     temps = np.asarray(temps, float)
     values = np.asarray(values, float)
     deg = min(degree, len(temps) - 1)
@@ -65,8 +65,8 @@ class LoopModel:
         V_CNTRL[n+1] = V_CNTRL[n] + (T/C_F)*I_OTA(V_REF - V_H, V_CNTRL)
         F[n]         = F_ring(V_CNTRL; BAND, temperature, VDD)
 
-    V_H takes the new sample for the last (1 - phase) of each period, and the ring sees V_CNTRL
-    `delay` periods after the start of the period (negative: within it, as the OTA ramps).
+    V_H takes the new sample for the last (1 - phase) of each period. The ring sees V_CNTRL `delay`
+    periods after the start of the period, or within it as the OTA ramps where delay is negative.
     """
 
     def __init__(self, params, temp_c=27.0, vdd=None, keep_trace=True):
@@ -98,11 +98,15 @@ class LoopModel:
         self.temp_c = float(temp_c)
         p = self.p
         ota = p["ota"]
-        # a line: the in-situ G_m at 0, 27 and 85 C scatters by 10%, and a quadratic through it
-        # put the loop's G_m at -40 and 125 C 30% low (failure note F59)
+        # Fit G_m with a line, because the in-situ values at 0, 27 and 85 C scatter by 10% and a
+        # quadratic through them put the loop's G_m 30% low at -40 and 125 C (F59).
         self.gm = poly_in_temp(ota["temps"], ota["gm_s"], self.temp_c, degree=1)
+
+        # I_sat = 2*n*U_T*G_m unless measured
         u_t = BOLTZMANN_OVER_Q * (self.temp_c + 273.15)
         self.i_sat = float(ota.get("isat_a") or self.gm * 2 * SLOPE_N * u_t)
+
+        # finite gain, balance point, standby droop
         gain_db = np.asarray(ota["gain_db"], float)
         if gain_db.ndim == 2:
             gain_db = [poly_in_temp(ota["gain_temps"], gain_db[:, k], self.temp_c) for k in range(gain_db.shape[1])]
@@ -145,8 +149,8 @@ class LoopModel:
             temps = np.asarray(ring["temps"], float)
             col = []
             for k in range(f.shape[1]):
-                # a level where the ring ran too slowly at some temperatures: from the others, and
-                # at most 5 C beyond them
+                # A level the ring missed at some temperatures is fitted to the others and used
+                # at most 5 C beyond them.
                 ok = np.isfinite(f[:, k])
                 inside = ok.any() and temps[ok].min() - 5 <= self.temp_c <= temps[ok].max() + 5
                 col.append(poly_in_temp(temps[ok], f[ok, k], self.temp_c) if inside else float("nan"))
@@ -170,10 +174,13 @@ class LoopModel:
         return self.en_vi and self.t_vi_on is not None and self.t >= self.t_vi_on + self.p["vi_startup_s"]
 
     def i_ota(self, v_in, vcntrl):
-        """OTA current into C_F. The balance law was measured with V_CNTRL held at v_bench, so only
-        the finite gain's shift away from that point enters here."""
+        """OTA current into C_F.
+
+        The balance law was measured with V_CNTRL held at v_bench, so only the finite gain's shift
+        away from that point enters here."""
         if not (self.en_amp and self._vi_ready()):
             return 0.0
+        # I = I_sat*tanh(G_m*V_x/I_sat), V_x = V_in - (V_CNTRL - V_bench)/A
         gain = 10 ** (max(self.gain(vcntrl), 0.0) / 20)
         v_x = v_in - (vcntrl - self.v_bench) / gain
         return self.i_sat * math.tanh(self.gm * v_x / self.i_sat)
@@ -188,8 +195,7 @@ class LoopModel:
         return bool(self.en_ring) and not self.p.get("ring_dead", False)
 
     def advance_to(self, t_s):
-        """Steps whole FVC periods while the ring runs, so the model's time can end up to one
-        period past t_s; fixed steps while it is stopped."""
+        """Whole FVC periods while the ring runs, so time can end up to one period past t_s."""
         while self.t < t_s:
             if self._ring_runs():
                 f = self.f_ring(self.vcntrl_v)
@@ -199,7 +205,7 @@ class LoopModel:
             self._step_stopped(min(self.p["stopped_step_s"], t_s - self.t))
 
     def _drive_fixed(self, dt):
-        """V_CNTRL when the OTA does not integrate: tied by PRESET, else drooping on C_F."""
+        """V_CNTRL tied by PRESET, else drooping on C_F, while the OTA does not integrate."""
         if self.preset:
             self.vcntrl_v = self.v_ref
         elif self.hold or not self.en_amp:
@@ -210,15 +216,18 @@ class LoopModel:
 
     def _step_stopped(self, dt):
         ring = self._ring_runs()
-        # fvc_phases is stopped (PRE on) unless the ring runs too slowly for the divider
+        # PRE holds V_e at V_REF while the ring is off, but not while it runs too slowly to divide
         if not ring:
             self.v_e = self.v_ref
             self._ring_was_running = False
+
+        # V_CNTRL += dt/C_F*I_OTA
         if self._integrating():
             self.vcntrl_v += dt / self.p["c_f"] * self.i_ota(self.v_ref - self.v_e, self.vcntrl_v)
             self.vcntrl_v = min(max(self.vcntrl_v, 0.0), self.vdd)
         else:
             self._drive_fixed(dt)
+
         self.t += dt
         self.f_ring_hz = self.f_ring(self.vcntrl_v) if ring else 0.0
         self.f_div_hz = 0.0
@@ -231,19 +240,20 @@ class LoopModel:
         a, phase, delay = p["a"], p["sample_phase"], p["delay"]
         kick = 0.0
         if not self._ring_was_running:
-            # PRE has held V_e at V_REF; the first sample after its release reads low by the kick
+            # The first sample after PRE releases V_e reads low by the kick.
             self.v_e = self.v_ref
             self.v_prev = self.vcntrl_v
             self._ring_was_running = True
             kick = p["pre_kick_v"]
 
+        # ramp on the old sample
         v_now = self.vcntrl_v
         period = self.n_div / f_start
         integrating = self._integrating()
         i_old = self.i_ota(self.v_ref - self.v_e, v_now) if integrating else 0.0
         v_next = v_now + period / p["c_f"] * i_old if integrating else v_now
 
-        # the V_CNTRL the ring sees over this period
+        # V_CNTRL seen by the ring
         if delay <= 0:
             v_seen = v_now - delay * (v_next - v_now)
         else:
@@ -253,14 +263,18 @@ class LoopModel:
             f = f_start
         period = self.n_div / f
 
+        # V_e[n+1] = a*V_e[n] + (1 - a)*V_REF*F_bal/F[n]
         i_fvc = 1.0 if self._vi_ready() else 0.0
         v_e_new = max(a * self.v_e + (1 - a) * self.v_ref * i_fvc * self.f_bal_hz / f - kick, 0.0)
+
+        # V_CNTRL[n+1] = V_CNTRL[n] + (T/C_F)*(phase*I_old + (1 - phase)*I_new)
         if integrating:
             i_new = self.i_ota(self.v_ref - v_e_new, v_now)
             dv = period / p["c_f"] * (phase * i_old + (1 - phase) * i_new)
             self.vcntrl_v = min(max(v_now + dv, 0.0), self.vdd)
         else:
             self._drive_fixed(period)
+
         self.v_prev = v_now
         self.v_e = v_e_new
         self.t += period
@@ -271,8 +285,9 @@ class LoopModel:
 
 
 def balance_frequency(params, rn, cs, temp_c, vdd=None):
-    """The balance law: 1/F_bal = (cs_base + cs)*(r0(T) + r1(T)*beta + r2(T)*beta^2), beta = rn/256,
-    linear in the C_S code and nearly so in beta (r2 is the V-I converter's small curvature)."""
+    """1/F_bal = (cs_base + cs)*(r0(T) + r1(T)*beta + r2(T)*beta^2), beta = rn/256.
+
+    r2 is the V-I converter's small curvature in beta."""
     law = params["balance_law"]
     t_ref = law["t_ref"]
     r0 = poly_in_temp(law["temps"], law["r0"], temp_c)
@@ -280,12 +295,14 @@ def balance_frequency(params, rn, cs, temp_c, vdd=None):
     r2 = poly_in_temp(law["temps"], law["r2"], temp_c) if "r2" in law else 0.0
     tc_scale = params.get("tc_scale", 1.0)
     if tc_scale != 1.0:
-        # the untrimmed term's temperature dependence, which R_N's trim cancels
+        # scale the untrimmed term's temperature dependence, which the R_N trim cancels
         r0_ref = poly_in_temp(law["temps"], law["r0"], t_ref)
         r0 = r0_ref + tc_scale * (r0 - r0_ref)
     c = (law["cs_base"] + cs) * params.get("cs_scale", 1.0)
     beta = rn / 256.0
     f = 1.0 / (c * (r0 + r1 * beta + r2 * beta * beta))
+
+    # supply coefficient
     v0 = params["vdd"]
     if vdd is not None:
         f *= 1 + law.get("supply_per_v", 0.0) * (vdd - v0)

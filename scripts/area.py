@@ -1,4 +1,3 @@
-"""Area of the analog blocks: the drawn FVC core as laid out, the other cells estimated from their devices."""
 import json
 import re
 import sys
@@ -10,8 +9,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from spice_run import LEAF_CELLS  # noqa: E402
 
 DRAWN = {"fvc_core": ROOT / "build" / "layout" / "fvc_core.json"}
-WIRING = 2.0          # undrawn cells: device footprints times this, for spacing, wells and wires
-MOS_PAD = 0.6         # um of diffusion and contact beside each finger, and across it
+WIRING = 2.0          # footprint factor of undrawn cells for spacing, wells and wires
+MOS_PAD = 0.6         # um of diffusion and contact around each finger
 PASSIVE_PAD = 1.2     # um around a MIM plate or resistor body
 
 DEVICE = re.compile(r"^X\S+\s.*?\b(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|rhigh|rsil)\b(.*)$", re.I)

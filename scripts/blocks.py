@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Block measurements of one corner point for the loop model: the ring's tuning per band, the OTA,
-the balance bench (V-I converter, FVC and OTA), the standby droop and the V-I converter's start-up.
-
-    python3 scripts/blocks.py --corner tt [--temp 27] [--dir RUN_FOLDER] [--out data.json]
-
-Prints every figure as `name = value` and writes the measured data set (the input of model/fit.py)
-as JSON. Any failed run, measure or guard ends with a non-zero exit and a one-line reason.
-"""
+"""Block measurements of one corner point for the loop model."""
 import argparse
 import contextlib
 import fcntl
@@ -31,34 +24,28 @@ from spice_run import CORNERS, SpiceError, run_deck  # noqa: E402
 
 N_DIV = 16                # ring cycles per FVC period
 F_TARGET = 64e6           # Hz
-T_FVC = N_DIV / F_TARGET  # 250 ns
-C_F = 7e-12               # the OTA's integrating capacitor (spice/ota.spice), with the pass gate's share
-PASS_GATE_C = 0.6e-12     # the ring's pass PMOS seen from V_CNTRL (spice/ota.spice)
-A_SHARE = 1 / 3           # a = C_L/(C_L + C_S): fvc_core's C_L ~ 1 pF against C_S ~ 2 pF
-CS_CODES = 128
-CS_BASE = 1.495e-12       # fvc_core's C_S at code 0 with its parasitics (fvc_core bench, tt: 1.498 pF)
+PASS_GATE_C = 0.6e-12     # ring pass PMOS seen from V_CNTRL (spice/ota.spice)
+CS_BASE = 1.495e-12       # C_S at code 0 with parasitics (fvc_core bench gives 1.498 pF at tt)
 CS_STEP = 9.37e-15        # one C_S code (fvc_core bench, tt)
-RN_CODES = 256
-TC_TEMPS = (0.0, 85.0)    # architecture section 5: symmetric about 42.5 C, the range's centre
+TC_TEMPS = (0.0, 85.0)    # symmetric about 42.5 C, the centre of the range
 TRIM_TEMP = 27.0
 RING_TEMPS = (-40.0, 27.0, 125.0)
 
-# first guesses of the balance frequency, from the balance runs on the extracted core at tt (CI run
-# of ac30663): R_N 16, C_S 64 at 63.546 MHz; 1/F linear in C_S with its zero 127 codes below code 0
-# (C_L and the wiring besides C_S); R_N/R_P of vi_conv; I_FVC's own slopes at R_N codes 0 and 255;
-# the kit's corners of rppd, rhigh and MIM
-F_TT_TRIM = (63.546e6, 16, 64)
-CS_GUESS_BASE = 127.0
-RN_RATIO = 17e3 / 116e3
-SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6
+# FIRST GUESSES OF THE BALANCE FREQUENCY
+# Taken from the balance runs on the extracted core at tt in the CI run of ac30663.
+F_TT_TRIM = (63.546e6, 16, 64)            # Hz at R_N 16, C_S 64
+CS_GUESS_BASE = 127.0                     # zero of 1/F in codes below code 0 (C_L and wiring)
+RN_RATIO = 17e3 / 116e3                   # R_N/R_P of vi_conv
+SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6  # I_FVC slopes at R_N codes 0 and 255
 PASSIVES = {"typ": (1.0, 1.0, 1.0), "wcs": (1.1, 1.25, 1.1), "bcs": (0.9, 0.75, 0.9)}  # rppd, rhigh, MIM
-# what the passives leave out at R_N 16, C_S 64, 27 C: 53.093 MHz at ss, 77.385 at ff (same CI run)
+# The passive corners alone miss the runs at R_N 16, C_S 64 and 27 C (53.093 MHz at ss and
+# 77.385 MHz at ff, same CI run), and these factors make up the rest.
 CORNER_FACTOR = {"tt": 1.0, "ss": 1.011, "ff": 0.986}
 
-# balance runs for the law: R_N codes 16 and 255 at the trim temperatures and 27 C, a second C_S
-# code at 27 C, and a middle R_N code at 27 C, which shows any curvature in beta. Code 16, not 0:
-# at code 0 the operating point leaves the V-I converter stalled and the run must start from EN
-# (2.2 times as long, F66), and the law is linear through codes 0 to 16.
+# BALANCE POINTS
+# R_N code 16 stands in for code 0, where the operating point leaves the V-I converter stalled and
+# the run must start from EN, 2.2 times as long (F66). The law is linear through codes 0 to 16.
+# The middle R_N code at 27 C shows any curvature in beta.
 CS_MID = 64
 RN_LOW = 16
 BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_TEMP, RN_LOW, CS_MID + 40),
@@ -66,21 +53,23 @@ BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_T
                   (TC_TEMPS[0], RN_LOW, CS_MID), (TC_TEMPS[0], 255, CS_MID),
                   (TC_TEMPS[1], RN_LOW, CS_MID), (TC_TEMPS[1], 255, CS_MID)]
 
-# balance guards
-BAL_START = 12e-6         # clock start after EN rises: the V-I converter starts in 6 to 10 us (D6)
-BAL_PERIODS = 10          # FVC periods of a first run; V_H's error shrinks about 0.4 a period
-BAL_MORE = 4              # periods added to each rerun of an unsettled run
+# BALANCE GUARDS
+BAL_START = 12e-6         # clock start after EN (the V-I converter starts in 6 to 10 us, D6)
+BAL_PERIODS = 10          # FVC periods of a first run (V_H error shrinks about 0.4 a period)
+BAL_MORE = 4              # periods added to each rerun
 BAL_TRIES = 4
-CLOCK_TOL = 0.005         # the clock within 0.5% of the balance it gives, else a rerun there: V_H is
-                          # not quite proportional to the period, and a clock 1.45% off moved the
-                          # result by 0.39% (F64), one 2.8% off by 1.4% (F67)
-BLOCK_WORKERS = 3         # balance runs at once once the first has set the corner's scale
-CACHE = ROOT / "build" / "blocks_cache"   # one corner's block data, shared by its points (F64)
-SENSE_TOL = 20e-3         # SENSE within 20 mV of VREF: a mismatch sample's offset (sigma 1.5 mV) is
-                          # far inside, a stalled start (about 450 mV) far outside (failure note F47)
-SENSE_STEP_TOL = 0.1e-3   # and SENSE steady within 0.1 mV from one FVC period to the next
-OTA_LINEAR = 30e-9        # |I_OTA| where its correction I/G_m (10 mV) is within 1% of linear
-VH_STEP_TOL = 0.25e-3     # V_H moves less than this from one period to the next (0.04% of F)
+# A run is repeated at the balance it gives when its clock is more than 0.5% away. V_H is not quite
+# proportional to the period, and a clock 1.45% off moved the result by 0.39% (F64), one 2.8% off
+# by 1.4% (F67).
+CLOCK_TOL = 0.005
+BLOCK_WORKERS = 3         # balance runs at once after the first has set the scale
+CACHE = ROOT / "build" / "blocks_cache"   # block data shared by a corner's points (F64)
+# SENSE must come within 20 mV of VREF. A mismatch offset (sigma 1.5 mV) is far inside this and a
+# stalled start (about 450 mV) far outside (F47).
+SENSE_TOL = 20e-3
+SENSE_STEP_TOL = 0.1e-3   # SENSE step per FVC period
+OTA_LINEAR = 30e-9        # |I_OTA| where the I/G_m correction (10 mV) is within 1% of linear
+VH_STEP_TOL = 0.25e-3     # V_H step per FVC period (0.04% of F)
 RATIO_RANGE = (0.15, 0.7)
 RATIO_SPREAD = 0.15
 
@@ -94,8 +83,7 @@ def log(msg):
 
 
 class Point:
-    """One corner and temperature, with its own run folder; points share only their corner's block
-    data (measure_corner_shared)."""
+    """One corner and temperature with a run folder of its own."""
 
     def __init__(self, corner, temp, vdd, run_dir):
         self.corner, self.temp, self.vdd = corner, temp, vdd
@@ -114,7 +102,7 @@ class Point:
         return figs
 
     def codes_file(self, band=None, rn=None, cs=None, name="codes"):
-        """Static sources for the digital inputs of the analog top (as the logic drives them)."""
+        """Static sources on the digital inputs of the analog top."""
         lines = [f"* codes written by scripts/blocks.py: band={band} rn={rn} cs={cs}"]
         v = "{vdd}"
         if band is not None:
@@ -135,29 +123,6 @@ class Point:
 
 # ---------------------------------------------------------------- RING
 
-def ring_freq(pt, band, vc, temp):
-    f = pt.run("benches/ring_tune.sp", dict(vc=vc, b0=band & 1, b1=(band >> 1) & 1), temp=temp,
-               expect=("f_mhz",), tag=f"ring_b{band}_{vc:.3f}_{temp:g}C")
-    return f["f_mhz"] * 1e6
-
-
-def lock_voltage(pt, band, f_goal, temp):
-    """V_CNTRL where the ring runs f_goal at this temperature, and |K_vco| there (secant search)."""
-    v0, v1 = pt.vdd / 2 - 0.05, pt.vdd / 2 + 0.05
-    f0, f1 = ring_freq(pt, band, v0, temp), ring_freq(pt, band, v1, temp)
-    for _ in range(4):
-        if f1 == f0:
-            raise BenchError("the ring's frequency does not move with V_CNTRL")
-        v2 = v1 + (f_goal - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.1), pt.vdd - 0.1)
-        f2 = ring_freq(pt, band, v2, temp)
-        v0, f0, v1, f1 = v1, f1, v2, f2
-        if abs(f2 / f_goal - 1) < 0.002:
-            break
-    kvco = abs((f1 - f0) / (v1 - v0))
-    return v1, kvco
-
-
 RING_LEVELS = (-0.15, -0.075, 0.0, 0.075, 0.15, 0.2)   # V_CNTRL about VPRE
 RING_FIRST, RING_STAIR = 200e-9, 150e-9
 RING_SETTLE = 50e-9
@@ -168,8 +133,9 @@ def ring_levels(vdd):
 
 
 def ring_tuning(pt, band, temp):
-    """Frequency at each V_CNTRL level of benches/ring_grid.sp for one band, and the ring's lag
-    after the steps: the area between the normalised step response of frequency and 1."""
+    """Frequency of one band at each V_CNTRL level of benches/ring_grid.sp, and the ring's lag.
+
+    The lag is the area between 1 and the normalised step response of the frequency."""
     levels = ring_levels(pt.vdd)
     tstop = RING_FIRST + (len(levels) - 1) * RING_STAIR
     params = {f"v{k + 1}": f"{v:.4f}" for k, v in enumerate(levels)}
@@ -188,7 +154,7 @@ def ring_tuning(pt, band, temp):
         end = RING_FIRST + k * RING_STAIR
         settled = (e[:-1] >= start + RING_SETTLE) & (e[1:] <= end)
         if settled.sum() < 2:
-            f_levels.append(None)                      # too slow for the level: off the curve
+            f_levels.append(None)                      # too slow, off the curve
             continue
         f_levels.append(float(settled.sum() / period[settled].sum()))
         if k > 0 and f_levels[k - 1] is not None:
@@ -199,9 +165,11 @@ def ring_tuning(pt, band, temp):
 
 
 def measure_ring(pt):
-    """All bands at the trim temperature; at the ends of the range the band that calibration will
-    keep (the slowest at or above 64 MHz at VPRE), with the other bands scaled by its ratio, since a
-    band only scales the stages' load."""
+    """Ring tuning of every band at the trim temperature and of the kept band at the range ends.
+
+    The kept band is the one calibration will choose (the slowest at or above 64 MHz at VPRE). The
+    other bands are scaled by its ratio at the ends, because a band only scales the stages' load."""
+    # all bands at the trim temperature
     levels = ring_levels(pt.vdd)
     at_trim, lags = [], []
     for band in range(4):
@@ -213,6 +181,8 @@ def measure_ring(pt):
     if not fast_enough:
         raise BenchError("no band reaches 64 MHz at VPRE: err_range")
     band = max(fast_enough)
+
+    # kept band at the ends, others scaled
     f_hz = [[None] * len(RING_TEMPS) for _ in range(4)]
     it = RING_TEMPS.index(TRIM_TEMP)
     for b in range(4):
@@ -229,6 +199,7 @@ def measure_ring(pt):
                 continue
             f_hz[b][k] = [None if (x is None or y is None or z is None) else x * y / z
                           for x, y, z in zip(at_trim[b], f, at_trim[band])]
+
     for k, temp in enumerate(RING_TEMPS):
         print(f"ring_b{band}_{temp:g}c_mhz = " + " ".join("nan" if x is None else f"{x / 1e6:.3f}" for x in f_hz[band][k]))
     for b in range(4):
@@ -240,7 +211,7 @@ def measure_ring(pt):
 
 
 def ring_lock(ring, band, f_goal, temp):
-    """V_CNTRL where the measured tuning of a band gives f_goal at a temperature, and |K_vco|."""
+    """V_CNTRL and |K_vco| where the measured tuning of a band gives f_goal."""
     f = np.array([[np.nan if x is None else x for x in c] for c in ring["f_hz"][band]])
     temps = np.asarray(ring["temps"], float)
     col = []
@@ -262,15 +233,10 @@ def ring_lock(ring, band, f_goal, temp):
 
 # ---------------------------------------------------------------- OTA, STANDBY, V-I
 
-def ota_gm(pt, temp):
-    f = pt.run("benches/ota_gm.sp", {}, temp=temp, expect=("gm_us",), tag=f"ota_gm_{temp:g}C")
-    return f["gm_us"] * 1e-6
-
-
 def measure_ota(pt):
-    """benches/ota_gm.sp at the ends and the trim temperature: gain against V_CNTRL, offset and
-    C_F (the cell's, from its integration slope, plus the pass gate). Its G_m comes from an ideal
-    bias, so the loop's G_m is taken from the balance runs instead."""
+    """Gain against V_CNTRL, offset and C_F from benches/ota_gm.sp.
+
+    The bench biases the OTA ideally, so the loop's G_m is taken from the balance runs instead."""
     gain_temps, gains, gm_ideal = [], [], []
     c_f = vos = None
     for temp in RING_TEMPS:
@@ -288,7 +254,7 @@ def measure_ota(pt):
             c_f = f["gm_us"] / f["gm_over_cf_per_us"] * 1e-12 + PASS_GATE_C
             vos = f["vos_mv"] * 1e-3
         print(f"ota_{temp:g}c_gain_db = " + " ".join(f"{v:g}:{g:.1f}" for v, g in sorted(points.items())))
-    # one V_CNTRL grid for every temperature: each curve interpolated onto the union of points
+    # common V_CNTRL grid
     grid = sorted({v for g in gains for v in g})
     gain_db = [list(np.interp(grid, sorted(g), [g[v] for v in sorted(g)])) for g in gains]
     print(f"c_f_pf = {c_f * 1e12:.3f}")
@@ -307,8 +273,7 @@ def measure_standby(pt, vc0):
 
 
 def measure_vi_startup(pt):
-    """Start-up of the V-I converter from EN rising (benches/vi_conv.sp), at the trim temperature
-    and at -40 C, the slowest; the longer is kept."""
+    """V-I converter start-up from EN, the longer of -40 C and the trim temperature."""
     worst = 0.0
     for temp in (-40.0, TRIM_TEMP):
         f = pt.run("benches/vi_conv.sp", {}, temp=temp, expect=("t_start_us", "i_fvc_ua"), tag=f"vi_{temp:g}C")
@@ -334,14 +299,7 @@ def period_averages(t, y, t_fvc):
 
 
 def settle_check(t, vh, vref, sense, iota, f_clk):
-    """Guards of a balance run (review finding D6), on its waveform. Returns the per-period figures,
-    or raises Unsettled with the guard that failed.
-
-    Settled means: SENSE within SENSE_TOL of VREF and moving less than SENSE_STEP_TOL over the last
-    period, V_H moving less than VH_STEP_TOL over the last period, and |I_OTA| within OTA_LINEAR.
-    Where the last steps still
-    decay geometrically (two ratios within RATIO_RANGE and within RATIO_SPREAD of each other), the
-    remaining tail is added to the last period's V_H."""
+    """Guards of a balance run (review finding D6), raising Unsettled with the one that failed."""
     t_fvc = N_DIV / f_clk
     vh_p = period_averages(t, vh, t_fvc)
     if len(vh_p) < 5:
@@ -351,6 +309,8 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
     i_p = period_averages(t, iota, t_fvc)
     vref_p = period_averages(t, vref, t_fvc)
     steps = np.diff(vh_p)
+
+    # guards
     if abs(sense_err) > SENSE_TOL or abs(sense_p[-1] - sense_p[-2]) > SENSE_STEP_TOL:
         raise Unsettled(f"SENSE is {sense_err * 1e3:.2f} mV from VREF and moved "
                         f"{(sense_p[-1] - sense_p[-2]) * 1e3:.3f} mV over the last period: "
@@ -359,7 +319,8 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
         raise Unsettled(f"V_H moved {steps[-1] * 1e3:.3f} mV over the last period")
     if abs(i_p[-1]) > OTA_LINEAR:
         raise Unsettled(f"the OTA's current {i_p[-1] * 1e9:.1f} nA is outside its linear range")
-    # the remaining tail of a geometric settling; none where the steps are down in the noise
+
+    # Add the tail of a geometric settling to the last V_H, but none where the steps are in the noise.
     r1 = steps[-1] / steps[-2] if steps[-2] != 0 else 0.0
     r0 = steps[-2] / steps[-3] if steps[-3] != 0 else 0.0
     geometric = (RATIO_RANGE[0] <= r1 <= RATIO_RANGE[1] and RATIO_RANGE[0] <= r0 <= RATIO_RANGE[1]
@@ -370,7 +331,7 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
 
 
 def held_samples(t, vh, f_clk):
-    """V_H just before each PHS sample (count 13.5 of every period): the value taken a period earlier."""
+    """V_H just before each PHS sample at count 13.5, which holds the previous period's sample."""
     tr = 1 / f_clk
     t_fvc = N_DIV * tr
     n = int(t[-1] / t_fvc)
@@ -378,7 +339,7 @@ def held_samples(t, vh, f_clk):
 
 
 def in_situ_gm(vh_p, i_p):
-    """G_m from the OTA's current against V_H while V_H settles (the V-I converter's own bias)."""
+    """G_m from the OTA current against V_H while V_H settles, with the V-I converter's bias."""
     w = np.abs(i_p) < 100e-9
     w[:2] = False
     if w.sum() < 3 or np.ptp(vh_p[w]) < 2e-3:
@@ -392,13 +353,11 @@ def read_wave(path):
 
 
 def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
-    """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn (the
-    ring's lock voltage at this temperature and supply), read once the guards of settle_check()
-    pass. A run whose V-I converter has not started is rerun from EN rising (and that R_N code
-    starts from EN from then on), as is one whose operating point ngspice can't find; one whose
-    OTA is out of its linear range, or whose clock is more than CLOCK_TOL from the balance it
-    gives, is rerun nearer balance; one still settling is rerun longer; at most BAL_TRIES runs. The OTA's remaining current is corrected with the G_m that the run
-    itself shows while V_H settles, else with gm."""
+    """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn.
+
+    An unsettled run is repeated, up to BAL_TRIES runs in all. A V-I converter that did not start
+    moves the R_N code to a start from EN for good. An OTA outside its linear range or a clock more
+    than CLOCK_TOL off moves the clock nearer balance, and anything else runs longer."""
     periods = BAL_PERIODS
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
@@ -415,19 +374,23 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
             f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd,
                        expect=("vh_v", "vref_v", "iout_na"), tag=tag)
         except SpiceError as err:
-            # an operating point with EN high that ngspice can't find: start this run from EN
-            # rising, where everything starts off (F48)
+            # Start from EN rising where ngspice finds no operating point with EN high, because
+            # everything starts off there (F48).
             if enstart or "op failed" not in str(err):
                 raise
             last = err
             log(f"{tag}: {err}")
             enstart = 1
             continue
+
+        # waveform after the clock starts
         wave = pt.dir / f"{pt.n:02d}_{tag}.dat"
         os.replace(pt.dir / "balance.dat", wave)
         t, vh, vref, sense, iota = read_wave(wave)
         clocked = t >= t_clk
         t, vh, vref, sense, iota = t[clocked] - t_clk, vh[clocked], vref[clocked], sense[clocked], iota[clocked]
+
+        # guards and reruns
         try:
             s = settle_check(t, vh, vref, sense, iota, f_clk)
         except Unsettled as err:
@@ -440,11 +403,13 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
                 enstart = 1
                 pt.en_start.add(rn)
             elif abs(i_p[-1]) > OTA_LINEAR:
-                # move the clock to where V_H would sit at VREF: V_H is linear in the period
+                # Move the clock to where V_H would sit at VREF, as V_H is linear in the period.
                 f_clk = f_clk * vh_p[-1] / vref_p[-1]
             else:
                 periods += BAL_MORE
             continue
+
+        # balance, corrected for the OTA's remaining current
         g = in_situ_gm(s["vh_p"], s["i_p"]) or gm
         if g is None:
             raise BenchError(f"{tag}: V_H settled too little to give G_m, and none was given")
@@ -455,8 +420,9 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
             log(f"{tag}: {last}; rerun at {f_bal / 1e6:.4f} MHz")
             f_clk = f_bal
             continue
-        # a from the held samples' steps, not their distance from the period average: on the
-        # extracted core ct couples onto V_H, so the two differ by a steady offset (F54)
+
+        # Take a from the steps of the held samples, not from their distance to the period average,
+        # because on the extracted core ct couples onto V_H and offsets the two steadily (F54).
         held = held_samples(t, vh, f_clk)
         steps = np.diff(held[1:])
         decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > 0.5e-3]
@@ -468,14 +434,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
 
 
-def cs_for(f_bal, cs, f_goal=F_TARGET):
-    """The C_S code that moves a balance frequency f_bal (at code cs) to f_goal: 1/F is linear in C_S."""
-    c_eff = CS_BASE + cs * CS_STEP
-    return (c_eff * f_bal / f_goal - CS_BASE) / CS_STEP
-
-
 def balance_guess(corner, rn, cs, temp):
-    """A first clock for a balance run from the tt trim and the kit's passive corners."""
+    """First clock of a balance run from the tt trim and the kit's passive corners."""
     k_rppd, k_rhigh, k_cap = PASSIVES[CORNERS[corner]["res"]]
     f_ref = F_TT_TRIM[0] * CORNER_FACTOR.get(corner, 1.0)
     _, rn_ref, cs_ref = F_TT_TRIM
@@ -487,14 +447,15 @@ def balance_guess(corner, rn, cs, temp):
 
 
 def bench_gm(ota, temp):
-    """The OTA bench's G_m (ideal bias) at temp: the stand-in where a balance run's V_H moved too
-    little to show its own."""
+    """OTA bench G_m at temp, the stand-in where a balance run's V_H moved too little to show one."""
     return float(np.interp(temp, ota["gm_ideal_temps"], ota["gm_ideal_s"]))
 
 
 def measure_balance(pt, ring, band, ota):
-    """The balance runs of BALANCE_POINTS: the first alone, whose result scales every later guess,
-    then the rest BLOCK_WORKERS at once, each in a run folder of its own."""
+    """Balance runs of BALANCE_POINTS.
+
+    The first runs alone because its result scales every later guess. The rest run BLOCK_WORKERS at
+    once, each in a separate run folder."""
     def one(k, scale):
         temp, rn, cs = BALANCE_POINTS[k]
         worker = pt if k == 0 else Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"bal_{k}")
@@ -503,10 +464,12 @@ def measure_balance(pt, ring, band, ota):
         f_bal, info = balance(worker, rn, cs, temp, bench_gm(ota, temp), vcn, f_clk=guess)
         return guess, vcn, f_bal, info
 
+    # first alone, then in parallel
     first = one(0, 1.0)
     scale = first[2] / first[0]
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
         rest = list(pool.map(lambda k: one(k, scale), range(1, len(BALANCE_POINTS))))
+
     entries, runs = [], []
     for (temp, rn, cs), (guess, vcn, f_bal, info) in zip(BALANCE_POINTS, [first] + rest):
         entries.append(dict(temp=temp, rn=rn, cs=cs, vdd=pt.vdd, vcntrl=round(vcn, 4), f_bal_hz=f_bal))
@@ -521,7 +484,7 @@ def measure_balance(pt, ring, band, ota):
 # ---------------------------------------------------------------- ONE CORNER
 
 def measure_corner(corner, temp, vdd, run_dir):
-    """The measured data set of one corner point, as model/fit.py takes it."""
+    """Measured data set of one corner point, the input of model/fit.py."""
     pt = Point(corner, temp, vdd, run_dir)
     t0 = time.time()
     band, ring = measure_ring(pt)
@@ -534,8 +497,8 @@ def measure_corner(corner, temp, vdd, run_dir):
     entries, runs = measure_balance(pt, ring, band, ota)
     t_bal = time.time()
 
-    # the OTA's G_m with its own bias, from the settling of each balance run; at a temperature
-    # where no run's V_H moved enough to show it, the OTA bench's G_m with its ideal bias
+    # G_m with the OTA's own bias comes from the balance runs. Where no run at a temperature moved
+    # V_H enough to show it, the bench's G_m with ideal bias stands in.
     gm_by_temp, from_bench = {}, []
     for e, r in zip(entries, runs):
         if r["gm_in_situ"]:
@@ -551,11 +514,15 @@ def measure_corner(corner, temp, vdd, run_dir):
     ota["gm_s"] = [float(np.median(gm_by_temp[T])) for T in gm_temps]
     ota["gm_from_bench_temps"] = from_bench
     ota["isat_a"] = None
+
+    # a and the first sample's kick
     decays = [r["a"] for r in runs if r["a"] is not None]
     if not decays:
         raise BenchError("no balance run settled from a kick large enough to give a")
     a = float(np.median(decays))
     kicks = [r["held_last"] - r["first_sample"] for r in runs]
+
+    # data set and figures
     data = {
         "corner": corner, "vdd": vdd, "temp": temp,
         "ring": ring,
@@ -582,8 +549,10 @@ def measure_corner(corner, temp, vdd, run_dir):
 
 
 def corner_key(corner, vdd):
-    """What one corner's block data depend on: the corner and supply, signoff's header without its
-    temperature (each run sets its own), the cells' netlist, and the decks and scripts that measure."""
+    """Cache key of a corner's block data.
+
+    The comment lines and .temp of the header and netlist are left out, because they name the bench
+    and each run sets its own temperature."""
     h = hashlib.sha256(f"{corner} {vdd}\n".encode())
     for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if os.environ.get(var):
@@ -611,9 +580,10 @@ class Tee(io.TextIOBase):
 
 
 def measure_corner_shared(corner, temp, vdd, run_dir):
-    """measure_corner() once for each corner, supply, sample and netlist: the points of one corner
-    (the loop at three temperatures and the model bench) measure the same blocks, so the first to
-    come measures them and the others, waiting on the lock, read its data and its printed figures."""
+    """measure_corner() once for each corner, supply, sample and netlist.
+
+    The first point to take the lock measures the blocks. The other points of the corner wait on
+    the lock, then read its data and print its figures again."""
     folder = CACHE / corner_key(corner, vdd)
     folder.mkdir(parents=True, exist_ok=True)
     t0 = time.time()

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench of Nowvane: the reset test and the cocotb cases of nowvane_ctrl under Icarus, with the
-loop closed around the sampled model, or the calibration alone at one corner.
-
-    build/venv/bin/python scripts/logic_bench.py bench
-    build/venv/bin/python scripts/logic_bench.py calibrate --params tests/cases/model_tt.json --out codes.json
-
-Figures are printed as `name = value`. A simulation that cannot run, crashes or leaves a result
-unparsed ends the run with a non-zero exit; a case that fails is counted and listed.
-"""
+"""Logic bench of nowvane_ctrl under Icarus, or calibration alone at one corner."""
 import argparse
 import json
 import os
@@ -95,7 +87,7 @@ def corner_params(corner):
 
 
 def last_error(log):
-    """The simulator log's last traceback line, to name the cause of a run that left no result."""
+    """Last error line of a simulator log."""
     lines = [line.strip() for line in Path(log).read_text(errors="replace").splitlines()] if Path(log).exists() else []
     errors = [line for line in lines if re.match(r"^[A-Za-z_.]*(Error|Exception)\b", line)]
     return errors[-1] if errors else "no error line in the log"
@@ -106,7 +98,7 @@ def simulate(sim, build_dir, name, extra_env, testcase=None):
     results_xml = work / f"{name}.xml"
     if results_xml.exists():
         results_xml.unlink()
-    # the runner hands this process's sys.path to the simulator's Python
+    # Put the case modules on sys.path, which the runner hands to the simulator's Python.
     for path in (str(ROOT), str(LOGIC_TESTS)):
         if path not in sys.path:
             sys.path.insert(0, path)
@@ -136,6 +128,7 @@ def xml_verdicts(path):
     return verdicts
 
 
+# ALL CASES
 def bench():
     start = time.time()
     unknown = reset_test()
@@ -170,6 +163,7 @@ def bench():
                 failures.append((f"{name}[{corner}]", entry["reason"]))
             elif verdicts[name] is not None:
                 failures.append((f"{name}[{corner}]", verdicts[name]))
+
             figures = entry["figures"] if entry else {}
             shown = ", ".join(f"{k} {v}" for k, v in figures.items())
             print(f"# {corner} {name}: {'pass' if entry and entry['passed'] else 'FAIL'}"
@@ -182,11 +176,12 @@ def bench():
     print(f"minutes = {(time.time() - start) / 60:.2f}")
 
 
+# CALIBRATION ALONE
 def calibrate(params, out):
     start = time.time()
     if not params.exists():
         raise BenchError(f"no parameter file {params}")
-    # a run directory of its own, since the model bench may calibrate several corners at once
+    # Use a separate run folder, because the model bench may calibrate several corners at once.
     work = RUN_DIR / f"calibrate_{os.getpid()}"
     sim, build_dir = runner(work)
     out = out.resolve()

@@ -8,11 +8,11 @@ from measure.frequency import MeasureError
 from measure.step import period_frequencies
 from blocks import N_DIV, SENSE_TOL, log
 
-# nets of benches/loop_op.sp that are ports of the top level, driven by the loop deck's own sources
+# Ports of the top level are left out of the initial conditions, because the loop deck drives them.
 PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
     | {f"cs{i}" for i in range(7)}
 OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
-START_US = 30  # after EN rises: within one reference cycle (30.5 us) the V-I converter has started (row vi_startup)
+START_US = 30  # us after EN, once the V-I converter has started (row vi_startup, under 30.5 us)
 
 
 class LoopError(RuntimeError):
@@ -20,11 +20,15 @@ class LoopError(RuntimeError):
 
 
 def initial_conditions(pt, rn, cs, vc0):
-    """Operating point of the analog core (benches/loop_op.sp) as initial conditions of the deck; where
-    that point leaves the V-I converter stalled, the core's state after a start from EN rising."""
+    """Initial conditions of the loop deck from the analog core's operating point.
+
+    Where that point leaves the V-I converter stalled, the core's state after a start from EN
+    rising is used instead."""
     codes = pt.codes_file(rn=rn, cs=cs, name="op")
     pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
            tag="loop_op")
+
+    # node voltages
     values = {}
     for line in pt.last_log.splitlines():
         m = OP_LINE.match(line.strip())
@@ -34,10 +38,13 @@ def initial_conditions(pt, rn, cs, vc0):
         raise LoopError(f"the analog core's operating point gave only {len(values)} node voltages")
     if "xvi.sense" not in values or "vref" not in values:
         raise LoopError("the analog core's operating point printed no SENSE or VREF")
+
+    # stalled V-I converter
     if abs(float(values["xvi.sense"]) - float(values["vref"])) > SENSE_TOL:
         log(f"loop_op: SENSE {float(values['xvi.sense']):.3f} V against VREF {float(values['vref']):.3f} V, "
             f"the V-I converter's stalled state; starting the core from EN rising instead (F61)")
         values = started_core(pt, codes, vc0, sorted(values))
+
     lines = ["* initial conditions written by scripts/loop_run.py from benches/loop_op.sp or loop_start.sp"]
     lines += [f".ic v(xdut.{name})={value}" for name, value in values.items()]
     ic = pt.dir / "loop_ic.spice"
@@ -63,18 +70,16 @@ def started_core(pt, codes, vc0, names):
     return {name: f"{found[name]:.6e}" for name in names}
 
 
-# rshunt of the closed loop's deck: 1 pA a volt finds its operating point (F41), but not at tt and ss
-# -40 C with fvc_core's sample gate, where 10 pA a volt does (F58). At ff -40 C the larger current
-# tripled the rejected time steps (F62).
+# RSHUNT
+# The closed loop's rshunt draws 1 pA a volt, enough for its operating point (F41). At tt and ss
+# -40 C the sample gate of fvc_core needs 10 pA a volt (F58). It is not used at ff -40 C, where the
+# larger current tripled the rejected time steps (F62).
 RSHUNT = "1e12"
 RSHUNT_COLD = "1e11"
 
 
 def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
-    """The whole transistor deck: settle from vc0, measure over [t_meas, step], then a C_S step.
-
-    Returns the figures of the settled loop and the step response per FVC period.
-    """
+    """Transistor loop from vc0, measured from t_meas to a C_S step, then through the step."""
     ic = initial_conditions(pt, rn, cs, vc0)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
     cold = pt.temp < 0 and pt.corner != "ff"
@@ -91,7 +96,7 @@ def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
 
 
 def analyse(pt, t_s, t_meas, t_stop):
-    """Figures of the settled loop and the step's response per FVC period, from the deck's waveform."""
+    """Figures of the settled loop and the step response per FVC period."""
     data = pt.dir / "loop.dat"
     if not data.exists():
         raise LoopError("the closed loop wrote no waveform")
@@ -101,6 +106,8 @@ def analyse(pt, t_s, t_meas, t_stop):
         raise LoopError(f"the C_S step came at {t_s * 1e6:.3f} us")
     if t[-1] < t_stop * 0.999:
         raise LoopError(f"the closed loop stopped at {t[-1] * 1e6:.3f} us")
+
+    # settled window
     vth = pt.vdd / 2
     try:
         f_all = frequency(t, clk, vth, t_from=t_meas, t_to=t_s)
@@ -113,14 +120,16 @@ def analyse(pt, t_s, t_meas, t_stop):
         index, t_block, f_block = period_frequencies(e, t_s, N_DIV)
     except MeasureError as err:
         raise LoopError(f"closed loop: {err}")
-    # every CLK_DIV period of the window holds exactly 16 CLK_OUT cycles (failure note F33)
+
+    # 16 CLK_OUT cycles per CLK_DIV period (F33)
     e_div = edges(t, cdiv, vth)
     e_div = e_div[(e_div >= t_meas) & (e_div <= t_s)]
     counts = [int(((e > a) & (e <= b)).sum()) for a, b in zip(e_div[:-1], e_div[1:])]
     if not counts or any(c != N_DIV for c in counts):
         raise LoopError(f"CLK_OUT cycles per CLK_DIV period in the window: {counts}")
     w = (t >= t_meas) & (t <= t_s)
-    # supply power over whole FVC periods of the window
+
+    # supply power over whole FVC periods
     n_per = int((t_s - t_meas) * f_all / N_DIV)
     t_end = t_meas + n_per * N_DIV / f_all
     sel = (t >= t_meas) & (t <= t_end)

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Parameter sets of the loop model, one a corner, for the logic bench (tests/cases/model_CORNER.json).
-
-    python3 scripts/model_cases.py --corner tt [--data build/runs/blocks_tt/blocks.json]
-
-Without --data it first measures the blocks at the corner (scripts/blocks.py). It fits the model,
-writes the parameter set, and prints the model's codes and loop figures as `name = value`.
-"""
+"""Parameter set of the loop model at one corner for the logic bench."""
 import argparse
 import json
 import sys
@@ -23,7 +17,8 @@ from blocks import F_TARGET, TC_TEMPS, TRIM_TEMP  # noqa: E402
 
 
 def calibrate(p):
-    """Calibration's three steps on the model (architecture section 5)."""
+    """Calibration's three steps on the model."""
+    # band
     m = LoopModel(p, temp_c=TRIM_TEMP, keep_trace=False)
     vpre = m.vdd / 2
     fast_enough = [b for b in range(4) if m.f_ring(vpre, b) >= F_TARGET]
@@ -31,6 +26,7 @@ def calibrate(p):
         raise AnalysisError("no band reaches 64 MHz at VPRE")
     band = max(fast_enough)
 
+    # TC trim
     def slope(rn):
         lo, hi = (balance_frequency(p, rn, 64, T) for T in TC_TEMPS)
         return (hi - lo) / ((hi + lo) / 2) / (TC_TEMPS[1] - TC_TEMPS[0])
@@ -39,15 +35,20 @@ def calibrate(p):
     if slopes[0] * slopes[-1] > 0:
         raise AnalysisError("TC slopes at R_N codes 0 and 255 share a sign")
     rn = int(np.argmin(np.abs(slopes)))
+
+    # C_S
     f = np.array([balance_frequency(p, rn, cs, TRIM_TEMP) for cs in range(128)])
     cs = int(np.argmin(np.abs(f - F_TARGET)))
     return band, rn, cs, slopes
 
 
 def figures(p, corner):
+    # codes
     band, rn, cs, slopes = calibrate(p)
     out = dict(band=band, rn=rn, cs=cs, tc_slope_rn0_ppm=slopes[0] * 1e6, tc_slope_rn255_ppm=slopes[-1] * 1e6,
                tc_slope_trim_ppm=slopes[rn] * 1e6)
+
+    # small signal at three temperatures
     for temp in (-40.0, TRIM_TEMP, 125.0):
         d = dynamics(p, band, rn, cs, temp)
         key = f"{temp:g}c".replace("-", "m")
@@ -56,11 +57,15 @@ def figures(p, corner):
                     f"bw_{key}_khz": d["bw_hz"] / 1e3, f"pm_{key}_deg": d["pm_deg"]})
         if not d["stable"]:
             raise AnalysisError(f"the sampled loop is unstable at {temp:g} C")
+
+    # C_S step of 8 codes
     t, f, f0 = step_response(p, band, rn, cs, TRIM_TEMP, step=8, span_s=20e-6)
     final = f[-1]
     out["step8_df_pct"] = (final / f0 - 1) * 100
     out["step8_settle_us"] = settling_time(t, f, final, tol=0.1 * abs(final - f0) / final) * 1e6
     out["step8_overshoot_pct"] = float(np.max((f - final) / (f0 - final) * -100)) if final != f0 else 0.0
+
+    # temperature ramp
     drift, lag = ramp_drift_pct(p, band, rn, cs)
     out["ramp_drift_pct"] = drift
     out["ramp_lag_pct"] = lag

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Run one plain ngspice bench deck of Nowvane and return the figures it prints.
-
-A bench deck in benches/ holds only its title line, its stimulus and its measures: the kit's
-models, the corner and the cells come from outside, so the same deck serves while designing and
-under the sign-off. Under `signoff` the header and the netlist are the ones that the sign-off
-supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); standalone, this script writes an equivalent header
-for the corner asked for and concatenates the leaf cells of spice/.
-
-Figures are the lines a deck prints as `name = number`. A deck that fails (ngspice error, a
-measure that failed, a missing figure) raises SpiceError: a check that can't run never passes.
-
-    python3 scripts/spice_run.py benches/ring_tune.sp --corner tt [--temp 27] [--vdd 1.2]
-                                 [--dir RUN_FOLDER] [-D name=value ...]
-"""
+"""Run one bench deck standalone or under the sign-off and print its figures."""
 import argparse
 import os
 import re
@@ -25,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
-# The three corners of the locked limits: process, supply, temperature and passives move together.
+# CORNERS
+# Process, supply, temperature and passives move together in the three corners of the locked limits.
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
     "ss": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
@@ -33,6 +21,7 @@ CORNERS = {
 }
 LEAF_CELLS = ["vref_div", "vi_conv", "fvc_core", "fvc_phases", "ota", "ring", "div16", "outbuf"]
 
+# FIGURES AND FAILURES
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
 FAILED = re.compile(r"(measure.*failed|failed.*measure|Error|error:|singular matrix|"
                     r"timestep too small|doAnalyses: TRAN:  Timestep too small|"
@@ -40,11 +29,11 @@ FAILED = re.compile(r"(measure.*failed|failed.*measure|Error|error:|singular mat
 
 
 class SpiceError(RuntimeError):
-    """A simulation, a measure or a file failed; the caller must fail its run."""
+    """A failed simulation, measure or file, which must fail the caller's run."""
 
 
 def corner_header(corner, temp=None, vdd=None):
-    """The header that `signoff` would give this corner: model libraries, .temp and vdd."""
+    """Header that the sign-off would give this corner."""
     c = CORNERS[corner]
     t = c["temp"] if temp is None else temp
     v = c["vdd"] if vdd is None else vdd
@@ -64,7 +53,7 @@ def corner_header(corner, temp=None, vdd=None):
 
 
 def leaf_netlist():
-    """All leaf cells of spice/, as signoff's netlist would hold them."""
+    """Leaf cells of spice/ as the sign-off's netlist holds them."""
     parts = ["* Nowvane leaf cells, concatenated by scripts/spice_run.py"]
     for cell in LEAF_CELLS:
         f = ROOT / "spice" / f"{cell}.spice"
@@ -83,21 +72,20 @@ def prepare_dir(run_dir):
 
 
 def compose(deck_text, header_path, netlist_path, extra_includes=(), params=None):
-    """Title line of the deck, then header, cells, the top levels it needs, then the deck's body.
-
-    Parameters become .param lines, and @name@ in the deck's text is replaced by the value.
-    """
+    """Deck with the header, cells and top levels included after its title line."""
     lines = deck_text.splitlines()
     title, body = lines[0], lines[1:]
     out = [title, f".include {header_path}", f".include {netlist_path}"]
     for inc in extra_includes:
         out.append(f".include {inc}")
     out.extend(body)
-    # parameters go last, before .end, so that they override the deck's own defaults
+
+    # Put the parameters last, before .end, so that they override the deck's defaults.
     end = next((i for i in range(len(out) - 1, 0, -1) if out[i].strip().lower() == ".end"), len(out))
     out[end:end] = [f".param {k}={v}" for k, v in (params or {}).items()]
     text = "\n".join(out) + "\n"
-    # inside .control, where {} expressions don't reach, @name@ stands for a parameter's value
+
+    # Substitute @name@ as well, because {} expressions do not reach inside .control.
     for k, v in (params or {}).items():
         text = text.replace(f"@{k}@", str(v))
     left = re.findall(r"@[A-Za-z_][A-Za-z0-9_]*@", text)
@@ -117,11 +105,7 @@ def parse_figures(log_text):
 
 def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expect=(),
              extra_includes=(), timeout_s=None, name=None, header_text=None):
-    """Run one bench deck; return (figures, log text). Raises SpiceError on any failure.
-
-    Under the sign-off (SIGNOFF_HEADER set), the header and netlist are signoff's own; the
-    temperature or supply can still be moved by `temp`/`vdd`, which follow the header's lines.
-    """
+    """Run one bench deck and return its figures and log, raising SpiceError on any failure."""
     run_dir = prepare_dir(run_dir)
     deck = Path(deck)
     if not deck.is_absolute():
@@ -129,11 +113,14 @@ def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expec
     if not deck.exists():
         raise SpiceError(f"bench deck {deck} is missing")
     name = name or deck.stem
+
+    # header and netlist
     if header_text is not None:
         header_text = header_text.replace("$PDK_ROOT", PDK_ROOT)
         netlist_path = run_dir / "cells.spice"
         netlist_path.write_text(leaf_netlist())
     elif os.environ.get("SIGNOFF_HEADER"):
+        # the sign-off's own, with temp and vdd still movable
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist_path = os.environ["SIGNOFF_NETLIST"]
         if temp is not None:
@@ -144,6 +131,8 @@ def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expec
         header_text = corner_header(corner, temp, vdd)
         netlist_path = run_dir / "cells.spice"
         netlist_path.write_text(leaf_netlist())
+
+    # compose and run
     header_path = run_dir / f"{name}.header.spice"
     header_path.write_text(header_text)
     includes = [str((ROOT / i) if not Path(i).is_absolute() else i) for i in extra_includes]
@@ -160,9 +149,12 @@ def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expec
     (run_dir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {run_dir / (name + '.log')}")
+
+    # failures and figures
     bad = [l for l in log.splitlines() if FAILED.search(l)
            and "warning" not in l.lower() and "redefinition" not in l.lower()]
-    # a deck's own `stop when` pauses the run with this message; it then resumes
+    # A `stop when` in the deck pauses the run with this message and resumes, so each stop excuses
+    # one interruption.
     stops = log.count("condition met: stop")
     if stops:
         interrupted = [l for l in bad if l.strip() == "tran simulation interrupted"]

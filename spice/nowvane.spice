@@ -1,7 +1,3 @@
-* Nowvane top level: the frequency-locked loop, instances of the eight leaf cells only.
-* Ports (architecture section 3): supplies, the sequencer's enables, the band, R_N and C_S codes,
-* the 64 MHz output and the divided clock for the logic's counter (CLK_DIV = D16, 4 MHz).
-* The logic (rtl/) drives EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT and the codes; VPRE is VREF.
 .subckt nowvane VDD VSS EN_VI EN_AMP PRESET HOLD EN_RING EN_OUT BAND0 BAND1
 + RNC0 RNC1 RNC2 RNC3 RNC4 RNC5 RNC6 RNC7 RNC8 RNC9 RNC10 RNC11 RNC12 RNC13 RNC14 RNC15
 + RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15
@@ -15,8 +11,8 @@ Xota VDD VSS EN_AMP IOTA VREF VH VREF PRESET HOLD VCNTRL ota
 Xring VDD VSS EN_RING VCNTRL BAND0 BAND1 RO ring
 Xdiv VDD VSS RO D2 D4 D8 CLK_DIV div16
 Xbuf VDD VSS EN_OUT RO CLK_OUT outbuf
-* Estimated wire capacitance of the top-level nets (undrawn; from a floor plan of about
-* 150 um x 150 um with 0.2 fF/um of Metal2 over substrate):
+
+* estimated wiring (undrawn): a 150 um square floor plan, 0.2 fF/um of Metal2 over substrate
 Cw_vref VREF VSS 10f   $ VREF runs to vi_conv, fvc_core and the OTA (twice): about 50 um
 Cw_vh VH VSS 4f        $ VH from fvc_core to the OTA input: about 20 um, shielded
 Cw_vcntrl VCNTRL VSS 6f $ VCNTRL from the OTA to the pass PMOS: about 30 um

@@ -82,7 +82,7 @@ def test_bench_gm_interpolates_the_ota_bench():
 
 
 def test_in_situ_gm_needs_v_h_to_move():
-    # the fault case: V_H moved 1.8 mV after the first two periods, too little for a slope
+    # V_H moved only 1.8 mV after the first two periods
     vh = np.array([0.59871, 0.59352, 0.57378, 0.57255, 0.57217, 0.57205, 0.57201, 0.57199, 0.57201])
     i = np.array([0.61, 1.44, 18.89, 25.12, 26.89, 27.38, 27.52, 27.57, 27.57]) * 1e-9
     assert blocks.in_situ_gm(vh, i) is None

@@ -1,4 +1,3 @@
-"""Known-answer tests of measure/: signals synthesised here from tests/cases/measure_cases.json."""
 import json
 from pathlib import Path
 
@@ -48,16 +47,16 @@ def test_box_tc(c):
     x = 1 + c["tc1"] * (temps - 27) + c["tc2"] * ((temps - tv) ** 2 - (27 - tv) ** 2)
     got = box_tc_ppm(temps, x)
     if c.get("expect") == "analytic":
-        # (max - min) of the parabola over -40..125, over its value at 27 C and the 165 C span
+        # spread of the parabola over its value at 27 C and the 165 C span
         want = (x.max() - x.min()) / x[np.isclose(temps, 27)][0] / 165 * 1e6
-        assert 18 < got < 24  # the architecture's rppd/rhigh pair: about 21 ppm/C
+        assert 18 < got < 24  # rppd/rhigh pair, about 21 ppm/C
     else:
         want = c["expect_ppm"]
     assert abs(got - want) < c["abs_tol"] * max(1.0, abs(want))
 
 
 def clock_edges(f, cycles, tones):
-    """Rising-edge times of a clock with sinusoidal phase modulation: tones = [(f_m, dBc)]."""
+    """Rising-edge times of a clock phase-modulated by tones of (f_m, dBc)."""
     n = np.arange(cycles)
     t = n / f
     phi = np.zeros_like(t)
@@ -77,7 +76,7 @@ def test_spur(c):
 
 
 def test_spur_from_waveform_edges():
-    """The whole chain: a sampled PM clock, edges by interpolation, then the sideband."""
+    """Sampled PM clock through edge interpolation to the sideband."""
     f, fm, dbc = 64e6, 4e6, -40.0
     beta = 2 * 10 ** (dbc / 20)
     t = np.arange(0, 16e-6, 1 / (f * 64))

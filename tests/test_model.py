@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 
 def linear_params(gm=3e-6, kvco=220e6, a=0.41):
-    """The tt set with a linear ring, a linear OTA of unlimited gain, and the equations' own timing."""
+    """The tt set with a linear ring, a linear OTA of unlimited gain and the equations' timing."""
     p = default_params()
     p["ring"]["vcntrl"] = [0.3, 0.9]
     p["ring"]["f_hz"] = [[[64e6 + kvco * (0.63 - v) for v in (0.3, 0.9)] for _ in p["ring"]["temps"]]
@@ -33,7 +33,7 @@ def linear_params(gm=3e-6, kvco=220e6, a=0.41):
 
 
 def start_run(m, band=1, rn=152, cs=54, t=0.0):
-    """The sequencer's off -> run steps, 10 us apart."""
+    """The sequencer's steps from off to run, 10 us apart."""
     m.set_inputs(en_vi=1, band=band, rn=rn, cs=cs)
     m.advance_to(t + 10e-6)
     m.set_inputs(en_amp=1, preset=1)
@@ -63,7 +63,7 @@ def test_step_matches_closed_form_of_linear_loop():
     _, (s,) = signal.dstep(system, n=n)
     expected = f0 + (f_bal1 - f_bal0) * s[:, 0]
     assert np.max(np.abs(f - expected)) < 0.02 * abs(f_bal1 - f_bal0)
-    # a response twice as fast would be far outside
+    # twice as fast, far outside
     _, (s2,) = signal.dstep(signal.dlti([2 * ki * (1 - a)], [1, -(1 + a), a + 2 * ki * (1 - a)], dt=1), n=n)
     assert np.max(np.abs(f - (f0 + (f_bal1 - f_bal0) * s2[:, 0]))) > 0.1 * abs(f_bal1 - f_bal0)
 
@@ -95,7 +95,7 @@ def test_gm_doubled_moves_bandwidth():
 
 
 def test_bandwidth_of_architecture_figures():
-    # K_I 0.19 with a = 1/3 and the equations' timing: 206 kHz, 69 degrees
+    # K_I 0.19 and a = 1/3 give 206 kHz and 69 degrees
     gm = 0.19 / ((16 / 64e6) / default_params()["c_f"] * 220e6 * 0.6 / 64e6)
     p = linear_params(gm=gm, a=1 / 3)
     d = dynamics(p, 1, 0, 0, 27.0)
@@ -159,7 +159,7 @@ def test_vi_startup_delays_the_loop():
     m.set_inputs(en_vi=1, en_amp=1, en_ring=1, band=1, rn=152, cs=54)
     m.vcntrl_v = 0.631
     m.advance_to(0.5 * p["vi_startup_s"])
-    # no I_FVC and no OTA bias yet: V_CNTRL has not moved
+    # no I_FVC or OTA bias yet
     assert m.vcntrl_v == pytest.approx(0.631)
 
 
@@ -189,7 +189,7 @@ def test_fit_reproduces_balance_runs():
 
 
 def test_fit_follows_curvature_in_beta():
-    # a law with 0.4% of curvature at mid code, seen only at 27 C: the fit must carry it to 0 and 85 C
+    # The fit must carry a curvature of 0.4% at mid code, seen only at 27 C, to 0 and 85 C.
     def f_true(rn, cs, temp):
         beta = rn / 256
         r0 = 6.7e-11 * (1 + 190e-6 * (temp - 27))

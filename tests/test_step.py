@@ -1,4 +1,3 @@
-"""Known answers of measure/step.py: per-period frequency and the difference of two step responses."""
 import numpy as np
 import pytest
 
@@ -53,7 +52,7 @@ def test_step_error_known_share_and_sign():
     measured[index == 3] -= 0.5e6                  # a quarter of a 2 MHz step
     assert step_error_pct(index, measured, model, -2e6, 4) == pytest.approx(25.0)
     assert step_error_pct(index, model, measured, -2e6, 4) == pytest.approx(25.0)
-    # an offset before the step is no error: each response is taken from its own level
+    # offset before the step, no error
     assert step_error_pct(index, model + 1e6, model, -2e6, 4) == pytest.approx(0.0, abs=1e-9)
 
 
