@@ -1,10 +1,3 @@
-# Nowvane-Clock: the two commands of the README, and the design's own targets.
-#   make loop   - set up, then run the typical closed loop on transistors and print its figures
-#   make test   - set up, then run what CI runs: the known-answer tests, the layout and `signoff run`, whole
-#   make logic  - set up, then the logic's reset test and its cocotb cases against the model
-#   make synth  - Yosys synthesis of nowvane_ctrl (read_slang), with its cell count
-#   make flow   - nowvane_ctrl through the stock OpenROAD flow to GDS, then its slack and route violations
-#   make layout - fvc_core's GDS from layout/fvc_core.py and its plot in doc/plots
 BASE_PY ?= /usr/bin/python3
 PY      := build/venv/bin/python
 CONFIG  := signoff/nowvane.toml
@@ -47,10 +40,12 @@ signoff: setup layout
 
 test: kat signoff
 
-# doc/plots/: the ring's tuning curves (ring bench at tt), and the lock transient of the last `make loop`
+# doc/plots/: the ring's tuning curves (ring bench at tt), the lock transient of the last `make loop`,
+# and the phase noise by source of the last `signoff sim signoff/nowvane.toml model --corner tt`
 plots: setup
 	$(PY) scripts/plots.py tuning
 	$(PY) scripts/plots.py lock
+	$(PY) scripts/plots.py phase
 
 # tests/cases/model_*.json: block measurements at each corner, fitted by the loop model (6 to 10 minutes a corner)
 cases: setup layout

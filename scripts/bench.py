@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Command of the sign-off's benches model, loop and stop.
-
-    build/venv/bin/python scripts/bench.py model --corner tt
-    build/venv/bin/python scripts/bench.py loop --corner tt [--temp 27] [--band-step -1|1] [--vdd 1.14]
-    build/venv/bin/python scripts/bench.py stop --corner tt
-"""
 import argparse
 import json
 import os
@@ -20,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
 from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner_shared  # noqa: E402
@@ -124,6 +119,11 @@ def bench_model(pt, args):
     print(f"bw_khz = {dyn['bw_hz'] / 1e3:.2f}")
     print(f"pm_deg = {dyn['pm_deg']:.2f}")
     print(f"t_enable_us = {codes['t_enable_us']:.2f}")
+
+    # period jitter at this corner's lock, an estimate (impulse sensitivity and .noise)
+    lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
+    jitter.estimate(pt, codes["band"], lock["vcntrl_v"], dyn["bw_hz"], F_TARGET)
+
     drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"])
     print(f"ramp_drift_pct = {drift:.4f}")
     print(f"ramp_lag_pct = {lag:.4f}")
@@ -249,7 +249,7 @@ def d1_table(out):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop and stop, and finding D1's loops.")
     ap.add_argument("bench", choices=["model", "loop", "stop", "d1"])
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--temp", type=float)

@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, made from simulations (each PNG's caption names its run).
-
-    python3 scripts/plots.py tuning      ring tuning curves per band at tt (runs benches/ring_tune.sp)
-    python3 scripts/plots.py lock DIR    lock transient from a closed-loop run folder (DIR/loop.dat,
-                                         written by `make loop`)
-
-Output: doc/plots/ring_tuning.png, doc/plots/lock_transient.png.
-"""
+"""usage: plots.py tuning [CORNER ...] | plots.py lock [RUN_FOLDER] | plots.py phase [RUN_FOLDER]"""
 import datetime
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import edges  # noqa: E402
+from measure.jitter import phase_noise_dbc  # noqa: E402
 from spice_run import SpiceError, run_deck  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
@@ -48,9 +43,12 @@ def tuning(corners=("tt",)):
                                        name=f"tune_{corner}_b{band}")
                     fs.append(figs["f_mhz"])
                 except SpiceError:
-                    # below ~19 MHz the bench's 20 cycles don't fit in its window: off the curve
+                    # Leave the point off below about 19 MHz, where the bench's 20 cycles do not
+                    # fit its window.
                     fs.append(np.nan)
             ax.plot(vcs, fs, marker=".", label=f"{corner} band {band}")
+
+    # axes and caption
     ax.axhline(64, color="k", lw=0.8, ls="--")
     ax.axvspan(0.3, 0.9, color="0.9", zorder=0)
     ax.set_xlabel("V_CNTRL (V)")
@@ -74,10 +72,11 @@ def lock(run_dir):
     t, clk, vcn = d[:, 0], d[:, 1], d[:, 3]
     vdd = clk.max()
     e = edges(t, clk, vdd / 2)
-    # frequency averaged over each FVC period (16 cycles), as the loop sees it
+    # 16-cycle mean, as the loop sees it
     e16 = e[::16]
     f = 16 / np.diff(e16)
     tm = (e16[1:] + e16[:-1]) / 2
+
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(tm * 1e6, f / 1e6, ".-", ms=3)
     a1.axhspan(64 * 0.995, 64 * 1.005, color="0.9", zorder=0)
@@ -96,10 +95,42 @@ def lock(run_dir):
     fig.savefig(OUT / "lock_transient.png")
 
 
+# the run folder of `signoff sim signoff/nowvane.toml model --corner tt`
+LAST_MODEL = ROOT / "build" / "signoff" / "nowvane.sim.model" / "spec" / "model" / "tt"
+
+
+def phase(run_dir):
+    d = json.loads((Path(run_dir) / "jitter.json").read_text())
+    f = np.array(d["freq_hz"])
+    f0, bw = d["f_target_hz"], d["bandwidth_hz"]
+    show = (f >= 1e3) & (f <= 1e9)
+
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, density in d["groups"].items():
+        ax.semilogx(f[show], phase_noise_dbc(f, np.array(density), f0)[show], lw=1, label=name)
+    total = np.array(d["total"])
+    ax.semilogx(f[show], phase_noise_dbc(f, total, f0)[show], "k--", lw=1, label="ring alone, all sources")
+    ax.semilogx(f[show], phase_noise_dbc(f, total, f0, bw)[show], "k", lw=1.6,
+                label=f"in the loop ({bw / 1e3:.0f} kHz)")
+    ax.set_xlabel("offset from 64 MHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"Phase noise by source, estimate: ISF times .noise at {d['corner']}, {d['temp']:g} C, "
+                 f"{d['vdd']:g} V\nperiod jitter {d['jitter_s'] * 1e12:.1f} ps rms in the loop", fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, f"scripts/jitter.py via the model bench, {Path(run_dir).name}, {datetime.date.today()}, "
+             f"commit {commit()}; band {d['band']}, V_CNTRL {d['vcntrl_v']:.3f} V", fontsize=6)
+    fig.tight_layout()
+    OUT.mkdir(parents=True, exist_ok=True)
+    fig.savefig(OUT / "phase_noise.png")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "lock"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "lock", "phase"):
         sys.exit(__doc__)
     if sys.argv[1] == "tuning":
         tuning(tuple(sys.argv[2:]) or ("tt",))
-    else:
+    elif sys.argv[1] == "lock":
         lock(sys.argv[2] if len(sys.argv) > 2 else LAST_LOOP)
+    else:
+        phase(sys.argv[2] if len(sys.argv) > 2 else LAST_MODEL)

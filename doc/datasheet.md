@@ -114,11 +114,29 @@ the table above.
 | OTA | 0.3 | |
 | Sum | 123.9 | |
 
+## Jitter and phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and
+phase noise here are estimates. The model bench builds them at each corner from two simulations of
+the ring at the calibrated band and the model's lock voltage:
+
+- The impulse sensitivity function (ISF) of each ring node and of VRING comes from 30 charge kicks of
+  1 fC in one transient at 200 steps a cycle. Each kick's time shift is read against a run without
+  kicks over every node's crossings a few cycles later.
+- `.noise` at 20 bias points of one cycle holds the five ring nodes and VRING at their voltages there.
+  Each holder's current is the noise that the devices inject into that node, and the output weights
+  it by the node's ISF, so it is the timing rate dx/dt. The cycle's average of its density gives the
+  phase noise, and each device's share gives the breakdown by source.
+
+Period jitter is the integral of that density times sin²(πfT)/(πf)², with the loop's first-order
+high-pass at its fitted bandwidth. Averaging over the cycle counts flicker with the ISF's rms value in
+place of its mean, which overstates the upconverted flicker. The loop's own blocks (FVC, OTA, V-I
+converter and V_REF) act below the loop's bandwidth and are left out, as are the level restore and
+the output buffer, which add edge noise after the ring.
+
 ## Plots
 
 - doc/plots/ring_tuning.png: the ring's tuning curves per band at tt.
 - doc/plots/lock_transient.png: V_CNTRL and the frequency of the closed loop at tt.
+- doc/plots/phase_noise.png: the phase noise by source at tt, 27 °C, an estimate as above.
 - doc/plots/fvc_core_layout.png: the drawn FVC core.
-
-The phase noise by source is not given yet, because the impulse-sensitivity estimate of the jitter is
-not built (it stands on the pending list).
