@@ -40,11 +40,11 @@ module calibration (
   localparam int TARGET_16   = 1953;
   localparam int TARGET_32   = 3906;
   localparam int BAND_RANGE  = 586;    // 30% of the 16-cycle count
-  localparam int FINAL_RANGE = 18;     // 1,953 +- 9 over 32 cycles
+  localparam int FINAL_RANGE = 18;     // 1,953 +- 9 scaled to 32 cycles
   localparam int SETTLE_CYCLES = 3;
 
   // TC TRIM CODES
-  // eight R_N codes spread evenly over 0 to 255, measured 0 and 255 first
+  // eight R_N codes, 0 and 255 measured first
   function automatic logic [7:0] tc_code(input logic [2:0] index);
     case (index)
       3'd0:    tc_code = 8'd0;
@@ -78,7 +78,7 @@ module calibration (
   logic [1:0]         saved_band;
   logic [7:0]         saved_rn;
   logic [6:0]         saved_cs;
-  logic               tc_ready;
+  logic               tc_ready;        // counts of a whole command 2 that no command 3 has used
   logic               band_near;       // a band so far within 30% of the target
   logic signed [18:0] tc_value [0:7];  // counts at the first temperature, then slopes
   logic [2:0]         segment;
@@ -156,11 +156,14 @@ module calibration (
 
       if (abort && state != IDLE) begin
         // RESTORE ON ABORT
-        state  <= IDLE;
-        preset <= 1'b0;
-        band   <= saved_band;
-        rn     <= saved_rn;
-        cs     <= saved_cs;
+        // The toggle sends the restored codes back to BAND, RN and CS, which may hold host
+        // writes that the command dropped.
+        state         <= IDLE;
+        preset        <= 1'b0;
+        band          <= saved_band;
+        rn            <= saved_rn;
+        cs            <= saved_cs;
+        result_toggle <= ~result_toggle;
       end else begin
         case (state)
           IDLE: begin
@@ -183,7 +186,7 @@ module calibration (
           end
 
           // FIRST TRIAL
-          // codes move one reference cycle after EN_OUT has fallen
+          // Codes move one reference cycle after EN_OUT has fallen.
           PREPARE: begin
             state <= SETTLE;
             timer <= 2'(SETTLE_CYCLES - 1);
@@ -192,7 +195,10 @@ module calibration (
                 preset <= 1'b1;
                 band   <= 2'd3;
               end
-              CMD_TC_FIRST: rn <= tc_code(3'd0);
+              CMD_TC_FIRST: begin
+                rn       <= tc_code(3'd0);
+                tc_ready <= 1'b0;
+              end
               CMD_TC_SECOND: begin
                 if (tc_ready) begin
                   rn <= tc_code(3'd0);
@@ -229,8 +235,8 @@ module calibration (
 
               case (command_q)
                 // BAND: the slowest band that reaches the target at VPRE
-                // err_range only when no band measured came within 30%, because the faster
-                // bands not measured would be further off still
+                // err_range is set only when no band measured came within 30%, because the
+                // faster bands not measured would be further off still.
                 CMD_BAND: begin
                   if (win_count >= 18'(TARGET_16) || band == 2'd0) begin
                     err_range <= !band_near && distance(win_count, 18'(TARGET_16)) > 18'(BAND_RANGE);
@@ -255,10 +261,12 @@ module calibration (
                 end
 
                 // TC SECOND TEMPERATURE
+                // The slopes overwrite the counts, so another command 3 needs a new command 2.
                 CMD_TC_SECOND: begin
                   tc_value[index] <= slope;
+                  tc_ready        <= 1'b0;
                   if (step == 3'd1 && ((slope[18] == tc_value[0][18]) && (slope != 0) == (tc_value[0] != 0))) begin
-                    // slopes of one sign at codes 0 and 255, beyond the trim's reach
+                    // Slopes of one sign at codes 0 and 255 are beyond the trim's reach.
                     err_range <= 1'b1;
                     rn        <= saved_rn;
                     state     <= FINISH;

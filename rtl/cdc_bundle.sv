@@ -20,7 +20,7 @@ module cdc_bundle #(
   logic             ack_src;
 
   // SOURCE
-  // held changes only while no transfer is open, so the destination samples a stable bundle
+  // held is loaded only while no transfer is open, so the destination samples a stable bundle.
   sync2 ack_sync (.clk(src_clk), .rst_n(src_rst_n), .d(ack), .q(ack_src));
 
   always_ff @(posedge src_clk or negedge src_rst_n) begin
@@ -34,8 +34,8 @@ module cdc_bundle #(
   end
 
   // DESTINATION
-  // ack returns from the flop that takes the bundle, never from the synchroniser, because the
-  // source may load a new bundle as soon as it sees ack
+  // ack comes from the flop that loads dst_data, not from the synchroniser, because the
+  // source may load a new bundle as soon as it sees ack.
   sync2 request_sync (.clk(dst_clk), .rst_n(dst_rst_n), .d(request), .q(request_dst));
 
   assign dst_update = request_dst ^ ack;

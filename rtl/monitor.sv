@@ -42,7 +42,8 @@ module monitor (
     endcase
   end
 
-  // count is stable here: the counter loads it before it toggles div_done
+  // div_count is stable once result is seen, because the counter loads it before it toggles
+  // div_done.
   assign result = (state == WAIT) && (done_ref != done_seen);
   assign idle   = (state == IDLE);
   assign error  = (count >= 18'(TARGET)) ? count - 18'(TARGET) : 18'(TARGET) - count;
@@ -125,7 +126,7 @@ module monitor (
       settled      <= (error <= 18'(SETTLED));
       out_of_range <= (error > 18'(RANGE));
     end else if (lost) begin
-      // no count at all is as far out of range as it gets
+      // A window with no count at all is flagged as out of range.
       settled      <= 1'b0;
       out_of_range <= 1'b1;
     end

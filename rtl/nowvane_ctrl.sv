@@ -38,8 +38,8 @@ module nowvane_ctrl (
   reset_sync bus_reset (.clk(clk_bus), .rst_n(rst_n), .rst_n_sync(rst_bus_n));
   reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(rst_ref_n));
 
-  // the CLK_DIV domain is held in reset while the ring is stopped, so a window cut by a stop
-  // leaves nothing behind
+  // The CLK_DIV domain is held in reset while the ring is stopped, so a window cut short by a
+  // stop leaves nothing behind.
   assign rst_div_n = rst_n & en_ring;
 
   // REGISTER PORT (clk_bus)
@@ -104,8 +104,8 @@ module nowvane_ctrl (
   );
 
   // CALIBRATION (clk_ref)
-  // any change of the codes or of their write toggle in a new bundle is a host write, so writes
-  // that cross together are not lost to the toggle's parity
+  // Any change of the codes or of their write toggle in a new bundle is taken as a host write.
+  // Two writes that cross in one bundle leave the toggle as it was and would otherwise be lost.
   logic        host_load;
   logic        cal_win_start;
   logic [1:0]  cal_win_length;

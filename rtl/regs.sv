@@ -56,7 +56,7 @@ module regs (
   assign write_cs    = we && addr == ADDR_CS;
   assign load_result = (result_toggle != result_seen);
 
-  // a command stays busy from its write until the clk_ref domain has taken it
+  // A command reads as busy from its write until the clk_ref domain has taken it.
   assign busy = ref_busy || (command_toggle != command_seen);
 
   // WRITES
@@ -86,7 +86,7 @@ module regs (
       end
 
       // CODES
-      // a calibration result overwrites a code unless the host writes it in the same cycle
+      // A host write in the same cycle wins over a calibration result.
       if (write_band)       band <= wdata[1:0];
       else if (load_result) band <= cal_band;
       if (write_rn)         rn <= wdata[7:0];

@@ -52,6 +52,7 @@ module sequencer (
   logic [3:0]  next;
   logic        run_mode;
   logic        standby_mode;
+  logic        off_mode;
   logic        wake_check;
   logic        wake_check_next;
   logic        restart;
@@ -64,6 +65,7 @@ module sequencer (
 
   assign run_mode     = (mode == 2'd2);
   assign standby_mode = (mode == 2'd1);
+  assign off_mode     = !(run_mode || standby_mode);
 
   assign wake_error = (mon_count >= 18'(TARGET)) ? mon_count - 18'(TARGET) : 18'(TARGET) - mon_count;
   assign wake_far   = mon_lost || (mon_done && wake_error > 18'(WAKE_RANGE));
@@ -80,15 +82,18 @@ module sequencer (
         if (run_mode) next = UP_VI;
       end
 
-      UP_VI:   next = UP_AMP;
-      UP_AMP:  next = UP_RING;
-      UP_RING: next = RUN;
+      // EN_OUT rises only if the mode is still run at the end of a start or a wake. Off stops the
+      // sequence before EN_RING at once, while standby lets it reach EN_RING and leaves through
+      // STOP_OUT, so that the part ends in standby as it does from run.
+      UP_VI:   next = off_mode ? OFF : UP_AMP;
+      UP_AMP:  next = off_mode ? OFF : UP_RING;
+      UP_RING: next = run_mode ? RUN : STOP_OUT;
 
       RUN: begin
         if (!run_mode) begin
           next = STOP_OUT;
         end else if (wake_check && wake_far) begin
-          // a wake that finds the ring dead or far off starts again through PRESET
+          // A wake that finds the ring dead or far off starts again through PRESET.
           next         = STOP_OUT;
           restart_next = 1'b1;
         end else if (wake_check && mon_done) begin
@@ -100,9 +105,9 @@ module sequencer (
       end
 
       STOP_OUT: begin
-        if (restart || !(run_mode || standby_mode)) next = OFF;
-        else if (standby_mode)                      next = DOWN_HOLD;
-        else                                        next = RUN;
+        if (restart || off_mode) next = OFF;
+        else if (standby_mode)   next = DOWN_HOLD;
+        else                     next = RUN;
       end
 
       DOWN_HOLD: next = STANDBY;
@@ -112,12 +117,16 @@ module sequencer (
         else if (!standby_mode) next = OFF;
       end
 
-      WAKE_VI:  next = WAKE_AMP;
-      WAKE_AMP: next = WAKE_RING;
+      WAKE_VI:  next = off_mode ? OFF : WAKE_AMP;
+      WAKE_AMP: next = off_mode ? OFF : WAKE_RING;
 
       WAKE_RING: begin
-        next            = RUN;
-        wake_check_next = 1'b1;
+        if (run_mode) begin
+          next            = RUN;
+          wake_check_next = 1'b1;
+        end else begin
+          next = STOP_OUT;
+        end
       end
 
       CAL: begin
@@ -193,7 +202,7 @@ module sequencer (
   end
 
   // COMMANDS
-  // a command waits here until the sequencer is in run
+  // A command stays pending until the sequencer is in RUN.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       command_seen    <= 1'b0;

@@ -25,7 +25,7 @@ module watchdogs (
   sync2 div_sync   (.clk(clk), .rst_n(rst_n), .d(div_alive), .q(div_bus));
   sync2 watch_sync (.clk(clk), .rst_n(rst_n), .d(div_watch), .q(watch_bus));
 
-  // both limits are counted in ticks of 64 bus cycles, so they hold to within one tick
+  // Both limits are counted in ticks of 64 bus cycles and hold to within one tick.
   assign tick = (prescale == 6'd63);
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -31,7 +31,7 @@ module harness;
   // CLOCKS
   always #125 clk_bus = ~clk_bus;      // 4 MHz host bus
 
-  // the two halves differ by 1 fs so that the period is exactly 1/32768 s
+  // The two halves differ by 1 fs so that the period is exactly 1/32768 s.
   always begin
     if (ref_on) begin
       #15258.789062 clk_ref = 1'b1;

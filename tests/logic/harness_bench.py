@@ -194,7 +194,7 @@ class Bench:
             if not self.keep_trace:
                 self.model.trace.clear()
 
-            # outputs move only at clk_ref edges, so they are read once a reference cycle
+            # Outputs move only at clk_ref edges and are read once a reference cycle.
             if substep % SUBSTEPS == 0:
                 outputs = self.read_outputs()
                 if outputs is not None and outputs != self.outputs:

@@ -5,7 +5,7 @@ import os
 import time
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness_bench import (BAND, CMD_BAND, CMD_CS, CMD_TC_FIRST, CMD_TC_SECOND, COUNT, CS, F_TARGET,
                            OFF, REF_S, RN, RUN, SETTLED, STANDBY, TARGET, Bench, CaseFailure, check,
@@ -187,7 +187,7 @@ async def calibration(dut, figures):
     neighbours = {cs: lock_frequency(PARAMS, codes["band"], codes["rn"], cs, 27.0)
                   for cs in (codes["cs"] - 1, codes["cs"], codes["cs"] + 1) if 0 <= cs <= 127}
     best = min(neighbours, key=lambda cs: abs(neighbours[cs] - F_TARGET))
-    # two counts of the 32-cycle window (3,906) are the count's own resolution
+    # Two counts of the 32-cycle window (3,906) are the resolution of the count.
     margin = abs(neighbours[codes["cs"]] - F_TARGET) - abs(neighbours[best] - F_TARGET)
     check(margin <= F_TARGET / TARGET, f"C_S {codes['cs']}, model's nearest code {best}")
     check(bench.edges_before_en_out == 0, "CLK_OUT edges before EN_OUT")
@@ -335,7 +335,7 @@ async def standby_long(dut, figures):
     t_wake = bench.time_s()
     await bench.ctrl(RUN)
     await bench.wait_outputs(lambda o: o["en_out"], 0.001, "EN_OUT after the wake")
-    # the codes were trimmed at 27 C, so at 125 C the count is held to out_of_range, not to settled
+    # The codes were trimmed at 27 C, so at 125 C the count is held to out_of_range, not to settled.
     await bench.wait(24 * REF_S)
     status = await bench.status()
     figures["count"] = await bench.read(COUNT)
@@ -394,7 +394,7 @@ async def cs_code_edge(dut, figures):
     f_low = lock_frequency(PARAMS, band, rn, c0, 27.0)
     f_high = lock_frequency(PARAMS, band, rn, c0 + 1, 27.0)
     step = f_low / f_high - 1
-    # code c0 + 1 ends a quarter step below the target, so truncation would keep c0
+    # Code c0 + 1 ends a quarter step below the target, so truncation would keep c0.
     scale = f_high / (F_TARGET * (1 - 0.25 * step))
     params = with_overrides(cs_scale=PARAMS.get("cs_scale", 1.0) * scale)
     f_low = lock_frequency(params, band, rn, c0, 27.0)
@@ -426,7 +426,7 @@ async def no_clk_out_before_en_out(dut, figures):
     await bench.run_command(CMD_CS)
     await bench.wait(1e-3)
     check(bench.edges_before_en_out == 0, f"{bench.edges_before_en_out:.0f} CLK_OUT edges before EN_OUT")
-    # EN_OUT is high only after a whole reference cycle with the ring running on fixed codes
+    # EN_OUT must be high only after a whole reference cycle with the ring running on fixed codes.
     previous = None
     for cycle, t, outputs in bench.history:
         if outputs["en_out"]:
@@ -503,6 +503,221 @@ async def register_sequences(dut, figures):
     check(words["status"] & sequences.STATE == sequences.STATE_RUN, f"STATUS {words['status']:#x} not in run")
     await replay_on_bench(sequences.off(), bench)
     check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+def outputs_by_cycle(bench, t_s):
+    """The outputs of every reference cycle from t_s on, from the changes the bench recorded."""
+    steps = bench.steps_after(t_s)
+    before = [outputs for cycle, t, outputs in bench.history if t < t_s]
+    current = before[-1] if before else None
+    first = steps[0][0] if steps else bench.cycle
+    changes = dict(steps)
+    cycles = []
+    for cycle in range(first, bench.cycle):
+        current = changes.get(cycle, current)
+        cycles.append(current)
+    return cycles
+
+
+def distinct_enables(cycles):
+    sets = []
+    for outputs in cycles:
+        if not sets or sets[-1] != set(enables(outputs)):
+            sets.append(set(enables(outputs)))
+    return sets
+
+
+def show(sets):
+    return "; ".join("+".join(sorted(s)) or "-" for s in sets)
+
+
+async def wait_level(bench, name, value):
+    """Wait for an output to settle at a level after a clk_ref edge. Edge triggers on the outputs
+    are avoided because Icarus shows a zero-width pulse when a flop takes its default and its case
+    value in one step."""
+    while True:
+        await RisingEdge(bench.dut.clk_ref)
+        await Timer(1, "ns")
+        if int(getattr(bench.dut, name).value) == value:
+            return
+
+
+async def stop_after_write(bench, what, t_write, expected, state):
+    """Sixteen reference cycles after a stop, the enables must have passed through the expected sets
+    without EN_OUT, and STATUS must show the state the mode asks for."""
+    await bench.wait(16 * REF_S)
+    sets = distinct_enables(outputs_by_cycle(bench, t_write))
+    check(not any("en_out" in s for s in sets), f"{what}: EN_OUT rose after the stop ({show(sets)})")
+    check(sets == [set(e) for e in expected], f"{what}: enables {show(sets)}, expected "
+                                              f"{show([set(e) for e in expected])}")
+    status = await bench.wait_status(lambda s: s["state"] == state, 0.001, f"{what}: final state")
+    check_clean(status, what)
+
+
+async def restart_cut_short(bench, mode, cycles_after_stop):
+    """A wake that finds no count restarts through PRESET, and the mode is written so that it
+    reaches the sequencer in UP_VI, or a chosen number of cycles later."""
+    dut = bench.dut
+    await bench.cold_start()
+
+    async def stop_divider_with_ring():
+        await wait_level(bench, "en_ring", 0)
+        dut.div_stop.value = 1
+
+    cocotb.start_soon(stop_divider_with_ring())
+    await bench.ctrl(STANDBY)
+    await bench.ctrl(RUN)
+    await bench.wait_outputs(lambda o: o["hold"], 0.001, "HOLD")
+    await bench.wait_outputs(lambda o: o["en_out"], 0.001, "EN_OUT after the wake")
+    await wait_level(bench, "en_out", 0)
+    for _ in range(cycles_after_stop):
+        await RisingEdge(dut.clk_ref)
+    await bench.ctrl(mode)
+    return bench.last_write_s
+
+
+async def wake_then(bench, mode):
+    """Run to a short standby and back, then the given mode. A CTRL write made while the one before
+    is still crossing waits for its handshake, so each write here reaches the sequencer three
+    reference cycles after the one before, and the last one finds the wake in WAKE_RING."""
+    await bench.ctrl(STANDBY)
+    await bench.ctrl(RUN)
+    await wait_level(bench, "en_out", 0)
+    await RisingEdge(bench.dut.clk_ref)
+    await bench.ctrl(mode)
+
+
+@case
+async def stop_during_start(dut, figures):
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(references())
+    vi, amp, ring = ("en_vi", "preset"), ("en_vi", "en_amp", "preset"), ("en_vi", "en_amp", "en_ring")
+
+    # The second CTRL write waits for the first one's handshake, so it reaches the sequencer three
+    # reference cycles later, in UP_RING.
+    t_write = bench.time_s()
+    await bench.ctrl(RUN)
+    await bench.ctrl(OFF)
+    await stop_after_write(bench, "off during a start", t_write, [vi, amp, ring, ("preset",)], 0)
+
+    t_write = bench.time_s()
+    await bench.ctrl(RUN)
+    await bench.ctrl(STANDBY)
+    await stop_after_write(bench, "standby during a start", t_write,
+                           [vi, amp, ring, ring + ("hold",), ("hold",)], 4)
+
+    wake = [ring, ring + ("hold",), ("hold",), ("en_vi", "hold"), ("en_vi", "en_amp", "hold"), ring]
+    await bench.cold_start()
+    t_write = bench.time_s()
+    await wake_then(bench, STANDBY)
+    await stop_after_write(bench, "standby during a wake", t_write, wake + [ring + ("hold",), ("hold",)], 4)
+
+    await bench.cold_start()
+    t_write = bench.time_s()
+    await wake_then(bench, OFF)
+    await stop_after_write(bench, "off during a wake", t_write, wake + [("preset",)], 0)
+
+    # Off stops a restart in UP_VI or UP_AMP before EN_RING, and standby lets it reach EN_RING.
+    t_write = await restart_cut_short(bench, OFF, 0)
+    await stop_after_write(bench, "off in UP_VI of a restart", t_write, [("preset",), vi, ("preset",)], 0)
+    dut.div_stop.value = 0
+    t_write = await restart_cut_short(bench, OFF, 1)
+    await stop_after_write(bench, "off in UP_AMP of a restart", t_write, [vi, amp, ("preset",)], 0)
+    dut.div_stop.value = 0
+    t_write = await restart_cut_short(bench, STANDBY, 0)
+    await stop_after_write(bench, "standby in UP_VI of a restart", t_write,
+                           [("preset",), vi, amp, ring, ring + ("hold",), ("hold",)], 4)
+    dut.div_stop.value = 0
+    check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+@case
+async def codes_after_abort(dut, figures):
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    reference = references()
+    await bench.set_codes(reference)
+    written = {"band": (reference["band"] + 1) % 4, "rn": (reference["rn"] + 64) % 256,
+               "cs": (reference["cs"] + 32) % 128}
+
+    # BAND, RN and CS written during a command are dropped, and the mode change that aborts the
+    # command restores the codes from before it.
+    for stop, state in ((STANDBY, 4), (OFF, 0)):
+        await bench.ctrl(RUN)
+        await bench.wait_status(lambda s: s["state"] == 2, 0.004, "run")
+        await bench.ctrl(RUN, CMD_CS)
+        await bench.wait_status(lambda s: s["state"] == 5, 0.001, "calibration")
+        await bench.wait(20 * REF_S)
+        await bench.set_codes(written)
+        await bench.ctrl(stop)
+        await bench.wait_status(lambda s: s["state"] == state and not s["busy"], 0.001, "end of the abort")
+        await bench.wait(4 * REF_S)
+        codes = await bench.codes()
+        carried = {name: bench.outputs[name] for name in ("band", "rn", "cs")}
+        figures[f"codes_after_{'standby' if stop == STANDBY else 'off'}"] = codes
+        check(carried == {name: reference[name] for name in carried},
+              f"outputs {carried} after the abort, codes before the command {reference}")
+        check(codes == carried, f"registers read {codes} after the abort, outputs carry {carried}")
+
+    # A write after the abort reaches the registers and the outputs alike.
+    await bench.set_codes(written)
+    codes = await bench.codes()
+    carried = {name: bench.outputs[name] for name in ("band", "rn", "cs")}
+    check(codes == written and carried == written, f"write after the abort: registers {codes}, outputs {carried}")
+
+
+async def command_without_counts(bench, what, rn):
+    """Command 3 with no counts of command 2 to use stops at once with err_range and moves no code."""
+    t_write = bench.time_s()
+    status = await bench.run_command(CMD_TC_SECOND)
+    t_end = bench.time_s()
+    codes = await bench.codes()
+    moved = sorted({o["rn"] for o in outputs_by_cycle(bench, t_write)} - {rn})
+    duration_ms = (t_end - t_write) * 1e3
+    check(status["err_range"], f"{what}: no err_range ({status}), {duration_ms:.1f} ms, R_N trial codes {moved}")
+    check(not moved, f"{what}: R_N moved to {moved} in {duration_ms:.1f} ms")
+    check(codes["rn"] == rn, f"{what}: RN reads {codes['rn']}, {rn} before the command")
+    return round(duration_ms, 2)
+
+
+@case
+async def tc_second_repeated(dut, figures):
+    reference = references()
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(reference)
+    await bench.ctrl(RUN)
+    await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
+    figures["ms_without_first"] = await command_without_counts(bench, "command 3 before command 2",
+                                                               reference["rn"])
+
+    bench.set_temp(0.0)
+    await bench.wait(1e-3)
+    status = await bench.run_command(CMD_TC_FIRST)
+    check(not status["err_range"] and not status["err_div"], f"command 2 at 0 C: {status}")
+    bench.set_temp(85.0)
+    await bench.wait(1e-3)
+    status = await bench.run_command(CMD_TC_SECOND)
+    rn = (await bench.codes())["rn"]
+    figures["rn"] = rn
+    check(not status["err_range"] and not status["err_div"], f"command 3 at 85 C: {status}")
+
+    # The first command 3 has used up the counts of command 2.
+    figures["ms_repeated"] = await command_without_counts(bench, "command 3 repeated", rn)
+    figures["ms_repeated_again"] = await command_without_counts(bench, "command 3 repeated again", rn)
+
+    # A command 2 cut short by standby leaves no counts either.
+    bench.set_temp(0.0)
+    await bench.wait(1e-3)
+    await bench.ctrl(RUN, CMD_TC_FIRST)
+    await bench.wait_status(lambda s: s["state"] == 5, 0.001, "command 2")
+    await bench.wait(0.02)
+    await bench.ctrl(STANDBY)
+    await bench.wait_status(lambda s: s["state"] == 4 and not s["busy"], 0.001, "standby")
+    await bench.ctrl(RUN)
+    await bench.wait_status(lambda s: s["state"] == 2, 0.004, "run")
+    figures["ms_after_abort"] = await command_without_counts(bench, "command 3 after an aborted command 2", rn)
 
 
 # CALIBRATE COMMAND

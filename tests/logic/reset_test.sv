@@ -31,7 +31,7 @@ module reset_test;
   always #15258.789 clk_ref = ~clk_ref;
 
   // X OR Z BITS
-  // rdata is read at every address, so each register's reset value is covered
+  // rdata is read at every address to cover the reset value of each register.
   task automatic count_unknown(input string when);
     logic [54:0] outputs;
     int found;

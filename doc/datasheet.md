@@ -49,7 +49,8 @@ ring over 16, returns to the logic's counter.
 | | | busy | [8] | 0 | a command is waiting or running |
 | 0x5 | COUNT | count | [15:0] | 0 | CLK_DIV count of the last window |
 
-doc/logic.md gives the rules for clearing the flags and for writes during a command.
+The control logic notes (section "Errors, aborts and writes during a command") give the rules for
+clearing the flags, for aborts and for writes during a command.
 
 ## Modes and sequences
 
@@ -63,6 +64,10 @@ synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) af
 | standby → run, standby up to one reference cycle | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | V_CNTRL kept |
 | standby → run, longer standby | as off → run | as off → run |
 | any → off | EN_OUT low; everything low with PRESET high | |
+
+An off or standby written during a start or a wake keeps EN_OUT low, and the part ends in the mode
+written. A mode change during a calibration command aborts it, and BAND, RN and CS read back the codes
+restored on the outputs.
 
 Calibration runs with EN_OUT low. The host runs the band search and the C_S search at 27 °C, and the
 two halves of the TC trim with the part held at 0 °C and then at 85 °C. The band command takes about

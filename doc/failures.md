@@ -138,7 +138,7 @@ the sign-off, with the same decks.
   with a positive TC (rsil). The loop bench prints K_vco, K_I and the predicted bandwidth at each point.
 - Run: the ring helper's grid of benches/ring_tune.sp, tt/ss/ff at −40, 27, 125 C, 2026-12-20.
 
-## F19. Standby loses V_CNTRL in well under a millisecond at 125 C (issue-4 case 1)
+## F19. Standby loses V_CNTRL in well under a millisecond at 125 C (review case 1)
 - What: with HOLD high and EN_AMP, EN_VI low (VREF = VPRE = 0 V), V_CNTRL falls from 0.65 V at
   −250 mV/ms at tt and ss 125 C, −28 mV/ms at tt 27 C, −0.4 mV/ms at tt −40 C.
 - Cause: subthreshold leakage of the PRESET switch (to VPRE = 0 V) and the OTA's off output into C_F.
@@ -148,7 +148,7 @@ the sign-off, with the same decks.
 - Run: `python3 scripts/spice_run.py benches/ota_standby.sp --corner C --temp T -D vc0=0.65`, tt/ss/ff
   at −40, 27, 125 C, 2026-12-20.
 
-## F20. CLK_OUT's last pulse is a runt when EN_RING falls (issue-4 case 3)
+## F20. CLK_OUT's last pulse is a runt when EN_RING falls (review case 3)
 - What: EN_RING falling at one of 8 phases across a period left last high pulses of 1.37, 3.32 and
   5.28 ns against a whole pulse of 8.19 ns.
 - Cause: ring and outbuf share EN_RING; the ring stops at once and outbuf's NAND cuts the pulse.
@@ -167,15 +167,6 @@ the sign-off, with the same decks.
   point. Where VRING drifts during a long standby was not simulated.
 - Runs: `python3 scripts/spice_run.py benches/outbuf_stop.sp --corner C -D toff=500n+k*15.625n/16`,
   k = 0..15, C = tt, ss, ff, 2026-12-20 (the stop helper's sweep).
-
-## F29. Restarting the ring: the first pulse was a runt (1.96 ns), then 70 to 91%
-- Cause: with the ring stopped, the pass PMOS charged VRING to 1.18 V; a supply switch on the source
-  side added to the degeneration (−0.6% of frequency) and emptied into VRING; a drain-side switch
-  alone left the pass device's drain (~0.8 pF) at VDD, which lifted VRING by ~80 mV at restart; a
-  4 um bucket switch shared its charge too slowly (30 ns).
-- Fix: drain-side switch (20/0.13 um), and a 1.2 pF MIM bucket on VRING that is emptied while
-  stopped, through a 40 um switch.
-- Runs: the stop helper's scratch decks restart0.sp and stop_bucket.sp and sweeps sw1/sw2, 2026-12-20.
 
 ## F21. The 256-tap Kelvin tree made the closed loop too slow to run
 - What: the whole transistor deck ran at about 105 s of CPU per simulated microsecond at tt (3 us in
@@ -249,6 +240,15 @@ the sign-off, with the same decks.
 - Fix: the sign, and every balance run is now taken within about a code of balance: a first run at
   mid R_N code sets a C_S code near 64 MHz, which the R_N search uses.
 - Run: `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-20.
+
+## F29. Restarting the ring: the first pulse was a runt (1.96 ns), then 70 to 91%
+- Cause: with the ring stopped, the pass PMOS charged VRING to 1.18 V; a supply switch on the source
+  side added to the degeneration (−0.6% of frequency) and emptied into VRING; a drain-side switch
+  alone left the pass device's drain (~0.8 pF) at VDD, which lifted VRING by ~80 mV at restart; a
+  4 um bucket switch shared its charge too slowly (30 ns).
+- Fix: drain-side switch (20/0.13 um), and a 1.2 pF MIM bucket on VRING that is emptied while
+  stopped, through a 40 um switch.
+- Runs: the stop helper's scratch decks restart0.sp and stop_bucket.sp and sweeps sw1/sw2, 2026-12-20.
 
 ## F30. The balance bench read 0.8% low: the loop locked at +0.99%
 - What: with the codes the trim found at tt (R_N 154, C_S 52), the balance bench gave 64.05 MHz and
@@ -563,7 +563,6 @@ the sign-off, with the same decks.
   give 5.1 us there, SENSE within 0.2 mV.
 - Runs: `signoff sim signoff/nowvane.toml vi_start --corner tt` (and ss, ff) on a copy with the patch,
   and on the product, 2026-12-21.
-++ b/doc/failures.md
 
 ## F50. First drawing of fvc_core: Metal5 spacing and minimum areas
 - What: the kit's DRC deck found M5.e (456 places, 0.24 um needed beside plates wider than 0.39 um),
@@ -830,3 +829,71 @@ the sign-off, with the same decks.
   the kit's passive corners leave out (1.011 and 0.986, from the runs of ac30663).
 - Runs: `bash .ci/run` on a clean clone of 2a3777e, 2026-12-21 (stopped once its loop rows had
   failed); `signoff sim signoff/nowvane.toml loop --corner ff --at temp=27` with the fix.
+
+## F68. The ring's n1 keeper would cut RO's last pulse
+- What: with a 0.5/0.26 um keeper (XP1E) on stage 1's output, an ENL fall while n1 is low would
+  lift n1 within that half-cycle and cut the RO pulse in progress.
+- Cause: the keeper was strong enough to move n1 before n5 falls and XP1 makes the real edge.
+- Fix: XP1E is 0.15/2 um, about 1 uA at VSG 0.6 V, still far above XN1E's off leakage at 125 C. It
+  lifts n1 by only a few tens of mV before XP1's edge.
+
+## F69. The ring's supply switch on the source side moved the tuning and leaked
+- What: a 100/0.13 um supply switch above the degeneration resistor moved the tuning by −0.6% and
+  leaked 53 nA, and the pass device's source node emptied into VRING through the stop (+0.13 V).
+- Cause: on the source side the switch's resistance adds to the degeneration (F29).
+- Fix: a 20/0.13 um switch on the pass device's drain (XSW), with the bucket of F29.
+
+## F70. The V-I amplifier's mirror left saturation at ff 125 C
+- What: with X at 0.13 V at ff 125 C, M4 left saturation and stage 1's gain fell to about 10.
+- Cause: X sits at Vgs(M3), which was that low there.
+- Fix: M3 and M4 narrow and long (0.15/8 um, about 3 uA a square), so that X stays above 0.2 V.
+
+## F71. The V-I amplifier took about 20 us to recover from its start-up overshoot
+- What: with a fixed 0.1 uA tail, stage 1 took about 20 us to slew back after the start-up
+  overshoot had pulled VG low.
+- Cause: the slew rate of 0.1 uA into C_C.
+- Fix: the tail M5 is biased from VG (W/L of M_R over 53, about 0.09 uA), so it grows while VG is
+  low, and stage 1 slews back in about 5 us.
+
+## F72. A PTAT cascode bias squeezed the V-I converter's output cascode at 125 C
+- What: with the cascode's bias current I_C taken from the beta multiplier (PTAT), the output
+  cascode was squeezed at 125 C.
+- Fix: I_C follows I_REF (I_REF/8 through M8, M9 and M11), so that M_O's Vsd = I_C·R_C stays near
+  0.2 V over temperature and corners (F26).
+
+## F73. An off or standby written during a start raised EN_OUT for one reference cycle
+- What: an off written just after run reached the sequencer in UP_RING, and EN_OUT rose for one
+  reference cycle before the stop. Standby during a start, either mode during a wake and off in
+  UP_VI or UP_AMP of a restart through PRESET did the same, at tt, ss and ff.
+- Cause: UP_VI to UP_RING and WAKE_VI to WAKE_RING always went on to RUN, which raises EN_OUT, and
+  only RUN looked at the mode.
+- Fix: UP_RING and WAKE_RING go to STOP_OUT unless the mode is still run. Off ends a start or a
+  wake at once while EN_RING is still low, and standby lets it reach EN_RING and go down as from
+  run, so the part ends in standby (sequencer).
+- Run: `scripts/logic_bench.py bench` with the case stop_during_start, on the RTL before and after
+  the fix, 2026-12-22. The case stops at its first failure, so the other stops were seen in a
+  scratch case of the same bench on the RTL before the fix.
+
+## F74. After an abort the registers kept the codes that the command had dropped
+- What: BAND, RN and CS written during a C_S command that standby then aborted read back as written
+  (band 2, RN 199, CS 90 at tt), while the outputs carried the codes from before the command (band 1,
+  RN 135, CS 58). ss and ff failed in the same way.
+- Cause: the abort restored the codes on clk_ref but sent nothing back to the registers.
+- Fix: the abort toggles the result, so the restored codes cross back to BAND, RN and CS as a
+  result does (calibration). BUSY clears in the same bundle.
+- Run: `scripts/logic_bench.py bench` with the case codes_after_abort, on the RTL before and after
+  the fix, 2026-12-22.
+
+## F75. Command 3 repeated worked on its own slopes
+- What: after commands 2 and 3, a second command 3 ran two 256-cycle windows on R_N codes 0 and 255
+  (16.4 ms) before it stopped with err_range, and a third ran the whole trim, set no err_range and
+  left R_N at 0. This was the same at tt, ss and ff.
+- Cause: tc_ready was never cleared, while command 3 overwrites the counts of command 2 with
+  slopes. The second command 3 set err_range only because a count less a small slope is positive at
+  both ends.
+- Fix: command 2 clears tc_ready when it starts and sets it at its end, and command 3 clears it with
+  its first slope (calibration). A command 3 without fresh counts now stops at once with err_range
+  and leaves R_N as it was.
+- Run: `scripts/logic_bench.py bench` with the case tc_second_repeated, on the RTL before and after
+  the fix, 2026-12-22. The third command 3 was seen in a scratch case of four commands 3 in a row on
+  the RTL before the fix.

@@ -1,95 +1,145 @@
 # Control logic
 
-The control logic (rtl/, top nowvane_ctrl) runs on three clocks. The host's bus clock clk_bus runs
-the register port, STATUS and two watchdogs, so a dead reference can still be reported. The
-32.768 kHz reference clk_ref runs the sequencer, the calibration and the monitor's windows. CLK_DIV
-(the ring over 16, about 4 MHz) runs only the window counter. Every crossing is a two-flop
-synchroniser or a toggle handshake that carries a bundle of levels, and rst_n resets every domain
-asynchronously and is released on each domain's own clock. clk_bus may run from 2 to 50 MHz; the
-testbench runs it at 4 MHz.
+The control logic starts the analog blocks in order, runs the calibration and watches the loop
+against the reference. Its top module is nowvane_ctrl in rtl/, and it runs on three clocks:
+
+- clk_bus, the host's bus clock, runs the register port, STATUS and two watchdogs, so a dead
+  reference can still be reported. It may run from 2 to 50 MHz, and the testbench runs it at 4 MHz.
+- clk_ref, the 32.768 kHz reference, runs the sequencer, the calibration and the monitor's windows.
+- CLK_DIV, the ring divided by 16 (about 4 MHz), runs only the window counter.
+
+Each crossing is a two-flop synchroniser or a toggle handshake that carries a bundle of levels.
+rst_n resets all domains asynchronously and is released on the clock of each domain.
 
 All analog-side outputs (EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, BAND, RNC, RNF, CS) come from
-clk_ref flops. R_N is decoded one-hot: RN = 16k + j asserts RNC[k] and RNF[j].
+clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and RNF[j].
+
+## Ports
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| clk_bus | input | | host bus clock |
+| clk_ref | input | | 32.768 kHz reference |
+| clk_div | input | | CLK_DIV from the ring |
+| rst_n | input | | asynchronous reset, active low |
+| addr[3:0] | input | clk_bus | register address |
+| wdata[15:0] | input | clk_bus | write data |
+| we | input | clk_bus | write strobe |
+| rdata[15:0] | output | clk_bus | read data, combinational from addr |
+| en_vi, en_amp, preset, hold, en_ring, en_out | output | clk_ref | sequence levels to the analog core |
+| band[1:0] | output | clk_ref | ring band |
+| rnc[15:0], rnf[15:0] | output | clk_ref | one-hot R_N taps, coarse and fine |
+| cs[6:0] | output | clk_ref | C_S code |
 
 ## Registers
 
-| Address | Register | Bits | Reset | Function |
-|---|---|---|---|---|
-| 0x0 | CTRL | [1:0] mode | 0 | 0 off, 1 standby, 2 run, 3 off |
-| | | [4:2] command | 0 | 1 band, 2 TC trim at the first temperature, 3 TC trim at the second, 4 C_S; a nonzero write starts it, reads 0 |
-| | | [11:8] limit | 6 | err_ref after 2^(limit + 6) clk_bus cycles without a clk_ref edge |
-| 0x1 | BAND | [1:0] | 1 | ring band, 0 the fastest |
-| 0x2 | RN | [7:0] | 128 | R_N code |
-| 0x3 | CS | [6:0] | 64 | C_S code |
-| 0x4 | STATUS | [2:0] state | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby, 5 calibration, 6 waking |
-| | | [3] settled | 0 | last 16-cycle count within 1,953 ± 9, in run |
-| | | [4] out_of_range | 0 | last 16-cycle count beyond 1,953 ± 58, or no count, in run |
-| | | [5] err_ref | 0 | no clk_ref edge within the CTRL limit |
-| | | [6] err_range | 0 | the last command could not reach its target |
-| | | [7] err_div | 0 | no CLK_DIV edge in 512 clk_bus cycles while the ring must run, or no count within two windows |
-| | | [8] busy | 0 | a command is written, waiting or running |
-| 0x5 | COUNT | [15:0] | 0 | CLK_DIV count of the last window (16, 32 or 256 reference cycles), saturating |
+| Address | Register | Field | Bits | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | mode | [1:0] | 0 | 0 off, 1 standby, 2 run, 3 off |
+| | | command | [4:2] | 0 | 1 band, 2 TC trim at the first temperature, 3 TC trim at the second, 4 C_S. Writing 1 to 4 starts the command, and 5 to 7 are ignored. Reads 0. |
+| | | limit | [11:8] | 6 | err_ref after 2^(limit + 6) clk_bus cycles without a clk_ref edge |
+| 0x1 | BAND | band | [1:0] | 1 | ring band, 0 the fastest |
+| 0x2 | RN | code | [7:0] | 128 | R_N code |
+| 0x3 | CS | code | [6:0] | 64 | C_S code |
+| 0x4 | STATUS | state | [2:0] | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby, 5 calibration, 6 waking |
+| | | settled | [3] | 0 | in run, the last 16-cycle count is within 1,953 ± 9 |
+| | | out_of_range | [4] | 0 | in run, the last 16-cycle count is beyond 1,953 ± 58, or no count returned |
+| | | err_ref | [5] | 0 | no clk_ref edge within the CTRL limit |
+| | | err_range | [6] | 0 | the last command could not reach its target |
+| | | err_div | [7] | 0 | no CLK_DIV edge for about 512 clk_bus cycles while the ring must run, or no count within two windows |
+| | | busy | [8] | 0 | a command is written, waiting or running |
+| 0x5 | COUNT | count | [15:0] | 0 | CLK_DIV count of the last window (16, 32 or 256 reference cycles), saturating |
 
-Other addresses read 0. STATUS and COUNT are read only. err_ref and the watchdog's err_div clear on
-any CTRL write. err_range and a missing count clear when the next command starts, and a missing count
-in run also clears at the next start from off. A command waits until the mode is run and the start-up
-has finished. BAND, RN and CS written while busy are dropped by the logic, and the command's result
-then overwrites them.
+Other addresses read 0. STATUS and COUNT are read only. A command waits until the mode is run and
+the start-up has finished.
 
 ## Sequences
 
-Each step takes one reference cycle. A CTRL write reaches the sequencer after two synchroniser cycles,
-so from a write just after a clk_ref edge EN_VI rises within three reference cycles (91.6 µs) and EN_OUT
-within six (183.1 µs).
+Each step takes one reference cycle. A CTRL write reaches the sequencer after two synchroniser
+cycles. From a write just after a clk_ref edge, EN_VI therefore rises within three reference cycles
+(91.6 µs) and EN_OUT within six (183.1 µs).
 
-| Mode change | Steps |
+| Mode change | Steps, one each reference cycle |
 |---|---|
-| off → run | EN_VI (PRESET high since off); EN_AMP; EN_RING with PRESET released; EN_OUT |
-| run → standby | EN_OUT low; HOLD; EN_RING, EN_AMP and EN_VI low together |
-| standby → run, after at most one reference cycle of standby | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT |
-| standby → run, after a longer standby | as off → run, through PRESET |
-| any → off | EN_OUT low; everything low with PRESET high |
+| Off to run | EN_VI (PRESET has been high since off), EN_AMP, EN_RING with PRESET released, EN_OUT |
+| Run to standby | EN_OUT low, HOLD, then EN_RING, EN_AMP and EN_VI low together |
+| Standby to run, after at most one reference cycle of standby | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
+| Standby to run, after a longer standby | as off to run, through PRESET |
+| Any mode to off | EN_OUT low, then everything low with PRESET high |
 
-After a short standby the first 16-cycle window is checked. If it returns no count, or a count beyond
-±30% (586 counts), the logic drops EN_OUT and starts again as off → run. A wake from off or a long
-standby is not checked this way, so a ring that never starts there ends in err_div.
+After a short standby we check the first 16-cycle window. If it returns no count, or a count beyond
+±30% (586 counts), the logic drops EN_OUT and starts again as off to run. A wake from off or from a
+long standby is not checked in this way, and a ring that never starts there ends in err_div.
 
 ## Calibration
 
 EN_OUT is low for the whole of every command, and the trial codes move only after it has fallen. At
-the end the loop is closed for a reference cycle before EN_OUT rises again, as after EN_RING.
+the end the loop is closed for one reference cycle before EN_OUT rises again, as it is after EN_RING
+in a start.
 
-- Band (command 1): with PRESET high the logic counts 16 reference cycles on bands 3, 2, 1 and 0 and
-  keeps the first (slowest) band whose count reaches 1,953, or band 0. err_range is set when no band
-  measured came within ±30%.
-- TC trim (commands 2 and 3, run by the host at 0 °C and then at 85 °C): the loop is closed and R_N
-  steps through codes 0, 255, 36, 73, 109, 146, 182 and 219, each counted over 256 reference cycles.
-  The first command stores the eight counts. The second turns them into slopes, and stops with
-  err_range if codes 0 and 255 have slopes of one sign (or the first command was not run). It then
-  keeps the code where the slope, interpolated linearly between the two measured codes that bracket
-  zero, is smallest. Scores of 36- and 37-code segments are scaled to compare exactly.
-- C_S (command 4): seven binary steps against 1,953 over 16 reference cycles give the largest code c
-  that still counts at least 1,953; c and c + 1 are then counted over 32 reference cycles and the
-  nearer kept. err_range is set when that count lies outside 3,906 ± 18 (1,953 ± 9).
+- Band (command 1). With PRESET high, the logic counts 16 reference cycles on bands 3, 2, 1 and 0 in
+  turn. We keep the first band whose count reaches 1,953, which is the slowest that does, or band 0
+  if none does. err_range is set when no band measured came within ±30%.
+- TC trim (commands 2 and 3). The host runs it at 0 °C and then at 85 °C. The loop is closed, and
+  R_N steps through codes 0, 255, 36, 73, 109, 146, 182 and 219, each counted over 256 reference
+  cycles. The first command stores the eight counts. The second turns them into slopes and stops
+  with err_range if codes 0 and 255 have slopes of one sign, or if the first command was not run.
+  Otherwise it keeps the code where the slope, interpolated linearly between the two measured codes
+  that bracket zero, is smallest. Scores of 36- and 37-code segments are scaled so that they compare
+  exactly.
+- C_S (command 4). Seven binary steps against 1,953 over 16 reference cycles give the largest code c
+  that still counts at least 1,953. Codes c and c + 1 are then counted over 32 reference cycles, and
+  the nearer is kept. err_range is set when that count lies outside 3,906 ± 18 (1,953 ± 9).
 
-A window that returns no count within twice its length ends the command with err_div and restores
-the codes it started with. A mode change during a command aborts it and restores the codes, with no
-flag.
+## Errors, aborts and writes during a command
+
+A window that returns no count within twice its length ends the command with err_div, and the codes
+it started with are restored. A mode change during a command aborts it and restores the codes
+without setting a flag. In both cases the restored codes are sent back to BAND, RN and CS, as a
+result is.
+
+err_ref and the watchdog's err_div clear on any CTRL write. err_range, and a missing count during a
+command, clear when the next command starts. A missing count in run clears at the next start from off.
+
+The CLK_DIV watchdog counts clk_bus cycles against a signal that toggles every eighth CLK_DIV cycle,
+so its 512-cycle limit holds to within one 64-cycle tick.
+
+BAND, RN and CS written while a command runs are dropped by the logic, and the result of the command,
+or the codes restored by an abort, then overwrite them. BUSY clears no earlier than these codes
+reach the registers, so a host that waits for BUSY to clear reads the codes that the outputs carry.
+While a command still waits for run, such writes are applied and the command starts from them.
+
+Command 3 works on the counts of the last command 2 that ran to its end, and the slopes it stores
+replace them. Command 3 repeated, or run after a command 2 that did not finish, therefore stops at
+once with err_range and leaves R_N as it was, as it does when no command 2 has run.
+
+An off or standby that reaches the sequencer during a start or a wake keeps EN_OUT low. Off ends
+the sequence at once if EN_RING has not yet risen, and otherwise after one cycle with EN_OUT low, as
+from run. Standby lets the sequence reach EN_RING and then goes down as from run, so the part ends
+in standby whichever step the write found.
 
 ## Testbench
 
-`scripts/logic_bench.py bench` runs the reset test (tests/logic/reset_test.sv) and the cocotb cases
-of tests/logic/ at tt, ss and ff, each closing the loop around the sampled model: cocotb reads the
-logic's outputs once a reference cycle, steps the model every 6.1 µs and sets the period of a
-CLK_DIV that Icarus generates in tests/logic/harness.sv. `scripts/logic_bench.py calibrate` runs the
-calibration alone with one parameter set and writes the codes it finds. The planted logic fault is
-tests/cases/fault_logic.patch.
+`scripts/logic_bench.py bench` runs the reset test (tests/logic/reset_test.sv) and then the cocotb
+cases of tests/logic/ at tt, ss and ff. Each case closes the loop around the sampled model. cocotb
+reads the outputs of the logic once a reference cycle and steps the model every 6.1 µs, and it sets
+the period of a CLK_DIV that Icarus generates in tests/logic/harness.sv.
+
+`scripts/logic_bench.py calibrate` runs the calibration alone with one parameter set and writes the
+codes it finds. The planted logic fault is tests/cases/fault_logic.patch.
 
 ## Register sequences for integrators
 
-integration/nowvane_sequences.py holds the host-port sequences as data: cold start with stored codes,
-the production calibration (band at 27 °C, the TC trim at 0 and 85 °C, C_S at 27 °C, then the codes to
-store), run → standby → run, off, and reading STATUS. Each step is a write, a poll with its timeout, a
-single expected read, a wait, a temperature to hold the part at, or a read to keep. `replay(steps,
-port)` runs them on any port with write, read, wait_us and hold_temperature. The logic bench replays
-them in the case register_sequences at tt, ss and ff against the RTL and the model.
+integration/nowvane_sequences.py holds the host-port sequences as data:
+
+- cold start with stored codes
+- the production calibration (band at 27 °C, the TC trim at 0 and 85 °C, C_S at 27 °C, then the
+  codes to store)
+- run to standby and back to run
+- off
+- reading STATUS
+
+Each step is a write, a poll with its timeout, a single expected read, a wait, a temperature to
+hold the part at, or a read to keep. `replay(steps, port)` runs the steps on any port that has
+write, read, wait_us and hold_temperature. The logic bench replays them in the case
+register_sequences at tt, ss and ff, against the RTL and the model.
