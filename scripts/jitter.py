@@ -95,7 +95,7 @@ def estimate(pt, band, vcntrl, bandwidth, f_target):
 
     # ISF FROM KICKS
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {node: pool.submit(kick_run, pt, base, node, node) for node in (None,) + NODES}
+        jobs = {node: pool.submit(kick_run, pt, base, node, node or "reference") for node in (None,) + NODES}
         runs = {node: job.result() for node, job in jobs.items()}
     t_ref, v_ref = runs[None]
     vring = float(np.mean(v_ref[t_ref > T_WARM, 6]))
@@ -121,7 +121,10 @@ def estimate(pt, band, vcntrl, bandwidth, f_target):
 
     # BIAS POINTS
     # one cycle of the reference run just before the first kick, at even phases
-    r0, r1 = rising[rising < T_WARM][-2:]
+    before = rising[rising < T_WARM]
+    if len(before) < 2:
+        raise BenchError(f"the ring gave {len(before)} rising edges before the first kick")
+    r0, r1 = before[-2:]
     at = np.arange(BIAS_POINTS) / BIAS_POINTS
     t_bias = r0 + at * (r1 - r0)
     bias = [{f"v{k + 1}": f"{np.interp(tb, t_ref, v_ref[:, k + 1]):.5f}" for k in range(5)} for tb in t_bias]

@@ -30,6 +30,13 @@ def commit():
         return "uncommitted"
 
 
+def save(fig, name, caption):
+    fig.text(0.01, 0.01, caption, fontsize=6)
+    fig.tight_layout()
+    OUT.mkdir(parents=True, exist_ok=True)
+    fig.savefig(OUT / name)
+
+
 def tuning(corners=("tt",)):
     vcs = np.round(np.arange(0.25, 0.951, 0.05), 3)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
@@ -56,11 +63,8 @@ def tuning(corners=("tt",)):
     ax.set_title("Ring tuning per band (shaded: V_CNTRL limits 0.3-0.9 V)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    fig.text(0.01, 0.01, f"benches/ring_tune.sp at {', '.join(corners)}, {datetime.date.today()}, "
-             f"commit {commit()}; points under ~19 MHz are not drawn", fontsize=6)
-    fig.tight_layout()
-    OUT.mkdir(parents=True, exist_ok=True)
-    fig.savefig(OUT / "ring_tuning.png")
+    save(fig, "ring_tuning.png", f"benches/ring_tune.sp at {', '.join(corners)}, {datetime.date.today()}, "
+         f"commit {commit()}; points under ~19 MHz are not drawn")
 
 
 # the run folder of `make loop`
@@ -88,11 +92,8 @@ def lock(run_dir):
     a2.grid(alpha=0.3)
     a1.set_title("Closed loop on transistors: started 1% fast, V_H dips at the start,\n"
                  "+8 LSB C_S step at 4 us (shaded: 64 MHz +-0.5%)", fontsize=8)
-    fig.text(0.01, 0.01, f"scripts/bench.py loop, {Path(run_dir).name}, {datetime.date.today()}, "
-             f"commit {commit()}", fontsize=6)
-    fig.tight_layout()
-    OUT.mkdir(parents=True, exist_ok=True)
-    fig.savefig(OUT / "lock_transient.png")
+    save(fig, "lock_transient.png", f"scripts/bench.py loop, {Path(run_dir).name}, {datetime.date.today()}, "
+         f"commit {commit()}")
 
 
 # the run folder of `signoff sim signoff/nowvane.toml model --corner tt`
@@ -118,11 +119,8 @@ def phase(run_dir):
                  f"{d['vdd']:g} V\nperiod jitter {d['jitter_s'] * 1e12:.1f} ps rms in the loop", fontsize=8)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"scripts/jitter.py via the model bench, {Path(run_dir).name}, {datetime.date.today()}, "
-             f"commit {commit()}; band {d['band']}, V_CNTRL {d['vcntrl_v']:.3f} V", fontsize=6)
-    fig.tight_layout()
-    OUT.mkdir(parents=True, exist_ok=True)
-    fig.savefig(OUT / "phase_noise.png")
+    save(fig, "phase_noise.png", f"scripts/jitter.py via the model bench, {Path(run_dir).name}, "
+         f"{datetime.date.today()}, commit {commit()}; band {d['band']}, V_CNTRL {d['vcntrl_v']:.3f} V")
 
 
 if __name__ == "__main__":

@@ -272,8 +272,7 @@ class Bench:
 
     async def run_command(self, command):
         await self.ctrl(RUN, command)
-        status = await self.wait_status(lambda s: not s["busy"], COMMAND_TIMEOUT_S[command],
-                                        f"end of command {command}")
+        await self.wait_status(lambda s: not s["busy"], COMMAND_TIMEOUT_S[command], f"end of command {command}")
         await self.wait(4 * REF_S)
         return await self.status()
 

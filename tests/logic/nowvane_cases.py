@@ -7,9 +7,9 @@ import time
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness_bench import (BAND, CMD_BAND, CMD_CS, CMD_TC_FIRST, CMD_TC_SECOND, COUNT, CS, F_TARGET,
-                           OFF, REF_S, RN, RUN, SETTLED, STANDBY, TARGET, Bench, CaseFailure, check,
-                           describe, enables, lock_frequency, reference_codes, relative_error)
+from harness_bench import (CMD_BAND, CMD_CS, CMD_TC_FIRST, CMD_TC_SECOND, COUNT, F_TARGET, OFF, REF_S,
+                           RUN, SETTLED, STANDBY, TARGET, Bench, CaseFailure, check, describe, enables,
+                           lock_frequency, reference_codes, relative_error)
 from integration import nowvane_sequences as sequences
 from model import load_params
 
@@ -91,6 +91,18 @@ def check_clean(status, what):
     check(not (status["err_ref"] or status["err_range"] or status["err_div"]), f"{what}: error flags {status}")
 
 
+async def tc_trim(bench, what=None):
+    """Commands 2 and 3 at 0 and 85 C, command 2 checked clean where `what` names it; command 3's status."""
+    bench.set_temp(0.0)
+    await bench.wait(1e-3)
+    status = await bench.run_command(CMD_TC_FIRST)
+    if what:
+        check(not status["err_range"] and not status["err_div"], f"{what}: {status}")
+    bench.set_temp(85.0)
+    await bench.wait(1e-3)
+    return await bench.run_command(CMD_TC_SECOND)
+
+
 async def settled_frequency(bench, what, tolerance=0.005):
     f = bench.ring_frequency()
     check(abs(relative_error(f)) <= tolerance, f"{what}: ring at {f / 1e6:.3f} MHz, "
@@ -148,13 +160,7 @@ async def calibrate_all(bench, figures):
     figures["band"] = (await bench.codes())["band"]
     figures["err_after_band"] = status["err_range"]
 
-    bench.set_temp(0.0)
-    await bench.wait(1e-3)
-    status = await bench.run_command(CMD_TC_FIRST)
-    check(not status["err_range"] and not status["err_div"], f"TC trim at 0 C: {status}")
-    bench.set_temp(85.0)
-    await bench.wait(1e-3)
-    status = await bench.run_command(CMD_TC_SECOND)
+    status = await tc_trim(bench, "TC trim at 0 C")
     figures["count_tc"] = await bench.read(COUNT)
     figures["rn"] = (await bench.codes())["rn"]
     figures["err_after_tc"] = status["err_range"]
@@ -233,12 +239,7 @@ async def tc_beyond_reach(dut, figures):
     await bench.set_codes(reference)
     await bench.ctrl(RUN)
     await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
-    bench.set_temp(0.0)
-    await bench.wait(1e-3)
-    await bench.run_command(CMD_TC_FIRST)
-    bench.set_temp(85.0)
-    await bench.wait(1e-3)
-    status = await bench.run_command(CMD_TC_SECOND)
+    status = await tc_trim(bench)
     rn = (await bench.codes())["rn"]
     check(status["err_range"], f"no err_range with the TC beyond the trim's reach: {status}")
     check(rn == reference["rn"], f"R_N moved to {rn} though the trim failed")
@@ -692,13 +693,7 @@ async def tc_second_repeated(dut, figures):
     figures["ms_without_first"] = await command_without_counts(bench, "command 3 before command 2",
                                                                reference["rn"])
 
-    bench.set_temp(0.0)
-    await bench.wait(1e-3)
-    status = await bench.run_command(CMD_TC_FIRST)
-    check(not status["err_range"] and not status["err_div"], f"command 2 at 0 C: {status}")
-    bench.set_temp(85.0)
-    await bench.wait(1e-3)
-    status = await bench.run_command(CMD_TC_SECOND)
+    status = await tc_trim(bench, "command 2 at 0 C")
     rn = (await bench.codes())["rn"]
     figures["rn"] = rn
     check(not status["err_range"] and not status["err_div"], f"command 3 at 85 C: {status}")
