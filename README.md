@@ -27,9 +27,11 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 4951652 with an empty HOME, 2026-12-21, on 8
-cores, with every point of a bench running at once. The loop and model rows simulate the drawn FVC
-core from its extraction and every other cell from its schematic with estimated wire loads. Each
+Figures of `bash .ci/run` on a clean clone of commit 5f62a49 with an empty HOME, 2026-12-22, on 8
+cores, with every point of a bench running at once and no other simulation on the machine. Both
+configurations gave SIGNOFF PASS: nowvane met all 26 of its specification items and caught its three
+faults, and fvc_core passed alone with its layout fault caught. The loop and model rows simulate the
+drawn FVC core from its extraction and every other cell from its schematic with estimated wire loads. Each
 loop point uses the codes that the RTL calibration found against the model fitted in the same run:
 tt band 1, R_N 144, C_S 50; ss band 0, R_N 114, C_S 22; ff band 2, R_N 176, C_S 87.
 
@@ -50,14 +52,20 @@ tt band 1, R_N 144, C_S 50; ss band 0, R_N 114, C_S 22; ff band 2, R_N 176, C_S 
 | Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 194 kHz; 71.2° | 124 kHz; 76.0° | 249 kHz; 67.8° | fitted model | met |
 | Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
 | Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.40% | 0.39% | 0.45% | model | met |
-| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 49 cases | | | RTL in Icarus | met |
-| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.27 ns slow, 10.84 / 0.09 ns fast | | | flow/run.py, 6,115 cells | met |
-| Period jitter at the slow corner (≤ 60 ps) | | | | | not built (pending) |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.48 ps at 27 C | 7.11 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
+| Period jitter, six mismatch samples at tt, estimate | 4.35, 4.32, 4.26, 4.29, 4.35, 4.35 ps | | | same method | printed |
+| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 58 cases | | | RTL in Icarus | met |
+| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.51 / 0.25 ns slow, 10.85 / 0.08 ns fast | | | flow/run.py, 5,955 cells besides fill | met |
 | Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
-Each loop point settles for 3 us from a start 1% fast of lock and measures over the next microsecond
-(settle_drift_pct 0.016 to 0.065% between the halves of that window); the figures before F65 were
-taken 2 to 3 us after the start, while the loop still climbed back from V_H's dip at the start.
+Each loop point settles for 3 us from a start 1% fast of lock and measures over the next microsecond.
+The drift between the halves of that window (settle_drift_pct) was 0.013 to 0.065% in magnitude.
+
+The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
+ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
+sensitivity, then runs `.noise` at 20 bias points of the cycle with each node's injected noise
+weighted by that sensitivity. The datasheet gives the method and what it leaves out, and
+doc/plots/phase_noise.png the phase noise by source at tt.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
 −0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.06, 5.75, 4.44 µs,
@@ -69,16 +77,24 @@ their weight at tt, ss and ff (limit 0.5), with its planted layout fault caught 
 crossings of the ranges, run outside CI, are in doc/crossings.md (on the schematics), and finding
 D1's four loops (`make d1`) in doc/d1.md; neither was run again after the mends of F64 to F67.
 
-The run took 79 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 58 minutes (3,467 s), the faults 21 (1,269 s). With every point at once the
-loop points took 21.4 to 23.3 minutes (block benches 8.1 to 9.5, the closed loop 12.5 to 14.3, and
-20.8 at ff 125 C, which ran beside the mismatch samples), the model points at the corners 6.7 to
-8.2, the six mismatch samples 21.1 to 28.8 (each measures its own blocks), the logic bench 9.7 and
-the flow 17.7, so every loop and model point finished within half of its bench's 60 minutes. The
-overrun against 30 minutes is the closed loop on transistors (12.5 to 14.3 minutes for its 6 us, at
-the charge tolerance that the divider needs, F40) and the balance runs (about 80 s each at reltol
-1e-4, which the TC's accuracy needs, F43): eight for each corner's or sample's block benches and
-nine more in each model point. F44 records what was tried.
+What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
+drawn ring and its band coverage (the locked row ring_cover), the review's findings D7 to D14, the
+first pulse after a restart at V_CNTRL 0.3 V (review case 3), the block figures missed at the
+crossings of the ranges, and the CI's minutes.
+
+The run took 70 minutes against the 30 that the architecture budgets (failure note F44): the
+specification's rows 49 minutes (2,950 s), the faults 20 (1,224 s). Nothing else simulated on the
+machine during the run, and the work tree saw only text edits and a lint of a few seconds. With
+every point at once the loop points took 15.2 to 18.6 minutes (the closed loop 8.8 to 18.1 of them),
+the model points at the corners 8.9 to 10.5 (the jitter estimate 3.4 to 3.6 of them), the six
+mismatch samples 21.0 to 26.9 (each measures its own blocks), the logic bench 9.7 and the flow 15.3,
+so every loop and model point finished within half of its bench's 60 minutes. The overrun against
+30 minutes is the closed loop on transistors (its 6 us at the charge tolerance that the divider
+needs, F40) and the balance runs (about 80 s each at reltol 1e-4, which the TC's accuracy needs,
+F43): eight for each corner's or sample's block benches and nine more in each model point. F44
+records what was tried. The review of the built IP measured 28 minutes for commit 7b84343 on a
+clean clone with nothing else running, with loop points of 7.1 to 7.8 minutes. Those points took
+about twice as long here, and we have not found the cause.
 
 ## Commands
 
@@ -91,7 +107,8 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
 Other targets: `make layout` (the FVC core's GDS and its picture), `make logic` (the
 logic bench), `make synth` (Yosys on the RTL), `make cases` (the
 model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1's four loops),
-`make behavioural` (the loop with every block ideal), `make plots`.
+`make behavioural` (the loop with every block ideal), `make plots` (tuning curves, lock transient and
+phase noise by source).
 
 ## Tools this project needs
 
@@ -124,11 +141,12 @@ model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1'
 | model/ | the sampled z-domain model of the loop, its fit and its loop analysis |
 | scripts/bench.py | the sign-off's benches model, loop and stop |
 | scripts/blocks.py | block measurements of one corner for the model's fit, with the balance bench's guards |
+| scripts/jitter.py | the period jitter estimate: the ring's ISF from charge kicks, .noise at its bias points |
 | scripts/loop_run.py | the whole transistor deck: settle, measure, then the +8 LSB C_S step |
 | scripts/logic_bench.py | the logic bench (reset test and cocotb cases) and the RTL calibration for the benches |
 | scripts/model_cases.py | writes tests/cases/model_CORNER.json |
 | scripts/area.py | the analog blocks' area: the drawn core's, the others' estimated from their devices |
 | scripts/crossings.py | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
-| measure/ | frequency, duty, box-method TC, spur and step comparison, with known-answer tests in tests/ |
+| measure/ | frequency, duty, box-method TC, spur, step comparison and period jitter, with known-answer tests in tests/ |
 | signoff/ | the configurations (nowvane.toml, fvc_core.toml), the locked limits and the pending list |
 | doc/ | datasheet.md, design_review.rst, failures.md, logic.md, crossings.md, d1.md, plots/ |

@@ -77,7 +77,7 @@ sequences as data that a host can replay, and the logic bench replays them at tt
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 4951652, 2026-12-21 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 5f62a49, 2026-12-22 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 
@@ -97,7 +97,8 @@ schematics and their estimated wire loads.
 | V-I converter start, EN to I_FVC within 1% | 1.14 V, −40 °C, tt, ss, ff | | 5.06 | 5.75 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.4 | | µW | extracted, closed loop |
 | Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.7 | | 163.4 | µW | extracted, closed loop |
-| Period jitter | slow corner | | | | ps | not estimated yet |
+| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.16 | 4.48 | 7.11 | ps | schematic ring, ISF and .noise estimate |
+| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.5 | −113.4 | −109.6 | dBc/Hz | schematic ring, ISF and .noise estimate |
 | Analog area | | | 49,139 | | µm² | FVC core drawn (9,450), others estimated |
 
 The typical column is the tt point at 27 °C where one is given.

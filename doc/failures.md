@@ -897,3 +897,21 @@ the sign-off, with the same decks.
 - Run: `scripts/logic_bench.py bench` with the case tc_second_repeated, on the RTL before and after
   the fix, 2026-12-22. The third command 3 was seen in a scratch case of four commands 3 in a row on
   the RTL before the fix.
+
+## F76. The ISF bench's kicks were a steady current
+- What: every kicked run drifted by about 500 ps a cycle against the reference run, as if the ring
+  had moved 3% in frequency, whatever the node kicked.
+- Cause: the kick source was a PULSE with a pulse width of 0, which ngspice reads as its default,
+  the whole run, so the first kick never ended.
+- Fix: each kick is a trapezoid with rise, width and fall of one step each, whose charge is the
+  amplitude times two steps (benches/ring_isf.sp).
+- Run: `scripts/spice_run.py benches/ring_isf.sp --corner tt` with band 1 and V_CNTRL 0.632 V,
+  standalone, 2026-12-22.
+
+## F77. The ISF's kicks covered a third of the cycle
+- What: 30 kicks spaced 3 + 1/30 periods apart landed between phases 0.57 and 0.94 only.
+- Cause: the spacing assumed 64.3 MHz, and the ring ran at 63.9 MHz. Three periods' error of 0.2 ns
+  ate most of each 0.52 ns step in phase.
+- Fix: kicks 3.618 periods apart, whose fraction is the golden ratio's, so they spread evenly over
+  the cycle whatever the exact period. Each kick's phase is read from the reference run's edges.
+- Run: the same standalone runs, 2026-12-22.
