@@ -159,8 +159,8 @@ def estimate(pt, band, vcntrl, bandwidth, f_target):
         jitter = period_jitter(freq, total, period, bandwidth)
         jitter_open = period_jitter(freq, total, period)
         by_group = {name: period_jitter(freq, s, period, bandwidth) for name, s in groups.items()}
-        pn = {off: float(np.interp(np.log(off), np.log(freq), phase_noise_dbc(freq, total, f_target, bandwidth)))
-              for off in (1e5, 1e6, 1e7)}
+        in_loop = phase_noise_dbc(freq, total, f_target, bandwidth)
+        pn = {off: float(np.interp(np.log(off), np.log(freq), in_loop)) for off in (1e5, 1e6, 1e7)}
     except MeasureError as err:
         raise BenchError(f"jitter: {err}")
     print("note: jitter_ps and the phase noise are estimates from the ring's impulse sensitivity and the "
