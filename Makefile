@@ -4,11 +4,12 @@ CONFIG  := signoff/nowvane.toml
 SIGNOFF_LOG := build/signoff.log
 CORE_CONFIG := signoff/fvc_core.toml
 CORE_LOG := build/signoff_fvc_core.log
+EXTRACTED := NOWVANE_EXTRACTED=fvc_core=build/signoff/nowvane.sim.fvc/netlists/fvc_core.spice
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup loop test kat signoff behavioural plots logic synth flow cases d1 clean layout
+.PHONY: setup loop test kat signoff behavioural plots logic synth flow extract cases d1 d12 wake crossings clean layout
 
 setup: $(PY)
 $(PY): requirements.txt
@@ -47,11 +48,20 @@ plots: setup
 	$(PY) scripts/plots.py lock
 	$(PY) scripts/plots.py phase
 
-# tests/cases/model_*.json: block measurements at each corner, fitted by the loop model (6 to 10 minutes a corner)
-cases: setup layout
-	$(PY) scripts/model_cases.py --corner tt
-	$(PY) scripts/model_cases.py --corner ss
-	$(PY) scripts/model_cases.py --corner ff
+# The drawn FVC core as the sign-off extracts it (its fvc bench at tt), for the standalone runs below
+extract: setup layout
+	signoff sim $(CONFIG) fvc --corner tt
+
+# tests/cases/model_*.json: block measurements at each corner on the extracted core, fitted by the loop
+# model (6 to 10 minutes a corner)
+cases: extract
+	$(EXTRACTED) $(PY) scripts/model_cases.py --corner tt
+	$(EXTRACTED) $(PY) scripts/model_cases.py --corner ss
+	$(EXTRACTED) $(PY) scripts/model_cases.py --corner ff
+
+# Block benches at the crossings of the ranges, on the extracted core (doc/crossings.md)
+crossings: extract
+	$(EXTRACTED) $(PY) scripts/crossings.py
 
 # The logic: reset test, then every case at tt, ss and ff, closed around the model.
 logic: setup
@@ -70,9 +80,20 @@ flow:
 clean:
 	rm -rf build
 
-# Finding D1: four closed loops at tt, 125 C, one band either side of calibration's (doc/d1.md)
-d1: setup layout
-	$(PY) scripts/bench.py d1
+# Finding D1: four closed loops at tt, 125 C, one band either side of calibration's, on the extracted
+# core (doc/d1.md)
+d1: extract
+	$(EXTRACTED) $(PY) scripts/bench.py d1
+
+# Finding D12: the trimmed R_N's slope at the trim's C_S and V_CNTRL against the final codes, at ss,
+# 0 and 85 C, on the model point of the last sign-off run (about 15 minutes on 2 cores)
+d12: setup
+	$(PY) scripts/tc_order.py --corner ss --model build/signoff/nowvane/spec/model/ss --workers 2
+
+# Finding D9: the short wake on transistors at tt, the loop started 53.4 mV below its lock voltage,
+# the droop of seven reference cycles at 250 mV/ms, on the extracted core
+wake: extract
+	$(EXTRACTED) $(PY) scripts/bench.py loop --corner tt --start-droop-mv 53.4 --dir build/runs/wake_tt
 
 # The drawn FVC core: the kit's PCells placed and wired by a klayout.db script, then a picture of it
 layout:

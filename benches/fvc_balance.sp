@@ -30,7 +30,31 @@ Vcn vcntrl 0 @vcn@
 * state at ss (F48).
 .option reltol=1e-4
 .control
+
+* stalled operating point
+* A run from the operating point ends as soon as the V-I converter shows its stalled state, at the
+* point itself or once the transient's own operating point falls into it, so that the start from
+* EN costs no whole transient first.
+if @enstart@ = 0
+  op
+  let stall = abs(v(xvi.sense) - v(vref))
+  if stall > 20m
+    echo "stalled_op_v = $&stall"
+    quit
+  end
+  let sense_floor = v(vref) - 0.1
+  stop when v(xvi.sense) < $&sense_floor
+end
+
 tran 0.5n @tstop@ 0 2n
+if @enstart@ = 0
+  let t_last = vecmax(time)
+  if t_last < @tstop@*0.999
+    let stall = vecmax(v(vref)) - vecmin(v(xvi.sense))
+    echo "stalled_op_v = $&stall"
+    quit
+  end
+end
 set wr_singlescale
 set wr_vecnames
 wrdata balance.dat v(vh) v(vref) v(xvi.sense) i(vcn)

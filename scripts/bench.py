@@ -17,13 +17,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner_shared  # noqa: E402
+from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
 from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response  # noqa: E402
-from spice_run import CORNERS, SpiceError  # noqa: E402
+from spice_run import CORNERS, SpiceError, extracted_cells  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
 SUPPLY_SWEEP = (1.14, 1.26)
@@ -32,8 +32,15 @@ STEP_LSB = 8
 START_ERROR = 0.01        # the closed loop starts 1% fast of lock
 T_MEAS = 3.0e-6           # settled by then from the start: V_H dips 30 mV at the first periods (F39), and
                           # the loop is back within 0.05% of lock by 3 us at tt 27 C (F65)
-T_STEP = 4.0e-6           # the +8 LSB C_S step, at the first PH2 after this
+T_WINDOW = 1.0e-6         # measured window, ended by the +8 LSB C_S step at the first PH2 after it
 T_AFTER = 2.0e-6          # the step's response, about eight loop time constants at 200 kHz
+
+# SETTLING (D8)
+# The window is read only when the frequency of its second half is within 0.1% of its first half's.
+# Otherwise the loop is run again with the window one window later, at most twice, and then the
+# bench fails.
+SETTLE_MAX_PCT = 0.1
+SETTLE_EXTENSIONS = 2
 
 
 # ---------------------------------------------------------------- MODEL AND CALIBRATION
@@ -41,7 +48,7 @@ T_AFTER = 2.0e-6          # the step's response, about eight loop time constants
 def fitted_model(pt):
     """The block benches of this corner, fitted into the model's parameter set."""
     t0 = time.time()
-    data = measure_corner_shared(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks")
+    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks")
     params = fit(data)
     save_params(params, pt.dir / "model_params.json")
     print(f"fit_minutes = {(time.time() - t0) / 60:.2f}")
@@ -77,7 +84,9 @@ def calibrate(pt):
 def balance_at(pt, params, codes, temp, vdd=None):
     """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2)."""
     lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd)
-    f, _ = balance(pt, codes["rn"], codes["cs"], temp, None, lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
+    # The model's G_m stands in where the model's clock is so near balance that V_H moves too little
+    # to show its own.
+    f, _ = balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
                    vdd=vdd)
     return f
 
@@ -163,17 +172,38 @@ def bench_loop(pt, args):
     print(f"k_i = {dyn['ki']:.4f}")
     print(f"ota_gain_db = {LoopModel(params, temp_c=pt.temp).gain(lock['vcntrl_v']):.2f}")
     # the ring runs faster below the lock voltage
-    vc0 = lock["vcntrl_v"] - START_ERROR * lock["f_bal_hz"] / lock["kvco_hz_per_v"]
+    if args.start_droop_mv is None:
+        vc0 = lock["vcntrl_v"] - START_ERROR * lock["f_bal_hz"] / lock["kvco_hz_per_v"]
+    else:
+        vc0 = lock["vcntrl_v"] - args.start_droop_mv * 1e-3
     print(f"vcntrl_start_v = {vc0:.4f}")
     cs_after = codes["cs"] + STEP_LSB
     if cs_after > 127:
         raise BenchError(f"C_S code {codes['cs']} has no room for a +{STEP_LSB} LSB step")
     blocks_min = (time.time() - t_start) / 60
-    r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, T_MEAS, T_STEP, T_AFTER)
+
+    # closed loop, its window moved on while it drifts
+    t_meas = args.t_meas_us * 1e-6
+    for extension in range(args.extensions + 1):
+        r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, t_meas, t_meas + T_WINDOW, T_AFTER)
+        log_drift = f"window {t_meas * 1e6:.2f} to {(t_meas + T_WINDOW) * 1e6:.2f} us, drift {r['drift_pct']:+.4f}%"
+        print(f"# {log_drift}", file=sys.stderr, flush=True)
+        if abs(r["drift_pct"]) <= SETTLE_MAX_PCT:
+            break
+        if extension < args.extensions:
+            t_meas += T_WINDOW
+    print(f"settle_window_us = {t_meas * 1e6:.2f}")
+    print(f"settle_extensions = {extension}")
+    print(f"settle_drift_pct = {r['drift_pct']:.4f}")
+    print(f"settle_drift_abs_pct = {abs(r['drift_pct']):.4f}")
+    if abs(r["drift_pct"]) > SETTLE_MAX_PCT:
+        raise BenchError(f"the closed loop still drifts {r['drift_pct']:+.3f}% within its window after "
+                         f"{args.extensions} extensions ({log_drift})")
     for k in ("freq_mhz", "vcntrl_v", "spur_4mhz_dbc", "power_uw", "duty_pct"):
         print(f"{k} = {r[k]:.5g}")
-    print(f"settle_drift_pct = {r['drift_pct']:.4f}")
     print(f"div_ratio = {r['div_ratio']:.4f}")
+    print(f"acquire_us = {r['acquire_us']:.3f}")
+    print(f"first_count_err_pct = {r['first_count_err_pct']:.4f}")
 
     # the +8 LSB step against the model
     index, f_meas = r["block_index"], r["block_f"]
@@ -217,7 +247,7 @@ def bench_stop(pt, args):
 
 # ---------------------------------------------------------------- D1
 
-D1_FIGURES = ("band_run", "vcntrl_v", "ota_gain_db", "k_i", "freq_mhz", "model_err_pct")
+D1_FIGURES = ("band_run", "vcntrl_v", "ota_gain_db", "k_i", "settle_drift_pct", "freq_mhz", "model_err_pct")
 
 
 def d1_table(out):
@@ -230,11 +260,14 @@ def d1_table(out):
                    "--dir", str(ROOT / "build" / "runs" / f"d1_{vdd:g}V_{step:+d}")]
             runs[(vdd, step)] = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                                  text=True)
+    extracted = extracted_cells()
+    cells = (f"{', '.join(sorted(extracted))} extracted, the other cells from their schematics"
+             if extracted else "Schematic cells")
     lines = ["<!-- Generated by `make d1` (scripts/bench.py d1); do not edit by hand. -->",
              "# Finding D1: lock one band either side of calibration's",
              "",
              f"The whole transistor loop at tt, 125 C, with the RTL's codes but the band one step faster (-1) "
-             f"or slower (+1), run {time.strftime('%Y-%m-%d')}. Schematic cells.",
+             f"or slower (+1), run {time.strftime('%Y-%m-%d')}. {cells}.",
              "",
              "| VDD | Band step | " + " | ".join(D1_FIGURES) + " | Result |",
              "|---|---|" + "---|" * len(D1_FIGURES) + "---|"]
@@ -255,6 +288,11 @@ def main(argv=None):
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float)
     ap.add_argument("--band-step", type=int, default=0, help="loop: run one band off calibration's (D1)")
+    ap.add_argument("--t-meas-us", type=float, default=T_MEAS * 1e6, help="loop: start of the measured window")
+    ap.add_argument("--extensions", type=int, default=SETTLE_EXTENSIONS,
+                    help="loop: times the window may move on while the loop drifts")
+    ap.add_argument("--start-droop-mv", type=float,
+                    help="loop: start this far below the lock voltage, as V_CNTRL after a standby (D9)")
     ap.add_argument("--dir")
     a = ap.parse_args(argv)
     if a.bench == "d1":

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Block measurements of one corner point for the loop model."""
 import argparse
-import contextlib
-import fcntl
-import hashlib
-import io
 import json
 import os
 import sys
@@ -20,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from measure import edges  # noqa: E402
 from model.loop import Curve, poly_in_temp  # noqa: E402
-from spice_run import CORNERS, SpiceError, run_deck  # noqa: E402
+from spice_run import CORNERS, SpiceError, corner_of, run_deck  # noqa: E402
 
 N_DIV = 16                # ring cycles per FVC period
 F_TARGET = 64e6           # Hz
@@ -39,8 +35,9 @@ RN_RATIO = 17e3 / 116e3                   # R_N/R_P of vi_conv
 SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6  # I_FVC slopes at R_N codes 0 and 255
 PASSIVES = {"typ": (1.0, 1.0, 1.0), "wcs": (1.1, 1.25, 1.1), "bcs": (0.9, 0.75, 0.9)}  # rppd, rhigh, MIM
 # The passive corners alone miss the runs at R_N 16, C_S 64 and 27 C (53.093 MHz at ss and
-# 77.385 MHz at ff, same CI run), and these factors make up the rest.
-CORNER_FACTOR = {"tt": 1.0, "ss": 1.011, "ff": 0.986}
+# 77.385 MHz at ff, same CI run), and these factors of the process make up the rest. Other
+# processes take 1, and the first balance run corrects every later guess.
+PROCESS_FACTOR = {"tt": 1.0, "ss": 1.011, "ff": 0.986}
 
 # BALANCE POINTS
 # R_N code 16 stands in for code 0, where the operating point leaves the V-I converter stalled and
@@ -63,7 +60,6 @@ BAL_TRIES = 4
 # by 1.4% (F67).
 CLOCK_TOL = 0.005
 BLOCK_WORKERS = 3         # balance runs at once after the first has set the scale
-CACHE = ROOT / "build" / "blocks_cache"   # block data shared by a corner's points (F64)
 # SENSE must come within 20 mV of VREF. A mismatch offset (sigma 1.5 mV) is far inside this and a
 # stalled start (about 450 mV) far outside (F47).
 SENSE_TOL = 20e-3
@@ -87,6 +83,8 @@ class Point:
 
     def __init__(self, corner, temp, vdd, run_dir):
         self.corner, self.temp, self.vdd = corner, temp, vdd
+        c = corner_of(corner)
+        self.process, self.res, self.cap = c["process"], c["res"], c["cap"]
         self.dir = Path(run_dir)
         self.dir.mkdir(parents=True, exist_ok=True)
         self.n = 0
@@ -242,7 +240,7 @@ def measure_ota(pt):
     for temp in RING_TEMPS:
         f = pt.run("benches/ota_gm.sp", {}, temp=temp,
                    expect=("gm_us", "vos_mv", "gain_db_0p3", "gain_db_0p6", "gain_db_0p9", "vout_min_v",
-                           "gm_over_cf_per_us"), tag=f"ota_gm_{temp:g}C")
+                           "c_f_pf"), tag=f"ota_gm_{temp:g}C")
         points = {0.3: f["gain_db_0p3"], 0.6: f["gain_db_0p6"], 0.9: f["gain_db_0p9"]}
         v40 = round(f["vout_min_v"], 3)
         if 0.3 < v40 < 0.9 and v40 not in points:
@@ -251,13 +249,13 @@ def measure_ota(pt):
         gains.append(points)
         gm_ideal.append(f["gm_us"] * 1e-6)
         if temp == TRIM_TEMP:
-            c_f = f["gm_us"] / f["gm_over_cf_per_us"] * 1e-12 + PASS_GATE_C
+            c_f = f["c_f_pf"] * 1e-12 + PASS_GATE_C
             vos = f["vos_mv"] * 1e-3
         print(f"ota_{temp:g}c_gain_db = " + " ".join(f"{v:g}:{g:.1f}" for v, g in sorted(points.items())))
     # common V_CNTRL grid
     grid = sorted({v for g in gains for v in g})
     gain_db = [list(np.interp(grid, sorted(g), [g[v] for v in sorted(g)])) for g in gains]
-    print(f"c_f_pf = {c_f * 1e12:.3f}")
+    print(f"c_f_loop_pf = {c_f * 1e12:.3f}")      # the OTA's C_F with the ring's pass gate
     return dict(gain_temps=gain_temps, gain_vcntrl=grid, gain_db=gain_db, vos_v=vos,
                 gm_ideal_temps=gain_temps, gm_ideal_s=gm_ideal), c_f
 
@@ -371,8 +369,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
                  t1=f"{tstop - t_fvc:.6e}", t2=f"{tstop:.6e}", tstop=f"{tstop:.6e}")
         tag = f"bal_rn{rn}_cs{cs}_{temp:g}C" + (f"_{vdd:g}V" if vdd else "") + (f"_try{attempt}" if attempt else "")
         try:
-            f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd,
-                       expect=("vh_v", "vref_v", "iout_na"), tag=tag)
+            f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd, tag=tag)
         except SpiceError as err:
             # Start from EN rising where ngspice finds no operating point with EN high, because
             # everything starts off there (F48).
@@ -382,6 +379,17 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
             log(f"{tag}: {err}")
             enstart = 1
             continue
+
+        # stalled V-I converter at the operating point
+        if "stalled_op_v" in f and not enstart:
+            last = f"SENSE {f['stalled_op_v'] * 1e3:.1f} mV from VREF at the operating point"
+            log(f"{tag}: {last}; start from EN rising")
+            enstart = 1
+            pt.en_start.add(rn)
+            continue
+        missing = [k for k in ("vh_v", "vref_v", "iout_na") if k not in f]
+        if missing:
+            raise SpiceError(f"{tag}: no figure printed for {', '.join(missing)}")
 
         # waveform after the clock starts
         wave = pt.dir / f"{pt.n:02d}_{tag}.dat"
@@ -434,10 +442,14 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
 
 
-def balance_guess(corner, rn, cs, temp):
-    """First clock of a balance run from the tt trim and the kit's passive corners."""
-    k_rppd, k_rhigh, k_cap = PASSIVES[CORNERS[corner]["res"]]
-    f_ref = F_TT_TRIM[0] * CORNER_FACTOR.get(corner, 1.0)
+def balance_guess(process, res, cap, rn, cs, temp):
+    """First clock of a balance run from the tt trim, the process and the kit's passive corners."""
+    for name, corner in (("resistor", res), ("capacitor", cap)):
+        if corner not in PASSIVES:
+            raise BenchError(f"no first guess for the {name} corner {corner}")
+    k_rppd, k_rhigh, _ = PASSIVES[res]
+    k_cap = PASSIVES[cap][2]
+    f_ref = F_TT_TRIM[0] * PROCESS_FACTOR.get(process, 1.0)
     _, rn_ref, cs_ref = F_TT_TRIM
     ratio = RN_RATIO * k_rhigh / k_rppd
     base = CS_GUESS_BASE
@@ -454,21 +466,34 @@ def bench_gm(ota, temp):
 def measure_balance(pt, ring, band, ota):
     """Balance runs of BALANCE_POINTS.
 
-    The first runs alone because its result scales every later guess. The rest run BLOCK_WORKERS at
-    once, each in a separate run folder."""
+    The first runs alone because its result scales every later guess. The other runs at the trim
+    temperature follow, and a run at 0 or 85 C is then guessed from the run of its codes at the trim
+    temperature, which saves the reruns of a guess more than CLOCK_TOL off. Up to BLOCK_WORKERS run
+    at once, each in a separate run folder."""
     def one(k, scale):
         temp, rn, cs = BALANCE_POINTS[k]
         worker = pt if k == 0 else Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"bal_{k}")
-        guess = balance_guess(pt.corner, rn, cs, temp) * scale
+        guess = balance_guess(pt.process, pt.res, pt.cap, rn, cs, temp) * scale
         vcn, _ = ring_lock(ring, band, guess, temp)
         f_bal, info = balance(worker, rn, cs, temp, bench_gm(ota, temp), vcn, f_clk=guess)
         return guess, vcn, f_bal, info
 
-    # first alone, then in parallel
-    first = one(0, 1.0)
-    scale = first[2] / first[0]
-    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-        rest = list(pool.map(lambda k: one(k, scale), range(1, len(BALANCE_POINTS))))
+    def scale_of(k):
+        _, rn, cs = BALANCE_POINTS[k]
+        for j, (temp, rn_j, cs_j) in enumerate(BALANCE_POINTS):
+            if j in done and temp == TRIM_TEMP and (rn_j, cs_j) == (rn, cs):
+                return done[j][2] / balance_guess(pt.process, pt.res, pt.cap, rn, cs, temp)
+        return done[0][2] / done[0][0]
+
+    # first alone, then the trim temperature, then the others
+    done = {0: one(0, 1.0)}
+    rest = range(1, len(BALANCE_POINTS))
+    for stage in ([k for k in rest if BALANCE_POINTS[k][0] == TRIM_TEMP],
+                  [k for k in rest if BALANCE_POINTS[k][0] != TRIM_TEMP]):
+        scales = [scale_of(k) for k in stage]
+        with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+            done.update(zip(stage, pool.map(one, stage, scales)))
+    first, rest = done[0], [done[k] for k in rest]
 
     entries, runs = [], []
     for (temp, rn, cs), (guess, vcn, f_bal, info) in zip(BALANCE_POINTS, [first] + rest):
@@ -546,63 +571,6 @@ def measure_corner(corner, temp, vdd, run_dir):
         print(f"minutes_{k} = {v:.2f}")
     print(f"runs = {pt.n}")
     return data
-
-
-def corner_key(corner, vdd):
-    """Cache key of a corner's block data.
-
-    The comment lines and .temp of the header and netlist are left out, because they name the bench
-    and each run sets its own temperature."""
-    h = hashlib.sha256(f"{corner} {vdd}\n".encode())
-    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if os.environ.get(var):
-            lines = Path(os.environ[var]).read_text().splitlines()
-            h.update("\n".join(l for l in lines if not l.startswith("*") and not l.startswith(".temp")).encode())
-    files = sorted((ROOT / "benches").glob("*")) + sorted((ROOT / "spice").glob("*.spice")) + [
-        ROOT / "scripts" / "blocks.py", ROOT / "scripts" / "spice_run.py"]
-    for f in files:
-        h.update(f.name.encode() + f.read_bytes())
-    return h.hexdigest()[:20]
-
-
-class Tee(io.TextIOBase):
-    def __init__(self, *outs):
-        self.outs = outs
-
-    def write(self, text):
-        for o in self.outs:
-            o.write(text)
-        return len(text)
-
-    def flush(self):
-        for o in self.outs:
-            o.flush()
-
-
-def measure_corner_shared(corner, temp, vdd, run_dir):
-    """measure_corner() once for each corner, supply, sample and netlist.
-
-    The first point to take the lock measures the blocks. The other points of the corner wait on
-    the lock, then read its data and print its figures again."""
-    folder = CACHE / corner_key(corner, vdd)
-    folder.mkdir(parents=True, exist_ok=True)
-    t0 = time.time()
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = folder / "blocks.json"
-        if done.exists():
-            shared = json.loads(done.read_text())
-            sys.stdout.write(shared["printed"])
-            print(f"blocks_wait_minutes = {(time.time() - t0) / 60:.2f}")
-            log(f"block data of this corner measured by another point in {shared['run_dir']}")
-            return shared["data"]
-        printed = io.StringIO()
-        with contextlib.redirect_stdout(Tee(sys.stdout, printed)):
-            data = measure_corner(corner, temp, vdd, run_dir)
-        tmp = folder / "blocks.json.tmp"
-        tmp.write_text(json.dumps(dict(data=data, printed=printed.getvalue(), run_dir=str(run_dir))) + "\n")
-        os.replace(tmp, done)
-        return data
 
 
 def main(argv=None):

@@ -13,6 +13,8 @@ PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{
     | {f"cs{i}" for i in range(7)}
 OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
 START_US = 30  # us after EN, once the V-I converter has started (row vi_startup, under 30.5 us)
+ACQUIRE_TOL = 0.005           # an FVC period within 0.5% of lock
+MONITOR_WINDOW = 16 / 32768   # the monitor's count, 16 reference cycles
 
 
 class LoopError(RuntimeError):
@@ -71,9 +73,9 @@ def started_core(pt, codes, vc0, names):
 
 
 # RSHUNT
-# The closed loop's rshunt draws 1 pA a volt, enough for its operating point (F41). At tt and ss
-# -40 C the sample gate of fvc_core needs 10 pA a volt (F58). It is not used at ff -40 C, where the
-# larger current tripled the rejected time steps (F62).
+# The closed loop's rshunt draws 1 pA a volt, enough for its operating point (F41). Below 0 C the
+# sample gate of fvc_core needs 10 pA a volt at tt and ss (F58), and every process but ff takes it.
+# It is not used at ff -40 C, where the larger current tripled the rejected time steps (F62).
 RSHUNT = "1e12"
 RSHUNT_COLD = "1e11"
 
@@ -82,7 +84,7 @@ def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
     """Transistor loop from vc0, measured from t_meas to a C_S step, then through the step."""
     ic = initial_conditions(pt, rn, cs, vc0)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
-    cold = pt.temp < 0 and pt.corner != "ff"
+    cold = pt.temp < 0 and pt.process != "ff"
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
                   t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}", rshunt=RSHUNT_COLD if cold else RSHUNT)
     for i in range(7):
@@ -121,6 +123,18 @@ def analyse(pt, t_s, t_meas, t_stop):
     except MeasureError as err:
         raise LoopError(f"closed loop: {err}")
 
+    # acquisition from the start
+    # The monitor's first count after a wake is 16 reference cycles long. The cycles gained or lost
+    # before the window are taken as the whole error of that count, the rest of it at lock.
+    e_fvc = e[(e <= t_meas)][::N_DIV]
+    if len(e_fvc) < 3:
+        raise LoopError(f"only {len(e_fvc)} FVC periods before {t_meas * 1e6:.2f} us")
+    f_fvc = N_DIV / np.diff(e_fvc)
+    off = np.nonzero(np.abs(f_fvc / f_all - 1) > ACQUIRE_TOL)[0]
+    t_acquire = e_fvc[off[-1] + 1] if len(off) else e_fvc[1]
+    extra = float(np.sum(N_DIV - f_all * np.diff(e_fvc)))
+    count_err_pct = extra / (f_all * MONITOR_WINDOW) * 100
+
     # 16 CLK_OUT cycles per CLK_DIV period (F33)
     e_div = edges(t, cdiv, vth)
     e_div = e_div[(e_div >= t_meas) & (e_div <= t_s)]
@@ -134,7 +148,8 @@ def analyse(pt, t_s, t_meas, t_stop):
     t_end = t_meas + n_per * N_DIV / f_all
     sel = (t >= t_meas) & (t <= t_end)
     p_uw = -np.trapezoid(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * pt.vdd * 1e6
-    return dict(freq_mhz=f_all / 1e6, drift_pct=(f_b / f_a - 1) * 100, vcntrl_v=float(np.mean(vcn[w])),
+    return dict(freq_mhz=f_all / 1e6, drift_pct=(f_b / f_a - 1) * 100,
+                acquire_us=t_acquire * 1e6, first_count_err_pct=count_err_pct, vcntrl_v=float(np.mean(vcn[w])),
                 spur_4mhz_dbc=spur, power_uw=p_uw, duty_pct=dc * 100, div_ratio=f_all / f_div,
                 loop_sim_us=t_stop * 1e6, t_step_s=t_s,
                 block_index=index, block_t=t_block, block_f=f_block)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
 from model.analysis import AnalysisError, dynamics, ramp_drift_pct, settling_time, step_response  # noqa: E402
 from blocks import F_TARGET, TC_TEMPS, TRIM_TEMP  # noqa: E402
+from spice_run import extracted_cells  # noqa: E402
 
 
 def calibrate(p):
@@ -96,6 +97,8 @@ def main(argv=None):
         return 1
     out = Path(a.out or ROOT / "tests" / "cases" / f"model_{a.corner}.json")
     cmd = f"python3 scripts/model_cases.py --corner {a.corner}"
+    if extracted_cells():
+        cmd = "make cases"
     if a.data:
         cmd += f" --data {a.data}` on the output of `python3 scripts/blocks.py --corner {a.corner}"
     save_params(p, out, generated_by=cmd)

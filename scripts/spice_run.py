@@ -12,6 +12,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
 # CORNERS
+# Standalone runs only. Under the sign-off, the header and SIGNOFF_* name the corner, whatever it is.
 # Process, supply, temperature and passives move together in the three corners of the locked limits.
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
@@ -37,6 +38,8 @@ def corner_header(corner, temp=None, vdd=None):
     t = c["temp"] if temp is None else temp
     v = c["vdd"] if vdd is None else vdd
     p = c["process"]
+    # the kit has diode sections for tt, ss and ff only
+    dio = p if p in ("tt", "ss", "ff") else "tt"
     lines = [
         f"* {corner} temp={t} vdd={v} (written by scripts/spice_run.py for a standalone run)",
         f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
@@ -44,20 +47,64 @@ def corner_header(corner, temp=None, vdd=None):
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
         f".temp {t}",
         f".param vdd={v}",
     ]
     return "\n".join(lines) + "\n"
 
 
+def corner_from_header(header_text, process=None):
+    """Process, resistor and capacitor corners named by the sections that a header loads."""
+    found = {}
+    for key, lib in (("process", "cornerMOSlv.lib"), ("res", "cornerRES.lib"), ("cap", "cornerCAP.lib")):
+        m = re.search(rf"^\.lib\s+\S*{re.escape(lib)}\s+([A-Za-z0-9_]+)", header_text, re.M | re.I)
+        if not m:
+            raise SpiceError(f"the header loads no section of {lib}")
+        parts = m.group(1).lower().split("_")
+        if len(parts) < 2:
+            raise SpiceError(f"the header's section {m.group(1)} of {lib} names no corner")
+        found[key] = parts[1]
+    if process and process.lower() != found["process"]:
+        raise SpiceError(f"SIGNOFF_PROCESS is {process} but the header loads mos_{found['process']}")
+    return found
+
+
+def corner_of(corner):
+    """Process and passive corners of this run.
+
+    Under the sign-off they come from its header, so any corner that a configuration adds runs. The
+    table serves standalone runs."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return corner_from_header(text, os.environ.get("SIGNOFF_PROCESS"))
+    if corner not in CORNERS:
+        raise SpiceError(f"corner {corner} is not one of the standalone corners {', '.join(CORNERS)}")
+    c = CORNERS[corner]
+    return dict(process=c["process"], res=c["res"], cap=c["cap"])
+
+
+def extracted_cells():
+    """Cells that a standalone run takes from an extraction, named in NOWVANE_EXTRACTED as
+    cell=path pairs separated by commas (the netlists of a `signoff sim` run)."""
+    cells = {}
+    for item in filter(None, os.environ.get("NOWVANE_EXTRACTED", "").split(",")):
+        cell, _, path = item.partition("=")
+        if cell not in LEAF_CELLS or not path:
+            raise SpiceError(f"NOWVANE_EXTRACTED names {item!r}, not a leaf cell and its netlist")
+        cells[cell] = Path(path).resolve()
+    return cells
+
+
 def leaf_netlist():
     """Leaf cells of spice/ as the sign-off's netlist holds them."""
+    extracted = extracted_cells()
     parts = ["* Nowvane leaf cells, concatenated by scripts/spice_run.py"]
     for cell in LEAF_CELLS:
-        f = ROOT / "spice" / f"{cell}.spice"
+        f = extracted.get(cell, ROOT / "spice" / f"{cell}.spice")
         if not f.exists():
             raise SpiceError(f"{f} is missing")
+        parts.append(f"* {cell} from {f}")
         parts.append(f.read_text())
     return "\n".join(parts) + "\n"
 

@@ -8,71 +8,75 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import blocks  # noqa: E402
+import spice_run  # noqa: E402
+
+
+MODELS = "/kit/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def header_text(process, res, cap, suffix=""):
+    return "\n".join([
+        f"* {process} temp=60",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
+        ".temp 60",
+        ".param vdd=1.14",
+    ]) + "\n"
 
 
 @pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
+def fs_corner(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* tt temp=27\n.lib models mos_tt\n.option seed=1\n.temp 27\n")
-    netlist.write_text("* The cells of bench loop\n.subckt ota a b\n.ends\n")
+    header.write_text(header_text("fs", "bcs", "wcs"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(blocks, "CACHE", tmp_path / "cache")
-    return header, netlist
+    monkeypatch.setenv("SIGNOFF_PROCESS", "fs")
+    return header
 
 
-def test_key_ignores_temperature_and_bench_name(signoff_files):
-    header, netlist = signoff_files
-    k0 = blocks.corner_key("tt", 1.2)
-    header.write_text("* tt temp=-40\n.lib models mos_tt\n.option seed=1\n.temp -40\n")
-    netlist.write_text("* The cells of bench model\n.subckt ota a b\n.ends\n")
-    assert blocks.corner_key("tt", 1.2) == k0
+def test_another_corners_header_gives_its_first_guess(fs_corner, tmp_path):
+    point = blocks.Point("fs_hot", 60.0, 1.14, tmp_path / "p")
+    assert (point.process, point.res, point.cap) == ("fs", "bcs", "wcs")
+
+    # rppd 0.9 and rhigh 0.75 of typical (bcs), MIM 1.1 (wcs), process factor 1
+    f = blocks.balance_guess(point.process, point.res, point.cap, 16, 64, 27.0)
+    assert f == pytest.approx(63.546e6 / (0.9 * 1.1), rel=1e-9)
+    ratio = 17 / 116 * 0.75 / 0.9
+    f = blocks.balance_guess(point.process, point.res, point.cap, 255, 64, 27.0)
+    assert f == pytest.approx(63.546e6 / 0.99 * (1 + ratio * 16 / 256) / (1 + ratio * 255 / 256), rel=1e-9)
 
 
-@pytest.mark.parametrize("change", ["netlist", "seed", "corner", "vdd"])
-def test_key_follows_what_the_blocks_depend_on(signoff_files, change):
-    header, netlist = signoff_files
-    k0 = blocks.corner_key("tt", 1.2)
-    corner, vdd = "tt", 1.2
-    if change == "netlist":
-        netlist.write_text("* The cells of bench loop\n.subckt ota a b c\n.ends\n")
-    elif change == "seed":
-        header.write_text("* tt temp=27\n.lib models mos_tt_mismatch\n.option seed=2\n.temp 27\n")
-    elif change == "corner":
-        corner = "ss"
-    else:
-        vdd = 1.14
-    assert blocks.corner_key(corner, vdd) != k0
+def test_a_samples_header_names_its_corner():
+    found = spice_run.corner_from_header(header_text("tt", "typ", "typ", "_mismatch"), "tt")
+    assert found == {"process": "tt", "res": "typ", "cap": "typ"}
 
 
-def test_second_point_reads_the_first_points_data(signoff_files, tmp_path, monkeypatch, capsys):
-    calls = []
-
-    def measure(corner, temp, vdd, run_dir):
-        calls.append(temp)
-        print("ring_band = 1")
-        return {"corner": corner, "a": 0.4}
-
-    monkeypatch.setattr(blocks, "measure_corner", measure)
-    first = blocks.measure_corner_shared("tt", 27.0, 1.2, tmp_path / "p0")
-    out_first = capsys.readouterr().out
-    second = blocks.measure_corner_shared("tt", -40.0, 1.2, tmp_path / "p1")
-    out_second = capsys.readouterr().out
-    assert calls == [27.0]
-    assert first == second == {"corner": "tt", "a": 0.4}
-    assert "ring_band = 1" in out_first and "ring_band = 1" in out_second
-    assert "blocks_wait_minutes" in out_second
+def test_a_process_that_the_header_contradicts_fails(fs_corner, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    with pytest.raises(blocks.SpiceError):
+        blocks.Point("fs_hot", 60.0, 1.14, tmp_path / "p")
 
 
-def test_failed_measurement_leaves_nothing_to_share(signoff_files, tmp_path, monkeypatch):
-    def measure(corner, temp, vdd, run_dir):
-        raise blocks.BenchError("no band reaches 64 MHz at VPRE: err_range")
+def test_a_header_without_passives_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {MODELS}/cornerMOSlv.lib mos_fs\n.temp 60\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(blocks.SpiceError):
+        blocks.Point("fs_hot", 60.0, 1.14, tmp_path / "p")
 
-    monkeypatch.setattr(blocks, "measure_corner", measure)
-    for _ in range(2):
-        with pytest.raises(blocks.BenchError):
-            blocks.measure_corner_shared("tt", 27.0, 1.2, tmp_path / "p")
+
+def test_standalone_runs_know_the_three_corners_only(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert blocks.Point("ss", 125.0, 1.14, tmp_path / "p").res == "wcs"
+    with pytest.raises(blocks.SpiceError):
+        blocks.Point("fs_hot", 60.0, 1.14, tmp_path / "q")
+
+
+def test_an_unknown_passive_corner_has_no_guess():
+    with pytest.raises(blocks.BenchError):
+        blocks.balance_guess("tt", "hot", "typ", 16, 64, 27.0)
 
 
 def test_bench_gm_interpolates_the_ota_bench():
