@@ -1,4 +1,4 @@
-ota_gm: G_m, DC gain, supply current and input offset of the FLL's integrating OTA
+ota_gm: G_m, DC gain, supply current, input offset and C_F of the FLL's integrating OTA
 .param ib=0.25u
 .param vref={vdd/2}
 Vdd  vdd 0 {vdd}
@@ -7,21 +7,20 @@ Vkp  kptat 0 1
 * IB: PTAT as the beta multiplier gives it, flat with kptat = 0 (the *_flat figures)
 Bib  0 ibn I = {ib}*(1 + V(kptat)*((temper+273.15)/300.15 - 1))
 Vref vref 0 {vref}
-Vh   vh   0 {vref}
+Vh   vhs  0 {vref}
+* drive step of the C_F run, zero in the DC sweeps
+Vstp vh   vhs DC 0 PWL(0 0 24u 0 24.05u 10m)
 Vpre vpre 0 {vref}
-Vprs prs  0 0
-Vhld hld  0 0
-* VCNTRL held, its current is the OTA's output (positive into VCNTRL)
+* PRESET until 5 us and HOLD until 10 us in the C_F run, low in the DC sweeps
+* HOLD rises 10 ns into the run, because a PWL that starts high on HOLD made gmin stepping fail
+* in the EN-low operating point (source stepping still converged).
+Vprs prs  0 DC 0 PWL(0 {vdd} 5u {vdd} 5.05u 0)
+Vhld hld  0 DC 0 PWL(0 0 10n {vdd} 10u {vdd} 10.05u 0)
+* VCNTRL held through Rc, its current is the OTA's output (positive into VCNTRL)
+* Rc is raised to 1e18 for the C_F run, which leaves VCNTRL on the cell's own C_F.
 Vc   vc   0 0.6
-Xota vdd 0 en ibn vref vh vpre prs hld vc ota
-* second copy with VCNTRL free on C_F, PRESET until 5 us and HOLD until 10 us
-* It then integrates VREF - VH = +5 mV, so VCNTRL must rise.
-Bib2 0 ibn2 I = {ib}*(1 + V(kptat)*((temper+273.15)/300.15 - 1))
-Vh2  vh2  0 {vref - 5m}
-Vpr2 prs2 0 PWL(0 {vdd} 5u {vdd} 5.05u 0)
-Vhl2 hld2 0 PWL(0 {vdd} 10u {vdd} 10.05u 0)
-Vdd2 vdd2 0 {vdd}
-Xot2 vdd2 0 en ibn2 vref vh2 vpre prs2 hld2 vc2 ota
+Rc   vc   vcntrl 1
+Xota vdd 0 en ibn vref vh vpre prs hld vcntrl ota
 .control
 set noaskquit
 option gmin=1e-15
@@ -46,6 +45,10 @@ let x = gms*1e6
 set gm_us = "$&x"
 let x = (vh0 - $vr)*1e3
 set vos_mv = "$&x"
+let x = vh0 - 0.005
+set vdrive_a = "$&x"
+let x = vh0 + 0.005
+set vdrive_b = "$&x"
 * DC gain gm/gout over the output range, VH at VH0 -+ 1 mV
 * 0 dB means no gain left, where the pair has left saturation.
 let vtop0 = $vd - 0.04
@@ -96,24 +99,48 @@ op
 let x = -i(vdd)*1e9
 set i_off_na = "$&x"
 alter ven = $vd
-* preset, hold, then the slope G_m*5 mV/C_F with the cell's own C_F
+* C_F RUN
+* The same instance integrates VH0 - 5 mV, then VH0 + 5 mV, from 24 us. Its offset and leakage are
+* common to both slopes and drop out of their difference, which is G_m*10 mV/C_F.
+alter rc = 1e18
+alter vh = $vdrive_a
 option method=trap
-tran 20n 24u 0 50n
-meas tran vpa find v(vc2) at=4.9u
-meas tran vpb find v(vc2) at=5.5u
-meas tran vpc find v(vc2) at=9.9u
-meas tran vpd find v(vc2) at=14u
-meas tran vpe find v(vc2) at=24u
+tran 20n 34u 0 50n
+meas tran vpa find v(vcntrl) at=4.9u
+meas tran vpb find v(vcntrl) at=5.5u
+meas tran vpc find v(vcntrl) at=9.9u
+meas tran vpd find v(vcntrl) at=14u
+meas tran vpe find v(vcntrl) at=24u
+meas tran vpf find v(vcntrl) at=24.5u
+meas tran vpg find v(vcntrl) at=34u
 let x = (vpa - $vr)*1e3
 set preset_err_mv = "$&x"
 let x = (vpc - vpb)*1e3
 set hold_droop_mv = "$&x"
 let x = (vpb - vpa)*1e3
 set preset_release_mv = "$&x"
-let x = (vpe - vpd)/10/(0.005 + $vos_mv*1e-3)
-set gm_over_cf_per_us = "$&x"
 let x = (vpd - vpc - (vpe - vpd)*4.1/10)*1e3
 set hold_release_mv = "$&x"
+let dslope = (vpe - vpd)/10u - (vpg - vpf)/9.5u
+set dslope = "$&dslope"
+let x = dslope/0.01*1e-6
+set gm_over_cf_per_us = "$&x"
+
+* G_m*10 mV of the same drives, with VCNTRL held at the ramps' mean
+let vmid0 = (vpd + vpe + vpf + vpg)/4
+set vmid = "$&vmid0"
+alter rc = 1
+alter vc = $vmid
+op
+let x = i(vc)
+set i_drive_a = "$&x"
+alter vh = $vdrive_b
+op
+let x = ($i_drive_a - i(vc))/$dslope*1e12
+set c_f_pf = "$&x"
+alter vc = 0.6
+alter vh = $vr
+
 echo "gm_us = $gm_us"
 echo "gm_us_flat = $gm_us_flat"
 echo "vos_mv = $vos_mv"
@@ -130,6 +157,7 @@ echo "preset_release_mv = $preset_release_mv"
 echo "hold_droop_mv = $hold_droop_mv"
 echo "hold_release_mv = $hold_release_mv"
 echo "gm_over_cf_per_us = $gm_over_cf_per_us"
+echo "c_f_pf = $c_f_pf"
 * G_m over temperature, last because the header's temperature is not restored
 foreach tc -40 27 125
   option temp=$tc

@@ -42,8 +42,8 @@ XMIP holdb HOLD VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XMPR VCNTRL PRESET VPRE VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * C_F
-* 6.26 pF as the bench's slope sees it (G_m/C_F = 0.468 /us at tt). The ring's pass PMOS adds ~0.6 pF
-* seen from VCNTRL, so C_F ~ 6.9 pF and K_I ~ 0.19 at |K_vco| = 190 MHz/V.
+* 6.12 pF as the bench's two drives see it (G_m/C_F = 0.474 /us at tt). The ring's pass PMOS adds ~0.6 pF
+* seen from VCNTRL, so C_F ~ 6.7 pF and K_I ~ 0.19 at |K_vco| = 190 MHz/V.
 * The bottom plate is on VDD, the quiet reference of the pass PMOS.
 XCF1 VCNTRL VDD cap_cmim w=45u l=45u
 XCF2 VCNTRL VDD cap_cmim w=45u l=45u
