@@ -27,7 +27,9 @@ def ctrl(mode, command=0, limit=LIMIT):
 # STEPS
 # Each step is a tuple:
 #   ("write", address, value)
-#   ("poll", address, mask, value, timeout_us)   read until (word & mask) == value, else fail
+#   ("poll", address, mask, value, timeout_us[, interval_us])
+#                                                read every interval_us (POLL_US if absent) until
+#                                                (word & mask) == value, else fail
 #   ("expect", address, mask, value)             one read that must match
 #   ("wait", microseconds)
 #   ("temperature", celsius)                     hold the part there before the next step
@@ -84,14 +86,17 @@ def production_calibration():
 
 
 def standby_and_back(standby_us):
-    """Run to standby and back.
+    """Run to standby and back, with standby_us between the read of STATUS that shows standby and
+    the RUN write.
 
-    A standby of up to one reference cycle (30.5 us) keeps V_CNTRL on wake, and a longer one starts
-    again through PRESET. SETTLED is awaited for up to 4 ms after the wake.
+    STATUS is polled every 5 us. Up to 20 us, RUN reaches the logic within five reference cycles of
+    STANDBY's entry at any clk_ref phase, and the wake keeps V_CNTRL. From 92 us on, the wake always
+    starts again through PRESET, and between the two the clk_ref phase decides. SETTLED is awaited
+    for up to 4 ms after the wake.
     """
     return [
         ("write", CTRL, ctrl(STANDBY)),
-        ("poll", STATUS, STATE, STATE_STANDBY, 200),
+        ("poll", STATUS, STATE, STATE_STANDBY, 300, STANDBY_POLL_US),
         ("wait", standby_us),
         ("write", CTRL, ctrl(RUN)),
         ("poll", STATUS, STATE | SETTLED, STATE_RUN | SETTLED, 4000),
@@ -100,8 +105,8 @@ def standby_and_back(standby_us):
 
 
 def off():
-    """To off, awaited for up to 200 us."""
-    return [("write", CTRL, ctrl(OFF)), ("poll", STATUS, STATE, STATE_OFF, 200)]
+    """To off, awaited for up to 300 us."""
+    return [("write", CTRL, ctrl(OFF)), ("poll", STATUS, STATE, STATE_OFF, 300)]
 
 
 class SequenceError(RuntimeError):
@@ -109,14 +114,15 @@ class SequenceError(RuntimeError):
 
 
 POLL_US = 30.5                          # one reference cycle between polls
+STANDBY_POLL_US = 5.0                   # a short wake needs RUN within a cycle of the report
 
 
 def operations(steps):
     """Generator of the bus operations of the steps.
 
     It yields ("write", address, value), ("read", address), ("wait_us", t) or ("temperature",
-    celsius), takes each read's word back by send() and returns the stored words. A poll reads
-    every POLL_US until its timeout, and a failed poll or expect raises SequenceError.
+    celsius), takes each read's word back by send() and returns the stored words. A poll reads at
+    its interval until its timeout, and a failed poll or expect raises SequenceError.
     """
     stored = {}
     for step in steps:
@@ -124,13 +130,14 @@ def operations(steps):
         if kind == "write":
             yield ("write", step[1], step[2])
         elif kind == "poll":
-            _, address, mask, value, timeout_us = step
+            _, address, mask, value, timeout_us, *interval = step
+            interval_us = interval[0] if interval else POLL_US
             waited = 0.0
             while ((yield ("read", address)) & mask) != value:
                 if waited > timeout_us:
                     raise SequenceError(f"{step} not met within {timeout_us} us")
-                yield ("wait_us", POLL_US)
-                waited += POLL_US
+                yield ("wait_us", interval_us)
+                waited += interval_us
         elif kind == "expect":
             word = yield ("read", step[1])
             if word & step[2] != step[3]:

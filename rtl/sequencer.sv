@@ -48,6 +48,12 @@ module sequencer (
   localparam int TARGET     = 1953;
   localparam int WAKE_RANGE = 586;     // 30% of the 16-cycle count
 
+  // A RUN that arrives within SHORT_STANDBY reference cycles of STANDBY's entry wakes with V_CNTRL
+  // kept. WAKE_VI and WAKE_AMP follow before HOLD falls, so C_F floats for at most 7 cycles
+  // (214 us), 53 mV of droop at the worst leak of 250 mV/ms (125 C) against a budget of 55 mV.
+  localparam int SHORT_STANDBY = 5;
+  localparam int STANDBY_WIDTH = $clog2(SHORT_STANDBY + 2);
+
   logic [3:0]  state;
   logic [3:0]  next;
   logic        run_mode;
@@ -57,7 +63,7 @@ module sequencer (
   logic        wake_check_next;
   logic        restart;
   logic        restart_next;
-  logic [1:0]  standby_cycles;
+  logic [STANDBY_WIDTH-1:0] standby_cycles;
   logic        pending;
   logic [2:0]  pending_command;
   logic        wake_far;
@@ -113,7 +119,7 @@ module sequencer (
       DOWN_HOLD: next = STANDBY;
 
       STANDBY: begin
-        if (run_mode)          next = (standby_cycles == 2'd0) ? WAKE_VI : UP_VI;
+        if (run_mode)          next = (standby_cycles <= STANDBY_WIDTH'(SHORT_STANDBY)) ? WAKE_VI : UP_VI;
         else if (!standby_mode) next = OFF;
       end
 
@@ -192,13 +198,14 @@ module sequencer (
   end
 
   // STANDBY LENGTH
+  // Cycles since STANDBY's entry as the next edge sees them, saturating one past the bound.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      standby_cycles <= '0;
+      standby_cycles <= STANDBY_WIDTH'(1);
     else if (state != STANDBY)
-      standby_cycles <= '0;
-    else if (standby_cycles != 2'd3)
-      standby_cycles <= standby_cycles + 2'd1;
+      standby_cycles <= STANDBY_WIDTH'(1);
+    else if (standby_cycles <= STANDBY_WIDTH'(SHORT_STANDBY))
+      standby_cycles <= standby_cycles + STANDBY_WIDTH'(1);
   end
 
   // COMMANDS
@@ -230,13 +237,16 @@ module sequencer (
       err_div <= 1'b1;
   end
 
+  // DOWN_HOLD reports standby already. The status crossing takes a new state at most every third
+  // cycle, so STATUS then reads standby by the second cycle after STANDBY's entry, and a RUN
+  // written at once still arrives within SHORT_STANDBY.
   always_comb begin
     case (state)
       OFF:                          state_code = 3'd0;
       UP_VI, UP_AMP, UP_RING:       state_code = 3'd1;
       RUN:                          state_code = 3'd2;
-      STOP_OUT, DOWN_HOLD:          state_code = 3'd3;
-      STANDBY:                      state_code = 3'd4;
+      STOP_OUT:                     state_code = 3'd3;
+      DOWN_HOLD, STANDBY:           state_code = 3'd4;
       CAL:                          state_code = 3'd5;
       WAKE_VI, WAKE_AMP, WAKE_RING: state_code = 3'd6;
       default:                      state_code = 3'd7;

@@ -248,7 +248,10 @@ class Bench:
         await self.wait(12 * REF_S)
 
     async def wait(self, seconds):
-        await Timer(round(seconds * 1e15), "step")
+        # A replayed wait of 0 us must not reach Timer, which refuses zero.
+        steps = round(seconds * 1e15)
+        if steps > 0:
+            await Timer(steps, "step")
 
     async def wait_status(self, predicate, timeout_s, what):
         end = self.time_s() + timeout_s

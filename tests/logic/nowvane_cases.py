@@ -5,7 +5,7 @@ import os
 import time
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from harness_bench import (CMD_BAND, CMD_CS, CMD_TC_FIRST, CMD_TC_SECOND, COUNT, F_TARGET, OFF, REF_S,
                            RUN, SETTLED, STANDBY, TARGET, Bench, CaseFailure, check, describe, enables,
@@ -17,6 +17,7 @@ CORNER = os.environ.get("NOWVANE_CORNER", "tt")
 RESULTS = os.environ.get("NOWVANE_RESULTS")
 CODES_OUT = os.environ.get("NOWVANE_CODES")
 ENABLE_LIMIT_S = 200e-6
+SHORT_STANDBY = 5                       # RUN arriving by this cycle of STANDBY keeps V_CNTRL
 CASE_TIMEOUT_MS = 400
 
 
@@ -356,7 +357,7 @@ async def wake_restart(dut, figures):
     await bench.cold_start()
 
     async def stop_divider_with_ring():
-        await FallingEdge(dut.en_ring)
+        await wait_level(bench, "en_ring", 0)
         dut.div_stop.value = 1
 
     cocotb.start_soon(stop_divider_with_ring())
@@ -497,8 +498,11 @@ async def register_sequences(dut, figures):
     await replay_on_bench(sequences.off(), bench)
     await replay_on_bench(sequences.cold_start(codes), bench)
     figures["f_mhz"] = round(await settled_frequency(bench, "cold start with the stored codes") / 1e6, 4)
-    await replay_on_bench(sequences.standby_and_back(10), bench)
-    await replay_on_bench(sequences.standby_and_back(1000), bench)
+    for standby_us, restart in ((0, False), (10, False), (1000, True)):
+        t_write = bench.time_s()
+        await replay_on_bench(sequences.standby_and_back(standby_us), bench)
+        preset = any(o["preset"] for o in outputs_by_cycle(bench, t_write))
+        check(preset == restart, f"standby of {standby_us} us: PRESET {'missing' if restart else 'raised'} on wake")
     words = await replay_on_bench(sequences.read_status(), bench)
     figures.update(words)
     check(words["status"] & sequences.STATE == sequences.STATE_RUN, f"STATUS {words['status']:#x} not in run")
@@ -713,6 +717,69 @@ async def tc_second_repeated(dut, figures):
     await bench.ctrl(RUN)
     await bench.wait_status(lambda s: s["state"] == 2, 0.004, "run")
     figures["ms_after_abort"] = await command_without_counts(bench, "command 3 after an aborted command 2", rn)
+
+
+def hold_only_cycles(cycles):
+    return sum(1 for outputs in cycles if set(enables(outputs)) == {"hold"})
+
+
+@case
+async def standby_from_port(dut, figures):
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(references())
+    await bench.cold_start()
+    t_write = bench.time_s()
+    await replay_on_bench(sequences.standby_and_back(0), bench)
+    cycles = outputs_by_cycle(bench, t_write)
+    sets = distinct_enables(cycles)
+    full = ("en_vi", "en_amp", "en_ring")
+    expected = [set(e) for e in [full, full + ("hold",), ("hold",), ("en_vi", "hold"),
+                                 ("en_vi", "en_amp", "hold"), full, full + ("en_out",)]]
+    check(sets == expected, f"standby_and_back(0): enables {show(sets)}, expected {show(expected)}")
+
+    # From STANDBY's entry until EN_RING rises
+    entry = next(k for k, o in enumerate(cycles) if set(enables(o)) == {"hold"})
+    ring = next(k for k, o in enumerate(cycles) if k > entry and o["en_ring"])
+    check(all(o["hold"] and not o["preset"] for o in cycles[entry:ring]),
+          f"HOLD low or PRESET high between STANDBY and EN_RING ({show(distinct_enables(cycles[entry:ring]))})")
+    figures["standby_cycles"] = hold_only_cycles(cycles)
+    figures["hold_us"] = round((ring - entry) * REF_S * 1e6, 1)
+    check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+async def wake_at(bench, arrival):
+    """STANDBY, then a RUN written so that it reaches the sequencer at the given clk_ref edge after
+    STANDBY's entry. Returns the outputs of every cycle from the STANDBY write on."""
+    t_write = bench.time_s()
+    await bench.ctrl(STANDBY)
+    await wait_level(bench, "en_vi", 0)
+    for _ in range(arrival - 3):
+        await RisingEdge(bench.dut.clk_ref)
+    await bench.ctrl(RUN)
+    status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after the wake")
+    check_clean(status, f"wake {arrival} cycles after STANDBY")
+    return outputs_by_cycle(bench, t_write)
+
+
+@case
+async def standby_bound(dut, figures):
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(references())
+    await bench.cold_start()
+    full = ("en_vi", "en_amp", "en_ring")
+    kept = [("en_vi", "hold"), ("en_vi", "en_amp", "hold")]
+    restart = [("en_vi", "preset"), ("en_vi", "en_amp", "preset")]
+    for arrival, wake, name in ((SHORT_STANDBY, kept, "kept"), (SHORT_STANDBY + 1, restart, "restart")):
+        cycles = await wake_at(bench, arrival)
+        sets = distinct_enables(cycles)
+        expected = [set(e) for e in [full, full + ("hold",), ("hold",)] + wake + [full, full + ("en_out",)]]
+        check(sets == expected, f"RUN at cycle {arrival} of STANDBY: enables {show(sets)}, expected {show(expected)}")
+        figures[f"standby_cycles_{name}"] = hold_only_cycles(cycles)
+        check(figures[f"standby_cycles_{name}"] == arrival,
+              f"RUN meant for cycle {arrival} of STANDBY came at {figures[f'standby_cycles_{name}']}")
+    check(not bench.violations, "; ".join(bench.violations[:3]))
 
 
 # CALIBRATE COMMAND

@@ -41,7 +41,7 @@ clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and R
 | 0x1 | BAND | band | [1:0] | 1 | ring band, 0 the fastest |
 | 0x2 | RN | code | [7:0] | 128 | R_N code |
 | 0x3 | CS | code | [6:0] | 64 | C_S code |
-| 0x4 | STATUS | state | [2:0] | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby, 5 calibration, 6 waking |
+| 0x4 | STATUS | state | [2:0] | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby (from the rise of HOLD), 5 calibration, 6 waking |
 | | | settled | [3] | 0 | in run, the last 16-cycle count is within 1,953 ± 9 |
 | | | out_of_range | [4] | 0 | in run, the last 16-cycle count is beyond 1,953 ± 58, or no count returned |
 | | | err_ref | [5] | 0 | no clk_ref edge within the CTRL limit |
@@ -63,9 +63,22 @@ cycles. From a write just after a clk_ref edge, EN_VI therefore rises within thr
 |---|---|
 | Off to run | EN_VI (PRESET has been high since off), EN_AMP, EN_RING with PRESET released, EN_OUT |
 | Run to standby | EN_OUT low, HOLD, then EN_RING, EN_AMP and EN_VI low together |
-| Standby to run, after at most one reference cycle of standby | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
-| Standby to run, after a longer standby | as off to run, through PRESET |
+| Standby to run, RUN arriving within five reference cycles of STANDBY's entry | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
+| Standby to run, RUN arriving later | as off to run, through PRESET |
 | Any mode to off | EN_OUT low, then everything low with PRESET high |
+
+The logic counts a standby in reference cycles, from its entry, where EN_VI, EN_AMP and EN_RING
+fall, to the cycle in which RUN reaches the sequencer. V_CNTRL floats on C_F from that entry until
+HOLD falls, which is the count plus WAKE_VI and WAKE_AMP. It leaks at up to 250 mV/ms at 125 °C
+(F19), and we allow it 55 mV, at most 13.8 MHz (21%) at |K_vco| ≤ 250 MHz/V and so inside the
+±30% of the wake check. Seven cycles (214 µs, 53 mV) fit, so RUN must arrive within five
+(SHORT_STANDBY in rtl/sequencer.sv).
+
+STATUS reads standby from the cycle in which HOLD rises. The status crossing takes a new state at
+most every third cycle, so STATUS shows standby no later than two cycles after STANDBY's entry. A
+host that polls STATUS every 5 µs and writes RUN within 20 µs of reading standby therefore keeps
+V_CNTRL at any clk_ref phase. A RUN written 92 µs or more after that read always restarts through
+PRESET, and between the two the clk_ref phase decides.
 
 After a short standby we check the first 16-cycle window. If it returns no count, or a count beyond
 ±30% (586 counts), the logic drops EN_OUT and starts again as off to run. A wake from off or from a
