@@ -1,11 +1,13 @@
 Design review
 =============
 
-This table records the faults that three reviews found in the plan and in the first transistor loop,
-and what became of each. Findings R1 to R9 come from "Nowvane-Clock: design review of the
-architecture", cases 1 to 4 from a second review of the plan, and D1 to D6 from the section "Review
-of the first loop on transistors" of the same document. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it now.
+This table records the faults that four reviews found in the plan, in the first transistor loop and
+in the built IP, and what became of each. Findings R1 to R9 come from "Nowvane-Clock: design review
+of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 from the section
+"Review of the first loop on transistors" of the same document, and D7 to D14 from its section
+"Review of the built IP". Each row gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it now. D13 and D14 are still open and stand in
+signoff/pending.
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -120,9 +122,9 @@ commit that closes this table are in the Results section of the README.
    * - D5
      - The sign-off run cannot reach 30 minutes and times out on a loaded machine
      - high
-     - Codes from the RTL against a model fitted in the same run, a 6 us closed loop that starts
-       running, and the block benches of each corner measured once and shared by its points (F64).
-       The remaining overrun is the closed loop and the balance runs
+     - Codes from the RTL against a model fitted in the same run, and a 6 us closed loop that starts
+       running. The block benches of each corner were once measured once and shared by its points
+       (F64), which D7 ruled out. The remaining overrun is the closed loop and the balance runs
      - Each bench prints its minutes. The CI of dcc9928 took 55 minutes (loop points 15 to 18, model
        points 12 to 14). With reltol 1e-4 in the balance bench the CI of 7cec4be took over 100 (loop
        points 22 to 26, model points 22 to 35), so the limits of the benches went to 60 minutes. The landed 874a6b0 passed in 82 minutes. On the extracted core the CI of 4951652 passed
@@ -135,3 +137,55 @@ commit that closes this table are in the Results section of the README.
        or for longer, else the bench fails
      - tests/test_model.py feeds the guard a recorded unsettled run, which must fail. Row vi_startup
        (bench vi_start) at tt, ss and ff, 1.14 V and −40 C, and the crossings ("Crossings")
+   * - D7
+     - The points of a corner shared their block results through a cache that outlived the run
+     - high
+     - No cache. Each loop and model point measures its own blocks in its own run folder. A balance
+       run stops at once when the V-I converter is stalled, and runs at 0 and 85 C take their first
+       clock from the same codes at 27 C (F78)
+     - Every loop and model point of CI has its own blocks/ folder with its ring, OTA, standby, V-I
+       and balance runs, and prints their minutes. CI_D7
+   * - D8
+     - The closed loop's settling was printed but never judged
+     - medium
+     - Row settle_drift, at most 0.1% at every loop point. The window moves on by 1 us at most twice
+       while the drift is larger, and then the bench fails (F82)
+     - CI_D8 The loop bench at ss and 27 C with its window moved to 1.5 us and no extension
+       (``signoff sim`` on a copy of the configuration whose loop command adds ``--t-meas-us 1.5
+       --extensions 0``, 2026-12-22) drifted +0.131% and failed the row. ``make d1`` prints the
+       figure for its four loops
+   * - D9
+     - The wake that keeps V_CNTRL could not be reached from the register port
+     - medium
+     - The sequencer counts the standby until RUN arrives and keeps V_CNTRL within five reference
+       cycles (53 mV of droop at 250 mV/ms). STATUS reads standby from DOWN_HOLD, and the sequence
+       polls every 5 us (F81). The datasheet's V-I start names the check that its bench makes
+     - Logic bench cases standby_from_port (standby_and_back(0): PRESET low and HOLD high until
+       EN_RING) and standby_bound (five cycles kept, six through PRESET) at tt, ss and ff, and
+       register_sequences with standby_and_back of 0, 10 and 1000 us. ``make wake``: the loop at tt
+       started 53.4 mV below its lock voltage came within 0.5% in 3.0 us, and its first monitor
+       count is 0.055% off (WAKE_RUN)
+   * - D10
+     - The benches ran only at the three corners that they knew by name
+     - high
+     - Process, resistor and capacitor corners come from SIGNOFF_PROCESS and the header's sections,
+       and the table of three names serves standalone runs only (F79)
+     - tests/test_blocks.py reads an fs header with bcs resistors and wcs MIM and checks its first
+       guess. The loop at fs, 60 C, 1.14 V with those passives is in "A corner the limits don't
+       name" (doc/other_corners.md)
+   * - D11
+     - C_F was measured through the OTA's offset
+     - medium
+     - One instance integrates 5 mV either side of its own balance, and C_F comes from the
+       difference of the two slopes and the two currents (F80)
+     - CI_D11
+   * - D12
+     - The TC trim runs at C_S 64, before the C_S search
+     - to quantify
+     - None needed. At ss the trimmed slope moves by −0.9 ppm/°C from the trim's C_S and V_CNTRL to
+       the final ones, inside the 5 ppm/°C that would call for a coarse C_S step first. The OTA's
+       offset alone gives −1.8 ppm/°C and the C_S code +1.0
+     - ``scripts/tc_order.py`` (``make d12``) on the ss model point of the CI of 2ac692a (band 0,
+       R_N 114, C_S 22), balance runs of 24 periods clocked within 0.01% of balance, 2026-12-22.
+       Runs of the bench's usual 10 periods gave +5.2 ppm/°C, because SENSE still moved there
+       (pending row balance_periods)

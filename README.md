@@ -105,10 +105,12 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
     make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core and of the IP, whole
 
 Other targets: `make layout` (the FVC core's GDS and its picture), `make logic` (the
-logic bench), `make synth` (Yosys on the RTL), `make cases` (the
-model's parameter sets of tt, ss and ff in tests/cases/), `make d1` (finding D1's four loops),
-`make behavioural` (the loop with every block ideal), `make plots` (tuning curves, lock transient and
-phase noise by source).
+logic bench), `make synth` (Yosys on the RTL), `make behavioural` (the loop with every block ideal),
+`make plots` (tuning curves, lock transient and phase noise by source). These run outside CI on the
+FVC core as the sign-off extracts it (`make extract`): `make cases` (the model's parameter sets of
+tt, ss and ff in tests/cases/), `make crossings` (doc/crossings.md), `make d1` (finding D1's four
+loops, doc/d1.md) and `make wake` (the short wake on transistors, finding D9). `make d12` measures
+finding D12 on the ss model point of the last sign-off run.
 
 ## Tools this project needs
 

@@ -40,7 +40,7 @@ ring over 16, returns to the logic's counter.
 | 0x1 | BAND | band | [1:0] | 1 | ring band, 0 the fastest |
 | 0x2 | RN | code | [7:0] | 128 | R_N code (TC trim) |
 | 0x3 | CS | code | [6:0] | 64 | C_S code (frequency trim) |
-| 0x4 | STATUS | state | [2:0] | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby, 5 calibration, 6 waking |
+| 0x4 | STATUS | state | [2:0] | 0 | 0 off, 1 start-up, 2 run, 3 stopping, 4 standby (from the rise of HOLD), 5 calibration, 6 waking |
 | | | settled | [3] | 0 | last 16-cycle count within 1,953 ± 9 |
 | | | out_of_range | [4] | 0 | last count beyond 1,953 ± 58, or none |
 | | | err_ref | [5] | 0 | no clk_ref edge within the CTRL limit |
@@ -61,9 +61,16 @@ synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) af
 |---|---|---|
 | off → run | EN_VI with PRESET; EN_AMP; EN_RING with PRESET released; EN_OUT | 183 µs from the write, worst clk_ref phase |
 | run → standby | EN_OUT low; HOLD; EN_RING, EN_AMP and EN_VI low | |
-| standby → run, standby up to one reference cycle | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | V_CNTRL kept |
-| standby → run, longer standby | as off → run | as off → run |
+| standby → run, RUN arriving within five reference cycles of STANDBY's entry | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 183 µs from the write, V_CNTRL kept |
+| standby → run, RUN arriving later | as off → run | as off → run |
 | any → off | EN_OUT low; everything low with PRESET high | |
+
+The logic counts a standby from its entry to the arrival of RUN. A RUN that arrives within five
+reference cycles wakes with V_CNTRL kept, because C_F then floats for at most seven cycles (214 µs),
+which is 53 mV at the worst leak of 250 mV/ms (125 °C) and inside the wake check's ±30%. A host that
+polls STATUS at least every 5 µs and writes RUN within 20 µs of reading standby keeps V_CNTRL at any
+clk_ref phase (integration's standby_and_back). A RUN written 92 µs or more after that read restarts
+through PRESET. A wake whose first count is outside ±30% restarts as off → run.
 
 An off or standby written during a start or a wake keeps EN_OUT low, and the part ends in the mode
 written. A mode change during a calibration command aborts it, and BAND, RN and CS read back the codes
@@ -94,7 +101,7 @@ schematics and their estimated wire loads.
 | Loop bandwidth | tt 27 °C, ss, ff | 124 | 194 | 249 | kHz | model, fitted |
 | Phase margin | same points | 67.8 | 71.2 | 76.0 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 182.9 | µs | RTL and model |
-| V-I converter start, EN to I_FVC within 1% | 1.14 V, −40 °C, tt, ss, ff | | 5.06 | 5.75 | µs | schematic, block bench |
+| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.06 | 5.75 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.4 | | µW | extracted, closed loop |
 | Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.7 | | 163.4 | µW | extracted, closed loop |
 | Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.16 | 4.48 | 7.11 | ps | schematic ring, ISF and .noise estimate |

@@ -915,3 +915,80 @@ the sign-off, with the same decks.
 - Fix: kicks 3.618 periods apart, whose fraction is the golden ratio's, so they spread evenly over
   the cycle whatever the exact period. Each kick's phase is read from the reference run's edges.
 - Run: the same standalone runs, 2026-12-22.
+
+## F78. The points of a corner shared their block results
+- What: the loop points and the model point of a corner took their block figures from whichever
+  point measured them first, through build/blocks_cache (F64). The cache outlived the run, so a
+  second sign-off in the same tree measured no block at all, and its logs looked as if it had
+  (review finding D7).
+- Cause: the cache was added to save minutes. Its key left out measure/, model/, the kit's model
+  files and the simulator, and its data kept the first point's temperature only.
+- Fix: the cache is gone. Each loop and model point measures its own blocks in its own run folder.
+  To pay for it, a balance run stops as soon as the V-I converter shows its stalled state (12 s
+  instead of a whole run of about 60 s before the start from EN), and a run at 0 or 85 °C takes its
+  first clock from the run of the same codes at 27 °C, which removes most reruns of a guess more
+  than 0.5% off.
+- Run: `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27` on the work tree, 2026-12-22:
+  the blocks took 5.8 minutes, 4.8 of them the balance runs.
+
+## F79. The loop and model benches ran only at the corners they knew by name
+- What: at a corner that a configuration adds (another process, supply or passives), the loop and
+  model benches stopped with a KeyError before any simulation (review finding D10).
+- Cause: the first guess of a balance run looked the corner's name up in the standalone table of
+  tt, ss and ff, and the closed loop chose its shunt by the corner's name. The standalone header
+  loaded a diode section that the kit has only for tt, ss and ff.
+- Fix: under the sign-off, process, resistor and capacitor corners come from SIGNOFF_PROCESS and the
+  sections that the header loads, and the table serves standalone runs only. Skewed processes take
+  the typical diode section. A known-answer test reads an fs header with bcs resistors and wcs MIM.
+- Run: `signoff sim` of the loop bench at fs, 60 °C, 1.14 V, bcs resistors and wcs MIM, on a copy of
+  the configuration with that corner added, 2026-12-22 (doc/other_corners.md).
+
+## F80. C_F was measured through the OTA's offset
+- What: two mismatch samples of another draw gave C_F of 5.6 and 9.0 pF for one 6.8 pF capacitor,
+  and every per-sample figure of the model stood on it (review finding D11).
+- Cause: benches/ota_gm.sp divided one slope by 5 mV plus an offset measured on a second copy of
+  the OTA. In a mismatch sample each copy has its own random offset. At the corners the slope's
+  drive also sat 10 to 35 mV from the point where the offset was measured, which biased C_F by -4 to
+  +2%.
+- Fix: one instance integrates 5 mV below and then 5 mV above its own balance, and C_F is the
+  difference of the two currents over the difference of the two slopes, so neither offset nor G_m
+  enters. A current of ±10 nA into VCNTRL gave the same C_F within 0.02%.
+- Run: `signoff sim` of the deck alone at tt with six samples (seeds 1 to 6), 2026-12-22: 6.1155 to
+  6.1175 pF against 6.1168 pF at the corner, where the old figure spread from 4.46 to 7.09 pF.
+
+## F81. The short wake could not be reached from the register port
+- What: integration's standby_and_back(0) woke through PRESET at tt, ss and ff, against the
+  datasheet (review finding D9).
+- Cause: the short wake needed RUN at the first clk_ref edge after STANDBY's entry. A RUN written
+  once STATUS reads standby arrives at the third edge at the earliest, and the status crossing
+  could delay that report to the third cycle.
+- Fix: the sequencer counts the standby until RUN arrives and keeps V_CNTRL while the count is at
+  most five cycles (SHORT_STANDBY), from a droop budget of 55 mV at 250 mV/ms. STATUS reads standby
+  from DOWN_HOLD on, and the sequence polls STATUS every 5 µs while it waits for standby.
+- Run: the cases standby_from_port, standby_bound and register_sequences on the sequencer before the
+  fix fail at tt, ss and ff and pass after it (`scripts/logic_bench.py bench`, 2026-12-22).
+
+## F82. The closed loop's settling was never judged
+- What: every loop point was read from 3 to 4 µs whatever its state, and settle_drift_pct was
+  printed but compared with nothing, so a loop that crawled would have been read mid-crawl as its
+  lock (review finding D8).
+- Fix: the row settle_drift holds the drift's magnitude to 0.1% at every loop point. While it is
+  larger the bench runs the loop again with its window one microsecond later, at most twice, and
+  then fails.
+- Run: `signoff sim` of the loop bench at ss and 27 °C on a copy of the configuration whose loop
+  command adds `--t-meas-us 1.5 --extensions 0`, 2026-12-22: drift +0.131% from 1.5 to 2.5 µs, and
+  the row failed.
+
+## F83. Balance runs of ten periods read low where SENSE still moves (open)
+- What: at ss with the final C_S code 22, balance runs of the bench's usual ten FVC periods read up
+  to 0.064% low against runs of 24 periods. On the slope between 0 and 85 °C that made +5.2 ppm/°C
+  of a shift that 24 periods put at −0.9 ppm/°C (finding D12).
+- Cause: after ten periods the V-I converter's SENSE still moves about 0.1 mV a period, which the
+  guard's limit of 0.1 mV a period lets through, and V_H follows it. The first guess's tolerance of
+  0.5% adds up to 0.05%. Errors of this size move the TC trim's chosen R_N by several codes: two
+  runs at fs, 60 °C, whose balance runs started from different first clocks, chose R_N 165 and 174.
+- Fix: not made yet. The TC and supply rows use the same runs, so their figures carry errors of this
+  size (0.06% at one supply point is 0.5 %/V). Listed as balance_periods in signoff/pending.
+- Run: scripts/tc_order.py at ss on the model point of the CI of 2ac692a, 10 and 24 periods,
+  2026-12-22, and the two loop runs at fs, 60 °C of doc/other_corners.md and of the work tree
+  before it.
