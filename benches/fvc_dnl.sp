@@ -2,7 +2,7 @@ fvc_dnl bench: C_S trim steps of fvc_core from the charge drawn from IIN, R2 sam
 * The code steps through 0 1 2 3 4 7 8 15 16 31 32 63 64 after EN rises. C_S is the charge drawn
 * from IIN over a code's last period divided by ct's voltage when PH2 starts to reset it.
 * The fvc_core sign-off knows only fvc_core, so the deck includes fvc_phases itself.
-.include ../spice/fvc_phases.spice
+.include $ROOT/spice/fvc_phases.spice
 
 .param fring=64e6 iref=4.4u
 .param tring={1/fring} tfvc={16/fring} ten=0.5u

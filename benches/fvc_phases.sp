@@ -17,15 +17,16 @@ VD8  d8  0 PULSE(0 {vdd} {4*tring+3*rip} {tedge} {tedge} {4*tring-tedge} {8*trin
 VD16 d16 0 PULSE(0 {vdd} {8*tring+4*rip} {tedge} {tedge} {8*tring-tedge} {16*tring})
 
 XPH vdd 0 en d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
-* fvc_core's switch gates and wiring
-CL1 ph1 0 10f
-CL2 ph1b 0 10f
-CL3 ph2 0 10f
-CL4 ph2b 0 5f
-CL5 phs 0 30f
-CL6 phsb 0 30f
-CL7 pre 0 10f
-CL8 preb 0 5f
+* fvc_core's gates and drawn wiring on each phase, from the largest edge charge on its extraction at
+* tt, ss and ff, plus 6 fF for a 30 um route from fvc_phases
+CL1 ph1 0 10f      $ 3.6 fF, the PH1 switch's NMOS
+CL2 ph1b 0 10f     $ 3.9 fF, the PH1 switch's PMOS
+CL3 ph2 0 10.5f    $ 4.5 fF, the C_S reset switch
+CL4 ph2b 0 6.5f    $ wiring only, no gate in fvc_core
+CL5 phs 0 6.5f     $ wiring only, the sample gate takes PHSB alone
+CL6 phsb 0 31f     $ 24.8 fF, the sample gate's delay stage and NAND
+CL7 pre 0 17.5f    $ 11.1 fF, the IIN steering, dump and precharge switches
+CL8 preb 0 9.5f    $ 3.2 fF, the IIN steering NMOS
 
 .control
 set noaskquit

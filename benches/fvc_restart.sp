@@ -1,6 +1,7 @@
 fvc_restart: PRE and the first PH1 when the ring stops and restarts in any count
 * EN_RING falls at toff and rises 100 ns later, and the divider keeps the count the ring stopped in.
-* A sweep of toff over 16 ring periods stops the ring in every count (near 64 MHz at 0.632 V, band 1).
+* A sweep of toff over 16 ring periods stops the ring in every count. At 0.632 V in band 1 the period
+* is 15.7 ns at tt, 21.6 ns at ss and 9.8 ns at ff.
 .param toff=500n
 .csparam toff_v={toff}
 .csparam vdd_c={vdd}
@@ -12,21 +13,24 @@ Vb1 b1 0 0
 Xring vdd 0 en vc b0 b1 ro ring
 Xdiv vdd 0 ro d2 d4 d8 d16 div16
 Xph vdd 0 en d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
-* the switch gates of fvc_core and the top level's wires on each phase
-CL1 ph1 0 10f
-CL2 ph1b 0 10f
-CL3 ph2 0 10f
-CL4 ph2b 0 5f
-CL5 phs 0 30f
-CL6 phsb 0 30f
-CL7 pre 0 10f
-CL8 preb 0 5f
+* fvc_core's gates and drawn wiring on each phase, from the largest edge charge on its extraction at
+* tt, ss and ff, plus 6 fF for a 30 um route from fvc_phases
+CL1 ph1 0 10f      $ 3.6 fF, the PH1 switch's NMOS
+CL2 ph1b 0 10f     $ 3.9 fF, the PH1 switch's PMOS
+CL3 ph2 0 10.5f    $ 4.5 fF, the C_S reset switch
+CL4 ph2b 0 6.5f    $ wiring only, no gate in fvc_core
+CL5 phs 0 6.5f     $ wiring only, the sample gate takes PHSB alone
+CL6 phsb 0 31f     $ 24.8 fF, the sample gate's delay stage and NAND
+CL7 pre 0 17.5f    $ 11.1 fF, the IIN steering, dump and precharge switches
+CL8 preb 0 9.5f    $ 3.2 fF, the IIN steering NMOS
 .ic v(vdd)={vdd}
 .control
 option method=trap
 let t_off = toff_v
 let t_on = toff_v + 100n
-let t_end = t_on + 640n
+* PRE's release can come a whole FVC period after the restart (345 ns at ss), and the first PH1 and
+* the gap after it follow, so the window is 1 us.
+let t_end = t_on + 1u
 let vh = $&vdd_c/2
 tran 0.1n $&t_end 0 0.1n uic
 
