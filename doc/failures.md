@@ -992,3 +992,28 @@ the sign-off, with the same decks.
 - Run: scripts/tc_order.py at ss on the model point of the CI of 2ac692a, 10 and 24 periods,
   2026-12-22, and the two loop runs at fs, 60 °C of doc/other_corners.md and of the work tree
   before it.
+
+## F84. The first CLK_OUT pulse after a restart can still be cut (open)
+- What: with EN_OUT raised 500 ns after EN_RING, which stands for the reference cycle between them
+  in every sequence, the first CLK_OUT pulse is 99.96% or more of a whole one at 16 phases of the
+  ring, at V_CNTRL 0.3 and 0.632 V, at tt, ss and ff. The 83 to 93% of review case 3 came from
+  outbuf_stop.sp, where EN_OUT rises 50 to 66 ns after EN_RING while the ring still recovers, and
+  the sequences never do that. A finer sweep found a window of about 2.8 ps of the 7.7 ns period
+  at tt and 0.3 V in which the first pulse falls below 95%, down to 79% (86% at ff).
+- Cause: EN_OUT is asynchronous to the ring. When it rises just before outbuf's gating latch
+  closes on RO's rise, the latch's enable node is only partly charged and resolves late.
+- Fix: not made yet. EN_OUT would be synchronised to the ring before the latch (two flops on RO's
+  falling edge). The sweep over 16 phases cannot find the window, so no row stands for it.
+- Run: `scripts/spice_run.py benches/outbuf_restart.sp --corner tt` (and ss, ff), and a finer sweep
+  between the two phases where the first rise moves by a period, 2026-12-22.
+
+## F85. Three benches had gone stale
+- What: fvc_phases.sp and fvc_restart.sp loaded PHS and PHSB with 30 fF each, for a sample switch on
+  PHS that fvc_core no longer has. fvc_restart.sp failed at ss, where PRE's release can wait a whole
+  FVC period (345 ns) and its 640 ns window ended before the first PH1. fvc_dnl.sp included
+  fvc_phases by a path relative to the project's root, which a standalone run could not find.
+- Fix: each phase is loaded with the gate charge that the extracted fvc_core draws on it plus 6 fF
+  for a 30 um route (PHSB 31 fF, PHS 6.5 fF, PRE 17.5 fF), fvc_restart's window is 1 us, and
+  fvc_dnl includes $ROOT/spice/fvc_phases.spice. Non-overlaps stay at 1.6 ns or more.
+- Run: both phase benches at tt, ss and ff before and after, fvc_dnl standalone and under `signoff
+  sim signoff/fvc_core.toml fvc --corner tt`, 2026-12-22.
