@@ -27,39 +27,44 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 5f62a49 with an empty HOME, 2026-12-22, on 8
+Figures of `bash .ci/run` on a clean clone of commit 2d61726 with an empty HOME, 2026-12-22, on 8
 cores, with every point of a bench running at once and no other simulation on the machine. Both
-configurations gave SIGNOFF PASS: nowvane met all 26 of its specification items and caught its three
+configurations gave SIGNOFF PASS: nowvane met all 27 of its specification items and caught its three
 faults, and fvc_core passed alone with its layout fault caught. The loop and model rows simulate the
-drawn FVC core from its extraction and every other cell from its schematic with estimated wire loads. Each
-loop point uses the codes that the RTL calibration found against the model fitted in the same run:
-tt band 1, R_N 144, C_S 50; ss band 0, R_N 114, C_S 22; ff band 2, R_N 176, C_S 87.
+drawn FVC core from its extraction and every other cell from its schematic with estimated wire loads.
+Each loop and model point measures its own blocks in its own run folder and uses the codes that the
+RTL calibration found against the model fitted in that point: tt band 1, R_N 143, C_S 50; ss band 0,
+R_N 114, C_S 22; ff band 2, R_N 180, C_S 87.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.863 MHz | 63.988 MHz | 63.983 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.614 / 63.599 MHz | 63.724 / 63.740 MHz | 63.671 / 63.585 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −58.0 / −64.2 / −69.1 dBc | −61.0 / −54.4 / −57.8 dBc | −59.4 / −61.4 / −63.2 dBc | transistor loop, extracted core | met |
-| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.7 µW) | (163.4 µW) | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 4.7 / 5.8 / 3.5% | 3.5 / 4.5 / 5.0% | 8.5 / 7.7 / 3.8% | model and transistor loop | met |
-| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 50.0 / 50.6% | 52.1 / 52.7 / 53.2% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 22.5 ppm/C | 29.9 ppm/C | 37.3 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, stretch (≤ 25 ppm/C) | 22.5 ppm/C | 29.9 ppm/C | 37.3 ppm/C | same runs | printed, missed at ss and ff |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 24.8, 28.4, 23.9, 23.7, 25.0, 25.2 ppm/C | | | balance bench, extracted core | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.33 %/V | 0.84 %/V | 0.33 %/V | balance bench, extracted core | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.08, 0.44, 0.41, 0.68, 0.09, 0.65 %/V | | | balance bench, extracted core | met |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 194 kHz; 71.2° | 124 kHz; 76.0° | 249 kHz; 67.8° | fitted model | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.891 MHz | 63.988 MHz | 63.879 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.665 / 63.635 MHz | 63.724 / 63.740 MHz | 63.529 / 63.495 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.669 / 0.702 / 0.780 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | −60.5 / −57.5 / −70.3 dBc | −61.0 / −54.4 / −57.7 dBc | −54.4 / −64.8 / −62.2 dBc | transistor loop, extracted core | met |
+| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.7 µW) | (163.0 µW) | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.6 / 4.1 / 3.8% | 3.4 / 4.3 / 4.8% | 4.7 / 5.9 / 4.5% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.010 / 0.035 / 0.015% | 0.013 / 0.048 / 0.029% | 0.079 / 0.020 / 0.030% | transistor loop, extracted core | met |
+| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 52.1 / 52.7 / 53.2% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.1 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, stretch (≤ 25 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.1 ppm/C | same runs | printed, missed at ss and ff |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 27.4, 23.5, 22.8, 23.0, 24.6 ppm/C | | | balance bench, extracted core | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.30 %/V | 0.85 %/V | 0.32 %/V | balance bench, extracted core | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.14, 0.44, 0.41, 0.67, 0.01, 0.77 %/V | | | balance bench, extracted core | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 198 kHz; 70.9° | 121 kHz; 76.3° | 274 kHz; 66.2° | fitted model | met |
 | Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.40% | 0.39% | 0.45% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.48 ps at 27 C | 7.11 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| Period jitter, six mismatch samples at tt, estimate | 4.35, 4.32, 4.26, 4.29, 4.35, 4.35 ps | | | same method | printed |
-| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 58 cases | | | RTL in Icarus | met |
-| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.51 / 0.25 ns slow, 10.85 / 0.08 ns fast | | | flow/run.py, 5,955 cells besides fill | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.39% | 0.42% | 0.38% | model | met |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.11 ps at 125 C | 3.48 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
+| Period jitter, six mismatch samples at tt, estimate | 4.36, 4.36, 4.28, 4.33, 4.38, 4.35 ps | | | same method | printed |
+| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 64 cases | | | RTL in Icarus | met |
+| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.29 ns slow, 10.85 / 0.09 ns fast | | | flow/run.py, 6,229 cells besides fill | met |
 | Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
-Each loop point settles for 3 us from a start 1% fast of lock and measures over the next microsecond.
-The drift between the halves of that window (settle_drift_pct) was 0.013 to 0.065% in magnitude.
+Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
+microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
+and none of the nine points needed to. C_F in the loop (the OTA's capacitor and its pass gate, from
+the OTA bench's two slopes about its own balance) was 6.717 pF at tt, 7.321 pF at ss, 6.111 pF at ff
+and 6.716 to 6.717 pF in the six samples.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
 ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
@@ -73,28 +78,31 @@ against one reference cycle, 30.5 µs, with SENSE within 20 mV of VREF at the en
 pulse before a stop (99.78, 99.92, 99.83% of a whole one) and the first after a restart (100.11,
 100.74, 99.95%). The drawn FVC core alone (`signoff run signoff/fvc_core.toml`, in the same run)
 gave SIGNOFF PASS: no DRC error, an LVS match, and C_S steps within 0.070, 0.057 and 0.057 LSB of
-their weight at tt, ss and ff (limit 0.5), with its planted layout fault caught by LVS. The
-crossings of the ranges, run outside CI, are in doc/crossings.md (on the schematics), and finding
-D1's four loops (`make d1`) in doc/d1.md; neither was run again after the mends of F64 to F67.
+their weight at tt, ss and ff (limit 0.5), with its planted layout fault caught by LVS.
+
+Outside CI, on the FVC core as the sign-off extracts it: the crossings of the ranges
+(doc/crossings.md), finding D1's four loops (doc/d1.md), the loop at fs, 60 C, 1.14 V with bcs
+resistors and wcs MIM, a corner that the limits don't name (doc/other_corners.md), and the short
+wake (finding D9, in doc/design_review.rst).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-drawn ring and its band coverage (the locked row ring_cover), the review's findings D7 to D14, the
-first pulse after a restart at V_CNTRL 0.3 V (review case 3), the block figures missed at the
-crossings of the ranges, and the CI's minutes.
+drawn ring and its band coverage (the locked row ring_cover), review findings D13 and D14, the first
+pulse after a restart when EN_OUT rises within a few picoseconds of the output buffer's latch
+(review case 3), the block figures missed at the crossings of the ranges, balance runs still
+settling at ss, and the CI's minutes.
 
-The run took 70 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 49 minutes (2,950 s), the faults 20 (1,224 s). Nothing else simulated on the
-machine during the run, and the work tree saw only text edits and a lint of a few seconds. With
-every point at once the loop points took 15.2 to 18.6 minutes (the closed loop 8.8 to 18.1 of them),
-the model points at the corners 8.9 to 10.5 (the jitter estimate 3.4 to 3.6 of them), the six
-mismatch samples 21.0 to 26.9 (each measures its own blocks), the logic bench 9.7 and the flow 15.3,
-so every loop and model point finished within half of its bench's 60 minutes. The overrun against
-30 minutes is the closed loop on transistors (its 6 us at the charge tolerance that the divider
-needs, F40) and the balance runs (about 80 s each at reltol 1e-4, which the TC's accuracy needs,
-F43): eight for each corner's or sample's block benches and nine more in each model point. F44
-records what was tried. The review of the built IP measured 28 minutes for commit 7b84343 on a
-clean clone with nothing else running, with loop points of 7.1 to 7.8 minutes. Those points took
-about twice as long here, and we have not found the cause.
+The run took 36 minutes against the 30 that the architecture budgets (failure note F44): the
+specification's rows 27 minutes (1,604 s), the faults 9 (564 s), and fvc_core's check beside them.
+Nothing else simulated on the machine during the run; the work tree saw only reads of files and
+one `duplicates` scan of a few seconds. With every point at once the loop points took 9.5 to 12.9
+minutes (their block benches and fit 4.3 to 5.8, the closed loop 4.1 to 8.6), the model points at
+the corners 9.4 to 10.6 (the jitter estimate 1.3 to 1.8 of them), the six mismatch samples 6.3 to
+11.4, the logic bench 3.4 and the flow 6.2. The overrun against 30 minutes is the faults' rerun of
+the model bench at three corners after the rows, and the balance runs at reltol 1e-4, which the TC's
+accuracy needs (F43): eight in each point's block benches and nine more in each model point. An
+earlier run of this work, on a clean clone of 751bcaf with two single-thread simulations beside it
+for its first 15 minutes, had loop points of 24 to 26 minutes and was still running its mismatch
+samples at 56 minutes; it was not followed to its end.
 
 ## Commands
 
@@ -151,4 +159,4 @@ finding D12 on the ss model point of the last sign-off run.
 | scripts/crossings.py | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
 | measure/ | frequency, duty, box-method TC, spur, step comparison and period jitter, with known-answer tests in tests/ |
 | signoff/ | the configurations (nowvane.toml, fvc_core.toml), the locked limits and the pending list |
-| doc/ | datasheet.md, design_review.rst, failures.md, logic.md, crossings.md, d1.md, plots/ |
+| doc/ | datasheet.md, design_review.rst, failures.md, logic.md, crossings.md, d1.md, other_corners.md, plots/ |
