@@ -12,16 +12,28 @@ class AnalysisError(RuntimeError):
 
 # ---------------------------------------------------------------- LOCK POINT
 
+def _vcntrl_for(m, band, f_hz, temp_c):
+    """V_CNTRL at which the model's ring in this band runs f_hz."""
+    lo, hi = 0.05, m.vdd - 0.05
+    g_lo, g_hi = m.f_ring(lo) - f_hz, m.f_ring(hi) - f_hz
+    if g_lo * g_hi > 0:
+        raise AnalysisError(f"band {band} does not reach {f_hz / 1e6:.2f} MHz at {temp_c:g} C")
+    return brentq(lambda x: m.f_ring(x) - f_hz, lo, hi, xtol=1e-7)
+
+
+def vcntrl_at(params, band, f_hz, temp_c, vdd=None):
+    """V_CNTRL at which the ring of this band runs f_hz."""
+    m = LoopModel(params, temp_c=temp_c, vdd=vdd, keep_trace=False)
+    m.set_inputs(band=band)
+    return _vcntrl_for(m, band, f_hz, temp_c)
+
+
 def lock_point(params, band, rn, cs, temp_c, vdd=None):
     """V_CNTRL where the ring runs the balance frequency, and |K_vco| there."""
     m = LoopModel(params, temp_c=temp_c, vdd=vdd, keep_trace=False)
     m.set_inputs(band=band, rn=rn, cs=cs)
     f_bal = m.f_bal_hz
-    lo, hi = 0.05, m.vdd - 0.05
-    g_lo, g_hi = m.f_ring(lo) - f_bal, m.f_ring(hi) - f_bal
-    if g_lo * g_hi > 0:
-        raise AnalysisError(f"band {band} does not reach {f_bal / 1e6:.2f} MHz at {temp_c:g} C")
-    v = brentq(lambda x: m.f_ring(x) - f_bal, lo, hi, xtol=1e-7)
+    v = _vcntrl_for(m, band, f_bal, temp_c)
     return dict(f_bal_hz=f_bal, vcntrl_v=v, kvco_hz_per_v=abs(m.kvco(v)), gm_s=m.gm, v_ref=m.vdd / 2,
                 vdd=m.vdd)
 

@@ -22,7 +22,7 @@ from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
-from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response  # noqa: E402
+from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response, vcntrl_at  # noqa: E402
 from spice_run import CORNERS, SpiceError, extracted_cells  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
@@ -86,8 +86,9 @@ def balance_at(pt, params, codes, temp, vdd=None):
     lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd)
     # The model's G_m stands in where the model's clock is so near balance that V_H moves too little
     # to show its own.
+    # A rerun at another clock moves V_CNTRL to the ring's voltage for that clock (F67).
     f, _ = balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
-                   vdd=vdd)
+                   vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd))
     return f
 
 

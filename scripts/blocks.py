@@ -350,12 +350,13 @@ def read_wave(path):
     return d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
 
 
-def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
+def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None):
     """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn.
 
     An unsettled run is repeated, up to BAL_TRIES runs in all. A V-I converter that did not start
     moves the R_N code to a start from EN for good. An OTA outside its linear range or a clock more
-    than CLOCK_TOL off moves the clock nearer balance, and anything else runs longer."""
+    than CLOCK_TOL off moves the clock nearer balance, and anything else runs longer. Where vcn_of
+    is given (V_CNTRL at which the ring runs a clock), V_CNTRL moves with the clock (F67)."""
     periods = BAL_PERIODS
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
@@ -413,6 +414,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
             elif abs(i_p[-1]) > OTA_LINEAR:
                 # Move the clock to where V_H would sit at VREF, as V_H is linear in the period.
                 f_clk = f_clk * vh_p[-1] / vref_p[-1]
+                vcn = vcn_of(f_clk) if vcn_of else vcn
             else:
                 periods += BAL_MORE
             continue
@@ -425,8 +427,9 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
         f_bal = f_clk * s["vh_inf"] / vh_bal
         if abs(f_bal / f_clk - 1) > CLOCK_TOL:
             last = f"the clock {(f_clk / f_bal - 1) * 100:+.2f}% from the balance that it gives"
-            log(f"{tag}: {last}; rerun at {f_bal / 1e6:.4f} MHz")
             f_clk = f_bal
+            vcn = vcn_of(f_clk) if vcn_of else vcn
+            log(f"{tag}: {last}; rerun at {f_bal / 1e6:.4f} MHz, V_CNTRL {vcn:.4f} V")
             continue
 
         # Take a from the steps of the held samples, not from their distance to the period average,
@@ -437,7 +440,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None):
         return f_bal, dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=vh_bal, i_last=s["i_p"][-1], gm=g,
                            gm_in_situ=in_situ_gm(s["vh_p"], s["i_p"]), tail=s["tail"],
                            a=float(np.median(decay)) if decay else None, first_sample=float(held[1]), held_last=float(held[-1]),
-                           vref=float(s["vref_p"][-1]), periods=periods, enstart=enstart,
+                           vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, enstart=enstart,
                            sense_err=s["sense_err"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"])
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
 
@@ -475,8 +478,9 @@ def measure_balance(pt, ring, band, ota):
         worker = pt if k == 0 else Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"bal_{k}")
         guess = balance_guess(pt.process, pt.res, pt.cap, rn, cs, temp) * scale
         vcn, _ = ring_lock(ring, band, guess, temp)
-        f_bal, info = balance(worker, rn, cs, temp, bench_gm(ota, temp), vcn, f_clk=guess)
-        return guess, vcn, f_bal, info
+        f_bal, info = balance(worker, rn, cs, temp, bench_gm(ota, temp), vcn, f_clk=guess,
+                              vcn_of=lambda f: ring_lock(ring, band, f, temp)[0])
+        return guess, info["vcntrl"], f_bal, info
 
     def scale_of(k):
         _, rn, cs = BALANCE_POINTS[k]

@@ -90,3 +90,48 @@ def test_in_situ_gm_needs_v_h_to_move():
     vh = np.array([0.59871, 0.59352, 0.57378, 0.57255, 0.57217, 0.57205, 0.57201, 0.57199, 0.57201])
     i = np.array([0.61, 1.44, 18.89, 25.12, 26.89, 27.38, 27.52, 27.57, 27.57]) * 1e-9
     assert blocks.in_situ_gm(vh, i) is None
+
+
+class BalanceStandIn:
+    """A balance bench whose OTA carries G_m*V_H*(f_clk/f_true - 1): V_H sits at VREF, and a run
+    clocked 1% fast of f_true gives f_true as its balance."""
+
+    def __init__(self, run_dir, f_true, gm, vh=0.6):
+        self.dir, self.f_true, self.gm, self.vh = run_dir, f_true, gm, vh
+        self.n = 0
+        self.en_start = set()
+        self.asked = []
+
+    def codes_file(self, **_):
+        return self.dir / "codes.spice"
+
+    def run(self, deck, params, temp=None, includes=(), vdd=None, tag=None):
+        self.n += 1
+        f_clk = float(params["fring"])
+        self.asked.append((f_clk, float(params["vcn"])))
+        t = np.linspace(0.0, float(params["tstop"]), 4001)
+        i_ota = self.gm * self.vh * (f_clk / self.f_true - 1)
+        rows = np.column_stack([t, np.full_like(t, self.vh), np.full_like(t, self.vh), np.full_like(t, self.vh),
+                                np.full_like(t, i_ota)])
+        np.savetxt(self.dir / "balance.dat", rows, header="t vh vref sense iota", comments="")
+        return {"vh_v": self.vh, "vref_v": self.vh, "iout_na": i_ota * 1e9}
+
+
+def test_a_rerun_at_another_clock_moves_v_cntrl_with_it(tmp_path):
+    f_true, gm = 64e6, 3e-6
+    pt = BalanceStandIn(tmp_path, f_true, gm)
+    f, info = blocks.balance(pt, 128, 64, 27.0, gm, 0.6, f_clk=1.01 * f_true,
+                             vcn_of=lambda f_clk: 0.63 - (f_clk - f_true) / 220e6)
+    assert f == pytest.approx(f_true, rel=1e-6)
+    assert len(pt.asked) == 2
+    assert pt.asked[0] == pytest.approx((1.01 * f_true, 0.6))
+    # the rerun runs at the balance that the first gave, at the ring's voltage for it
+    assert pt.asked[1] == pytest.approx((f_true, 0.63), rel=1e-4)
+    assert info["vcntrl"] == pytest.approx(0.63)
+
+
+def test_without_a_tuning_v_cntrl_stays_where_it_was_given(tmp_path):
+    pt = BalanceStandIn(tmp_path, 64e6, 3e-6)
+    _, info = blocks.balance(pt, 128, 64, 27.0, 3e-6, 0.6, f_clk=1.01 * 64e6)
+    assert [v for _, v in pt.asked] == [0.6, 0.6]
+    assert info["vcntrl"] == 0.6

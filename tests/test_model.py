@@ -294,3 +294,12 @@ def test_balance_guard_rejects_stalled_converter():
         blocks.settle_check(t, vh, vref, sense - 0.38, iota, meta["f_clk_hz"])
     with pytest.raises(blocks.Unsettled):
         blocks.settle_check(t, vh, vref, sense, iota + 150e-9, meta["f_clk_hz"])
+
+
+def test_vcntrl_at_follows_a_linear_ring():
+    # 220 MHz/V, 64 MHz at 0.63 V: the ring runs 2.2 MHz faster 10 mV lower
+    from model.analysis import lock_point, vcntrl_at
+    p = linear_params()
+    assert vcntrl_at(p, 1, 66.2e6, 27.0) == pytest.approx(0.62, abs=1e-6)
+    lock = lock_point(p, 1, 128, 64, 27.0)
+    assert vcntrl_at(p, 1, lock["f_bal_hz"], 27.0) == pytest.approx(lock["vcntrl_v"], abs=1e-6)

@@ -464,7 +464,7 @@ the sign-off, with the same decks.
   `signoff sim signoff/nowvane.toml model --corner tt` (tt and its six samples) and
   `build/venv/bin/python scripts/bench.py loop --corner tt`, 2026-12-21.
 
-## F44. The whole sign-off run takes over an hour on 8 cores, against 30 minutes (open)
+## F44. The whole sign-off run takes over 30 minutes on 8 cores (open)
 - What: `bash .ci/run` on a clean clone of commit dcc9928 spent 43 minutes on the specification's
   rows with all points at once, then the faults, 55 minutes in all; loop points took 15 to 18
   minutes and model points 12 to 14, where architecture section 4 budgets 12 and 8. On a clean clone
@@ -507,6 +507,12 @@ the sign-off, with the same decks.
   - The closed loop's largest step at 0.4 ns in place of 0.3 (`... loop --corner tt --at
     temp=27`): 39,640 accepted time points against 40,157, 63.866 MHz against 63.863; the step is
     set by the charge tolerance of F40 (1e-16, for the divider), not by the largest step.
+- With no shared results (F78), and a balance run that stops at a stalled V-I converter, the CI of
+  2d61726 (clean clone, empty HOME, 8 cores, nothing else simulating, 2026-12-22) took 36 minutes:
+  the rows 1,604 s (loop points 9.5 to 12.9 minutes, model points 9.4 to 10.6 at the corners and
+  6.3 to 11.4 for the samples, the flow 6.2), the faults 564 s. Still over 30: the faults rerun the
+  model bench at three corners after the rows. Not tried yet: a model bench that skips the jitter
+  estimate at mismatch samples, which no row reads there (1.3 to 1.8 minutes a point).
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
@@ -829,6 +835,13 @@ the sign-off, with the same decks.
   the kit's passive corners leave out (1.011 and 0.986, from the runs of ac30663).
 - Runs: `bash .ci/run` on a clean clone of 2a3777e, 2026-12-21 (stopped once its loop rows had
   failed); `signoff sim signoff/nowvane.toml loop --corner ff --at temp=27` with the fix.
+- Later (review repairs): a rerun kept V_CNTRL at the first guess's lock voltage, about 9 mV away
+  for a guess 2.8% off. A rerun now moves V_CNTRL with the clock, to the ring's voltage for it (the
+  measured tuning in the block benches, the fitted model in the TC and supply runs). Known-answer
+  tests in tests/test_blocks.py and tests/test_model.py. `signoff sim signoff/nowvane.toml model
+  --corner ff` (2026-12-22, nothing else running): 17 reruns across the corner and its six samples,
+  each at its new V_CNTRL; the ff codes went from R_N 180 to 179 (C_S 87), TC 36.35 ppm/C against
+  36.10 in the CI of 2d61726, supply 0.317 %/V against 0.316.
 
 ## F68. The ring's n1 keeper would cut RO's last pulse
 - What: with a 0.5/0.26 um keeper (XP1E) on stage 1's output, an ENL fall while n1 is low would
@@ -930,6 +943,9 @@ the sign-off, with the same decks.
   than 0.5% off.
 - Run: `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27` on the work tree, 2026-12-22:
   the blocks took 5.8 minutes, 4.8 of them the balance runs.
+  `bash .ci/run` on a clean clone of 2d61726, nothing else simulating, 2026-12-22: every loop and
+  model point ran 15 to 17 block runs of its own; a loop point's blocks and fit took 4.3 to 5.8
+  minutes of its 9.5 to 12.9, and the whole run 36 minutes.
 
 ## F79. The loop and model benches ran only at the corners they knew by name
 - What: at a corner that a configuration adds (another process, supply or passives), the loop and
