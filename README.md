@@ -27,35 +27,35 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 2d61726 with an empty HOME, 2026-12-22, on 8
+Figures of `bash .ci/run` on a clean clone of commit 998fb06 with an empty HOME, 2026-12-22, on 8
 cores, with every point of a bench running at once and no other simulation on the machine. Both
 configurations gave SIGNOFF PASS: nowvane met all 27 of its specification items and caught its three
 faults, and fvc_core passed alone with its layout fault caught. The loop and model rows simulate the
 drawn FVC core from its extraction and every other cell from its schematic with estimated wire loads.
 Each loop and model point measures its own blocks in its own run folder and uses the codes that the
 RTL calibration found against the model fitted in that point: tt band 1, R_N 143, C_S 50; ss band 0,
-R_N 114, C_S 22; ff band 2, R_N 180, C_S 87.
+R_N 114, C_S 22; ff band 2, R_N 179, C_S 87.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.891 MHz | 63.988 MHz | 63.879 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.665 / 63.635 MHz | 63.724 / 63.740 MHz | 63.529 / 63.495 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.669 / 0.702 / 0.780 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −60.5 / −57.5 / −70.3 dBc | −61.0 / −54.4 / −57.7 dBc | −54.4 / −64.8 / −62.2 dBc | transistor loop, extracted core | met |
-| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.7 µW) | (163.0 µW) | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.6 / 4.1 / 3.8% | 3.4 / 4.3 / 4.8% | 4.7 / 5.9 / 4.5% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.010 / 0.035 / 0.015% | 0.013 / 0.048 / 0.029% | 0.079 / 0.020 / 0.030% | transistor loop, extracted core | met |
-| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 52.1 / 52.7 / 53.2% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.1 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, stretch (≤ 25 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.1 ppm/C | same runs | printed, missed at ss and ff |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 27.4, 23.5, 22.8, 23.0, 24.6 ppm/C | | | balance bench, extracted core | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.891 MHz | 63.988 MHz | 63.903 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.665 / 63.635 MHz | 63.724 / 63.740 MHz | 63.571 / 63.504 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.669 / 0.701 / 0.780 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | −60.5 / −57.5 / −70.3 dBc | −61.0 / −54.4 / −57.7 dBc | −56.9 / −62.4 / −66.1 dBc | transistor loop, extracted core | met |
+| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.7 µW) | (163.2 µW) | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.6 / 4.1 / 3.8% | 3.4 / 4.3 / 4.8% | 4.3 / 5.7 / 4.3% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.010 / 0.035 / 0.015% | 0.013 / 0.048 / 0.029% | 0.065 / 0.019 / 0.029% | transistor loop, extracted core | met |
+| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 52.2 / 52.7 / 53.1% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.3 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, stretch (≤ 25 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.3 ppm/C | same runs | printed, missed at ss and ff |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 28.0, 23.7, 22.9, 23.0, 24.6 ppm/C | | | balance bench, extracted core | met |
 | Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.30 %/V | 0.85 %/V | 0.32 %/V | balance bench, extracted core | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.14, 0.44, 0.41, 0.67, 0.01, 0.77 %/V | | | balance bench, extracted core | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.14, 0.47, 0.40, 0.67, 0.01, 0.77 %/V | | | balance bench, extracted core | met |
 | Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 198 kHz; 70.9° | 121 kHz; 76.3° | 274 kHz; 66.2° | fitted model | met |
 | Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.39% | 0.42% | 0.38% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.11 ps at 125 C | 3.48 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| Period jitter, six mismatch samples at tt, estimate | 4.36, 4.36, 4.28, 4.33, 4.38, 4.35 ps | | | same method | printed |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.39% | 0.42% | 0.37% | model | met |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.11 ps at 125 C | 3.50 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
+| Period jitter, six mismatch samples at tt, estimate | 4.36, 4.36, 4.28, 4.37, 4.38, 4.35 ps | | | same method | printed |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 64 cases | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.29 ns slow, 10.85 / 0.09 ns fast | | | flow/run.py, 6,229 cells besides fill | met |
 | Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
@@ -91,18 +91,19 @@ pulse after a restart when EN_OUT rises within a few picoseconds of the output b
 (review case 3), the block figures missed at the crossings of the ranges, balance runs still
 settling at ss, and the CI's minutes.
 
-The run took 36 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 27 minutes (1,604 s), the faults 9 (564 s), and fvc_core's check beside them.
-Nothing else simulated on the machine during the run; the work tree saw only reads of files and
-one `duplicates` scan of a few seconds. With every point at once the loop points took 9.5 to 12.9
-minutes (their block benches and fit 4.3 to 5.8, the closed loop 4.1 to 8.6), the model points at
-the corners 9.4 to 10.6 (the jitter estimate 1.3 to 1.8 of them), the six mismatch samples 6.3 to
-11.4, the logic bench 3.4 and the flow 6.2. The overrun against 30 minutes is the faults' rerun of
-the model bench at three corners after the rows, and the balance runs at reltol 1e-4, which the TC's
-accuracy needs (F43): eight in each point's block benches and nine more in each model point. An
-earlier run of this work, on a clean clone of 751bcaf with two single-thread simulations beside it
-for its first 15 minutes, had loop points of 24 to 26 minutes and was still running its mismatch
-samples at 56 minutes; it was not followed to its end.
+The run took 38 minutes against the 30 that the architecture budgets (failure note F44): the
+specification's rows 28 minutes (1,700 s), the faults 10 (575 s), and fvc_core's check beside them.
+Nothing else simulated on the machine during the run; the work tree saw only reads of files. With
+every point at once the loop points took 10.1 to 14.1 minutes (their block benches and fit 4.7 to
+6.4, the closed loop 4.0 to 9.4), the model points at the corners 9.3 to 11.0 (the jitter estimate
+1.5 to 1.9 of them), the six mismatch samples 6.7 to 12.3, the logic bench 3.5 and the flow 6.8.
+The overrun against 30 minutes is the faults' rerun of the model bench at three corners after the
+rows, and the balance runs at reltol 1e-4, which the TC's accuracy needs (F43): eight in each
+point's block benches and nine more in each model point. The run of 2d61726 before the last change
+to the balance runs (F67) took 36 minutes the same way. An earlier run of this work, on a clean
+clone of 751bcaf with two single-thread simulations beside it for its first 15 minutes, had loop
+points of 24 to 26 minutes and was still running its mismatch samples at 56 minutes; it was not
+followed to its end.
 
 ## Commands
 

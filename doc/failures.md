@@ -512,7 +512,9 @@ the sign-off, with the same decks.
   the rows 1,604 s (loop points 9.5 to 12.9 minutes, model points 9.4 to 10.6 at the corners and
   6.3 to 11.4 for the samples, the flow 6.2), the faults 564 s. Still over 30: the faults rerun the
   model bench at three corners after the rows. Not tried yet: a model bench that skips the jitter
-  estimate at mismatch samples, which no row reads there (1.3 to 1.8 minutes a point).
+  estimate at mismatch samples, which no row reads there (1.3 to 1.8 minutes a point). The CI of
+  998fb06 (balance reruns move V_CNTRL, F67; the same conditions) took 38 minutes: rows 1,700 s,
+  faults 575 s, loop points 10.1 to 14.1 minutes, model points 6.7 to 12.3.
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
@@ -841,7 +843,8 @@ the sign-off, with the same decks.
   tests in tests/test_blocks.py and tests/test_model.py. `signoff sim signoff/nowvane.toml model
   --corner ff` (2026-12-22, nothing else running): 17 reruns across the corner and its six samples,
   each at its new V_CNTRL; the ff codes went from R_N 180 to 179 (C_S 87), TC 36.35 ppm/C against
-  36.10 in the CI of 2d61726, supply 0.317 %/V against 0.316.
+  36.10 in the CI of 2d61726, supply 0.317 %/V against 0.316. In the CI of 998fb06 with it every
+  row stayed met; only the ff points and samples 2 to 4 moved (ff at 27 C 63.903 MHz against 63.879).
 
 ## F68. The ring's n1 keeper would cut RO's last pulse
 - What: with a 0.5/0.26 um keeper (XP1E) on stage 1's output, an ENL fall while n1 is low would
@@ -945,7 +948,8 @@ the sign-off, with the same decks.
   the blocks took 5.8 minutes, 4.8 of them the balance runs.
   `bash .ci/run` on a clean clone of 2d61726, nothing else simulating, 2026-12-22: every loop and
   model point ran 15 to 17 block runs of its own; a loop point's blocks and fit took 4.3 to 5.8
-  minutes of its 9.5 to 12.9, and the whole run 36 minutes.
+  minutes of its 9.5 to 12.9, and the whole run 36 minutes. The CI of 998fb06 the same way: 15 to
+  17 block runs a point, 4.7 to 6.4 minutes of a loop point's 10.1 to 14.1, 38 minutes in all.
 
 ## F79. The loop and model benches ran only at the corners they knew by name
 - What: at a corner that a configuration adds (another process, supply or passives), the loop and
