@@ -129,8 +129,8 @@ commit that closes this table are in the Results section of the README.
        points 12 to 14). With reltol 1e-4 in the balance bench the CI of 7cec4be took over 100 (loop
        points 22 to 26, model points 22 to 35), so the limits of the benches went to 60 minutes. The landed 874a6b0 passed in 82 minutes. On the extracted core the CI of 4951652 passed
        in 79 (loop points 21 to 23 minutes, model points 7 to 8 at the corners and 21 to 29 for the
-       samples). With no shared results, the CI of 998fb06 took 38 minutes on a quiet machine (rows
-       28, faults 10; loop points 10.1 to 14.1, model points 6.7 to 12.3). Open (F44 in "Design
+       samples). With no shared results, the CI of 8956046 took 41 minutes on a quiet machine (rows
+       30, faults 11; loop points 9.5 to 15.5, model points 8.3 to 13.5). Open (F44 in "Design
        failures")
    * - D6
      - An unsettled balance run was taken as a balance frequency
@@ -146,9 +146,9 @@ commit that closes this table are in the Results section of the README.
        run stops at once when the V-I converter is stalled, and runs at 0 and 85 C take their first
        clock from the same codes at 27 C (F78)
      - Every loop and model point of CI has its own blocks/ folder with its ring, OTA, standby, V-I
-       and balance runs, and prints their minutes. In the CI of 998fb06 (``bash .ci/run``, clean clone,
+       and balance runs, and prints their minutes. In the CI of 8956046 (``bash .ci/run``, clean clone,
        2026-12-22) each of the nine loop points and nine model points ran 15 to 17 block runs of its
-       own; a loop point's blocks, fit and calibration took 4.7 to 6.4 minutes, and the run left no
+       own; a loop point's blocks, fit and calibration took 4.1 to 6.0 minutes, and the run left no
        cache file
    * - D8
      - The closed loop's settling was printed but never judged

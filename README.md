@@ -27,7 +27,7 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 998fb06 with an empty HOME, 2026-12-22, on 8
+Figures of `bash .ci/run` on a clean clone of commit 8956046 with an empty HOME, 2026-12-22, on 8
 cores, with every point of a bench running at once and no other simulation on the machine. Both
 configurations gave SIGNOFF PASS: nowvane met all 27 of its specification items and caught its three
 faults, and fvc_core passed alone with its layout fault caught. The loop and model rows simulate the
@@ -91,16 +91,18 @@ pulse after a restart when EN_OUT rises within a few picoseconds of the output b
 (review case 3), the block figures missed at the crossings of the ranges, balance runs still
 settling at ss, and the CI's minutes.
 
-The run took 38 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 28 minutes (1,700 s), the faults 10 (575 s), and fvc_core's check beside them.
+The run took 41 minutes against the 30 that the architecture budgets (failure note F44): the
+specification's rows 30 minutes (1,799 s), the faults 11 (658 s), and fvc_core's check beside them.
 Nothing else simulated on the machine during the run; the work tree saw only reads of files. With
-every point at once the loop points took 10.1 to 14.1 minutes (their block benches and fit 4.7 to
-6.4, the closed loop 4.0 to 9.4), the model points at the corners 9.3 to 11.0 (the jitter estimate
-1.5 to 1.9 of them), the six mismatch samples 6.7 to 12.3, the logic bench 3.5 and the flow 6.8.
+every point at once the loop points took 9.5 to 15.5 minutes (their block benches, fit and
+calibration 4.1 to 6.0, the closed loop 4.0 to 11.4), the model points at the corners 9.8 to 11.6
+(the jitter estimate 1.8 to 2.1 of them), the six mismatch samples 8.3 to 13.5, the logic bench 4.6
+and the flow 8.4.
 The overrun against 30 minutes is the faults' rerun of the model bench at three corners after the
 rows, and the balance runs at reltol 1e-4, which the TC's accuracy needs (F43): eight in each
-point's block benches and nine more in each model point. The run of 2d61726 before the last change
-to the balance runs (F67) took 36 minutes the same way. An earlier run of this work, on a clean
+point's block benches and nine more in each model point. The same way, the run of 998fb06, whose
+every figure in values.csv is the same, took 38 minutes, and the run of 2d61726, before the last
+change to the balance runs (F67), 36. An earlier run of this work, on a clean
 clone of 751bcaf with two single-thread simulations beside it for its first 15 minutes, had loop
 points of 24 to 26 minutes and was still running its mismatch samples at 56 minutes; it was not
 followed to its end.

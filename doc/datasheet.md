@@ -84,7 +84,7 @@ sequences as data that a host can replay, and the logic bench replays them at tt
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 998fb06, 2026-12-22 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 8956046, 2026-12-22 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 

@@ -514,7 +514,10 @@ the sign-off, with the same decks.
   model bench at three corners after the rows. Not tried yet: a model bench that skips the jitter
   estimate at mismatch samples, which no row reads there (1.3 to 1.8 minutes a point). The CI of
   998fb06 (balance reruns move V_CNTRL, F67; the same conditions) took 38 minutes: rows 1,700 s,
-  faults 575 s, loop points 10.1 to 14.1 minutes, model points 6.7 to 12.3.
+  faults 575 s, loop points 10.1 to 14.1 minutes, model points 6.7 to 12.3. The CI of 8956046
+  (regenerated logic cases only) took 41: rows 1,799 s, faults 658 s, loop points 9.5 to 15.5
+  minutes, model points 8.3 to 13.5, every figure the same as 998fb06's. Quiet runs of the same
+  work vary by about a tenth.
 
 ## F45. The logic bench's long standby waited for "settled" at 125 C
 - What: case standby_long failed at ss: "settled run not reached within 6.0 ms" with COUNT 1939.
