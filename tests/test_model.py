@@ -8,7 +8,7 @@ import pytest
 from scipy import signal
 
 from model import LoopModel, ParamError, balance_frequency, fit, load_params, save_params
-from model.analysis import dynamics, locked_model, step_response
+from model.analysis import dynamics, lock_point, locked_model, step_response, vcntrl_at
 from model.defaults import TT_DATA, default_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -298,7 +298,6 @@ def test_balance_guard_rejects_stalled_converter():
 
 def test_vcntrl_at_follows_a_linear_ring():
     # 220 MHz/V, 64 MHz at 0.63 V: the ring runs 2.2 MHz faster 10 mV lower
-    from model.analysis import lock_point, vcntrl_at
     p = linear_params()
     assert vcntrl_at(p, 1, 66.2e6, 27.0) == pytest.approx(0.62, abs=1e-6)
     lock = lock_point(p, 1, 128, 64, 27.0)
