@@ -17,18 +17,19 @@ RD8 d8s d8 2k
 RD16 d16s d16 2k
 Xvref vdd 0 en vref vref_div
 Xvi vdd 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15
-+ rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota vi_conv
++ rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota vsense vi_conv
 Xph vdd 0 en_ring d2 d4 d8 d16 ph1 ph1b ph2 ph2b phs phsb pre preb fvc_phases
 Xfvc vdd 0 ifvc vref vh ph1 ph1b ph2 ph2b phs phsb pre preb cs0 cs1 cs2 cs3 cs4 cs5 cs6 fvc_core
-Xota vdd 0 en iota vref vh vref zero zero vcntrl ota
+Xota vdd 0 en iota vsense vh vref zero zero vcntrl ota
+Cw_vsense vsense 0 10f
 Vcn vcntrl 0 @vcn@
 * With enstart = 0 the run starts from the operating point with EN high. That point can leave the V-I
 * converter stalled (F36), and scripts/blocks.py then reruns with enstart = 1, where EN rises at 50 ns
 * and the clock starts at tclk, once the converter runs.
-* reltol 1e-4 because ct floats between PH1 and PH2, and at the default each period's Newton error
-* stays on it, 1 to 2 mV on V_H (F43). No rshunt, which leads the operating point into the stalled
-* state at ss (F48).
-.option reltol=1e-4
+* reltol 1e-4 or 1e-5 because ct floats between PH1 and PH2, and at the default each period's Newton
+* error stays on it, 1 to 2 mV on V_H (F43). The supply ends take 1e-5 (F86). No rshunt, which
+* leads the operating point into the stalled state at ss (F48).
+.option reltol=@reltol@
 .control
 
 * stalled operating point
@@ -37,27 +38,27 @@ Vcn vcntrl 0 @vcn@
 * EN costs no whole transient first.
 if @enstart@ = 0
   op
-  let stall = abs(v(xvi.sense) - v(vref))
+  let stall = abs(v(vsense) - v(vref))
   if stall > 20m
     echo "stalled_op_v = $&stall"
     quit
   end
   let sense_floor = v(vref) - 0.1
-  stop when v(xvi.sense) < $&sense_floor
+  stop when v(vsense) < $&sense_floor
 end
 
 tran 0.5n @tstop@ 0 2n
 if @enstart@ = 0
   let t_last = vecmax(time)
   if t_last < @tstop@*0.999
-    let stall = vecmax(v(vref)) - vecmin(v(xvi.sense))
+    let stall = vecmax(v(vref)) - vecmin(v(vsense))
     echo "stalled_op_v = $&stall"
     quit
   end
 end
 set wr_singlescale
 set wr_vecnames
-wrdata balance.dat v(vh) v(vref) v(xvi.sense) i(vcn)
+wrdata balance.dat v(vh) v(vref) v(vsense) i(vcn)
 meas tran vh_avg avg v(vh) from=@t1@ to=@t2@
 meas tran vref_avg avg v(vref) from=@t1@ to=@t2@
 meas tran iout avg i(vcn) from=@t1@ to=@t2@

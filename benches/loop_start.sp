@@ -7,7 +7,7 @@ Ven en 0 PWL(0 0 50n 0 60n {vdd})
 Vcn vcntrl 0 @vc0@
 .control
 tran 20n @tstop@ 0 20n
-meas tran sense_v find v(xvi.sense) at=@tstop@
+meas tran sense_v find v(vsense) at=@tstop@
 meas tran vref_v find v(vref) at=@tstop@
 set wr_singlescale
 set wr_vecnames

@@ -37,10 +37,14 @@ VF12 rnf12 0 {vdd*(rnf==12)}
 VF13 rnf13 0 {vdd*(rnf==13)}
 VF14 rnf14 0 {vdd*(rnf==14)}
 VF15 rnf15 0 {vdd*(rnf==15)}
-XVI vddv 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15 rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota vi_conv
+XVI vddv 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15 rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota sense vi_conv
 * IFVC into an ideal VCAP, IOTA into a diode like M_B1 (equal gm/I)
 * gm_ota_us is that diode's gm, the gm that the bias sets for an OTA device carrying IOTA.
 VOUT ifvc 0 {vout}
+* SENSE into the OTA's reference-side input devices and its wire
+XML1 sensel sense 0 0 sg13_lv_nmos w=3u l=10u ng=1
+XMH1 vddv sense sensel 0 sg13_lv_nmos w=10u l=2u ng=1
+Cws sense 0 10f
 VIO iota iod 0
 XMD iod iod 0 0 sg13_lv_nmos w=2u l=2u ng=1
 .control
@@ -53,7 +57,7 @@ meas tran ifin AVG i(VOUT) from=35u to=40u
 meas tran iotaf AVG i(VIO) from=35u to=40u
 meas tran ivddf AVG i(VDDV) from=35u to=40u
 meas tran ivrf AVG i(VDDR) from=35u to=40u
-let vtap = v(vref)-v(xvi.sense)
+let vtap = v(vref)-v(sense)
 meas tran vtapf AVG vtap from=35u to=40u
 meas tran vreff AVG v(vref) from=35u to=40u
 let gmd = @n.xmd.nsg13_lv_nmos[gm]

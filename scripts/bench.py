@@ -23,10 +23,11 @@ from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
 from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response, vcntrl_at  # noqa: E402
-from spice_run import CORNERS, SpiceError, extracted_cells  # noqa: E402
+from spice_run import CORNERS, SpiceError, extracted_cells, mismatch_sample  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
 SUPPLY_SWEEP = (1.14, 1.26)
+SUPPLY_RESOLUTION = 0.05  # %/V, the supply figure's own error at most (D16)
 BALANCE_WORKERS = 3        # ngspice runs at once for the TC and supply points of one model point
 STEP_LSB = 8
 START_ERROR = 0.01        # the closed loop starts 1% fast of lock
@@ -81,15 +82,50 @@ def calibrate(pt):
     return codes
 
 
-def balance_at(pt, params, codes, temp, vdd=None):
+def balance_at(pt, params, codes, temp, vdd=None, fine=False):
     """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2)."""
     lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd)
     # The model's G_m stands in where the model's clock is so near balance that V_H moves too little
     # to show its own.
     # A rerun at another clock moves V_CNTRL to the ring's voltage for that clock (F67).
-    f, _ = balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
-                   vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd))
-    return f
+    return balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
+                   vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd),
+                   fine=fine)
+
+
+def supply_terms(lo, hi):
+    """Supply sensitivity, its resolution and its split, from the balance runs at the two supply ends.
+
+    F goes as SENSE/V_H at balance, and the OTA takes SENSE as its reference. The OTA term is what its
+    offset (V_H at balance less SENSE) takes off as a share of SENSE, and the rest is the FVC, the
+    current mirror and the switches. The V-I term is what the V-I converter's offset (SENSE less
+    VREF) would add against VREF; it is printed beside the others and is not part of F."""
+    (f_lo, i_lo), (f_hi, i_hi) = lo, hi
+    dv = SUPPLY_SWEEP[1] - SUPPLY_SWEEP[0]
+    f_mid = (f_hi + f_lo) / 2
+    sens = (f_hi - f_lo) / f_mid / dv * 100
+    resolution = (i_lo["resolution_hz"] + i_hi["resolution_hz"]) / f_mid / dv * 100
+
+    def share(info, x, ref):
+        return np.log(info[x] / info[ref])
+
+    vi = (share(i_hi, "sense", "vref") - share(i_lo, "sense", "vref")) / dv * 100
+    ota = -(share(i_hi, "vh_bal", "sense") - share(i_lo, "vh_bal", "sense")) / dv * 100
+    print(f"f_bal_1v14_mhz = {f_lo / 1e6:.5f}")
+    print(f"f_bal_1v26_mhz = {f_hi / 1e6:.5f}")
+    for name, info in (("1v14", i_lo), ("1v26", i_hi)):
+        print(f"vi_offset_{name}_mv = {(info['sense'] - info['vref']) * 1e3:.4f}")
+        print(f"ota_offset_{name}_mv = {(info['vh_bal'] - info['sense']) * 1e3:.4f}")
+        print(f"bal_periods_{name} = {info['periods']}")
+    print(f"supply_signed_pct_per_v = {sens:.4f}")
+    print(f"supply_pct_per_v = {abs(sens):.4f}")
+    print(f"supply_resolution_pct_per_v = {resolution:.4f}")
+    print(f"supply_ota_pct_per_v = {ota:.4f}")
+    print(f"supply_rest_pct_per_v = {sens - ota:.4f}")
+    print(f"supply_vi_pct_per_v = {vi:.4f}")
+    if resolution > SUPPLY_RESOLUTION:
+        raise BenchError(f"the supply figure's resolution {resolution:.3f} %/V is over {SUPPLY_RESOLUTION} %/V")
+    return dict(sens=sens, resolution=resolution, ota=ota, rest=sens - ota, vi=vi)
 
 
 def bench_model(pt, args):
@@ -98,30 +134,35 @@ def bench_model(pt, args):
     params = fitted_model(pt)
     codes = calibrate(pt)
 
-    # the TC and supply runs are independent: a few at once, each in a run folder of its own
-    points = [(T, None) for T in TC_SWEEP] + [(TRIM_TEMP, v) for v in SUPPLY_SWEEP]
+    # The TC and supply runs are independent: a few at once, each in a run folder of its own. A
+    # supply end at the corner's own supply is the TC run at the trim temperature, clocked as finely.
+    points = [(T, None) for T in TC_SWEEP]
+    ends = []
+    for v in SUPPLY_SWEEP:
+        if abs(v - pt.vdd) < 1e-6:
+            ends.append(TC_SWEEP.index(TRIM_TEMP))
+        else:
+            ends.append(len(points))
+            points.append((TRIM_TEMP, v))
 
     def run_point(k):
         temp, vdd = points[k]
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
-        return balance_at(worker, params, codes, temp, vdd)
+        return balance_at(worker, params, codes, temp, vdd, fine=k in ends)
 
     with ThreadPoolExecutor(max_workers=BALANCE_WORKERS) as pool:
-        f_points = list(pool.map(run_point, range(len(points))))
+        results = list(pool.map(run_point, range(len(points))))
+    f_points = [f for f, _ in results]
 
     # TC by the box method after trim
     f_tc = f_points[:len(TC_SWEEP)]
     for T, f in zip(TC_SWEEP, f_tc):
         print(f"f_bal_{T:g}c_mhz = {f / 1e6:.5f}")
     print(f"tc_ppm = {box_tc_ppm(TC_SWEEP, f_tc):.3f}")
+    print(f"tc_resolution_ppm = {max(i['resolution_hz'] / f for f, i in results[:len(TC_SWEEP)]) * 1e6:.1f}")
 
     # supply sensitivity after trim, 1.14 to 1.26 V at 27 C
-    f_lo, f_hi = f_points[len(TC_SWEEP):]
-    sens = (f_hi - f_lo) / ((f_hi + f_lo) / 2) / (SUPPLY_SWEEP[1] - SUPPLY_SWEEP[0]) * 100
-    print(f"f_bal_1v14_mhz = {f_lo / 1e6:.5f}")
-    print(f"f_bal_1v26_mhz = {f_hi / 1e6:.5f}")
-    print(f"supply_signed_pct_per_v = {sens:.4f}")
-    print(f"supply_pct_per_v = {abs(sens):.4f}")
+    supply_terms(results[ends[0]], results[ends[1]])
 
     # the fitted loop at this corner's temperature
     dyn = dynamics(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
@@ -130,9 +171,13 @@ def bench_model(pt, args):
     print(f"pm_deg = {dyn['pm_deg']:.2f}")
     print(f"t_enable_us = {codes['t_enable_us']:.2f}")
 
-    # period jitter at this corner's lock, an estimate (impulse sensitivity and .noise)
-    lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
-    jitter.estimate(pt, codes["band"], lock["vcntrl_v"], dyn["bw_hz"], F_TARGET)
+    # Period jitter at this corner's lock, an estimate (impulse sensitivity and .noise). The
+    # jitter row holds the corners only, so a mismatch sample leaves it out.
+    if mismatch_sample():
+        print("# jitter estimate left out: a mismatch sample, which no jitter row reads", file=sys.stderr)
+    else:
+        lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
+        jitter.estimate(pt, codes["band"], lock["vcntrl_v"], dyn["bw_hz"], F_TARGET)
 
     drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"])
     print(f"ramp_drift_pct = {drift:.4f}")

@@ -52,20 +52,37 @@ BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_T
 
 # BALANCE GUARDS
 BAL_START = 12e-6         # clock start after EN (the V-I converter starts in 6 to 10 us, D6)
-BAL_PERIODS = 10          # FVC periods of a first run (V_H error shrinks about 0.4 a period)
 BAL_MORE = 4              # periods added to each rerun
-BAL_TRIES = 4
+BAL_TRIES = 5
+BAL_CHECK = 4
+
+# RESOLUTION (D16)
+# A run's estimate must agree with the estimate from its first BAL_CHECK periods fewer, each with
+# its own G_m, to a run's resolution. The printed resolution adds a tenth of the G_m correction,
+# twice the spread of G_m between fits over the moving and the whole run (5% at tt).
+# At reltol 1e-4 three integrator settings of one ss run at 1.14 V gave balances 175 ppm apart, at
+# 1e-5 within 10 ppm (F86). The supply ends run at 1e-5 to 20 ppm (0.033 %/V for two ends). The
+# other runs stay at 1e-4, at 1.8 times less CPU, to 100 ppm: 0.6 ppm/C of box TC and about one
+# R_N code of the TC trim.
+GM_SPREAD = 0.1
+# SENSE may still move by sense_step a period: 17 ppm of VREF for a fine run, 85 ppm for the others,
+# where a start from EN leaves the V-I converter recovering for tens of microseconds (F71).
+COARSE = dict(reltol=1e-4, periods=14, resolution=100e-6, sense_step=50e-6)
+FINE = dict(reltol=1e-5, periods=16, resolution=20e-6, sense_step=10e-6)
 # A run is repeated at the balance it gives when its clock is more than 0.5% away. V_H is not quite
 # proportional to the period, and a clock 1.45% off moved the result by 0.39% (F64), one 2.8% off
 # by 1.4% (F67).
 CLOCK_TOL = 0.005
+# The supply ends are clocked within 0.02% of their balance, so that the G_m correction and its
+# error stay small (D16).
+CLOCK_FINE = 0.0002
 BLOCK_WORKERS = 3         # balance runs at once after the first has set the scale
 # SENSE must come within 20 mV of VREF. A mismatch offset (sigma 1.5 mV) is far inside this and a
 # stalled start (about 450 mV) far outside (F47).
 SENSE_TOL = 20e-3
-SENSE_STEP_TOL = 0.1e-3   # SENSE step per FVC period
 OTA_LINEAR = 30e-9        # |I_OTA| where the I/G_m correction (10 mV) is within 1% of linear
 VH_STEP_TOL = 0.25e-3     # V_H step per FVC period (0.04% of F)
+VH_MOVING = 20e-6         # V_H step of a period that still shows G_m
 RATIO_RANGE = (0.15, 0.7)
 RATIO_SPREAD = 0.15
 
@@ -283,7 +300,9 @@ def measure_vi_startup(pt):
 # ---------------------------------------------------------------- BALANCE
 
 class Unsettled(BenchError):
-    pass
+    def __init__(self, msg, f_bal=None):
+        super().__init__(msg)
+        self.f_bal = f_bal
 
 
 def period_averages(t, y, t_fvc):
@@ -296,20 +315,27 @@ def period_averages(t, y, t_fvc):
     return np.array(out)
 
 
-def settle_check(t, vh, vref, sense, iota, f_clk):
-    """Guards of a balance run (review finding D6), raising Unsettled with the one that failed."""
+def run_periods(t, vh, vref, sense, iota, f_clk):
+    """Period averages of a balance run: V_H, VREF, SENSE - VREF and the OTA's current."""
     t_fvc = N_DIV / f_clk
-    vh_p = period_averages(t, vh, t_fvc)
+    return dict(vh_p=period_averages(t, vh, t_fvc), vref_p=period_averages(t, vref, t_fvc),
+                sense_p=period_averages(t, sense - vref, t_fvc), i_p=period_averages(t, iota, t_fvc))
+
+
+def settle_check(t, vh, vref, sense, iota, f_clk, standard=None):
+    """Guards of a balance run (review finding D6), raising Unsettled with the one that failed."""
+    return settle_periods(run_periods(t, vh, vref, sense, iota, f_clk), standard or FINE)
+
+
+def settle_periods(p, standard):
+    vh_p, sense_p, i_p = p["vh_p"], p["sense_p"], p["i_p"]
     if len(vh_p) < 5:
         raise Unsettled(f"only {len(vh_p)} whole FVC periods")
-    sense_p = period_averages(t, sense - vref, t_fvc)
     sense_err = sense_p[-1]
-    i_p = period_averages(t, iota, t_fvc)
-    vref_p = period_averages(t, vref, t_fvc)
     steps = np.diff(vh_p)
 
     # guards
-    if abs(sense_err) > SENSE_TOL or abs(sense_p[-1] - sense_p[-2]) > SENSE_STEP_TOL:
+    if abs(sense_err) > SENSE_TOL or abs(sense_p[-1] - sense_p[-2]) > standard["sense_step"]:
         raise Unsettled(f"SENSE is {sense_err * 1e3:.2f} mV from VREF and moved "
                         f"{(sense_p[-1] - sense_p[-2]) * 1e3:.3f} mV over the last period: "
                         f"the V-I converter has not settled")
@@ -318,14 +344,50 @@ def settle_check(t, vh, vref, sense, iota, f_clk):
     if abs(i_p[-1]) > OTA_LINEAR:
         raise Unsettled(f"the OTA's current {i_p[-1] * 1e9:.1f} nA is outside its linear range")
 
-    # Add the tail of a geometric settling to the last V_H, but none where the steps are in the noise.
+    tail, ratio = geometric_tail(vh_p)
+    return dict(p, vh_inf=vh_p[-1] + tail, tail=tail, ratio=ratio, sense_err=sense_err)
+
+
+def geometric_tail(vh_p):
+    """The rest of a geometric settling after the last period average, none where the steps are in
+    the noise."""
+    steps = np.diff(vh_p)
     r1 = steps[-1] / steps[-2] if steps[-2] != 0 else 0.0
     r0 = steps[-2] / steps[-3] if steps[-3] != 0 else 0.0
     geometric = (RATIO_RANGE[0] <= r1 <= RATIO_RANGE[1] and RATIO_RANGE[0] <= r0 <= RATIO_RANGE[1]
                  and abs(r1 - r0) <= RATIO_SPREAD)
-    tail = steps[-1] * r1 / (1 - r1) if geometric else 0.0
-    return dict(vh_p=vh_p, i_p=i_p, vref_p=vref_p, vh_inf=vh_p[-1] + tail, tail=tail,
-                ratio=(r0 + r1) / 2 if geometric else None, sense_err=sense_err)
+    if not geometric:
+        return 0.0, None
+    return steps[-1] * r1 / (1 - r1), (r0 + r1) / 2
+
+
+def balance_estimate(p, f_clk, gm, standard=FINE):
+    """Balance frequency from a run's period averages, corrected for the OTA's remaining current,
+    and its resolution.
+
+    A run whose estimate moved more than the standard's resolution against the same estimate from
+    its first BAL_CHECK periods fewer, each with its own G_m, raises Unsettled. The resolution is that change
+    plus GM_SPREAD of the G_m correction."""
+    s = settle_periods(p, standard)
+
+    def estimate(vh_p, i_p):
+        g = moving_gm(vh_p, i_p) or gm
+        if g is None:
+            raise BenchError("V_H settled too little to give G_m, and none was given")
+        tail, _ = geometric_tail(vh_p)
+        vh_bal = vh_p[-1] + i_p[-1] / g
+        return f_clk * (vh_p[-1] + tail) / vh_bal, g, vh_bal
+
+    f_bal, g, vh_bal = estimate(s["vh_p"], s["i_p"])
+    n = len(s["vh_p"]) - BAL_CHECK
+    if n < 5:
+        raise Unsettled(f"only {len(s['vh_p'])} whole FVC periods, too few to check convergence", f_bal)
+    f_early, _, _ = estimate(s["vh_p"][:n], s["i_p"][:n])
+    if abs(f_bal - f_early) > standard["resolution"] * f_bal:
+        raise Unsettled(f"the balance moved {(f_bal / f_early - 1) * 1e6:+.1f} ppm over the last {BAL_CHECK} "
+                        f"periods", f_bal)
+    resolution = abs(f_bal - f_early) + GM_SPREAD * abs(f_bal - f_clk)
+    return f_bal, dict(s, gm=g, vh_bal=vh_bal, f_early=f_early, resolution_hz=resolution)
 
 
 def held_samples(t, vh, f_clk):
@@ -345,19 +407,35 @@ def in_situ_gm(vh_p, i_p):
     return float(-np.polyfit(vh_p[w], i_p[w], 1)[0])
 
 
+def moving_gm(vh_p, i_p):
+    """G_m as in_situ_gm, from the periods in which V_H still moves.
+
+    Settled periods add no slope, and their weight pulls the fit toward the OTA's curvature as a run
+    grows: 25 ppm of the balance between 12 and 16 periods with the clock 0.16% off."""
+    w = (np.abs(np.diff(vh_p, prepend=vh_p[0])) > VH_MOVING) & (np.abs(i_p) < 100e-9)
+    w[:2] = False
+    if w.sum() < 3 or np.ptp(vh_p[w]) < 2e-3:
+        return None
+    return float(-np.polyfit(vh_p[w], i_p[w], 1)[0])
+
+
 def read_wave(path):
     d = np.loadtxt(path, skiprows=1)
     return d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
 
 
-def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None):
+def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fine=False):
     """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn.
 
     An unsettled run is repeated, up to BAL_TRIES runs in all. A V-I converter that did not start
     moves the R_N code to a start from EN for good. An OTA outside its linear range or a clock more
-    than CLOCK_TOL off moves the clock nearer balance, and anything else runs longer. Where vcn_of
-    is given (V_CNTRL at which the ring runs a clock), V_CNTRL moves with the clock (F67)."""
-    periods = BAL_PERIODS
+    than clock_tol off moves the clock nearer balance, and a run that has not converged runs longer
+    at its own estimate. Where vcn_of is given (V_CNTRL at which the ring runs a clock), V_CNTRL
+    moves with the clock (F67). A fine run is held to FINE and CLOCK_FINE, any other to COARSE and
+    CLOCK_TOL."""
+    standard = FINE if fine else COARSE
+    clock_tol = CLOCK_FINE if fine else CLOCK_TOL
+    periods = standard["periods"]
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
     last = None
@@ -367,7 +445,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None):
         t_clk = BAL_START if enstart else 0.0
         tstop = t_clk + periods * t_fvc
         p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=enstart, tclk=f"{t_clk:.4e}",
-                 t1=f"{tstop - t_fvc:.6e}", t2=f"{tstop:.6e}", tstop=f"{tstop:.6e}")
+                 t1=f"{tstop - t_fvc:.6e}", t2=f"{tstop:.6e}", tstop=f"{tstop:.6e}", reltol=f"{standard['reltol']:g}")
         tag = f"bal_rn{rn}_cs{cs}_{temp:g}C" + (f"_{vdd:g}V" if vdd else "") + (f"_try{attempt}" if attempt else "")
         try:
             f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd, tag=tag)
@@ -399,9 +477,9 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None):
         clocked = t >= t_clk
         t, vh, vref, sense, iota = t[clocked] - t_clk, vh[clocked], vref[clocked], sense[clocked], iota[clocked]
 
-        # guards and reruns
+        # guards, convergence and reruns
         try:
-            s = settle_check(t, vh, vref, sense, iota, f_clk)
+            f_bal, s = balance_estimate(run_periods(t, vh, vref, sense, iota, f_clk), f_clk, gm, standard)
         except Unsettled as err:
             last = err
             log(f"{tag}: {err}")
@@ -417,16 +495,15 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None):
                 vcn = vcn_of(f_clk) if vcn_of else vcn
             else:
                 periods += BAL_MORE
+                if err.f_bal:
+                    f_clk = err.f_bal
+                    vcn = vcn_of(f_clk) if vcn_of else vcn
             continue
+        except BenchError as err:
+            raise BenchError(f"{tag}: {err}")
 
-        # balance, corrected for the OTA's remaining current
-        g = in_situ_gm(s["vh_p"], s["i_p"]) or gm
-        if g is None:
-            raise BenchError(f"{tag}: V_H settled too little to give G_m, and none was given")
-        vh_bal = s["vh_p"][-1] + s["i_p"][-1] / g
-        f_bal = f_clk * s["vh_inf"] / vh_bal
-        if abs(f_bal / f_clk - 1) > CLOCK_TOL:
-            last = f"the clock {(f_clk / f_bal - 1) * 100:+.2f}% from the balance that it gives"
+        if abs(f_bal / f_clk - 1) > clock_tol:
+            last = f"the clock {(f_clk / f_bal - 1) * 100:+.3f}% from the balance that it gives"
             f_clk = f_bal
             vcn = vcn_of(f_clk) if vcn_of else vcn
             log(f"{tag}: {last}; rerun at {f_bal / 1e6:.4f} MHz, V_CNTRL {vcn:.4f} V")
@@ -437,11 +514,13 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None):
         held = held_samples(t, vh, f_clk)
         steps = np.diff(held[1:])
         decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > 0.5e-3]
-        return f_bal, dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=vh_bal, i_last=s["i_p"][-1], gm=g,
+        return f_bal, dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
                            gm_in_situ=in_situ_gm(s["vh_p"], s["i_p"]), tail=s["tail"],
-                           a=float(np.median(decay)) if decay else None, first_sample=float(held[1]), held_last=float(held[-1]),
-                           vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, enstart=enstart,
-                           sense_err=s["sense_err"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"])
+                           a=float(np.median(decay)) if decay else None, first_sample=float(held[1]),
+                           held_last=float(held[-1]), vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods,
+                           enstart=enstart, sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
+                           resolution_hz=s["resolution_hz"],
+                           wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"])
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
 
 

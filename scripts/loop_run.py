@@ -38,12 +38,12 @@ def initial_conditions(pt, rn, cs, vc0):
             values[m.group(1)] = m.group(2)
     if len(values) < 100:
         raise LoopError(f"the analog core's operating point gave only {len(values)} node voltages")
-    if "xvi.sense" not in values or "vref" not in values:
+    if "vsense" not in values or "vref" not in values:
         raise LoopError("the analog core's operating point printed no SENSE or VREF")
 
     # stalled V-I converter
-    if abs(float(values["xvi.sense"]) - float(values["vref"])) > SENSE_TOL:
-        log(f"loop_op: SENSE {float(values['xvi.sense']):.3f} V against VREF {float(values['vref']):.3f} V, "
+    if abs(float(values["vsense"]) - float(values["vref"])) > SENSE_TOL:
+        log(f"loop_op: SENSE {float(values['vsense']):.3f} V against VREF {float(values['vref']):.3f} V, "
             f"the V-I converter's stalled state; starting the core from EN rising instead (F61)")
         values = started_core(pt, codes, vc0, sorted(values))
 

@@ -84,6 +84,14 @@ def corner_of(corner):
     return dict(process=c["process"], res=c["res"], cap=c["cap"])
 
 
+def mismatch_sample():
+    """True where the sign-off's header draws a mismatch sample (its sections end in _mismatch)."""
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return False
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return bool(re.search(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", text, re.M | re.I))
+
+
 def extracted_cells():
     """Cells that a standalone run takes from an extraction, named in NOWVANE_EXTRACTED as
     cell=path pairs separated by commas (the netlists of a `signoff sim` run)."""

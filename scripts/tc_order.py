@@ -119,7 +119,8 @@ def main(argv=None):
     ap.add_argument("--clocks", help="first clocks from an earlier run's printout (NAME_mhz lines)")
     a = ap.parse_args(argv)
     run_dir = Path(a.dir or ROOT / "build" / "runs" / f"tc_order_{a.corner}").resolve()
-    blocks.CLOCK_TOL, blocks.BAL_TRIES, blocks.BAL_PERIODS = CLOCK_TOL, BAL_TRIES, a.periods
+    blocks.CLOCK_TOL, blocks.BAL_TRIES = CLOCK_TOL, BAL_TRIES
+    blocks.COARSE = dict(blocks.COARSE, periods=a.periods)
     t_start = time.time()
 
     # model, codes and netlist

@@ -4,10 +4,10 @@
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CLK_OUT CLK_DIV
 Xvref VDD VSS EN_VI VREF vref_div
 Xvi VDD VSS EN_VI VREF RNC0 RNC1 RNC2 RNC3 RNC4 RNC5 RNC6 RNC7 RNC8 RNC9 RNC10 RNC11 RNC12 RNC13 RNC14 RNC15
-+ RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15 IFVC IOTA vi_conv
++ RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15 IFVC IOTA VSENSE vi_conv
 Xfvc VDD VSS IFVC VREF VH PH1 PH1B PH2 PH2B PHS PHSB PRE PREB CS0 CS1 CS2 CS3 CS4 CS5 CS6 fvc_core
 Xph VDD VSS EN_RING D2 D4 D8 CLK_DIV PH1 PH1B PH2 PH2B PHS PHSB PRE PREB fvc_phases
-Xota VDD VSS EN_AMP IOTA VREF VH VREF PRESET HOLD VCNTRL ota
+Xota VDD VSS EN_AMP IOTA VSENSE VH VREF PRESET HOLD VCNTRL ota
 Xring VDD VSS EN_RING VCNTRL BAND0 BAND1 RO ring
 Xdiv VDD VSS RO D2 D4 D8 CLK_DIV div16
 Xbuf VDD VSS EN_OUT RO CLK_OUT outbuf
@@ -18,6 +18,7 @@ Cw_vh VH VSS 4f        $ VH from fvc_core to the OTA input: about 20 um, shielde
 Cw_vcntrl VCNTRL VSS 6f $ VCNTRL from the OTA to the pass PMOS: about 30 um
 Cw_ifvc IFVC VSS 6f    $ I_FVC from vi_conv to fvc_core: about 30 um
 Cw_iota IOTA VSS 10f   $ IOTA from vi_conv to the OTA: about 50 um
+Cw_vsense VSENSE VSS 10f $ SENSE from vi_conv to the OTA: about 50 um, beside IOTA
 Cw_ro RO VSS 8f        $ RO to div16 and outbuf: about 40 um
 Cw_d D2 VSS 4f         $ each divider output to fvc_phases: about 20 um
 Cw_d4 D4 VSS 4f

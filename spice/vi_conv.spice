@@ -1,11 +1,14 @@
 .subckt vi_conv VDD VSS EN VREF
 + RNC0 RNC1 RNC2 RNC3 RNC4 RNC5 RNC6 RNC7 RNC8 RNC9 RNC10 RNC11 RNC12 RNC13 RNC14 RNC15
 + RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15
-+ IFVC IOTA
++ IFVC IOTA SENSE
 
 * R_REF
 * The amplifier holds the selected tap at V_REF, so I_REF = V_REF/(R_P + beta*R_N) with
 * beta = (16k + j)/256.
+* SENSE leaves the cell as the OTA's reference. The loop then balances V_H against the voltage that
+* sets I_FVC, so the amplifier's offset and finite gain divide out of F, and with them their
+* share of the supply sensitivity (D14).
 * TC1 cancels at beta*R_N/R_P = 170/2300 = 0.074, and R_N/R_P = 0.147 puts that near mid code. With
 * the transistors' drift the zero-slope code (0 to 85 C) is 148 (tt), 136 (ss) and 162 (ff), and the
 * slope moves ~1.2 ppm/C a code.
@@ -103,7 +106,7 @@ XF15 F15 RNF15 SENSE VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * estimated wiring (undrawn): the buses run along the string, about 60 um each
 Cwa A VSS 12f
 Cwb B VSS 12f
-Cws SENSE VSS 4f
+Cws SENSE VSS 4f   $ tap bus only, the run to the OTA is the top level's
 
 * AMPLIFIER
 * Two-stage Miller amplifier, biased from its own output VG, which also drives M_R, M_O, M8 and M_BI.

@@ -302,3 +302,59 @@ def test_vcntrl_at_follows_a_linear_ring():
     assert vcntrl_at(p, 1, 66.2e6, 27.0) == pytest.approx(0.62, abs=1e-6)
     lock = lock_point(p, 1, 128, 64, 27.0)
     assert vcntrl_at(p, 1, lock["f_bal_hz"], 27.0) == pytest.approx(lock["vcntrl_v"], abs=1e-6)
+
+
+# ---------------------------------------------------------------- BALANCE RESOLUTION (D16)
+
+def _periods(name):
+    case = json.loads((CASES / "balance_ss_periods.json").read_text())[name]
+    return {k: np.array(case[k]) for k in ("vh_p", "vref_p", "sense_p", "i_p")}, case["f_clk_hz"]
+
+
+def test_a_run_still_moving_over_its_last_periods_is_rejected():
+    import blocks
+    p, f_clk = _periods("ss_drifting")
+    with pytest.raises(blocks.Unsettled) as err:
+        blocks.balance_estimate(p, f_clk, None)
+    # the estimate moved about -124 ppm over the last four periods
+    assert err.value.f_bal == pytest.approx(64.0128e6, rel=20e-6)
+
+
+def test_a_converged_run_gives_its_balance_and_resolution():
+    import blocks
+    p, f_clk = _periods("ss_converged")
+    f, info = blocks.balance_estimate(p, f_clk, None)
+    assert f == pytest.approx(64.0696e6, rel=20e-6)
+    assert info["resolution_hz"] / f < blocks.FINE["resolution"]
+    # the same run eight periods shorter is still settling at that standard
+    short = {k: v[:-8] for k, v in p.items()}
+    with pytest.raises(blocks.Unsettled):
+        blocks.balance_estimate(short, f_clk, None)
+
+
+def test_the_g_m_correction_counts_in_the_resolution():
+    import blocks
+    p, f_clk = _periods("ss_converged")
+    f, info = blocks.balance_estimate(p, f_clk, None)
+    # 2 nA more OTA current a period: G_m is unchanged, the correction grows by about 1 mV (1,600 ppm)
+    f2, info2 = blocks.balance_estimate(dict(p, i_p=p["i_p"] + 2e-9), f_clk, None)
+    assert f2 / f - 1 == pytest.approx(-1.6e-3, rel=0.15)
+    assert info2["resolution_hz"] - info["resolution_hz"] == pytest.approx(0.1 * (f - f2), rel=0.15)
+
+
+def test_supply_terms_split_and_resolution():
+    import bench
+    lo = (64.0e6, dict(resolution_hz=640.0, sense=0.5701, vref=0.5700, vh_bal=0.5702, periods=16))
+    hi = (64.064e6, dict(resolution_hz=640.0, sense=0.6301, vref=0.6300, vh_bal=0.6301, periods=16))
+    t = bench.supply_terms(lo, hi)
+    assert t["sens"] == pytest.approx(0.064 / 64.032 / 0.12 * 100, rel=1e-6)
+    assert t["resolution"] == pytest.approx(1280 / 64.032e6 / 0.12 * 100, rel=1e-6)
+    # the OTA's offset falls from 0.1 mV to none: +0.146 %/V; SENSE's 0.1 mV against VREF: -0.014 %/V
+    assert t["ota"] == pytest.approx(np.log(0.5702 / 0.5701) / 0.12 * 100, rel=1e-6)
+    assert t["vi"] == pytest.approx((np.log(0.6301 / 0.63) - np.log(0.5701 / 0.57)) / 0.12 * 100, rel=1e-6)
+    assert t["rest"] == pytest.approx(t["sens"] - t["ota"], rel=1e-9)
+    # swapped ends give the opposite sign
+    assert bench.supply_terms((64.064e6, hi[1]), (64.0e6, lo[1]))["sens"] < 0
+    # an end read to 3,500 Hz puts the figure's resolution over 0.05 %/V
+    with pytest.raises(bench.BenchError):
+        bench.supply_terms((64.0e6, dict(lo[1], resolution_hz=3500.0)), hi)

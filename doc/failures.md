@@ -1002,7 +1002,7 @@ the sign-off, with the same decks.
   command adds `--t-meas-us 1.5 --extensions 0`, 2026-12-22: drift +0.131% from 1.5 to 2.5 µs, and
   the row failed.
 
-## F83. Balance runs of ten periods read low where SENSE still moves (open)
+## F83. Balance runs of ten periods read low where SENSE still moves
 - What: at ss with the final C_S code 22, balance runs of the bench's usual ten FVC periods read up
   to 0.064% low against runs of 24 periods. On the slope between 0 and 85 °C that made +5.2 ppm/°C
   of a shift that 24 periods put at −0.9 ppm/°C (finding D12).
@@ -1010,8 +1010,7 @@ the sign-off, with the same decks.
   guard's limit of 0.1 mV a period lets through, and V_H follows it. The first guess's tolerance of
   0.5% adds up to 0.05%. Errors of this size move the TC trim's chosen R_N by several codes: two
   runs at fs, 60 °C, whose balance runs started from different first clocks, chose R_N 165 and 174.
-- Fix: not made yet. The TC and supply rows use the same runs, so their figures carry errors of this
-  size (0.06% at one supply point is 0.5 %/V). Listed as balance_periods in signoff/pending.
+- Fix: every balance run is now judged by its convergence and read at reltol 1e-5 (F86).
 - Run: scripts/tc_order.py at ss on the model point of the CI of 2ac692a, 10 and 24 periods,
   2026-12-22, and the two loop runs at fs, 60 °C of doc/other_corners.md and of the work tree
   before it.
@@ -1040,3 +1039,35 @@ the sign-off, with the same decks.
   fvc_dnl includes $ROOT/spice/fvc_phases.spice. Non-overlaps stay at 1.6 ns or more.
 - Run: both phase benches at tt, ss and ff before and after, fvc_dnl standalone and under `signoff
   sim signoff/fvc_core.toml fvc --corner tt`, 2026-12-22.
+
+## F86. The balance bench read at its integrator's noise
+- What: at ss, 27 °C, 1.14 V (R_N 114, C_S 22) one 30-period balance run at reltol 1e-4 read
+  64.021 MHz after 16 periods and 64.013 MHz after 20, where V_H stepped down 57 µV at the 17th
+  period with no node of the V-I converter moving. The same run with other integrator settings
+  settled at 64.013, 64.018 and 64.024 MHz. Under a 20 ppm convergence test at reltol 1e-4, about
+  half the runs of a model point needed a rerun, and ss sample 1 failed one after five runs.
+- Cause: the floating node ct of fvc_core keeps each period's Newton error (F43), and at reltol
+  1e-4 that still moves V_H by tens of microvolts, 100 ppm of the balance. The old supply figure,
+  two runs of ten periods 0.12 V apart with the OTA's current corrected by a G_m known to a few
+  percent, was read no finer than about 0.5 %/V (review finding D16).
+- Fix: every balance run is at reltol 1e-5, where the three settings agreed within 10 ppm, and runs
+  16 periods. Its estimate must agree within 20 ppm with the estimate from its first 12 periods,
+  each with its own G_m, else it runs again four periods longer at its own estimate. The supply
+  ends are also clocked within 0.02% of their balance. Each point prints the supply figure's
+  resolution, the two ends' convergence plus a tenth of their G_m correction, and fails above
+  0.05 %/V. tests/cases/balance_ss_periods.json holds the 1e-4 run above, which the test rejects.
+- Run: scripts/blocks.py's balance bench standalone at ss, 27 °C, 1.14 and 1.26 V, 30 periods, at
+  reltol 1e-4 and 1e-5 and with the time step held at 0.25 ns; `signoff sim signoff/nowvane.toml
+  model --corner ss,ff --samples 3` at reltol 1e-4 with the convergence test, 2026-12-22.
+
+## F87. The V-I converter's offset sat in the supply path
+- What: the supply row's mismatch samples at ss gave up to 1.12 %/V (sample 4 of the CI's draw;
+  samples of other draws 1.31 and 1.61 %/V, review finding D14), with the nominal at 0.85 %/V.
+- Cause: the OTA compared V_H with VREF while I_FVC was set by SENSE, which the V-I converter's
+  amplifier holds at VREF plus its offset. F then goes as (VREF + V_os)/VREF, and with VREF = VDD/2
+  a fixed offset costs V_os/(2·VREF²) of supply sensitivity, 0.14 %/V a millivolt. In ff sample 1
+  the amplifier's offset was 1.82 mV, worth −0.35 %/V.
+- Fix: SENSE leaves vi_conv as a port, and the OTA takes it as its reference. The loop then
+  balances V_H against the voltage that sets I_FVC, and the amplifier's offset and finite gain
+  divide out of F. doc/supply.md gives the terms of every sample.
+- Run: `signoff sim signoff/nowvane.toml model --corner ss,ff --samples 3`, 2026-12-22.
