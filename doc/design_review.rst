@@ -4,10 +4,12 @@ Design review
 This table records the faults that four reviews found in the plan, in the first transistor loop and
 in the built IP, and what became of each. Findings R1 to R9 come from "Nowvane-Clock: design review
 of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 from the section
-"Review of the first loop on transistors" of the same document, and D7 to D14 from its section
-"Review of the built IP". Each row gives the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it now. D13 and D14 are still open and stand in
-signoff/pending.
+"Review of the first loop on transistors" of the same document, D7 to D14 from its section
+"Review of the built IP" and D15 to D19 from its section "Review after the repairs". Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it
+now. D13, D15, D17, D18 and D19 are still open and stand in signoff/pending with the ring's
+layout, the clock gate and the specification's later work. D14's bandwidth at the ss samples is open
+too (nowvane:spec:loop_bw_samples).
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -197,3 +199,33 @@ commit that closes this table are in the Results section of the README.
        R_N 114, C_S 22), balance runs of 24 periods clocked within 0.01% of balance, 2026-12-22.
        Runs of the bench's usual 10 periods gave +5.2 ppm/°C, because SENSE still moved there
        (pending row balance_periods)
+   * - D14
+     - The supply row failed under mismatch at ss and ff (1.31 and 1.27 %/V in samples of another
+       draw), because each amplifier's offset costs 0.14 %/V a millivolt with VREF = VDD/2
+     - high
+     - The OTA takes the V-I converter's SENSE as its reference, so the amplifier's offset and finite
+       gain divide out of F (F87, doc/supply.md). Each model point prints the terms: the OTA's, the
+       rest, and what the V-I offset would have added against VREF
+     - Locked row supply_sens_samples (three fixed-seed samples at tt, ss and ff) and the project's
+       rows loop_bw_samples and loop_pm_samples at ss and ff. Before the CI run, ``signoff sim
+       signoff/nowvane.toml model --corner ss,ff --samples 3`` (2026-12-22) gave 0.10 to 0.54 %/V
+       in five samples with V-I offsets up to 4.1 mV, which would have added up to −0.63 %/V. The
+       bandwidth of ss sample 2 was 89.8 kHz, under the 100 kHz limit, so that row stays pending
+   * - D16
+     - The supply figure was read more coarsely than its limit: two ten-period balance runs 0.12 V
+       apart, each good to about 0.06%
+     - high
+     - Every balance run must agree with itself four periods earlier. The supply ends run at reltol
+       1e-5, 16 periods, within 0.02% of their own balance and to 20 ppm; the other runs at 1e-4 to
+       100 ppm. The supply figure prints its resolution and the bench fails above 0.05 %/V (F86)
+     - tests/test_model.py rejects a recorded ss run at reltol 1e-4 whose estimate moved 124 ppm over
+       its last four periods, and accepts a converged one. In the same run as D14 the resolution was
+       0.011 to 0.027 %/V. The TC runs are held to 100 ppm, not 20 (pending row balance_periods)
+   * - D19
+     - The closed loop's operating point rested on gmin and source stepping, and failed at ss, 27 C,
+       1.26 V with bcs passives
+     - medium
+     - Not fixed yet. The loop still starts from the analog core's operating point with the divider
+       and phases left to the solver (F88)
+     - Pending row review_d19. A start from every node's state, tried outside CI on the circuit before
+       F87, met every loop row at the held-out corner and at the nine CI points with no stepping

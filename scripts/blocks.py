@@ -83,6 +83,7 @@ SENSE_TOL = 20e-3
 OTA_LINEAR = 30e-9        # |I_OTA| where the I/G_m correction (10 mV) is within 1% of linear
 VH_STEP_TOL = 0.25e-3     # V_H step per FVC period (0.04% of F)
 VH_MOVING = 20e-6         # V_H step of a period that still shows G_m
+PAIR_MIN_DV = 1e-3        # V_H apart in two settled runs for G_m from their pair
 RATIO_RANGE = (0.15, 0.7)
 RATIO_SPREAD = 0.15
 
@@ -439,6 +440,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
     last = None
+    settled = None            # V_H and the OTA's current of the last settled run
     for attempt in range(BAL_TRIES):
         tr = 1 / f_clk
         t_fvc = N_DIV * tr
@@ -501,6 +503,16 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
             continue
         except BenchError as err:
             raise BenchError(f"{tag}: {err}")
+
+        # With the OTA on SENSE the in-situ G_m can read half the true one where V_H swings far
+        # (F89). Two settled runs at different clocks give it from their DC points instead.
+        here = (s["vh_inf"], s["i_p"][-1])
+        if settled and abs(here[0] - settled[0]) > PAIR_MIN_DV:
+            g_pair = -(here[1] - settled[1]) / (here[0] - settled[0])
+            if g_pair > 0:
+                s["gm"], s["vh_bal"] = g_pair, s["vh_p"][-1] + s["i_p"][-1] / g_pair
+                f_bal = f_clk * s["vh_inf"] / s["vh_bal"]
+        settled = here
 
         if abs(f_bal / f_clk - 1) > clock_tol:
             last = f"the clock {(f_clk / f_bal - 1) * 100:+.3f}% from the balance that it gives"

@@ -135,3 +135,30 @@ def test_without_a_tuning_v_cntrl_stays_where_it_was_given(tmp_path):
     _, info = blocks.balance(pt, 128, 64, 27.0, 3e-6, 0.6, f_clk=1.01 * 64e6)
     assert [v for _, v in pt.asked] == [0.6, 0.6]
     assert info["vcntrl"] == 0.6
+
+
+class ProportionalStandIn(BalanceStandIn):
+    """A balance bench whose V_H follows the period, VREF*f_true/f_clk, and whose OTA carries
+    G_m*(VREF - V_H)."""
+
+    def run(self, deck, params, temp=None, includes=(), vdd=None, tag=None):
+        self.n += 1
+        f_clk = float(params["fring"])
+        self.asked.append((f_clk, float(params["vcn"])))
+        t = np.linspace(0.0, float(params["tstop"]), 4001)
+        vh = self.vh * self.f_true / f_clk
+        i_ota = self.gm * (self.vh - vh)
+        rows = np.column_stack([t, np.full_like(t, vh), np.full_like(t, self.vh), np.full_like(t, self.vh),
+                                np.full_like(t, i_ota)])
+        np.savetxt(self.dir / "balance.dat", rows, header="t vh vref sense iota", comments="")
+        return {"vh_v": vh, "vref_v": self.vh, "iout_na": i_ota * 1e9}
+
+
+def test_two_settled_runs_give_g_m_where_the_given_one_is_half(tmp_path):
+    # the given G_m alone would overshoot the balance by as much as the clock's error, every run
+    f_true = 64e6
+    pt = ProportionalStandIn(tmp_path, f_true, 2e-6)
+    f, info = blocks.balance(pt, 128, 64, 27.0, 1e-6, 0.6, f_clk=1.013 * f_true)
+    assert f == pytest.approx(f_true, rel=1e-4)
+    assert info["gm"] == pytest.approx(2e-6, rel=1e-3)
+    assert len(pt.asked) <= 3

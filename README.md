@@ -160,6 +160,7 @@ finding D12 on the ss model point of the last sign-off run.
 | scripts/model_cases.py | writes tests/cases/model_CORNER.json |
 | scripts/area.py | the analog blocks' area: the drawn core's, the others' estimated from their devices |
 | scripts/crossings.py | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
+| scripts/balance_case.py | writes tests/cases/balance_ss_periods.json from recorded balance runs |
 | measure/ | frequency, duty, box-method TC, spur, step comparison and period jitter, with known-answer tests in tests/ |
 | signoff/ | the configurations (nowvane.toml, fvc_core.toml), the locked limits and the pending list |
-| doc/ | datasheet.md, design_review.rst, failures.md, logic.md, crossings.md, d1.md, other_corners.md, plots/ |
+| doc/ | datasheet.md, design_review.rst, failures.md, logic.md, supply.md, crossings.md, d1.md, other_corners.md, plots/ |

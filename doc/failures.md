@@ -1071,3 +1071,22 @@ the sign-off, with the same decks.
   balances V_H against the voltage that sets I_FVC, and the amplifier's offset and finite gain
   divide out of F. doc/supply.md gives the terms of every sample.
 - Run: `signoff sim signoff/nowvane.toml model --corner ss,ff --samples 3`, 2026-12-22.
+
+## F88. The closed loop did not start at ss, 27 °C, 1.26 V with bcs passives (open)
+- What: the loop bench at that corner (review finding D19) calibrated and then stopped in its
+  transient operating point, "timestep too small" with trouble at xdut.xvref.enb, after gmin and
+  source stepping failed. Six of the nine loop points of the CI of c11dfbc needed source stepping.
+- Cause: the loop deck holds only the analog core's state and the ring's five stage nodes, so the
+  solver must find the divider's and the phase generator's nodes, which only leakage sets while RO
+  is held. Newton went to NaN everywhere, and ENB is only the first unknown in the node order. With
+  every node of the deck given an initial condition the same deck converged at once, with or
+  without rshunt.
+- Fix: not landed yet. A start tried outside CI takes the analog core from EN rising (power-on,
+  uic) and the clock path from a run of the ring, divider, phases and output buffer at the start
+  voltage, and gives all 402 nodes an initial condition. On the circuit of c11dfbc, with the OTA
+  still referred to VREF, it met every loop row at the held-out corner (63.847 MHz, V_CNTRL 0.662 V)
+  and at the nine CI points, and no loop log showed stepping. It was not run with the OTA on SENSE
+  (F87).
+- Run: `signoff sim` on a copy of the configuration with corner ss, 1.26 V, 27 °C, bcs resistors,
+  MIM and HBT, and the nine loop points one at a time, 2026-12-22.
+

@@ -34,3 +34,13 @@ amplifier's offset (SENSE less VREF) would add against VREF with the OTA on VREF
 no longer part of F. The offsets are given at 1.14 V.
 
 TERMS_TABLE
+
+The rest term is the same in every sample of a corner to within about 0.1 %/V, and it is the
+largest term at ss: the FVC's own sampling offset (F10), whose cures are a slower ramp at PHS or
+bottom-plate sampling. The OTA's offset now costs about 0.1 %/V a millivolt, where the V-I
+converter's cost 0.14 to 0.18 %/V a millivolt and was the larger of the two.
+
+The balance runs behind each figure are judged by their convergence (F86). The supply ends run at
+reltol 1e-5, clocked within 0.02% of their own balance, and must agree within 20 ppm with the same
+run four periods shorter. The resolution column adds the two ends' convergence and a tenth of
+their G_m correction.
