@@ -207,10 +207,11 @@ commit that closes this table are in the Results section of the README.
        gain divide out of F (F87, doc/supply.md). Each model point prints the terms: the OTA's, the
        rest, and what the V-I offset would have added against VREF
      - Locked row supply_sens_samples (three fixed-seed samples at tt, ss and ff) and the project's
-       rows loop_bw_samples and loop_pm_samples at ss and ff. Before the CI run, ``signoff sim
-       signoff/nowvane.toml model --corner ss,ff --samples 3`` (2026-12-22) gave 0.10 to 0.54 %/V
-       in five samples with V-I offsets up to 4.1 mV, which would have added up to −0.63 %/V. The
-       bandwidth of ss sample 2 was 89.8 kHz, under the 100 kHz limit, so that row stays pending
+       rows loop_bw_samples and loop_pm_samples at ss and ff. The CI run of 433f1fd (2026-12-22)
+       gave 0.10 to 0.54 %/V in the eight samples that gave a figure, with V-I offsets up to 4.1 mV
+       that would have added up to −0.63 %/V. ss sample 1 gave none (F89, mended after that run and
+       not yet through CI). The bandwidth of ss sample 2 was 89.8 kHz, under the 100 kHz limit, so
+       that row stays pending
    * - D16
      - The supply figure was read more coarsely than its limit: two ten-period balance runs 0.12 V
        apart, each good to about 0.06%
@@ -219,8 +220,8 @@ commit that closes this table are in the Results section of the README.
        1e-5, 16 periods, within 0.02% of their own balance and to 20 ppm; the other runs at 1e-4 to
        100 ppm. The supply figure prints its resolution and the bench fails above 0.05 %/V (F86)
      - tests/test_model.py rejects a recorded ss run at reltol 1e-4 whose estimate moved 124 ppm over
-       its last four periods, and accepts a converged one. In the same run as D14 the resolution was
-       0.011 to 0.027 %/V. The TC runs are held to 100 ppm, not 20 (pending row balance_periods)
+       its last four periods, and accepts a converged one. In the CI run of 433f1fd the resolution
+       was 0.011 to 0.030 %/V at the eleven points that gave a figure. The TC runs are held to 100 ppm, not 20 (pending row balance_periods)
    * - D19
      - The closed loop's operating point rested on gmin and source stepping, and failed at ss, 27 C,
        1.26 V with bcs passives

@@ -53,7 +53,7 @@ BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_T
 # BALANCE GUARDS
 BAL_START = 12e-6         # clock start after EN (the V-I converter starts in 6 to 10 us, D6)
 BAL_MORE = 4              # periods added to each rerun
-BAL_TRIES = 5
+BAL_TRIES = 6
 BAL_CHECK = 4
 
 # RESOLUTION (D16)

@@ -27,44 +27,52 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 8956046 with an empty HOME, 2026-12-22, on 8
-cores, with every point of a bench running at once and no other simulation on the machine. Both
-configurations gave SIGNOFF PASS: nowvane met all 27 of its specification items and caught its three
-faults, and fvc_core passed alone with its layout fault caught. The loop and model rows simulate the
-drawn FVC core from its extraction and every other cell from its schematic with estimated wire loads.
-Each loop and model point measures its own blocks in its own run folder and uses the codes that the
-RTL calibration found against the model fitted in that point: tt band 1, R_N 143, C_S 50; ss band 0,
-R_N 114, C_S 22; ff band 2, R_N 179, C_S 87.
+Figures of `bash .ci/run` on a clean clone of commit 433f1fd with an empty HOME, 2026-12-22, on 8
+cores, with every point of a bench running at once. For the run's first 57 minutes other work ran
+beside it: loop points one at a time, each with up to three ngspice processes. The nowvane
+configuration gave @VERDICT@, and fvc_core passed alone with its layout fault caught. The loop and
+model rows simulate the drawn FVC core from its extraction and every other cell from its schematic
+with estimated wire loads. Each loop and model point measures its own blocks in its own run folder
+and uses the codes that the RTL calibration found against the model fitted in that point: tt band 1,
+R_N 144, C_S 50; ss band 0, R_N 114, C_S 22; ff band 2, R_N 181, C_S 87. The OTA takes the V-I
+converter's SENSE as its reference (doc/supply.md).
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.891 MHz | 63.988 MHz | 63.903 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.665 / 63.635 MHz | 63.724 / 63.740 MHz | 63.571 / 63.504 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.669 / 0.701 / 0.780 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −60.5 / −57.5 / −70.3 dBc | −61.0 / −54.4 / −57.7 dBc | −56.9 / −62.4 / −66.1 dBc | transistor loop, extracted core | met |
-| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.7 µW) | (163.2 µW) | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.6 / 4.1 / 3.8% | 3.4 / 4.3 / 4.8% | 4.3 / 5.7 / 4.3% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.010 / 0.035 / 0.015% | 0.013 / 0.048 / 0.029% | 0.065 / 0.019 / 0.029% | transistor loop, extracted core | met |
-| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 52.2 / 52.7 / 53.1% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.3 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, stretch (≤ 25 ppm/C) | 23.0 ppm/C | 26.8 ppm/C | 36.3 ppm/C | same runs | printed, missed at ss and ff |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 28.0, 23.7, 22.9, 23.0, 24.6 ppm/C | | | balance bench, extracted core | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.30 %/V | 0.85 %/V | 0.32 %/V | balance bench, extracted core | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.14, 0.47, 0.40, 0.67, 0.01, 0.77 %/V | | | balance bench, extracted core | met |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 198 kHz; 70.9° | 121 kHz; 76.3° | 274 kHz; 66.2° | fitted model | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.866 MHz | 63.983 MHz | 63.849 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.629 / 63.617 MHz | 63.735 / 63.747 MHz | 63.497 / 63.414 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.669 / 0.702 / 0.780 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | −65.7 / −60.0 / −64.0 dBc | −51.9 / −51.8 / −65.7 dBc | −54.8 / −64.3 / −70.2 dBc | transistor loop, extracted core | met |
+| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.8 µW) | (163.1 µW) | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 4.5 / 3.7 / 3.3% | 3.8 / 5.2 / 5.0% | 6.3 / 3.3 / 4.0% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.020 / 0.049 / 0.005% | 0.050 / 0.052 / 0.022% | 0.068 / 0.025 / 0.023% | transistor loop, extracted core | met |
+| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 22.6 ppm/C | 30.2 ppm/C | 43.9 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, stretch (≤ 25 ppm/C) | 22.6 ppm/C | 30.2 ppm/C | 43.9 ppm/C | same runs | printed, missed at ss and ff |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 23.3, 24.2, 24.1, 21.8, 25.7, 23.1 ppm/C | | | balance bench, extracted core | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.31 %/V | 0.66 %/V | 0.24 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply figure's resolution (≤ 0.05 %/V) | 0.017 %/V | 0.027 %/V | 0.020 %/V | the same runs' convergence | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.30, 0.28, 0.12 %/V | (0.67), 0.54, 0.42 %/V | 0.25, 0.30, 0.10 %/V | balance bench, extracted core | error: ss sample 1 gave no figure (F89); 0.67 %/V after the mend, outside this run |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.30, 0.28, 0.12, 0.18, 0.29, 0.28 %/V | | | balance bench, extracted core | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 201 kHz; 70.7° | 120 kHz; 76.7° | 299 kHz; 64.5° | fitted model | met |
+| Bandwidth and phase margin, three mismatch samples at ss and ff | | (127.3), 89.8, 142.9 kHz; (76.7), 79.4, 74.9° | 270, 287, 300 kHz; 66.3, 65.5, 64.5° | fitted model | missed at ss sample 2 (pending) |
 | Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.39% | 0.42% | 0.37% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.11 ps at 125 C | 3.50 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| Period jitter, six mismatch samples at tt, estimate | 4.36, 4.36, 4.28, 4.37, 4.38, 4.35 ps | | | same method | printed |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.42% | 0.41% | 0.40% | model | met |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.36 ps at 27 C | 7.00 ps at 125 C | 3.34 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 64 cases | | | RTL in Icarus | met |
-| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.29 ns slow, 10.85 / 0.09 ns fast | | | flow/run.py, 6,229 cells besides fill | met |
+| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.29 ns slow, 10.85 / 0.09 ns fast | | | flow/run.py | met |
 | Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
 Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
 microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
 and none of the nine points needed to. C_F in the loop (the OTA's capacitor and its pass gate, from
-the OTA bench's two slopes about its own balance) was 6.717 pF at tt, 7.321 pF at ss, 6.111 pF at ff
-and 6.716 to 6.717 pF in the six samples.
+the OTA bench's two slopes about its own balance) was 6.717 pF at tt, 7.321 pF at ss and 6.111 pF at
+ff, and within 0.002 pF of its corner's in every sample.
+
+Every supply figure comes from two balance runs at 1.14 and 1.26 V at reltol 1e-5, each clocked
+within 0.02% of its own balance and converged to 20 ppm over its last four periods (F86), and prints
+its resolution and its terms. doc/supply.md gives the terms of every sample. The mismatch samples do
+not run the jitter estimate, which no sample row reads.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
 ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
@@ -73,39 +81,24 @@ weighted by that sensitivity. The datasheet gives the method and what it leaves 
 doc/plots/phase_noise.png the phase noise by source at tt.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
-−0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.06, 5.75, 4.44 µs,
+−0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.44, 8.50, 4.60 µs,
 against one reference cycle, 30.5 µs, with SENSE within 20 mV of VREF at the end), the last CLK_OUT
 pulse before a stop (99.78, 99.92, 99.83% of a whole one) and the first after a restart (100.11,
-100.74, 99.95%). The drawn FVC core alone (`signoff run signoff/fvc_core.toml`, in the same run)
-gave SIGNOFF PASS: no DRC error, an LVS match, and C_S steps within 0.070, 0.057 and 0.057 LSB of
-their weight at tt, ss and ff (limit 0.5), with its planted layout fault caught by LVS.
+100.74, 99.95%).
 
-Outside CI, on the FVC core as the sign-off extracts it: the crossings of the ranges
-(doc/crossings.md), finding D1's four loops (doc/d1.md), the loop at fs, 60 C, 1.14 V with bcs
-resistors and wcs MIM, a corner that the limits don't name (doc/other_corners.md), and the short
-wake (finding D9, in doc/design_review.rst).
+Outside CI, on the FVC core as the sign-off extracts it and on the circuit before the OTA took SENSE
+as its reference: the crossings of the ranges (doc/crossings.md), finding D1's four loops
+(doc/d1.md), the loop at fs, 60 C, 1.14 V with bcs resistors and wcs MIM, a corner that the limits
+don't name (doc/other_corners.md), and the short wake (finding D9, in doc/design_review.rst). They
+have not been rerun since.
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-drawn ring and its band coverage (the locked row ring_cover), review findings D13 and D14, the first
-pulse after a restart when EN_OUT rises within a few picoseconds of the output buffer's latch
-(review case 3), the block figures missed at the crossings of the ranges, balance runs still
-settling at ss, and the CI's minutes.
+drawn ring and its band coverage (the locked row ring_cover), review findings D13 and D19, the
+bandwidth of the slow corner's mismatch samples, the first pulse after a restart when EN_OUT rises
+within a few picoseconds of the output buffer's latch (review case 3), the block figures missed at
+the crossings of the ranges, the TC runs' coarser settling standard, and the CI's minutes.
 
-The run took 41 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 30 minutes (1,799 s), the faults 11 (658 s), and fvc_core's check beside them.
-Nothing else simulated on the machine during the run; the work tree saw only reads of files. With
-every point at once the loop points took 9.5 to 15.5 minutes (their block benches, fit and
-calibration 4.1 to 6.0, the closed loop 4.0 to 11.4), the model points at the corners 9.8 to 11.6
-(the jitter estimate 1.8 to 2.1 of them), the six mismatch samples 8.3 to 13.5, the logic bench 4.6
-and the flow 8.4.
-The overrun against 30 minutes is the faults' rerun of the model bench at three corners after the
-rows, and the balance runs at reltol 1e-4, which the TC's accuracy needs (F43): eight in each
-point's block benches and nine more in each model point. The same way, the run of 998fb06, whose
-every figure in values.csv is the same, took 38 minutes, and the run of 2d61726, before the last
-change to the balance runs (F67), 36. An earlier run of this work, on a clean
-clone of 751bcaf with two single-thread simulations beside it for its first 15 minutes, had loop
-points of 24 to 26 minutes and was still running its mismatch samples at 56 minutes; it was not
-followed to its end.
+@MINUTES@
 
 ## Commands
 

@@ -84,28 +84,30 @@ sequences as data that a host can replay, and the logic bench replays them at tt
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 8956046, 2026-12-22 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 433f1fd, 2026-12-22 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after trim | 27 °C, tt, ss, ff | 63.891 | 63.891 | 63.988 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.504 | | 63.740 | MHz | extracted, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.0 | 36.3 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, mismatch | six samples at tt | 22.9 | | 28.0 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.30 | 0.85 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | six samples at tt | 0.01 | | 0.77 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −57.5 | −54.4 | dBc | extracted, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.1 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss, ff | 121 | 198 | 274 | kHz | model, fitted |
-| Phase margin | same points | 66.2 | 70.9 | 76.3 | ° | model, fitted |
+| Output frequency after trim | 27 °C, tt, ss, ff | 63.849 | 63.866 | 63.983 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.414 | | 63.747 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 22.6 | 43.9 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, mismatch | six samples at tt | 21.8 | | 25.7 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.31 | 0.66 | %/V | extracted, balance bench, resolution 0.017 to 0.027 %/V |
+| Supply sensitivity, mismatch | six samples at tt | 0.12 | | 0.30 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss (sample 1 from the run after F89's mend, see doc/supply.md) | 0.42 | | 0.67 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ff | 0.10 | | 0.30 | %/V | extracted, balance bench |
+| Spur at 4 MHz | settled loop | | −60.0 | −51.8 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.2 | % | extracted, closed loop |
+| Loop bandwidth | tt 27 °C, ss, ff | 120 | 201 | 299 | kHz | model, fitted |
+| Phase margin | same points | 64.5 | 70.7 | 76.7 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.7 | 182.9 | µs | RTL and model |
-| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.06 | 5.75 | µs | schematic, block bench |
+| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.50 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.4 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.7 | | 163.2 | µW | extracted, closed loop |
-| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.50 | 4.31 | 7.11 | ps | schematic ring, ISF and .noise estimate |
-| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −115.5 | −113.7 | −109.6 | dBc/Hz | schematic ring, ISF and .noise estimate |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.8 | | 163.1 | µW | extracted, closed loop |
+| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.34 | 4.36 | 7.00 | ps | schematic ring, ISF and .noise estimate |
+| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −115.9 | −113.6 | −109.7 | dBc/Hz | schematic ring, ISF and .noise estimate |
 | Analog area | | | 49,139 | | µm² | FVC core drawn (9,450), others estimated |
 
 The typical column is the tt point at 27 °C where one is given.

@@ -1090,3 +1090,17 @@ the sign-off, with the same decks.
 - Run: `signoff sim` on a copy of the configuration with corner ss, 1.26 V, 27 °C, bcs resistors,
   MIM and HBT, and the nine loop points one at a time, 2026-12-22.
 
+
+## F89. A balance run's clock swung ±2% at ss sample 1, −12.5 °C
+- What: in the CI run of 433f1fd the TC run of ss sample 1 at −12.5 °C reran at 63.66, 64.49,
+  63.54 and 64.91 MHz and failed after five runs, and the point with it.
+- Cause: the G_m fitted to the run's own settling read 0.7 to 1.2 µS where the two settled runs
+  give 2.14 µS (V_H 575.71 and 568.47 mV, the OTA's current −5.31 and +10.18 nA). With the OTA on
+  SENSE (F87) the fit over a far-off run's large swing reads low, and half the G_m doubles the
+  correction, so each rerun overshot the balance by more than the last missed it.
+- Fix: where a rerun gives two settled runs at clocks whose V_H lie over 1 mV apart, G_m comes from
+  their two DC points. On the two runs above both estimates fall within 0.03% of 63.94 MHz.
+  tests/test_blocks.py runs a bench whose given G_m is half the true one from 1.3% off and finds the
+  balance in three runs, where it failed after five without the pair.
+- Run: the CI run of 433f1fd (`bash .ci/run` on a clean clone, 2026-12-22), its ss_sample_1 run
+  folder read with scripts/blocks.py's estimate.
