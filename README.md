@@ -30,7 +30,12 @@ register sequences to replay on the host port.
 Figures of `bash .ci/run` on a clean clone of commit 433f1fd with an empty HOME, 2026-12-22, on 8
 cores, with every point of a bench running at once. For the run's first 57 minutes other work ran
 beside it: loop points one at a time, each with up to three ngspice processes. The nowvane
-configuration gave @VERDICT@, and fvc_core passed alone with its layout fault caught. The loop and
+configuration gave SIGNOFF FAIL, and fvc_core gave SIGNOFF PASS alone with its layout fault caught.
+nowvane met 27 of its 30 specification items and caught two of its three faults. ss sample 1's
+model point failed (F89), so the three sample rows there gave no figure, and under
+fault_circuit_model the ss model point failed the same way instead of moving loop_bw. Commit 2f131f9
+mends F89, after this run; `signoff sim signoff/nowvane.toml model --corner ss --samples 2` on it gave
+ss sample 1 the figures in parentheses below, and no whole CI run has been made on it. The loop and
 model rows simulate the drawn FVC core from its extraction and every other cell from its schematic
 with estimated wire loads. Each loop and model point measures its own blocks in its own run folder
 and uses the codes that the RTL calibration found against the model fitted in that point: tt band 1,
@@ -98,7 +103,13 @@ bandwidth of the slow corner's mismatch samples, the first pulse after a restart
 within a few picoseconds of the output buffer's latch (review case 3), the block figures missed at
 the crossings of the ranges, the TC runs' coarser settling standard, and the CI's minutes.
 
-@MINUTES@
+The run took 93 minutes against the 30 that the architecture budgets (failure note F44): the
+specification's rows 67 minutes (3,993 s) and the faults 26 (1,589 s), with fvc_core's check beside
+them. Its CPU was 536 core-minutes by bash's `times` over .ci/run's children and 683 by /proc/stat
+for the whole machine, which includes the other work that ran beside it. With every point at once
+the loop points took 14.9 to 21.1 minutes (their block benches, fit and calibration 6.8 to 10.9,
+the closed loop 5.5 to 14.3) and the model points 16.7 to 30.9. The balance runs are most of it: every
+run now runs 14 or 16 periods and, where it has not converged, again (F86).
 
 ## Commands
 
