@@ -1102,5 +1102,10 @@ the sign-off, with the same decks.
   their two DC points. On the two runs above both estimates fall within 0.03% of 63.94 MHz.
   tests/test_blocks.py runs a bench whose given G_m is half the true one from 1.3% off and finds the
   balance in three runs, where it failed after five without the pair.
+- The same run's fault_circuit_model, whose OTA has a quarter of its G_m, failed its ss model point
+  the same way (a TC run at −40 °C reran five times and its last transient found no operating
+  point), so loop_bw gave no figure there and the fault was not counted as caught. The mend has not
+  been run on that fault.
 - Run: the CI run of 433f1fd (`bash .ci/run` on a clean clone, 2026-12-22), its ss_sample_1 run
-  folder read with scripts/blocks.py's estimate.
+  folder read with scripts/blocks.py's estimate; ss sample 1 again after the mend, `signoff sim
+  signoff/nowvane.toml model --corner ss --samples 2` (0.666 %/V, 127.3 kHz).
