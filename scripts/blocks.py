@@ -372,7 +372,7 @@ def balance_estimate(p, f_clk, gm, standard=FINE):
     s = settle_periods(p, standard)
 
     def estimate(vh_p, i_p):
-        g = moving_gm(vh_p, i_p) or gm
+        g = in_situ_gm(vh_p, i_p, moving_only=True) or gm
         if g is None:
             raise BenchError("V_H settled too little to give G_m, and none was given")
         tail, _ = geometric_tail(vh_p)
@@ -399,21 +399,15 @@ def held_samples(t, vh, f_clk):
     return np.interp([k * t_fvc + 13.5 * tr for k in range(n)], t, vh)
 
 
-def in_situ_gm(vh_p, i_p):
-    """G_m from the OTA current against V_H while V_H settles, with the V-I converter's bias."""
+def in_situ_gm(vh_p, i_p, moving_only=False):
+    """G_m from the OTA current against V_H while V_H settles, with the V-I converter's bias.
+
+    With moving_only the fit takes only the periods in which V_H still moves. Settled periods add no
+    slope, and their weight pulls the fit toward the OTA's curvature as a run grows: 25 ppm of the
+    balance between 12 and 16 periods with the clock 0.16% off."""
     w = np.abs(i_p) < 100e-9
-    w[:2] = False
-    if w.sum() < 3 or np.ptp(vh_p[w]) < 2e-3:
-        return None
-    return float(-np.polyfit(vh_p[w], i_p[w], 1)[0])
-
-
-def moving_gm(vh_p, i_p):
-    """G_m as in_situ_gm, from the periods in which V_H still moves.
-
-    Settled periods add no slope, and their weight pulls the fit toward the OTA's curvature as a run
-    grows: 25 ppm of the balance between 12 and 16 periods with the clock 0.16% off."""
-    w = (np.abs(np.diff(vh_p, prepend=vh_p[0])) > VH_MOVING) & (np.abs(i_p) < 100e-9)
+    if moving_only:
+        w &= np.abs(np.diff(vh_p, prepend=vh_p[0])) > VH_MOVING
     w[:2] = False
     if w.sum() < 3 or np.ptp(vh_p[w]) < 2e-3:
         return None
@@ -480,14 +474,13 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         t, vh, vref, sense, iota = t[clocked] - t_clk, vh[clocked], vref[clocked], sense[clocked], iota[clocked]
 
         # guards, convergence and reruns
+        periods_p = run_periods(t, vh, vref, sense, iota, f_clk)
         try:
-            f_bal, s = balance_estimate(run_periods(t, vh, vref, sense, iota, f_clk), f_clk, gm, standard)
+            f_bal, s = balance_estimate(periods_p, f_clk, gm, standard)
         except Unsettled as err:
             last = err
             log(f"{tag}: {err}")
-            vh_p = period_averages(t, vh, t_fvc)
-            vref_p = period_averages(t, vref, t_fvc)
-            i_p = period_averages(t, iota, t_fvc)
+            vh_p, vref_p, i_p = periods_p["vh_p"], periods_p["vref_p"], periods_p["i_p"]
             if abs(np.mean(sense[t >= t[-1] - t_fvc] - vref[t >= t[-1] - t_fvc])) > SENSE_TOL:
                 enstart = 1
                 pt.en_start.add(rn)
