@@ -1,7 +1,7 @@
 Nowvane closed loop: the whole transistor deck at one corner and temperature, started near lock
-* scripts/loop_run.py adds the code sources and, as initial conditions, the analog core's state from
-* benches/loop_op.sp or loop_start.sp. These hold the core while ngspice finds the rest's operating
-* point.
+* scripts/loop_run.py adds the code sources and an initial condition on every node, the analog core's
+* from benches/loop_start.sp and the clock path's from benches/loop_ring.sp. The operating point is
+* then that state and takes no gmin or source stepping, which the script checks in the log (F90).
 VDD vdd 0 {vdd}
 Ven_vi en_vi 0 {vdd}
 Ven_amp en_amp 0 {vdd}
@@ -18,16 +18,15 @@ Xdut vdd 0 en_vi en_amp preset hold en_ring en_out band0 band1
 Cload clk_out 0 100f
 Cdiv clk_div 0 10f
 
-* The ring runs from t = 0, from a state with one stage in conflict. Stopped, it leaves the deck no
+* The ring runs from t = 0 in the state of benches/loop_ring.sp. Stopped, it leaves the deck no
 * operating point (F12), and started from rest it kicks V_CNTRL by about -70 mV (F42).
 .ic v(xdut.vcntrl)=@vc0@
-.ic v(xdut.xring.n1)=0.6 v(xdut.xring.n2)=0 v(xdut.xring.n3)=0.6 v(xdut.xring.n4)=0 v(xdut.xring.n5)=0.6
 .control
 set wr_singlescale
 set wr_vecnames
 * chgtol 100 times tighter than the default, which let the divider drop counts at ff 125 C (F33, F40)
-* rshunt is set by scripts/loop_run.py for the operating point (F41, F58).
-option chgtol=1e-16 rshunt=@rshunt@
+* No rshunt. The start from the core's state alone needed 1 or 10 pA a volt (F41, F58, F62).
+option chgtol=1e-16
 stop when time > @t_step@ when v(xdut.ph2) > @vhalf@
 tran @tstep@ @tstop@ 0 @tstep@
 let t_at_step = time[length(time) - 1]

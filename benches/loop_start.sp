@@ -1,12 +1,15 @@
-Nowvane analog core started from EN rising: the start of the closed loop where its operating point stalls
-* Used in place of benches/loop_op.sp when its operating point leaves the V-I converter stalled (F61).
-* Each node's last value becomes an initial condition of benches/loop.sp.
+Nowvane analog core started from EN rising: the start of the closed loop's analog core
+* Every node's last value becomes an initial condition of benches/loop.sp beside the clock path's from
+* benches/loop_ring.sp. The run starts from power-on (uic) with EN low and raises EN at 50 ns, so it
+* rests on no operating point (F90), and the V-I converter goes through its own start-up instead of
+* resting in its stalled state (F61).
 VDD vdd 0 {vdd}
 Ven en 0 PWL(0 0 50n 0 60n {vdd})
 .include $ROOT/benches/loop_core.inc
 Vcn vcntrl 0 @vc0@
 .control
-tran 20n @tstop@ 0 20n
+* only the last 100 ns are kept, the state at tstop being all that is used
+tran 20n @tstop@ @tsave@ 20n uic
 meas tran sense_v find v(vsense) at=@tstop@
 meas tran vref_v find v(vref) at=@tstop@
 set wr_singlescale

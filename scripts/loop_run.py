@@ -6,13 +6,17 @@ import numpy as np
 from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
-from blocks import N_DIV, SENSE_TOL, log
+from blocks import N_DIV, SENSE_TOL
 
-# Ports of the top level are left out of the initial conditions, because the loop deck drives them.
-PORT_NETS = {"vdd", "en", "lo", "hi"} | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} \
-    | {f"cs{i}" for i in range(7)}
-OP_LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$")
-START_US = 30  # us after EN, once the V-I converter has started (row vi_startup, under 30.5 us)
+# nets that the loop deck drives or sets itself, left out of the initial conditions
+PORT_NETS = {"vdd", "en", "lo", "hi", "en_ring", "en_out", "en_ph", "vcntrl", "band0", "band1"} \
+    | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)}
+# outputs of the top level, which are nets of the loop deck itself
+TOP_NETS = {"clk_out", "clk_div"}
+NODE = re.compile(r"^[a-z][a-z0-9_.]*$")
+STEPPING = re.compile(r"gmin stepping|source stepping|transient op started", re.I)
+START_US = 40  # us after EN; the V-I converter starts within 30.5 us (row vi_startup, 1.14 V, -40 C)
+RING_US = 1.0  # us of the clock path: VRING settled (0.8 mV in its last 0.3 us), two whole divider periods
 ACQUIRE_TOL = 0.005           # an FVC period within 0.5% of lock
 MONITOR_WINDOW = 16 / 32768   # the monitor's count, 16 reference cycles
 
@@ -21,77 +25,87 @@ class LoopError(RuntimeError):
     pass
 
 
-def initial_conditions(pt, rn, cs, vc0):
-    """Initial conditions of the loop deck from the analog core's operating point.
+def initial_conditions(pt, band, rn, cs, vc0, tstep):
+    """Initial conditions for every node of the loop deck (D19).
 
-    Where that point leaves the V-I converter stalled, the core's state after a start from EN
-    rising is used instead."""
-    codes = pt.codes_file(rn=rn, cs=cs, name="op")
-    pt.run("benches/loop_op.sp", dict(vc0=f"{vc0:.4f}"), includes=[codes], expect=("vcntrl", "vh"),
-           tag="loop_op")
-
-    # node voltages
-    values = {}
-    for line in pt.last_log.splitlines():
-        m = OP_LINE.match(line.strip())
-        if m and m.group(1) not in PORT_NETS:
-            values[m.group(1)] = m.group(2)
-    if len(values) < 100:
-        raise LoopError(f"the analog core's operating point gave only {len(values)} node voltages")
-    if "vsense" not in values or "vref" not in values:
-        raise LoopError("the analog core's operating point printed no SENSE or VREF")
-
-    # stalled V-I converter
-    if abs(float(values["vsense"]) - float(values["vref"])) > SENSE_TOL:
-        log(f"loop_op: SENSE {float(values['vsense']):.3f} V against VREF {float(values['vref']):.3f} V, "
-            f"the V-I converter's stalled state; starting the core from EN rising instead (F61)")
-        values = started_core(pt, codes, vc0, sorted(values))
-
-    lines = ["* initial conditions written by scripts/loop_run.py from benches/loop_op.sp or loop_start.sp"]
-    lines += [f".ic v(xdut.{name})={value}" for name, value in values.items()]
+    The analog core's come from a start from EN rising (benches/loop_start.sp), the clock path's from
+    the ring, divider, phases and output buffer running at vc0 (benches/loop_ring.sp). Both decks
+    start from power-on, so neither rests on an operating point, and with every node held the loop
+    deck's own operating point is the state given."""
+    codes = pt.codes_file(band=band, rn=rn, cs=cs, name="start")
+    values = started_core(pt, codes, vc0)
+    for name, value in running_clock(pt, codes, vc0, tstep).items():
+        if name in values:
+            raise LoopError(f"node {name} is in both the analog core and the clock path")
+        values[name] = value
+    lines = ["* initial conditions by scripts/loop_run.py from benches/loop_start.sp and loop_ring.sp"]
+    lines += [f".ic v({name})={value}" for name, value in sorted(values.items())]
     ic = pt.dir / "loop_ic.spice"
     ic.write_text("\n".join(lines) + "\n")
     return ic
 
 
-def started_core(pt, codes, vc0, names):
-    """Every node of the analog core START_US after EN rises (benches/loop_start.sp)."""
-    figs = pt.run("benches/loop_start.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{START_US}u"),
-                  includes=[codes], expect=("sense_v", "vref_v"), tag="loop_start")
+def last_state(path, figures):
+    """Node voltages at the last time point of a `wrdata all`, named as in the loop deck."""
+    with open(path) as handle:
+        columns = handle.readline().split()
+    data = np.atleast_2d(np.loadtxt(path, skiprows=1))
+    state = {}
+    for name, value in zip(columns, data[-1]):
+        if name == "time" or name in figures or name in PORT_NETS or not NODE.match(name):
+            continue
+        state[name if name in TOP_NETS else f"xdut.{name}"] = f"{value:.6e}"
+    return state
+
+
+def started_core(pt, codes, vc0):
+    """Every node of the analog core START_US after EN rises (benches/loop_start.sp).
+
+    A start from EN rising takes the V-I converter through its own start-up, so it never rests in its
+    stalled state (F61), and from power-on no operating point is needed."""
+    figures = ("sense_v", "vref_v")
+    params = dict(vc0=f"{vc0:.4f}", tstop=f"{START_US}u", tsave=f"{START_US - 0.1:g}u")
+    figs = pt.run("benches/loop_start.sp", params, includes=[codes], expect=figures, tag="loop_start")
     if abs(figs["sense_v"] - figs["vref_v"]) > SENSE_TOL:
         raise LoopError(f"the analog core started from EN has SENSE {figs['sense_v']:.3f} V against VREF "
                         f"{figs['vref_v']:.3f} V after {START_US} us")
-    path = pt.dir / "start.dat"
-    with open(path) as handle:
-        columns = handle.readline().split()
-    last = np.atleast_2d(np.loadtxt(path, skiprows=1))[-1]
-    found = dict(zip(columns, last))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LoopError(f"start.dat has no value for {len(missing)} nodes, such as {missing[0]}")
-    return {name: f"{found[name]:.6e}" for name in names}
+    state = last_state(pt.dir / "start.dat", figures)
+    if len(state) < 100:
+        raise LoopError(f"the analog core's start gave only {len(state)} node voltages")
+    return state
 
 
-# RSHUNT
-# The closed loop's rshunt draws 1 pA a volt, enough for its operating point (F41). Below 0 C the
-# sample gate of fvc_core needs 10 pA a volt at tt and ss (F58), and every process but ff takes it.
-# It is not used at ff -40 C, where the larger current tripled the rejected time steps (F62).
-RSHUNT = "1e12"
-RSHUNT_COLD = "1e11"
+def running_clock(pt, codes, vc0, tstep):
+    """Every node of the ring, divider, phases and output buffer after RING_US at vc0
+    (benches/loop_ring.sp), once the divider counts 16 ring cycles a period."""
+    figures = ("vring_v",)
+    pt.run("benches/loop_ring.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{RING_US}u", tstep=f"{tstep:.3e}"),
+           includes=[codes], expect=figures, tag="loop_ring")
+    state = last_state(pt.dir / "ring.dat", figures)
+    d = np.loadtxt(pt.dir / "ring_edges.dat", skiprows=1)
+    ro, div = edges(d[:, 0], d[:, 1], pt.vdd / 2), edges(d[:, 0], d[:, 2], pt.vdd / 2)
+    # The first period after the power-on is part of one: the count starts anywhere.
+    counts = [int(((ro > a) & (ro <= b)).sum()) for a, b in zip(div[-3:-1], div[-2:])]
+    if len(counts) < 2 or any(c != N_DIV for c in counts):
+        raise LoopError(f"the clock path's last divider periods hold {counts} ring cycles, not {N_DIV}")
+    return state
 
 
 def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
     """Transistor loop from vc0, measured from t_meas to a C_S step, then through the step."""
-    ic = initial_conditions(pt, rn, cs, vc0)
+    ic = initial_conditions(pt, band, rn, cs, vc0, tstep)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
-    cold = pt.temp < 0 and pt.process != "ff"
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
-                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}", rshunt=RSHUNT_COLD if cold else RSHUNT)
+                  t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}")
     for i in range(7):
         params[f"cs{i}_after"] = f"{pt.vdd if (cs_after >> i) & 1 else 0}"
     t0 = time.time()
     figs = pt.run("benches/loop.sp", params, includes=["spice/nowvane.spice", codes, ic],
                   expect=("t_step_s",), tag="loop")
+    # Stepping here means that a node was left out of the initial conditions.
+    stepping = [l.strip() for l in pt.last_log.splitlines() if STEPPING.search(l)]
+    if stepping:
+        raise LoopError(f"the closed loop's operating point took {stepping[0]!r} (F90)")
     r = analyse(pt, figs["t_step_s"], t_meas, t_step + t_after)
     r["loop_minutes"] = (time.time() - t0) / 60
     return r
