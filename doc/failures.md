@@ -1072,7 +1072,7 @@ the sign-off, with the same decks.
   divide out of F. doc/supply.md gives the terms of every sample.
 - Run: `signoff sim signoff/nowvane.toml model --corner ss,ff --samples 3`, 2026-12-22.
 
-## F88. The closed loop did not start at ss, 27 °C, 1.26 V with bcs passives (open)
+## F88. The closed loop did not start at ss, 27 °C, 1.26 V with bcs passives
 - What: the loop bench at that corner (review finding D19) calibrated and then stopped in its
   transient operating point, "timestep too small" with trouble at xdut.xvref.enb, after gmin and
   source stepping failed. Six of the nine loop points of the CI of c11dfbc needed source stepping.
@@ -1081,7 +1081,7 @@ the sign-off, with the same decks.
   is held. Newton went to NaN everywhere, and ENB is only the first unknown in the node order. With
   every node of the deck given an initial condition the same deck converged at once, with or
   without rshunt.
-- Fix: not landed yet. A start tried outside CI takes the analog core from EN rising (power-on,
+- Fix: landed as F90. A start tried outside CI takes the analog core from EN rising (power-on,
   uic) and the clock path from a run of the ring, divider, phases and output buffer at the start
   voltage, and gives all 402 nodes an initial condition. On the circuit of c11dfbc, with the OTA
   still referred to VREF, it met every loop row at the held-out corner (63.847 MHz, V_CNTRL 0.662 V)
@@ -1109,3 +1109,25 @@ the sign-off, with the same decks.
 - Run: the CI run of 433f1fd (`bash .ci/run` on a clean clone, 2026-12-22), its ss_sample_1 run
   folder read with scripts/blocks.py's estimate; ss sample 1 again after the mend, `signoff sim
   signoff/nowvane.toml model --corner ss --samples 2` (0.666 %/V, 127.3 kHz).
+
+## F90. The closed loop's start rested on the solver's stepping
+- What: with the OTA on SENSE (F87) the loop deck still started as in F88. At tt, 27 °C its
+  operating point, with only the analog core and the ring's five stages held, failed dynamic and
+  true gmin stepping and was found by source stepping.
+- Cause: the divider. Left without initial conditions it alone brings back source stepping, while
+  the ring or the phase generator alone need gmin stepping, and vref_div and outbuf none. div16 is a
+  TSPC counter whose nodes hold their level on gate charge for half a clock, so with RO standing
+  still the solver has no state to find. vref_div's ENB, named at the held-out corner, is driven
+  by its EN inverter and was only the first unknown when Newton diverged. No cell was changed,
+  because keepers on div16 would load RO, and its nodes need a level only while the ring runs,
+  which it does from t = 0 in the loop deck.
+- Fix: scripts/loop_run.py gives every node an initial condition. The analog core's come from a
+  power-on start with EN rising, 40 µs under uic (benches/loop_start.sp, SENSE now the top-level net
+  VSENSE). The clock path's come from 1 µs of the ring, divider, phases and output buffer at the
+  start voltage with the phases' EN low (benches/loop_ring.sp), whose last two divider periods must
+  hold 16 ring cycles each. With V_CNTRL's own, 403 of the deck's 451 circuit nodes get one, the
+  other 48 are driven by sources, and the models' inner nodes follow from their terminals. benches/loop_op.sp and rshunt are gone, and the bench fails when the
+  closed loop's log shows gmin or source stepping.
+- Run: `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27` (63.848 MHz, V_CNTRL
+  0.632 V, spur −60.4 dBc, model 3.5%, duty 51.9%), the held-out corner of doc/other_corners.md,
+  and 2 ps of the tt loop deck with each block's initial conditions left out, 2026-12-23.
