@@ -4,7 +4,7 @@ Nowvane balance bench: V-I converter, FVC and OTA clocked through a real source 
 * balance.
 VDD vdd 0 {vdd}
 Ven en 0 PWL(0 {vdd*(1 - enstart)} 50n {vdd*(1 - enstart)} 60n {vdd})
-Ven_ring en_ring 0 PWL(0 0 {tclk+20n} 0 {tclk+20.1n} {vdd})
+Ven_ring en_ring 0 PWL(0 {vdd*@warm@} {tclk+20n} {vdd*@warm@} {tclk+20.1n} {vdd})
 Vzero zero 0 0
 * divider outputs: ripple up-count, 100 ps a stage, through a small TSPC stage's 2 kOhm
 VD2 d2s 0 PULSE(0 {vdd} {tclk+1*@tr@+100p} 50p 50p {1*@tr@-50p} {2*@tr@})
@@ -26,17 +26,22 @@ Vcn vcntrl 0 @vcn@
 * With enstart = 0 the run starts from the operating point with EN high. That point can leave the V-I
 * converter stalled (F36), and scripts/blocks.py then reruns with enstart = 1, where EN rises at 50 ns
 * and the clock starts at tclk, once the converter runs.
-* reltol 1e-4 or 1e-5 because ct floats between PH1 and PH2, and at the default each period's Newton
-* error stays on it, 1 to 2 mV on V_H (F43). The supply ends take 1e-5 (F86). No rshunt, which
-* leads the operating point into the stalled state at ss (F48).
-.option reltol=@reltol@
+* Every run ends half a ring cycle into the period after its last, in count 0, where no edge is near.
+* With warm = 1 the run continues an earlier one from that state: scripts/blocks.py gives every node
+* its value there as an initial condition, so the operating point is that state, and tclk is minus
+* half a ring cycle, so that the divider's sources take up the count where it stopped (F91).
+* reltol 1e-5 because ct floats between PH1 and PH2, and at the default each period's Newton error
+* stays on it, 1 to 2 mV on V_H (F43); at 1e-4 three integrator settings of one run gave balances 175
+* ppm apart (F86). trtol 30 takes a quarter of the time steps off at 3 ppm from the default's balance
+* (F91). No rshunt, which leads the operating point into the stalled state at ss (F48).
+.option reltol=1e-5 trtol=30
 .control
 
 * stalled operating point
 * A run from the operating point ends as soon as the V-I converter shows its stalled state, at the
 * point itself or once the transient's own operating point falls into it, so that the start from
 * EN costs no whole transient first.
-if @enstart@ = 0
+if @enstart@ + @warm@ = 0
   op
   let stall = abs(v(vsense) - v(vref))
   if stall > 20m
@@ -47,8 +52,9 @@ if @enstart@ = 0
   stop when v(vsense) < $&sense_floor
 end
 
-tran 0.5n @tstop@ 0 2n
-if @enstart@ = 0
+* output step half a ring cycle, for the state at tstop; time steps of at most 2 ns
+tran @thalf@ @tstop@ 0 2n
+if @enstart@ + @warm@ = 0
   let t_last = vecmax(time)
   if t_last < @tstop@*0.999
     let stall = vecmax(v(vref)) - vecmin(v(vsense))
@@ -67,6 +73,9 @@ let iout_na = iout*1e9
 echo "vh_v = $&vh_avg"
 echo "vref_v = $&vref_avg"
 echo "iout_na = $&iout_na"
+* every node on the output grid, the last row being a continuation's start
+linearize
+wrdata state.dat all
 rusage time
 quit
 .endc

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
+from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, fvc_state, measure_corner  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
@@ -46,10 +46,10 @@ SETTLE_EXTENSIONS = 2
 
 # ---------------------------------------------------------------- MODEL AND CALIBRATION
 
-def fitted_model(pt):
+def fitted_model(pt, states=None):
     """The block benches of this corner, fitted into the model's parameter set."""
     t0 = time.time()
-    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks")
+    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks", states)
     params = fit(data)
     save_params(params, pt.dir / "model_params.json")
     print(f"fit_minutes = {(time.time() - t0) / 60:.2f}")
@@ -82,15 +82,19 @@ def calibrate(pt):
     return codes
 
 
-def balance_at(pt, params, codes, temp, vdd=None, fine=False):
+def balance_at(pt, params, codes, temp, vdd=None, fine=False, start=None):
     """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2)."""
     lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd)
-    # The model's G_m stands in where the model's clock is so near balance that V_H moves too little
-    # to show its own.
     # A rerun at another clock moves V_CNTRL to the ring's voltage for that clock (F67).
     return balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
                    vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd),
-                   fine=fine)
+                   fine=fine, start=start)
+
+
+def nearest_state(states, temp, rn):
+    """The FVC's part of the block run's end state nearest in temperature, then in R_N code."""
+    _, _, state = min(states, key=lambda s: (abs(s[0] - temp), abs(s[1] - rn)))
+    return fvc_state(state)
 
 
 def supply_terms(lo, hi):
@@ -116,7 +120,7 @@ def supply_terms(lo, hi):
     for name, info in (("1v14", i_lo), ("1v26", i_hi)):
         print(f"vi_offset_{name}_mv = {(info['sense'] - info['vref']) * 1e3:.4f}")
         print(f"ota_offset_{name}_mv = {(info['vh_bal'] - info['sense']) * 1e3:.4f}")
-        print(f"bal_periods_{name} = {info['periods']}")
+        print(f"bal_runs_{name} = {info['runs']}")
     print(f"supply_signed_pct_per_v = {sens:.4f}")
     print(f"supply_pct_per_v = {abs(sens):.4f}")
     print(f"supply_resolution_pct_per_v = {resolution:.4f}")
@@ -131,35 +135,49 @@ def supply_terms(lo, hi):
 def bench_model(pt, args):
     t_start = time.time()
     table = areas()     # fvc_core as drawn, the other cells estimated from their devices
-    params = fitted_model(pt)
+    states = []
+    params = fitted_model(pt, states)
     codes = calibrate(pt)
 
     # The TC and supply runs are independent: a few at once, each in a run folder of its own. A
     # supply end at the corner's own supply is the TC run at the trim temperature, clocked as finely.
-    points = [(T, None) for T in TC_SWEEP]
+    # A mismatch sample at a corner that args.tc_sample_corners leaves out runs the trim temperature
+    # only, because no TC row reads it.
+    sweep = TC_SWEEP
+    if mismatch_sample() and args.tc_sample_corners is not None and pt.corner not in args.tc_sample_corners.split(","):
+        sweep = (TRIM_TEMP,)
+        print(f"# TC sweep left out: a mismatch sample at {pt.corner}, and TC rows read samples at "
+              f"{args.tc_sample_corners} only", file=sys.stderr)
+    points = [(T, None) for T in sweep]
     ends = []
     for v in SUPPLY_SWEEP:
         if abs(v - pt.vdd) < 1e-6:
-            ends.append(TC_SWEEP.index(TRIM_TEMP))
+            ends.append(sweep.index(TRIM_TEMP))
         else:
             ends.append(len(points))
             points.append((TRIM_TEMP, v))
 
+    # Each run starts hot, from the FVC's state at the end of the nearest block run, because from
+    # its own operating point a third of the runs found the V-I converter stalled and started from EN
+    # instead, at about twice the cost (F91).
     def run_point(k):
         temp, vdd = points[k]
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
-        return balance_at(worker, params, codes, temp, vdd, fine=k in ends)
+        return balance_at(worker, params, codes, temp, vdd, fine=k in ends,
+                          start=nearest_state(states, temp, codes["rn"]))
 
     with ThreadPoolExecutor(max_workers=BALANCE_WORKERS) as pool:
         results = list(pool.map(run_point, range(len(points))))
     f_points = [f for f, _ in results]
 
     # TC by the box method after trim
-    f_tc = f_points[:len(TC_SWEEP)]
-    for T, f in zip(TC_SWEEP, f_tc):
+    f_tc = f_points[:len(sweep)]
+    for T, f in zip(sweep, f_tc):
         print(f"f_bal_{T:g}c_mhz = {f / 1e6:.5f}")
-    print(f"tc_ppm = {box_tc_ppm(TC_SWEEP, f_tc):.3f}")
-    print(f"tc_resolution_ppm = {max(i['resolution_hz'] / f for f, i in results[:len(TC_SWEEP)]) * 1e6:.1f}")
+    if sweep == TC_SWEEP:
+        print(f"tc_ppm = {box_tc_ppm(TC_SWEEP, f_tc):.3f}")
+        print(f"tc_resolution_ppm = {max(i['resolution_hz'] / f for f, i in results[:len(TC_SWEEP)]) * 1e6:.1f}")
+    print(f"balance_runs = {sum(i['runs'] for _, i in results)}")
 
     # supply sensitivity after trim, 1.14 to 1.26 V at 27 C
     supply_terms(results[ends[0]], results[ends[1]])
@@ -339,6 +357,8 @@ def main(argv=None):
                     help="loop: times the window may move on while the loop drifts")
     ap.add_argument("--start-droop-mv", type=float,
                     help="loop: start this far below the lock voltage, as V_CNTRL after a standby (D9)")
+    ap.add_argument("--tc-sample-corners",
+                    help="model: corners, separated by commas, whose mismatch samples run the TC sweep")
     ap.add_argument("--dir")
     a = ap.parse_args(argv)
     if a.bench == "d1":

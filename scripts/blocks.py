@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -52,23 +53,23 @@ BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_T
 
 # BALANCE GUARDS
 BAL_START = 12e-6         # clock start after EN (the V-I converter starts in 6 to 10 us, D6)
-BAL_MORE = 4              # periods added to each rerun
 BAL_TRIES = 6
 BAL_CHECK = 4
 
 # RESOLUTION (D16)
 # A run's estimate must agree with the estimate from its first BAL_CHECK periods fewer, each with
-# its own G_m, to a run's resolution. The printed resolution adds a tenth of the G_m correction,
+# its own G_m, to STANDARD's resolution. The printed resolution adds a tenth of the G_m correction,
 # twice the spread of G_m between fits over the moving and the whole run (5% at tt).
 # At reltol 1e-4 three integrator settings of one ss run at 1.14 V gave balances 175 ppm apart, at
-# 1e-5 within 10 ppm (F86). The supply ends run at 1e-5 to 20 ppm (0.033 %/V for two ends). The
-# other runs stay at 1e-4, at 1.8 times less CPU, to 100 ppm: 0.6 ppm/C of box TC and about one
-# R_N code of the TC trim.
+# 1e-5 within 10 ppm (F86), so every run takes 1e-5 (benches/fvc_balance.sp) and 20 ppm: 0.033 %/V
+# for two supply ends, 0.12 ppm/C of box TC and a sixth of an R_N code of the TC trim.
 GM_SPREAD = 0.1
-# SENSE may still move by sense_step a period: 17 ppm of VREF for a fine run, 85 ppm for the others,
-# where a start from EN leaves the V-I converter recovering for tens of microseconds (F71).
-COARSE = dict(reltol=1e-4, periods=14, resolution=100e-6, sense_step=50e-6)
-FINE = dict(reltol=1e-5, periods=16, resolution=20e-6, sense_step=10e-6)
+# SENSE may still move by sense_step a period, 17 ppm of VREF.
+STANDARD = dict(periods=16, resolution=20e-6, sense_step=10e-6)
+# A run that has not settled, or whose clock is off, is continued from its own last state at the
+# balance it gives, for WARM_PERIODS. The continuation starts within a clock step of its balance, so
+# its V_H settles in about six periods (F91).
+WARM_PERIODS = 10
 # A run is repeated at the balance it gives when its clock is more than 0.5% away. V_H is not quite
 # proportional to the period, and a clock 1.45% off moved the result by 0.39% (F64), one 2.8% off
 # by 1.4% (F67).
@@ -86,6 +87,11 @@ VH_MOVING = 20e-6         # V_H step of a period that still shows G_m
 PAIR_MIN_DV = 1e-3        # V_H apart in two settled runs for G_m from their pair
 RATIO_RANGE = (0.15, 0.7)
 RATIO_SPREAD = 0.15
+# Nets that the balance deck drives, left out of a continuation's initial conditions
+DRIVEN_NETS = ({"vdd", "en", "en_ring", "zero", "d2s", "d4s", "d8s", "d16s", "vcntrl"}
+               | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)})
+NODE = re.compile(r"^[a-z][a-z0-9_.]*$")
+FVC_NETS = {"vh", "ifvc", "ph1", "ph1b", "ph2", "ph2b", "phs", "phsb", "pre", "preb", "d2", "d4", "d8", "d16"}
 
 
 class BenchError(RuntimeError):
@@ -325,7 +331,7 @@ def run_periods(t, vh, vref, sense, iota, f_clk):
 
 def settle_check(t, vh, vref, sense, iota, f_clk, standard=None):
     """Guards of a balance run (review finding D6), raising Unsettled with the one that failed."""
-    return settle_periods(run_periods(t, vh, vref, sense, iota, f_clk), standard or FINE)
+    return settle_periods(run_periods(t, vh, vref, sense, iota, f_clk), standard or STANDARD)
 
 
 def settle_periods(p, standard):
@@ -362,17 +368,19 @@ def geometric_tail(vh_p):
     return steps[-1] * r1 / (1 - r1), (r0 + r1) / 2
 
 
-def balance_estimate(p, f_clk, gm, standard=FINE):
+def balance_estimate(p, f_clk, gm, standard=STANDARD):
     """Balance frequency from a run's period averages, corrected for the OTA's remaining current,
     and its resolution.
 
     A run whose estimate moved more than the standard's resolution against the same estimate from
-    its first BAL_CHECK periods fewer, each with its own G_m, raises Unsettled. The resolution is that change
-    plus GM_SPREAD of the G_m correction."""
+    its first BAL_CHECK periods fewer raises Unsettled. Without a given G_m each estimate fits its own.
+    The resolution is that change plus GM_SPREAD of the G_m correction."""
     s = settle_periods(p, standard)
 
+    # The given G_m comes first: with the OTA on SENSE the fit to a run's own settling reads low, by
+    # 19% at tt against the pair of two settled runs, where the OTA bench's was within 0.3% (F91).
     def estimate(vh_p, i_p):
-        g = in_situ_gm(vh_p, i_p, moving_only=True) or gm
+        g = gm or in_situ_gm(vh_p, i_p, moving_only=True)
         if g is None:
             raise BenchError("V_H settled too little to give G_m, and none was given")
         tail, _ = geometric_tail(vh_p)
@@ -419,36 +427,75 @@ def read_wave(path):
     return d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
 
 
-def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fine=False):
+def end_state(path, tstop, tr):
+    """Node voltages of the last row of a run's state.dat, which must be the state at tstop."""
+    with open(path) as handle:
+        columns = handle.readline().split()
+        for line in handle:
+            last = line
+    row = [float(x) for x in last.split()]
+    if len(row) != len(columns) or abs(row[0] - tstop) > 1e-3 * tr:
+        raise BenchError(f"{path}: the last row is not the state at the run's end {tstop:.6e} s")
+    state = {c: v for c, v in zip(columns, row) if c != "time" and c not in DRIVEN_NETS and NODE.match(c)}
+    if len(state) < 100:
+        raise BenchError(f"{path}: only {len(state)} node voltages")
+    return state
+
+
+def fvc_state(state):
+    """The FVC core's and the phase generator's part of a run's end state: a hot start for a run at
+    other codes or another temperature, whose DC bias the operating point finds afresh."""
+    return {k: v for k, v in state.items() if k.startswith(("xfvc.", "xph.")) or k in FVC_NETS}
+
+
+def state_ic(pt, state, name):
+    ic = pt.dir / f"{name}.ic.spice"
+    ic.write_text(f"* state at the end of {name}, written by scripts/blocks.py\n"
+                  + "".join(f".ic v({c})={v:.8e}\n" for c, v in state.items()))
+    return ic
+
+
+def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fine=False, start=None):
     """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn.
 
-    An unsettled run is repeated, up to BAL_TRIES runs in all. A V-I converter that did not start
-    moves the R_N code to a start from EN for good. An OTA outside its linear range or a clock more
-    than clock_tol off moves the clock nearer balance, and a run that has not converged runs longer
-    at its own estimate. Where vcn_of is given (V_CNTRL at which the ring runs a clock), V_CNTRL
-    moves with the clock (F67). A fine run is held to FINE and CLOCK_FINE, any other to COARSE and
-    CLOCK_TOL."""
-    standard = FINE if fine else COARSE
+    The first run starts from the operating point, or from EN rising where that point leaves the V-I
+    converter stalled (for good at that R_N code). A run that has not converged, whose OTA current is
+    outside its linear range or whose clock is more than clock_tol off its balance is continued from
+    its own last state, at its estimate or nearer balance, up to BAL_TRIES runs in all. Where vcn_of
+    is given (V_CNTRL at which the ring runs a clock), V_CNTRL moves with the clock (F67). A fine run
+    is clocked within CLOCK_FINE of its balance, any other within CLOCK_TOL."""
     clock_tol = CLOCK_FINE if fine else CLOCK_TOL
-    periods = standard["periods"]
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
     last = None
+    # initial conditions of a continuation, or of the first run where another run's end state is given
+    seed = state_ic(pt, start, f"start_rn{rn}_cs{cs}_{temp:g}C") if start else None
+    cold = None               # G_m, decay and kick of the last run from the operating point or EN
     settled = None            # V_H and the OTA's current of the last settled run
     for attempt in range(BAL_TRIES):
         tr = 1 / f_clk
         t_fvc = N_DIV * tr
-        t_clk = BAL_START if enstart else 0.0
-        tstop = t_clk + periods * t_fvc
-        p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=enstart, tclk=f"{t_clk:.4e}",
-                 t1=f"{tstop - t_fvc:.6e}", t2=f"{tstop:.6e}", tstop=f"{tstop:.6e}", reltol=f"{standard['reltol']:g}")
+        warm = seed is not None
+        # Each run ends half a ring cycle into count 0 (benches/fvc_balance.sp). A continuation
+        # starts there, and a start from EN clocks from a whole number of half cycles.
+        if warm:
+            t_clk = -tr / 2
+        else:
+            t_clk = np.ceil(BAL_START / t_fvc) * t_fvc if enstart else 0.0
+        periods = WARM_PERIODS if warm and attempt else STANDARD["periods"]
+        t_end = t_clk + periods * t_fvc
+        tstop = t_end + tr / 2
+        p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=0 if warm else enstart,
+                 warm=int(warm), tclk=f"{t_clk:.9e}", thalf=f"{tr / 2:.9e}", t1=f"{t_end - t_fvc:.9e}",
+                 t2=f"{t_end:.9e}", tstop=f"{tstop:.9e}")
         tag = f"bal_rn{rn}_cs{cs}_{temp:g}C" + (f"_{vdd:g}V" if vdd else "") + (f"_try{attempt}" if attempt else "")
         try:
-            f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes], vdd=vdd, tag=tag)
+            f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes] + ([seed] if warm else []),
+                       vdd=vdd, tag=tag)
         except SpiceError as err:
             # Start from EN rising where ngspice finds no operating point with EN high, because
             # everything starts off there (F48).
-            if enstart or "op failed" not in str(err):
+            if warm or enstart or "op failed" not in str(err):
                 raise
             last = err
             log(f"{tag}: {err}")
@@ -456,7 +503,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
             continue
 
         # stalled V-I converter at the operating point
-        if "stalled_op_v" in f and not enstart:
+        if "stalled_op_v" in f and not enstart and not warm:
             last = f"SENSE {f['stalled_op_v'] * 1e3:.1f} mV from VREF at the operating point"
             log(f"{tag}: {last}; start from EN rising")
             enstart = 1
@@ -466,33 +513,36 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         if missing:
             raise SpiceError(f"{tag}: no figure printed for {', '.join(missing)}")
 
-        # waveform after the clock starts
+        # waveform after the clock starts, and the state at its end
         wave = pt.dir / f"{pt.n:02d}_{tag}.dat"
         os.replace(pt.dir / "balance.dat", wave)
+        state = end_state(pt.dir / "state.dat", tstop, tr)
+        os.remove(pt.dir / "state.dat")
         t, vh, vref, sense, iota = read_wave(wave)
         clocked = t >= t_clk
         t, vh, vref, sense, iota = t[clocked] - t_clk, vh[clocked], vref[clocked], sense[clocked], iota[clocked]
-
-        # guards, convergence and reruns
         periods_p = run_periods(t, vh, vref, sense, iota, f_clk)
+        if not warm:
+            cold = dict(gm=in_situ_gm(periods_p["vh_p"], periods_p["i_p"]), t=t, vh=vh, f_clk=f_clk)
+
+        # guards, convergence and continuations
         try:
-            f_bal, s = balance_estimate(periods_p, f_clk, gm, standard)
+            f_bal, s = balance_estimate(periods_p, f_clk, gm, STANDARD)
         except Unsettled as err:
             last = err
             log(f"{tag}: {err}")
             vh_p, vref_p, i_p = periods_p["vh_p"], periods_p["vref_p"], periods_p["i_p"]
             if abs(np.mean(sense[t >= t[-1] - t_fvc] - vref[t >= t[-1] - t_fvc])) > SENSE_TOL:
-                enstart = 1
+                enstart, seed = 1, None
                 pt.en_start.add(rn)
-            elif abs(i_p[-1]) > OTA_LINEAR:
+                continue
+            if abs(i_p[-1]) > OTA_LINEAR:
                 # Move the clock to where V_H would sit at VREF, as V_H is linear in the period.
                 f_clk = f_clk * vh_p[-1] / vref_p[-1]
-                vcn = vcn_of(f_clk) if vcn_of else vcn
-            else:
-                periods += BAL_MORE
-                if err.f_bal:
-                    f_clk = err.f_bal
-                    vcn = vcn_of(f_clk) if vcn_of else vcn
+            elif err.f_bal:
+                f_clk = err.f_bal
+            vcn = vcn_of(f_clk) if vcn_of else vcn
+            seed = state_ic(pt, state, f"{pt.n:02d}_{tag}")
             continue
         except BenchError as err:
             raise BenchError(f"{tag}: {err}")
@@ -511,21 +561,27 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
             last = f"the clock {(f_clk / f_bal - 1) * 100:+.3f}% from the balance that it gives"
             f_clk = f_bal
             vcn = vcn_of(f_clk) if vcn_of else vcn
-            log(f"{tag}: {last}; rerun at {f_bal / 1e6:.4f} MHz, V_CNTRL {vcn:.4f} V")
+            log(f"{tag}: {last}; continue at {f_bal / 1e6:.4f} MHz, V_CNTRL {vcn:.4f} V")
+            seed = state_ic(pt, state, f"{pt.n:02d}_{tag}")
             continue
 
         # Take a from the steps of the held samples, not from their distance to the period average,
-        # because on the extracted core ct couples onto V_H and offsets the two steadily (F54).
-        held = held_samples(t, vh, f_clk)
-        steps = np.diff(held[1:])
-        decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > 0.5e-3]
-        return f_bal, dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
-                           gm_in_situ=in_situ_gm(s["vh_p"], s["i_p"]), tail=s["tail"],
-                           a=float(np.median(decay)) if decay else None, first_sample=float(held[1]),
-                           held_last=float(held[-1]), vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods,
-                           enstart=enstart, sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
-                           resolution_hz=s["resolution_hz"],
-                           wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"])
+        # because on the extracted core ct couples onto V_H and offsets the two steadily (F54). The
+        # decay, the first sample's kick and the in-situ G_m come from the last run that started
+        # cold, as a continuation starts settled.
+        info = dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
+                    gm_in_situ=None, tail=s["tail"], a=None, first_sample=None, held_last=None,
+                    vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart,
+                    sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
+                    resolution_hz=s["resolution_hz"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"],
+                    state=state)
+        if cold:
+            held = held_samples(cold["t"], cold["vh"], cold["f_clk"])
+            steps = np.diff(held[1:])
+            decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > 0.5e-3]
+            info.update(gm_in_situ=cold["gm"], a=float(np.median(decay)) if decay else None,
+                        first_sample=float(held[1]), held_last=float(held[-1]))
+        return f_bal, info
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
 
 
@@ -589,15 +645,16 @@ def measure_balance(pt, ring, band, ota):
         runs.append(info)
         print(f"bal_rn{rn}_cs{cs}_{temp:g}c_mhz = {f_bal / 1e6:.5f}")
         log(f"balance R_N {rn} C_S {cs} {temp:g} C: {f_bal / 1e6:.4f} MHz at V_CNTRL {vcn:.3f} V "
-            f"(guess {guess / 1e6:.4f}), {info['periods']} periods, G_m {info['gm'] * 1e6:.2f} uS, a {info['a']}, "
+            f"(guess {guess / 1e6:.4f}), {info['runs']} runs, the last of {info['periods']} periods, G_m {info['gm'] * 1e6:.2f} uS, a {info['a']}, "
             f"tail {info['tail'] * 1e3:.3f} mV, start from {'EN' if info['enstart'] else 'op'}")
     return entries, runs
 
 
 # ---------------------------------------------------------------- ONE CORNER
 
-def measure_corner(corner, temp, vdd, run_dir):
-    """Measured data set of one corner point, the input of model/fit.py."""
+def measure_corner(corner, temp, vdd, run_dir, states=None):
+    """Measured data set of one corner point, the input of model/fit.py. Where states is a list, the
+    balance runs' temperatures, R_N codes and end states are added to it."""
     pt = Point(corner, temp, vdd, run_dir)
     t0 = time.time()
     band, ring = measure_ring(pt)
@@ -609,6 +666,8 @@ def measure_corner(corner, temp, vdd, run_dir):
     t_small = time.time()
     entries, runs = measure_balance(pt, ring, band, ota)
     t_bal = time.time()
+    if states is not None:
+        states.extend((e["temp"], e["rn"], r["state"]) for e, r in zip(entries, runs))
 
     # G_m with the OTA's own bias comes from the balance runs. Where no run at a temperature moved
     # V_H enough to show it, the bench's G_m with ideal bias stands in.

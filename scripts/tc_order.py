@@ -120,7 +120,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     run_dir = Path(a.dir or ROOT / "build" / "runs" / f"tc_order_{a.corner}").resolve()
     blocks.CLOCK_TOL, blocks.BAL_TRIES = CLOCK_TOL, BAL_TRIES
-    blocks.COARSE = dict(blocks.COARSE, periods=a.periods)
+    blocks.STANDARD = dict(blocks.STANDARD, periods=a.periods)
     t_start = time.time()
 
     # model, codes and netlist

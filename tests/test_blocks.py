@@ -101,9 +101,18 @@ class BalanceStandIn:
         self.n = 0
         self.en_start = set()
         self.asked = []
+        self.warm = []
 
     def codes_file(self, **_):
         return self.dir / "codes.spice"
+
+    def write_state(self, params, includes):
+        """The deck's state.dat: 120 nodes at each period's end, the last at tstop."""
+        self.warm.append((int(params["warm"]), [Path(i).name for i in includes]))
+        t = np.linspace(0.0, float(params["tstop"]), round(float(params["tstop"]) / float(params["thalf"])) + 1)
+        names = ["time", "vdd", "cs0"] + [f"xfvc.n{k}" for k in range(120)] + ["vdd#branch"]
+        np.savetxt(self.dir / "state.dat", np.column_stack([t] + [np.full_like(t, 0.6)] * (len(names) - 1)),
+                   header=" ".join(names), comments="")
 
     def run(self, deck, params, temp=None, includes=(), vdd=None, tag=None):
         self.n += 1
@@ -114,6 +123,7 @@ class BalanceStandIn:
         rows = np.column_stack([t, np.full_like(t, self.vh), np.full_like(t, self.vh), np.full_like(t, self.vh),
                                 np.full_like(t, i_ota)])
         np.savetxt(self.dir / "balance.dat", rows, header="t vh vref sense iota", comments="")
+        self.write_state(params, includes)
         return {"vh_v": self.vh, "vref_v": self.vh, "iout_na": i_ota * 1e9}
 
 
@@ -128,6 +138,18 @@ def test_a_rerun_at_another_clock_moves_v_cntrl_with_it(tmp_path):
     # the rerun runs at the balance that the first gave, at the ring's voltage for it
     assert pt.asked[1] == pytest.approx((f_true, 0.63), rel=1e-4)
     assert info["vcntrl"] == pytest.approx(0.63)
+
+
+def test_a_rerun_continues_from_the_first_runs_last_state(tmp_path):
+    pt = BalanceStandIn(tmp_path, 64e6, 3e-6)
+    blocks.balance(pt, 128, 64, 27.0, 3e-6, 0.6, f_clk=1.01 * 64e6)
+    (cold, cold_includes), (warm, warm_includes) = pt.warm
+    assert (cold, warm) == (0, 1)
+    assert warm_includes == cold_includes + ["01_bal_rn128_cs64_27C.ic.spice"]
+    ic = (tmp_path / "01_bal_rn128_cs64_27C.ic.spice").read_text().splitlines()
+    # every node but the driven ones and the branch currents
+    assert len(ic) == 121 and ic[1] == ".ic v(xfvc.n0)=6.00000000e-01"
+    assert not (tmp_path / "state.dat").exists()
 
 
 def test_without_a_tuning_v_cntrl_stays_where_it_was_given(tmp_path):
@@ -151,6 +173,7 @@ class ProportionalStandIn(BalanceStandIn):
         rows = np.column_stack([t, np.full_like(t, vh), np.full_like(t, self.vh), np.full_like(t, self.vh),
                                 np.full_like(t, i_ota)])
         np.savetxt(self.dir / "balance.dat", rows, header="t vh vref sense iota", comments="")
+        self.write_state(params, includes)
         return {"vh_v": vh, "vref_v": self.vh, "iout_na": i_ota * 1e9}
 
 
@@ -162,3 +185,17 @@ def test_two_settled_runs_give_g_m_where_the_given_one_is_half(tmp_path):
     assert f == pytest.approx(f_true, rel=1e-4)
     assert info["gm"] == pytest.approx(2e-6, rel=1e-3)
     assert len(pt.asked) <= 3
+
+
+def test_a_given_start_makes_the_first_run_hot(tmp_path):
+    pt = BalanceStandIn(tmp_path, 64e6, 3e-6)
+    start = {f"xfvc.n{k}": 0.59 for k in range(120)}
+    f, info = blocks.balance(pt, 128, 64, 27.0, 3e-6, 0.6, f_clk=64e6, start=start)
+    assert pt.warm == [(1, ["codes.spice", "start_rn128_cs64_27C.ic.spice"])]
+    # a hot start leaves out the decay and kick that only a cold start shows
+    assert info["a"] is None and info["gm_in_situ"] is None and info["runs"] == 1
+
+
+def test_fvc_state_keeps_the_switched_capacitor_part():
+    state = {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6, "xvi.vg": 0.5, "vref": 0.6, "vsense": 0.6}
+    assert blocks.fvc_state(state) == {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6}

@@ -325,7 +325,7 @@ def test_a_converged_run_gives_its_balance_and_resolution():
     p, f_clk = _periods("ss_converged")
     f, info = blocks.balance_estimate(p, f_clk, None)
     assert f == pytest.approx(64.0696e6, rel=20e-6)
-    assert info["resolution_hz"] / f < blocks.FINE["resolution"]
+    assert info["resolution_hz"] / f < blocks.STANDARD["resolution"]
     # the same run eight periods shorter is still settling at that standard
     short = {k: v[:-8] for k, v in p.items()}
     with pytest.raises(blocks.Unsettled):
@@ -344,8 +344,8 @@ def test_the_g_m_correction_counts_in_the_resolution():
 
 def test_supply_terms_split_and_resolution():
     import bench
-    lo = (64.0e6, dict(resolution_hz=640.0, sense=0.5701, vref=0.5700, vh_bal=0.5702, periods=16))
-    hi = (64.064e6, dict(resolution_hz=640.0, sense=0.6301, vref=0.6300, vh_bal=0.6301, periods=16))
+    lo = (64.0e6, dict(resolution_hz=640.0, sense=0.5701, vref=0.5700, vh_bal=0.5702, runs=1))
+    hi = (64.064e6, dict(resolution_hz=640.0, sense=0.6301, vref=0.6300, vh_bal=0.6301, runs=2))
     t = bench.supply_terms(lo, hi)
     assert t["sens"] == pytest.approx(0.064 / 64.032 / 0.12 * 100, rel=1e-6)
     assert t["resolution"] == pytest.approx(1280 / 64.032e6 / 0.12 * 100, rel=1e-6)

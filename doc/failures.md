@@ -1126,8 +1126,32 @@ the sign-off, with the same decks.
   VSENSE). The clock path's come from 1 µs of the ring, divider, phases and output buffer at the
   start voltage with the phases' EN low (benches/loop_ring.sp), whose last two divider periods must
   hold 16 ring cycles each. With V_CNTRL's own, 403 of the deck's 451 circuit nodes get one, the
-  other 48 are driven by sources, and the models' inner nodes follow from their terminals. benches/loop_op.sp and rshunt are gone, and the bench fails when the
-  closed loop's log shows gmin or source stepping.
+  other 48 are driven by sources, and the models' inner nodes follow from their terminals.
+  benches/loop_op.sp and rshunt are gone, and the bench fails when the closed loop's log shows gmin
+  or source stepping.
 - Run: `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27` (63.848 MHz, V_CNTRL
   0.632 V, spur −60.4 dBc, model 3.5%, duty 51.9%), the held-out corner of doc/other_corners.md,
   and 2 ps of the tt loop deck with each block's initial conditions left out, 2026-12-23.
+
+## F91. Balance runs took most of the CI's CPU, and every rerun started again
+- What: the CI of 433f1fd took 93 minutes and 536 core-minutes. Its model points ran 18 to 33
+  balance runs each, about two of them from EN rising and six reruns from scratch, and the TC and
+  supply runs alone took two thirds of a model point.
+- Cause: a rerun began again from the operating point, or from EN, with four more periods. About
+  one TC or supply run in three found the V-I converter stalled at its operating point and started
+  from EN, 12 µs more of simulation. The G_m fitted to a run's own settling read 2.36 µS at tt,
+  27 °C, R_N 144, C_S 50, where two settled runs give 2.91 µS and the OTA bench 2.90 µS, so a
+  run clocked 0.7% off gave an estimate still 0.2% off and needed another rerun.
+- Fix: every run ends half a ring cycle into count 0 and writes the state of every node there. A
+  rerun continues from that state for ten periods, with the divider's sources taking up the count
+  where it stopped. The first try continued from the end of a period instead, where the sources
+  restart at count 0 while the state holds count 15, and it kicked VREF by 40 mV. The TC and supply
+  runs start hot from the FVC's and the phases' state at the end of the nearest block run, and the
+  operating point finds the DC bias afresh: at tt one of nine still stalled, against three of nine
+  before. The given G_m comes before the fitted one. Every run takes reltol 1e-5 (D16) and trtol
+  30, which cuts a run of 16 periods at tt from 59 to 43 s at 2.7 ppm from the default's balance.
+  The ss and ff mismatch samples, which no TC row reads, leave the TC sweep out, and
+  fault_circuit_model is aimed at the OTA bench's G_m instead of a model point at each corner.
+- Run: standalone runs of benches/fvc_balance.sp on the extracted core at tt, 27 °C, and `signoff
+  sim signoff/nowvane.toml model --corner tt --samples 0` with nothing else running: 8.5 minutes and
+  19 core-minutes (TC 25.5 ppm/°C, supply 0.27 %/V), 2026-12-23.
