@@ -1,5 +1,5 @@
 ota_gm: G_m, DC gain, supply current, input offset and C_F of the FLL's integrating OTA
-.param ib=0.25u
+.param ib=0.27u
 .param vref={vdd/2}
 Vdd  vdd 0 {vdd}
 Ven  en  0 {vdd}

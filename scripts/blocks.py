@@ -53,7 +53,7 @@ BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_T
 
 # BALANCE GUARDS
 BAL_START = 12e-6         # clock start after EN (the V-I converter starts in 6 to 10 us, D6)
-BAL_TRIES = 6
+BAL_TRIES = 8
 BAL_CHECK = 4
 
 # RESOLUTION (D16)
@@ -84,7 +84,7 @@ SENSE_TOL = 20e-3
 OTA_LINEAR = 30e-9        # |I_OTA| where the I/G_m correction (10 mV) is within 1% of linear
 VH_STEP_TOL = 0.25e-3     # V_H step per FVC period (0.04% of F)
 VH_MOVING = 20e-6         # V_H step of a period that still shows G_m
-PAIR_MIN_DV = 1e-3        # V_H apart in two settled runs for G_m from their pair
+PAIR_MIN_DV = 0.3e-3      # V_H apart in two settled runs for G_m from their pair (F91)
 RATIO_RANGE = (0.15, 0.7)
 RATIO_SPREAD = 0.15
 # Nets that the balance deck drives, left out of a continuation's initial conditions

@@ -20,7 +20,7 @@ XML1 nd   nd VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 XML2 nout nd VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 
 * TAIL AND ENABLE
-* IB takes the V-I converter's constant-gm bias (~0.25 uA), for a G_m of ~2.9 uS.
+* IB takes the V-I converter's constant-gm bias (~0.27 uA at tt 27 C), for a G_m of ~3.1 uS.
 * tail mirror 1:1 from IB: W/L 0.1, L 10 um puts MT0/MT1 in moderate inversion (gm/I 13.5 /V),
 * so sigma(VT) = 1.2 mV moves the tail, and G_m, by ~1.7% rather than ~4% in weak inversion.
 XMT0 IB    IB VSS  VSS sg13_lv_nmos w=1u l=10u ng=1
@@ -43,7 +43,9 @@ XMPR VCNTRL PRESET VPRE VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * C_F
 * 6.12 pF as the bench's two drives see it (G_m/C_F = 0.474 /us at tt). The ring's pass PMOS adds ~0.6 pF
-* seen from VCNTRL, so C_F ~ 6.7 pF and K_I ~ 0.19 at |K_vco| = 190 MHz/V.
+* seen from VCNTRL, so C_F ~ 6.7 pF and K_I ~ 0.22 at tt with |K_vco| ~ 230 MHz/V at lock. The MIM
+* corner (+-9%) and the band's |K_vco| (267 MHz/V at ss, 207 at ff) nearly cancel in K_I, so its
+* spread over the corners is G_m's, which follows R_B of the V-I converter's bias.
 * The bottom plate is on VDD, the quiet reference of the pass PMOS.
 XCF1 VCNTRL VDD cap_cmim w=45u l=45u
 XCF2 VCNTRL VDD cap_cmim w=45u l=45u

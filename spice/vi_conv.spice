@@ -170,17 +170,21 @@ XME1 VG EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XME3 X EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * IOTA BETA MULTIPLIER
-* M_B1 1x (W/L = 1 at 0.25 uA, ~0.12 uA/sq: weak to moderate inversion), M_B2 8x as 8 fingers of
-* M_B1, both L = 2 um. With the bulk at VSS, I_B ~ Vt*ln(8)/R_B, and an NMOS carrying I_B at M_B1's
-* density has gm = I_B/(n*Vt) = ln(8)/(n*R_B), ~6.3 uS for a device carrying IOTA at 27 C.
-XMB1 NBM NBM VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMB2 DB2 NBM SB  VSS sg13_lv_nmos w=16u l=2u ng=8
-* M_B6: cascode on V_REF, narrow and long (strong inversion, Vgs ~0.45 V), so M_B2's drain sits near
-* M_B1's (~0.2 V). This NMOS's drain conductance is large even at long L (DIBL of the halo), and 0.5 V
-* more on M_B2's drain alone would add ~20 mV, not PTAT, to Vt*ln(8).
-XMB6 VPB VREF DB2 VSS sg13_lv_nmos w=0.15u l=6u ng=1
-* R_B: rppd, I_B ~ 0.25 uA
-XRB SB VSS VSS rppd w=0.5u l=484u
+* M_B1 1x (W/L = 1 at 0.27 uA, ~0.14 uA/sq: weak to moderate inversion), M_B2 8x as 8 fingers of
+* M_B1, both L = 4 um. With the bulk at VSS, I_B ~ Vt*ln(8)/R_B, and an NMOS carrying I_B at M_B1's
+* density has gm = I_B/(n*Vt) = ln(8)/(n*R_B), so the OTA's G_m follows R_B more than the process.
+* M_B1 and M_B2 at 16 um2 a unit, because their VT difference adds straight to Vt*ln(8).
+XMB1 NBM NBM VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XMB2 DB2 NBM SB  VSS sg13_lv_nmos w=32u l=4u ng=8
+* M_B6: cascode on V_REF, W/L 2 near weak inversion (Vgs ~0.3 V), so that M_B2 keeps a V_DS of 0.22 V
+* or more at every corner. At W/L 0.025 it left M_B2 in triode at ss (V_DS 30 to 40 mV), and IOTA and
+* G_m came out 26% low at ss against tt (F92). M_B2's drain now sits up to 0.37 V above M_B1's, and
+* its drain conductance adds 11 to 17 mV to Vt*ln(8) over the corners at 27 C.
+XMB6 VPB VREF DB2 VSS sg13_lv_nmos w=4u l=2u ng=1
+* R_B: rppd, I_B ~ 0.27 uA at tt 27 C
+* Its length centres the loop's bandwidth between ss at 125 C and ff at -40 C, where I_B is 0.32 and
+* 0.25 uA.
+XRB SB VSS VSS rppd w=0.5u l=500u
 * PMOS mirror: long, because the Vds of M_B3 and the diode M_B4 differ by ~0.4 V
 XMB3 NBM VPB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 XMB4 VPB VPB VDD VDD sg13_lv_pmos w=1u l=4u ng=1

@@ -1155,3 +1155,32 @@ the sign-off, with the same decks.
 - Run: standalone runs of benches/fvc_balance.sp on the extracted core at tt, 27 °C, and `signoff
   sim signoff/nowvane.toml model --corner tt --samples 0` with nothing else running: 8.5 minutes and
   19 core-minutes (TC 25.5 ppm/°C, supply 0.27 %/V), 2026-12-23.
+
+## F92. The samples' bandwidth at ss fell below 100 kHz because IOTA's multiplier left weak inversion
+- What: in the CI run of 433f1fd ss sample 2 gave a loop bandwidth of 89.8 kHz (K_I 0.115), under
+  the specification's 100 kHz, with the ss corner at 119.6 kHz and the ff corner at 299 kHz. The
+  model's K_I spread 2.5 times over the corners and samples, against 2.6 times that the window
+  allows, so no C_F or bias current could centre it with more than 10% of margin either way.
+- Cause: K_I goes as G_m/C_F times |K_vco| at lock. The MIM corner (C_F +9% at ss) and the band's
+  |K_vco| (267 MHz/V at ss, 207 at ff) nearly cancel, but G_m at the model points ran from 1.75 µS
+  (ss, 125 °C) to 3.41 µS (ff, −40 °C). With the OTA on its V-I converter bias, IOTA came out
+  0.186 µA at ss and 0.303 µA at ff, at 27 °C, where rppd's corners alone allow ±10%. The cascode
+  M_B6 (W/L 0.025, V_GS about 0.48 V at ss) put M_B2's drain at 0.088 V with its source at 0.05 V,
+  so M_B2 ran in triode at ss and I_B fell short of Vt·ln(8)/R_B. This is also most of the G_m
+  that F27 found falling with temperature.
+- Fix: M_B6 at W/L 2 (V_GS about 0.3 V), so that M_B2 keeps at least 0.22 V across it at every
+  corner, and M_B1 and M_B2 at four times their area (same W/L) for matching. G_m then follows
+  R_B: on an OTA fed by the V-I converter, G_m is 2.60 µS at ss 125 °C, 3.08 µS at tt 27 °C and
+  3.66 µS at ff −40 °C (before, 1.93, 2.91 and 3.60 µS), and IOTA's mismatch sigma over 24 tt
+  draws fell from 4.1% to 3.2%. R_B is 3% longer, which centres the model's bandwidth in the
+  window. C_F is unchanged, so the spur's ripple, the standby droop and the area of C_F stay as
+  they were. The V-I converter grows by 337 µm².
+- The analysis took each model point of that CI run, scaled its G_m by the new bias against the old
+  at its corner and temperature, and kept everything else. It gave 132 to 306 kHz over the 15
+  points (phase margin at least 64°), a margin of 1.31 either way, where scaling C_F alone gave at
+  best 111 to 362 kHz. In the transistor runs below ss sample 2 reads 145 kHz because its in-situ
+  G_m at 0 °C (R_N 16, 3.47 µS against 2.43 µS at R_N 255) tilts the line that the model
+  extrapolates to 125 °C. The same run gave 2.66 µS before the change.
+- Run: benches of vi_conv and the OTA standalone at tt, ss and ff, −40, 27 and 125 °C; `signoff sim
+  signoff/nowvane.toml model --corner ss --samples 2 -j 1` and `model --corner ff --samples 0`,
+  2026-12-23.
