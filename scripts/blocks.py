@@ -494,12 +494,13 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
                        vdd=vdd, tag=tag)
         except SpiceError as err:
             # Start from EN rising where ngspice finds no operating point with EN high, because
-            # everything starts off there (F48).
-            if warm or enstart or "op failed" not in str(err):
+            # everything starts off there (F48). A hot start holds only the FVC's nodes, so its
+            # operating point can fail the same way (F91); a continuation's holds every node.
+            if (warm and attempt) or enstart or "op failed" not in str(err):
                 raise
             last = err
             log(f"{tag}: {err}")
-            enstart = 1
+            enstart, seed = 1, None
             continue
 
         # stalled V-I converter at the operating point

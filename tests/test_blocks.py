@@ -199,3 +199,20 @@ def test_a_given_start_makes_the_first_run_hot(tmp_path):
 def test_fvc_state_keeps_the_switched_capacitor_part():
     state = {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6, "xvi.vg": 0.5, "vref": 0.6, "vsense": 0.6}
     assert blocks.fvc_state(state) == {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6}
+
+
+class HotOpFailsStandIn(BalanceStandIn):
+    """A bench whose operating point fails while only the FVC's nodes are held."""
+
+    def run(self, deck, params, temp=None, includes=(), vdd=None, tag=None):
+        if int(params["warm"]) and any("start_" in str(i) for i in includes):
+            self.warm.append((1, [Path(i).name for i in includes]))
+            raise blocks.SpiceError(f"{tag}: Error: Transient op failed, timestep too small")
+        return super().run(deck, params, temp, includes, vdd, tag)
+
+
+def test_a_hot_start_whose_operating_point_fails_starts_from_en(tmp_path):
+    pt = HotOpFailsStandIn(tmp_path, 64e6, 3e-6)
+    f, info = blocks.balance(pt, 128, 64, -40.0, 3e-6, 0.6, f_clk=64e6, start={f"xfvc.n{k}": 0.59 for k in range(120)})
+    assert f == pytest.approx(64e6, rel=1e-6)
+    assert info["enstart"] == 1 and info["runs"] == 2
