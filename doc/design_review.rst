@@ -7,9 +7,8 @@ of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 fr
 "Review of the first loop on transistors" of the same document, D7 to D14 from its section
 "Review of the built IP" and D15 to D19 from its section "Review after the repairs". Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it
-now. D13, D15, D17, D18 and D19 are still open and stand in signoff/pending with the ring's
-layout, the clock gate and the specification's later work. D14's bandwidth at the ss samples is open
-too (nowvane:spec:loop_bw_samples).
+now. D13, D15, D17 and D18 are still open and stand in signoff/pending with the ring's layout, the
+clock gate and the specification's later work.
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -197,36 +196,39 @@ commit that closes this table are in the Results section of the README.
        offset alone gives −1.8 ppm/°C and the C_S code +1.0
      - ``scripts/tc_order.py`` (``make d12``) on the ss model point of the CI of 2ac692a (band 0,
        R_N 114, C_S 22), balance runs of 24 periods clocked within 0.01% of balance, 2026-12-22.
-       Runs of the bench's usual 10 periods gave +5.2 ppm/°C, because SENSE still moved there
-       (pending row balance_periods)
+       Runs of the bench's usual 10 periods gave +5.2 ppm/°C, because SENSE still moved there. Every
+       balance run is now held to the same 20 ppm (D16)
    * - D14
      - The supply row failed under mismatch at ss and ff (1.31 and 1.27 %/V in samples of another
        draw), because each amplifier's offset costs 0.14 %/V a millivolt with VREF = VDD/2
      - high
      - The OTA takes the V-I converter's SENSE as its reference, so the amplifier's offset and finite
        gain divide out of F (F87, doc/supply.md). Each model point prints the terms: the OTA's, the
-       rest, and what the V-I offset would have added against VREF
+       rest, and what the V-I offset would have added against VREF. The samples' bandwidth at ss fell
+       to 89.8 kHz because the cascode of IOTA's beta multiplier left M_B2 in triode at ss; with it
+       mended the OTA's G_m follows R_B and the bandwidth is centred (F92)
      - Locked row supply_sens_samples (three fixed-seed samples at tt, ss and ff) and the project's
-       rows loop_bw_samples and loop_pm_samples at ss and ff. The CI run of 433f1fd (2026-12-22)
-       gave 0.10 to 0.54 %/V in the eight samples that gave a figure, with V-I offsets up to 4.1 mV
-       that would have added up to −0.63 %/V. ss sample 1 gave none (F89, mended after that run and
-       not yet through CI). The bandwidth of ss sample 2 was 89.8 kHz, under the 100 kHz limit, so
-       that row stays pending
+       rows loop_bw_samples and loop_pm_samples at ss and ff. The figures of the CI run of 0e1b9f3 are
+       in doc/supply.md and the README
    * - D16
      - The supply figure was read more coarsely than its limit: two ten-period balance runs 0.12 V
        apart, each good to about 0.06%
      - high
-     - Every balance run must agree with itself four periods earlier. The supply ends run at reltol
-       1e-5, 16 periods, within 0.02% of their own balance and to 20 ppm; the other runs at 1e-4 to
-       100 ppm. The supply figure prints its resolution and the bench fails above 0.05 %/V (F86)
+     - Every balance run, TC and trim runs included, runs at reltol 1e-5 and must agree to 20 ppm with
+       itself four periods earlier (F86). An unconverged run continues from its own last state (F91).
+       The supply ends are clocked within 0.02% of their own balance. The supply figure prints its
+       resolution and the bench fails above 0.05 %/V
      - tests/test_model.py rejects a recorded ss run at reltol 1e-4 whose estimate moved 124 ppm over
-       its last four periods, and accepts a converged one. In the CI run of 433f1fd the resolution
-       was 0.011 to 0.030 %/V at the eleven points that gave a figure. The TC runs are held to 100 ppm, not 20 (pending row balance_periods)
+       its last four periods, and accepts a converged one. In the CI run of 0e1b9f3 the resolution was
+       0.013 to 0.034 %/V at the points that gave a figure, and the trimmed R_N codes were 141 (tt),
+       116 (ss) and 183 (ff)
    * - D19
      - The closed loop's operating point rested on gmin and source stepping, and failed at ss, 27 C,
        1.26 V with bcs passives
      - medium
-     - Not fixed yet. The loop still starts from the analog core's operating point with the divider
-       and phases left to the solver (F88)
-     - Pending row review_d19. A start from every node's state, tried outside CI on the circuit before
-       F87, met every loop row at the held-out corner and at the nine CI points with no stepping
+     - Every node of the loop deck starts from its own state: the analog core's from a start from EN
+       rising, the clock path's from a run of the ring, divider, phases and output buffer at the
+       start voltage. The divider's dynamic nodes were the cause, and no cell needed a change (F90)
+     - The loop bench fails when the closed loop's log shows gmin or source stepping. The held-out
+       corner met every loop row (doc/other_corners.md), and so did the nine loop points of the CI
+       run of 0e1b9f3

@@ -14,11 +14,12 @@ doc/datasheet.md is the integrator's datasheet, and integration/nowvane_sequence
 register sequences to replay on the host port.
 
 ```
- VDD ─┬─ vref_div ── VREF = VDD/2 (gates only) ─────────┬───────────────┬──────────────┐
-      │                                                 │               │ (+)          │ VPRE = VREF
-      └─ vi_conv: R_P rppd + β·R_N rhigh (8-bit, RN)    │               ▼              ▼
-           ├── IFVC = VREF/R_REF ───────────────────► fvc_core ── VH ──► ota (C_F) ── VCNTRL ──► ring ── RO ─┬─► outbuf ─► CLK_OUT 64 MHz
-           └── IOTA (constant-gm bias) ─────────────────────────────────────▲ (−)       (pass PMOS, 5 stages,│      (EN_OUT)
+ VDD ─┬─ vref_div ── VREF = VDD/2 (gates only) ─────────┬──────────────────────────────┐
+      │                                                 │                              │ VPRE = VREF
+      └─ vi_conv: R_P rppd + β·R_N rhigh (8-bit, RN)    │                              ▼
+           ├── IFVC = V(SENSE)/R_REF ───────────────► fvc_core ── VH ──► ota (C_F) ── VCNTRL ──► ring ── RO ─┬─► outbuf ─► CLK_OUT 64 MHz
+           ├── SENSE (the OTA's reference) ─────────────────────────────────▲ (+)       (pass PMOS, 5 stages,│      (EN_OUT)
+           └── IOTA (constant-gm bias) ─────────────────────────────────────┘ (bias)
                                                       ▲ PH1 PH2 PHS PRE                   BAND)            └─► div16 ─ D2 D4 D8 D16 = CLK_DIV
                                                       └──────── fvc_phases ◄────────────────────────────────────────┘
  rtl/nowvane_ctrl: registers (clk_bus), sequencer and calibration (clk_ref 32.768 kHz), monitor (CLK_DIV)
@@ -27,57 +28,55 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 433f1fd with an empty HOME, 2026-12-22, on 8
-cores, with every point of a bench running at once. For the run's first 57 minutes other work ran
-beside it: loop points one at a time, each with up to three ngspice processes. The nowvane
-configuration gave SIGNOFF FAIL, and fvc_core gave SIGNOFF PASS alone with its layout fault caught.
-nowvane met 27 of its 30 specification items and caught two of its three faults. ss sample 1's
-model point failed (F89), so the three sample rows there gave no figure, and under
-fault_circuit_model the ss model point failed the same way instead of moving loop_bw. Commit 2f131f9
-mends F89, after this run; `signoff sim signoff/nowvane.toml model --corner ss --samples 2` on it gave
-ss sample 1 the figures in parentheses below, and no whole CI run has been made on it. The loop and
-model rows simulate the drawn FVC core from its extraction and every other cell from its schematic
-with estimated wire loads. Each loop and model point measures its own blocks in its own run folder
-and uses the codes that the RTL calibration found against the model fitted in that point: tt band 1,
-R_N 144, C_S 50; ss band 0, R_N 114, C_S 22; ff band 2, R_N 181, C_S 87. The OTA takes the V-I
-converter's SENSE as its reference (doc/supply.md).
+Figures of `bash .ci/run` on a clean clone of commit 0e1b9f3 with an empty HOME, 2026-12-23, on 8
+cores with nothing else running, every point of a bench at once. The nowvane configuration gave
+SIGNOFF FAIL: 29 of its 31 specification items passed and all three faults were caught.
+tt sample 4's model point failed when a hot-started TC run at −40 C found no operating point (F91),
+so tc_box_mismatch and supply_sens_mismatch lacked one of their six samples. Commit 1669ecc, after
+this run, starts such a run from EN rising as a cold start does; it has a known-answer test and has
+not been through a whole CI run. fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn FVC core from its extraction and every
+other cell from its schematic with estimated wire loads. Each loop and model point measures its own
+blocks in its own run folder and uses the codes that the RTL calibration found against the model
+fitted in that point: tt band 1, R_N 141, C_S 50; ss band 0, R_N 116, C_S 22; ff band 2, R_N 183,
+C_S 86. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and IOTA's beta
+multiplier keeps M_B2 out of triode at every corner (F92).
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.866 MHz | 63.983 MHz | 63.849 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.629 / 63.617 MHz | 63.735 / 63.747 MHz | 63.497 / 63.414 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.632 / 0.712 V | 0.546 / 0.582 / 0.664 V | 0.669 / 0.702 / 0.780 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −65.7 / −60.0 / −64.0 dBc | −51.9 / −51.8 / −65.7 dBc | −54.8 / −64.3 / −70.2 dBc | transistor loop, extracted core | met |
-| Power at typical (≤ 400 µW) | 125.4 µW at 27 C | (90.8 µW) | (163.1 µW) | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 4.5 / 3.7 / 3.3% | 3.8 / 5.2 / 5.0% | 6.3 / 3.3 / 4.0% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.020 / 0.049 / 0.005% | 0.050 / 0.052 / 0.022% | 0.068 / 0.025 / 0.023% | transistor loop, extracted core | met |
-| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 50.0 / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 22.6 ppm/C | 30.2 ppm/C | 43.9 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, stretch (≤ 25 ppm/C) | 22.6 ppm/C | 30.2 ppm/C | 43.9 ppm/C | same runs | printed, missed at ss and ff |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 23.3, 24.2, 24.1, 21.8, 25.7, 23.1 ppm/C | | | balance bench, extracted core | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.31 %/V | 0.66 %/V | 0.24 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply figure's resolution (≤ 0.05 %/V) | 0.017 %/V | 0.027 %/V | 0.020 %/V | the same runs' convergence | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.30, 0.28, 0.12 %/V | (0.67), 0.54, 0.42 %/V | 0.25, 0.30, 0.10 %/V | balance bench, extracted core | error: ss sample 1 gave no figure (F89); 0.67 %/V after the mend, outside this run |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.30, 0.28, 0.12, 0.18, 0.29, 0.28 %/V | | | balance bench, extracted core | met |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 201 kHz; 70.7° | 120 kHz; 76.7° | 299 kHz; 64.5° | fitted model | met |
-| Bandwidth and phase margin, three mismatch samples at ss and ff | | (127.3), 89.8, 142.9 kHz; (76.7), 79.4, 74.9° | 270, 287, 300 kHz; 66.3, 65.5, 64.5° | fitted model | missed at ss sample 2 (pending) |
-| Enable to within 0.5% (≤ 200 µs), from the CTRL write at the worst clk_ref phase | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.42% | 0.41% | 0.40% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.36 ps at 27 C | 7.00 ps at 125 C | 3.34 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.963 MHz | 63.948 MHz | 64.026 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.750 / 63.706 MHz | 63.612 / 63.728 MHz | 63.751 / 63.612 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.547 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.779 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | -62.6 / -66.0 / -59.9 dBc | -70.3 / -53.0 / -57.9 dBc | -71.3 / -59.6 / -66.8 dBc | transistor loop, extracted core | met |
+| Power (≤ 400 µW at typical) | 125.6 µW at 27 C | 91.0 µW at 27 C | 163.8 µW at 27 C | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 4.3 / 3.6 / 4.3% | 6.8 / 6.0 / 6.2% | 4.0 / 3.2 / 7.1% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.040 / 0.030 / 0.025% | 0.007 / 0.048 / 0.048% | 0.012 / 0.022 / 0.016% |  | met |
+| Duty cycle, stretch (45 to 55%) | 51.1 / 51.8 / 52.4% | 48.4 / 49.9 / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 24.2 ppm/C | 28.4 ppm/C | 43.5 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 23.2, 25.4, 23.6, no figure, 24.1, 23.3 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met at the samples that gave a figure; tt sample 4 gave none (F91) |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.25 %/V | 0.52 %/V | 0.28 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply figure's resolution (≤ 0.05 %/V) | 0.021 %/V | 0.016 %/V | 0.016 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.27, 0.26, 0.09 %/V | 0.59, 0.42, 0.42 %/V | 0.28, 0.30, 0.10 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.27, 0.26, 0.09, no figure, 0.27, 0.28 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met at the samples that gave a figure; tt sample 4 gave none (F91) |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 223 kHz; 69.3° | 182 kHz; 72.1° | 318 kHz; 63.4° | fitted model | met |
+| Bandwidth and phase margin, three mismatch samples at ss and ff | | 182, 152, 207 kHz; 72.6, 74.2, 70.8° | 283, 294, 311 kHz; 65.6, 65.2, 63.8° | fitted model | met |
+| Enable to within 0.5% (≤ 200 µs) | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.34% | 0.36% | 0.38% | model | met |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.29 ps at 27 C | 7.09 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 64 cases | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.29 ns slow, 10.85 / 0.09 ns fast | | | flow/run.py | met |
-| Area of the analog blocks (reported) | 49,139 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
+| Area of the analog blocks (reported) | 49,476 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
 Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
 microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
-and none of the nine points needed to. C_F in the loop (the OTA's capacitor and its pass gate, from
-the OTA bench's two slopes about its own balance) was 6.717 pF at tt, 7.321 pF at ss and 6.111 pF at
-ff, and within 0.002 pF of its corner's in every sample.
+and none of the nine points needed to. Every node of the loop deck starts from its own state, and
+no loop point's log showed gmin or source stepping (F90). C_F in the loop (the OTA's capacitor and
+its pass gate) was 6.717 pF at tt, 7.321 pF at ss and 6.112 pF at ff.
 
-Every supply figure comes from two balance runs at 1.14 and 1.26 V at reltol 1e-5, each clocked
-within 0.02% of its own balance and converged to 20 ppm over its last four periods (F86), and prints
-its resolution and its terms. doc/supply.md gives the terms of every sample. The mismatch samples do
-not run the jitter estimate, which no sample row reads.
+Every balance run, those of the TC trim and the TC sweep included, runs at reltol 1e-5 and must
+agree to 20 ppm with itself four periods earlier; one that has not converged continues from its own
+last state (F86, F91). The supply ends are clocked within 0.02% of their own balance, and every
+supply figure prints its resolution and its terms (doc/supply.md). The mismatch samples do not run
+the jitter estimate, and those at ss and ff not the TC sweep, which no sample row reads there.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
 ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
@@ -86,30 +85,30 @@ weighted by that sensitivity. The datasheet gives the method and what it leaves 
 doc/plots/phase_noise.png the phase noise by source at tt.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
-−0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.44, 8.50, 4.60 µs,
+−0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.43, 8.48, 4.58 µs,
 against one reference cycle, 30.5 µs, with SENSE within 20 mV of VREF at the end), the last CLK_OUT
-pulse before a stop (99.78, 99.92, 99.83% of a whole one) and the first after a restart (100.11,
-100.74, 99.95%).
+pulse before a stop (99.78, 99.92, 99.83% of a whole one), the first after a restart (100.11,
+100.74, 99.95%) and the OTA's G_m at its design bias (3.08, 2.80, 3.25 µS against 2.2 to 3.8 µS),
+the row that fault_circuit_model is aimed at.
 
-Outside CI, on the FVC core as the sign-off extracts it and on the circuit before the OTA took SENSE
-as its reference: the crossings of the ranges (doc/crossings.md), finding D1's four loops
-(doc/d1.md), the loop at fs, 60 C, 1.14 V with bcs resistors and wcs MIM, a corner that the limits
-don't name (doc/other_corners.md), and the short wake (finding D9, in doc/design_review.rst). They
-have not been rerun since.
+Outside CI, on the FVC core as the sign-off extracts it and on earlier circuits: the crossings of
+the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md), two corners that the limits don't
+name (doc/other_corners.md, the second of them ss, 27 C, 1.26 V with bcs passives, finding D19), and
+the short wake (finding D9, in doc/design_review.rst). Only the held-out corner of D19 was run on
+the OTA's SENSE reference, and none of them since F92.
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-drawn ring and its band coverage (the locked row ring_cover), review findings D13 and D19, the
-bandwidth of the slow corner's mismatch samples, the first pulse after a restart when EN_OUT rises
-within a few picoseconds of the output buffer's latch (review case 3), the block figures missed at
-the crossings of the ranges, the TC runs' coarser settling standard, and the CI's minutes.
+drawn ring and its band coverage (the locked row ring_cover), review finding D13, the first pulse
+after a restart when EN_OUT rises within a few picoseconds of the output buffer's latch (review case
+3), the block figures missed at the crossings of the ranges, and the CI's minutes and CPU.
 
-The run took 93 minutes against the 30 that the architecture budgets (failure note F44): the
-specification's rows 67 minutes (3,993 s) and the faults 26 (1,589 s), with fvc_core's check beside
-them. Its CPU was 536 core-minutes by bash's `times` over .ci/run's children and 683 by /proc/stat
-for the whole machine, which includes the other work that ran beside it. With every point at once
-the loop points took 14.9 to 21.1 minutes (their block benches, fit and calibration 6.8 to 10.9,
-the closed loop 5.5 to 14.3) and the model points 16.7 to 30.9. The balance runs are most of it: every
-run now runs 14 or 16 periods and, where it has not converged, again (F86).
+The run took 83 minutes against the 30 that the architecture budgets and the 41 of the review: the
+specification's rows 80 minutes (4,817 s) and the faults 2.5 (150 s), with fvc_core's check beside
+them. Its CPU was 566 core-minutes by bash's `times` over .ci/run's children and 636 by /proc/stat
+for the whole machine, against 285 at the review. With every point at once the loop points took
+22.4 to 29.8 minutes (their block benches, fit and calibration 12.5 to 14.9, the closed loop 7.1 to
+16.3), the full model points 24.8 to 39.8 and the ss and ff samples 14.5 to 18.6. Balance runs are
+still most of it (F91).
 
 ## Commands
 

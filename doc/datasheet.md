@@ -84,31 +84,31 @@ sequences as data that a host can replay, and the logic bench replays them at tt
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 433f1fd, 2026-12-22 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 0e1b9f3, 2026-12-23 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after trim | 27 °C, tt, ss, ff | 63.849 | 63.866 | 63.983 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.414 | | 63.747 | MHz | extracted, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 22.6 | 43.9 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, mismatch | six samples at tt | 21.8 | | 25.7 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.31 | 0.66 | %/V | extracted, balance bench, resolution 0.017 to 0.027 %/V |
-| Supply sensitivity, mismatch | six samples at tt | 0.12 | | 0.30 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ss (sample 1 from the run after F89's mend, see doc/supply.md) | 0.42 | | 0.67 | %/V | extracted, balance bench |
+| Output frequency after trim | 27 °C, tt, ss, ff | 63.948 | 63.963 | 64.026 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.612 | | 63.751 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 24.2 | 43.5 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, mismatch | five of six samples at tt (sample 4 gave no figure, F91) | 23.2 | | 25.4 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.25 | 0.52 | %/V | extracted, balance bench, resolution 0.016 to 0.021 %/V |
+| Supply sensitivity, mismatch | five of six samples at tt (sample 4 gave no figure, F91) | 0.09 | | 0.28 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss | 0.42 | | 0.59 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ff | 0.10 | | 0.30 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −60.0 | −51.8 | dBc | extracted, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.2 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss, ff | 120 | 201 | 299 | kHz | model, fitted |
-| Phase margin | same points | 64.5 | 70.7 | 76.7 | ° | model, fitted |
+| Spur at 4 MHz | settled loop | | −66.0 | −53.0 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.8 | 53.2 | % | extracted, closed loop |
+| Loop bandwidth | tt 27 °C, ss, ff | 182 | 223 | 318 | kHz | model, fitted |
+| Phase margin | same points | 63.4 | 69.3 | 72.1 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.7 | 182.9 | µs | RTL and model |
-| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.50 | µs | schematic, block bench |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.4 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 90.8 | | 163.1 | µW | extracted, closed loop |
-| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.34 | 4.36 | 7.00 | ps | schematic ring, ISF and .noise estimate |
-| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −115.9 | −113.6 | −109.7 | dBc/Hz | schematic ring, ISF and .noise estimate |
-| Analog area | | | 49,139 | | µm² | FVC core drawn (9,450), others estimated |
+| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.43 | 8.48 | µs | schematic, block bench |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.6 | | µW | extracted, closed loop |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 91.0 | | 163.8 | µW | extracted, closed loop |
+| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.16 | 4.29 | 7.09 | ps | schematic ring, ISF and .noise estimate |
+| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.4 | −113.7 | −109.6 | dBc/Hz | schematic ring, ISF and .noise estimate |
+| Analog area | | | 49,476 | | µm² | FVC core drawn (9,450), others estimated |
 
 The typical column is the tt point at 27 °C where one is given.
 

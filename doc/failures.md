@@ -1155,6 +1155,14 @@ the sign-off, with the same decks.
 - Run: standalone runs of benches/fvc_balance.sp on the extracted core at tt, 27 °C, and `signoff
   sim signoff/nowvane.toml model --corner tt --samples 0` with nothing else running: 8.5 minutes and
   19 core-minutes (TC 25.5 ppm/°C, supply 0.27 %/V), 2026-12-23.
+- Result: the CI run of 0e1b9f3 took 83 minutes and 566 core-minutes alone on 8 cores, against 93
+  and 536 before. The faults fell from 26 minutes to 2.5, and the spec's rows grew from 67 to 80,
+  because every run now reads to 20 ppm at reltol 1e-5 where most read to 100 ppm at 1e-4. The
+  review's 41 minutes and 285 core-minutes are not met (pending row ci_minutes), the second attempt
+  after F44's.
+- In the same run a hot start of tt sample 4 at −40 °C found no operating point (gmin and source
+  stepping failed), which failed that model point. A hot start now falls back to EN rising, as a
+  cold start does (tests/test_blocks.py); that has not been through a whole CI run.
 
 ## F92. The samples' bandwidth at ss fell below 100 kHz because IOTA's multiplier left weak inversion
 - What: in the CI run of 433f1fd ss sample 2 gave a loop bandwidth of 89.8 kHz (K_I 0.115), under

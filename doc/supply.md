@@ -33,29 +33,28 @@ SENSE, the rest is the FVC, the current mirror and the switches, and the V-I ter
 amplifier's offset (SENSE less VREF) would add against VREF with the OTA on VREF. The V-I term is
 no longer part of F. The offsets are given at 1.14 V.
 
-| Point (CI run of 433f1fd) | V-I offset (mV) | OTA offset (mV) | OTA term (%/V) | Rest (%/V) | Supply (%/V) | Resolution (%/V) | V-I term against VREF (%/V) | Bandwidth (kHz) | Phase margin (°) |
+| Point (CI run of 0e1b9f3) | V-I offset (mV) | OTA offset (mV) | OTA term (%/V) | Rest (%/V) | Supply (%/V) | Resolution (%/V) | V-I term against VREF (%/V) | Bandwidth (kHz) | Phase margin (°) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +0.09 | +0.32 | +0.127 | +0.185 | +0.312 | 0.017 | +0.021 | 201.5 | 70.7 |
-| tt sample 1 | +1.76 | -0.57 | -0.010 | +0.306 | +0.296 | 0.030 | -0.365 | 182.7 | 72.0 |
-| tt sample 2 | -0.69 | -0.74 | -0.034 | +0.318 | +0.283 | 0.027 | +0.096 | 191.0 | 71.3 |
-| tt sample 3 | +3.43 | -1.15 | -0.093 | +0.208 | +0.115 | 0.019 | -0.453 | 206.0 | 70.3 |
-| ss | +0.09 | +0.20 | +0.142 | +0.520 | +0.663 | 0.027 | -0.021 | 119.6 | 76.7 |
-| ss sample 1, after F89's mend (see below) | +1.67 | -0.69 | +0.007 | +0.659 | +0.666 | 0.015 | -0.392 | 127.3 | 76.7 |
-| ss sample 2 | -1.32 | -0.89 | -0.043 | +0.586 | +0.542 | 0.019 | +0.169 | 89.8 | 79.4 |
-| ss sample 3 | +4.12 | -1.31 | -0.115 | +0.534 | +0.420 | 0.011 | -0.627 | 142.9 | 74.9 |
-| ff | +0.16 | +0.37 | +0.104 | +0.140 | +0.244 | 0.020 | +0.034 | 299.2 | 64.5 |
-| ff sample 1 | +1.82 | -0.52 | -0.004 | +0.258 | +0.254 | 0.013 | -0.344 | 269.8 | 66.3 |
-| ff sample 2 | -0.07 | -0.69 | -0.023 | +0.325 | +0.302 | 0.023 | +0.009 | 286.9 | 65.5 |
-| ff sample 3 | +2.90 | -1.09 | -0.090 | +0.191 | +0.101 | 0.017 | -0.333 | 300.1 | 64.5 |
+| tt | +0.04 | +0.29 | +0.095 | +0.154 | +0.248 | 0.021 | +0.044 | 222.9 | 69.3 |
+| tt sample 1 | +1.72 | -0.60 | -0.024 | +0.290 | +0.266 | 0.013 | -0.340 | 200.9 | 70.8 |
+| tt sample 2 | -0.75 | -0.78 | -0.059 | +0.322 | +0.263 | 0.015 | +0.131 | 211.6 | 70.1 |
+| tt sample 3 | +3.38 | -1.18 | -0.112 | +0.200 | +0.088 | 0.018 | -0.430 | 226.0 | 69.1 |
+| ss | +0.00 | +0.09 | +0.041 | +0.475 | +0.516 | 0.016 | +0.049 | 181.5 | 72.1 |
+| ss sample 1 | +1.59 | -0.77 | -0.056 | +0.643 | +0.587 | 0.019 | -0.326 | 181.8 | 72.6 |
+| ss sample 2 | -1.43 | -0.98 | -0.112 | +0.536 | +0.424 | 0.032 | +0.256 | 152.4 | 74.2 |
+| ss sample 3 | +4.03 | -1.35 | -0.151 | +0.572 | +0.421 | 0.014 | -0.560 | 206.8 | 70.8 |
+| ff | +0.14 | +0.36 | +0.108 | +0.168 | +0.277 | 0.016 | +0.045 | 318.5 | 63.4 |
+| ff sample 1 | +1.80 | -0.53 | -0.003 | +0.286 | +0.283 | 0.029 | -0.338 | 283.4 | 65.6 |
+| ff sample 2 | -0.11 | -0.71 | -0.045 | +0.345 | +0.300 | 0.034 | +0.026 | 293.5 | 65.2 |
+| ff sample 3 | +2.87 | -1.10 | -0.099 | +0.196 | +0.097 | 0.015 | -0.321 | 310.7 | 63.8 |
 
-The figures come from `bash .ci/run` on a clean clone of commit 433f1fd, 2026-12-22, where each
-model point of the sign-off printed them. There ss sample 1 gave no figure, because a TC run's clock
-swung about its balance (F89). Its row is from `signoff sim signoff/nowvane.toml model --corner ss
---samples 2` on the work tree of 2f131f9, which mends that, the same day. The supply figure met
-1 %/V in every sample, 0.10 to 0.67 %/V, and the V-I term shows what the same offsets would have added with the OTA on
-VREF: up to −0.63 %/V (ss sample 3, whose amplifier offset was 4.1 mV). Before the change the
-sign-off's draw gave 0.43, 0.80 and 0.11 %/V at ss samples 1 to 3 and 1.12 %/V at sample 4
-(`signoff sim signoff/nowvane.toml model --corner ss`, ten-period runs, 2026-12-22).
+The figures come from `bash .ci/run` on a clean clone of commit 0e1b9f3, 2026-12-23, where each
+model point of the sign-off printed them, and scripts/supply_table.py lists them from that run's
+folder. The supply figure met 1 %/V in every sample, 0.09 to 0.59 %/V, and the V-I term shows what
+the same offsets would have added with the OTA on VREF: up to −0.56 %/V (ss sample 3, whose
+amplifier offset was 4.0 mV). Before the change the sign-off's draw gave 0.43, 0.80 and 0.11 %/V at
+ss samples 1 to 3 and 1.12 %/V at sample 4 (`signoff sim signoff/nowvane.toml model --corner ss`,
+ten-period runs, 2026-12-22).
 
 The rest term moves by up to 0.2 %/V between the samples of a corner, and it is the
 largest term at ss: the FVC's own sampling offset (F10), whose cures are a slower ramp at PHS or
