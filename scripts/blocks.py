@@ -463,7 +463,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     outside its linear range or whose clock is more than clock_tol off its balance is continued from
     its own last state, at its estimate or nearer balance, up to BAL_TRIES runs in all. Where vcn_of
     is given (V_CNTRL at which the ring runs a clock), V_CNTRL moves with the clock (F67). A fine run
-    is clocked within CLOCK_FINE of its balance, any other within CLOCK_TOL."""
+    is clocked within CLOCK_FINE of its balance, any other within CLOCK_TOL. With start, node voltages
+    of another run's end, the first run starts hot from them instead of cold."""
     clock_tol = CLOCK_FINE if fine else CLOCK_TOL
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
