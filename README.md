@@ -33,8 +33,9 @@ cores with nothing else running, every point of a bench at once. The nowvane con
 SIGNOFF FAIL: 29 of its 31 specification items passed and all three faults were caught.
 tt sample 4's model point failed when a hot-started TC run at −40 C found no operating point (F91),
 so tc_box_mismatch and supply_sens_mismatch lacked one of their six samples. Commit 1669ecc, after
-this run, starts such a run from EN rising as a cold start does; it has a known-answer test and has
-not been through a whole CI run. fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn FVC core from its extraction and every
+this run, starts such a run from EN rising as a cold start does. It has a known-answer test, and the
+failed run repeated alone with that sample's header and state converged; it has not been through a
+whole CI run. fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn FVC core from its extraction and every
 other cell from its schematic with estimated wire loads. Each loop and model point measures its own
 blocks in its own run folder and uses the codes that the RTL calibration found against the model
 fitted in that point: tt band 1, R_N 141, C_S 50; ss band 0, R_N 116, C_S 22; ff band 2, R_N 183,

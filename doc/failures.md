@@ -1162,7 +1162,9 @@ the sign-off, with the same decks.
   after F44's.
 - In the same run a hot start of tt sample 4 at −40 °C found no operating point (gmin and source
   stepping failed), which failed that model point. A hot start now falls back to EN rising, as a
-  cold start does (tests/test_blocks.py); that has not been through a whole CI run.
+  cold start does (tests/test_blocks.py). The same run, repeated alone with that sample's header,
+  netlist and hot-start state from the CI's run folder, started from EN and converged in three runs
+  at 63.7265 MHz (9 ppm resolution), 2026-12-23. The mend has not been through a whole CI run.
 
 ## F92. The samples' bandwidth at ss fell below 100 kHz because IOTA's multiplier left weak inversion
 - What: in the CI run of 433f1fd ss sample 2 gave a loop bandwidth of 89.8 kHz (K_I 0.115), under
