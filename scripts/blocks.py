@@ -57,8 +57,8 @@ BAL_TRIES = 8
 BAL_CHECK = 4
 
 # RESOLUTION (D16)
-# A run's estimate must agree with the estimate from its first BAL_CHECK periods fewer, each with
-# its own G_m, to STANDARD's resolution. The printed resolution adds a tenth of the G_m correction,
+# A run's estimate must agree with the estimate from its first BAL_CHECK periods fewer, with the
+# given G_m or each with its own, to STANDARD's resolution. The printed resolution adds a tenth of the G_m correction,
 # twice the spread of G_m between fits over the moving and the whole run (5% at tt).
 # At reltol 1e-4 three integrator settings of one ss run at 1.14 V gave balances 175 ppm apart, at
 # 1e-5 within 10 ppm (F86), so every run takes 1e-5 (benches/fvc_balance.sp) and 20 ppm: 0.033 %/V
@@ -427,16 +427,24 @@ def read_wave(path):
     return d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
 
 
-def end_state(path, tstop, tr):
-    """Node voltages of the last row of a run's state.dat, which must be the state at tstop."""
+def last_nodes(path, excluded=()):
+    """Time and node voltages of the last row of a `wrdata all` file, without the nets in excluded."""
+    last = None
     with open(path) as handle:
         columns = handle.readline().split()
         for line in handle:
             last = line
-    row = [float(x) for x in last.split()]
-    if len(row) != len(columns) or abs(row[0] - tstop) > 1e-3 * tr:
+    row = [float(x) for x in last.split()] if last else []
+    if len(row) != len(columns):
+        raise BenchError(f"{path}: the last row has {len(row)} of {len(columns)} columns")
+    return row[0], {c: v for c, v in zip(columns, row) if c != "time" and c not in excluded and NODE.match(c)}
+
+
+def end_state(path, tstop, tr):
+    """Node voltages of the last row of a run's state.dat, which must be the state at tstop."""
+    t_last, state = last_nodes(path, DRIVEN_NETS)
+    if abs(t_last - tstop) > 1e-3 * tr:
         raise BenchError(f"{path}: the last row is not the state at the run's end {tstop:.6e} s")
-    state = {c: v for c, v in zip(columns, row) if c != "time" and c not in DRIVEN_NETS and NODE.match(c)}
     if len(state) < 100:
         raise BenchError(f"{path}: only {len(state)} node voltages")
     return state

@@ -6,14 +6,13 @@ import numpy as np
 from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
-from blocks import N_DIV, SENSE_TOL
+from blocks import N_DIV, SENSE_TOL, last_nodes
 
 # nets that the loop deck drives or sets itself, left out of the initial conditions
 PORT_NETS = {"vdd", "en", "lo", "hi", "en_ring", "en_out", "en_ph", "vcntrl", "band0", "band1"} \
     | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)}
 # outputs of the top level, which are nets of the loop deck itself
 TOP_NETS = {"clk_out", "clk_div"}
-NODE = re.compile(r"^[a-z][a-z0-9_.]*$")
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op started", re.I)
 START_US = 40  # us after EN; the V-I converter starts within 30.5 us (row vi_startup, 1.14 V, -40 C)
 RING_US = 1.0  # us of the clock path: VRING settled (0.8 mV in its last 0.3 us), two whole divider periods
@@ -47,15 +46,8 @@ def initial_conditions(pt, band, rn, cs, vc0, tstep):
 
 def last_state(path, figures):
     """Node voltages at the last time point of a `wrdata all`, named as in the loop deck."""
-    with open(path) as handle:
-        columns = handle.readline().split()
-    data = np.atleast_2d(np.loadtxt(path, skiprows=1))
-    state = {}
-    for name, value in zip(columns, data[-1]):
-        if name == "time" or name in figures or name in PORT_NETS or not NODE.match(name):
-            continue
-        state[name if name in TOP_NETS else f"xdut.{name}"] = f"{value:.6e}"
-    return state
+    _, nodes = last_nodes(path, PORT_NETS | set(figures))
+    return {(name if name in TOP_NETS else f"xdut.{name}"): f"{value:.6e}" for name, value in nodes.items()}
 
 
 def started_core(pt, codes, vc0):
