@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, fvc_state, measure_corner  # noqa: E402
+from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
@@ -92,9 +92,9 @@ def balance_at(pt, params, codes, temp, vdd=None, fine=False, start=None):
 
 
 def nearest_state(states, temp, rn):
-    """The FVC's part of the block run's end state nearest in temperature, then in R_N code."""
+    """The end state of the block run nearest in temperature, then in R_N code: every node."""
     _, _, state = min(states, key=lambda s: (abs(s[0] - temp), abs(s[1] - rn)))
-    return fvc_state(state)
+    return state
 
 
 def supply_terms(lo, hi):
@@ -157,9 +157,10 @@ def bench_model(pt, args):
             ends.append(len(points))
             points.append((TRIM_TEMP, v))
 
-    # Each run starts hot, from the FVC's state at the end of the nearest block run, because from
-    # its own operating point a third of the runs found the V-I converter stalled and started from EN
-    # instead, at about twice the cost (F91).
+    # Each run starts hot from the end of the nearest block run, the FVC held in its state and the
+    # other nodes a first guess for the operating point. From its own operating point a third of the
+    # runs found the V-I converter stalled and started from EN instead (F91), and with the FVC's
+    # state alone 61 of 150 in the CI of 0e1b9f3, each after 16 periods (F93).
     def run_point(k):
         temp, vdd = points[k]
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")

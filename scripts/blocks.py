@@ -450,16 +450,18 @@ def end_state(path, tstop, tr):
     return state
 
 
-def fvc_state(state):
-    """The FVC core's and the phase generator's part of a run's end state: a hot start for a run at
-    other codes or another temperature, whose DC bias the operating point finds afresh."""
-    return {k: v for k, v in state.items() if k.startswith(("xfvc.", "xph.")) or k in FVC_NETS}
+def fvc_node(node):
+    """The FVC core's and the phase generator's nets, whose switched state a hot start holds."""
+    return node.startswith(("xfvc.", "xph.")) or node in FVC_NETS
 
 
-def state_ic(pt, state, name):
+def state_ic(pt, state, name, held=None):
+    """Initial conditions from a run's end state: .ic on every node, or only on the nodes that held
+    accepts and .nodeset on the others."""
     ic = pt.dir / f"{name}.ic.spice"
     ic.write_text(f"* state at the end of {name}, written by scripts/blocks.py\n"
-                  + "".join(f".ic v({c})={v:.8e}\n" for c, v in state.items()))
+                  + "".join(f".ic v({c})={v:.8e}\n" if held is None or held(c) else f".nodeset v({c})={v:.8e}\n"
+                            for c, v in state.items()))
     return ic
 
 
@@ -472,14 +474,16 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     its own last state, at its estimate or nearer balance, up to BAL_TRIES runs in all. Where vcn_of
     is given (V_CNTRL at which the ring runs a clock), V_CNTRL moves with the clock (F67). A fine run
     is clocked within CLOCK_FINE of its balance, any other within CLOCK_TOL. With start, node voltages
-    of another run's end, the first run starts hot from them instead of cold."""
+    of another run's end, the first run starts hot from them instead of cold: the FVC's and the
+    phases' nodes held there, and the others a first guess for the operating point, which then finds
+    the DC bias at these codes and this temperature with the V-I converter running (F93)."""
     clock_tol = CLOCK_FINE if fine else CLOCK_TOL
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, name="bal")
     last = None
     # initial conditions of a continuation, or of the first run where another run's end state is given
-    seed = state_ic(pt, start, f"start_rn{rn}_cs{cs}_{temp:g}C") if start else None
-    cold = None               # G_m, decay and kick of the last run from the operating point or EN
+    seed = state_ic(pt, start, f"start_rn{rn}_cs{cs}_{temp:g}C", held=fvc_node) if start else None
+    cold = None               # G_m, decay and kick of the last run from the operating point, EN or a hot start
     settled = None            # V_H and the OTA's current of the last settled run
     for attempt in range(BAL_TRIES):
         tr = 1 / f_clk
@@ -503,8 +507,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
                        vdd=vdd, tag=tag)
         except SpiceError as err:
             # Start from EN rising where ngspice finds no operating point with EN high, because
-            # everything starts off there (F48). A hot start holds only the FVC's nodes, so its
-            # operating point can fail the same way (F91); a continuation's holds every node.
+            # everything starts off there (F48). A hot start holds another run's state, at other
+            # codes or another temperature, so its operating point can fail too (F91).
             if (warm and attempt) or enstart or "op failed" not in str(err):
                 raise
             last = err
@@ -578,7 +582,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         # Take a from the steps of the held samples, not from their distance to the period average,
         # because on the extracted core ct couples onto V_H and offsets the two steadily (F54). The
         # decay, the first sample's kick and the in-situ G_m come from the last run that started
-        # cold, as a continuation starts settled.
+        # cold, as a continuation starts settled. A hot start begins near balance, so it shows none of
+        # them, and its V_H swing gave 1.4 to 2.3 uS where cold starts give 2.7 to 2.9 (F93).
         info = dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
                     gm_in_situ=None, tail=s["tail"], a=None, first_sample=None, held_last=None,
                     vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart,
@@ -622,15 +627,26 @@ def measure_balance(pt, ring, band, ota):
     The first runs alone because its result scales every later guess. The other runs at the trim
     temperature follow, and a run at 0 or 85 C is then guessed from the run of its codes at the trim
     temperature, which saves the reruns of a guess more than CLOCK_TOL off. Up to BLOCK_WORKERS run
-    at once, each in a separate run folder."""
+    at once, each in a separate run folder. A point after the first at its temperature starts hot
+    from the end of the run at the trim temperature nearest its R_N code."""
     def one(k, scale):
         temp, rn, cs = BALANCE_POINTS[k]
         worker = pt if k == 0 else Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"bal_{k}")
         guess = balance_guess(pt.process, pt.res, pt.cap, rn, cs, temp) * scale
         vcn, _ = ring_lock(ring, band, guess, temp)
         f_bal, info = balance(worker, rn, cs, temp, bench_gm(ota, temp), vcn, f_clk=guess,
-                              vcn_of=lambda f: ring_lock(ring, band, f, temp)[0])
+                              vcn_of=lambda f: ring_lock(ring, band, f, temp)[0], start=hot_start(k))
         return guess, info["vcntrl"], f_bal, info
+
+    def hot_start(k):
+        """The end state of a finished run with the same R_N code, for a point that is not the first
+        at its temperature: it starts there instead of from EN (F93). The first point at each
+        temperature starts cold, for the decay, the first sample's kick and G_m there."""
+        temp, rn, cs = BALANCE_POINTS[k]
+        if k == min(j for j, p in enumerate(BALANCE_POINTS) if p[0] == temp):
+            return None
+        _, j = min((abs(BALANCE_POINTS[j][1] - rn), j) for j in done if BALANCE_POINTS[j][0] == TRIM_TEMP)
+        return done[j][3]["state"]
 
     def scale_of(k):
         _, rn, cs = BALANCE_POINTS[k]
@@ -702,7 +718,7 @@ def measure_corner(corner, temp, vdd, run_dir, states=None):
     if not decays:
         raise BenchError("no balance run settled from a kick large enough to give a")
     a = float(np.median(decays))
-    kicks = [r["held_last"] - r["first_sample"] for r in runs]
+    kicks = [r["held_last"] - r["first_sample"] for r in runs if r["held_last"] is not None]
 
     # data set and figures
     data = {

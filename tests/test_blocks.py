@@ -193,16 +193,22 @@ def test_a_given_start_makes_the_first_run_hot(tmp_path):
     f, info = blocks.balance(pt, 128, 64, 27.0, 3e-6, 0.6, f_clk=64e6, start=start)
     assert pt.warm == [(1, ["codes.spice", "start_rn128_cs64_27C.ic.spice"])]
     # a hot start leaves out the decay and kick that only a cold start shows
-    assert info["a"] is None and info["gm_in_situ"] is None and info["runs"] == 1
+    assert info["a"] is None and info["held_last"] is None and info["runs"] == 1
 
 
-def test_fvc_state_keeps_the_switched_capacitor_part():
-    state = {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6, "xvi.vg": 0.5, "vref": 0.6, "vsense": 0.6}
-    assert blocks.fvc_state(state) == {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6}
+def test_a_hot_start_holds_the_fvc_and_guesses_the_rest(tmp_path):
+    pt = blocks.Point("tt", 27.0, 1.2, tmp_path)
+    state = {"xfvc.ct": 0.3, "xph.x": 1.2, "vh": 0.6, "xvi.vg": 0.5, "vsense": 0.6}
+    text = blocks.state_ic(pt, state, "hot", held=blocks.fvc_node).read_text()
+    assert ".ic v(xfvc.ct)=3.00000000e-01" in text and ".ic v(xph.x)=" in text and ".ic v(vh)=" in text
+    assert ".nodeset v(xvi.vg)=5.00000000e-01" in text and ".nodeset v(vsense)=" in text
+    assert ".ic v(xvi.vg)" not in text
+    whole = blocks.state_ic(pt, state, "warm").read_text()
+    assert whole.count(".ic v(") == 5 and ".nodeset" not in whole
 
 
 class HotOpFailsStandIn(BalanceStandIn):
-    """A bench whose operating point fails while only the FVC's nodes are held."""
+    """A bench whose operating point fails while another run's state is held."""
 
     def run(self, deck, params, temp=None, includes=(), vdd=None, tag=None):
         if int(params["warm"]) and any("start_" in str(i) for i in includes):

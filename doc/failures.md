@@ -1194,3 +1194,31 @@ the sign-off, with the same decks.
 - Run: benches of vi_conv and the OTA standalone at tt, ss and ff, −40, 27 and 125 °C; `signoff sim
   signoff/nowvane.toml model --corner ss --samples 2 -j 1` and `model --corner ff --samples 0`,
   2026-12-23.
+
+## F93. Hot starts found the V-I converter stalled, and cold block runs paid for EN rising
+- What: in the CI run of 0e1b9f3, 61 of the model points' hot-started TC and supply runs found the
+  V-I converter stalled (SENSE about 450 mV from VREF) after their 16 periods, and then started again
+  from EN rising. Every hot start's operating point failed gmin and source stepping before the
+  transient operating point found it, about 20 s of a 67 s run at tt, −40 °C. All eight block runs of
+  a fit started from EN, 12 µs of start each, after an operating point that stalled.
+- Cause: the hot start held only the FVC's and the phases' nodes, so the operating point looked for
+  the V-I converter's bias from nothing and fell into its stalled state. Holding every node of the
+  other run's state instead (a first try) kept the converter running, but the bias then had to
+  settle from another temperature's values inside the clocked run: at tt the TC runs moved by 40 to
+  600 ppm over their last four periods and needed up to four continuations.
+- Fix: a hot start holds the FVC's and the phases' nodes and gives every other node of the nearest
+  run's end state as a .nodeset, so the operating point converges in a few iterations to the DC bias
+  at the run's own codes and temperature with the converter running. A block run after the first at
+  its temperature starts hot in the same way from the trim temperature's run nearest its R_N code.
+  The first run at each temperature still starts from EN, for the decay, the first sample's kick and
+  the in-situ G_m: hot starts begin near balance, and their V_H swing gave 1.4 to 2.3 µS where cold
+  starts give 2.7 to 2.9 µS.
+- Run: at tt, −40 °C, R_N 141, C_S 50 the hot start with .nodeset took 47 s where the one with the
+  FVC's nodes alone took 67 s, and both ended within 2 µV on V_H (runs of benches/fvc_balance.sp
+  from the CI's run folder, alone, 2026-12-23). `signoff sim signoff/nowvane.toml model --corner tt
+  --samples 0`, beside four other runs: 25 balance runs where the CI of 0e1b9f3 made 38, 11 for the
+  TC and supply points where it made 20, codes R_N 141 and C_S 50 as before, TC 24.0 ppm/°C (24.2),
+  supply 0.247 %/V (0.248) at 0.026 %/V resolution, the seven TC balances within 74 ppm of the CI's,
+  inside their printed 130 ppm, and G_m 2.84, 2.86 and 2.76 µS at 0, 27 and 85 °C (2.88, 2.88, 2.74).
+  By simulated time, starts and operating points, the balance runs of that point cost about half of
+  what they did. This is the third attempt on ci_minutes after F44 and F91.
