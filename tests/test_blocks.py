@@ -222,3 +222,25 @@ def test_a_hot_start_whose_operating_point_fails_starts_from_en(tmp_path):
     f, info = blocks.balance(pt, 128, 64, -40.0, 3e-6, 0.6, f_clk=64e6, start={f"xfvc.n{k}": 0.59 for k in range(120)})
     assert f == pytest.approx(64e6, rel=1e-6)
     assert info["enstart"] == 1 and info["runs"] == 2
+
+
+def test_block_runs_after_the_first_at_a_temperature_start_hot(tmp_path, monkeypatch):
+    starts = {}
+
+    def fake_balance(pt, rn, cs, temp, gm, vcn, f_clk=None, vcn_of=None, start=None, **kw):
+        starts[(temp, rn, cs)] = start["tag"] if start else None
+        info = dict(vcntrl=vcn, runs=1, periods=16, gm=gm, a=0.4, tail=0.0, enstart=1,
+                    state={"tag": f"{temp:g}/{rn}/{cs}"})
+        return f_clk, info
+
+    monkeypatch.setattr(blocks, "balance", fake_balance)
+    monkeypatch.setattr(blocks, "ring_lock", lambda ring, band, f, temp: (0.6, None))
+    monkeypatch.setattr(blocks, "bench_gm", lambda ota, temp: 3e-6)
+    pt = blocks.Point("tt", 27.0, 1.2, tmp_path)
+    blocks.measure_balance(pt, ring=None, band=1, ota=None)
+    trim, cold, hot = blocks.TRIM_TEMP, blocks.TC_TEMPS[0], blocks.TC_TEMPS[1]
+    assert starts[(trim, 16, 64)] is None and starts[(cold, 16, 64)] is None and starts[(hot, 16, 64)] is None
+    assert starts[(trim, 255, 64)] == f"{trim:g}/16/64"
+    assert starts[(trim, 16, 104)] == f"{trim:g}/16/64"
+    assert starts[(cold, 255, 64)] == f"{trim:g}/255/64"
+    assert starts[(hot, 255, 64)] == f"{trim:g}/255/64"
