@@ -12,7 +12,7 @@ Ven_out en_out 0 {vdd}
 Xdut vdd 0 en_vi en_amp preset hold en_ring en_out band0 band1
 + rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15
 + rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15
-+ cs0 cs1 cs2 cs3 cs4 cs5 cs6 clk_out clk_div nowvane
++ cs0 cs1 cs2 cs3 cs4 cs5 cs6 rp0 rp1 rp2 rp3 rp4 clk_out clk_div nowvane
 
 * LOAD
 Cload clk_out 0 100f

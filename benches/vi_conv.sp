@@ -1,5 +1,5 @@
 * vi_conv bench: I_FVC, IOTA, supply current, tap offset and start-up from EN rising
-.param rnc=8 rnf=0 vout=0.5
+.param rnc=8 rnf=0 rp=16 vout=0.5
 VDDV vddv 0 {vdd}
 VDDR vddr 0 {vdd}
 VEN en 0 pwl(0 0 2u 0 2.02u {vdd})
@@ -37,7 +37,13 @@ VF12 rnf12 0 {vdd*(rnf==12)}
 VF13 rnf13 0 {vdd*(rnf==13)}
 VF14 rnf14 0 {vdd*(rnf==14)}
 VF15 rnf15 0 {vdd*(rnf==15)}
-XVI vddv 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15 rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 ifvc iota sense vi_conv
+* R_P fine trim, binary
+VP0 rp0 0 {vdd*(floor(rp/1)-2*floor(rp/2))}
+VP1 rp1 0 {vdd*(floor(rp/2)-2*floor(rp/4))}
+VP2 rp2 0 {vdd*(floor(rp/4)-2*floor(rp/8))}
+VP3 rp3 0 {vdd*(floor(rp/8)-2*floor(rp/16))}
+VP4 rp4 0 {vdd*(floor(rp/16)-2*floor(rp/32))}
+XVI vddv 0 en vref rnc0 rnc1 rnc2 rnc3 rnc4 rnc5 rnc6 rnc7 rnc8 rnc9 rnc10 rnc11 rnc12 rnc13 rnc14 rnc15 rnf0 rnf1 rnf2 rnf3 rnf4 rnf5 rnf6 rnf7 rnf8 rnf9 rnf10 rnf11 rnf12 rnf13 rnf14 rnf15 rp0 rp1 rp2 rp3 rp4 ifvc iota sense vi_conv
 * IFVC into an ideal VCAP, IOTA into a diode like M_B1 (equal gm/I)
 * gm_ota_us is that diode's gm, the gm that the bias sets for an OTA device carrying IOTA.
 VOUT ifvc 0 {vout}

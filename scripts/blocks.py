@@ -46,6 +46,7 @@ PROCESS_FACTOR = {"tt": 1.0, "ss": 1.011, "ff": 0.986}
 # The middle R_N code at 27 C shows any curvature in beta.
 CS_MID = 64
 RN_LOW = 16
+RP_MID = 16
 BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_TEMP, RN_LOW, CS_MID + 40),
                   (TRIM_TEMP, 128, CS_MID),
                   (TC_TEMPS[0], RN_LOW, CS_MID), (TC_TEMPS[0], 255, CS_MID),
@@ -89,7 +90,8 @@ RATIO_RANGE = (0.15, 0.7)
 RATIO_SPREAD = 0.15
 # Nets that the balance deck drives, left out of a continuation's initial conditions
 DRIVEN_NETS = ({"vdd", "en", "en_ring", "zero", "d2s", "d4s", "d8s", "d16s", "vcntrl"}
-               | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)})
+               | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)}
+               | {f"rp{i}" for i in range(5)})
 NODE = re.compile(r"^[a-z][a-z0-9_.]*$")
 FVC_NETS = {"vh", "ifvc", "ph1", "ph1b", "ph2", "ph2b", "phs", "phsb", "pre", "preb", "d2", "d4", "d8", "d16"}
 
@@ -123,9 +125,9 @@ class Point:
                                        params=params, expect=expect, extra_includes=includes, name=name)
         return figs
 
-    def codes_file(self, band=None, rn=None, cs=None, name="codes"):
+    def codes_file(self, band=None, rn=None, cs=None, rp=RP_MID, name="codes"):
         """Static sources on the digital inputs of the analog top."""
-        lines = [f"* codes written by scripts/blocks.py: band={band} rn={rn} cs={cs}"]
+        lines = [f"* codes written by scripts/blocks.py: band={band} rn={rn} cs={cs} rp={rp}"]
         v = "{vdd}"
         if band is not None:
             for i in range(2):
@@ -138,7 +140,10 @@ class Point:
         if cs is not None:
             for i in range(7):
                 lines.append(f"Vcs{i} cs{i} 0 {v if (cs >> i) & 1 else 0}")
-        p = self.dir / f"{name}_b{band}_rn{rn}_cs{cs}.spice"
+        if rp is not None:
+            for i in range(5):
+                lines.append(f"Vrp{i} rp{i} 0 {v if (rp >> i) & 1 else 0}")
+        p = self.dir / (f"{name}_b{band}_rn{rn}_cs{cs}" + ("" if rp == RP_MID else f"_rp{rp}") + ".spice")
         p.write_text("\n".join(lines) + "\n")
         return p
 
@@ -302,6 +307,53 @@ def measure_vi_startup(pt):
         print(f"vi_startup_{temp:g}c_us = {f['t_start_us']:.3f}")
         worst = max(worst, f["t_start_us"] * 1e-6)
     return worst
+
+
+# ---------------------------------------------------------------- R_P FINE TRIM
+
+RP_CODES = 32
+RP_TEMPS = (-40.0, TRIM_TEMP, 125.0)
+
+
+def measure_rp_trim(pt, rn=128):
+    """I_FVC at every R_P code over I_FVC at RP_MID, at the trim temperature (benches/vi_rp.sp).
+
+    F follows I_FVC, so the model scales its balance frequency by this ratio. The same table at the
+    ends of the temperature range gives the TC shift across the codes, d/dT ln(I(31)/I(0))."""
+    names = [f"rp_ppm_{c:02d}" for c in range(RP_CODES)]
+    tables = {}
+    for temp in RP_TEMPS:
+        f = pt.run("benches/vi_rp.sp", dict(rn=rn), temp=temp, expect=names, tag=f"rp_{temp:g}C")
+        missing = [k for k in names if k not in f]
+        if missing:
+            raise BenchError(f"R_P trim at {temp:g} C: no figure printed for {', '.join(missing)}")
+        ratio = 1 + 1e-6 * np.array([f[k] for k in names])
+        if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0) or ratio[RP_MID] != 1:
+            raise BenchError(f"R_P trim at {temp:g} C: the ratios to code {RP_MID} are not a table of I_FVC")
+        tables[temp] = ratio
+
+    # steps, range and DNL at the trim temperature, in shares of F at RP_MID
+    ratio = tables[TRIM_TEMP]
+    steps = ratio[:-1] - ratio[1:]
+    span = ratio[0] - ratio[-1]
+    if span <= 0:
+        raise BenchError(f"R_P trim: F at code {RP_CODES - 1} is not below F at code 0")
+    dnl = steps / (span / (RP_CODES - 1)) - 1
+
+    # TC shift across the codes, the chord between the ends of the range
+    low, high = RP_TEMPS[0], RP_TEMPS[-1]
+    shift = (np.log(tables[high][-1] / tables[high][0]) - np.log(tables[low][-1] / tables[low][0])) / (high - low)
+
+    print(f"rp_step_min_pct = {steps.min() * 100:.5f}")
+    print(f"rp_step_max_pct = {steps.max() * 100:.5f}")
+    print(f"rp_range_pct = {span * 100:.4f}")
+    print(f"rp_dnl_min_lsb = {dnl.min():.4f}")
+    print(f"rp_dnl_max_lsb = {dnl.max():.4f}")
+    print(f"rp_monotonic = {int(np.all(steps > 0))}")
+    for temp in RP_TEMPS:
+        print(f"rp_range_{temp:g}c_pct = {(tables[temp][0] - tables[temp][-1]) * 100:.4f}")
+    print(f"rp_tc_shift_ppm_per_c = {shift * 1e6:.3f}")
+    return [float(r) for r in ratio]
 
 
 # ---------------------------------------------------------------- BALANCE

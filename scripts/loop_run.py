@@ -10,7 +10,8 @@ from blocks import N_DIV, SENSE_TOL, last_nodes
 
 # nets that the loop deck drives or sets itself, left out of the initial conditions
 PORT_NETS = {"vdd", "en", "lo", "hi", "en_ring", "en_out", "en_ph", "vcntrl", "band0", "band1"} \
-    | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)}
+    | {f"rnc{i}" for i in range(16)} | {f"rnf{i}" for i in range(16)} | {f"cs{i}" for i in range(7)} \
+    | {f"rp{i}" for i in range(5)}
 # outputs of the top level, which are nets of the loop deck itself
 TOP_NETS = {"clk_out", "clk_div"}
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op started", re.I)

@@ -1,10 +1,10 @@
 .subckt nowvane VDD VSS EN_VI EN_AMP PRESET HOLD EN_RING EN_OUT BAND0 BAND1
 + RNC0 RNC1 RNC2 RNC3 RNC4 RNC5 RNC6 RNC7 RNC8 RNC9 RNC10 RNC11 RNC12 RNC13 RNC14 RNC15
 + RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15
-+ CS0 CS1 CS2 CS3 CS4 CS5 CS6 CLK_OUT CLK_DIV
++ CS0 CS1 CS2 CS3 CS4 CS5 CS6 RP0 RP1 RP2 RP3 RP4 CLK_OUT CLK_DIV
 Xvref VDD VSS EN_VI VREF vref_div
 Xvi VDD VSS EN_VI VREF RNC0 RNC1 RNC2 RNC3 RNC4 RNC5 RNC6 RNC7 RNC8 RNC9 RNC10 RNC11 RNC12 RNC13 RNC14 RNC15
-+ RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15 IFVC IOTA VSENSE vi_conv
++ RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15 RP0 RP1 RP2 RP3 RP4 IFVC IOTA VSENSE vi_conv
 Xfvc VDD VSS IFVC VREF VH PH1 PH1B PH2 PH2B PHS PHSB PRE PREB CS0 CS1 CS2 CS3 CS4 CS5 CS6 fvc_core
 Xph VDD VSS EN_RING D2 D4 D8 CLK_DIV PH1 PH1B PH2 PH2B PHS PHSB PRE PREB fvc_phases
 Xota VDD VSS EN_AMP IOTA VSENSE VH VREF PRESET HOLD VCNTRL ota

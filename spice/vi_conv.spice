@@ -1,7 +1,7 @@
 .subckt vi_conv VDD VSS EN VREF
 + RNC0 RNC1 RNC2 RNC3 RNC4 RNC5 RNC6 RNC7 RNC8 RNC9 RNC10 RNC11 RNC12 RNC13 RNC14 RNC15
 + RNF0 RNF1 RNF2 RNF3 RNF4 RNF5 RNF6 RNF7 RNF8 RNF9 RNF10 RNF11 RNF12 RNF13 RNF14 RNF15
-+ IFVC IOTA SENSE
++ RP0 RP1 RP2 RP3 RP4 IFVC IOTA SENSE
 
 * R_REF
 * The amplifier holds the selected tap at V_REF, so I_REF = V_REF/(R_P + beta*R_N) with
@@ -12,8 +12,123 @@
 * TC1 cancels at beta*R_N/R_P = 170/2300 = 0.074, and R_N/R_P = 0.147 puts that near mid code. With
 * the transistors' drift the zero-slope code (0 to 85 C) is 148 (tt), 136 (ss) and 162 (ff), and the
 * slope moves ~1.2 ppm/C a code.
-* R_P: rppd, ~116 kOhm at tt (+170 ppm/C)
-XRP RJ VSS VSS rppd w=0.5u l=224u
+* R_P: rppd, ~114 kOhm at tt (+170 ppm/C), shortened by what the fine trim adds at code 16
+XRP RJ P5 VSS rppd w=0.5u l=222.45u
+* R_P FINE TRIM
+* Bit k is 2^k units of 48 ohm in series, in at RP_k high, between P(k+1) and P(k) with P0 = VSS.
+* The width sets the unit at 0.039% of F at tt, 1.2% over the codes. The length is short enough that
+* the kit's head resistance (TC1 -950 ppm/C, 15% of the unit) cancels the body's +170 ppm/C: +10
+* ppm/C at tt, +24 at ss and -6 at ff from -40 to 125 C. A unit of rppd alone would move the trimmed
+* TC by ~2 ppm/C across the codes.
+XU4_0 P5 U4_1 VSS rppd w=9.5u l=1.5u
+XU4_1 U4_1 U4_2 VSS rppd w=9.5u l=1.5u
+XU4_2 U4_2 U4_3 VSS rppd w=9.5u l=1.5u
+XU4_3 U4_3 U4_4 VSS rppd w=9.5u l=1.5u
+XU4_4 U4_4 U4_5 VSS rppd w=9.5u l=1.5u
+XU4_5 U4_5 U4_6 VSS rppd w=9.5u l=1.5u
+XU4_6 U4_6 U4_7 VSS rppd w=9.5u l=1.5u
+XU4_7 U4_7 U4_8 VSS rppd w=9.5u l=1.5u
+XU4_8 U4_8 U4_9 VSS rppd w=9.5u l=1.5u
+XU4_9 U4_9 U4_10 VSS rppd w=9.5u l=1.5u
+XU4_10 U4_10 U4_11 VSS rppd w=9.5u l=1.5u
+XU4_11 U4_11 U4_12 VSS rppd w=9.5u l=1.5u
+XU4_12 U4_12 U4_13 VSS rppd w=9.5u l=1.5u
+XU4_13 U4_13 U4_14 VSS rppd w=9.5u l=1.5u
+XU4_14 U4_14 U4_15 VSS rppd w=9.5u l=1.5u
+XU4_15 U4_15 Q4 VSS rppd w=9.5u l=1.5u
+XU3_0 P4 U3_1 VSS rppd w=9.5u l=1.5u
+XU3_1 U3_1 U3_2 VSS rppd w=9.5u l=1.5u
+XU3_2 U3_2 U3_3 VSS rppd w=9.5u l=1.5u
+XU3_3 U3_3 U3_4 VSS rppd w=9.5u l=1.5u
+XU3_4 U3_4 U3_5 VSS rppd w=9.5u l=1.5u
+XU3_5 U3_5 U3_6 VSS rppd w=9.5u l=1.5u
+XU3_6 U3_6 U3_7 VSS rppd w=9.5u l=1.5u
+XU3_7 U3_7 Q3 VSS rppd w=9.5u l=1.5u
+XU2_0 P3 U2_1 VSS rppd w=9.5u l=1.5u
+XU2_1 U2_1 U2_2 VSS rppd w=9.5u l=1.5u
+XU2_2 U2_2 U2_3 VSS rppd w=9.5u l=1.5u
+XU2_3 U2_3 Q2 VSS rppd w=9.5u l=1.5u
+XU1_0 P2 U1_1 VSS rppd w=9.5u l=1.5u
+XU1_1 U1_1 Q1 VSS rppd w=9.5u l=1.5u
+XU0_0 P1 Q0 VSS rppd w=9.5u l=1.5u
+* trim switches: bit k conducts through its units and M_Tk, or through its bypass M_Bk
+* One switch of each bit carries I_REF at every code, so R_on never enters a step and adds the same
+* 19 ohm to every code (0.016% of R_REF, +0.017 %/V, +0.3 ppm/C at tt). The trim sits at VSS, where
+* the gates see the whole VDD.
+* The on switches' gate current (0.04 uA at tt, 0.2 uA at ff 1.26 V, 0.4 uA at ff 125 C) flows to
+* VSS through the bits below, which makes them heavier. The widths therefore taper towards the top,
+* where a gate's current crosses the most weight, and hold the DNL of code 16 near 0.1 LSB at ff
+* (F93). L stays at the minimum, because this NMOS leaks more at longer L and gate current times
+* R_on grows as L squared. Off bypasses leak across their bits at 125 C, 4 ohm at most (bit 4, ff).
+XT4 Q4 GT4  P4  VSS sg13_lv_nmos w=80u l=0.13u ng=8
+XB4 P5 GB4 P4  VSS sg13_lv_nmos w=80u l=0.13u ng=8
+XT3 Q3 GT3  P3  VSS sg13_lv_nmos w=120u l=0.13u ng=12
+XB3 P4 GB3 P3  VSS sg13_lv_nmos w=120u l=0.13u ng=12
+XT2 Q2 GT2  P2  VSS sg13_lv_nmos w=180u l=0.13u ng=18
+XB2 P3 GB2 P2  VSS sg13_lv_nmos w=180u l=0.13u ng=18
+XT1 Q1 GT1  P1  VSS sg13_lv_nmos w=300u l=0.13u ng=30
+XB1 P2 GB1 P1  VSS sg13_lv_nmos w=300u l=0.13u ng=30
+XT0 Q0 GT0  VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
+XB0 P1 GB0 VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
+* switch gate drive: GT_k = EN and RP_k, GB_k = EN and not RP_k, minimum static gates
+* EN low opens every trim switch, because the on switches' gate current (40 nA at tt, 130 nA at ff)
+* would otherwise stay on VDD and the code lines while the converter is off.
+* M_PD holds the foot of R_P at VSS while EN is low. With the string open, RTOP and SENSE floated up
+* to ~0.47 V on leakage at ff -40 C and drew 5 uA through the OTA-side load of benches/vi_conv.sp (F94).
+* At 1 um its leakage across the trim at 125 C is below 1 nA, a 35 MOhm shunt on 1.5 kOhm.
+XPD P5 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XEP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIP0 RPN0 RP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XIN0 RPN0 RP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTP0A NT0 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTP0B GT0 RPN0 NT0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTN0A GT0 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTN0B GT0 RPN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP0A NB0 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBP0B GB0 RP0 NB0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBN0A GB0 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBN0B GB0 RP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIP1 RPN1 RP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XIN1 RPN1 RP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTP1A NT1 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTP1B GT1 RPN1 NT1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTN1A GT1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTN1B GT1 RPN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP1A NB1 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBP1B GB1 RP1 NB1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBN1A GB1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBN1B GB1 RP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIP2 RPN2 RP2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XIN2 RPN2 RP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTP2A NT2 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTP2B GT2 RPN2 NT2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTN2A GT2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTN2B GT2 RPN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP2A NB2 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBP2B GB2 RP2 NB2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBN2A GB2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBN2B GB2 RP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIP3 RPN3 RP3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XIN3 RPN3 RP3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTP3A NT3 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTP3B GT3 RPN3 NT3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTN3A GT3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTN3B GT3 RPN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP3A NB3 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBP3B GB3 RP3 NB3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBN3A GB3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBN3B GB3 RP3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIP4 RPN4 RP4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XIN4 RPN4 RP4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTP4A NT4 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTP4B GT4 RPN4 NT4 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTN4A GT4 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTN4B GT4 RPN4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP4A NB4 ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBP4B GB4 RP4 NB4 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBN4A GB4 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBN4B GB4 RP4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * R_N: 16 coarse segments of rhigh (-2300 ppm/C), 1046 ohm each at tt 27 C, T0 = RJ and T16 = RTOP
 XN0  RJ  T1  VSS rhigh w=2u l=1.363u
 XN1  T1  T2  VSS rhigh w=2u l=1.363u

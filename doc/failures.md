@@ -1194,3 +1194,28 @@ the sign-off, with the same decks.
 - Run: benches of vi_conv and the OTA standalone at tt, ss and ff, −40, 27 and 125 °C; `signoff sim
   signoff/nowvane.toml model --corner ss --samples 2 -j 1` and `model --corner ff --samples 0`,
   2026-12-23.
+
+## F93. The R_P fine trim's gate current made its lower bits heavier at ff
+- What: the first fine trim, with 300 µm switches on bits 0 to 2, 200 µm on bit 3 and 120 µm on
+  bit 4, gave a step of 0.0344% from code 15 to 16 at ff, 27 °C, 1.26 V, against 0.041% on average:
+  a DNL of −0.16 LSB. At tt the same step was short by 0.03 LSB.
+- Cause: the on switches' thin oxide passes gate current, 0.22 µA in all at ff (3.8% of I_REF) and
+  0.04 µA at tt. It leaves each switch into the string and flows to VSS through the bits below, so
+  the amplifier holds SENSE with less I_REF: every bit reads heavier by the gate current of the
+  switches above it over I_REF, 3.2% for bit 0 at ff. The code 16 step loses the excess of bits 0
+  to 3, in gate width 15·W4 + 7·W3 + 3·W2 + W1.
+- Fix: the widths taper towards the top of the trim (80, 120, 180, 300 and 400 µm for bits 4 to
+  0). That holds the code 16 DNL at −0.10 LSB at ff for 19 Ω of R_on in the path, against 14 Ω
+  before. A narrower switch trades gate current for R_on one for one at a given L, and a longer L
+  only makes it worse (gate current times R_on goes as L²; this NMOS also leaks more at longer L).
+- Run: scripts/blocks.py measure_rp_trim at ff, R_N 128, standalone (benches/vi_rp.sp at −40, 27
+  and 125 °C), 2026-12-23.
+
+## F94. With EN low, the trim left R_REF open and RTOP floated up
+- What: once EN gated the trim switches (so that their gate current stops in the off state),
+  benches/vi_conv.sp drew 5.3 µA with EN low at ff, −40 °C, against 3.6 nA before.
+- Cause: with every trim switch open nothing held the foot of R_P, and leakage took RTOP and SENSE
+  to 0.47 V, which biased the OTA-side load on SENSE.
+- Fix: a 1 µm NMOS on ENB holds the foot of R_P at VSS while EN is low. The off current is 3.9 nA
+  at tt, 43.8 nA at ss (125 °C) and 4.1 nA at ff, against 3.5, 41.1 and 3.6 nA before the trim.
+- Run: benches/vi_conv.sp standalone at tt, ss and ff, 2026-12-23.
