@@ -77,6 +77,9 @@ takes three runs of about 35 s.
 | TC shift across the codes | +0.05 ppm/°C | −0.36 ppm/°C | +0.35 ppm/°C | at most 2 ppm/°C |
 | I_FVC at code 16 against the cell without the trim | −0.005% | +0.010% | −0.023% | within 0.1% |
 
+Two mismatch draws at tt (the kit's mismatch sections for the MOS devices and resistors, seeds 11
+and 12) gave a range of 1.223 and 1.235% and a DNL from −0.043 to +0.025 LSB.
+
 The largest step at ff is the 1/R curve of the table (steps shrink towards code 31) plus the DNL.
 The largest DNL at ff is the step from code 15 to 16, where the gate current of bits 1 to 4 is
 seen by the weight of bits 0 to 3. At code 16 the trim replaces 774 Ω of R_P's rppd by units of
@@ -111,6 +114,8 @@ All on 2026-12-23, standalone through scripts/spice_run.py:
   and 125 °C for the TC at code 16.
 - `balance()` of scripts/blocks.py at tt, 27 °C, for R_P codes 16, 0 and 31, with the code written
   into its codes file.
+- benches/vi_rp.sp at tt, 27 °C, R_N 128, with a header of the kit's mismatch sections and
+  `.option seed` 11 and 12.
 - The trim network alone at tt, ss and ff, −40, 27 and 125 °C, and at tt at 1.14 and 1.26 V.
 
 Not run: the model and loop benches, the closed loop and the sign-off. The logic does not drive RP
