@@ -37,8 +37,8 @@ so every existing R_N and C_S code, and every first guess, stays valid at code 1
 | RP0..RP4 | vi_conv, after RNF15 | input | fine trim code, binary; RP_k high adds 2^k units to R_P, so a higher code gives a lower F |
 | RP0..RP4 | nowvane, after CS6 | input | to vi_conv |
 
-The code is static. Code 16 (RP_MID in scripts/blocks.py) is the reset value that the benches and
-the code sources use unless told otherwise.
+The code is static. The benches and the scripts' code sources hold it at code 16 (RP_MID in
+scripts/blocks.py) unless told otherwise.
 
 ## Design figures
 
