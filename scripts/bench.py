@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
+from blocks import F_TARGET, N_DIV, RP_TEMPS, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
@@ -46,10 +46,10 @@ SETTLE_EXTENSIONS = 2
 
 # ---------------------------------------------------------------- MODEL AND CALIBRATION
 
-def fitted_model(pt, states=None):
+def fitted_model(pt, states=None, rp_temps=(TRIM_TEMP,)):
     """The block benches of this corner, fitted into the model's parameter set."""
     t0 = time.time()
-    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks", states)
+    data = measure_corner(pt.corner, pt.temp, pt.vdd, pt.dir / "blocks", states, rp_temps)
     params = fit(data)
     save_params(params, pt.dir / "model_params.json")
     print(f"fit_minutes = {(time.time() - t0) / 60:.2f}")
@@ -69,7 +69,7 @@ def calibrate(pt):
         raise BenchError(f"the RTL calibration did not run (exit {proc.returncode}); "
                          f"see {pt.dir / 'calibration.log'}")
     codes = json.loads(out.read_text())
-    for key in ("band", "rn", "cs", "t_enable_us", "err_range", "err_ref", "err_div"):
+    for key in ("band", "rn", "cs", "rp", "t_enable_us", "err_range", "err_ref", "err_div"):
         if key not in codes:
             raise BenchError(f"the RTL calibration gave no {key}")
     flags = [k for k in ("err_range", "err_ref", "err_div") if codes[k]]
@@ -78,17 +78,18 @@ def calibrate(pt):
     print(f"band = {codes['band']}")
     print(f"rn_code = {codes['rn']}")
     print(f"cs_code = {codes['cs']}")
+    print(f"rp_code = {codes['rp']}")
     print(f"calibration_minutes = {(time.time() - t0) / 60:.2f}")
     return codes
 
 
 def balance_at(pt, params, codes, temp, vdd=None, fine=False, start=None):
     """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2)."""
-    lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd)
+    lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd, rp=codes["rp"])
     # A rerun at another clock moves V_CNTRL to the ring's voltage for that clock (F67).
     return balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
                    vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd),
-                   fine=fine, start=start)
+                   fine=fine, start=start, rp=codes["rp"])
 
 
 def nearest_state(states, temp, rn):
@@ -136,7 +137,8 @@ def bench_model(pt, args):
     t_start = time.time()
     table = areas()     # fvc_core as drawn, the other cells estimated from their devices
     states = []
-    params = fitted_model(pt, states)
+    # The R_P trim's TC shift across its codes is read at the corners, not in the samples.
+    params = fitted_model(pt, states, (TRIM_TEMP,) if mismatch_sample() else RP_TEMPS)
     codes = calibrate(pt)
 
     # The TC and supply runs are independent: a few at once, each in a run folder of its own. A
@@ -184,7 +186,7 @@ def bench_model(pt, args):
     supply_terms(results[ends[0]], results[ends[1]])
 
     # the fitted loop at this corner's temperature
-    dyn = dynamics(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
+    dyn = dynamics(params, codes["band"], codes["rn"], codes["cs"], pt.temp, rp=codes["rp"])
     print(f"k_i = {dyn['ki']:.4f}")
     print(f"bw_khz = {dyn['bw_hz'] / 1e3:.2f}")
     print(f"pm_deg = {dyn['pm_deg']:.2f}")
@@ -195,10 +197,10 @@ def bench_model(pt, args):
     if mismatch_sample():
         print("# jitter estimate left out: a mismatch sample, which no jitter row reads", file=sys.stderr)
     else:
-        lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], pt.temp)
+        lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], pt.temp, rp=codes["rp"])
         jitter.estimate(pt, codes["band"], lock["vcntrl_v"], dyn["bw_hz"], F_TARGET)
 
-    drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"])
+    drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"], rp=codes["rp"])
     print(f"ramp_drift_pct = {drift:.4f}")
     print(f"ramp_lag_pct = {lag:.4f}")
 
@@ -215,7 +217,7 @@ def model_step(params, codes, band, temp, vdd, index):
     its lock frequency, then one value a period from the step on."""
     n_after = int(index.max()) + 1
     t, f, f0 = step_response(params, band, codes["rn"], codes["cs"], temp, step=STEP_LSB,
-                             span_s=(n_after + 2) * N_DIV / F_TARGET * 1.2, vdd=vdd)
+                             span_s=(n_after + 2) * N_DIV / F_TARGET * 1.2, vdd=vdd, rp=codes["rp"])
     after = f[t > 0]
     if len(after) < n_after:
         raise BenchError(f"the model's step response has {len(after)} periods, not {n_after}")
@@ -230,8 +232,8 @@ def bench_loop(pt, args):
     if not 0 <= band <= 3:
         raise BenchError(f"band {band} does not exist")
     print(f"band_run = {band}")
-    lock = lock_point(params, band, codes["rn"], codes["cs"], pt.temp)
-    dyn = dynamics(params, band, codes["rn"], codes["cs"], pt.temp)
+    lock = lock_point(params, band, codes["rn"], codes["cs"], pt.temp, rp=codes["rp"])
+    dyn = dynamics(params, band, codes["rn"], codes["cs"], pt.temp, rp=codes["rp"])
     print(f"vcntrl_pred_v = {lock['vcntrl_v']:.4f}")
     print(f"kvco_mhz_per_v = {lock['kvco_hz_per_v'] / 1e6:.2f}")
     print(f"k_i = {dyn['ki']:.4f}")
@@ -250,7 +252,8 @@ def bench_loop(pt, args):
     # closed loop, its window moved on while it drifts
     t_meas = args.t_meas_us * 1e-6
     for extension in range(args.extensions + 1):
-        r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, t_meas, t_meas + T_WINDOW, T_AFTER)
+        r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, t_meas, t_meas + T_WINDOW, T_AFTER,
+                         rp=codes["rp"])
         log_drift = f"window {t_meas * 1e6:.2f} to {(t_meas + T_WINDOW) * 1e6:.2f} us, drift {r['drift_pct']:+.4f}%"
         print(f"# {log_drift}", file=sys.stderr, flush=True)
         if abs(r["drift_pct"]) <= SETTLE_MAX_PCT:
@@ -266,6 +269,8 @@ def bench_loop(pt, args):
                          f"{args.extensions} extensions ({log_drift})")
     for k in ("freq_mhz", "vcntrl_v", "spur_4mhz_dbc", "power_uw", "duty_pct"):
         print(f"{k} = {r[k]:.5g}")
+    print(f"f_model_mhz = {lock['f_bal_hz'] / 1e6:.5f}")
+    print(f"f_model_err_pct = {(r['freq_mhz'] * 1e6 / lock['f_bal_hz'] - 1) * 100:.4f}")
     print(f"div_ratio = {r['div_ratio']:.4f}")
     print(f"acquire_us = {r['acquire_us']:.3f}")
     print(f"first_count_err_pct = {r['first_count_err_pct']:.4f}")
@@ -274,8 +279,8 @@ def bench_loop(pt, args):
     index, f_meas = r["block_index"], r["block_f"]
     n_before = int(((index < 0) & (index >= -4)).sum())
     f_mod = model_step(params, codes, band, pt.temp, pt.vdd, index)
-    step_hz = (balance_frequency(params, codes["rn"], cs_after, pt.temp, pt.vdd)
-               - balance_frequency(params, codes["rn"], codes["cs"], pt.temp, pt.vdd))
+    step_hz = (balance_frequency(params, codes["rn"], cs_after, pt.temp, pt.vdd, codes["rp"])
+               - balance_frequency(params, codes["rn"], codes["cs"], pt.temp, pt.vdd, codes["rp"]))
     try:
         err = step_error_pct(index, f_meas, f_mod, step_hz, n_before)
     except MeasureError as e:

@@ -315,14 +315,17 @@ RP_CODES = 32
 RP_TEMPS = (-40.0, TRIM_TEMP, 125.0)
 
 
-def measure_rp_trim(pt, rn=128):
+def measure_rp_trim(pt, rn=128, temps=RP_TEMPS):
     """I_FVC at every R_P code over I_FVC at RP_MID, at the trim temperature (benches/vi_rp.sp).
 
-    F follows I_FVC, so the model scales its balance frequency by this ratio. The same table at the
-    ends of the temperature range gives the TC shift across the codes, d/dT ln(I(31)/I(0))."""
+    F follows I_FVC, so the model scales its balance frequency by this ratio. Where temps holds the
+    ends of the temperature range, the same table there gives the TC shift across the codes,
+    d/dT ln(I(31)/I(0))."""
+    if TRIM_TEMP not in temps:
+        raise BenchError(f"the R_P trim's table needs the trim temperature {TRIM_TEMP:g} C")
     names = [f"rp_ppm_{c:02d}" for c in range(RP_CODES)]
     tables = {}
-    for temp in RP_TEMPS:
+    for temp in temps:
         f = pt.run("benches/vi_rp.sp", dict(rn=rn), temp=temp, expect=names, tag=f"rp_{temp:g}C")
         missing = [k for k in names if k not in f]
         if missing:
@@ -341,8 +344,9 @@ def measure_rp_trim(pt, rn=128):
     dnl = steps / (span / (RP_CODES - 1)) - 1
 
     # TC shift across the codes, the chord between the ends of the range
-    low, high = RP_TEMPS[0], RP_TEMPS[-1]
-    shift = (np.log(tables[high][-1] / tables[high][0]) - np.log(tables[low][-1] / tables[low][0])) / (high - low)
+    low, high = min(temps), max(temps)
+    if high > low:
+        shift = (np.log(tables[high][-1] / tables[high][0]) - np.log(tables[low][-1] / tables[low][0])) / (high - low)
 
     print(f"rp_step_min_pct = {steps.min() * 100:.5f}")
     print(f"rp_step_max_pct = {steps.max() * 100:.5f}")
@@ -350,9 +354,10 @@ def measure_rp_trim(pt, rn=128):
     print(f"rp_dnl_min_lsb = {dnl.min():.4f}")
     print(f"rp_dnl_max_lsb = {dnl.max():.4f}")
     print(f"rp_monotonic = {int(np.all(steps > 0))}")
-    for temp in RP_TEMPS:
+    for temp in temps:
         print(f"rp_range_{temp:g}c_pct = {(tables[temp][0] - tables[temp][-1]) * 100:.4f}")
-    print(f"rp_tc_shift_ppm_per_c = {shift * 1e6:.3f}")
+    if high > low:
+        print(f"rp_tc_shift_ppm_per_c = {shift * 1e6:.3f}")
     return [float(r) for r in ratio]
 
 
@@ -517,7 +522,7 @@ def state_ic(pt, state, name, held=None):
     return ic
 
 
-def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fine=False, start=None):
+def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fine=False, start=None, rp=RP_MID):
     """Balance frequency of the V-I/FVC/OTA bench for these codes, with V_CNTRL held at vcn.
 
     The first run starts from the operating point, or from EN rising where that point leaves the V-I
@@ -531,7 +536,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     the DC bias at these codes and this temperature with the V-I converter running (F93)."""
     clock_tol = CLOCK_FINE if fine else CLOCK_TOL
     enstart = int(rn in pt.en_start)
-    codes = pt.codes_file(rn=rn, cs=cs, name="bal")
+    codes = pt.codes_file(rn=rn, cs=cs, rp=rp, name="bal")
     last = None
     # initial conditions of a continuation, or of the first run where another run's end state is given
     seed = state_ic(pt, start, f"start_rn{rn}_cs{cs}_{temp:g}C", held=fvc_node) if start else None
@@ -553,7 +558,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=0 if warm else enstart,
                  warm=int(warm), tclk=f"{t_clk:.9e}", thalf=f"{tr / 2:.9e}", t1=f"{t_end - t_fvc:.9e}",
                  t2=f"{t_end:.9e}", tstop=f"{tstop:.9e}")
-        tag = f"bal_rn{rn}_cs{cs}_{temp:g}C" + (f"_{vdd:g}V" if vdd else "") + (f"_try{attempt}" if attempt else "")
+        tag = (f"bal_rn{rn}_cs{cs}" + ("" if rp == RP_MID else f"_rp{rp}") + f"_{temp:g}C" + (f"_{vdd:g}V" if vdd else "")
+               + (f"_try{attempt}" if attempt else ""))
         try:
             f = pt.run("benches/fvc_balance.sp", p, temp=temp, includes=[codes] + ([seed] if warm else []),
                        vdd=vdd, tag=tag)
@@ -730,9 +736,10 @@ def measure_balance(pt, ring, band, ota):
 
 # ---------------------------------------------------------------- ONE CORNER
 
-def measure_corner(corner, temp, vdd, run_dir, states=None):
+def measure_corner(corner, temp, vdd, run_dir, states=None, rp_temps=(TRIM_TEMP,)):
     """Measured data set of one corner point, the input of model/fit.py. Where states is a list, the
-    balance runs' temperatures, R_N codes and end states are added to it."""
+    balance runs' temperatures, R_N codes and end states are added to it. rp_temps are the
+    temperatures of the R_P trim's table."""
     pt = Point(corner, temp, vdd, run_dir)
     t0 = time.time()
     band, ring = measure_ring(pt)
@@ -742,7 +749,12 @@ def measure_corner(corner, temp, vdd, run_dir, states=None):
     droop = measure_standby(pt, v_lock27)
     vi_startup = measure_vi_startup(pt)
     t_small = time.time()
-    entries, runs = measure_balance(pt, ring, band, ota)
+
+    # The R_P trim's table runs beside the first balance run, which runs alone.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rp_run = pool.submit(measure_rp_trim, Point(corner, temp, vdd, pt.dir / "rp"), temps=rp_temps)
+        entries, runs = measure_balance(pt, ring, band, ota)
+        rp_gain = rp_run.result()
     t_bal = time.time()
     if states is not None:
         states.extend((e["temp"], e["rn"], r["state"]) for e, r in zip(entries, runs))
@@ -783,6 +795,7 @@ def measure_corner(corner, temp, vdd, run_dir, states=None):
         "standby_droop_v_per_s": droop,
         "pre_kick_v": float(np.median(kicks)),
         "vi_startup_s": vi_startup,
+        "rp_gain": rp_gain,
         "minutes": dict(ring=(t_ring - t0) / 60, small=(t_small - t_ring) / 60, balance=(t_bal - t_small) / 60,
                         total=(t_bal - t0) / 60),
         "runs": pt.n,

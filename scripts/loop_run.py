@@ -6,7 +6,7 @@ import numpy as np
 from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
-from blocks import N_DIV, SENSE_TOL, last_nodes
+from blocks import N_DIV, RP_MID, SENSE_TOL, last_nodes
 
 # nets that the loop deck drives or sets itself, left out of the initial conditions
 PORT_NETS = {"vdd", "en", "lo", "hi", "en_ring", "en_out", "en_ph", "vcntrl", "band0", "band1"} \
@@ -25,14 +25,14 @@ class LoopError(RuntimeError):
     pass
 
 
-def initial_conditions(pt, band, rn, cs, vc0, tstep):
+def initial_conditions(pt, band, rn, cs, vc0, tstep, rp):
     """Initial conditions for every node of the loop deck (D19).
 
     The analog core's come from a start from EN rising (benches/loop_start.sp), the clock path's from
     the ring, divider, phases and output buffer running at vc0 (benches/loop_ring.sp). Both decks
     start from power-on, so neither rests on an operating point, and with every node held the loop
     deck's own operating point is the state given."""
-    codes = pt.codes_file(band=band, rn=rn, cs=cs, name="start")
+    codes = pt.codes_file(band=band, rn=rn, cs=cs, rp=rp, name="start")
     values = started_core(pt, codes, vc0)
     for name, value in running_clock(pt, codes, vc0, tstep).items():
         if name in values:
@@ -84,10 +84,10 @@ def running_clock(pt, codes, vc0, tstep):
     return state
 
 
-def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9):
+def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9, rp=RP_MID):
     """Transistor loop from vc0, measured from t_meas to a C_S step, then through the step."""
-    ic = initial_conditions(pt, band, rn, cs, vc0, tstep)
-    codes = pt.codes_file(band=band, rn=rn, cs=cs, name="loop")
+    ic = initial_conditions(pt, band, rn, cs, vc0, tstep, rp)
+    codes = pt.codes_file(band=band, rn=rn, cs=cs, rp=rp, name="loop")
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
                   t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}")
     for i in range(7):
