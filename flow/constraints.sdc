@@ -20,7 +20,7 @@ set_output_delay -clock clk_bus -max 4.0 [get_ports {rdata[*]}]
 set_output_delay -clock clk_bus -min 0.0 [get_ports {rdata[*]}]
 
 # ANALOG CONTROLS
-set analog_outputs [get_ports {en_vi en_amp preset hold en_ring en_out band[*] rnc[*] rnf[*] cs[*]}]
+set analog_outputs [get_ports {en_vi en_amp preset hold en_ring en_out band[*] rnc[*] rnf[*] cs[*] rp[*]}]
 set_output_delay -clock clk_ref -max 4.0 $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs
 

@@ -1,7 +1,7 @@
 # REGISTERS
-CTRL, BAND, RN, CS, STATUS, COUNT = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
+CTRL, BAND, RN, CS, STATUS, COUNT, RP = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6
 OFF, STANDBY, RUN = 0, 1, 2
-CMD_BAND, CMD_TC_FIRST, CMD_TC_SECOND, CMD_CS = 1, 2, 3, 4
+CMD_BAND, CMD_TC_FIRST, CMD_TC_SECOND, CMD_CS, CMD_RP = 1, 2, 3, 4, 5
 LIMIT = 6                               # err_ref after 2^(6 + 6) clk_bus cycles without clk_ref
 
 # STATUS FIELDS
@@ -49,6 +49,7 @@ def cold_start(codes):
         ("write", BAND, codes["band"]),
         ("write", RN, codes["rn"]),
         ("write", CS, codes["cs"]),
+        ("write", RP, codes["rp"]),
         ("write", CTRL, ctrl(RUN)),
         ("poll", STATUS, STATE | SETTLED, STATE_RUN | SETTLED, 4000),
         ("expect", STATUS, ERRORS, 0),
@@ -65,11 +66,11 @@ def command(number, timeout_us):
 
 
 def production_calibration():
-    """Band at 27 C, the TC trim at 0 and 85 C, then C_S at 27 C.
+    """Band at 27 C, the TC trim at 0 and 85 C, then C_S and R_P at 27 C.
 
     The part is held 1 ms after each change of temperature before the next command. BUSY is
-    awaited for up to 5 ms for the band, 80 ms for each TC step and 12 ms for C_S. The BAND, RN and
-    CS words to store are read last, once the loop has settled again.
+    awaited for up to 5 ms for the band, 80 ms for each TC step, 12 ms for C_S and 45 ms for R_P.
+    The BAND, RN, CS and RP words to store are read last, once the loop has settled again.
     """
     return ([("temperature", TRIM_TEMP_C),
              ("write", CTRL, ctrl(RUN)),
@@ -81,16 +82,17 @@ def production_calibration():
             + command(CMD_TC_SECOND, 80000)
             + [("temperature", TRIM_TEMP_C), ("wait", 1000)]
             + command(CMD_CS, 12000)
+            + command(CMD_RP, 45000)
             + [("poll", STATUS, STATE | SETTLED, STATE_RUN | SETTLED, 4000),
-               ("store", BAND, "band"), ("store", RN, "rn"), ("store", CS, "cs")])
+               ("store", BAND, "band"), ("store", RN, "rn"), ("store", CS, "cs"), ("store", RP, "rp")])
 
 
 def standby_and_back(standby_us):
     """Run to standby and back, with standby_us between the read of STATUS that shows standby and
     the RUN write.
 
-    STATUS is polled every 5 us. Up to 20 us, RUN reaches the logic within five reference cycles of
-    STANDBY's entry at any clk_ref phase, and the wake keeps V_CNTRL. From 92 us on, the wake always
+    STATUS is polled every 5 us. Up to 80 us, RUN reaches the logic within five reference cycles of
+    HOLD's rise at any clk_ref phase, and the wake keeps V_CNTRL. From 92 us on, the wake always
     starts again through PRESET, and between the two the clk_ref phase decides. SETTLED is awaited
     for up to 4 ms after the wake.
     """

@@ -3,6 +3,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from .fit import RP_MID
 from .loop import LoopModel, balance_frequency
 
 
@@ -28,10 +29,10 @@ def vcntrl_at(params, band, f_hz, temp_c, vdd=None):
     return _vcntrl_for(m, band, f_hz, temp_c)
 
 
-def lock_point(params, band, rn, cs, temp_c, vdd=None):
+def lock_point(params, band, rn, cs, temp_c, vdd=None, rp=RP_MID):
     """V_CNTRL where the ring runs the balance frequency, and |K_vco| there."""
     m = LoopModel(params, temp_c=temp_c, vdd=vdd, keep_trace=False)
-    m.set_inputs(band=band, rn=rn, cs=cs)
+    m.set_inputs(band=band, rn=rn, cs=cs, rp=rp)
     f_bal = m.f_bal_hz
     v = _vcntrl_for(m, band, f_bal, temp_c)
     return dict(f_bal_hz=f_bal, vcntrl_v=v, kvco_hz_per_v=abs(m.kvco(v)), gm_s=m.gm, v_ref=m.vdd / 2,
@@ -52,9 +53,9 @@ def loop_gain(params, ki, z):
     return ki * (1 - a) * (phase + (1 - phase) * z) * d / ((z - 1) * (z - a))
 
 
-def dynamics(params, band, rn, cs, temp_c, vdd=None):
+def dynamics(params, band, rn, cs, temp_c, vdd=None, rp=RP_MID):
     """K_I, closed-loop -3 dB bandwidth (C_S code to output frequency) and phase margin."""
-    lp = lock_point(params, band, rn, cs, temp_c, vdd)
+    lp = lock_point(params, band, rn, cs, temp_c, vdd, rp)
     # K_I = (G_m*T/C_F)*K_vco*V_REF/F_bal
     period = params["n_div"] / lp["f_bal_hz"]
     ki = lp["gm_s"] * period / params["c_f"] * lp["kvco_hz_per_v"] * lp["v_ref"] / lp["f_bal_hz"]
@@ -93,11 +94,11 @@ def _closed_loop_poles(ki, a, phase, delay):
 
 # ---------------------------------------------------------------- TIME RESPONSES
 
-def locked_model(params, band, rn, cs, temp_c, vdd=None, settle_periods=400):
+def locked_model(params, band, rn, cs, temp_c, vdd=None, settle_periods=400, rp=RP_MID):
     """A model in run mode, started at its lock point and settled."""
-    lp = lock_point(params, band, rn, cs, temp_c, vdd)
+    lp = lock_point(params, band, rn, cs, temp_c, vdd, rp)
     m = LoopModel(params, temp_c=temp_c, vdd=vdd)
-    m.set_inputs(en_vi=1, en_amp=1, preset=0, hold=0, en_ring=1, en_out=1, band=band, rn=rn, cs=cs)
+    m.set_inputs(en_vi=1, en_amp=1, preset=0, hold=0, en_ring=1, en_out=1, band=band, rn=rn, cs=cs, rp=rp)
     m.t_vi_on = -1.0
     m.vcntrl_v = lp["vcntrl_v"]
     m.v_prev = lp["vcntrl_v"]
@@ -108,9 +109,9 @@ def locked_model(params, band, rn, cs, temp_c, vdd=None, settle_periods=400):
     return m
 
 
-def step_response(params, band, rn, cs, temp_c, step=8, span_s=10e-6, vdd=None):
+def step_response(params, band, rn, cs, temp_c, step=8, span_s=10e-6, vdd=None, rp=RP_MID):
     """Output frequency against time after a C_S code step at t = 0."""
-    m = locked_model(params, band, rn, cs, temp_c, vdd)
+    m = locked_model(params, band, rn, cs, temp_c, vdd, rp=rp)
     t0, f0 = m.t, m.f_ring_hz
     m.set_inputs(cs=cs + step)
     m.advance_to(t0 + span_s)
@@ -125,20 +126,20 @@ def settling_time(t, f, f_final, tol=0.005):
 
 
 def ramp_drift_pct(params, band, rn, cs, rate_c_per_s=10.0, t_lo=-40.0, t_hi=125.0, points=12,
-                   window_s=100e-6, t_ref=27.0, vdd=None):
+                   window_s=100e-6, t_ref=27.0, vdd=None, rp=RP_MID):
     """Frequency drift through a temperature ramp against the frequency at t_ref, and lag behind balance.
 
     The loop settles in microseconds and the ramp takes seconds, so only a window of the ramp is run
     from lock at each of `points` temperatures."""
-    f_ref = locked_model(params, band, rn, cs, t_ref, vdd).f_ring_hz
+    f_ref = locked_model(params, band, rn, cs, t_ref, vdd, rp=rp).f_ring_hz
     worst, lag = 0.0, 0.0
     for temp in np.linspace(t_lo, t_hi, points):
-        m = locked_model(params, band, rn, cs, temp, vdd)
+        m = locked_model(params, band, rn, cs, temp, vdd, rp=rp)
         t_start = m.t
         while m.t < t_start + window_s:
             m.set_temp(temp + rate_c_per_s * (m.t - t_start))
             m.advance_to(m.t + 4e-6)
-        static = balance_frequency(params, rn, cs, m.temp_c, m.vdd)
+        static = balance_frequency(params, rn, cs, m.temp_c, m.vdd, rp)
         worst = max(worst, abs(m.f_ring_hz / f_ref - 1))
         lag = max(lag, abs(m.f_ring_hz / static - 1))
     return 100 * worst, 100 * lag

@@ -1,4 +1,4 @@
-from .fit import fit
+from .fit import RP_CODES, RP_MID, fit
 
 # TT FIGURES FROM THE FIRST TRANSISTOR LOOP
 # The logic bench can start from these until scripts/model_cases.py has written
@@ -18,6 +18,12 @@ RING_MHZ = [
 CS_BASE = 1.495e-12 / 9.37e-15          # C_S at code 0 in codes (fvc_core bench, tt)
 RN_RATIO = 17e3 / 116e3                 # R_N/R_P of vi_conv
 SLOPE_RN0, SLOPE_RN255 = -188e-6, 142e-6  # I_FVC's own slopes, 0 to 85 C
+RP_STEP = 4e-4                          # R_P fine trim, F falls 0.04% a code
+
+
+def linear_rp_gain(step=RP_STEP):
+    """F(code)/F(16) of an R_P trim whose every code moves F by the same step."""
+    return [1 - step * (code - RP_MID) for code in range(RP_CODES)]
 
 
 def _balance_entries():

@@ -10,6 +10,8 @@ T_REF = 27.0                  # trim temperature, reference of tc_scale
 SAMPLE_PHASE = 15 / 16        # V_H takes its new sample in count 14, the last ring cycle of PH1
 DIV_MIN_HZ = 5e6              # slowest ring the TSPC divider is taken to count (estimate, not simulated)
 STOPPED_STEP_S = 1e-6
+RP_CODES = 32                 # R_P fine trim, 5 bits
+RP_MID = 16
 
 
 class ParamError(ValueError):
@@ -17,6 +19,26 @@ class ParamError(ValueError):
 
 
 # ---------------------------------------------------------------- PARAMETER FILES
+
+def check_rp_gain(gain, name="rp_gain"):
+    """F(code)/F(16) of the R_P trim: 32 positive ratios, falling with the code, exactly 1 at 16."""
+    if not isinstance(gain, (list, tuple)) or len(gain) != RP_CODES:
+        raise ParamError(f"{name} is not a list of {RP_CODES} ratios")
+    gain = _numbers(list(gain), name, RP_CODES, lo=0.0)
+    if min(gain) <= 0:
+        raise ParamError(f"{name} holds a ratio that is not positive")
+    if any(high >= low for low, high in zip(gain, gain[1:])):
+        raise ParamError(f"{name} does not fall with every code")
+    if abs(gain[RP_MID] - 1) > 1e-9:
+        raise ParamError(f"{name}[{RP_MID}] = {gain[RP_MID]}, not 1")
+    return gain
+
+
+def _default_rp_gain():
+    # defaults.py imports this module, so its default is fetched when first needed.
+    from .defaults import linear_rp_gain
+    return linear_rp_gain()
+
 
 def _number(x, name, lo=-math.inf, hi=math.inf):
     if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
@@ -66,6 +88,13 @@ def validate(params):
             _number(p[key], key, lo, hi)
     if "ring_dead" in p and not isinstance(p["ring_dead"], bool):
         raise ParamError("ring_dead is true or false")
+
+    # R_P trim, the linear default where a parameter set predates it
+    if "rp_gain" in p:
+        p["rp_gain"] = check_rp_gain(p["rp_gain"])
+    else:
+        p["rp_gain"] = _default_rp_gain()
+        p["rp_gain_measured"] = False
 
     # ring
     ring = _section(p, "ring")
@@ -253,6 +282,12 @@ def fit(data):
             "tc_scale": 1.0,
             "cs_scale": 1.0,
         }
+        if "rp_gain" in data:
+            p["rp_gain"] = check_rp_gain(data["rp_gain"], "measured rp_gain")
+            p["rp_gain_measured"] = True
+        else:
+            p["rp_gain"] = _default_rp_gain()
+            p["rp_gain_measured"] = False
         for k in ("isat_a", "vos_v"):
             if ota.get(k) is not None:
                 p["ota"][k] = float(ota[k])

@@ -3,11 +3,11 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .fit import ParamError, validate
+from .fit import RP_MID, ParamError, validate
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 SLOPE_N = 1.3                   # weak-inversion slope, I_sat = 2*n*U_T*G_m for a tanh pair
-INPUTS = ("en_vi", "en_amp", "preset", "hold", "en_ring", "en_out", "band", "rn", "cs")
+INPUTS = ("en_vi", "en_amp", "preset", "hold", "en_ring", "en_out", "band", "rn", "cs", "rp")
 
 
 def poly_in_temp(temps, values, temp_c, degree=2):
@@ -79,7 +79,7 @@ class LoopModel:
 
         # inputs
         self.en_vi = self.en_amp = self.preset = self.hold = self.en_ring = self.en_out = 0
-        self.band, self.rn, self.cs = 0, 128, 64
+        self.band, self.rn, self.cs, self.rp = 0, 128, 64, RP_MID
         self.t_vi_on = None
 
         # state
@@ -129,6 +129,8 @@ class LoopModel:
             raise ValueError("rn is 0 to 255")
         if "cs" in inputs and not 0 <= int(inputs["cs"]) <= 127:
             raise ValueError("cs is 0 to 127")
+        if "rp" in inputs and not 0 <= int(inputs["rp"]) <= 31:
+            raise ValueError("rp is 0 to 31")
         if inputs.get("en_vi") and not self.en_vi:
             self.t_vi_on = self.t
         for k, v in inputs.items():
@@ -140,7 +142,7 @@ class LoopModel:
     # ------------------------------------------------------------------ BLOCKS
 
     def _update_balance(self):
-        self.f_bal_hz = balance_frequency(self.p, self.rn, self.cs, self.temp_c, self.vdd)
+        self.f_bal_hz = balance_frequency(self.p, self.rn, self.cs, self.temp_c, self.vdd, self.rp)
 
     def ring_curve(self, band):
         if band not in self._band_curves:
@@ -195,13 +197,19 @@ class LoopModel:
         return bool(self.en_ring) and not self.p.get("ring_dead", False)
 
     def advance_to(self, t_s):
-        """Whole FVC periods while the ring runs, so time can end up to one period past t_s."""
+        """Whole FVC periods while the ring runs, so time can end up to one period past t_s.
+
+        With the ring stopped and the OTA not integrating, V_CNTRL is tied or drooping at a fixed
+        rate, so the whole interval is one exact step. A standby of a second costs one call."""
         while self.t < t_s:
             if self._ring_runs():
                 f = self.f_ring(self.vcntrl_v)
                 if f >= self.p["div_min_hz"]:
                     self._step_running(f)
                     continue
+            elif not self._integrating():
+                self._step_stopped(t_s - self.t)
+                continue
             self._step_stopped(min(self.p["stopped_step_s"], t_s - self.t))
 
     def _drive_fixed(self, dt):
@@ -284,10 +292,11 @@ class LoopModel:
             self.trace.append((self.t, f, self.vcntrl_v))
 
 
-def balance_frequency(params, rn, cs, temp_c, vdd=None):
-    """1/F_bal = (cs_base + cs)*(r0(T) + r1(T)*beta + r2(T)*beta^2), beta = rn/256.
+def balance_frequency(params, rn, cs, temp_c, vdd=None, rp=RP_MID):
+    """1/F_bal = (cs_base + cs)*(r0(T) + r1(T)*beta + r2(T)*beta^2)/rp_gain[rp], beta = rn/256.
 
-    r2 is the V-I converter's small curvature in beta."""
+    r2 is the V-I converter's small curvature in beta. rp_gain is F(code)/F(16) of the R_P fine
+    trim at 27 C, taken to hold at every temperature."""
     law = params["balance_law"]
     t_ref = law["t_ref"]
     r0 = poly_in_temp(law["temps"], law["r0"], temp_c)
@@ -301,6 +310,8 @@ def balance_frequency(params, rn, cs, temp_c, vdd=None):
     c = (law["cs_base"] + cs) * params.get("cs_scale", 1.0)
     beta = rn / 256.0
     f = 1.0 / (c * (r0 + r1 * beta + r2 * beta * beta))
+    if rp != RP_MID:
+        f *= params["rp_gain"][rp]
 
     # supply coefficient
     v0 = params["vdd"]

@@ -1,14 +1,15 @@
-// Calibration on clk_ref: band at VPRE, two-temperature R_N trim and C_S search against the count.
+// Calibration on clk_ref: band at VPRE, two-temperature R_N trim, C_S and R_P searches against the count.
 module calibration (
   input  logic        clk,             // clk_ref
   input  logic        rst_n,
   input  logic        start,
-  input  logic [2:0]  command,         // 1 band, 2 TC first temperature, 3 TC second, 4 C_S
+  input  logic [2:0]  command,         // 1 band, 2 TC first temperature, 3 TC second, 4 C_S, 5 R_P
   input  logic        abort,
   input  logic        host_load,       // new host codes
   input  logic [1:0]  host_band,
   input  logic [7:0]  host_rn,
   input  logic [6:0]  host_cs,
+  input  logic [4:0]  host_rp,
   output logic        win_start,
   output logic [1:0]  win_length,
   input  logic        win_idle,
@@ -21,6 +22,7 @@ module calibration (
   output logic [1:0]  band,
   output logic [7:0]  rn,
   output logic [6:0]  cs,
+  output logic [4:0]  rp,
   output logic        err_range,
   output logic        err_div,
   output logic        result_toggle
@@ -29,18 +31,23 @@ module calibration (
   parameter [1:0] RESET_BAND = 2'd1;
   parameter [7:0] RESET_RN   = 8'd128;
   parameter [6:0] RESET_CS   = 7'd64;
+  parameter [4:0] RESET_RP   = 5'd16;
 
-  localparam logic [2:0] CMD_BAND = 3'd1, CMD_TC_FIRST = 3'd2, CMD_TC_SECOND = 3'd3, CMD_CS = 3'd4;
+  localparam logic [2:0] CMD_BAND = 3'd1, CMD_TC_FIRST = 3'd2, CMD_TC_SECOND = 3'd3, CMD_CS = 3'd4,
+                         CMD_RP = 3'd5;
 
   localparam logic [2:0] IDLE = 3'd0, PREPARE = 3'd1, SETTLE = 3'd2, COUNT = 3'd3,
                          SCAN_SEGMENT = 3'd4, SCAN_CODE = 3'd5, FINISH = 3'd6;
 
-  localparam logic [1:0] WINDOW_16 = 2'd0, WINDOW_32 = 2'd1, WINDOW_256 = 2'd2;
+  localparam logic [1:0] WINDOW_16 = 2'd0, WINDOW_32 = 2'd1, WINDOW_256 = 2'd2, WINDOW_128 = 2'd3;
 
   localparam int TARGET_16   = 1953;
   localparam int TARGET_32   = 3906;
   localparam int BAND_RANGE  = 586;    // 30% of the 16-cycle count
   localparam int FINAL_RANGE = 18;     // 1,953 +- 9 scaled to 32 cycles
+  localparam int TARGET_128  = 15625;  // 64 MHz exactly
+  localparam int TARGET_256  = 31250;
+  localparam int FINE_RANGE  = 31;     // 0.1% of the 256-cycle count
   localparam int SETTLE_CYCLES = 3;
 
   // TC TRIM CODES
@@ -73,11 +80,12 @@ module calibration (
   logic [1:0]         timer;
   logic [2:0]         step;
   logic [2:0]         bit_index;
-  logic [1:0]         cs_phase;
+  logic [1:0]         cs_phase;        // C_S and R_P: binary steps, then codes c and c + 1
   logic [17:0]        count_low;       // C_S code c over 32 cycles
   logic [1:0]         saved_band;
   logic [7:0]         saved_rn;
   logic [6:0]         saved_cs;
+  logic [4:0]         saved_rp;
   logic               tc_ready;        // counts of a whole command 2 that no command 3 has used
   logic               band_near;       // a band so far within 30% of the target
   logic signed [18:0] tc_value [0:7];  // counts at the first temperature, then slopes
@@ -90,6 +98,9 @@ module calibration (
   logic [2:0]         index;
   logic signed [18:0] slope;
   logic [6:0]         cs_kept;
+  logic [4:0]         rp_kept;
+  logic               fine_far;        // this count beyond 0.1% of 64 MHz
+  logic               low_far;         // the count of code c beyond 0.1%
   logic signed [18:0] slope_low;
   logic signed [18:0] slope_high;
   logic signed [24:0] low_wide;
@@ -103,11 +114,16 @@ module calibration (
   assign win_start  = (state == SETTLE) && (timer == '0) && win_idle;
   assign win_length = (command_q == CMD_TC_FIRST || command_q == CMD_TC_SECOND) ? WINDOW_256 :
                       (command_q == CMD_CS && cs_phase != 2'd0)                 ? WINDOW_32  :
+                      (command_q == CMD_RP && cs_phase == 2'd0)                 ? WINDOW_128 :
+                      (command_q == CMD_RP)                                     ? WINDOW_256 :
                                                                                   WINDOW_16;
 
   assign index   = tc_index(step);
   assign slope   = $signed({1'b0, win_count}) - tc_value[index];
   assign cs_kept = (win_count >= 18'(TARGET_16)) ? cs : (cs & ~(7'd1 << bit_index));
+  assign rp_kept  = (win_count >= 18'(TARGET_128)) ? rp : (rp & ~(5'd1 << bit_index));
+  assign fine_far = distance(win_count, 18'(TARGET_256)) > 18'(FINE_RANGE);
+  assign low_far  = distance(count_low, 18'(TARGET_256)) > 18'(FINE_RANGE);
 
   // SCAN
   // The interpolated slope between codes K_k and K_k+1, times their spacing, steps by
@@ -135,6 +151,7 @@ module calibration (
       saved_band    <= RESET_BAND;
       saved_rn      <= RESET_RN;
       saved_cs      <= RESET_CS;
+      saved_rp      <= RESET_RP;
       tc_ready      <= 1'b0;
       band_near     <= 1'b0;
       for (int i = 0; i < 8; i++) tc_value[i] <= '0;
@@ -148,6 +165,7 @@ module calibration (
       band          <= RESET_BAND;
       rn            <= RESET_RN;
       cs            <= RESET_CS;
+      rp            <= RESET_RP;
       err_range     <= 1'b0;
       err_div       <= 1'b0;
       result_toggle <= 1'b0;
@@ -156,13 +174,14 @@ module calibration (
 
       if (abort && state != IDLE) begin
         // RESTORE ON ABORT
-        // The toggle sends the restored codes back to BAND, RN and CS, which may hold host
+        // The toggle sends the restored codes back to BAND, RN, CS and RP, which may hold host
         // writes that the command dropped.
         state         <= IDLE;
         preset        <= 1'b0;
         band          <= saved_band;
         rn            <= saved_rn;
         cs            <= saved_cs;
+        rp            <= saved_rp;
         result_toggle <= ~result_toggle;
       end else begin
         case (state)
@@ -175,6 +194,7 @@ module calibration (
               saved_band <= band;
               saved_rn   <= rn;
               saved_cs   <= cs;
+              saved_rp   <= rp;
               step       <= '0;
               cs_phase   <= '0;
               band_near  <= 1'b0;
@@ -182,6 +202,7 @@ module calibration (
               band <= host_band;
               rn   <= host_rn;
               cs   <= host_cs;
+              rp   <= host_rp;
             end
           end
 
@@ -207,9 +228,16 @@ module calibration (
                   state     <= FINISH;
                 end
               end
+              // C_S is searched with R_P at its mid code, so that the R_P search that follows
+              // has its whole range either side.
               CMD_CS: begin
                 cs        <= 7'b1000000;
+                rp        <= 5'd16;
                 bit_index <= 3'd6;
+              end
+              CMD_RP: begin
+                rp        <= 5'b10000;
+                bit_index <= 3'd4;
               end
               default: state <= FINISH;
             endcase
@@ -228,6 +256,7 @@ module calibration (
               band    <= saved_band;
               rn      <= saved_rn;
               cs      <= saved_cs;
+              rp      <= saved_rp;
               state   <= FINISH;
             end else if (win_done) begin
               state <= SETTLE;
@@ -309,6 +338,43 @@ module calibration (
                         err_range <= distance(count_low, 18'(TARGET_32)) > 18'(FINAL_RANGE);
                       end else begin
                         err_range <= distance(win_count, 18'(TARGET_32)) > 18'(FINAL_RANGE);
+                      end
+                      state <= FINISH;
+                    end
+                  endcase
+                end
+
+                // R_P: five binary steps over 128 cycles, then the nearer of c and c + 1 over 256
+                // A kept code beyond 0.1% leaves R_P as it was, as a failed TC trim leaves R_N.
+                CMD_RP: begin
+                  case (cs_phase)
+                    2'd0: begin
+                      if (bit_index == 3'd0) begin
+                        rp       <= rp_kept;
+                        cs_phase <= 2'd1;
+                      end else begin
+                        rp        <= rp_kept | (5'd1 << (bit_index - 3'd1));
+                        bit_index <= bit_index - 3'd1;
+                      end
+                    end
+                    2'd1: begin
+                      count_low <= win_count;
+                      if (rp == 5'd31) begin
+                        err_range <= fine_far;
+                        if (fine_far) rp <= saved_rp;
+                        state     <= FINISH;
+                      end else begin
+                        rp       <= rp + 5'd1;
+                        cs_phase <= 2'd2;
+                      end
+                    end
+                    default: begin
+                      if (distance(count_low, 18'(TARGET_256)) <= distance(win_count, 18'(TARGET_256))) begin
+                        err_range <= low_far;
+                        rp        <= low_far ? saved_rp : rp - 5'd1;
+                      end else begin
+                        err_range <= fine_far;
+                        if (fine_far) rp <= saved_rp;
                       end
                       state <= FINISH;
                     end

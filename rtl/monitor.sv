@@ -3,7 +3,7 @@ module monitor (
   input  logic        clk,             // clk_ref
   input  logic        rst_n,
   input  logic        start,           // taken only while idle
-  input  logic [1:0]  length,          // 0: 16, 1: 32, 2: 256 reference cycles
+  input  logic [1:0]  length,          // 0: 16, 1: 32, 2: 256, 3: 128 reference cycles
   input  logic        abort,
   input  logic        track,           // update settled and out_of_range from 16-cycle windows
   output logic        gate,
@@ -38,6 +38,7 @@ module monitor (
     case (length)
       2'd1:    last_cycle = 9'd31;
       2'd2:    last_cycle = 9'd255;
+      2'd3:    last_cycle = 9'd127;
       default: last_cycle = 9'd15;
     endcase
   end
@@ -84,6 +85,7 @@ module monitor (
             case (length_q)
               2'd1:    timer <= 9'd31;
               2'd2:    timer <= 9'd255;
+              2'd3:    timer <= 9'd127;
               default: timer <= 9'd15;
             endcase
           end else begin

@@ -28,7 +28,8 @@ module sequencer (
   output logic        busy,
   output logic        command_seen,
   output logic        err_div,
-  output logic        alive
+  output logic        alive,
+  output logic        standby          // DOWN_HOLD or STANDBY, for the fast status path
 );
 
   // STATES
@@ -48,9 +49,9 @@ module sequencer (
   localparam int TARGET     = 1953;
   localparam int WAKE_RANGE = 586;     // 30% of the 16-cycle count
 
-  // A RUN that arrives within SHORT_STANDBY reference cycles of STANDBY's entry wakes with V_CNTRL
-  // kept. WAKE_VI and WAKE_AMP follow before HOLD falls, so C_F floats for at most 7 cycles
-  // (214 us), 53 mV of droop at the worst leak of 250 mV/ms (125 C) against a budget of 55 mV.
+  // A RUN that arrives within SHORT_STANDBY reference cycles of HOLD's rise wakes with V_CNTRL kept.
+  // WAKE_VI and WAKE_AMP follow before HOLD falls, so C_F floats for at most SHORT_STANDBY + 2
+  // cycles, which the droop budget of 55 mV must cover at the worst leak with the ring's load.
   localparam int SHORT_STANDBY = 5;
   localparam int STANDBY_WIDTH = $clog2(SHORT_STANDBY + 2);
 
@@ -166,11 +167,13 @@ module sequencer (
       en_out     <= 1'b0;
       div_watch  <= 1'b0;
       alive      <= 1'b0;
+      standby    <= 1'b0;
     end else begin
       state      <= next;
       wake_check <= wake_check_next;
       restart    <= restart_next;
       alive      <= ~alive;
+      standby    <= (next == DOWN_HOLD) || (next == STANDBY);
       div_watch  <= ((next == RUN) && !wake_check_next) || (next == CAL);
 
       en_vi   <= 1'b0;
@@ -198,11 +201,11 @@ module sequencer (
   end
 
   // STANDBY LENGTH
-  // Cycles since STANDBY's entry as the next edge sees them, saturating one past the bound.
+  // Cycles since HOLD's rise as the next edge sees them, saturating one past the bound.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       standby_cycles <= STANDBY_WIDTH'(1);
-    else if (state != STANDBY)
+    else if (!hold)
       standby_cycles <= STANDBY_WIDTH'(1);
     else if (standby_cycles <= STANDBY_WIDTH'(SHORT_STANDBY))
       standby_cycles <= standby_cycles + STANDBY_WIDTH'(1);
@@ -219,7 +222,7 @@ module sequencer (
       if (cal_start) pending <= 1'b0;
       if (command_toggle != command_seen) begin
         command_seen <= command_toggle;
-        if (command >= 3'd1 && command <= 3'd4) begin
+        if (command >= 3'd1 && command <= 3'd5) begin
           pending         <= 1'b1;
           pending_command <= command;
         end
@@ -237,9 +240,9 @@ module sequencer (
       err_div <= 1'b1;
   end
 
-  // DOWN_HOLD reports standby already. The status crossing takes a new state at most every third
-  // cycle, so STATUS then reads standby by the second cycle after STANDBY's entry, and a RUN
-  // written at once still arrives within SHORT_STANDBY.
+  // DOWN_HOLD reports standby already. The status crossing can take three cycles to carry it, so
+  // the register port reads standby from the standby flop instead, two clk_bus cycles after HOLD's
+  // rise, and a RUN written at once arrives at the third edge after that rise.
   always_comb begin
     case (state)
       OFF:                          state_code = 3'd0;

@@ -21,7 +21,8 @@ CASE_NAMES = ("cold_start", "calibration", "cs_beyond_range", "tc_beyond_reach",
               "ref_stops_in_calibration", "ring_dead", "div_stops", "standby_short", "standby_long",
               "wake_restart", "off", "cs_code_edge", "no_clk_out_before_en_out", "enable_time_from_write",
               "register_sequences", "stop_during_start", "codes_after_abort", "tc_second_repeated",
-              "standby_from_port", "standby_bound")
+              "standby_from_port", "standby_bound", "rp_beyond_range", "standby_retention",
+              "standby_in_calibration")
 
 
 class BenchError(Exception):

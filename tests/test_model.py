@@ -9,7 +9,7 @@ from scipy import signal
 
 from model import LoopModel, ParamError, balance_frequency, fit, load_params, save_params
 from model.analysis import dynamics, lock_point, locked_model, step_response, vcntrl_at
-from model.defaults import TT_DATA, default_params
+from model.defaults import RP_STEP, TT_DATA, default_params, linear_rp_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -115,6 +115,95 @@ def test_step_response_settles_to_new_balance():
     assert f[-1] == pytest.approx(target, rel=5e-4)
 
 
+# ---------------------------------------------------------------- R_P FINE TRIM
+
+def test_rp_scales_the_balance_frequency():
+    p = default_params()
+    p["rp_gain"] = [1 + 0.0011 * (16 - k) + 2e-5 * (k - 16) ** 2 * (k < 16) for k in range(32)]
+    f = balance_frequency(p, 152, 54, 27.0)
+    assert balance_frequency(p, 152, 54, 27.0, rp=16) == f
+    for rp in (0, 7, 31):
+        for temp in (0.0, 27.0, 85.0):
+            ratio = balance_frequency(p, 152, 54, temp, rp=rp) / balance_frequency(p, 152, 54, temp)
+            assert ratio == pytest.approx(p["rp_gain"][rp], rel=1e-12)
+
+
+def test_default_rp_gain_is_linear():
+    gain = linear_rp_gain()
+    assert RP_STEP == 4e-4
+    assert gain[16] == 1.0
+    assert gain[0] == pytest.approx(1.0064) and gain[31] == pytest.approx(0.994)
+    assert np.allclose(np.diff(gain), -4e-4)
+    p = default_params()
+    assert p["rp_gain"] == pytest.approx(gain) and not p["rp_gain_measured"]
+
+
+def test_loop_locks_to_the_rp_code():
+    p = linear_params()
+    m = LoopModel(p, temp_c=27.0)
+    m.set_inputs(rp=31)
+    start_run(m)
+    m.advance_to(200e-6)
+    f16 = balance_frequency(p, 152, 54, 27.0)
+    assert m.f_ring_hz == pytest.approx(f16 * (1 - 15 * RP_STEP), rel=1e-5)
+    lock = lock_point(p, 1, 152, 54, 27.0, rp=0)
+    assert lock["f_bal_hz"] == pytest.approx(f16 * (1 + 16 * RP_STEP), rel=1e-12)
+    t, f, f0 = step_response(p, 1, 152, 54, 27.0, step=8, span_s=20e-6, rp=0)
+    assert f[-1] == pytest.approx(balance_frequency(p, 152, 62, 27.0) * (1 + 16 * RP_STEP), rel=1e-5)
+    with pytest.raises(ValueError):
+        m.set_inputs(rp=32)
+
+
+def test_fit_takes_a_measured_rp_gain():
+    data = copy.deepcopy(TT_DATA)
+    data["rp_gain"] = [1 + 0.00038 * (16 - k) for k in range(32)]
+    p = fit(data)
+    assert p["rp_gain_measured"]
+    assert balance_frequency(p, 152, 54, 27.0, rp=31) / balance_frequency(p, 152, 54, 27.0) == \
+        pytest.approx(1 - 15 * 0.00038, rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["short", "rising", "flat", "not_one", "negative", "zero", "nan", "string",
+                                    "dict"])
+def test_fit_refuses_a_bad_rp_gain(garble):
+    gain = [1 + 4e-4 * (16 - k) for k in range(32)]
+    if garble == "short":
+        gain = gain[:31]
+    elif garble == "rising":
+        gain[20], gain[21] = gain[21], gain[20]
+    elif garble == "flat":
+        gain[3] = gain[4]
+    elif garble == "not_one":
+        gain = [g * 1.001 for g in gain]
+    elif garble == "negative":
+        gain[31] = -0.1
+    elif garble == "zero":
+        gain[31] = 0.0
+    elif garble == "nan":
+        gain[5] = float("nan")
+    elif garble == "string":
+        gain[5] = "1.002"
+    else:
+        gain = {k: g for k, g in enumerate(gain)}
+    data = copy.deepcopy(TT_DATA)
+    data["rp_gain"] = gain
+    with pytest.raises(ParamError):
+        fit(data)
+
+
+def test_rp_gain_survives_a_parameter_file(tmp_path):
+    data = copy.deepcopy(TT_DATA)
+    data["rp_gain"] = [1 + 0.00042 * (16 - k) for k in range(32)]
+    path = tmp_path / "p.json"
+    save_params(fit(data), path)
+    assert load_params(path)["rp_gain"] == pytest.approx(data["rp_gain"])
+    raw = json.loads(path.read_text())
+    raw["rp_gain"][16] = 1.01
+    path.write_text(json.dumps(raw))
+    with pytest.raises(ParamError):
+        load_params(path)
+
+
 # ---------------------------------------------------------------- MODES
 
 def test_ring_stopped_and_output_gate():
@@ -151,6 +240,21 @@ def test_preset_and_hold_droop():
     m.advance_to(1.03e-3)
     rate = p["standby_droop_v_per_s"]["rate"][1]
     assert m.vcntrl_v - 0.6 == pytest.approx(rate * 1e-3, rel=0.02)
+
+
+def test_a_long_standby_is_one_exact_step():
+    p = default_params()
+    m = LoopModel(p, temp_c=27.0)
+    start_run(m)
+    m.advance_to(100e-6)
+    m.set_inputs(hold=1, en_ring=0, en_amp=0, en_vi=0)
+    v0, t0 = m.vcntrl_v, m.t
+    m.trace.clear()
+    m.advance_to(t0 + 10e-3)
+    assert len(m.trace) == 1
+    assert m.vcntrl_v == pytest.approx(v0 - 27.6 * 10e-3, rel=1e-9)
+    m.advance_to(t0 + 1.0)
+    assert m.vcntrl_v == 0.0 and m.t == pytest.approx(t0 + 1.0)
 
 
 def test_vi_startup_delays_the_loop():

@@ -12,6 +12,7 @@ module harness;
   logic        we       = 1'b0;
 
   logic        ref_on   = 1'b1;        // clk_ref present
+  logic        bus_on   = 1'b1;        // clk_bus running, stopped by a host asleep
   logic        div_stop = 1'b0;        // CLK_DIV stopped whatever the model says
   real         div_half_ns = 0.0;      // half period of CLK_DIV from the model, 0 while stopped
 
@@ -20,16 +21,22 @@ module harness;
   wire  [1:0]  band;
   wire  [15:0] rnc, rnf;
   wire  [6:0]  cs;
+  wire  [4:0]  rp;
 
   nowvane_ctrl dut (
     .clk_bus(clk_bus), .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .en_vi(en_vi), .en_amp(en_amp), .preset(preset), .hold(hold), .en_ring(en_ring), .en_out(en_out),
-    .band(band), .rnc(rnc), .rnf(rnf), .cs(cs)
+    .band(band), .rnc(rnc), .rnf(rnf), .cs(cs), .rp(rp)
   );
 
   // CLOCKS
-  always #125 clk_bus = ~clk_bus;      // 4 MHz host bus
+  always begin                         // 4 MHz host bus
+    if (bus_on)
+      #125 clk_bus = ~clk_bus;
+    else
+      @(bus_on);
+  end
 
   // The two halves differ by 1 fs so that the period is exactly 1/32768 s.
   always begin
@@ -47,6 +54,44 @@ module harness;
       #(div_half_ns) clk_div = ~clk_div;
     else
       @(div_half_ns or div_stop);
+  end
+
+  // HELD OUTPUTS
+  // While watch is high, every clk_ref cycle compares the codes and enables with those at its rise.
+  // The checks run here rather than in cocotb, so a long standby costs no Python call a cycle.
+  logic        watch = 1'b0;
+  logic [51:0] watched;
+  integer      watch_cycles  = 0;
+  integer      watch_changes = 0;
+
+  wire  [51:0] held_now = {band, rnc, rnf, cs, rp, en_vi, en_amp, preset, hold, en_ring, en_out};
+
+  always @(posedge watch) begin
+    watched       = held_now;
+    watch_cycles  = 0;
+    watch_changes = 0;
+  end
+
+  always @(negedge clk_ref) begin
+    if (watch) begin
+      watch_cycles = watch_cycles + 1;
+      if (held_now !== watched) watch_changes = watch_changes + 1;
+    end
+  end
+
+  // OUTPUT MOVES
+  // moved toggles 0.5 ns after a clk_ref edge at which an output changed, so that cocotb can sleep
+  // through a standby. A trigger on the outputs themselves would wake it every cycle, because
+  // Icarus shows a zero-width pulse when a flop takes its default and its case value in one step.
+  logic        moved = 1'b0;
+  logic [51:0] last_outputs;
+
+  always @(posedge clk_ref) begin
+    #0.5;
+    if (held_now !== last_outputs) begin
+      last_outputs = held_now;
+      moved = ~moved;
+    end
   end
 
 endmodule

@@ -2,7 +2,7 @@ import math
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 
 from model import LoopModel
 
@@ -12,23 +12,28 @@ REF_FS = 30517578125                    # 1/32768 s exactly
 SUBSTEPS = 5                            # model updates per reference cycle
 SUBSTEP_FS = REF_FS // SUBSTEPS         # 6.1035 us, exact in fs
 REF_S = REF_FS * 1e-15
+GATED_CYCLES = 64                       # longest model step while the ring is gated
 
 # COUNTS
 TARGET = 1953
 F_TARGET = TARGET * REF_HZ              # ring frequency that counts exactly 1,953 in 16 cycles
+F_FINE = 64e6                           # the R_P search's target, 31,250 in 256 cycles
 SETTLED = 9
 WAKE_RANGE = 586
 
 # REGISTERS
-CTRL, BAND, RN, CS, STATUS, COUNT = range(6)
+CTRL, BAND, RN, CS, STATUS, COUNT, RP = range(7)
 OFF, STANDBY, RUN = 0, 1, 2
-CMD_BAND, CMD_TC_FIRST, CMD_TC_SECOND, CMD_CS = 1, 2, 3, 4
+CMD_BAND, CMD_TC_FIRST, CMD_TC_SECOND, CMD_CS, CMD_RP = 1, 2, 3, 4, 5
+RP_MID = 16
 LIMIT = 6
 STATE_NAMES = {0: "off", 1: "start-up", 2: "run", 3: "stopping", 4: "standby", 5: "calibration",
                6: "waking", 7: "?"}
 
 ENABLES = ("en_vi", "en_amp", "preset", "hold", "en_ring", "en_out")
-COMMAND_TIMEOUT_S = {CMD_BAND: 0.005, CMD_TC_FIRST: 0.080, CMD_TC_SECOND: 0.080, CMD_CS: 0.012}
+CODES = ("band", "rn", "cs", "rp")
+COMMAND_TIMEOUT_S = {CMD_BAND: 0.005, CMD_TC_FIRST: 0.080, CMD_TC_SECOND: 0.080, CMD_CS: 0.012,
+                     CMD_RP: 0.045}
 
 
 class CaseFailure(Exception):
@@ -57,10 +62,11 @@ def one_hot_index(value):
 
 
 # MODEL-ONLY RUNS
-def lock_frequency(params, band, rn, cs, temp_c, settle_s=300e-6, average_s=100e-6):
+def lock_frequency(params, band, rn, cs, temp_c, settle_s=300e-6, average_s=100e-6, rp=RP_MID):
     """Mean ring frequency of the model locked at these codes, started as the sequencer starts it."""
     model = LoopModel(params, temp_c=temp_c)
-    model.set_inputs(en_vi=1, en_amp=1, preset=1, hold=0, en_ring=0, en_out=0, band=band, rn=rn, cs=cs)
+    model.set_inputs(en_vi=1, en_amp=1, preset=1, hold=0, en_ring=0, en_out=0, band=band, rn=rn, cs=cs,
+                     rp=rp)
     model.advance_to(30e-6)
     model.set_inputs(en_ring=1)
     model.advance_to(60e-6)
@@ -119,7 +125,16 @@ def reference_codes(params):
     f_low = lock_frequency(params, band, rn, low, 27.0)
     f_high = lock_frequency(params, band, rn, high, 27.0)
     cs = low if abs(f_low - F_TARGET) <= abs(f_high - F_TARGET) else high
-    return {"band": band, "rn": rn, "cs": cs, "band_err_range": band_range}
+
+    # R_P: the code nearest 64 MHz, from the law's ratios and then the loop at the codes either side
+    f_mid = lock_frequency(params, band, rn, cs, 27.0)
+    gain = params["rp_gain"]
+    guess = min(range(32), key=lambda code: abs(f_mid * gain[code] - F_FINE))
+    f_rp = {code: lock_frequency(params, band, rn, cs, 27.0, rp=code)
+            for code in range(max(guess - 1, 0), min(guess + 2, 32))}
+    rp = min(f_rp, key=lambda code: abs(f_rp[code] - F_FINE))
+    return {"band": band, "rn": rn, "cs": cs, "rp": rp, "band_err_range": band_range,
+            "rp_error": f_rp[rp] / F_FINE - 1}
 
 
 class Bench:
@@ -138,6 +153,7 @@ class Bench:
         self.edges_before_en_out = 0.0
         self.violations = []
         self.last_write_s = None
+        self.command_ms = {}
         self.task = None
 
     # SET-UP
@@ -168,6 +184,7 @@ class Bench:
             values = {name: int(getattr(dut, name).value) for name in ENABLES}
             values["band"] = int(dut.band.value)
             values["cs"] = int(dut.cs.value)
+            values["rp"] = int(dut.rp.value)
             coarse = one_hot_index(int(dut.rnc.value))
             fine = one_hot_index(int(dut.rnf.value))
         except ValueError:
@@ -179,23 +196,37 @@ class Bench:
         values["rn"] = 16 * coarse + fine
         return values
 
+    def _gated(self):
+        outputs = self.outputs
+        return outputs is not None and not (outputs["en_vi"] or outputs["en_amp"] or outputs["en_ring"])
+
     async def _model_loop(self):
-        substep = 0
+        """The model steps every SUBSTEP_FS, on a grid that starts 1 ns after a clk_ref edge.
+
+        While the V-I converter, the OTA and the ring are all off, nothing runs at the FVC rate and
+        the model's stopped step is exact at any length. The loop then sleeps up to GATED_CYCLES
+        reference cycles, or until the harness reports that an output moved, and takes up the grid
+        again there. A standby of a second costs about 500 steps instead of 164,000."""
+        dut = self.dut
+        t_last = self.time_s()
         while True:
             t = self.time_s()
             running_before = self.model.clk_out_running
             f_before = self.model.f_ring_hz
             self.model.advance_to(t)
             if running_before:
-                edges = f_before * SUBSTEP_FS * 1e-15
+                edges = f_before * (t - t_last)
                 self.clk_out_edges += edges
                 if self.first_en_out_s is None:
                     self.edges_before_en_out += edges
+            t_last = t
             if not self.keep_trace:
                 self.model.trace.clear()
 
             # Outputs move only at clk_ref edges and are read once a reference cycle.
+            substep = (now_fs() - self.t0) // SUBSTEP_FS
             if substep % SUBSTEPS == 0:
+                self.cycle = substep // SUBSTEPS
                 outputs = self.read_outputs()
                 if outputs is not None and outputs != self.outputs:
                     changed = outputs if self.outputs is None else \
@@ -209,9 +240,15 @@ class Bench:
                 self.cycle += 1
 
             f_div = self.model.f_div_hz
-            self.dut.div_half_ns.value = 0.5e9 / f_div if f_div > 0 else 0.0
-            substep += 1
-            await Timer(SUBSTEP_FS, "step")
+            dut.div_half_ns.value = 0.5e9 / f_div if f_div > 0 else 0.0
+
+            if self._gated() and substep % SUBSTEPS == 0:
+                await First(Timer(GATED_CYCLES * REF_FS, "step"), ValueChange(dut.moved))
+            else:
+                await Timer(SUBSTEP_FS, "step")
+            offset = (now_fs() - self.t0) % SUBSTEP_FS
+            if offset:
+                await Timer(SUBSTEP_FS - offset, "step")
 
     # HOST PORT
     async def write(self, address, data):
@@ -239,12 +276,14 @@ class Bench:
         return decode_status(await self.read(STATUS))
 
     async def codes(self):
-        return {"band": await self.read(BAND), "rn": await self.read(RN), "cs": await self.read(CS)}
+        return {"band": await self.read(BAND), "rn": await self.read(RN), "cs": await self.read(CS),
+                "rp": await self.read(RP)}
 
     async def set_codes(self, codes):
         await self.write(BAND, codes["band"])
         await self.write(RN, codes["rn"])
         await self.write(CS, codes["cs"])
+        await self.write(RP, codes.get("rp", RP_MID))
         await self.wait(12 * REF_S)
 
     async def wait(self, seconds):
@@ -274,8 +313,11 @@ class Bench:
             await self.wait(REF_S)
 
     async def run_command(self, command):
+        """The command from its CTRL write until BUSY reads clear, polled once a reference cycle."""
+        t_write = self.time_s()
         await self.ctrl(RUN, command)
         await self.wait_status(lambda s: not s["busy"], COMMAND_TIMEOUT_S[command], f"end of command {command}")
+        self.command_ms[command] = round((self.time_s() - t_write) * 1e3, 2)
         await self.wait(4 * REF_S)
         return await self.status()
 
@@ -290,6 +332,7 @@ class Bench:
                                       "run within range")
 
     def set_temp(self, temp_c):
+        self.model.advance_to(self.time_s())
         self.model.set_temp(temp_c)
 
     def steps_after(self, t_s):

@@ -1,15 +1,17 @@
 import copy
 import functools
 import json
+import math
 import os
 import time
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness_bench import (CMD_BAND, CMD_CS, CMD_TC_FIRST, CMD_TC_SECOND, COUNT, F_TARGET, OFF, REF_S,
-                           RUN, SETTLED, STANDBY, TARGET, Bench, CaseFailure, check, describe, enables,
-                           lock_frequency, reference_codes, relative_error)
+from harness_bench import (CMD_BAND, CMD_CS, CMD_RP, CMD_TC_FIRST, CMD_TC_SECOND, CODES, COUNT, F_FINE,
+                           F_TARGET, OFF, REF_HZ, REF_S, RP, RUN, SETTLED, STANDBY, TARGET, Bench,
+                           CaseFailure, check, describe, enables, lock_frequency, reference_codes,
+                           relative_error)
 from integration import nowvane_sequences as sequences
 from model import load_params
 
@@ -17,8 +19,13 @@ CORNER = os.environ.get("NOWVANE_CORNER", "tt")
 RESULTS = os.environ.get("NOWVANE_RESULTS")
 CODES_OUT = os.environ.get("NOWVANE_CODES")
 ENABLE_LIMIT_S = 200e-6
-SHORT_STANDBY = 5                       # RUN arriving by this cycle of STANDBY keeps V_CNTRL
+FINE_TOLERANCE = 0.001                  # R_P search, from 64 MHz
+FINE_COUNT = 31250                      # 64 MHz over 256 reference cycles
+RETENTION_S = 1.0
+BUS_AWAKE_S = 5e-3                      # bus clock at each end of the retention standby
+TC_LIMIT = 60e-6                        # per degree, box method
 CASE_TIMEOUT_MS = 400
+RETENTION_TIMEOUT_MS = 2800
 
 
 def load_corner_params():
@@ -53,8 +60,11 @@ def record(name, passed, reason="", figures=None):
                                   "figures": figures or {}}) + "\n")
 
 
-def case(body):
+def case(body=None, *, timeout_ms=CASE_TIMEOUT_MS):
     """A bench case: its verdict and reason go to the results file, and a failure fails the test."""
+    if body is None:
+        return functools.partial(case, timeout_ms=timeout_ms)
+
     @functools.wraps(body)
     async def run(dut):
         figures = {}
@@ -70,7 +80,7 @@ def case(body):
             raise
         figures["cpu_s"] = round(time.time() - start, 1)
         record(body.__name__, True, "", figures)
-    return cocotb.test(timeout_time=CASE_TIMEOUT_MS, timeout_unit="ms")(run)
+    return cocotb.test(timeout_time=timeout_ms, timeout_unit="ms")(run)
 
 
 def expect_sequence(steps, expected, what):
@@ -153,7 +163,7 @@ async def cold_start(dut, figures):
 
 
 async def calibrate_all(bench, figures):
-    """Cold start, band at 27 C, TC trim at 0 and 85 C, C_S at 27 C."""
+    """Cold start, band at 27 C, TC trim at 0 and 85 C, C_S and R_P at 27 C."""
     await bench.ctrl(RUN)
     await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
     status = await bench.run_command(CMD_BAND)
@@ -169,10 +179,17 @@ async def calibrate_all(bench, figures):
     bench.set_temp(27.0)
     await bench.wait(1e-3)
     status = await bench.run_command(CMD_CS)
+    figures["cs"] = (await bench.codes())["cs"]
+    figures["err_after_cs"] = status["err_range"]
+
+    status = await bench.run_command(CMD_RP)
+    figures["count_rp"] = await bench.read(COUNT)
+    figures["err_after_rp"] = status["err_range"]
     codes = await bench.codes()
     figures.update(codes)
-    status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after C_S")
+    status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after R_P")
     figures["count"] = await bench.read(COUNT)
+    figures["command_ms"] = dict(bench.command_ms)
     return codes, status
 
 
@@ -197,6 +214,18 @@ async def calibration(dut, figures):
     # Two counts of the 32-cycle window (3,906) are the resolution of the count.
     margin = abs(neighbours[codes["cs"]] - F_TARGET) - abs(neighbours[best] - F_TARGET)
     check(margin <= F_TARGET / TARGET, f"C_S {codes['cs']}, model's nearest code {best}")
+    check(not figures["err_after_rp"], "err_range after the R_P search")
+
+    # R_P within 0.1% of 64 MHz, and no farther than two 256-cycle counts from the nearest code
+    fine = {rp: lock_frequency(PARAMS, codes["band"], codes["rn"], codes["cs"], 27.0, rp=rp)
+            for rp in (codes["rp"] - 1, codes["rp"], codes["rp"] + 1) if 0 <= rp <= 31}
+    best = min(fine, key=lambda rp: abs(fine[rp] - F_FINE))
+    figures["f_fine_pct"] = round(relative_error(fine[codes["rp"]], F_FINE) * 100, 4)
+    check(abs(figures["count"] - TARGET) <= SETTLED, f"COUNT {figures['count']} outside 1,953 +- 9")
+    check(abs(relative_error(fine[codes["rp"]], F_FINE)) <= FINE_TOLERANCE,
+          f"R_P {codes['rp']}: {figures['f_fine_pct']:+.3f}% from 64 MHz")
+    margin = abs(fine[codes["rp"]] - F_FINE) - abs(fine[best] - F_FINE)
+    check(margin <= 2 * F_FINE / FINE_COUNT, f"R_P {codes['rp']}, model's nearest code {best}")
     check(bench.edges_before_en_out == 0, "CLK_OUT edges before EN_OUT")
     check(not bench.violations, "; ".join(bench.violations[:3]))
     _references["calibrated"] = codes
@@ -498,7 +527,12 @@ async def register_sequences(dut, figures):
     await replay_on_bench(sequences.off(), bench)
     await replay_on_bench(sequences.cold_start(codes), bench)
     figures["f_mhz"] = round(await settled_frequency(bench, "cold start with the stored codes") / 1e6, 4)
-    for standby_us, restart in ((0, False), (10, False), (1000, True)):
+    # A RUN written before the (bound - 2)th edge after HOLD's rise keeps V_CNTRL. STATUS shows
+    # standby within a bus cycle or two of that rise, and a poll and a write take 6 us more.
+    last_keep_us = (short_standby(dut) - 2) * REF_S * 1e6
+    keep_us, restart_us = int((last_keep_us - 8) // 10 * 10), math.ceil(last_keep_us)
+    figures.update(keep_us=keep_us, restart_us=restart_us)
+    for standby_us, restart in ((0, False), (10, False), (keep_us, False), (restart_us, True), (1000, True)):
         t_write = bench.time_s()
         await replay_on_bench(sequences.standby_and_back(standby_us), bench)
         preset = any(o["preset"] for o in outputs_by_cycle(bench, t_write))
@@ -644,14 +678,14 @@ async def codes_after_abort(dut, figures):
     reference = references()
     await bench.set_codes(reference)
     written = {"band": (reference["band"] + 1) % 4, "rn": (reference["rn"] + 64) % 256,
-               "cs": (reference["cs"] + 32) % 128}
+               "cs": (reference["cs"] + 32) % 128, "rp": (reference["rp"] + 8) % 32}
 
-    # BAND, RN and CS written during a command are dropped, and the mode change that aborts the
-    # command restores the codes from before it.
-    for stop, state in ((STANDBY, 4), (OFF, 0)):
+    # BAND, RN, CS and RP written during a command are dropped, and the mode change that aborts
+    # the command restores the codes from before it. C_S moves R_P to its mid code as it starts.
+    for command, stop, state in ((CMD_CS, STANDBY, 4), (CMD_CS, OFF, 0), (CMD_RP, STANDBY, 4), (CMD_RP, OFF, 0)):
         await bench.ctrl(RUN)
         await bench.wait_status(lambda s: s["state"] == 2, 0.004, "run")
-        await bench.ctrl(RUN, CMD_CS)
+        await bench.ctrl(RUN, command)
         await bench.wait_status(lambda s: s["state"] == 5, 0.001, "calibration")
         await bench.wait(20 * REF_S)
         await bench.set_codes(written)
@@ -659,16 +693,17 @@ async def codes_after_abort(dut, figures):
         await bench.wait_status(lambda s: s["state"] == state and not s["busy"], 0.001, "end of the abort")
         await bench.wait(4 * REF_S)
         codes = await bench.codes()
-        carried = {name: bench.outputs[name] for name in ("band", "rn", "cs")}
-        figures[f"codes_after_{'standby' if stop == STANDBY else 'off'}"] = codes
+        carried = {name: bench.outputs[name] for name in CODES}
+        figures[f"codes_after_{command}_{'standby' if stop == STANDBY else 'off'}"] = codes
         check(carried == {name: reference[name] for name in carried},
-              f"outputs {carried} after the abort, codes before the command {reference}")
-        check(codes == carried, f"registers read {codes} after the abort, outputs carry {carried}")
+              f"command {command}: outputs {carried} after the abort, codes before the command {reference}")
+        check(codes == carried,
+              f"command {command}: registers read {codes} after the abort, outputs carry {carried}")
 
     # A write after the abort reaches the registers and the outputs alike.
     await bench.set_codes(written)
     codes = await bench.codes()
-    carried = {name: bench.outputs[name] for name in ("band", "rn", "cs")}
+    carried = {name: bench.outputs[name] for name in CODES}
     check(codes == written and carried == written, f"write after the abort: registers {codes}, outputs {carried}")
 
 
@@ -719,10 +754,6 @@ async def tc_second_repeated(dut, figures):
     figures["ms_after_abort"] = await command_without_counts(bench, "command 3 after an aborted command 2", rn)
 
 
-def hold_only_cycles(cycles):
-    return sum(1 for outputs in cycles if set(enables(outputs)) == {"hold"})
-
-
 @case
 async def standby_from_port(dut, figures):
     bench = Bench(dut, PARAMS)
@@ -738,47 +769,232 @@ async def standby_from_port(dut, figures):
                                  ("en_vi", "en_amp", "hold"), full, full + ("en_out",)]]
     check(sets == expected, f"standby_and_back(0): enables {show(sets)}, expected {show(expected)}")
 
-    # From STANDBY's entry until EN_RING rises
-    entry = next(k for k, o in enumerate(cycles) if set(enables(o)) == {"hold"})
-    ring = next(k for k, o in enumerate(cycles) if k > entry and o["en_ring"])
-    check(all(o["hold"] and not o["preset"] for o in cycles[entry:ring]),
-          f"HOLD low or PRESET high between STANDBY and EN_RING ({show(distinct_enables(cycles[entry:ring]))})")
-    figures["standby_cycles"] = hold_only_cycles(cycles)
-    figures["hold_us"] = round((ring - entry) * REF_S * 1e6, 1)
+    # From HOLD's rise until EN_RING rises
+    rise = next(k for k, o in enumerate(cycles) if o["hold"])
+    ring = next(k for k, o in enumerate(cycles) if k > rise and o["en_ring"] and not o["hold"])
+    check(all(o["hold"] and not o["preset"] for o in cycles[rise:ring]),
+          f"HOLD low or PRESET high between HOLD's rise and EN_RING ({show(distinct_enables(cycles[rise:ring]))})")
+    figures["hold_cycles"] = hold_cycles(cycles)
+    figures["hold_us"] = round(figures["hold_cycles"] * REF_S * 1e6, 1)
+    check(figures["hold_cycles"] <= short_standby(dut) + 2,
+          f"HOLD high for {figures['hold_cycles']} cycles, the bound allows {short_standby(dut) + 2}")
     check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+def hold_cycles(cycles):
+    return sum(1 for outputs in cycles if outputs["hold"])
+
+
+def short_standby(dut):
+    """The RTL's bound on the standby that keeps V_CNTRL, in reference cycles from HOLD's rise."""
+    return int(dut.dut.sequence_control.SHORT_STANDBY.value)
 
 
 async def wake_at(bench, arrival):
     """STANDBY, then a RUN written so that it reaches the sequencer at the given clk_ref edge after
-    STANDBY's entry. Returns the outputs of every cycle from the STANDBY write on."""
+    HOLD's rise. Returns the outputs of every cycle from the STANDBY write on."""
     t_write = bench.time_s()
     await bench.ctrl(STANDBY)
-    await wait_level(bench, "en_vi", 0)
+    await wait_level(bench, "hold", 1)
     for _ in range(arrival - 3):
         await RisingEdge(bench.dut.clk_ref)
     await bench.ctrl(RUN)
     status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after the wake")
-    check_clean(status, f"wake {arrival} cycles after STANDBY")
+    check_clean(status, f"wake {arrival} cycles after HOLD's rise")
     return outputs_by_cycle(bench, t_write)
 
 
 @case
 async def standby_bound(dut, figures):
+    """RUN arriving at the last cycle that keeps V_CNTRL, and one cycle later."""
     bench = Bench(dut, PARAMS)
     await bench.start()
     await bench.set_codes(references())
     await bench.cold_start()
+    bound = short_standby(dut)
+    figures["short_standby"] = bound
     full = ("en_vi", "en_amp", "en_ring")
     kept = [("en_vi", "hold"), ("en_vi", "en_amp", "hold")]
     restart = [("en_vi", "preset"), ("en_vi", "en_amp", "preset")]
-    for arrival, wake, name in ((SHORT_STANDBY, kept, "kept"), (SHORT_STANDBY + 1, restart, "restart")):
+    for arrival, wake, name in ((bound, kept, "kept"), (bound + 1, restart, "restart")):
         cycles = await wake_at(bench, arrival)
         sets = distinct_enables(cycles)
         expected = [set(e) for e in [full, full + ("hold",), ("hold",)] + wake + [full, full + ("en_out",)]]
-        check(sets == expected, f"RUN at cycle {arrival} of STANDBY: enables {show(sets)}, expected {show(expected)}")
-        figures[f"standby_cycles_{name}"] = hold_only_cycles(cycles)
-        check(figures[f"standby_cycles_{name}"] == arrival,
-              f"RUN meant for cycle {arrival} of STANDBY came at {figures[f'standby_cycles_{name}']}")
+        check(sets == expected, f"RUN at cycle {arrival} after HOLD's rise: enables {show(sets)}, "
+                                f"expected {show(expected)}")
+        # HOLD stays high through WAKE_VI and WAKE_AMP on the short wake, and falls with the
+        # enables as the restart begins.
+        figures[f"hold_cycles_{name}"] = hold_cycles(cycles)
+        expected_hold = arrival + 2 if name == "kept" else arrival
+        check(figures[f"hold_cycles_{name}"] == expected_hold,
+              f"RUN meant for cycle {arrival} after HOLD's rise: HOLD high {figures[f'hold_cycles_{name}']} "
+              f"cycles, expected {expected_hold}")
+        if name == "kept":
+            check(not any(o["preset"] for o in cycles), f"PRESET on the wake at cycle {arrival}")
+    check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+@case
+async def rp_beyond_range(dut, figures):
+    """C_S four codes off its trim puts 64 MHz beyond the R_P range, so err_range and R_P as it was."""
+    reference = references()
+    cs = reference["cs"] + 4 if reference["cs"] <= 123 else reference["cs"] - 4
+    start = {name: reference[name] for name in CODES} | {"cs": cs, "rp": 20}
+    ends = [lock_frequency(PARAMS, start["band"], start["rn"], cs, 27.0, rp=rp) for rp in (0, 31)]
+    figures["f_rp0_pct"], figures["f_rp31_pct"] = (round(relative_error(f, F_FINE) * 100, 3) for f in ends)
+    check(all(abs(relative_error(f, F_FINE)) > 2 * FINE_TOLERANCE for f in ends)
+          and (ends[0] > F_FINE) == (ends[1] > F_FINE), "set-up: 64 MHz lies inside the R_P range")
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(start)
+    await bench.ctrl(RUN)
+    await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
+    t_write = bench.time_s()
+    status = await bench.run_command(CMD_RP)
+    figures["count_rp"] = await bench.read(COUNT)
+    codes = await bench.codes()
+    trials = sorted({o["rp"] for o in outputs_by_cycle(bench, t_write)})
+    figures["trial_codes"] = trials
+    check(len(trials) > 2, f"R_P search tried only {trials}")
+    check(status["err_range"], f"no err_range with 64 MHz beyond the R_P range: {status}")
+    check(codes == start and bench.outputs["rp"] == start["rp"],
+          f"codes {codes}, outputs R_P {bench.outputs['rp']} after the failed search, {start} before")
+    check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+async def retention(bench, codes, temp_c, figures):
+    """A standby of RETENTION_S with the host port idle, the model's die moved to temp_c half way
+    through, then RUN at the worst clk_ref phase and the first count. Returns the ring frequency and
+    the count before and after."""
+    dut = bench.dut
+    f_before = bench.ring_frequency()
+    count_before = await bench.read(COUNT)
+    ctrl_before = await bench.read(0)
+
+    await bench.ctrl(STANDBY)
+    await bench.wait_status(lambda s: s["state"] == 4 and not s["busy"], 0.001, "standby")
+    await wait_level(bench, "en_vi", 0)
+
+    # Icarus spends about 35 s on a second of the 4 MHz bus clock, so the host stops it between
+    # the first and last 5 ms, as a host asleep would. clk_ref runs throughout.
+    dut.watch.value = 1
+    await bench.wait(BUS_AWAKE_S)
+    await FallingEdge(dut.clk_bus)
+    dut.bus_on.value = 0
+    await bench.wait(RETENTION_S / 2 - BUS_AWAKE_S)
+    bench.set_temp(temp_c)
+    await bench.wait(RETENTION_S / 2 - BUS_AWAKE_S)
+    dut.bus_on.value = 1
+    await bench.wait(BUS_AWAKE_S)
+    dut.watch.value = 0
+    figures["watched_cycles"] = int(dut.watch_cycles.value)
+    figures["changed_cycles"] = int(dut.watch_changes.value)
+    check(figures["watched_cycles"] >= RETENTION_S * REF_HZ - 2,
+          f"standby watched for {figures['watched_cycles']} reference cycles")
+    check(figures["changed_cycles"] == 0,
+          f"codes or enables moved in {figures['changed_cycles']} cycles of the standby")
+    status = await bench.status()
+    check(status["state"] == 4 and not status["busy"] and not (status["err_ref"] or status["err_div"]),
+          f"STATUS after the standby: {status}")
+    check(await bench.codes() == codes, f"registers after the standby: {await bench.codes()}, {codes} before")
+
+    # WAKE
+    bench.first_en_out_s = None
+    bench.keep_trace = True
+    bench.model.trace.clear()
+    t_write = await write_at_worst_phase(bench, RUN)
+    await bench.wait(400e-6)
+    t_enable, f_after = enable_time(bench, t_write, bench.time_s())
+    after_out = [f for t, f, _ in bench.model.trace if t >= bench.first_en_out_s]
+    bench.keep_trace = False
+    figures["t_enable_us"] = round(t_enable * 1e6, 1)
+    figures["t_en_out_us"] = round((bench.first_en_out_s - t_write) * 1e6, 1)
+    worst = max(abs(f / f_after - 1) for f in after_out)
+    figures["worst_after_en_out_pct"] = round(worst * 100, 3)
+    check(t_enable <= ENABLE_LIMIT_S, f"wake to within 0.5% in {t_enable * 1e6:.1f} us, over 200 us")
+    check(worst <= 0.005, f"CLK_OUT ran {worst * 100:.2f}% from its final frequency after EN_OUT rose")
+
+    # FIRST COUNT, NO COMMAND, CODES HELD
+    status = await bench.wait_status(lambda s: s["state"] == 2 and (s["settled"] or s["out_of_range"]),
+                                     24 * REF_S, "first count after the wake")
+    count_after = await bench.read(COUNT)
+    wake_cycles = outputs_by_cycle(bench, t_write)
+    check(all({name: o[name] for name in CODES} == codes for o in wake_cycles),
+          f"codes moved after the wake: {sorted({o['rp'] for o in wake_cycles})}")
+    check(not status["busy"] and not (status["err_ref"] or status["err_range"] or status["err_div"]),
+          f"STATUS after the wake: {status}")
+    check(await bench.codes() == codes and await bench.read(0) == ctrl_before,
+          f"registers after the wake: {await bench.codes()}, {codes} before")
+    check(not any(o["preset"] and o["en_ring"] for o in wake_cycles), "a band search ran after the wake")
+    figures["f_mhz"] = round(f_after / 1e6, 4)
+    figures["count"] = count_after
+    return status, f_before, f_after, count_before, count_after
+
+
+@case(timeout_ms=RETENTION_TIMEOUT_MS)
+async def standby_retention(dut, figures):
+    """After calibration, a standby of a second at 27 C, and then one with the die moved to 85 C.
+    The second wake must stay within the TC's bound of the first without a new trim."""
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    codes, status = await calibrate_all(bench, {})
+    check_clean(status, "calibration before the standby")
+    figures["codes"] = codes
+    await bench.wait(20 * REF_S)
+
+    cold = {}
+    status, f_before, f_after, _, count_27 = await retention(bench, codes, 27.0, cold)
+    figures["at_27c"] = cold
+    check(status["settled"], f"first count after the wake {count_27}, not settled: {status}")
+    check(abs(f_after / f_before - 1) <= FINE_TOLERANCE,
+          f"ring at {f_after / 1e6:.4f} MHz after the wake, {f_before / 1e6:.4f} MHz before")
+
+    hot = {}
+    status, f_27, f_85, count_27, count_85 = await retention(bench, codes, 85.0, hot)
+    figures["to_85c"] = hot
+    bound = TC_LIMIT * (85.0 - 27.0)
+    hot["shift_pct"] = round((f_85 / f_27 - 1) * 100, 3)
+    hot["bound_pct"] = round(bound * 100, 3)
+    check(abs(f_85 / f_27 - 1) <= bound,
+          f"ring moved {hot['shift_pct']:+.3f}% over the standby to 85 C, the TC allows {hot['bound_pct']}%")
+    check(abs(count_85 - count_27) <= count_27 * bound + 1,
+          f"first count after the wake at 85 C {count_85}, {count_27} before the standby")
+    check(bench.edges_before_en_out == 0, "CLK_OUT edges before EN_OUT")
+    check(not bench.violations, "; ".join(bench.violations[:3]))
+
+
+@case
+async def standby_in_calibration(dut, figures):
+    """STANDBY and then RUN written during the R_P search: the command ends as an abort does."""
+    reference = references()
+    start = {name: reference[name] for name in CODES} | {"rp": 20}
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(start)
+    await bench.ctrl(RUN)
+    await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
+    t_write = bench.time_s()
+    await bench.ctrl(RUN, CMD_RP)
+    await bench.wait_status(lambda s: s["state"] == 5, 0.001, "calibration")
+    await bench.wait(150 * REF_S)
+    trials = sorted({o["rp"] for o in outputs_by_cycle(bench, t_write)})
+    check(len(trials) > 1, f"no trial code before the standby ({trials})")
+    await bench.write(RP, 3)
+    await bench.ctrl(STANDBY)
+    await bench.wait_status(lambda s: s["state"] == 4 and not s["busy"], 0.001, "standby")
+    t_wake = bench.time_s()
+    await bench.ctrl(RUN)
+    status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after the wake")
+    await bench.wait(300 * REF_S)
+    status = await bench.status()
+    codes = await bench.codes()
+    after = sorted({o["rp"] for o in outputs_by_cycle(bench, t_wake)})
+    figures.update(trials=trials, codes=codes, rp_after_wake=after)
+    check_clean(status, "wake after the aborted search")
+    check(not status["busy"] and status["state"] == 2, f"STATUS after the wake: {status}")
+    check(codes == start and bench.outputs["rp"] == start["rp"],
+          f"registers {codes}, R_P output {bench.outputs['rp']} after the abort, {start} before the command")
+    check(after == [start["rp"]], f"R_P moved to {after} after the wake, so the search went on")
     check(not bench.violations, "; ".join(bench.violations[:3]))
 
 
@@ -790,11 +1006,12 @@ async def calibrate(dut):
     await bench.start()
     codes, status = await calibrate_all(bench, figures)
     await measure_enable(bench, figures)
-    out = {"band": codes["band"], "rn": codes["rn"], "cs": codes["cs"],
+    out = {"band": codes["band"], "rn": codes["rn"], "cs": codes["cs"], "rp": codes["rp"],
            "settled": status["settled"], "out_of_range": status["out_of_range"],
            "err_ref": status["err_ref"], "err_range": status["err_range"], "err_div": status["err_div"],
            "count": figures["count"], "count_error": figures["count"] - TARGET,
            "count_band": figures["count_band"], "count_tc": figures["count_tc"],
+           "count_rp": figures["count_rp"],
            "f_mhz": round(bench.ring_frequency() / 1e6, 4), "t_enable_us": figures["t_enable_us"],
            "t_en_out_us": figures["t_en_out_us"]}
     with open(CODES_OUT, "w") as handle:

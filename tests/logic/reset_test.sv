@@ -16,6 +16,7 @@ module reset_test;
   wire  [1:0]  band;
   wire  [15:0] rnc, rnf;
   wire  [6:0]  cs;
+  wire  [4:0]  rp;
 
   int unknown;
   int checks;
@@ -24,7 +25,7 @@ module reset_test;
     .clk_bus(clk_bus), .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .en_vi(en_vi), .en_amp(en_amp), .preset(preset), .hold(hold), .en_ring(en_ring), .en_out(en_out),
-    .band(band), .rnc(rnc), .rnf(rnf), .cs(cs)
+    .band(band), .rnc(rnc), .rnf(rnf), .cs(cs), .rp(rp)
   );
 
   always #62.5 clk_bus = ~clk_bus;
@@ -33,7 +34,7 @@ module reset_test;
   // X OR Z BITS
   // rdata is read at every address to cover the reset value of each register.
   task automatic count_unknown(input string when);
-    logic [54:0] outputs;
+    logic [59:0] outputs;
     int found;
     found = 0;
     for (int a = 0; a < 16; a++) begin
@@ -42,8 +43,8 @@ module reset_test;
       for (int b = 0; b < 16; b++) if ($isunknown(rdata[b])) found++;
     end
     addr = '0;
-    outputs = {en_vi, en_amp, preset, hold, en_ring, en_out, band, rnc, rnf, cs};
-    for (int b = 0; b < 55; b++) if ($isunknown(outputs[b])) found++;
+    outputs = {en_vi, en_amp, preset, hold, en_ring, en_out, band, rnc, rnf, cs, rp};
+    for (int b = 0; b < 60; b++) if ($isunknown(outputs[b])) found++;
     if (found != 0) $display("# unknown output bits %s: %0d", when, found);
     unknown += found;
     checks++;

@@ -1194,3 +1194,20 @@ the sign-off, with the same decks.
 - Run: benches of vi_conv and the OTA standalone at tt, ss and ff, −40, 27 and 125 °C; `signoff sim
   signoff/nowvane.toml model --corner ss --samples 2 -j 1` and `model --corner ff --samples 0`,
   2026-12-23.
+
+## F93. The short wake counted from HOLD's rise could not be reached from the register port
+- What: with the standby counted from HOLD's rise instead of STANDBY's entry (review finding D17)
+  and the bound kept at five cycles, integration's standby_and_back(0) woke through PRESET at tt.
+  The cases standby_from_port and register_sequences failed ("standby of 0 us: PRESET raised on
+  wake"), and standby_bound passed.
+- Cause: STATUS learnt of standby only through the status bundle. STOP_OUT's state opens a transfer
+  one cycle before HOLD rises, so the bundle carries standby at the third clk_ref edge after that
+  rise, and a RUN written at once arrives three edges later, at cycle 6 of the new count. The old
+  count hid this by starting one cycle late, which was the extra cycle of float that D17 found.
+- Fix: the sequencer drives a standby flop (DOWN_HOLD or STANDBY) through its own two-flop
+  synchroniser into clk_bus, and STATUS reads standby from it. STATUS then shows standby two bus
+  cycles after HOLD's rise, a RUN written at once arrives at cycle 3, and a host may wait up to
+  80 µs after its read (92 µs or more always restarts).
+- Run: the cases standby_bound, standby_from_port and register_sequences at tt, run alone through
+  scripts/logic_bench.py's simulate with the standby input of regs tied low, and then with it
+  connected (HOLD high for 5 cycles, 152.6 µs), 2026-12-23.

@@ -11,8 +11,8 @@ against the reference. Its top module is nowvane_ctrl in rtl/, and it runs on th
 Each crossing is a two-flop synchroniser or a toggle handshake that carries a bundle of levels.
 rst_n resets all domains asynchronously and is released on the clock of each domain.
 
-All analog-side outputs (EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, BAND, RNC, RNF, CS) come from
-clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and RNF[j].
+All analog-side outputs (EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, BAND, RNC, RNF, CS, RP) come
+from clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and RNF[j].
 
 ## Ports
 
@@ -30,13 +30,14 @@ clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and R
 | band[1:0] | output | clk_ref | ring band |
 | rnc[15:0], rnf[15:0] | output | clk_ref | one-hot R_N taps, coarse and fine |
 | cs[6:0] | output | clk_ref | C_S code |
+| rp[4:0] | output | clk_ref | R_P fine trim code, a higher code giving a lower F |
 
 ## Registers
 
 | Address | Register | Field | Bits | Reset | Function |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | mode | [1:0] | 0 | 0 off, 1 standby, 2 run, 3 off |
-| | | command | [4:2] | 0 | 1 band, 2 TC trim at the first temperature, 3 TC trim at the second, 4 C_S. Writing 1 to 4 starts the command, and 5 to 7 are ignored. Reads 0. |
+| | | command | [4:2] | 0 | 1 band, 2 TC trim at the first temperature, 3 TC trim at the second, 4 C_S, 5 R_P. Writing 1 to 5 starts the command, and 6 and 7 are ignored. Reads 0. |
 | | | limit | [11:8] | 6 | err_ref after 2^(limit + 6) clk_bus cycles without a clk_ref edge |
 | 0x1 | BAND | band | [1:0] | 1 | ring band, 0 the fastest |
 | 0x2 | RN | code | [7:0] | 128 | R_N code |
@@ -48,10 +49,15 @@ clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and R
 | | | err_range | [6] | 0 | the last command could not reach its target |
 | | | err_div | [7] | 0 | no CLK_DIV edge for about 512 clk_bus cycles while the ring must run, or no count within two windows |
 | | | busy | [8] | 0 | a command is written, waiting or running |
-| 0x5 | COUNT | count | [15:0] | 0 | CLK_DIV count of the last window (16, 32 or 256 reference cycles), saturating |
+| 0x5 | COUNT | count | [15:0] | 0 | CLK_DIV count of the last window (16, 32, 128 or 256 reference cycles), saturating |
+| 0x6 | RP | code | [4:0] | 16 | R_P fine trim code |
 
 Other addresses read 0. STATUS and COUNT are read only. A command waits until the mode is run and
 the start-up has finished.
+
+STATUS takes its state from the status bundle, except that standby comes from a synchroniser of its
+own and shows within two clk_bus cycles of HOLD's rise. The bundle can take three reference cycles to
+carry a new state, which is as long as the short wake leaves the host.
 
 ## Sequences
 
@@ -63,22 +69,23 @@ cycles. From a write just after a clk_ref edge, EN_VI therefore rises within thr
 |---|---|
 | Off to run | EN_VI (PRESET has been high since off), EN_AMP, EN_RING with PRESET released, EN_OUT |
 | Run to standby | EN_OUT low, HOLD, then EN_RING, EN_AMP and EN_VI low together |
-| Standby to run, RUN arriving within five reference cycles of STANDBY's entry | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
+| Standby to run, RUN arriving within five reference cycles of HOLD's rise | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
 | Standby to run, RUN arriving later | as off to run, through PRESET |
 | Any mode to off | EN_OUT low, then everything low with PRESET high |
 
-The logic counts a standby in reference cycles, from its entry, where EN_VI, EN_AMP and EN_RING
-fall, to the cycle in which RUN reaches the sequencer. V_CNTRL floats on C_F from that entry until
-HOLD falls, which is the count plus WAKE_VI and WAKE_AMP. It leaks at up to 250 mV/ms at 125 °C
-(F19), and we allow it 55 mV, at most 13.8 MHz (21%) at |K_vco| ≤ 250 MHz/V and so inside the
-±30% of the wake check. Seven cycles (214 µs, 53 mV) fit, so RUN must arrive within five
-(SHORT_STANDBY in rtl/sequencer.sv).
+The logic counts a standby in reference cycles from HOLD's rise, in DOWN_HOLD, to the cycle in which
+RUN reaches the sequencer. V_CNTRL floats on C_F from HOLD's rise until HOLD falls, which is the
+count plus WAKE_VI and WAKE_AMP. It leaks at up to 250 mV/ms at 125 °C (F19), and we allow it
+55 mV, at most 13.8 MHz (21%) at |K_vco| ≤ 250 MHz/V and so inside the ±30% of the wake check.
+A RUN that arrives within SHORT_STANDBY cycles (rtl/sequencer.sv, five) takes the short wake,
+so C_F floats for at most SHORT_STANDBY + 2 cycles (seven, 214 µs, 53 mV at 250 mV/ms). The bound
+is set by the droop measured with the ring's load at the hot corners, and the numbers in this
+section follow it.
 
-STATUS reads standby from the cycle in which HOLD rises. The status crossing takes a new state at
-most every third cycle, so STATUS shows standby no later than two cycles after STANDBY's entry. A
-host that polls STATUS every 5 µs and writes RUN within 20 µs of reading standby therefore keeps
-V_CNTRL at any clk_ref phase. A RUN written 92 µs or more after that read always restarts through
-PRESET, and between the two the clk_ref phase decides.
+A CTRL write reaches the sequencer at the third clk_ref edge after it, and STATUS shows standby
+within two clk_bus cycles of HOLD's rise. A host that polls STATUS every 5 µs and writes RUN within
+80 µs of reading standby therefore keeps V_CNTRL at any clk_ref phase. A RUN written 92 µs or more
+after that read always restarts through PRESET, and between the two the clk_ref phase decides.
 
 After a short standby we check the first 16-cycle window. If it returns no count, or a count beyond
 ±30% (586 counts), the logic drops EN_OUT and starts again as off to run. A wake from off or from a
@@ -88,7 +95,7 @@ long standby is not checked in this way, and a ring that never starts there ends
 
 EN_OUT is low for the whole of every command, and the trial codes move only after it has fallen. At
 the end the loop is closed for one reference cycle before EN_OUT rises again, as it is after EN_RING
-in a start.
+in a start. Each trial code is given three reference cycles to settle before its window opens.
 
 - Band (command 1). With PRESET high, the logic counts 16 reference cycles on bands 3, 2, 1 and 0 in
   turn. We keep the first band whose count reaches 1,953, which is the slowest that does, or band 0
@@ -100,16 +107,25 @@ in a start.
   Otherwise it keeps the code where the slope, interpolated linearly between the two measured codes
   that bracket zero, is smallest. Scores of 36- and 37-code segments are scaled so that they compare
   exactly.
-- C_S (command 4). Seven binary steps against 1,953 over 16 reference cycles give the largest code c
+- C_S (command 4). R_P is set to its mid code 16 first, so that the R_P search has its whole range
+  either side. Seven binary steps against 1,953 over 16 reference cycles give the largest code c
   that still counts at least 1,953. Codes c and c + 1 are then counted over 32 reference cycles, and
   the nearer is kept. err_range is set when that count lies outside 3,906 ± 18 (1,953 ± 9).
+- R_P (command 5), at 27 °C after C_S. The 16-cycle count resolves 0.051%, more than the R_P step
+  of about 0.04%, so the search counts longer windows. Five binary steps against 15,625 over 128
+  reference cycles (64 ppm a count) give the largest code c that still counts at least 15,625,
+  which is 64 MHz. Codes c and c + 1 are then counted over 256 reference cycles (32 ppm a count),
+  and the nearer to 31,250 is kept. When that count lies outside 31,250 ± 31 (±0.1%), the target is
+  beyond the trim's range, err_range is set and R_P returns to the code it had before the command.
+  The command takes about 1,210 reference cycles (37 ms).
 
 ## Errors, aborts and writes during a command
 
 A window that returns no count within twice its length ends the command with err_div, and the codes
 it started with are restored. A mode change during a command aborts it and restores the codes
-without setting a flag. In both cases the restored codes are sent back to BAND, RN and CS, as a
-result is.
+without setting a flag. In both cases the restored codes are sent back to BAND, RN, CS and RP, as a
+result is. A standby entered during a command aborts it in the same way, and the command does not
+resume after the wake.
 
 err_ref and the watchdog's err_div clear on any CTRL write. err_range, and a missing count during a
 command, clear when the next command starts. A missing count in run clears at the next start from off.
@@ -117,7 +133,7 @@ command, clear when the next command starts. A missing count in run clears at th
 The CLK_DIV watchdog counts clk_bus cycles against a signal that toggles every eighth CLK_DIV cycle,
 so its 512-cycle limit holds to within one 64-cycle tick.
 
-BAND, RN and CS written while a command runs are dropped by the logic, and the result of the command,
+BAND, RN, CS and RP written while a command runs are dropped by the logic, and the result of the command,
 or the codes restored by an abort, then overwrite them. BUSY clears no earlier than these codes
 reach the registers, so a host that waits for BUSY to clear reads the codes that the outputs carry.
 While a command still waits for run, such writes are applied and the command starts from them.
@@ -138,6 +154,29 @@ cases of tests/logic/ at tt, ss and ff. Each case closes the loop around the sam
 reads the outputs of the logic once a reference cycle and steps the model every 6.1 µs, and it sets
 the period of a CLK_DIV that Icarus generates in tests/logic/harness.sv.
 
+A long standby is made cheap in three ways:
+
+- While EN_VI, EN_AMP and EN_RING are all low, nothing runs at the FVC rate. The model then takes
+  the whole interval as one exact step, and cocotb sleeps for up to 64 reference cycles, or until
+  the harness reports that an output of the logic has moved.
+- The harness compares the codes and enables with their values at the start of a watched interval
+  on every clk_ref cycle, in Verilog, so no Python runs once a cycle.
+- The retention case stops clk_bus between the first and the last 5 ms of each one-second standby,
+  as a sleeping host can, because Icarus takes about 35 s for a second of the 4 MHz bus clock.
+  clk_ref runs throughout.
+
+The retention case (standby_retention) calibrates the part and then holds it in standby twice for
+one second of clk_ref time with the host port idle, first at 27 °C and then with the model's die
+moved from 27 to 85 °C half way through. Each standby ends with RUN written at the worst clk_ref
+phase. The case checks the following:
+
+- every code and enable holds on every cycle of the standby, and the registers read back unchanged
+- no command runs and no code moves after the wake
+- CLK_OUT runs within 0.5% of its final frequency from EN_OUT's rise, and the wake reaches 0.5%
+  within 200 µs of the write
+- the first count after the wake is settled at 27 °C, and at 85 °C the frequency and the count lie
+  within the TC limit of 60 ppm/°C (0.35%) of those before the standby
+
 `scripts/logic_bench.py calibrate` runs the calibration alone with one parameter set and writes the
 codes it finds. The planted logic fault is tests/cases/fault_logic.patch.
 
@@ -146,8 +185,8 @@ codes it finds. The planted logic fault is tests/cases/fault_logic.patch.
 integration/nowvane_sequences.py holds the host-port sequences as data:
 
 - cold start with stored codes
-- the production calibration (band at 27 °C, the TC trim at 0 and 85 °C, C_S at 27 °C, then the
-  codes to store)
+- the production calibration (band at 27 °C, the TC trim at 0 and 85 °C, C_S and R_P at 27 °C,
+  then the codes to store)
 - run to standby and back to run
 - off
 - reading STATUS
