@@ -11,8 +11,8 @@ bank, C_L and C_H) is drawn, and the loop's figures simulate its extraction with
 schematics and their estimated wire loads.
 
 The control logic starts the analog blocks in order, runs the production calibration (ring band, a
-two-temperature TC trim of R_N, a C_S search at 27 °C), and watches the loop against a 32.768 kHz
-reference. The host sees it as six 16-bit registers.
+two-temperature TC trim of R_N, a C_S search and an R_P fine trim at 27 °C), and watches the loop
+against a 32.768 kHz reference. The host sees it as seven 16-bit registers.
 
 ## Pins
 
@@ -27,7 +27,7 @@ reference. The host sees it as six 16-bit registers.
 | rdata[15:0] | output | clk_bus | register read, combinational from addr |
 
 The logic drives the analog core through EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, BAND[1:0],
-RNC[15:0] and RNF[15:0] (R_N = 16k + j, one-hot), and CS[6:0], all from clk_ref flops. CLK_DIV, the
+RNC[15:0] and RNF[15:0] (R_N = 16k + j, one-hot), CS[6:0] and RP[4:0], all from clk_ref flops. CLK_DIV, the
 ring over 16, returns to the logic's counter.
 
 ## Registers
@@ -35,7 +35,7 @@ ring over 16, returns to the logic's counter.
 | Address | Register | Field | Bits | Reset | Function |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | mode | [1:0] | 0 | 0 off, 1 standby, 2 run, 3 off |
-| | | command | [4:2] | 0 | 1 band, 2 TC trim at the first temperature, 3 at the second, 4 C_S; reads 0 |
+| | | command | [4:2] | 0 | 1 band, 2 TC trim at the first temperature, 3 at the second, 4 C_S, 5 R_P; reads 0 |
 | | | limit | [11:8] | 6 | err_ref after 2^(limit + 6) clk_bus cycles without a clk_ref edge |
 | 0x1 | BAND | band | [1:0] | 1 | ring band, 0 the fastest |
 | 0x2 | RN | code | [7:0] | 128 | R_N code (TC trim) |
@@ -48,6 +48,7 @@ ring over 16, returns to the logic's counter.
 | | | err_div | [7] | 0 | no CLK_DIV edge, or no count within two windows |
 | | | busy | [8] | 0 | a command is waiting or running |
 | 0x5 | COUNT | count | [15:0] | 0 | CLK_DIV count of the last window |
+| 0x6 | RP | code | [4:0] | 16 | R_P code (fine frequency trim, a higher code giving a lower F) |
 
 The control logic notes (section "Errors, aborts and writes during a command") give the rules for
 clearing the flags, for aborts and for writes during a command.
@@ -61,25 +62,62 @@ synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) af
 |---|---|---|
 | off → run | EN_VI with PRESET; EN_AMP; EN_RING with PRESET released; EN_OUT | 183 µs from the write, worst clk_ref phase |
 | run → standby | EN_OUT low; HOLD; EN_RING, EN_AMP and EN_VI low | |
-| standby → run, RUN arriving within five reference cycles of STANDBY's entry | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 183 µs from the write, V_CNTRL kept |
+| standby → run, RUN arriving within five reference cycles of HOLD's rise | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 183 µs from the write, V_CNTRL kept |
 | standby → run, RUN arriving later | as off → run | as off → run |
 | any → off | EN_OUT low; everything low with PRESET high | |
 
-The logic counts a standby from its entry to the arrival of RUN. A RUN that arrives within five
+An off or standby written during a start or a wake keeps EN_OUT low, and the part ends in the mode
+written. A mode change during a calibration command aborts it, and BAND, RN, CS and RP read back the
+codes restored on the outputs. A standby entered during a command ends it in the same way, and the
+command does not resume after the wake.
+
+## Standby
+
+In standby the ring, the OTA and the V-I converter are off, HOLD keeps V_CNTRL on C_F, and the codes
+stay on the outputs and in the registers. STATUS reads standby within two clk_bus cycles of HOLD's
+rise.
+
+The logic counts a standby from HOLD's rise to the arrival of RUN. A RUN that arrives within five
 reference cycles wakes with V_CNTRL kept, because C_F then floats for at most seven cycles (214 µs),
 which is 53 mV at the worst leak of 250 mV/ms (125 °C) and inside the wake check's ±30%. A host that
-polls STATUS at least every 5 µs and writes RUN within 20 µs of reading standby keeps V_CNTRL at any
+polls STATUS at least every 5 µs and writes RUN within 80 µs of reading standby keeps V_CNTRL at any
 clk_ref phase (integration's standby_and_back). A RUN written 92 µs or more after that read restarts
 through PRESET. A wake whose first count is outside ±30% restarts as off → run.
 
-An off or standby written during a start or a wake keeps EN_OUT low, and the part ends in the mode
-written. A mode change during a calibration command aborts it, and BAND, RN and CS read back the codes
-restored on the outputs.
+V_CNTRL leaks away within a few milliseconds, so a longer standby wakes through PRESET on the codes it
+holds, with no new calibration. The longest standby tested is one second of clk_ref time after the
+production calibration, once at 27 °C and once with the die moved from 27 to 85 °C during it. Every
+code and enable held on every reference cycle of it, and CLK_OUT ran within 0.5% of its final
+frequency from EN_OUT's rise. The figures below come from `scripts/logic_bench.py bench` (RTL and
+model, tt, ss and ff), 2026-12-23.
 
-Calibration runs with EN_OUT low. The host runs the band search and the C_S search at 27 °C, and the
-two halves of the TC trim with the part held at 0 °C and then at 85 °C. The band command takes about
-2 ms, each TC command 63 ms and the C_S command 5.4 ms. integration/nowvane_sequences.py holds these
-sequences as data that a host can replay, and the logic bench replays them at tt, ss and ff.
+| Wake | Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Short standby, RUN write to EN_OUT | V_CNTRL kept, worst clk_ref phase | | | 183.1 | µs |
+| One-second standby, RUN write to within 0.5% | 27 °C, worst clk_ref phase | 182.7 | 183.0 | 183.0 | µs |
+| One-second standby, RUN write to within 0.5% | die from 27 to 85 °C during it | 182.7 | 182.9 | 182.9 | µs |
+| Frequency after a one-second standby, against before it | 27 °C | | 0 | | % |
+| Frequency after a one-second standby, against before it | die from 27 to 85 °C | −0.106 | −0.097 | −0.073 | % |
+
+## Calibration
+
+Calibration runs with EN_OUT low. The host runs the band search at 27 °C, the two halves of the TC
+trim with the part held at 0 °C and then at 85 °C, and then the C_S search and the R_P fine trim at
+27 °C. The R_P trim moves F by about 0.04% a code over at least 1%. After it the logic's count lies
+within ±0.1% of 64 MHz (31,250 ± 31 over 256 reference cycles), and the model's frequency lay within
+0.02% at tt, ss and ff. The target lies beyond the trim's range when the C_S search has left F more
+than about 0.6% off, and the command then sets err_range and leaves RP as it was.
+
+| Command | Time from the CTRL write to BUSY clear |
+|---|---|
+| Band | 1.7 to 3.1 ms |
+| TC trim, each half | 64.5 to 65.9 ms |
+| C_S | 7.5 ms |
+| R_P | 36.9 ms |
+
+The times come from the same logic bench run, polling STATUS once a reference cycle.
+integration/nowvane_sequences.py holds these sequences as data that a host can replay, and the
+logic bench replays them at tt, ss and ff.
 
 ## Electrical characteristics
 
