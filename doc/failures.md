@@ -1194,3 +1194,24 @@ the sign-off, with the same decks.
 - Run: benches of vi_conv and the OTA standalone at tt, ss and ff, −40, 27 and 125 °C; `signoff sim
   signoff/nowvane.toml model --corner ss --samples 2 -j 1` and `model --corner ff --samples 0`,
   2026-12-23.
+
+## F93. The short wake does not keep V_CNTRL within 53 mV at 125 °C
+- What: with the ring on V_CNTRL and the enables stepped as the sequencer steps them
+  (benches/ring_standby.sp), V_CNTRL is 160.6 mV below its value at HOLD's rise when the ring
+  restarts after the eight cycles that the sequencer floats C_F at tt 125 °C, and the ring starts
+  51% fast. The budget is 53 mV (review finding D17). At ff 125 °C even the shortest wake, four
+  cycles from HOLD's rise to EN_RING, restarts 97.5 mV low (26.7% fast).
+- Cause: three effects, none of them in benches/ota_standby.sp. Near lock at 125 °C the PRESET
+  switch leaks C_F toward VPRE = 0 V at 0.9 V/ms at tt and 2.3 V/ms at ff. Without that switch
+  the OTA alone leaks +20 mV/ms at ff 125 °C, against −5.6 V/ms with it. The old bench's 250 mV/ms is
+  the average from 0.1 to 2 ms of a discharge that is over before 1 ms. The ring's stop lifts
+  V_CNTRL by 33 to 58 mV as the pass PMOS's drain rises to VDD. Then VRING leaks from 0.51 to 0.55 V
+  down to 0.05 to 0.06 V within four cycles, so the restart charges an empty decap and pulls V_CNTRL
+  down by 34 to 85 mV, more than the stop lifted it.
+- Not fixed: the bound that keeps 53 mV is four floated cycles at tt and none at ff (doc/droop.md).
+  The cures lie in rtl/ and spice/: every wake through PRESET (183 µs to EN_OUT either way), or a
+  PRESET switch that leaks less in standby and a VRING that is held or restored before the restart.
+- Run: `python3 scripts/spice_run.py benches/ring_standby.sp --corner C --temp T -D vc0=V -D b0=B0
+  -D b1=B1 -D nwake=N`, at 125 °C tt with N = 4, 5 and 8, ss with 4 and ff with 4 and 8, and at
+  tt 27 °C with 8; the OTA alone with and without XMPR and the HOLD switches at ff 125 °C from
+  0.78 V, 2026-12-23.
