@@ -56,18 +56,18 @@ def fitted_model(pt, states=None, rp_temps=(TRIM_TEMP,)):
     return params
 
 
-def calibrate(pt):
+def calibrate(pt, params_file="model_params.json", name="calibration"):
     """The RTL's calibration under cocotb and Icarus, around the model fitted in this run."""
     t0 = time.time()
-    out = pt.dir / "calibration.json"
+    out = pt.dir / f"{name}.json"
     cmd = [sys.executable, str(ROOT / "scripts" / "logic_bench.py"), "calibrate",
-           "--params", str(pt.dir / "model_params.json"), "--out", str(out)]
-    env = dict(os.environ, SIGNOFF_DIR=str(pt.dir / "logic"))
+           "--params", str(pt.dir / params_file), "--out", str(out)]
+    env = dict(os.environ, SIGNOFF_DIR=str(pt.dir / f"logic_{name}"))
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, env=env)
-    (pt.dir / "calibration.log").write_text(proc.stdout + proc.stderr)
+    (pt.dir / f"{name}.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not out.exists():
         raise BenchError(f"the RTL calibration did not run (exit {proc.returncode}); "
-                         f"see {pt.dir / 'calibration.log'}")
+                         f"see {pt.dir / f'{name}.log'}")
     codes = json.loads(out.read_text())
     for key in ("band", "rn", "cs", "rp", "t_enable_us", "err_range", "err_ref", "err_div"):
         if key not in codes:
@@ -90,6 +90,28 @@ def balance_at(pt, params, codes, temp, vdd=None, fine=False, start=None):
     return balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
                    vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd),
                    fine=fine, start=start, rp=codes["rp"])
+
+
+def anchored(pt, params, codes, states):
+    """The model scaled to a balance run at the calibrated codes, 27 C, and the RTL's calibration
+    around it.
+
+    The chip's own calibration counts its own clock. Here the RTL counts the model, whose balance law
+    is fitted at C_S 64 and 104 and reads up to about 0.13% off at the codes that it finds, more than
+    the R_P trim's ±0.1% target allows. One balance run at those codes sets the model's absolute
+    scale there, and the C_S and R_P searches run again against it."""
+    f_run, _ = balance_at(Point(pt.corner, pt.temp, pt.vdd, pt.dir / "anchor"), params, codes, TRIM_TEMP,
+                          start=nearest_state(states, TRIM_TEMP, codes["rn"]))
+    f_fit = balance_frequency(params, codes["rn"], codes["cs"], TRIM_TEMP, pt.vdd, codes["rp"])
+    scale = f_run / f_fit
+    law = dict(params["balance_law"])
+    for key in ("r0", "r1", "r2"):
+        law[key] = [r / scale for r in law[key]]
+    params = dict(params, balance_law=law)
+    save_params(params, pt.dir / "model_params_anchored.json")
+    print(f"anchor_bal_mhz = {f_run / 1e6:.5f}")
+    print(f"anchor_fit_err_pct = {(f_fit / f_run - 1) * 100:.4f}")
+    return params, calibrate(pt, "model_params_anchored.json", "calibration_anchored")
 
 
 def nearest_state(states, temp, rn):
@@ -226,8 +248,10 @@ def model_step(params, codes, band, temp, vdd, index):
 
 def bench_loop(pt, args):
     t_start = time.time()
-    params = fitted_model(pt)
+    states = []
+    params = fitted_model(pt, states)
     codes = calibrate(pt)
+    params, codes = anchored(pt, params, codes, states)
     band = codes["band"] + args.band_step
     if not 0 <= band <= 3:
         raise BenchError(f"band {band} does not exist")
