@@ -30,6 +30,7 @@ SUPPLY_SWEEP = (1.14, 1.26)
 SUPPLY_RESOLUTION = 0.05  # %/V, the supply figure's own error at most (D16)
 BALANCE_WORKERS = 3        # ngspice runs at once for the TC and supply points of one model point
 STEP_LSB = 8
+ANCHOR_TRIES = 3
 START_ERROR = 0.01        # the closed loop starts 1% fast of lock
 T_MEAS = 3.0e-6           # settled by then from the start: V_H dips 30 mV at the first periods (F39), and
                           # the loop is back within 0.05% of lock by 3 us at tt 27 C (F65)
@@ -97,21 +98,32 @@ def anchored(pt, params, codes, states):
     around it.
 
     The chip's own calibration counts its own clock. Here the RTL counts the model, whose balance law
-    is fitted at C_S 64 and 104 and reads up to about 0.13% off at the codes that it finds, more than
-    the R_P trim's ±0.1% target allows. One balance run at those codes sets the model's absolute
-    scale there, and the C_S and R_P searches run again against it."""
-    f_run, _ = balance_at(Point(pt.corner, pt.temp, pt.vdd, pt.dir / "anchor"), params, codes, TRIM_TEMP,
-                          start=nearest_state(states, TRIM_TEMP, codes["rn"]))
-    f_fit = balance_frequency(params, codes["rn"], codes["cs"], TRIM_TEMP, pt.vdd, codes["rp"])
-    scale = f_run / f_fit
-    law = dict(params["balance_law"])
-    for key in ("r0", "r1", "r2"):
-        law[key] = [r / scale for r in law[key]]
-    params = dict(params, balance_law=law)
-    save_params(params, pt.dir / "model_params_anchored.json")
-    print(f"anchor_bal_mhz = {f_run / 1e6:.5f}")
-    print(f"anchor_fit_err_pct = {(f_fit / f_run - 1) * 100:.4f}")
-    return params, calibrate(pt, "model_params_anchored.json", "calibration_anchored")
+    is fitted at C_S 64 and 104 and read 0.02 to 0.11% off at the codes that it found, more than the
+    R_P trim's ±0.1% target allows. One balance run at those codes sets the model's absolute scale
+    there, and the searches run again against it. A C_S code that then moves lands on a step of the
+    bank that the law does not hold to 0.1% (F98), so the anchor moves with it, ANCHOR_TRIES times
+    at most."""
+    fitted = params
+    for attempt in range(1, ANCHOR_TRIES + 1):
+        worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"anchor_{attempt}")
+        f_run, _ = balance_at(worker, fitted, codes, TRIM_TEMP, start=nearest_state(states, TRIM_TEMP, codes["rn"]))
+        f_fit = balance_frequency(fitted, codes["rn"], codes["cs"], TRIM_TEMP, pt.vdd, codes["rp"])
+        scale = f_run / f_fit
+        law = dict(fitted["balance_law"])
+        for key in ("r0", "r1", "r2"):
+            law[key] = [r / scale for r in law[key]]
+        params = dict(fitted, balance_law=law)
+        name = f"anchored_{attempt}"
+        save_params(params, pt.dir / f"model_params_{name}.json")
+        print(f"anchor_{attempt}_codes = {codes['band']} {codes['rn']} {codes['cs']} {codes['rp']}")
+        print(f"anchor_{attempt}_bal_mhz = {f_run / 1e6:.5f}")
+        print(f"anchor_{attempt}_fit_err_pct = {(f_fit / f_run - 1) * 100:.4f}")
+        anchor = codes
+        codes = calibrate(pt, f"model_params_{name}.json", f"calibration_{name}")
+        if all(codes[k] == anchor[k] for k in ("band", "rn", "cs")):
+            break
+    print(f"anchor_runs = {attempt}")
+    return params, codes
 
 
 def nearest_state(states, temp, rn):

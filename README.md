@@ -5,8 +5,8 @@ battery-powered system on chip, in IHP SG13G2 1.2 V CMOS (sg13_lv devices), desi
 level. A switched-capacitor frequency-to-voltage converter (FVC) sets the output at
 F = N/(R_REF·C_S), with N = 16 and R_REF·C_S = 250 ns. The loop compares the charge that C_S takes
 each FVC period with a current V_REF/R_REF and trims the ring until they balance, so V_REF divides out.
-R_REF is rppd in series with an 8-bit share of rhigh, whose temperature coefficients cancel, and C_S is
-a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py), signed off
+R_REF is rppd in series with an 8-bit share of rhigh, whose temperature coefficients cancel, and a
+5-bit fine trim of about 0.04% a step at the foot of R_P (doc/rp_trim.md). C_S is a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py), signed off
 alone on its extraction, and simulated from that extraction in every loop and model row.
 Control logic in SystemVerilog starts, calibrates and watches the loop, and a sampled model of the
 loop, fitted to the block benches at each corner, serves integrators and the logic's own bench.
@@ -16,14 +16,14 @@ register sequences to replay on the host port.
 ```
  VDD ─┬─ vref_div ── VREF = VDD/2 (gates only) ─────────┬──────────────────────────────┐
       │                                                 │                              │ VPRE = VREF
-      └─ vi_conv: R_P rppd + β·R_N rhigh (8-bit, RN)    │                              ▼
+      └─ vi_conv: R_P + R_T (RP) + β·R_N (RN)           │                              ▼
            ├── IFVC = V(SENSE)/R_REF ───────────────► fvc_core ── VH ──► ota (C_F) ── VCNTRL ──► ring ── RO ─┬─► outbuf ─► CLK_OUT 64 MHz
            ├── SENSE (the OTA's reference) ─────────────────────────────────▲ (+)       (pass PMOS, 5 stages,│      (EN_OUT)
            └── IOTA (constant-gm bias) ─────────────────────────────────────┘ (bias)
                                                       ▲ PH1 PH2 PHS PRE                   BAND)            └─► div16 ─ D2 D4 D8 D16 = CLK_DIV
                                                       └──────── fvc_phases ◄────────────────────────────────────────┘
  rtl/nowvane_ctrl: registers (clk_bus), sequencer and calibration (clk_ref 32.768 kHz), monitor (CLK_DIV)
-        ──► EN_VI EN_AMP PRESET HOLD EN_RING EN_OUT BAND RN (one-hot RNC, RNF) CS
+        ──► EN_VI EN_AMP PRESET HOLD EN_RING EN_OUT BAND RN (one-hot RNC, RNF) CS RP
 ```
 
 ## Results

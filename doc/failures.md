@@ -1285,3 +1285,21 @@ the sign-off, with the same decks.
   -D b1=B1 -D nwake=N`, at 125 °C tt with N = 4, 5 and 8, ss with 4 and ff with 4 and 8, and at
   tt 27 °C with 8; the OTA alone with and without XMPR and the HOLD switches at ff 125 °C from
   0.78 V, 2026-12-23.
+
+## F98. The loop after the R_P trim landed where the fitted model put it, up to 0.16% from 64 MHz
+- What: with the R_P search in the calibration, the transistor loop at tt, 27 °C ran at 63.938 MHz,
+  0.002 MHz inside freq_fine_27c's ±0.1%, and 0.124% below the model's 64.017 MHz at its codes. With
+  the model anchored once (below), tt gave 63.987 and ss 64.024 MHz, but ff 63.895 MHz, 0.16% low.
+- Cause: the RTL calibrates against the model, and the model's balance law is fitted at C_S 64 and
+  104. At the codes the calibration found it read 0.097% (tt), −0.110% (ss) and 0.019% (ff) off the
+  balance bench, more than the fine trim's target allows. At ff the anchored search then moved C_S
+  from 87 to 86, and the bank's step there was 0.13% smaller than the law's, which the R_P search
+  took up with six codes the wrong way.
+- Fix: each loop point runs one balance run at the calibrated codes, 27 °C, scales the model's law
+  to it, and calibrates again, as the chip's own count would see its own clock. Where C_S or R_N
+  then move, the anchor moves to the new codes, three times at most. The closed loop runs about
+  0.03% below the balance bench at the same codes (CI of 0e1b9f3: −0.033, −0.022 and −0.035% at tt,
+  ss and ff).
+- Run: `signoff sim signoff/nowvane.toml loop --corner C --samples 0 --at temp=27`, tt before the
+  anchor and tt, ss and ff with one anchor, 2026-12-23, beside other runs. These were the first two
+  attempts on freq_fine_27c; the moving anchor is the third.
