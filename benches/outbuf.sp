@@ -1,6 +1,7 @@
 outbuf: output buffer into 100 fF at 64 MHz, duty, edges, power and the EN-low state
-* EN falls at 600 ns, inside a high half of IN. IN then stops low at 690 ns, as RO does when the ring
-* stops, so that ioff_na is the static current (the latch's INB inverter draws ~0.1 uA while IN runs).
+* EN falls at 600 ns, inside a high half of IN, and the synchroniser closes the gate from the second
+* rise of IN after it (628.9 ns). IN then stops low at 690 ns, as RO does when the ring stops, and
+* ioff_na is read once outbuf's slow clear has settled (it charges for up to 0.5 us after EN falls).
 .param fin=64e6
 .csparam fin_v={fin}
 VDD vdd 0 {vdd}
@@ -15,7 +16,7 @@ CL out 0 100f
 option method=trap
 let tper = 1/fin_v
 let tmax = tper/100
-tran $&tmax 800n 0 $&tmax
+tran $&tmax 1.6u 0 $&tmax
 let vh = v(vdd)[0]/2
 let v10 = v(vdd)[0]*0.1
 let v90 = v(vdd)[0]*0.9
@@ -32,9 +33,9 @@ let tr = (rb-ra)*1e12
 let tf = (fb-fa)*1e12
 meas tran iavg avg i(VDD) from=$&t1 to=$&t21
 let p = -iavg*v(vdd)[0]*1e6
-meas tran vgate max v(out) from=620n to=690n
-meas tran voff max v(out) from=700n to=800n
-meas tran ioff avg i(VDD) from=700n to=800n
+meas tran vgate max v(out) from=650n to=690n
+meas tran voff max v(out) from=700n to=1.6u
+meas tran ioff avg i(VDD) from=1.5u to=1.6u
 let ina = -ioff*1e9
 echo "duty_pct = $&duty"
 echo "trise_ps = $&tr"

@@ -26,7 +26,8 @@ let t_off = toff_v
 let t_ring_off = tring_off_v
 let t_ring_on = tring_on_v
 let t_out_on = tout_on_v
-let t_end = t_out_on + 40n
+* the first pulse comes 1.5 to 2.5 periods after EN_OUT rises, through outbuf's synchroniser
+let t_end = t_out_on + 80n
 tran 0.05n $&t_end 0 0.05n uic
 let vh = v(vdd)[0]/2
 * a normal pulse, well before the stop

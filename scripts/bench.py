@@ -19,7 +19,7 @@ import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
 from blocks import F_TARGET, N_DIV, TRIM_TEMP, BenchError, Point, balance, fvc_state, measure_corner  # noqa: E402
 from measure import box_tc_ppm  # noqa: E402
-from measure.frequency import MeasureError  # noqa: E402
+from measure.frequency import MeasureError, edges  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
 from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response, vcntrl_at  # noqa: E402
@@ -309,6 +309,240 @@ def bench_stop(pt, args):
     print(f"runs = {pt.n}")
 
 
+# ---------------------------------------------------------------- GATE (D15)
+
+GATE_CONTROLS = (0.3, 0.632)     # V_CNTRL at the ends that the restart and stop benches use
+GATE_RECORD = {0.3: 350e-9, 0.632: 650e-9}   # ring run: settled within 300 ns at ss, then the tile
+GATE_TILE = 16                   # replayed periods, one whole cycle of div16's load on RO
+GATE_SETTLED = 2e-4              # periods two apart agree this well where the tile starts
+GATE_PWL_TOL = 0.5e-3             # V, RO's replay against the recording
+GATE_EDGE = 0.1e-9               # EN's 0 to 100% ramp, as in the restart and stop benches
+GATE_TMAX = 0.1e-9
+GATE_STEP = 0.2e-12
+GATE_SPAN = 10e-12
+GATE_REFERENCE = 18              # periods with EN high before the sweep: flush, then one tile
+GATE_GUARD = 0.3e-9              # OUT's edges kept out of the runt check
+GATE_CHANGE_RATE = 1e3           # EN_OUT changes a second, for the time between cut pulses
+
+
+def ro_tile(t, v, vdd, tile=GATE_TILE, settled=GATE_SETTLED):
+    """GATE_TILE settled periods of RO from T/4 before a fall, shifted to start at 0 and closed on
+    the first value so that a PWL with r=0 repeats them. Returns times, values and the period."""
+    rises = edges(t, v, vdd / 2, rising=True)
+    falls = edges(t, v, vdd / 2, rising=False)
+    periods = np.diff(rises)
+    start = next((k for k in range(len(periods) - 3)
+                  if abs(periods[k + 2] / periods[k] - 1) < settled
+                  and abs(periods[k + 3] / periods[k + 1] - 1) < settled), None)
+    if start is None:
+        raise BenchError("RO did not settle in the ring run")
+    later = falls[falls > rises[start]]
+    if len(later) <= tile:
+        raise BenchError(f"the ring run holds {len(later)} settled periods, not {tile + 1}")
+    first, last = later[0], later[tile]
+    period = (last - first) / tile
+    t0, t1 = first - period / 4, last - period / 4
+    if t1 > t[-1]:
+        raise BenchError(f"the ring run ends {(t1 - t[-1]) * 1e9:.1f} ns before the tile does")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate([[t0], t[inside], [t1]])
+    vw = np.interp(tw, t, v)
+    vw[-1] = vw[0]
+    keep = polyline(tw, vw, GATE_PWL_TOL)
+    return tw[keep] - t0, vw[keep], period
+
+
+def polyline(t, v, tol):
+    """Mask of the points of a polyline that stays within tol of every point of (t, v)."""
+    keep = np.zeros(len(t), bool)
+    keep[[0, -1]] = True
+    stack = [(0, len(t) - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        line = v[a] + (v[b] - v[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        err = np.abs(v[a + 1:b] - line)
+        worst = int(np.argmax(err))
+        if err[worst] > tol:
+            m = a + 1 + worst
+            keep[m] = True
+            stack += [(a, m), (m, b)]
+    return keep
+
+
+def pwl_source(name, node, t, v, repeat=False):
+    rows = [f"{name} {node} 0 PWL("] + [f"+ {a:.9e} {b:.6e}" for a, b in zip(t, v)]
+    rows.append("+ )" + (" r=0" if repeat else ""))
+    return "\n".join(rows) + "\n"
+
+
+def en_points(changes, vdd, high=False, edge=GATE_EDGE):
+    """EN's PWL from its level at 0 and the mid-ramp times of its changes."""
+    level = vdd if high else 0.0
+    points = [(0.0, level)]
+    for at in changes:
+        points += [(at - edge / 2, level), (at + edge / 2, vdd - level)]
+        level = vdd - level
+    return np.array(points)
+
+
+def pulses(t, v, vdd):
+    """Rising and falling half-VDD crossings of the whole high pulses of v."""
+    up = edges(t, v, vdd / 2, rising=True)
+    down = edges(t, v, vdd / 2, rising=False)
+    down = down[down > up[0]] if len(up) else down
+    n = min(len(up), len(down))
+    return up[:n], down[:n]
+
+
+def gate_shares(t, v_in, v_out, vdd, en_rises, en_falls, n_reference, tile=GATE_TILE, guard=GATE_GUARD):
+    """CLK_OUT's pulses of a sweep as shares of a whole one.
+
+    Each replayed cycle's whole pulse comes from cycles 2 to n_reference - 1 (one tile of them),
+    where EN is high. Every pulse from one EN rise of the sweep to the next is divided by its
+    cycle's whole pulse. Returns, for each sweep point, the shares of its pulses in order and the
+    times from EN's rise to the first pulse's rise and from EN's fall to the last pulse's fall, and
+    the highest excursion of OUT between pulses over the whole sweep."""
+    in_rises = edges(t, v_in, vdd / 2, rising=True)
+    up, down = pulses(t, v_out, vdd)
+    cycle = np.searchsorted(in_rises, up) - 1       # the IN cycle in which each pulse rises
+    whole = {}
+    for c, a, b in zip(cycle, up, down):
+        if 2 <= c < n_reference and c % tile not in whole:
+            whole[c % tile] = b - a
+    if len(whole) < tile:
+        raise BenchError(f"only {len(whole)} of {tile} reference pulses")
+    points = []
+    bounds = list(en_rises) + [t[-1]]
+    for a, b, off in zip(bounds[:-1], bounds[1:], en_falls):
+        inside = (up > a) & (up < b)
+        if not inside.any():
+            raise BenchError(f"no CLK_OUT pulse after EN's rise at {a * 1e9:.3f} ns")
+        shares = [100 * (f - r) / whole[c % tile] for r, f, c in zip(up[inside], down[inside], cycle[inside])]
+        points.append(dict(shares=shares, start=up[inside][0] - a, stop=down[inside][-1] - off))
+    runt = 0.0
+    for a, b in zip(np.concatenate([[t[0]], down]), np.concatenate([up, [t[-1]]])):
+        gap = (t > en_rises[0]) & (t > a + guard) & (t < b - guard)
+        if gap.any():
+            runt = max(runt, float(v_out[gap].max()))
+    return points, runt
+
+
+def resolution_tau(distances, delays, excess=None):
+    """tau and intercept of delay = a - tau*ln(distance), fitted where the delay exceeds its value
+    far from the edge (the largest distance) by more than excess (default: none kept out)."""
+    d = np.asarray(distances, float)
+    y = np.asarray(delays, float)
+    if excess is not None:
+        keep = y - y[np.argmax(d)] > excess
+        d, y = d[keep], y[keep]
+    if len(d) < 3:
+        raise BenchError("fewer than three resolution points to fit")
+    slope, intercept = np.polyfit(np.log(d), y, 1)
+    return -slope, intercept
+
+
+def cut_interval_log10_years(tau, intercept, period, resolve, change_rate=GATE_CHANGE_RATE):
+    """log10 of the mean time between cut pulses: an EN change cuts one only if the first flop is
+    still unresolved after resolve, which happens within a window of 2*exp((a - resolve)/tau) about
+    the sampling edge (either side), at a uniform phase of the period."""
+    log_window = np.log(2) + (intercept - resolve) / tau
+    log_seconds = np.log(period) - log_window - np.log(change_rate)
+    return log_seconds / np.log(10) - np.log10(365.25 * 86400)
+
+
+def gate_point(pt, control, tag):
+    """One V_CNTRL: the ring's RO recorded, the sampling edges searched, the sweep run and read."""
+    case = round(control * 1000)
+    pt.run("benches/gate_ring.sp", dict(vcntrl=control, tstop=f"{GATE_RECORD[control]:.4e}", case=case),
+           expect=("vdd_v",), tag=f"{tag}_ring")
+    rec = np.loadtxt(pt.dir / f"gate_ring_{case}.dat", skiprows=1)
+    tile_t, tile_v, period = ro_tile(rec[:, 0], rec[:, 1], pt.vdd)
+    ro = pt.dir / f"gate_ro_{case}.spice"
+    ro.write_text(pwl_source("Vin", "in", tile_t, tile_v, repeat=True))
+    tile_falls = edges(tile_t, tile_v, pt.vdd / 2, rising=False)
+
+    def fall(k):
+        return tile_falls[k % GATE_TILE] + (k // GATE_TILE) * tile_t[-1]
+
+    # search: EN rises near fall 1 and falls near fall 3, odd falls as in the sweep
+    f = pt.run("benches/gate_search.sp", dict(tsample=f"{fall(1):.12e}", tsample_off=f"{fall(3):.12e}",
+                                              tperiod=f"{period:.12e}", tmax=f"{GATE_TMAX:.3e}"),
+               includes=[str(ro)], expect=("edge_rise_ps", "edge_fall_ps"), tag=f"{tag}_search")
+    resolution = np.array([[float(x) for x in line.split()[1:]] for line in pt.last_log.splitlines()
+                           if line.startswith("resolution ")])
+    if len(resolution) < 3:
+        raise BenchError(f"{tag}: the search printed {len(resolution)} resolution points")
+    edge_rise, edge_fall = f["edge_rise_ps"] * 1e-12, f["edge_fall_ps"] * 1e-12
+
+    # sweep: reference cycles with EN high, then one rise and one fall every four periods, at odd
+    # falls as in the search (div16 loads RO alike every other period)
+    n_steps = int(round(2 * GATE_SPAN / GATE_STEP)) + 1
+    deltas = -GATE_SPAN + GATE_STEP * np.arange(n_steps)
+    first = GATE_REFERENCE + 3
+    rises = np.array([fall(first + 4 * j) + edge_rise + d for j, d in enumerate(deltas)])
+    falls = np.array([fall(first + 2 + 4 * j) + edge_fall + d for j, d in enumerate(deltas)])
+    changes = np.concatenate([[fall(GATE_REFERENCE) - 0.4 * period], np.column_stack([rises, falls]).ravel()])
+    en = en_points(changes, pt.vdd, high=True)
+    tstop = fall(first + 4 * n_steps + 2) + 0.7 * period
+    sources = pt.dir / f"gate_sweep_{case}.spice"
+    sources.write_text(pwl_source("Vin", "in", tile_t, tile_v, repeat=True)
+                       + pwl_source("Ven", "en", en[:, 0], en[:, 1]))
+    pt.run("benches/gate_sweep.sp", dict(tstop=f"{tstop:.6e}", tmax=f"{GATE_TMAX:.3e}", case=case),
+           includes=[str(sources)], tag=f"{tag}_sweep")
+    wave = np.loadtxt(pt.dir / f"gate_sweep_{case}.dat", skiprows=1)
+    points, runt = gate_shares(wave[:, 0], wave[:, 1], wave[:, 4], pt.vdd, rises, falls, GATE_REFERENCE)
+    return dict(period=period, edge_rise=edge_rise, edge_fall=edge_fall, resolution=resolution,
+                points=points, runt=runt)
+
+
+def bench_gate(pt, args):
+    """Finding D15: EN_OUT's rise and fall swept in 0.2 ps steps across +/-10 ps of the first flop's
+    sampling edges at both ends of V_CNTRL; CLK_OUT's pulses as shares of whole ones, and the
+    first flop's resolution time constant."""
+    start, cpu = time.time(), os.times()
+    names = {c: f"vc{round(c * 1000)}" for c in GATE_CONTROLS}
+    with ThreadPoolExecutor(max_workers=len(GATE_CONTROLS)) as pool:
+        jobs = {c: pool.submit(gate_point, Point(pt.corner, pt.temp, pt.vdd, pt.dir / names[c]), c, names[c])
+                for c in GATE_CONTROLS}
+        results = {c: job.result() for c, job in jobs.items()}
+
+    shares, all_taus, worst_log10 = [], [], None
+    for c, r in results.items():
+        name, period = names[c], r["period"]
+        first = [p["shares"][0] for p in r["points"]]
+        last = [p["shares"][-1] for p in r["points"]]
+        shares += [s for p in r["points"] for s in p["shares"]]
+        res = r["resolution"]
+        taus = [resolution_tau(res[res[:, k] > 0, 0], res[res[:, k] > 0, k]) for k in (1, 2)]
+        tau, intercept = max(taus)
+        all_taus.append(tau)
+        resolve = period + min(r["edge_rise"], r["edge_fall"])
+        years = cut_interval_log10_years(tau, intercept, period, resolve)
+        worst_log10 = years if worst_log10 is None else min(worst_log10, years)
+        print(f"gate_period_ns_{name} = {period * 1e9:.4f}")
+        print(f"gate_edge_rise_ps_{name} = {r['edge_rise'] * 1e12:.2f}")
+        print(f"gate_edge_fall_ps_{name} = {r['edge_fall'] * 1e12:.2f}")
+        print(f"gate_first_min_pct_{name} = {min(first):.3f}")
+        print(f"gate_last_min_pct_{name} = {min(last):.3f}")
+        print(f"gate_tau_rise_ps_{name} = {taus[0][0] * 1e12:.1f}")
+        print(f"gate_tau_fall_ps_{name} = {taus[1][0] * 1e12:.1f}")
+        print(f"gate_start_periods_max_{name} = {max(p['start'] for p in r['points']) / period:.3f}")
+        print(f"gate_stop_periods_max_{name} = {max(p['stop'] for p in r['points']) / period:.3f}")
+        print(f"gate_runt_max_v_{name} = {r['runt']:.4g}")
+    low, high = min(shares), max(shares)
+    print(f"gate_pulse_min_pct = {low:.3f}")
+    print(f"gate_pulse_max_pct = {high:.3f}")
+    print(f"gate_pulse_worst_pct = {low if 100 - low > high - 100 else high:.3f}")
+    print(f"gate_runt_max_v = {max(r['runt'] for r in results.values()):.4g}")
+    print(f"gate_tau_ps = {max(all_taus) * 1e12:.1f}")
+    print(f"gate_cut_interval_log10_years = {worst_log10:.0f}")
+    used = os.times()
+    print(f"gate_minutes = {(time.time() - start) / 60:.2f}")
+    print(f"gate_cpu_minutes = {(used.children_user + used.children_system - cpu.children_user - cpu.children_system) / 60:.2f}")
+
+
 # ---------------------------------------------------------------- D1
 
 D1_FIGURES = ("band_run", "vcntrl_v", "ota_gain_db", "k_i", "settle_drift_pct", "freq_mhz", "model_err_pct")
@@ -346,8 +580,8 @@ def d1_table(out):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop and stop, and finding D1's loops.")
-    ap.add_argument("bench", choices=["model", "loop", "stop", "d1"])
+    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop, stop and gate, and finding D1's loops.")
+    ap.add_argument("bench", choices=["model", "loop", "stop", "gate", "d1"])
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float)
@@ -372,7 +606,7 @@ def main(argv=None):
     run_dir = os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"{a.bench}_{corner}_{temp:g}"
     pt = Point(corner, temp, vdd, Path(run_dir).resolve())
     try:
-        {"model": bench_model, "loop": bench_loop, "stop": bench_stop}[a.bench](pt, a)
+        {"model": bench_model, "loop": bench_loop, "stop": bench_stop, "gate": bench_gate}[a.bench](pt, a)
     except (SpiceError, BenchError, loop_run.LoopError, AnalysisError, ParamError, AreaError) as err:
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")

@@ -1194,3 +1194,38 @@ the sign-off, with the same decks.
 - Run: benches of vi_conv and the OTA standalone at tt, ss and ff, −40, 27 and 125 °C; `signoff sim
   signoff/nowvane.toml model --corner ss --samples 2 -j 1` and `model --corner ff --samples 0`,
   2026-12-23.
+
+## F93. CLK_OUT's first or last pulse could be cut by EN_OUT's timing (F84, finding D15)
+- What: outbuf passed EN_OUT to its gate through a transmission gate held by a weak keeper. With
+  EN_OUT rising within about 3 ps before RO's rise, the first CLK_OUT pulse came out at 79% of a
+  whole one (tt, V_CNTRL 0.3 V), and the falling edge had the same aperture.
+- Cause: EN_OUT is asynchronous to the ring, and the latch closed on RO's rise with its enable node
+  half charged.
+- Fix: two flops on IN's falling edge with clocked feedback in every latch. The second flop's slave
+  is the gating latch, open only while IN is low, so the gate's enable moves only between pulses.
+  A slow clear (CLR) holds the enable low once EN has been low for 200 ns (ff) to 470 ns (ss), so
+  flops left high by power-up or by an asynchronous reset that stops the ring cannot pass its first
+  pulses. The gate now follows EN_OUT 1.5 to 2.5 periods later.
+- Run: `signoff sim signoff/nowvane.toml gate --corner C --samples 0`, C = tt, ss, ff, 2026-12-23
+  (doc/gate.md).
+
+## F94. The synchroniser's clock was a single small inverter, and the flop sampled 200 ps late
+- What: in the first cut, the local clock that IN fed through one 0.45/0.3 um inverter fell 200 ps
+  after IN's half-VDD point, with edges of about 200 ps, and for 100 ps the master's transmission
+  gate and its feedback conducted together. q1's delay grew by about 80 ps a decade of EN's distance
+  from the sampling edge.
+- Cause: RO falls in about 250 ps, and that one inverter drove both flops' 6 fF of clock gates.
+- Fix: three inverters (IN still sees 0.75 um of gate), the master's feedback with its clock
+  devices at the rails at twice the width, and minimum slave transmission gates on the master's
+  loop. The sampling edge now sits 48 to 164 ps after IN's half-VDD point at every corner.
+- Run: benches/gate_search.sp at tt, V_CNTRL 0.3 V, before and after, 2026-12-23.
+
+## F95. The gate search's bisection stopped at 0.1 ps
+- What: the bisection of EN's edge time in benches/gate_search.sp reported brackets of 1e-19 s,
+  but every run below about 3e-14 s from the edge gave the same q1 delay.
+- Cause: alterparam passes a value with six significant digits, 0.1 ps at 17 ns.
+- Fix: EN's PWL is set from .control as a vector with alter, which keeps the time to about 1 fs.
+  Below about 1e-13 s the solver's own noise on the edge's position (at reltol 1e-3) still shows,
+  and a reltol of 1e-5 ran eight times slower without removing it on EN's falling edge, so the
+  resolution fit stops at 1e-13 s.
+- Run: `scripts/bench.py gate` pieces at tt, V_CNTRL 0.3 V, 2026-12-23.
