@@ -52,7 +52,9 @@ The row gate_pulse holds the share farthest from 100% between 98 and 102% at eve
 stop bench, whose EN_OUT rises 50 to 66 ns after EN_RING, now reads its first pulse once the ring
 has recovered: at tt the last pulse is 100.00% and the first 100.02 to 100.05% of a whole one
 (`signoff sim signoff/nowvane.toml stop --corner tt --samples 0`, 2026-12-23). Its window after
-EN_OUT's rise is 80 ns, for the synchroniser's latency.
+EN_OUT's rise is 80 ns, for the synchroniser's latency. benches/outbuf_restart.sp, with the ring
+itself at 16 phases and both V_CNTRL ends, gives first pulses of 99.98 to 100.02% and last pulses
+of at least 99.99% at tt (`scripts/spice_run.py benches/outbuf_restart.sp --corner tt`, 2026-12-23).
 
 ## Time between cut pulses
 
