@@ -7,8 +7,7 @@ of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 fr
 "Review of the first loop on transistors" of the same document, D7 to D14 from its section
 "Review of the built IP" and D15 to D19 from its section "Review after the repairs". Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it
-now. D13, D15, D17 and D18 are still open and stand in signoff/pending with the ring's layout, the
-clock gate and the specification's later work.
+now. D13 and D18 are still open and stand in signoff/pending with the ring's layout.
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -164,9 +163,10 @@ commit that closes this table are in the Results section of the README.
    * - D9
      - The wake that keeps V_CNTRL could not be reached from the register port
      - medium
-     - The sequencer counts the standby until RUN arrives and keeps V_CNTRL within five reference
-       cycles (53 mV of droop at 250 mV/ms). STATUS reads standby from DOWN_HOLD, and the sequence
-       polls every 5 us (F81). The datasheet's V-I start names the check that its bench makes
+     - The sequencer counts the standby from HOLD's rise until RUN arrives and keeps V_CNTRL within
+       five reference cycles (D17). STATUS reads standby from a flop of its own in the sequencer,
+       through its own synchroniser, and the sequence polls every 5 us (F81, F96). The datasheet's
+       V-I start names the check that its bench makes
      - Logic bench cases standby_from_port (standby_and_back(0): PRESET low and HOLD high until
        EN_RING) and standby_bound (five cycles kept, six through PRESET) at tt, ss and ff, and
        register_sequences with standby_and_back of 0, 10 and 1000 us. ``make wake``: the loop at tt
@@ -210,6 +210,16 @@ commit that closes this table are in the Results section of the README.
      - Locked row supply_sens_samples (three fixed-seed samples at tt, ss and ff) and the project's
        rows loop_bw_samples and loop_pm_samples at ss and ff. The figures of the CI run of 0e1b9f3 are
        in doc/supply.md and the README
+   * - D15
+     - EN_OUT was asynchronous to the ring, so CLK_OUT could carry a runt pulse (79% at tt,
+       V_CNTRL 0.3 V)
+     - high
+     - outbuf samples EN_OUT with two flops on the ring's falling edge, and the second flop's slave
+       is the gating latch, held by clocked feedback instead of a keeper. A slow clear holds the
+       gate shut after EN has been low a while (F99)
+     - Bench gate and row gate_pulse: EN_OUT's rise and fall swept in 0.2 ps steps across ±10 ps of
+       each sampling edge at tt, ss and ff, both V_CNTRL ends; the stop bench's rows. The figures of
+       the final CI run are in the README
    * - D16
      - The supply figure was read more coarsely than its limit: two ten-period balance runs 0.12 V
        apart, each good to about 0.06%

@@ -19,7 +19,7 @@ against a 32.768 kHz reference. The host sees it as seven 16-bit registers.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | VDD, VSS | supply | | 1.2 V ± 5% |
-| CLK_OUT | output | VDD | 64 MHz clock, low while EN_OUT is low |
+| CLK_OUT | output | VDD | 64 MHz clock, gated by EN_OUT through a two-flop synchroniser on the ring (whole pulses only) |
 | clk_bus | input | logic | host port clock, 2 to 50 MHz |
 | clk_ref | input | logic | 32.768 kHz reference |
 | rst_n | input | logic | asynchronous reset, released on each clock |
@@ -70,6 +70,19 @@ An off or standby written during a start or a wake keeps EN_OUT low, and the par
 written. A mode change during a calibration command aborts it, and BAND, RN, CS and RP read back the
 codes restored on the outputs. A standby entered during a command ends it in the same way, and the
 command does not resume after the wake.
+
+## Output gate
+
+EN_OUT comes from clk_ref and is asynchronous to the ring, so outbuf samples it with two flops on
+the ring's falling edge, and the second flop's slave is the gating latch, open only while the ring
+output is low. The first CLK_OUT pulse comes 1.5 to 2.5 ring periods after EN_OUT rises, and the
+last one ends 1.0 to 2.0 periods after it falls. CLK_OUT pulses are whole at every EN_OUT timing:
+across ±10 ps of each sampling edge in 0.2 ps steps the shortest and the longest pulse were 99.990
+and 100.01% of a whole one at tt, ss and ff (bench gate, row gate_pulse). From the first flop's
+resolution time (tau 19 to 47 ps), the mean time between cut pulses at one EN_OUT change a
+millisecond is more than 10^86 years at every corner (doc/gate.md). After EN has been low for
+0.2 to 0.5 µs a slow clear holds the gate shut, so a ring that starts before EN_OUT passes no
+pulse.
 
 ## Standby
 
