@@ -1302,7 +1302,8 @@ the sign-off, with the same decks.
   ss and ff).
 - Run: `signoff sim signoff/nowvane.toml loop --corner C --samples 0 --at temp=27`, tt before the
   anchor and tt, ss and ff with one anchor, 2026-12-23, beside other runs. These were the first two
-  attempts on freq_fine_27c; the moving anchor is the third.
+  attempts on freq_fine_27c. The third, with the moving anchor, gave 63.972 MHz at ff (two anchors,
+  C_S 86, R_P 19, the model 0.020% above the loop), on the schematic FVC core, 2026-12-23.
 
 ## F99. CLK_OUT's first or last pulse could be cut by EN_OUT's timing (F84, finding D15)
 - What: outbuf passed EN_OUT to its gate through a transmission gate held by a weak keeper. With
