@@ -37,9 +37,18 @@ XMHP nout HOLD  VCNTRL VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * HOLD inverter, minimum size
 XMIN holdb HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIP holdb HOLD VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
-* PRESET: one NMOS is enough because VPRE = VDD/2 leaves it at least 0.57 V of gate drive
-* It settles 7 pF well inside a reference cycle, and its release moves VCNTRL by -0.2 mV.
-XMPR VCNTRL PRESET VPRE VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* PRESET: two NMOS in series, with the node between them pulled to VDD while PRESET is low.
+* VPRE falls to 0 V in standby, and a single switch then leaked C_F toward it at up to 2.3 V/ms at
+* 125 C (F97). The pull-up leaves the VCNTRL-side device with its gate 0.55 V or more below its
+* source, so C_F loses only junction leakage (6 pA at ff 125 C). The VPRE-side device then carries
+* up to 95 nA from VDD into the divider's lower leg, at ff 125 C.
+* each W 2 um at L 0.5 um, so the pair has the on-resistance of the single 1/0.5 switch it replaces
+* It settles VCNTRL to 1 mV of VDD/2 within 2.9 us of EN_VI, and its release moves VCNTRL by
+* -0.5 to -0.9 mV.
+XMPR1 VCNTRL PRESET npre VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMPR2 npre   PRESET VPRE VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* pull-up: narrow, and L 0.5 um to keep its off-state leakage out of the preset level
+XMPU npre   PRESET VDD  VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * C_F
 * 6.12 pF as the bench's two drives see it (G_m/C_F = 0.474 /us at tt). The ring's pass PMOS adds ~0.6 pF

@@ -31,7 +31,7 @@ inverter, which is why VREF is a stand-in.
 
 ## Results
 
-Runs of 2026-12-23, one corner each:
+Runs of 2026-12-23, one corner each, with the two-NMOS PRESET switch in spice/ota.spice:
 
     python3 scripts/spice_run.py benches/ring_standby.sp --corner C --temp T -D vc0=V -D b0=B0 -D b1=B1 -D nwake=N
 
@@ -41,39 +41,45 @@ passives (tt 1.2 V typical, ss 1.14 V wcs, ff 1.26 V bcs).
 
 | Corner | Temperature | N | V_CNTRL at HOLD | Stop kick | Stopped leak | Before EN_RING | VRING before EN_RING | Wake droop | Frequency shift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 125 °C | 4 | 0.710 V | +46.9 mV |  | +24.6 mV | 0.050 V | 29.5 mV | +9.8% |
-| tt | 125 °C | 5 | 0.710 V | +46.9 mV |  | −3.8 mV | 0.050 V | 65.4 mV | +21.4% |
-| tt | 125 °C | 8 | 0.710 V | +47.0 mV | −920 mV/ms | −77.8 mV | 0.050 V | 160.6 mV | +51.0% |
-| ss | 125 °C | 4 | 0.663 V | +32.5 mV |  | +28.1 mV | 0.059 V | 5.8 mV | +2.3% |
-| ff | 125 °C | 4 | 0.778 V | +58.2 mV |  | −12.5 mV | 0.064 V | 97.5 mV | +26.7% |
-| ff | 125 °C | 8 | 0.777 V | +58.3 mV | −2304 mV/ms | −189.8 mV | 0.064 V | 334.4 mV | +84.4% |
-| tt | 27 °C | 8 | 0.631 V | +52.4 mV | 61 mV/ms | +67.1 mV | 0.477 V | −18.7 mV | −6.7% |
+| tt | 125 °C | 4 | 0.712 V | +47.8 mV |  | +57.1 mV | 0.050 V | −11.6 mV | −3.9% |
+| tt | 125 °C | 7 | 0.712 V | +47.8 mV | +87 mV/ms | +64.8 mV | 0.050 V | −21.1 mV | −7.1% |
+| ss | 125 °C | 4 | 0.665 V | +32.5 mV |  | +35.7 mV | 0.166 V | −3.7 mV | −1.6% |
+| ss | 125 °C | 7 | 0.665 V | +32.5 mV | +28 mV/ms | +38.2 mV | 0.046 V | −6.8 mV | −2.9% |
+| ff | 125 °C | 4 | 0.779 V | +61.9 mV |  | +88.4 mV | 0.064 V | −34.1 mV | −9.8% |
+| ff | 125 °C | 6 | 0.779 V | +61.9 mV |  | +102.7 mV | 0.064 V | −52.3 mV | −15.0% |
+| ff | 125 °C | 7 | 0.779 V | +61.9 mV | +252 mV/ms | +109.3 mV | 0.064 V | −60.7 mV | −17.5% |
+| tt | 27 °C | 7 | 0.632 V | +52.4 mV | +80 mV/ms | +67.6 mV | 0.491 V | −19.4 mV | −7.0% |
+| tt | −40 °C | 7 | 0.597 V | +54.4 mV | +68 mV/ms | +67.3 mV | 0.582 V | −16.7 mV | −6.4% |
 
-N counts the cycles from HOLD's rise to EN_RING's. The stop kick is the rise of V_CNTRL within 1 µs
-of EN_RING's fall, the stopped leak is the slope from cycle 2 to cycle 5 (while EN_VI is still low),
-and "before EN_RING" is V_CNTRL's change from HOLD's rise to 0.1 µs before the wake. A positive wake
-droop starts the ring fast. The runs at N = 4 and 5 were made before V_H was tied to VREF from
-HOLD's rise. V_H reaches only the OTA's open output, and in a −40 °C run that change moved the wake
-droop by 1 mV.
+N counts the cycles from HOLD's rise to EN_RING's, which are the cycles that C_F floats. The stop
+kick is the rise of V_CNTRL within 1 µs of EN_RING's fall, the stopped leak is the slope from cycle
+2 to cycle 5 (while EN_VI is still low), and "before EN_RING" is V_CNTRL's change from HOLD's rise
+to 0.1 µs before the wake. A positive wake droop starts the ring fast, a negative one slow.
 
-Three effects make the wake droop, and the OTA-alone bench (benches/ota_standby.sp) has none of
-them in its figure:
+With the single 1/0.5 µm switch that this one replaces, the same bench gave 29.5 mV at tt with
+N = 4, 160.6 mV at tt with N = 8 and 97.5 mV at ff with N = 4, all of them fast (F97).
 
-- Near lock at 125 °C the PRESET switch leaks C_F toward VPRE, which is 0 V in standby. The OTA alone
-  at ff 125 °C, started at 0.78 V, falls at 5.6 V/ms, and at +20 mV/ms with that switch taken out.
-  The HOLD switches add nothing measurable. The OTA-alone bench's 250 mV/ms at 125 °C is the average
-  from 0.1 to 2 ms of a discharge that is over before 1 ms. From 0.65 V at tt it falls 147 mV in the
-  first 100 µs.
-- The stop lifts V_CNTRL by 33 to 58 mV as the pass PMOS's drain rises to VDD.
-- VRING leaks from about 0.53 V to 0.05 to 0.06 V within four cycles at 125 °C, so the restart
-  charges an empty decap and pulls V_CNTRL down by 34 to 85 mV, more than the stop lifted it.
+Three effects now make the wake droop, and all of them come from the ring:
 
-At 27 °C the ring's gate current outweighs the switch's leak. V_CNTRL rises by 61 mV/ms after the
-stop, VRING keeps 0.48 V, and the eight-cycle wake restarts 18.7 mV high, 6.7% slow. The tt −40 °C
-run at N = 8 was not made.
+- The stop lifts V_CNTRL by 33 to 62 mV as the pass PMOS's drain rises to VDD.
+- While stopped, V_CNTRL keeps rising, at +28 mV/ms at ss, +87 mV/ms at tt and +252 mV/ms at ff
+  (125 °C). Most of it is the pass PMOS's gate current. With source and drain at VDD and its gate at
+  0.85 V, that device alone puts 0.35 nA on V_CNTRL at tt and 2.2 nA at ff (125 °C).
+- VRING leaks to 0.05 to 0.06 V within seven cycles at 125 °C, so the restart charges an empty
+  decap and pulls V_CNTRL down by 32 to 54 mV. At 27 and −40 °C VRING keeps 0.49 and 0.58 V, and
+  the restart still takes back 48 to 51 mV.
 
-EN_VI's rise two cycles before the wake brings VPRE back to VDD/2, and the switch then pulls V_CNTRL
-up toward it. At ff V_CNTRL climbs back by 15 to 57 mV a cycle in WAKE_VI and WAKE_AMP.
+The restart takes back less than the stop and the standby rise put on, so every wake now starts
+slow. The PRESET switch loses 6 pA of C_F at ff 125 °C (0.7 mV/ms), and the OTA alone
+(benches/ota_standby.sp) from 0.78 V at ff 125 °C now rises at +19.1 mV/ms, against −5.6 V/ms with
+the old switch. EN_VI's rise two cycles before the wake no longer moves V_CNTRL, because the
+switch's V_CNTRL side stays off with its gate 0.55 V or more below V_CNTRL.
+
+The switch sets V_CNTRL to within 1 mV of VDD/2 in at most 2.9 µs of EN_VI's rise (ss 125 °C,
+from 0 V, behind the divider's 55 kΩ), against the 30.5 µs of UP_VI. We checked that with a deck of
+the ota cell alone, not kept, over tt, ss and ff at −40, 27 and 125 °C from 0 and 1.2 V, with the
+OTA off as in UP_VI and 0.6 pF of the ring's gate on V_CNTRL. Its error at the end
+of UP_VI is below 0.02 mV, and the release step in the OTA bench is −0.5 to −0.9 mV.
 
 ## Budget
 
@@ -92,37 +98,33 @@ holds above lock, where the check is reached at 72 mV at ss.
 
 ## Bound
 
-The sequence floats C_F for at least four cycles. HOLD rises in DOWN_HOLD, STANDBY follows, and the
-earliest RUN goes through WAKE_VI and WAKE_AMP to WAKE_RING, where HOLD falls. A RUN taken c cycles
-after HOLD's rise floats C_F for c + 2 cycles, and the sequencer as it stands (SHORT_STANDBY = 5)
-floats it for up to eight.
+A RUN taken c cycles after HOLD's rise floats C_F for c + 2 cycles (WAKE_VI and WAKE_AMP follow
+before HOLD falls), so SHORT_STANDBY = 5 floats it for up to seven.
 
 | Corner, 125 °C | Floated cycles within 53 mV | Figures |
 |---|---|---|
-| tt | 4 | 29.5 mV at 4, 65.4 mV at 5 |
-| ss | at least 4 | 5.8 mV at 4 |
-| ff | none | 97.5 mV at 4 |
+| tt | at least 7 | −11.6 mV at 4, −21.1 mV at 7 |
+| ss | at least 7 | −3.7 mV at 4, −6.8 mV at 7 |
+| ff | 6 | −34.1 mV at 4, −52.3 mV at 6, −60.7 mV at 7 |
 
-The worst case, ff at 125 °C, leaves no bound. Even the shortest wake starts 97.5 mV low and 27%
-fast, inside the check's ±30% but outside the budget. At tt the bound is four floated cycles, which
-means a RUN taken at the first STANDBY edge (SHORT_STANDBY = 1 on the present count). Review finding
-D9 found that edge out of reach from the register port. A short wake that keeps 53 mV at every
-corner therefore needs the leak and the restart drop cut in the circuit first (F97). Note that the
-PRESET start lies 95 to 149 mV below lock at 125 °C, so at ff a wake through PRESET does not start
-nearer lock than the four-cycle wake.
+The worst case is ff at 125 °C, and it holds six floated cycles, which is SHORT_STANDBY = 4. The
+margin there is only 0.7 mV. At SHORT_STANDBY = 5 the seven-cycle wake at ff restarts 60.7 mV high
+and 17.5% slow, inside the check's ±30% but 7.7 mV outside the budget.
+
+The restart drop alone reaches 54.3 mV at ff with N = 4, which is above the budget, but it opposes
+the stop kick and the standby rise. Holding VRING up in standby would therefore make the wake worse
+(109 mV high at ff after seven cycles) unless the kick and the rise are cut with it. The rise is the
+pass PMOS's gate current, so the fix in the ring is to lower that device's gate drive while stopped,
+for example by letting its source fall from VDD, together with the drain's rise that makes the kick.
 
 ## Model figure
 
-measure_standby() in scripts/blocks.py still runs the OTA-alone bench, and we left it so. It should
-move to the loaded deck only after two changes outside it. The model (model/loop.py) droops V_CNTRL
-downward at the magnitude of the rate, while the loaded wake at 27 and −40 °C ends 11 to 12 mV
-above V_CNTRL at HOLD's rise. And one loaded run takes 3 to 5 minutes with the whole DOWN_HOLD
-cycle, three of them a point, which the budget of about 8 minutes a model point can't carry. A run
-with the ring's DOWN_HOLD cut to 2 µs is no stand-in, because it doubled the droop at tt 125 °C
-(62.5 against 29.5 mV).
-
-As a steady rate over four floated cycles, the loaded wake at tt gives −242 mV/ms at 125 °C (the
-29.5 mV above), against −246 mV/ms in the model case now. At 27 and −40 °C the 2 µs runs give +98
-and +94 mV/ms, against −27.7 and −0.4 mV/ms. Those runs called the function, changed to run this
-deck at N = 4 with HOLD at 4 µs and DOWN_HOLD cut to 2 µs, on the tt model case's ring tuning
-(2026-12-23). That version was not kept.
+measure_standby() in scripts/blocks.py still runs the OTA-alone bench, which no longer shows the
+standby behaviour. At tt from 0.631 V it gives −0.006, +0.012 and +13.2 mV/ms at −40, 27 and
+125 °C, against −0.42, −27.7 and −246 mV/ms with the old switch (2026-12-23). The loaded wake
+instead drifts upward at +78 to +99 mV/ms as a steady rate over the floated cycles at tt (−40 to
+125 °C) and +284 mV/ms at ff 125 °C. The model (model/loop.py) droops V_CNTRL downward at the
+magnitude of the rate, so both the sign and the size of its figure now differ from the loaded
+deck. One loaded run takes about three minutes with the whole DOWN_HOLD cycle, which the budget of
+about 8 minutes a model point can't carry three times. A run with the ring's DOWN_HOLD cut to 2 µs
+is no stand-in, because it doubled the droop at tt 125 °C with the old switch.

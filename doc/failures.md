@@ -1281,7 +1281,27 @@ the sign-off, with the same decks.
 - Not fixed: the bound that keeps 53 mV is four floated cycles at tt and none at ff (doc/droop.md).
   The cures lie in rtl/ and spice/: every wake through PRESET (183 µs to EN_OUT either way), or a
   PRESET switch that leaks less in standby and a VRING that is held or restored before the restart.
+  The PRESET switch's leak is gone since F98, which leaves six floated cycles at ff 125 °C.
 - Run: `python3 scripts/spice_run.py benches/ring_standby.sp --corner C --temp T -D vc0=V -D b0=B0
   -D b1=B1 -D nwake=N`, at 125 °C tt with N = 4, 5 and 8, ss with 4 and ff with 4 and 8, and at
   tt 27 °C with 8; the OTA alone with and without XMPR and the HOLD switches at ff 125 °C from
   0.78 V, 2026-12-23.
+
+## F98. With the PRESET leak gone, the seven-cycle wake at ff 125 °C restarts 60.7 mV high
+- What: the two-NMOS PRESET switch (spice/ota.spice) keeps C_F in standby, but at ff 125 °C the wake
+  after seven floated cycles, which SHORT_STANDBY = 5 allows, restarts 60.7 mV above V_CNTRL at
+  HOLD's rise and 17.5% slow. Six cycles give 52.3 mV, inside the 53 mV budget by 0.7 mV. On the
+  way, a long, narrow single switch (0.15/10 µm) still lost 4.0 nA of C_F at ff 125 °C from 0.78 V,
+  against 35.9 nA for the old 1/0.5 µm one, and was dropped.
+- Cause: the old switch's leak had hidden the ring's own pull on V_CNTRL. The stop lifts V_CNTRL by
+  62 mV at ff, and the pass PMOS's gate current (2.2 nA with source and drain at VDD) then raises it
+  by 252 mV/ms. The restart takes back only 49 to 54 mV. A long device lowers subthreshold leakage
+  only by its W/L, which was not enough at Vgs = 0 and 125 °C.
+- Fix: the switch is two NMOS of 2/0.5 µm in series, with the node between them pulled to VDD while
+  PRESET is low, so the V_CNTRL side sits with its gate at least 0.55 V below its source. C_F loses
+  6 pA at ff 125 °C. The bound that keeps 53 mV at every corner is six floated cycles
+  (SHORT_STANDBY = 4), set by ff. Not fixed: the ring's stop kick and gate current, which need the
+  pass PMOS's gate drive cut while stopped (doc/droop.md).
+- Run: `python3 scripts/spice_run.py benches/ring_standby.sp --corner C --temp T -D vc0=V -D b0=B0
+  -D b1=B1 -D nwake=N`, at 125 °C tt and ss with N = 4 and 7, ff with 4, 6 and 7, and tt 27 and
+  −40 °C with 7; the switch options alone at an operating point at 125 °C, 2026-12-23.
