@@ -46,10 +46,14 @@ passives (tt 1.2 V typical, ss 1.14 V wcs, ff 1.26 V bcs).
 | ss | 125 °C | 4 | 0.665 V | +32.5 mV |  | +35.7 mV | 0.166 V | −3.7 mV | −1.6% |
 | ss | 125 °C | 7 | 0.665 V | +32.5 mV | +28 mV/ms | +38.2 mV | 0.046 V | −6.8 mV | −2.9% |
 | ff | 125 °C | 4 | 0.779 V | +61.9 mV |  | +88.4 mV | 0.064 V | −34.1 mV | −9.8% |
+| ff | 125 °C | 5 | 0.779 V | +61.9 mV |  | +95.7 mV | 0.064 V | −43.5 mV | −12.5% |
 | ff | 125 °C | 6 | 0.779 V | +61.9 mV |  | +102.7 mV | 0.064 V | −52.3 mV | −15.0% |
 | ff | 125 °C | 7 | 0.779 V | +61.9 mV | +252 mV/ms | +109.3 mV | 0.064 V | −60.7 mV | −17.5% |
 | tt | 27 °C | 7 | 0.632 V | +52.4 mV | +80 mV/ms | +67.6 mV | 0.491 V | −19.4 mV | −7.0% |
 | tt | −40 °C | 7 | 0.597 V | +54.4 mV | +68 mV/ms | +67.3 mV | 0.582 V | −16.7 mV | −6.4% |
+| ff | 27 °C | 6 | 0.702 V | +67.0 mV |  | +101.9 mV | 0.311 V | −45.8 mV | −14.3% |
+| ff | 27 °C | 7 | 0.702 V | +67.0 mV | +216 mV/ms | +107.6 mV | 0.276 V | −53.3 mV | −16.6% |
+| ff | −40 °C | 7 | 0.668 V | +69.4 mV | +166 mV/ms | +100.7 mV | 0.556 V | −41.8 mV | −13.7% |
 
 N counts the cycles from HOLD's rise to EN_RING's, which are the cycles that C_F floats. The stop
 kick is the rise of V_CNTRL within 1 µs of EN_RING's fall, the stopped leak is the slope from cycle
@@ -61,13 +65,14 @@ N = 4, 160.6 mV at tt with N = 8 and 97.5 mV at ff with N = 4, all of them fast 
 
 Three effects now make the wake droop, and all of them come from the ring:
 
-- The stop lifts V_CNTRL by 33 to 62 mV as the pass PMOS's drain rises to VDD.
+- The stop lifts V_CNTRL by 33 to 69 mV as the pass PMOS's drain rises to VDD.
 - While stopped, V_CNTRL keeps rising, at +28 mV/ms at ss, +87 mV/ms at tt and +252 mV/ms at ff
-  (125 °C). Most of it is the pass PMOS's gate current. With source and drain at VDD and its gate at
-  0.85 V, that device alone puts 0.35 nA on V_CNTRL at tt and 2.2 nA at ff (125 °C).
+  (125 °C), and still at +166 mV/ms at ff −40 °C. Most of it is the pass PMOS's gate current. With
+  source and drain at VDD and its gate at 0.85 V, that device alone puts 0.35 nA on V_CNTRL at tt
+  and 2.2 nA at ff (125 °C).
 - VRING leaks to 0.05 to 0.06 V within seven cycles at 125 °C, so the restart charges an empty
-  decap and pulls V_CNTRL down by 32 to 54 mV. At 27 and −40 °C VRING keeps 0.49 and 0.58 V, and
-  the restart still takes back 48 to 51 mV.
+  decap and pulls V_CNTRL down by 32 to 54 mV. At 27 and −40 °C VRING keeps 0.28 to 0.58 V, and
+  the restart still takes back 48 to 59 mV.
 
 The restart takes back less than the stop and the standby rise put on, so every wake now starts
 slow. The PRESET switch loses 6 pA of C_F at ff 125 °C (0.7 mV/ms), and the OTA alone
@@ -101,19 +106,24 @@ holds above lock, where the check is reached at 72 mV at ss.
 A RUN taken c cycles after HOLD's rise floats C_F for c + 2 cycles (WAKE_VI and WAKE_AMP follow
 before HOLD falls), so SHORT_STANDBY = 5 floats it for up to seven.
 
-| Corner, 125 °C | Floated cycles within 53 mV | Figures |
-|---|---|---|
-| tt | at least 7 | −11.6 mV at 4, −21.1 mV at 7 |
-| ss | at least 7 | −3.7 mV at 4, −6.8 mV at 7 |
-| ff | 6 | −34.1 mV at 4, −52.3 mV at 6, −60.7 mV at 7 |
+| Corner | Temperature | Floated cycles within 53 mV | Figures |
+|---|---|---|---|
+| tt | 125 °C | at least 7 | −11.6 mV at 4, −21.1 mV at 7 |
+| ss | 125 °C | at least 7 | −3.7 mV at 4, −6.8 mV at 7 |
+| ff | 125 °C | 6 | −43.5 mV at 5, −52.3 mV at 6, −60.7 mV at 7 |
+| ff | 27 °C | 6 | −45.8 mV at 6, −53.3 mV at 7 |
+| ff | −40 °C | at least 7 | −41.8 mV at 7 |
+| tt | 27 °C, −40 °C | at least 7 | −19.4 and −16.7 mV at 7 |
 
-The worst case is ff at 125 °C, and it holds six floated cycles, which is SHORT_STANDBY = 4. The
-margin there is only 0.7 mV. At SHORT_STANDBY = 5 the seven-cycle wake at ff restarts 60.7 mV high
-and 17.5% slow, inside the check's ±30% but 7.7 mV outside the budget.
+The worst case is ff at 125 °C, with ff at 27 °C close behind, because the gate current falls little
+with temperature. Both hold six floated cycles, which is SHORT_STANDBY = 4, with 0.7 mV of margin at
+125 °C. At SHORT_STANDBY = 5 the seven-cycle wake at ff 125 °C restarts 60.7 mV high and 17.5% slow,
+inside the check's ±30% but 7.7 mV outside the budget.
 
-The restart drop alone reaches 54.3 mV at ff with N = 4, which is above the budget, but it opposes
-the stop kick and the standby rise. Holding VRING up in standby would therefore make the wake worse
-(109 mV high at ff after seven cycles) unless the kick and the rise are cut with it. The rise is the
+The restart drop alone reaches 54 to 59 mV at ff (54.3 mV at 125 °C with N = 4, 58.9 mV at −40 °C
+with N = 7), which is above the budget, but it opposes the stop kick and the standby rise. Holding
+VRING up in standby would therefore make the wake worse (109 mV high at ff 125 °C after seven
+cycles) unless the kick and the rise are cut with it. The rise is the
 pass PMOS's gate current, so the fix in the ring is to lower that device's gate drive while stopped,
 for example by letting its source fall from VDD, together with the drain's rise that makes the kick.
 

@@ -1290,7 +1290,8 @@ the sign-off, with the same decks.
 ## F98. With the PRESET leak gone, the seven-cycle wake at ff 125 °C restarts 60.7 mV high
 - What: the two-NMOS PRESET switch (spice/ota.spice) keeps C_F in standby, but at ff 125 °C the wake
   after seven floated cycles, which SHORT_STANDBY = 5 allows, restarts 60.7 mV above V_CNTRL at
-  HOLD's rise and 17.5% slow. Six cycles give 52.3 mV, inside the 53 mV budget by 0.7 mV. On the
+  HOLD's rise and 17.5% slow, and at ff 27 °C 53.3 mV high. Six cycles give 52.3 and 45.8 mV,
+  inside the 53 mV budget by 0.7 mV at 125 °C. On the
   way, a long, narrow single switch (0.15/10 µm) still lost 4.0 nA of C_F at ff 125 °C from 0.78 V,
   against 35.9 nA for the old 1/0.5 µm one, and was dropped.
 - Cause: the old switch's leak had hidden the ring's own pull on V_CNTRL. The stop lifts V_CNTRL by
@@ -1303,5 +1304,6 @@ the sign-off, with the same decks.
   (SHORT_STANDBY = 4), set by ff. Not fixed: the ring's stop kick and gate current, which need the
   pass PMOS's gate drive cut while stopped (doc/droop.md).
 - Run: `python3 scripts/spice_run.py benches/ring_standby.sp --corner C --temp T -D vc0=V -D b0=B0
-  -D b1=B1 -D nwake=N`, at 125 °C tt and ss with N = 4 and 7, ff with 4, 6 and 7, and tt 27 and
-  −40 °C with 7; the switch options alone at an operating point at 125 °C, 2026-12-23.
+  -D b1=B1 -D nwake=N`, at 125 °C tt and ss with N = 4 and 7, ff with 4 to 7, tt 27 and −40 °C
+  with 7, ff 27 °C with 6 and 7, ff −40 °C with 7; the switch options alone at an operating point at
+  125 °C, 2026-12-23.
