@@ -164,12 +164,12 @@ commit that closes this table are in the Results section of the README.
      - The wake that keeps V_CNTRL could not be reached from the register port
      - medium
      - The sequencer counts the standby from HOLD's rise until RUN arrives and keeps V_CNTRL within
-       five reference cycles (D17). STATUS reads standby from a flop of its own in the sequencer,
+       four reference cycles (D17). STATUS reads standby from a flop of its own in the sequencer,
        through its own synchroniser, and the sequence polls every 5 us (F81, F96). The datasheet's
        V-I start names the check that its bench makes
      - Logic bench cases standby_from_port (standby_and_back(0): PRESET low and HOLD high until
-       EN_RING) and standby_bound (five cycles kept, six through PRESET) at tt, ss and ff, and
-       register_sequences with standby_and_back of 0, 10 and 1000 us. ``make wake``: the loop at tt
+       EN_RING) and standby_bound (four cycles kept, five through PRESET) at tt, ss and ff, and
+       register_sequences with standby_and_back of 0, 10, 50, 62 and 1000 us. ``make wake``: the loop at tt
        started 53.4 mV below its lock voltage came within 0.5% in 3.0 us, and its first monitor
        count is 0.055% off (the command of ``make wake`` on the work tree of e71c872 before its commit,
        2026-12-22)
@@ -232,6 +232,16 @@ commit that closes this table are in the Results section of the README.
        its last four periods, and accepts a converged one. In the CI run of 0e1b9f3 the resolution was
        0.013 to 0.034 %/V at the points that gave a figure, and the trimmed R_N codes were 141 (tt),
        116 (ss) and 183 (ff)
+   * - D17
+     - The short wake floated V_CNTRL for eight reference cycles, on a droop measured without the
+       ring
+     - medium
+     - The standby is counted from HOLD's rise (F96). With the ring's load the PRESET switch leaked
+       C_F at 0.9 to 2.3 V/ms at 125 °C (F97); it is now two NMOS in series with their middle node
+       pulled to VDD in standby (F102). The bound is four cycles, six floated, from the worst corner
+     - benches/ring_standby.sp at 125 °C at tt, ss and ff and at 27 and −40 °C (doc/droop.md): the
+       ring restarts at most 52.3 mV off the held V_CNTRL (ff, 125 °C). Logic case standby_bound at
+       the bound's edge, and register_sequences on either side of it, at tt, ss and ff
    * - D19
      - The closed loop's operating point rested on gmin and source stepping, and failed at ss, 27 C,
        1.26 V with bcs passives

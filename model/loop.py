@@ -115,7 +115,7 @@ class LoopModel:
         droop = p["standby_droop_v_per_s"]
         rates = np.asarray(droop["rate"], float)
         log_rate = np.interp(self.temp_c, droop["temps"], np.log(np.maximum(np.abs(rates), 1e-9)))
-        self.droop = -math.exp(log_rate)
+        self.droop = math.copysign(math.exp(log_rate), np.interp(self.temp_c, droop["temps"], rates))
         self._band_curves = {}
         self._update_balance()
 
@@ -217,7 +217,7 @@ class LoopModel:
         if self.preset:
             self.vcntrl_v = self.v_ref
         elif self.hold or not self.en_amp:
-            self.vcntrl_v = max(self.vcntrl_v + self.droop * dt, 0.0)
+            self.vcntrl_v = min(max(self.vcntrl_v + self.droop * dt, 0.0), self.vdd)
 
     def _integrating(self):
         return self.en_amp and not self.preset and not self.hold

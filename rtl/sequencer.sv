@@ -51,8 +51,9 @@ module sequencer (
 
   // A RUN that arrives within SHORT_STANDBY reference cycles of HOLD's rise wakes with V_CNTRL kept.
   // WAKE_VI and WAKE_AMP follow before HOLD falls, so C_F floats for at most SHORT_STANDBY + 2
-  // cycles, which the droop budget of 55 mV must cover at the worst leak with the ring's load.
-  localparam int SHORT_STANDBY = 5;
+  // cycles. Six floated cycles leave the ring's restart 52.3 mV off its held V_CNTRL at ff 125 C,
+  // inside the 53 mV budget, and seven would not (doc/droop.md).
+  localparam int SHORT_STANDBY = 4;
   localparam int STANDBY_WIDTH = $clog2(SHORT_STANDBY + 2);
 
   logic [3:0]  state;

@@ -62,7 +62,7 @@ synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) af
 |---|---|---|
 | off → run | EN_VI with PRESET; EN_AMP; EN_RING with PRESET released; EN_OUT | 183 µs from the write, worst clk_ref phase |
 | run → standby | EN_OUT low; HOLD; EN_RING, EN_AMP and EN_VI low | |
-| standby → run, RUN arriving within five reference cycles of HOLD's rise | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 183 µs from the write, V_CNTRL kept |
+| standby → run, RUN arriving within four reference cycles of HOLD's rise | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 183 µs from the write, V_CNTRL kept |
 | standby → run, RUN arriving later | as off → run | as off → run |
 | any → off | EN_OUT low; everything low with PRESET high | |
 
@@ -90,14 +90,15 @@ In standby the ring, the OTA and the V-I converter are off, HOLD keeps V_CNTRL o
 stay on the outputs and in the registers. STATUS reads standby within two clk_bus cycles of HOLD's
 rise.
 
-The logic counts a standby from HOLD's rise to the arrival of RUN. A RUN that arrives within five
-reference cycles wakes with V_CNTRL kept, because C_F then floats for at most seven cycles (214 µs),
-which is 53 mV at the worst leak of 250 mV/ms (125 °C) and inside the wake check's ±30%. A host that
-polls STATUS at least every 5 µs and writes RUN within 80 µs of reading standby keeps V_CNTRL at any
-clk_ref phase (integration's standby_and_back). A RUN written 92 µs or more after that read restarts
+The logic counts a standby from HOLD's rise to the arrival of RUN. A RUN that arrives within four
+reference cycles wakes with V_CNTRL kept, because C_F then floats for at most six cycles (183 µs),
+after which the ring restarts at most 52.3 mV off the held V_CNTRL (ff, 125 °C, doc/droop.md),
+inside the 53 mV budget and the wake check's ±30%. A host that
+polls STATUS at least every 5 µs and writes RUN within 50 µs of reading standby keeps V_CNTRL at any
+clk_ref phase (integration's standby_and_back). A RUN written 62 µs or more after that read restarts
 through PRESET. A wake whose first count is outside ±30% restarts as off → run.
 
-V_CNTRL leaks away within a few milliseconds, so a longer standby wakes through PRESET on the codes it
+V_CNTRL drifts by up to 0.25 V/ms at 125 °C with the ring's load on it, so a longer standby wakes through PRESET on the codes it
 holds, with no new calibration. The longest standby tested is one second of clk_ref time after the
 production calibration, once at 27 °C and once with the die moved from 27 to 85 °C during it. Every
 code and enable held on every reference cycle of it, and CLK_OUT ran within 0.5% of its final

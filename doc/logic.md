@@ -69,22 +69,23 @@ cycles. From a write just after a clk_ref edge, EN_VI therefore rises within thr
 |---|---|
 | Off to run | EN_VI (PRESET has been high since off), EN_AMP, EN_RING with PRESET released, EN_OUT |
 | Run to standby | EN_OUT low, HOLD, then EN_RING, EN_AMP and EN_VI low together |
-| Standby to run, RUN arriving within five reference cycles of HOLD's rise | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
+| Standby to run, RUN arriving within four reference cycles of HOLD's rise | EN_VI, EN_AMP, EN_RING with HOLD released, EN_OUT |
 | Standby to run, RUN arriving later | as off to run, through PRESET |
 | Any mode to off | EN_OUT low, then everything low with PRESET high |
 
 The logic counts a standby in reference cycles from HOLD's rise, in DOWN_HOLD, to the cycle in which
 RUN reaches the sequencer. V_CNTRL floats on C_F from HOLD's rise until HOLD falls, which is the
-count plus WAKE_VI and WAKE_AMP. It leaks at up to 250 mV/ms at 125 °C (F19), and we allow it
-55 mV, at most 13.8 MHz (21%) at |K_vco| ≤ 250 MHz/V and so inside the ±30% of the wake check.
-A RUN that arrives within SHORT_STANDBY cycles (rtl/sequencer.sv, five) takes the short wake,
-so C_F floats for at most SHORT_STANDBY + 2 cycles (seven, 214 µs, 53 mV at 250 mV/ms). The bound
-is set by the droop measured with the ring's load at the hot corners, and the numbers in this
-section follow it.
+count plus WAKE_VI and WAKE_AMP. With the ring's load on V_CNTRL, the ring's stop lifts it, the
+pass PMOS's gate current raises it further, and the restart pulls it back down (doc/droop.md). We
+allow the restart 53 mV off the held value, at most 13.3 MHz (21%) at |K_vco| ≤ 250 MHz/V and so
+inside the ±30% of the wake check. A RUN that arrives within SHORT_STANDBY cycles
+(rtl/sequencer.sv, four) takes the short wake, so C_F floats for at most SHORT_STANDBY + 2 cycles
+(six, 183 µs), after which the restart lies 52.3 mV low at ff 125 °C, the worst corner. The numbers
+in this section follow the bound.
 
 A CTRL write reaches the sequencer at the third clk_ref edge after it, and STATUS shows standby
 within two clk_bus cycles of HOLD's rise. A host that polls STATUS every 5 µs and writes RUN within
-80 µs of reading standby therefore keeps V_CNTRL at any clk_ref phase. A RUN written 92 µs or more
+50 µs of reading standby therefore keeps V_CNTRL at any clk_ref phase. A RUN written 62 µs or more
 after that read always restarts through PRESET, and between the two the clk_ref phase decides.
 
 After a short standby we check the first 16-cycle window. If it returns no count, or a count beyond
