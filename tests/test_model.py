@@ -242,6 +242,21 @@ def test_preset_and_hold_droop():
     assert m.vcntrl_v - 0.6 == pytest.approx(rate * 1e-3, rel=0.02)
 
 
+def test_a_rising_standby_drift_raises_v_cntrl_and_stops_at_vdd():
+    p = copy.deepcopy(default_params())
+    p["standby_droop_v_per_s"]["rate"] = [abs(r) for r in p["standby_droop_v_per_s"]["rate"]]
+    m = LoopModel(p, temp_c=27.0)
+    start_run(m)
+    m.set_inputs(preset=1)
+    m.advance_to(30e-6)
+    m.set_inputs(preset=0, hold=1, en_ring=0, en_amp=0, en_vi=0)
+    m.advance_to(1.03e-3)
+    rate = p["standby_droop_v_per_s"]["rate"][1]
+    assert m.vcntrl_v - 0.6 == pytest.approx(rate * 1e-3, rel=0.02)
+    m.advance_to(10.0)
+    assert m.vcntrl_v == pytest.approx(m.vdd)
+
+
 def test_a_long_standby_is_one_exact_step():
     p = default_params()
     m = LoopModel(p, temp_c=27.0)
