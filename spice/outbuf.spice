@@ -98,4 +98,18 @@ Cw10 q1 VSS 0.5f
 Cw11 m2 VSS 0.3f
 Cw12 m2b VSS 0.3f
 Cw13 q2 VSS 0.5f
+* The stack and slave nodes carry their own short wiring too. Without it they held only junction
+* charge, and the closed loop at ss, 27 C stopped on a timestep too small (F103).
+Cw14 s1 VSS 0.2f
+Cw15 s2 VSS 0.2f
+Cw16 s1p VSS 0.2f
+Cw17 s1n VSS 0.2f
+Cw18 s2p VSS 0.2f
+Cw19 s2n VSS 0.2f
+Cw20 f1p VSS 0.2f
+Cw21 f1n VSS 0.2f
+Cw22 f2p VSS 0.2f
+Cw23 f2n VSS 0.2f
+Cw24 eop VSS 0.2f
+Cw25 CLR VSS 0.2f
 .ends outbuf

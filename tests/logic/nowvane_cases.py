@@ -834,6 +834,16 @@ async def standby_bound(dut, figures):
     check(not bench.violations, "; ".join(bench.violations[:3]))
 
 
+async def running_on(dut, codes):
+    """A bench in run on the given codes, and the time at which it got there."""
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    await bench.set_codes(codes)
+    await bench.ctrl(RUN)
+    await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
+    return bench, bench.time_s()
+
+
 @case
 async def rp_beyond_range(dut, figures):
     """C_S four codes off its trim puts 64 MHz beyond the R_P range, so err_range and R_P as it was."""
@@ -844,12 +854,7 @@ async def rp_beyond_range(dut, figures):
     figures["f_rp0_pct"], figures["f_rp31_pct"] = (round(relative_error(f, F_FINE) * 100, 3) for f in ends)
     check(all(abs(relative_error(f, F_FINE)) > 2 * FINE_TOLERANCE for f in ends)
           and (ends[0] > F_FINE) == (ends[1] > F_FINE), "set-up: 64 MHz lies inside the R_P range")
-    bench = Bench(dut, PARAMS)
-    await bench.start()
-    await bench.set_codes(start)
-    await bench.ctrl(RUN)
-    await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
-    t_write = bench.time_s()
+    bench, t_write = await running_on(dut, start)
     status = await bench.run_command(CMD_RP)
     figures["count_rp"] = await bench.read(COUNT)
     codes = await bench.codes()
@@ -968,12 +973,7 @@ async def standby_in_calibration(dut, figures):
     """STANDBY and then RUN written during the R_P search: the command ends as an abort does."""
     reference = references()
     start = {name: reference[name] for name in CODES} | {"rp": 20}
-    bench = Bench(dut, PARAMS)
-    await bench.start()
-    await bench.set_codes(start)
-    await bench.ctrl(RUN)
-    await bench.wait_status(lambda s: s["state"] == 2, 0.002, "run")
-    t_write = bench.time_s()
+    bench, t_write = await running_on(dut, start)
     await bench.ctrl(RUN, CMD_RP)
     await bench.wait_status(lambda s: s["state"] == 5, 0.001, "calibration")
     await bench.wait(150 * REF_S)

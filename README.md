@@ -28,56 +28,62 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 0e1b9f3 with an empty HOME, 2026-12-23, on 8
-cores with nothing else running, every point of a bench at once. The nowvane configuration gave
-SIGNOFF FAIL: 29 of its 31 specification items passed and all three faults were caught.
-tt sample 4's model point failed when a hot-started TC run at −40 C found no operating point (F91),
-so tc_box_mismatch and supply_sens_mismatch lacked one of their six samples. Commit 1669ecc, after
-this run, starts such a run from EN rising as a cold start does. It has a known-answer test, and the
-failed run repeated alone with that sample's header and state converged; it has not been through a
-whole CI run. fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn FVC core from its extraction and every
-other cell from its schematic with estimated wire loads. Each loop and model point measures its own
-blocks in its own run folder and uses the codes that the RTL calibration found against the model
-fitted in that point: tt band 1, R_N 141, C_S 50; ss band 0, R_N 116, C_S 22; ff band 2, R_N 183,
-C_S 86. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and IOTA's beta
-multiplier keeps M_B2 out of triode at every corner (F92).
+Figures of `bash .ci/run` on a clean clone of commit f65e725 with an empty HOME, 2026-12-23, on 8
+cores, every point of a bench at once. The nowvane configuration gave SIGNOFF FAIL: 31 of its 37
+specification items passed and all three faults were caught. The six items missed are the rows of
+one loop point, ss at 27 C, whose closed loop stopped on a timestep too small in the new output
+buffer (F103). The commit after the run gives the buffer's stack nodes their wiring, and that
+point's deck from the CI's run folder then ran whole, and `signoff sim signoff/nowvane.toml loop
+--corner ss --samples 0 --at temp=27` (alone but for the gate, stop and logic benches at first,
+2026-12-23) gave the figures marked "standalone" or * below, every loop row met. That mend has not
+been through a whole CI run. fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and
+model rows simulate the drawn FVC core from its extraction and every other cell from its schematic
+with estimated wire loads. Each loop and model point measures its own blocks in its own run folder
+and uses the codes that the RTL calibration found against the model fitted in that point. A loop
+point then anchors the model to a balance run at those codes and calibrates again (F98): tt band 1,
+R_N 141, C_S 50, R_P 15; ss band 0, R_N 116, C_S 22, R_P 13; ff band 2, R_N 182, C_S 86, R_P 19. The
+OTA takes the V-I converter's SENSE as its reference (doc/supply.md).
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.963 MHz | 63.948 MHz | 64.026 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.750 / 63.706 MHz | 63.612 / 63.728 MHz | 63.751 / 63.612 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.547 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.779 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | -62.6 / -66.0 / -59.9 dBc | -70.3 / -53.0 / -57.9 dBc | -71.3 / -59.6 / -66.8 dBc | transistor loop, extracted core | met |
-| Power (≤ 400 µW at typical) | 125.6 µW at 27 C | 91.0 µW at 27 C | 163.8 µW at 27 C | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 4.3 / 3.6 / 4.3% | 6.8 / 6.0 / 6.2% | 4.0 / 3.2 / 7.1% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.040 / 0.030 / 0.025% | 0.007 / 0.048 / 0.048% | 0.012 / 0.022 / 0.016% |  | met |
-| Duty cycle, stretch (45 to 55%) | 51.1 / 51.8 / 52.4% | 48.4 / 49.9 / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 24.2 ppm/C | 28.4 ppm/C | 43.5 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 23.2, 25.4, 23.6, no figure, 24.1, 23.3 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met at the samples that gave a figure; tt sample 4 gave none (F91) |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.25 %/V | 0.52 %/V | 0.28 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply figure's resolution (≤ 0.05 %/V) | 0.021 %/V | 0.016 %/V | 0.016 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.27, 0.26, 0.09 %/V | 0.59, 0.42, 0.42 %/V | 0.28, 0.30, 0.10 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.27, 0.26, 0.09, no figure, 0.27, 0.28 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met at the samples that gave a figure; tt sample 4 gave none (F91) |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 223 kHz; 69.3° | 182 kHz; 72.1° | 318 kHz; 63.4° | fitted model | met |
-| Bandwidth and phase margin, three mismatch samples at ss and ff | | 182, 152, 207 kHz; 72.6, 74.2, 70.8° | 283, 294, 311 kHz; 65.6, 65.2, 63.8° | fitted model | met |
-| Enable to within 0.5% (≤ 200 µs) | 182.7 µs | 182.9 µs | 182.8 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.34% | 0.36% | 0.38% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.29 ps at 27 C | 7.09 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 64 cases | | | RTL in Icarus | met |
-| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.49 / 0.29 ns slow, 10.85 / 0.09 ns fast | | | flow/run.py | met |
-| Area of the analog blocks (reported) | 49,476 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.984 MHz | no figure in CI; 64.026 MHz standalone | 63.974 MHz | transistor loop, extracted core | met at tt and ff; ss standalone (F103) |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.984 MHz | no figure in CI; 64.026 MHz standalone | 63.974 MHz | transistor loop, extracted core | met at tt and ff; ss standalone (F103) |
+| Frequency at −40 and 125 C (±1.5%) | 63.765 / 63.735 MHz | 63.686 / 63.808 MHz | 63.688 / 63.565 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.546 / 0.582* / 0.663 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met; * standalone (F103) |
+| Spur at 4 MHz (≤ −35 dBc) | -65.4 / -65.5 / -57.3 dBc | -65.5 / -52.3* / -59.8 dBc | -62.1 / -66.6 / -61.3 dBc | transistor loop, extracted core | met; * standalone (F103) |
+| Power (≤ 400 µW at typical) | 128.0 µW at 27 C | 94.1 / 93.1* / 90.2 µW | 166.2 µW at 27 C | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.6 / 3.4 / 4.4% | 8.2 / 6.0* / 5.5% | 3.5 / 3.4 / 3.9% | model and transistor loop | met; * standalone (F103) |
+| Settling: drift within the measured window (≤ 0.1%) | 0.036 / 0.028 / 0.026% | 0.011 / 0.060* / 0.044% | 0.024 / 0.004 / 0.028% |  | met; * standalone (F103) |
+| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.3% | 48.4 / 50.0* / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met; * standalone (F103) |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.7 ppm/C | 28.7 ppm/C | 41.4 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 23.9, 24.3, 24.3, 23.1, 24.7 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.25 %/V | 0.54 %/V | 0.27 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply figure's resolution (≤ 0.05 %/V) | 0.028 %/V | 0.015 %/V | 0.020 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.40, 0.06 %/V | 0.52, 0.70, 0.23 %/V | 0.37, 0.46, 0.09 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.40, 0.06, 0.24, 0.33, 0.21 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
+| R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.040%; 1.23%; 0.05 ppm/C | 0.039%; 1.20%; −0.36 ppm/C | 0.042%; 1.26%; 0.35 ppm/C | benches/vi_rp.sp, schematic | met, monotonic at every corner |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 221 kHz; 69.4° | 173 kHz; 72.6° | 307 kHz; 63.9° | fitted model | met |
+| Bandwidth and phase margin, three mismatch samples at ss and ff | | 163, 179, 229 kHz; 75.7, 72.3, 69.2° | 253, 333, 302 kHz; 67.5, 62.3, 64.3° | fitted model | met |
+| Enable to within 0.5% (≤ 200 µs) | 182.8 µs | 183.0 µs | 182.9 µs | RTL and model under cocotb | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.35% | 0.34% | 0.38% | model | met |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.03 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
+| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995 to 100.005% | 99.995 to 100.005% | 99.990 to 100.009% | bench gate, schematic | met |
+| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 73 cases | | | RTL in Icarus | met |
+| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
+| Area of the analog blocks (reported) | 55,072 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
 Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
 microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
-and none of the nine points needed to. Every node of the loop deck starts from its own state, and
-no loop point's log showed gmin or source stepping (F90). C_F in the loop (the OTA's capacitor and
-its pass gate) was 6.717 pF at tt, 7.321 pF at ss and 6.112 pF at ff.
+and none of the eight points that ran needed to. Every node of the loop deck starts from its own
+state, and no loop point's log showed gmin or source stepping (F90).
 
 Every balance run, those of the TC trim and the TC sweep included, runs at reltol 1e-5 and must
 agree to 20 ppm with itself four periods earlier; one that has not converged continues from its own
-last state (F86, F91). The supply ends are clocked within 0.02% of their own balance, and every
-supply figure prints its resolution and its terms (doc/supply.md). The mismatch samples do not run
-the jitter estimate, and those at ss and ff not the TC sweep, which no sample row reads there.
+last state (F86, F91). A hot start holds the FVC's nodes and gives the others as a first guess to the
+operating point, so no hot start found the V-I converter stalled (F93). The supply ends are clocked
+within 0.02% of their own balance, and every supply figure prints its resolution and its terms
+(doc/supply.md). The mismatch samples do not run the jitter estimate, and those at ss and ff not the
+TC sweep, which no sample row reads there.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
 ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
@@ -85,31 +91,32 @@ sensitivity, then runs `.noise` at 20 bias points of the cycle with each node's 
 weighted by that sensitivity. The datasheet gives the method and what it leaves out, and
 doc/plots/phase_noise.png the phase noise by source at tt.
 
-The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.009,
-−0.052, 0 mV), the V-I converter's start-up from EN at 1.14 V and −40 C (5.43, 8.48, 4.58 µs,
-against one reference cycle, 30.5 µs, with SENSE within 20 mV of VREF at the end), the last CLK_OUT
-pulse before a stop (99.78, 99.92, 99.83% of a whole one), the first after a restart (100.11,
-100.74, 99.95%) and the OTA's G_m at its design bias (3.08, 2.80, 3.25 µS against 2.2 to 3.8 µS),
-the row that fault_circuit_model is aimed at.
+The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.052 mV
+at worst), the V-I converter's start-up from EN at 1.14 V and −40 C (4.58 to 8.48 µs, against one
+reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.94% at worst) and the first after
+a restart (99.95% at worst), the OTA's G_m at its design bias (2.80 to 3.25 µS against 2.2 to 3.8 µS),
+the row that fault_circuit_model is aimed at, and the R_P trim's rows above.
 
-Outside CI, on the FVC core as the sign-off extracts it and on earlier circuits: the crossings of
-the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md), two corners that the limits don't
-name (doc/other_corners.md, the second of them ss, 27 C, 1.26 V with bcs passives, finding D19), and
-the short wake (finding D9, in doc/design_review.rst). Only the held-out corner of D19 was run on
-the OTA's SENSE reference, and none of them since F92.
+Outside CI: the short wake's droop with the ring's load at 125 C (doc/droop.md, finding D17), the R_P
+trim's design figures (doc/rp_trim.md), the output gate's time between cut pulses (doc/gate.md), the
+crossings of the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md) and two corners that
+the limits don't name (doc/other_corners.md). The last three were run on earlier circuits. The
+parameter sets in tests/cases/model_*.json, which the logic bench runs on, predate F92 and the R_P
+trim, so the logic bench uses the model's default R_P law.
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-drawn ring and its band coverage (the locked row ring_cover), review finding D13, the first pulse
-after a restart when EN_OUT rises within a few picoseconds of the output buffer's latch (review case
-3), the block figures missed at the crossings of the ranges, and the CI's minutes and CPU.
+drawn ring and its band coverage (the locked row ring_cover), review finding D13, the block figures
+missed at the crossings of the ranges, the CI's minutes and CPU, and the ss 27 C loop point's mend
+until a whole CI run has carried it.
 
-The run took 83 minutes against the 30 that the architecture budgets and the 41 of the review: the
-specification's rows 80 minutes (4,817 s) and the faults 2.5 (150 s), with fvc_core's check beside
-them. Its CPU was 566 core-minutes by bash's `times` over .ci/run's children and 636 by /proc/stat
-for the whole machine, against 285 at the review. With every point at once the loop points took
-22.4 to 29.8 minutes (their block benches, fit and calibration 12.5 to 14.9, the closed loop 7.1 to
-16.3), the full model points 24.8 to 39.8 and the ss and ff samples 14.5 to 18.6. Balance runs are
-still most of it (F91).
+The run took 80 minutes against the 30 that the architecture budgets and the 41 of the review: the
+specification's rows 77 minutes (4,595 s) and the faults 3.3 (196 s), with fvc_core's check beside
+them. Its CPU was 600 core-minutes by bash's `times` over .ci/run's children and 611 by /proc/stat
+for the whole machine, against 285 at the review. Up to three standalone ngspice runs of this
+session's repair of the ss loop point ran beside its last 25 minutes. With every point at once the
+loop points took 21.3 to 32.0 minutes, three anchors each at ss and ff (F98), and the model points
+18.3 to 25.8. The TC and supply points now need about half the balance runs they did (F93), but the
+R_P trim's table, the anchors, the gate bench and the logic bench's new cases took that back.
 
 ## Commands
 

@@ -78,7 +78,8 @@ the ring's falling edge, and the second flop's slave is the gating latch, open o
 output is low. The first CLK_OUT pulse comes 1.5 to 2.5 ring periods after EN_OUT rises, and the
 last one ends 1.0 to 2.0 periods after it falls. CLK_OUT pulses are whole at every EN_OUT timing:
 across ±10 ps of each sampling edge in 0.2 ps steps the shortest and the longest pulse were 99.990
-and 100.01% of a whole one at tt, ss and ff (bench gate, row gate_pulse). From the first flop's
+and 100.01% of a whole one at tt, ss and ff in the CI run of f65e725, and the worst 100.29% at ff
+after the wiring of F103 (bench gate, row gate_pulse, standalone, 2026-12-23). From the first flop's
 resolution time (tau 19 to 47 ps), the mean time between cut pulses at one EN_OUT change a
 millisecond is more than 10^86 years at every corner (doc/gate.md). After EN has been low for
 0.2 to 0.5 µs a slow clear holds the gate shut, so a ring that starts before EN_OUT passes no

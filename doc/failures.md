@@ -1222,6 +1222,14 @@ the sign-off, with the same decks.
   inside their printed 130 ppm, and G_m 2.84, 2.86 and 2.76 µS at 0, 27 and 85 °C (2.88, 2.88, 2.74).
   By simulated time, starts and operating points, the balance runs of that point cost about half of
   what they did. This is the third attempt on ci_minutes after F44 and F91.
+- Result: the CI run of f65e725 (`bash .ci/run`, clean clone, empty HOME, 8 cores, 2026-12-23) took
+  80 minutes and 600 core-minutes by bash's `times` (611 by /proc/stat, with up to three standalone
+  ngspice runs of this session beside it for its last 25 minutes), against 83 and 566 before. The
+  TC and supply points made 9 to 13 balance runs at tt, ss and ff where they made 17 to 20, but the
+  same commit added the R_P trim's table to every point, a balance run and a calibration for each
+  anchor of the loop points (three at every ss and ff loop point, because R_N moved by a code
+  between anchors, F98), the gate bench and the longer logic bench. The review's 41 minutes and 285
+  core-minutes stay unmet after three attempts (pending row ci_minutes).
 
 ## F94. The R_P fine trim's gate current made its lower bits heavier at ff
 - What: the first fine trim, with 300 µm switches on bits 0 to 2, 200 µm on bit 3 and 120 µm on
@@ -1361,3 +1369,20 @@ the sign-off, with the same decks.
   -D b1=B1 -D nwake=N`, at 125 °C tt and ss with N = 4 and 7, ff with 4 to 7, tt 27 and −40 °C
   with 7, ff 27 °C with 6 and 7, ff −40 °C with 7; the switch options alone at an operating point at
   125 °C, 2026-12-23.
+
+## F103. The closed loop at ss, 27 °C stopped on a timestep too small in the new output buffer
+- What: in the CI run of f65e725 the loop point at ss, 27 °C stopped 1.49 µs into its closed loop
+  ("Timestep too small", ngspice naming xdut.xvref.enb), so six of its rows had no figure. The other
+  eight loop points ran.
+- Cause: the synchronised outbuf (F99) has stack and slave nodes (s1, s2, their feedback stacks,
+  the NOR's series node and CLR) that held only junction charge. The same deck from the CI's run
+  folder with the old outbuf ran past 2.9 µs.
+- Fix: 0.2 fF of estimated wiring on each of those nodes, as on the buffer's other internal nodes.
+  The same deck from the CI's run folder then ran its whole 6 µs.
+- Run: the CI's ss_temp_27 deck (benches/loop.sp with its codes R_N 116, C_S 22, R_P 13 and its
+  initial conditions) repeated with ngspice as it was, with the old outbuf, and with the wiring
+  added, 2026-12-23, beside the CI's last minutes. After the mend, `signoff sim
+  signoff/nowvane.toml loop --corner ss --samples 0 --at temp=27` met every loop row (64.026 MHz,
+  drift 0.060%), the gate bench gave a worst pulse of 99.995, 99.994 and 100.289% at tt, ss and ff,
+  the stop bench at tt 100.00 and 100.02%, and the logic bench 73 cases with no failure, 2026-12-23.
+  Not through a whole CI run.
