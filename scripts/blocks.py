@@ -540,7 +540,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     last = None
     # initial conditions of a continuation, or of the first run where another run's end state is given
     seed = state_ic(pt, start, f"start_rn{rn}_cs{cs}_{temp:g}C", held=fvc_node) if start else None
-    cold = None               # G_m, decay and kick of the last run from the operating point, EN or a hot start
+    cold = None               # G_m, decay and kick of the last run from the operating point or EN
     settled = None            # V_H and the OTA's current of the last settled run
     for attempt in range(BAL_TRIES):
         tr = 1 / f_clk
@@ -697,8 +697,8 @@ def measure_balance(pt, ring, band, ota):
         return guess, info["vcntrl"], f_bal, info
 
     def hot_start(k):
-        """The end state of a finished run with the same R_N code, for a point that is not the first
-        at its temperature: it starts there instead of from EN (F93). The first point at each
+        """The end state of the finished trim-temperature run nearest in R_N code, for a point that is
+        not the first at its temperature: it starts there instead of from EN (F93). The first point at each
         temperature starts cold, for the decay, the first sample's kick and G_m there."""
         temp, rn, cs = BALANCE_POINTS[k]
         if k == min(j for j, p in enumerate(BALANCE_POINTS) if p[0] == temp):
