@@ -26,7 +26,10 @@ set wr_singlescale
 set wr_vecnames
 * chgtol 100 times tighter than the default, which let the divider drop counts at ff 125 C (F33, F40)
 * No rshunt. The start from the core's state alone needed 1 or 10 pA a volt (F41, F58, F62).
-option chgtol=1e-16
+* xmu 0.45 damps the trapezoidal rule a little towards backward Euler (0.5 is the undamped rule).
+* Undamped, the closed loop stopped on a timestep too small at a clock edge at one to two points of
+* each CI run after the synchronised output buffer came in (F103, F104).
+option chgtol=1e-16 xmu=0.45
 stop when time > @t_step@ when v(xdut.ph2) > @vhalf@
 tran @tstep@ @tstop@ 0 @tstep@
 let t_at_step = time[length(time) - 1]

@@ -98,8 +98,7 @@ Cw10 q1 VSS 0.5f
 Cw11 m2 VSS 0.3f
 Cw12 m2b VSS 0.3f
 Cw13 q2 VSS 0.5f
-* The stack and slave nodes carry their own short wiring too. Without it they held only junction
-* charge, and the closed loop at ss, 27 C stopped on a timestep too small (F103).
+* The stack and slave nodes carry their own short wiring too (F103).
 Cw14 s1 VSS 0.2f
 Cw15 s2 VSS 0.2f
 Cw16 s1p VSS 0.2f

@@ -1386,3 +1386,20 @@ the sign-off, with the same decks.
   drift 0.060%), the gate bench gave a worst pulse of 99.995, 99.994 and 100.289% at tt, ss and ff,
   the stop bench at tt 100.00 and 100.02%, and the logic bench 73 cases with no failure, 2026-12-23.
   Not through a whole CI run.
+
+## F104. The wiring of F103 moved the closed loop's timestep failure to other points
+- What: in the CI run of fb7dbf3 (`bash .ci/run`, clean clone, empty HOME, 2026-12-23) the loop
+  points at tt 27 °C and ss −40 °C stopped on "Timestep too small" (at 1.098 µs, and at 4.029 µs
+  just after the C_S step), where the ss 27 °C point had stopped in the CI of f65e725.
+- Cause: the trapezoidal rule's undamped ringing on the small stack and slave nodes of the
+  synchronised output buffer (F99). In the tt deck dozens of nodes alternated in sign from one time
+  point to the next, and at a falling RO edge Newton found no step at all. The same tt deck with the
+  buffer as it was before F103 ran past the failure, so F103's wiring only moved it. The failure time
+  was the same in three runs with different time-point histories.
+- Fix: `option xmu=0.45` in benches/loop.sp, which damps the rule a little towards backward Euler.
+  F103's wiring stays as estimated wiring.
+- Run: the CI's own decks from their run folders, cut at 1.2 µs for tt 27 °C and whole for ss
+  −40 °C (fb7dbf3) and ss 27 °C (f65e725, before F103), 2026-12-23, beside that CI run. tt 27 °C:
+  as it was, failed at 1.098 µs; with xmu 0.45, passed with 9,046 time points; with reltol 5e-4,
+  passed with 13,815; with method gear, passed with 16,664; with F103's wiring removed, passed with
+  8,638. ss −40 °C and ss 27 °C with xmu 0.45 ran past their failures and the C_S step.
