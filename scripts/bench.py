@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -17,7 +18,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import F_TARGET, N_DIV, RP_TEMPS, TRIM_TEMP, BenchError, Point, balance, measure_corner  # noqa: E402
+from blocks import (F_TARGET, N_DIV, RP_TEMPS, TRIM_TEMP, BenchError, Point, balance, measure_corner,  # noqa: E402
+                    measure_ring, ring_lock)
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError, edges  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
@@ -585,6 +587,41 @@ def bench_gate(pt, args):
     print(f"gate_cpu_minutes = {(used.children_user + used.children_system - cpu.children_user - cpu.children_system) / 60:.2f}")
 
 
+# ---------------------------------------------------------------- DROOP (D17)
+
+DROOP_SEQUENCER = ROOT / "rtl" / "sequencer.sv"
+
+
+def short_standby_cycles():
+    """SHORT_STANDBY as rtl/sequencer.sv sets it."""
+    m = re.search(r"localparam\s+int\s+SHORT_STANDBY\s*=\s*(\d+)\s*;", DROOP_SEQUENCER.read_text())
+    if not m:
+        raise BenchError(f"no SHORT_STANDBY in {DROOP_SEQUENCER}")
+    return int(m.group(1))
+
+
+def bench_droop(pt, args):
+    """Finding D17: V_CNTRL as the ring restarts after the longest short standby, with the ring's
+    load on C_F (benches/ring_standby.sp). A RUN taken SHORT_STANDBY cycles after HOLD's rise floats
+    C_F for two cycles more (WAKE_VI and WAKE_AMP). The band is the one calibration keeps and the
+    start is the ring's own V_CNTRL for 64 MHz at this temperature, both from the ring's tuning."""
+    start = time.time()
+    band, ring = measure_ring(pt)
+    vc0, kvco = ring_lock(ring, band, F_TARGET, pt.temp)
+    floated = short_standby_cycles() + 2
+    f = pt.run("benches/ring_standby.sp", dict(vc0=f"{vc0:.4f}", b0=band & 1, b1=band >> 1, nwake=floated),
+               expect=("wake_droop_mv", "wake_freq_shift_pct", "stop_kick_mv", "before_wake_mv", "f_hold_mhz"),
+               tag=f"standby_n{floated}")
+    print(f"droop_band = {band}")
+    print(f"droop_vc0_v = {vc0:.4f}")
+    print(f"droop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"floated_cycles = {floated}")
+    for k in ("f_hold_mhz", "stop_kick_mv", "before_wake_mv", "wake_droop_mv", "wake_freq_shift_pct"):
+        print(f"{k} = {f[k]:.4g}")
+    print(f"wake_droop_abs_mv = {abs(f['wake_droop_mv']):.2f}")
+    print(f"droop_minutes = {(time.time() - start) / 60:.2f}")
+
+
 # ---------------------------------------------------------------- D1
 
 D1_FIGURES = ("band_run", "vcntrl_v", "ota_gain_db", "k_i", "settle_drift_pct", "freq_mhz", "model_err_pct")
@@ -622,8 +659,8 @@ def d1_table(out):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop, stop and gate, and finding D1's loops.")
-    ap.add_argument("bench", choices=["model", "loop", "stop", "gate", "d1"])
+    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop, stop, gate and droop, and finding D1's loops.")
+    ap.add_argument("bench", choices=["model", "loop", "stop", "gate", "droop", "d1"])
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float)
@@ -648,7 +685,8 @@ def main(argv=None):
     run_dir = os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"{a.bench}_{corner}_{temp:g}"
     pt = Point(corner, temp, vdd, Path(run_dir).resolve())
     try:
-        {"model": bench_model, "loop": bench_loop, "stop": bench_stop, "gate": bench_gate}[a.bench](pt, a)
+        {"model": bench_model, "loop": bench_loop, "stop": bench_stop, "gate": bench_gate,
+         "droop": bench_droop}[a.bench](pt, a)
     except (SpiceError, BenchError, loop_run.LoopError, AnalysisError, ParamError, AreaError) as err:
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")

@@ -127,6 +127,25 @@ cycles) unless the kick and the rise are cut with it. The rise is the
 pass PMOS's gate current, so the fix in the ring is to lower that device's gate drive while stopped,
 for example by letting its source fall from VDD, together with the drain's rise that makes the kick.
 
+## Sign-off row
+
+The bench droop (`scripts/bench.py droop`) and the row wake_droop (at most 53 mV, signoff/nowvane.toml)
+hold the bound in every sign-off run at 125 °C at tt, ss and ff. The bench measures the ring's tuning
+as the model bench does, keeps the band that calibration keeps, starts from the ring's own V_CNTRL for
+64 MHz at 125 °C, and runs benches/ring_standby.sp with SHORT_STANDBY + 2 floated cycles, read from
+rtl/sequencer.sv. `signoff sim signoff/nowvane.toml droop --corner C --samples 0 --at temp=125`,
+2026-12-23, beside a whole CI run:
+
+| Corner | Band | Start V_CNTRL | Stop kick | Before EN_RING | Wake droop | Frequency shift | Minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.710 V | +48.1 mV | +62.7 mV | −18.2 mV | −6.0% | 8.4 |
+| ss | 0 | 0.664 V | +32.8 mV | +37.7 mV | −5.9 mV | −2.6% | 7.5 |
+| ff | 2 | 0.777 V | +62.3 mV | +103.5 mV | −52.8 mV | −15.1% | 4.4 |
+
+The start here is the free-running ring's V_CNTRL for 64 MHz, not the model case's lock point, so the
+figures differ a little from the table above (ff: 52.8 against 52.3 mV). At ff the row's margin is
+0.2 mV.
+
 ## Model figure
 
 measure_standby() in scripts/blocks.py still runs the OTA-alone bench, which no longer shows the
