@@ -240,8 +240,10 @@ commit that closes this table are in the Results section of the README.
        C_F at 0.9 to 2.3 V/ms at 125 °C (F97); it is now two NMOS in series with their middle node
        pulled to VDD in standby (F102). The bound is four cycles, six floated, from the worst corner
      - benches/ring_standby.sp at 125 °C at tt, ss and ff and at 27 and −40 °C (doc/droop.md): the
-       ring restarts at most 52.3 mV off the held V_CNTRL (ff, 125 °C). Logic case standby_bound at
-       the bound's edge, and register_sequences on either side of it, at tt, ss and ff
+       ring restarts at most 52.3 mV off the held V_CNTRL (ff, 125 °C). Bench droop and row
+       wake_droop (at most 53 mV) run it at the bound in every sign-off at 125 °C at tt, ss and ff;
+       the figures of the final CI run are in the README. Logic case standby_bound at the bound's
+       edge, and register_sequences on either side of it, at tt, ss and ff
    * - D19
      - The closed loop's operating point rested on gmin and source stepping, and failed at ss, 27 C,
        1.26 V with bcs passives

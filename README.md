@@ -28,33 +28,29 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit f65e725 with an empty HOME, 2026-12-23, on 8
-cores, every point of a bench at once. The nowvane configuration gave SIGNOFF FAIL: 31 of its 37
-specification items passed and all three faults were caught. The six items missed are the rows of
-one loop point, ss at 27 C, whose closed loop stopped on a timestep too small in the new output
-buffer (F103). The commit after the run gives the buffer's stack nodes their wiring, and that
-point's deck from the CI's run folder then ran whole, and `signoff sim signoff/nowvane.toml loop
---corner ss --samples 0 --at temp=27` (alone but for the gate, stop and logic benches at first,
-2026-12-23) gave the figures marked "standalone" or * below, every loop row met. That mend has not
-been through a whole CI run. fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and
-model rows simulate the drawn FVC core from its extraction and every other cell from its schematic
-with estimated wire loads. Each loop and model point measures its own blocks in its own run folder
-and uses the codes that the RTL calibration found against the model fitted in that point. A loop
-point then anchors the model to a balance run at those codes and calibrates again (F98): tt band 1,
-R_N 141, C_S 50, R_P 15; ss band 0, R_N 116, C_S 22, R_P 13; ff band 2, R_N 182, C_S 86, R_P 19. The
-OTA takes the V-I converter's SENSE as its reference (doc/supply.md).
+Figures of `bash .ci/run` on a clean clone of commit 006803f with an empty HOME, 2026-12-23, on 8
+cores, every point of a bench at once and nothing else running beside it. The nowvane configuration
+gave SIGNOFF PASS: all 38 of its specification items passed and all three faults were caught; fvc_core
+gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn FVC core
+from its extraction and every other cell from its schematic with estimated wire loads. Each loop
+and model point measures its own blocks in its own run folder and uses the codes that the RTL
+calibration found against the model fitted in that point. A loop point then anchors the model to a
+balance run at those codes and calibrates again (F98): tt band 1, R_N 141, C_S 50, R_P 15; ss band 0,
+R_N 116, C_S 22, R_P 13; ff band 2, R_N 182, C_S 86, R_P 19. The OTA takes the V-I converter's SENSE
+as its reference (doc/supply.md). The closed loop's deck damps the trapezoidal rule (xmu 0.45),
+without which one or two loop points of each CI run stopped on a timestep too small (F103, F104).
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.984 MHz | no figure in CI; 64.026 MHz standalone | 63.974 MHz | transistor loop, extracted core | met at tt and ff; ss standalone (F103) |
-| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.984 MHz | no figure in CI; 64.026 MHz standalone | 63.974 MHz | transistor loop, extracted core | met at tt and ff; ss standalone (F103) |
-| Frequency at −40 and 125 C (±1.5%) | 63.765 / 63.735 MHz | 63.686 / 63.808 MHz | 63.688 / 63.565 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.546 / 0.582* / 0.663 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met; * standalone (F103) |
-| Spur at 4 MHz (≤ −35 dBc) | -65.4 / -65.5 / -57.3 dBc | -65.5 / -52.3* / -59.8 dBc | -62.1 / -66.6 / -61.3 dBc | transistor loop, extracted core | met; * standalone (F103) |
-| Power (≤ 400 µW at typical) | 128.0 µW at 27 C | 94.1 / 93.1* / 90.2 µW | 166.2 µW at 27 C | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.6 / 3.4 / 4.4% | 8.2 / 6.0* / 5.5% | 3.5 / 3.4 / 3.9% | model and transistor loop | met; * standalone (F103) |
-| Settling: drift within the measured window (≤ 0.1%) | 0.036 / 0.028 / 0.026% | 0.011 / 0.060* / 0.044% | 0.024 / 0.004 / 0.028% |  | met; * standalone (F103) |
-| Duty cycle, stretch (45 to 55%) | 51.0 / 51.9 / 52.3% | 48.4 / 50.0* / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met; * standalone (F103) |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.984 MHz | 64.026 MHz | 63.968 MHz | transistor loop, extracted core | met |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.984 MHz | 64.026 MHz | 63.968 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.768 / 63.738 MHz | 63.684 / 63.803 MHz | 63.679 / 63.555 MHz | transistor loop, extracted core | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.546 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met |
+| Spur at 4 MHz (≤ −35 dBc) | −57.7 / −67.6 / −66.1 dBc | −68.4 / −50.9 / −63.8 dBc | −67.4 / −58.7 / −59.8 dBc | transistor loop, extracted core | met |
+| Power (≤ 400 µW at typical) | 127.4 µW at 27 C | 93.9 / 92.7 / 89.8 µW | 166.5 / 165.7 / 162.3 µW | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.8 / 3.7 / 4.3% | 8.0 / 6.1 / 5.3% | 3.0 / 3.5 / 3.7% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.023 / 0.037 / 0.012% | 0.026 / 0.055 / 0.042% | 0.016 / 0.024 / 0.031% |  | met |
+| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 49.9 / 50.7% | 52.2 / 52.7 / 53.1% | transistor loop, extracted core | met |
 | TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.7 ppm/C | 28.7 ppm/C | 41.4 ppm/C | balance bench, extracted core, 7 temperatures | met |
 | TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 23.9, 24.3, 24.3, 23.1, 24.7 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
 | Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.25 %/V | 0.54 %/V | 0.27 %/V | balance bench, extracted core, reltol 1e-5 | met |
@@ -67,14 +63,15 @@ OTA takes the V-I converter's SENSE as its reference (doc/supply.md).
 | Enable to within 0.5% (≤ 200 µs) | 182.8 µs | 183.0 µs | 182.9 µs | RTL and model under cocotb | met |
 | Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.35% | 0.34% | 0.38% | model | met |
 | Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.03 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995 to 100.005% | 99.995 to 100.005% | 99.990 to 100.009% | bench gate, schematic | met |
-| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 over 73 cases | | | RTL in Icarus | met |
+| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995 to 100.005% | 99.994 to 100.006% | 99.717 to 100.289% | bench gate, schematic | met |
+| Wake droop after the longest short standby, 125 C (≤ 53 mV, wake_droop) | 18.2 mV | 5.9 mV | 52.8 mV | bench droop, schematic ring and OTA | met, 0.2 mV of margin at ff |
+| Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
 | Area of the analog blocks (reported) | 55,072 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
 
 Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
 microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
-and none of the eight points that ran needed to. Every node of the loop deck starts from its own
+and none of the nine points needed to. Every node of the loop deck starts from its own
 state, and no loop point's log showed gmin or source stepping (F90).
 
 Every balance run, those of the TC trim and the TC sweep included, runs at reltol 1e-5 and must
@@ -95,10 +92,9 @@ The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift wi
 at worst), the V-I converter's start-up from EN at 1.14 V and −40 C (4.58 to 8.48 µs, against one
 reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.94% at worst) and the first after
 a restart (99.95% at worst), the OTA's G_m at its design bias (2.80 to 3.25 µS against 2.2 to 3.8 µS),
-the row that fault_circuit_model is aimed at, and the R_P trim's rows above.
+the row that fault_circuit_model is aimed at, and the R_P trim's and the wake droop's rows above.
 
-Outside CI: the short wake's droop with the ring's load at 125 C (doc/droop.md, finding D17), the R_P
-trim's design figures (doc/rp_trim.md), the output gate's time between cut pulses (doc/gate.md), the
+Outside CI: the R_P trim's design figures (doc/rp_trim.md), the output gate's time between cut pulses (doc/gate.md), the
 crossings of the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md) and two corners that
 the limits don't name (doc/other_corners.md). The last three were run on earlier circuits. The
 parameter sets in tests/cases/model_*.json, which the logic bench runs on, predate F92 and the R_P
@@ -106,17 +102,15 @@ trim, so the logic bench uses the model's default R_P law.
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
 drawn ring and its band coverage (the locked row ring_cover), review finding D13, the block figures
-missed at the crossings of the ranges, the CI's minutes and CPU, and the ss 27 C loop point's mend
-until a whole CI run has carried it.
+missed at the crossings of the ranges, and the CI's minutes and CPU.
 
-The run took 80 minutes against the 30 that the architecture budgets and the 41 of the review: the
-specification's rows 77 minutes (4,595 s) and the faults 3.3 (196 s), with fvc_core's check beside
-them. Its CPU was 600 core-minutes by bash's `times` over .ci/run's children and 611 by /proc/stat
-for the whole machine, against 285 at the review. Up to three standalone ngspice runs of this
-session's repair of the ss loop point ran beside its last 25 minutes. With every point at once the
-loop points took 21.3 to 32.0 minutes, three anchors each at ss and ff (F98), and the model points
-18.3 to 25.8. The TC and supply points now need about half the balance runs they did (F93), but the
-R_P trim's table, the anchors, the gate bench and the logic bench's new cases took that back.
+The run took 93 minutes against the 30 that the architecture budgets and the 41 of the review, and
+.ci/run exited 0: the specification's rows 89 minutes (5,337 s) and the faults 4.3 (261 s), with
+fvc_core's check beside them. Its CPU was 695 core-minutes by bash's `times` over .ci/run's children
+and 696 by /proc/stat for the whole machine, against 285 at the review and the 240 that a 2-core
+machine's 120 minutes allow. With every point at once the loop points took 22.7 to 39.7 minutes,
+three anchors each at ss and ff (F98), the model points 20.3 to 29.8, and the new droop bench 5.4 to
+5.5 a point.
 
 ## Commands
 

@@ -77,11 +77,11 @@ EN_OUT comes from clk_ref and is asynchronous to the ring, so outbuf samples it 
 the ring's falling edge, and the second flop's slave is the gating latch, open only while the ring
 output is low. The first CLK_OUT pulse comes 1.5 to 2.5 ring periods after EN_OUT rises, and the
 last one ends 1.0 to 2.0 periods after it falls. CLK_OUT pulses are whole at every EN_OUT timing:
-across ±10 ps of each sampling edge in 0.2 ps steps the shortest and the longest pulse were 99.990
-and 100.01% of a whole one at tt, ss and ff in the CI run of f65e725, and the worst 100.29% at ff
-after the wiring of F103 (bench gate, row gate_pulse, standalone, 2026-12-23). From the first flop's
-resolution time (tau 19 to 47 ps), the mean time between cut pulses at one EN_OUT change a
-millisecond is more than 10^86 years at every corner (doc/gate.md). After EN has been low for
+across ±10 ps of each sampling edge in 0.2 ps steps the shortest and the longest pulse were 99.995
+and 100.005% of a whole one at tt, 99.994 and 100.006% at ss and 99.717 and 100.289% at ff (bench
+gate, row gate_pulse, CI run of 006803f, 2026-12-23). From the first flop's
+resolution time (tau 18 to 47 ps in the same run), the mean time between cut pulses at one EN_OUT
+change a millisecond is more than 10^81 years at every corner (doc/gate.md). After EN has been low for
 0.2 to 0.5 µs a slow clear holds the gate shut, so a ring that starts before EN_OUT passes no
 pulse.
 
@@ -93,8 +93,9 @@ rise.
 
 The logic counts a standby from HOLD's rise to the arrival of RUN. A RUN that arrives within four
 reference cycles wakes with V_CNTRL kept, because C_F then floats for at most six cycles (183 µs),
-after which the ring restarts at most 52.3 mV off the held V_CNTRL (ff, 125 °C, doc/droop.md),
-inside the 53 mV budget and the wake check's ±30%. A host that
+after which the ring restarts at most 52.8 mV off the held V_CNTRL (ff, 125 °C; 18.2 mV at tt and
+5.9 mV at ss; bench droop, row wake_droop, CI run of 006803f, doc/droop.md), inside the 53 mV budget
+and the wake check's ±30%. A host that
 polls STATUS at least every 5 µs and writes RUN within 50 µs of reading standby keeps V_CNTRL at any
 clk_ref phase (integration's standby_and_back). A RUN written 62 µs or more after that read restarts
 through PRESET. A wake whose first count is outside ±30% restarts as off → run.
@@ -137,31 +138,32 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 0e1b9f3, 2026-12-23 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 006803f, 2026-12-23 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after trim | 27 °C, tt, ss, ff | 63.948 | 63.963 | 64.026 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.612 | | 63.751 | MHz | extracted, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 24.2 | 43.5 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, mismatch | five of six samples at tt (sample 4 gave no figure, F91) | 23.2 | | 25.4 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.25 | 0.52 | %/V | extracted, balance bench, resolution 0.016 to 0.021 %/V |
-| Supply sensitivity, mismatch | five of six samples at tt (sample 4 gave no figure, F91) | 0.09 | | 0.28 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ss | 0.42 | | 0.59 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ff | 0.10 | | 0.30 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −66.0 | −53.0 | dBc | extracted, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.8 | 53.2 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss, ff | 182 | 223 | 318 | kHz | model, fitted |
-| Phase margin | same points | 63.4 | 69.3 | 72.1 | ° | model, fitted |
-| Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.7 | 182.9 | µs | RTL and model |
-| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.43 | 8.48 | µs | schematic, block bench |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 125.6 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 91.0 | | 163.8 | µW | extracted, closed loop |
-| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.16 | 4.29 | 7.09 | ps | schematic ring, ISF and .noise estimate |
-| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.4 | −113.7 | −109.6 | dBc/Hz | schematic ring, ISF and .noise estimate |
-| Analog area | | | 49,476 | | µm² | FVC core drawn (9,450), others estimated |
+| Output frequency after both trims | 27 °C, tt, ss, ff | 63.968 | 63.984 | 64.026 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.555 | | 63.803 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.7 | 41.4 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, mismatch | six samples at tt | 23.1 | | 25.1 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.25 | 0.54 | %/V | extracted, balance bench, resolution 0.015 to 0.028 %/V |
+| Supply sensitivity, mismatch | six samples at tt | 0.06 | | 0.40 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss | 0.23 | | 0.70 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ff | 0.09 | | 0.46 | %/V | extracted, balance bench |
+| Spur at 4 MHz | settled loop | | −67.6 | −50.9 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.1 | % | extracted, closed loop |
+| Loop bandwidth | tt 27 °C, ss, ff | 173 | 221 | 307 | kHz | model, fitted |
+| Phase margin | same points | 63.9 | 69.4 | 72.6 | ° | model, fitted |
+| Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
+| V_CNTRL off its held value at a short wake, six floated cycles | 125 °C, tt, ss, ff | | 18.2 | 52.8 | mV | schematic ring and OTA, bench droop |
+| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.48 | µs | schematic, block bench |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 127.4 | | µW | extracted, closed loop |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 92.7 | | 165.7 | µW | extracted, closed loop |
+| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.16 | 4.31 | 7.03 | ps | schematic ring, ISF and .noise estimate |
+| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.6 | −113.7 | −109.7 | dBc/Hz | schematic ring, ISF and .noise estimate |
+| Analog area | | | 55,072 | | µm² | FVC core drawn (9,450), others estimated |
 
 The typical column is the tt point at 27 °C where one is given.
 

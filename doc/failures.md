@@ -1403,3 +1403,5 @@ the sign-off, with the same decks.
   as it was, failed at 1.098 µs; with xmu 0.45, passed with 9,046 time points; with reltol 5e-4,
   passed with 13,815; with method gear, passed with 16,664; with F103's wiring removed, passed with
   8,638. ss −40 °C and ss 27 °C with xmu 0.45 ran past their failures and the C_S step.
+  In the CI run of 006803f (`bash .ci/run`, clean clone, empty HOME, nothing beside it, 2026-12-23)
+  all nine loop points ran their whole closed loop and met every loop row.
