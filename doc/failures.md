@@ -1391,9 +1391,10 @@ the sign-off, with the same decks.
 - What: in the CI run of fb7dbf3 (`bash .ci/run`, clean clone, empty HOME, 2026-12-23) the loop
   points at tt 27 °C and ss −40 °C stopped on "Timestep too small" (at 1.098 µs, and at 4.029 µs
   just after the C_S step), where the ss 27 °C point had stopped in the CI of f65e725.
-- Cause: the trapezoidal rule's undamped ringing on the small stack and slave nodes of the
-  synchronised output buffer (F99). In the tt deck dozens of nodes alternated in sign from one time
-  point to the next, and at a falling RO edge Newton found no step at all. The same tt deck with the
+- Cause, as the runs below point to it: the trapezoidal rule's undamped ringing on the small stack
+  and slave nodes of the synchronised output buffer (F99). In the tt deck the steps of dozens of
+  nodes alternated in sign from one time point to the next, and at a falling RO edge Newton found no
+  step at all. A damped rule cured it; which node's equation failed first was not found. The same tt deck with the
   buffer as it was before F103 ran past the failure, so F103's wiring only moved it. The failure time
   was the same in three runs with different time-point histories.
 - Fix: `option xmu=0.45` in benches/loop.sp, which damps the rule a little towards backward Euler.
