@@ -34,6 +34,8 @@ Vcn vcntrl 0 @vcn@
 * stays on it, 1 to 2 mV on V_H (F43); at 1e-4 three integrator settings of one run gave balances 175
 * ppm apart (F86). trtol 30 takes a quarter of the time steps off at 3 ppm from the default's balance
 * (F91). No rshunt, which leads the operating point into the stalled state at ss (F48).
+* Time steps of at most 8 ns, a ring cycle's half: the divider's edges set the steps inside PH1, and
+* a 2 ns cap cost 11 to 14% more time for 5 to 18 ppm of balance (F105).
 .option reltol=1e-5 trtol=30
 .control
 
@@ -52,8 +54,8 @@ if @enstart@ + @warm@ = 0
   stop when v(vsense) < $&sense_floor
 end
 
-* output step half a ring cycle, for the state at tstop; time steps of at most 2 ns
-tran @thalf@ @tstop@ 0 2n
+* output step half a ring cycle, for the state at tstop
+tran @thalf@ @tstop@ 0 8n
 if @enstart@ + @warm@ = 0
   let t_last = vecmax(time)
   if t_last < @tstop@*0.999

@@ -63,9 +63,11 @@ Cws sense 0 10f
 VIO iota iod 0
 XMD iod iod 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
-* reltol 1e-6 because a step is 380 ppm of I_FVC and its DNL must read to a few ppm
+* reltol 1e-6 because a step is 380 ppm of I_FVC and its DNL must read to a few ppm. Steps of up
+* to 100 ns within a code gave every code's ratio as with 20 ns, to the printed digit, in 61% of the
+* time (F105).
 .option reltol=1e-6
-.tran 10n {tfirst+32*tslot} 0 20n
+.tran 10n {tfirst+32*tslot} 0 100n
 .control
 run
 

@@ -10,6 +10,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from cost import cpu_minutes  # noqa: E402
+
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "nowvane_ctrl"
@@ -137,7 +141,8 @@ def main():
     print(f"route_violations = {figures.pop('route_violations')}")
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
-    print(f"minutes = {(time.monotonic() - start) / 60:.2f}")
+    print(f"bench_minutes = {(time.monotonic() - start) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import jitter  # noqa: E402
+from cost import cpu_minutes  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
 from blocks import (F_TARGET, N_DIV, RP_TEMPS, TRIM_TEMP, BenchError, Point, balance, measure_corner,  # noqa: E402
@@ -86,13 +87,18 @@ def calibrate(pt, params_file="model_params.json", name="calibration"):
     return codes
 
 
-def balance_at(pt, params, codes, temp, vdd=None, fine=False, start=None):
-    """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2)."""
+def balance_at(pt, params, codes, temp, vdd=None, fine=False, start=None, f_clk=None):
+    """Balance frequency with the trimmed codes, V_CNTRL held at the ring's lock voltage (D2). The
+    clock is the model's balance unless f_clk is given."""
     lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], temp, vdd, rp=codes["rp"])
+
     # A rerun at another clock moves V_CNTRL to the ring's voltage for that clock (F67).
-    return balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], lock["vcntrl_v"], f_clk=lock["f_bal_hz"],
-                   vdd=vdd, vcn_of=lambda f_clk: vcntrl_at(params, codes["band"], f_clk, temp, vdd),
-                   fine=fine, start=start, rp=codes["rp"])
+    def vcn_of(f):
+        return vcntrl_at(params, codes["band"], f, temp, vdd)
+
+    f_clk = f_clk or lock["f_bal_hz"]
+    return balance(pt, codes["rn"], codes["cs"], temp, lock["gm_s"], vcn_of(f_clk), f_clk=f_clk, vdd=vdd,
+                   vcn_of=vcn_of, fine=fine, start=start, rp=codes["rp"])
 
 
 def anchored(pt, params, codes, states):
@@ -106,6 +112,7 @@ def anchored(pt, params, codes, states):
     bank that the law does not hold to 0.1% (F98), so the anchor moves with it, ANCHOR_TRIES times
     at most."""
     fitted = params
+    anchors = {}              # codes -> (balance frequency of the anchor run, the model scaled there)
     for attempt in range(1, ANCHOR_TRIES + 1):
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"anchor_{attempt}")
         f_run, _ = balance_at(worker, fitted, codes, TRIM_TEMP, start=nearest_state(states, TRIM_TEMP, codes["rn"]))
@@ -120,12 +127,27 @@ def anchored(pt, params, codes, states):
         print(f"anchor_{attempt}_codes = {codes['band']} {codes['rn']} {codes['cs']} {codes['rp']}")
         print(f"anchor_{attempt}_bal_mhz = {f_run / 1e6:.5f}")
         print(f"anchor_{attempt}_fit_err_pct = {(f_fit / f_run - 1) * 100:.4f}")
-        anchor = codes
+        key = tuple(codes[k] for k in ("band", "rn", "cs", "rp"))
+        anchors[key] = (f_run, params, codes)
         codes = calibrate(pt, f"model_params_{name}.json", f"calibration_{name}")
-        if all(codes[k] == anchor[k] for k in ("band", "rn", "cs")):
+        moved = tuple(codes[k] for k in ("band", "rn", "cs", "rp"))
+        if moved[:3] == key[:3]:
+            break
+
+        # A search that returns to codes anchored before would cycle between two steps of the bank
+        # that the law does not hold (F98). Both were measured, so the one whose balance is nearer
+        # 64 MHz is kept with the model scaled there.
+        if any(moved[:3] == k[:3] for k in anchors):
+            f_run, params, codes = nearest_anchor(anchors.values())
+            print(f"anchor_cycle_kept = {codes['band']} {codes['rn']} {codes['cs']} {codes['rp']}")
             break
     print(f"anchor_runs = {attempt}")
     return params, codes
+
+
+def nearest_anchor(anchors):
+    """The anchor, (balance frequency, parameters, codes), whose balance run is nearest 64 MHz."""
+    return min(anchors, key=lambda a: abs(a[0] - F_TARGET))
 
 
 def nearest_state(states, temp, rn):
@@ -205,8 +227,23 @@ def bench_model(pt, args):
         return balance_at(worker, params, codes, temp, vdd, fine=k in ends,
                           start=nearest_state(states, temp, codes["rn"]))
 
+    # A supply end away from the corner's supply starts from the end of the run at the trim
+    # temperature and its balance, the same codes 60 to 120 mV away, so that it needs no clock
+    # continuation (F105).
+    trim = sweep.index(TRIM_TEMP)
+
+    def run_end(k, first):
+        temp, vdd = points[k]
+        f_first, info = first.result()
+        worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
+        return balance_at(worker, params, codes, temp, vdd, fine=True, start=info["state"], f_clk=f_first)
+
+    order = [trim] + [k for k in range(len(sweep)) if k != trim]
     with ThreadPoolExecutor(max_workers=BALANCE_WORKERS) as pool:
-        results = list(pool.map(run_point, range(len(points))))
+        jobs = {k: pool.submit(run_point, k) for k in order}
+        for k in range(len(sweep), len(points)):
+            jobs[k] = pool.submit(run_end, k, jobs[trim])
+        results = [jobs[k].result() for k in range(len(points))]
     f_points = [f for f, _ in results]
 
     # TC by the box method after trim
@@ -684,6 +721,7 @@ def main(argv=None):
         a.vdd if a.vdd is not None else CORNERS[corner]["vdd"])
     run_dir = os.environ.get("SIGNOFF_DIR") or a.dir or ROOT / "build" / "runs" / f"{a.bench}_{corner}_{temp:g}"
     pt = Point(corner, temp, vdd, Path(run_dir).resolve())
+    start = time.time()
     try:
         {"model": bench_model, "loop": bench_loop, "stop": bench_stop, "gate": bench_gate,
          "droop": bench_droop}[a.bench](pt, a)
@@ -691,6 +729,9 @@ def main(argv=None):
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")
         return 1
+    finally:
+        print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -71,6 +71,10 @@ STANDARD = dict(periods=16, resolution=20e-6, sense_step=10e-6)
 # balance it gives, for WARM_PERIODS. The continuation starts within a clock step of its balance, so
 # its V_H settles in about six periods (F91).
 WARM_PERIODS = 10
+# A first run that starts hot from another run's end state at the same supply agreed with its
+# 16-period figure within 10 ppm from 12 periods on in 12 of the 13 such runs of the tt points of
+# 18ec603 (F105).
+HOT_PERIODS = 12
 # A run is repeated at the balance it gives when its clock is more than 0.5% away. V_H is not quite
 # proportional to the period, and a clock 1.45% off moved the result by 0.39% (F64), one 2.8% off
 # by 1.4% (F67).
@@ -115,7 +119,9 @@ class Point:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.n = 0
         self.last_log = ""        # ngspice's log of the latest run
-        self.en_start = set()     # R_N codes whose balance runs start from EN rising
+        # R_N codes whose balance runs start from EN rising. At RN_LOW the operating point left the
+        # V-I converter stalled at every temperature of every point, so no cold run tries it (F105).
+        self.en_start = {RN_LOW}
 
     def run(self, deck, params=None, temp=None, includes=(), expect=(), tag=None, vdd=None):
         self.n += 1
@@ -535,6 +541,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     phases' nodes held there, and the others a first guess for the operating point, which then finds
     the DC bias at these codes and this temperature with the V-I converter running (F93)."""
     clock_tol = CLOCK_FINE if fine else CLOCK_TOL
+    # A supply end starts hot from another supply, whose kick needs the whole standard (F105).
+    hot_periods = STANDARD["periods"] if fine else HOT_PERIODS
     enstart = int(rn in pt.en_start)
     codes = pt.codes_file(rn=rn, cs=cs, rp=rp, name="bal")
     last = None
@@ -552,7 +560,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
             t_clk = -tr / 2
         else:
             t_clk = np.ceil(BAL_START / t_fvc) * t_fvc if enstart else 0.0
-        periods = WARM_PERIODS if warm and attempt else STANDARD["periods"]
+        periods = (WARM_PERIODS if attempt else hot_periods) if warm else STANDARD["periods"]
         t_end = t_clk + periods * t_fvc
         tstop = t_end + tr / 2
         p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=0 if warm else enstart,
@@ -644,7 +652,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         # them, and its V_H swing gave 1.4 to 2.3 uS where cold starts give 2.7 to 2.9 (F93).
         info = dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
                     gm_in_situ=None, tail=s["tail"], a=None, first_sample=None, held_last=None,
-                    vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart,
+                    vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart, hot=start is not None,
                     sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
                     resolution_hz=s["resolution_hz"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"],
                     state=state)
@@ -730,7 +738,7 @@ def measure_balance(pt, ring, band, ota):
         print(f"bal_rn{rn}_cs{cs}_{temp:g}c_mhz = {f_bal / 1e6:.5f}")
         log(f"balance R_N {rn} C_S {cs} {temp:g} C: {f_bal / 1e6:.4f} MHz at V_CNTRL {vcn:.3f} V "
             f"(guess {guess / 1e6:.4f}), {info['runs']} runs, the last of {info['periods']} periods, G_m {info['gm'] * 1e6:.2f} uS, a {info['a']}, "
-            f"tail {info['tail'] * 1e3:.3f} mV, start from {'EN' if info['enstart'] else 'op'}")
+            f"tail {info['tail'] * 1e3:.3f} mV, start from {'a state' if info['hot'] else 'EN' if info['enstart'] else 'op'}")
     return entries, runs
 
 

@@ -11,6 +11,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from cost import cpu_minutes
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC_TESTS = ROOT / "tests" / "logic"
@@ -208,6 +210,7 @@ def main():
     one.add_argument("--params", required=True, type=Path)
     one.add_argument("--out", required=True, type=Path)
     args = parser.parse_args()
+    start = time.time()
     try:
         if args.command == "bench":
             bench()
@@ -216,6 +219,10 @@ def main():
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         sys.exit(2)
+    finally:
+        if args.command == "bench":
+            print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
+            print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -229,7 +229,7 @@ def test_block_runs_after_the_first_at_a_temperature_start_hot(tmp_path, monkeyp
 
     def fake_balance(pt, rn, cs, temp, gm, vcn, f_clk=None, vcn_of=None, start=None, **kw):
         starts[(temp, rn, cs)] = start["tag"] if start else None
-        info = dict(vcntrl=vcn, runs=1, periods=16, gm=gm, a=0.4, tail=0.0, enstart=1,
+        info = dict(vcntrl=vcn, runs=1, periods=16, gm=gm, a=0.4, tail=0.0, enstart=1, hot=start is not None,
                     state={"tag": f"{temp:g}/{rn}/{cs}"})
         return f_clk, info
 
