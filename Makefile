@@ -41,11 +41,13 @@ signoff: setup layout
 
 test: kat signoff
 
-# doc/plots/: the ring's tuning curves (ring bench at tt), the lock transient of the last `make loop`,
-# and the phase noise by source of the last `signoff sim signoff/nowvane.toml model --corner tt`
-plots: setup
+# doc/plots/: the ring's tuning curves (ring bench at tt), the lock transient of a tt loop at 27 C
+# whose step runs 6 us, long enough to settle, on the extracted core, and the phase noise by source
+# of the last `signoff sim signoff/nowvane.toml model --corner tt`
+plots: extract
 	$(PY) scripts/plots.py tuning
-	$(PY) scripts/plots.py lock
+	$(EXTRACTED) $(PY) scripts/bench.py loop --corner tt --t-after-us 6 --dir build/runs/lock_plot
+	$(PY) scripts/plots.py lock build/runs/lock_plot
 	$(PY) scripts/plots.py phase
 
 # The drawn FVC core as the sign-off extracts it (its fvc bench at tt), for the standalone runs below

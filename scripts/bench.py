@@ -327,8 +327,8 @@ def bench_loop(pt, args):
     # closed loop, its window moved on while it drifts
     t_meas = args.t_meas_us * 1e-6
     for extension in range(args.extensions + 1):
-        r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, t_meas, t_meas + T_WINDOW, T_AFTER,
-                         rp=codes["rp"])
+        r = loop_run.run(pt, band, codes["rn"], codes["cs"], vc0, cs_after, t_meas, t_meas + T_WINDOW,
+                         args.t_after_us * 1e-6, rp=codes["rp"])
         log_drift = f"window {t_meas * 1e6:.2f} to {(t_meas + T_WINDOW) * 1e6:.2f} us, drift {r['drift_pct']:+.4f}%"
         print(f"# {log_drift}", file=sys.stderr, flush=True)
         if abs(r["drift_pct"]) <= SETTLE_MAX_PCT:
@@ -703,6 +703,7 @@ def main(argv=None):
     ap.add_argument("--vdd", type=float)
     ap.add_argument("--band-step", type=int, default=0, help="loop: run one band off calibration's (D1)")
     ap.add_argument("--t-meas-us", type=float, default=T_MEAS * 1e6, help="loop: start of the measured window")
+    ap.add_argument("--t-after-us", type=float, default=T_AFTER * 1e6, help="loop: the step's response after it")
     ap.add_argument("--extensions", type=int, default=SETTLE_EXTENSIONS,
                     help="loop: times the window may move on while the loop drifts")
     ap.add_argument("--start-droop-mv", type=float,

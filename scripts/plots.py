@@ -67,8 +67,8 @@ def tuning(corners=("tt",)):
          f"commit {commit()}; points under ~19 MHz are not drawn")
 
 
-# the run folder of `make loop`
-LAST_LOOP = ROOT / "build" / "signoff" / "nowvane.sim.loop" / "spec" / "loop" / "tt_temp_27.0"
+# the run folder of the tt loop that `make plots` runs, its step's response 6 us long
+LAST_LOOP = ROOT / "build" / "runs" / "lock_plot"
 
 
 def lock(run_dir):
@@ -92,8 +92,8 @@ def lock(run_dir):
     a2.grid(alpha=0.3)
     a1.set_title("Closed loop on transistors: started 1% fast, V_H dips at the start,\n"
                  "+8 LSB C_S step at 4 us (shaded: 64 MHz +-0.5%)", fontsize=8)
-    save(fig, "lock_transient.png", f"scripts/bench.py loop, {Path(run_dir).name}, {datetime.date.today()}, "
-         f"commit {commit()}")
+    save(fig, "lock_transient.png", f"scripts/bench.py loop --corner tt --t-after-us 6 on the extracted core, "
+         f"{datetime.date.today()}, commit {commit()}")
 
 
 # the run folder of `signoff sim signoff/nowvane.toml model --corner tt`
