@@ -1406,3 +1406,52 @@ the sign-off, with the same decks.
   8,638. ss −40 °C and ss 27 °C with xmu 0.45 ran past their failures and the C_S step.
   In the CI run of 006803f (`bash .ci/run`, clean clone, empty HOME, nothing beside it, 2026-12-23)
   all nine loop points ran their whole closed loop and met every loop row.
+
+## F105. The sign-off took 101 minutes and 768 core-minutes, most of it in balance runs (D22)
+- What: the CI of 18ec603, alone on 8 cores, took 101 minutes and 768 core-minutes, 19 minutes
+  from CI's hard limit of 120, and a 2-core machine allows about 240 core-minutes. A tt loop point
+  at 27 °C took 22.7 core-minutes by itself (7.5 of them in the closed loop) and the tt model point
+  26.9 (`signoff sim` of each, with little else running, 2026-12-23).
+- Cause: a balance run costs about 4 s of CPU an FVC period, because every edge of the divider's
+  four sources is a breakpoint after which ngspice restarts from a step of a few picoseconds, about
+  600 time points a period. Every hot start ran the 16 periods of a cold one, a cold run at R_N 16
+  first tried the operating point that leaves the V-I converter stalled at every temperature, the
+  supply ends were clocked from the model and needed a continuation each, and the ss and ff loop
+  points re-anchored up to three times, cycling between two codes (D24).
+- Fix, each shown on the same point before and after:
+  - A first run that starts hot runs 12 periods under the same 20 ppm convergence test. Truncated
+    to 12 periods, 12 of the 13 hot runs of the tt points agreed with their 16-period figure within
+    10 ppm. The supply ends keep 16, because their start from another supply needed 13.
+  - A cold run at R_N 16 starts from EN at once.
+  - Time steps of at most 8 ns instead of 2 ns: 11% less time for −5 ppm on a hot run and 14% for
+    −18 ppm on a cold one, within the 20 ppm standard.
+  - The supply ends start from the end state of the trim temperature's run, clocked at its balance.
+  - An anchor whose search returns to codes anchored before keeps the anchor whose balance run is
+    nearer 64 MHz, so a point makes at most two anchors where it cycled.
+  - The R_P table at steps of up to 100 ns gave every code's ratio to the printed digit in 61% of
+    the time.
+  - Not adopted: trtol 150 (44 s against 65 s, but about 100 ppm off and noisy), KLU (out of memory in
+    the balance deck), smooth divider edges from B sources (fewer time points, 12% more time),
+    100 ps edges (9% less time, 29 ppm off, and a change of the stimulus). A loop point's standby and
+    V-I start-up runs take about 11 s of its 20 core-minutes and stay.
+- Run: `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27` and `signoff sim
+  signoff/nowvane.toml model --corner tt --samples 0`, before (18ec603) and after (the tree that
+  became a56cde0, whose supply ends still started with 12 periods and each needed a continuation),
+  2026-12-23, with other short benches beside them:
+
+  | Figure | tt loop 27 °C before | after | tt model before | after |
+  |---|---|---|---|---|
+  | codes (band, R_N, C_S, R_P) | 1, 141, 50, 15 | 1, 141, 50, 15 | 1, 141, 50, 17 | 1, 141, 50, 17 |
+  | anchor balance (MHz) | 63.95496 | 63.95450 | | |
+  | loop frequency (MHz); model error | 63.984; 3.68% | 63.984; 3.68% | | |
+  | TC (ppm/°C); its resolution (ppm) | | | 23.650; 135 | 23.664; 123 |
+  | supply (%/V); its resolution | | | 0.2507; 0.0282 | 0.2506; 0.0034 |
+  | bandwidth (kHz); jitter (ps) | | | 221.23; 4.310 | 221.17; 4.310 |
+  | core-minutes | 22.7 | 19.8 | 26.9 | 23.9 |
+
+  With a56cde0 the ss and ff loop points at 27 °C (`signoff sim signoff/nowvane.toml loop --corner ss
+  --at temp=27`, and ff, 2026-12-24) took 20.6 and 21.4 core-minutes. ss made one anchor where it
+  had made three, and kept band 0, R_N 116, C_S 22, R_P 13 at 64.026 MHz as before (model error
+  6.14% against 6.1%). ff cycled between R_N 181 and 182 over three anchors (63.962, 63.907 and
+  63.986 MHz) and kept the last, R_N 181, C_S 86, R_P 20, where it had kept R_N 182, C_S 86, R_P 19:
+  63.974 MHz against 63.968 before, model error 3.33% against 3.5%. Every loop row was met at both.
