@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -23,6 +25,7 @@ from blocks import (F_TARGET, N_DIV, RP_TEMPS, TRIM_TEMP, BenchError, Point, bal
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError, edges  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
+from measure.wake import wake_cycles  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
 from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response, vcntrl_at  # noqa: E402
 from spice_run import CORNERS, SpiceError, extracted_cells, mismatch_sample  # noqa: E402
@@ -590,6 +593,13 @@ def bench_gate(pt, args):
 # ---------------------------------------------------------------- DROOP (D17)
 
 DROOP_SEQUENCER = ROOT / "rtl" / "sequencer.sv"
+DROOP_THOLD = 8e-6             # HOLD's rise in benches/ring_standby.sp
+DROOP_OFFSET = 1.8e-3          # V_os,vi + V_os,ota, the largest of the samples (ff sample 1, doc/supply.md)
+DROOP_RECOVER = 10e-6          # the loop's run after EN_RING
+DROOP_SETTLED = 3e-6           # its last part, against which the cycles are counted
+T_REF = 1 / 32768
+T_FVC = N_DIV / F_TARGET
+FVC_A = 1 / 3                  # C_L/(C_L + C_S), the FVC's memory from one period to the next
 
 
 def short_standby_cycles():
@@ -600,26 +610,74 @@ def short_standby_cycles():
     return int(m.group(1))
 
 
+def wake(pt, vc0, band, kvco, floated, offset):
+    """One short wake with the OTA's reference offset from VREF by `offset` (benches/ring_standby.sp),
+    and the cycles that the ring gains or loses after EN_RING against the loop's settled frequency."""
+    sign = "pos" if offset > 0 else "neg"
+    point = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"wake_{sign}")
+    params = dict(vc0=f"{vc0:.4f}", b0=band & 1, b1=band >> 1, nwake=floated, vos=f"{offset:.4e}",
+                  fvc_gain=f"{pt.vdd / 2 * kvco / F_TARGET:.4f}", fvc_tau=f"{T_FVC / math.log(1 / FVC_A):.4e}",
+                  trecover=f"{DROOP_RECOVER:.4e}")
+    f = point.run("benches/ring_standby.sp", params,
+                  expect=("wake_droop_mv", "stop_kick_mv", "before_wake_mv", "restart_step_mv", "f_hold_mhz",
+                          "standby_drift_mv_per_ms", "ota_out_before_wake_v"),
+                  tag=f"standby_n{floated}_{sign}")
+    t_wake = DROOP_THOLD + floated * T_REF
+    d = np.loadtxt(point.dir / "wake.dat")
+    if d.ndim != 2 or d.shape[0] < 100:
+        raise BenchError(f"the {sign} wake wrote no waveform")
+    t_end = d[-1, 0]
+    if t_end < t_wake + DROOP_RECOVER * 0.999:
+        raise BenchError(f"the {sign} wake stopped at {t_end * 1e6:.3f} us")
+    try:
+        cycles, f_lock, drift, f_first, t_recover = wake_cycles(edges(d[:, 0], d[:, 1], pt.vdd / 2), t_wake,
+                                                                 t_end - DROOP_SETTLED, t_end, N_DIV)
+    except MeasureError as err:
+        raise BenchError(f"the {sign} wake: {err}")
+    if abs(drift) * 100 > SETTLE_MAX_PCT:
+        raise BenchError(f"the {sign} wake drifts {drift * 100:.3f}% in its settled window")
+    f["cycles"] = cycles
+    f["count_err"] = cycles / N_DIV
+    f["first_pct"] = (f_first - 1) * 100
+    f["lock_shift_pct"] = (f_lock / (f["f_hold_mhz"] * 1e6) - 1) * 100
+    f["recover_us"] = t_recover * 1e6
+    f["drift_pct"] = drift * 100
+    return sign, f
+
+
 def bench_droop(pt, args):
-    """Finding D17: V_CNTRL as the ring restarts after the longest short standby, with the ring's
-    load on C_F (benches/ring_standby.sp). A RUN taken SHORT_STANDBY cycles after HOLD's rise floats
-    C_F for two cycles more (WAKE_VI and WAKE_AMP). The band is the one calibration keeps and the
-    start is the ring's own V_CNTRL for 64 MHz at this temperature, both from the ring's tuning."""
+    """Findings D17 and D21: the longest short standby, with the ring's load on C_F, then the wake as
+    rtl/sequencer.sv steps it, HOLD falling with EN_RING's rise, the OTA's reference a sample's largest
+    offset either side of VREF, and the loop closed by a stand-in for the FVC. A RUN taken
+    SHORT_STANDBY cycles after HOLD's rise floats C_F for two cycles more (WAKE_VI and WAKE_AMP). The
+    band is the one calibration keeps and the start is the ring's own V_CNTRL for 64 MHz at this
+    temperature, both from the ring's tuning."""
     start = time.time()
     band, ring = measure_ring(pt)
     vc0, kvco = ring_lock(ring, band, F_TARGET, pt.temp)
     floated = short_standby_cycles() + 2
-    f = pt.run("benches/ring_standby.sp", dict(vc0=f"{vc0:.4f}", b0=band & 1, b1=band >> 1, nwake=floated),
-               expect=("wake_droop_mv", "wake_freq_shift_pct", "stop_kick_mv", "before_wake_mv", "f_hold_mhz"),
-               tag=f"standby_n{floated}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(pool.map(lambda offset: wake(pt, vc0, band, kvco, floated, offset),
+                             (DROOP_OFFSET, -DROOP_OFFSET)))
     print(f"droop_band = {band}")
     print(f"droop_vc0_v = {vc0:.4f}")
     print(f"droop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"floated_cycles = {floated}")
-    for k in ("f_hold_mhz", "stop_kick_mv", "before_wake_mv", "wake_droop_mv", "wake_freq_shift_pct"):
-        print(f"{k} = {f[k]:.4g}")
-    print(f"wake_droop_abs_mv = {abs(f['wake_droop_mv']):.2f}")
+    print(f"droop_offset_mv = {DROOP_OFFSET * 1e3:.2f}")
+    for sign, f in runs.items():
+        for k in ("f_hold_mhz", "stop_kick_mv", "standby_drift_mv_per_ms", "before_wake_mv", "ota_out_before_wake_v",
+                  "release_100ns_mv",
+                  "restart_step_mv", "wake_droop_mv", "first_pct", "recover_us", "lock_shift_pct", "drift_pct",
+                  "cycles", "count_err"):
+            unit = next((u for u in ("_mv_per_ms", "_mv", "_v", "_mhz", "_pct", "_us") if k.endswith(u)), "")
+            print(f"{k[:len(k) - len(unit)]}_{sign}{unit} = {f[k]:.6g}")
+    print(f"wake_droop_abs_mv = {max(abs(f['wake_droop_mv']) for f in runs.values()):.3f}")
+    print(f"wake_count_err_abs = {max(abs(f['count_err']) for f in runs.values()):.3f}")
+    print(f"wake_recover_us = {max(f['recover_us'] for f in runs.values()):.3f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     print(f"droop_minutes = {(time.time() - start) / 60:.2f}")
+    print(f"droop_cpu_minutes = {cpu / 60:.2f}")
 
 
 # ---------------------------------------------------------------- D1

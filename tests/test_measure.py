@@ -6,6 +6,7 @@ import pytest
 
 from measure import box_tc_ppm, duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
+from measure.wake import wake_cycles
 
 CASES = json.loads((Path(__file__).parent / "cases" / "measure_cases.json").read_text())
 
@@ -83,3 +84,42 @@ def test_spur_from_waveform_edges():
     v = 0.6 + 0.6 * np.sin(2 * np.pi * f * t + beta * np.sin(2 * np.pi * fm * t))
     e = edges(t, v, 0.6)
     assert abs(spur_dbc(e, fm) - dbc) < 0.3
+
+
+# ---------------------------------------------------------------- WAKE
+
+def restart_edges(f_lock, error, t_error, t_wake=1e-6, t_end=11e-6):
+    """Rising edges of a ring restarted at t_wake with a frequency error that holds for t_error."""
+    edge_times, t = [], t_wake + 0.3 / f_lock
+    while t < t_end:
+        edge_times.append(t)
+        t += 1 / (f_lock * (1 + error) if t < t_wake + t_error else f_lock)
+    return np.array(edge_times)
+
+
+@pytest.mark.parametrize("error", [-0.15, 0.08])
+def test_wake_cycles_of_a_known_error(error):
+    e = restart_edges(64e6, error, 2e-6)
+    cycles, f, drift, first, recover = wake_cycles(e, 1e-6, 8e-6, 11e-6)
+    # 64 MHz off by the error for 2 us, and the 0.3 of a cycle before the first edge
+    assert cycles == pytest.approx(error * 64e6 * 2e-6 - 0.3, abs=1.1)
+    assert f == pytest.approx(64e6, rel=1e-9) and abs(drift) < 1e-9
+    assert first - 1 == pytest.approx(error, rel=0.01)
+    assert recover == pytest.approx(2e-6, abs=16 / 64e6 * (1 + abs(error)) + 0.3 / 64e6)
+
+
+def test_wake_cycles_tell_a_longer_error_and_its_sign():
+    short = wake_cycles(restart_edges(64e6, -0.15, 1e-6), 1e-6, 8e-6, 11e-6)[0]
+    long = wake_cycles(restart_edges(64e6, -0.15, 2e-6), 1e-6, 8e-6, 11e-6)[0]
+    fast = wake_cycles(restart_edges(64e6, 0.15, 2e-6), 1e-6, 8e-6, 11e-6)[0]
+    assert long == pytest.approx(2 * short, rel=0.05) and long < short < 0 < fast
+
+
+def test_wake_cycles_refuse_a_window_without_edges():
+    e = restart_edges(64e6, -0.15, 2e-6, t_end=5e-6)
+    with pytest.raises(MeasureError):
+        wake_cycles(e, 1e-6, 8e-6, 11e-6)
+    with pytest.raises(MeasureError):
+        wake_cycles(e, 1e-6, 0.5e-6, 11e-6)
+    with pytest.raises(MeasureError):
+        wake_cycles(np.array([]), 1e-6, 3e-6, 5e-6)
