@@ -154,6 +154,20 @@ def validate(params):
     droop = _section(p, "standby_droop_v_per_s")
     n = len(_numbers(droop.get("temps"), "standby_droop_v_per_s.temps", lo=-60, hi=160))
     _numbers(droop.get("rate"), "standby_droop_v_per_s.rate", n, -1e4, 1e4)
+
+    # short wake with the ring's load
+    if "standby_wake" in p:
+        wake = _section(p, "standby_wake")
+        n = len(_numbers(wake.get("temps"), "standby_wake.temps", lo=-60, hi=160))
+        if list(wake["temps"]) != sorted(wake["temps"]):
+            raise ParamError("standby_wake.temps must rise")
+        for key, lo, hi in (("stop_kick_v", -0.5, 0.5), ("drift_v_per_s", -1e4, 1e4), ("restart_step_v", -0.5, 0.5)):
+            _numbers(wake.get(key), f"standby_wake.{key}", n, lo, hi)
+        unknown = set(wake) - {"temps", "stop_kick_v", "drift_v_per_s", "restart_step_v", "source"}
+        if unknown:
+            raise ParamError(f"standby_wake has unknown keys {sorted(unknown)}")
+        if not isinstance(wake.get("source", ""), str):
+            raise ParamError("standby_wake.source is the run that the terms come from, as text")
     return p
 
 
@@ -282,6 +296,8 @@ def fit(data):
             "tc_scale": 1.0,
             "cs_scale": 1.0,
         }
+        if "standby_wake" in data:
+            p["standby_wake"] = copy.deepcopy(data["standby_wake"])
         if "rp_gain" in data:
             p["rp_gain"] = check_rp_gain(data["rp_gain"], "measured rp_gain")
             p["rp_gain_measured"] = True

@@ -8,6 +8,7 @@ from .fit import RP_MID, ParamError, validate
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 SLOPE_N = 1.3                   # weak-inversion slope, I_sat = 2*n*U_T*G_m for a tanh pair
 INPUTS = ("en_vi", "en_amp", "preset", "hold", "en_ring", "en_out", "band", "rn", "cs", "rp")
+WAKE_TERMS = ("stop_kick_v", "drift_v_per_s", "restart_step_v")
 
 
 def poly_in_temp(temps, values, temp_c, degree=2):
@@ -67,6 +68,11 @@ class LoopModel:
 
     V_H takes the new sample for the last (1 - phase) of each period. The ring sees V_CNTRL `delay`
     periods after the start of the period, or within it as the OTA ramps where delay is negative.
+
+    With a standby_wake section, V_CNTRL on C_F steps by stop_kick_v as the ring stops under HOLD,
+    drifts at drift_v_per_s while it is stopped, and steps by restart_step_v as the ring restarts
+    with HOLD released, as the droop bench measures them with the ring's load. Without one, C_F
+    droops at the OTA's own standby_droop_v_per_s whenever it floats.
     """
 
     def __init__(self, params, temp_c=27.0, vdd=None, keep_trace=True):
@@ -116,6 +122,9 @@ class LoopModel:
         rates = np.asarray(droop["rate"], float)
         log_rate = np.interp(self.temp_c, droop["temps"], np.log(np.maximum(np.abs(rates), 1e-9)))
         self.droop = math.copysign(math.exp(log_rate), np.interp(self.temp_c, droop["temps"], rates))
+        wake = p.get("standby_wake")
+        self.wake = None if wake is None else {
+            k: float(np.interp(self.temp_c, wake["temps"], wake[k])) for k in WAKE_TERMS}
         self._band_curves = {}
         self._update_balance()
 
@@ -133,11 +142,21 @@ class LoopModel:
             raise ValueError("rp is 0 to 31")
         if inputs.get("en_vi") and not self.en_vi:
             self.t_vi_on = self.t
+        ring_before, floated_before = bool(self.en_ring), bool(self.hold) and not self.preset
         for k, v in inputs.items():
             setattr(self, k, int(v))
         if not self.en_vi:
             self.t_vi_on = None
+        if self.wake is not None and not self.preset:
+            # the ring's pass PMOS moves charge on C_F as it stops and as it restarts
+            if ring_before and not self.en_ring and self.hold:
+                self._shift(self.wake["stop_kick_v"])
+            elif not ring_before and self.en_ring and floated_before:
+                self._shift(self.wake["restart_step_v"])
         self._update_balance()
+
+    def _shift(self, dv):
+        self.vcntrl_v = min(max(self.vcntrl_v + dv, 0.0), self.vdd)
 
     # ------------------------------------------------------------------ BLOCKS
 
@@ -217,7 +236,12 @@ class LoopModel:
         if self.preset:
             self.vcntrl_v = self.v_ref
         elif self.hold or not self.en_amp:
-            self.vcntrl_v = min(max(self.vcntrl_v + self.droop * dt, 0.0), self.vdd)
+            if self.wake is None:
+                rate = self.droop
+            else:
+                # C_F holds while the ring still runs under HOLD; that cycle is part of the stop kick
+                rate = 0.0 if self._ring_runs() else self.wake["drift_v_per_s"]
+            self.vcntrl_v = min(max(self.vcntrl_v + rate * dt, 0.0), self.vdd)
 
     def _integrating(self):
         return self.en_amp and not self.preset and not self.hold

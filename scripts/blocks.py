@@ -299,6 +299,25 @@ def measure_standby(pt, vc0):
     return dict(temps=list(RING_TEMPS), rate=rates)
 
 
+# SHORT WAKE
+# V_CNTRL's steps and drift on C_F with the ring's load, from the droop bench at 125 C, the mean of
+# its two offset signs. A loaded run costs more than a model point can carry, so they are carried
+# from its runs and applied at every temperature. The stop kick counts the DOWN_HOLD cycle before
+# it too. A process that is not listed takes ff's, the largest.
+WAKE_SOURCE = ("signoff sim signoff/nowvane.toml droop --corner C --samples 0 --at temp=125, "
+               "commit c866661, 2026-12-24 (doc/droop.md)")
+WAKE_TERMS = {                 # stop kick (V), drift while stopped (V/s), restart step (V)
+    "tt": (0.04899, 90.23, -0.04452),
+    "ss": (0.03313, 29.46, -0.03185),
+    "ff": (0.06452, 257.2, -0.05094),
+}
+
+
+def standby_wake(process):
+    kick, drift, step = WAKE_TERMS.get(process, WAKE_TERMS["ff"])
+    return dict(temps=[125.0], stop_kick_v=[kick], drift_v_per_s=[drift], restart_step_v=[step], source=WAKE_SOURCE)
+
+
 def measure_vi_startup(pt):
     """V-I converter start-up from EN, the longer of -40 C and the trim temperature."""
     worst = 0.0
@@ -793,6 +812,7 @@ def measure_corner(corner, temp, vdd, run_dir, states=None, rp_temps=(TRIM_TEMP,
         "c_f": c_f,
         "a": a,
         "standby_droop_v_per_s": droop,
+        "standby_wake": standby_wake(pt.process),
         "pre_kick_v": float(np.median(kicks)),
         "vi_startup_s": vi_startup,
         "rp_gain": rp_gain,

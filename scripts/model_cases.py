@@ -77,10 +77,17 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", required=True, choices=["tt", "ss", "ff"])
     ap.add_argument("--data", help="measured data of scripts/blocks.py (default: measure now)")
+    ap.add_argument("--refit", action="store_true",
+                    help="fit the case's own measured data again, with the short wake's terms carried in blocks.py")
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
     try:
-        if a.data:
+        if a.refit:
+            import blocks
+            case = json.loads((ROOT / "tests" / "cases" / f"model_{a.corner}.json").read_text())
+            data = case["measured"]
+            data["standby_wake"] = blocks.standby_wake(blocks.corner_of(a.corner)["process"])
+        elif a.data:
             data = json.loads(Path(a.data).read_text())
         else:
             import blocks
@@ -99,7 +106,9 @@ def main(argv=None):
     cmd = f"python3 scripts/model_cases.py --corner {a.corner}"
     if extracted_cells():
         cmd = "make cases"
-    if a.data:
+    if a.refit:
+        cmd = f"make cases`, refitted by `python3 scripts/model_cases.py --corner {a.corner} --refit"
+    elif a.data:
         cmd += f" --data {a.data}` on the output of `python3 scripts/blocks.py --corner {a.corner}"
     save_params(p, out, generated_by=cmd)
     for k, v in figs.items():

@@ -272,6 +272,80 @@ def test_a_long_standby_is_one_exact_step():
     assert m.vcntrl_v == 0.0 and m.t == pytest.approx(t0 + 1.0)
 
 
+REF_S = 1 / 32768
+
+
+def short_standby(m, floated, wake_terms=None):
+    """The sequencer's stop into standby from RUN and its short wake after `floated` cycles of HOLD.
+    Returns V_CNTRL at HOLD's rise and the model's times of the stop and of the wake."""
+    t = m.t
+    m.set_inputs(en_out=0)
+    m.advance_to(t + REF_S)
+    m.set_inputs(hold=1)
+    v_hold = m.vcntrl_v
+    m.advance_to(t + 2 * REF_S)
+    m.set_inputs(en_ring=0, en_amp=0, en_vi=0)
+    t_stop = m.t
+    m.advance_to(t + (floated - 1) * REF_S)
+    m.set_inputs(en_vi=1)
+    m.advance_to(t + floated * REF_S)
+    m.set_inputs(en_amp=1)
+    m.advance_to(t + (floated + 1) * REF_S)
+    m.set_inputs(en_ring=1, hold=0)
+    return v_hold, t_stop, m.t
+
+
+def wake_params(kick=0.06, drift=250.0, step=-0.05):
+    p = linear_params()
+    p["standby_wake"] = dict(temps=[125.0], stop_kick_v=[kick], drift_v_per_s=[drift], restart_step_v=[step])
+    return p
+
+
+def test_the_short_wake_takes_the_kick_the_loaded_drift_and_the_restart_step():
+    m = LoopModel(wake_params(), temp_c=125.0)
+    start_run(m)
+    m.advance_to(200e-6)
+    v_hold, t_stop, t_wake = short_standby(m, 6)
+    # 60 mV at the stop, 250 V/s for five cycles less the FVC period that the stop may land late,
+    # then 50 mV back at the restart
+    assert m.vcntrl_v == pytest.approx(v_hold + 0.06 + 250.0 * (t_wake - t_stop) - 0.05, abs=1e-9)
+    assert t_wake - t_stop == pytest.approx(5 * REF_S, abs=16 / 64e6)
+    assert m.vcntrl_v - v_hold == pytest.approx(0.06 + 250.0 * 5 * REF_S - 0.05, abs=1e-4)
+
+
+def test_the_wake_terms_act_only_on_a_floated_c_f():
+    # a stop and restart through PRESET keep V_CNTRL at VPRE whatever the terms
+    m = LoopModel(wake_params(kick=0.3, step=-0.3), temp_c=125.0)
+    start_run(m)
+    m.advance_to(100e-6)
+    m.set_inputs(en_out=0, en_ring=0, en_amp=0, en_vi=0, preset=1)
+    m.advance_to(200e-6)
+    m.set_inputs(en_vi=1)
+    m.advance_to(250e-6)
+    m.set_inputs(en_amp=1)
+    m.advance_to(280e-6)
+    assert m.vcntrl_v == pytest.approx(0.6)
+    m.set_inputs(en_ring=1, preset=0)
+    assert m.vcntrl_v == pytest.approx(0.6)
+
+    # without the section, C_F droops at the OTA's own rate from HOLD's rise, with no steps
+    m = LoopModel(linear_params(), temp_c=125.0)
+    start_run(m)
+    m.advance_to(200e-6)
+    v_hold, t_stop, t_wake = short_standby(m, 6)
+    rate = m.droop
+    assert m.vcntrl_v - v_hold == pytest.approx(rate * (t_wake - t_stop + REF_S), abs=2e-4)
+
+
+def test_a_garbled_wake_section_is_refused():
+    for key, value in (("restart_step_v", [0.9]), ("drift_v_per_s", [1.0, 2.0]), ("temps", [125.0, 27.0]),
+                       ("stop_kick_v", ["x"]), ("extra", [1.0])):
+        p = wake_params()
+        p["standby_wake"][key] = value
+        with pytest.raises(ParamError):
+            LoopModel(p)
+
+
 def test_vi_startup_delays_the_loop():
     p = default_params()
     m = LoopModel(p, temp_c=27.0)
