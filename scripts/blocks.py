@@ -304,8 +304,8 @@ def measure_standby(pt, vc0):
 # its two offset signs. A loaded run costs more than a model point can carry, so they are carried
 # from its runs and applied at every temperature. The stop kick counts the DOWN_HOLD cycle before
 # it too. A process that is not listed takes ff's, the largest.
-WAKE_SOURCE = ("signoff sim signoff/nowvane.toml droop --corner C --samples 0 --at temp=125, "
-               "commit c866661, 2026-12-24 (doc/droop.md)")
+WAKE_SOURCE = ("signoff sim signoff/nowvane.toml droop --corner C --samples 0 --at temp=125, tt and ss at "
+               "commit c866661, ff at 9b2bb04 (the same bench), 2026-12-23 and 24 (doc/droop.md)")
 WAKE_TERMS = {                 # stop kick (V), drift while stopped (V/s), restart step (V)
     "tt": (0.04899, 90.23, -0.04452),
     "ss": (0.03313, 29.46, -0.03185),

@@ -338,12 +338,55 @@ def test_the_wake_terms_act_only_on_a_floated_c_f():
 
 
 def test_a_garbled_wake_section_is_refused():
-    for key, value in (("restart_step_v", [0.9]), ("drift_v_per_s", [1.0, 2.0]), ("temps", [125.0, 27.0]),
-                       ("stop_kick_v", ["x"]), ("extra", [1.0])):
+    for key, value in (("restart_step_v", [0.9]), ("drift_v_per_s", [1.0, 2.0]), ("stop_kick_v", ["x"]),
+                       ("extra", [1.0]), ("source", 3)):
         p = wake_params()
         p["standby_wake"][key] = value
         with pytest.raises(ParamError):
             LoopModel(p)
+    p = wake_params()
+    p["standby_wake"] = {k: v * 2 if k != "temps" else [125.0, 27.0] for k, v in p["standby_wake"].items()}
+    with pytest.raises(ParamError):
+        LoopModel(p)
+    for key in ("temps", "stop_kick_v", "drift_v_per_s", "restart_step_v"):
+        p = wake_params()
+        del p["standby_wake"][key]
+        with pytest.raises(ParamError):
+            LoopModel(p)
+
+
+def test_the_fit_carries_the_wake_terms():
+    import blocks
+    data = copy.deepcopy(TT_DATA)
+    assert "standby_wake" not in fit(data)
+    data["standby_wake"] = blocks.standby_wake("tt")
+    p = fit(data)
+    assert p["standby_wake"]["restart_step_v"] == [blocks.WAKE_TERMS["tt"][2]]
+    assert blocks.standby_wake("sf") == blocks.standby_wake("ff")
+
+
+# The droop bench at 125 C, mean of its two offset signs: V_CNTRL at the loop's first sample after
+# the longest short wake, against its value at HOLD's rise (doc/droop.md)
+MEASURED_START_V = {"tt": 0.01814, "ss": 0.00574, "ff": 0.05253}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_a_model_wake_from_the_measured_start_is_within_half_a_percent_before_en_out(corner):
+    import bench
+    p = load_params(CASES / f"model_{corner}.json")
+    codes = p["figures"]
+    m = locked_model(p, codes["band"], codes["rn"], codes["cs"], 125.0)
+    f_lock = m.f_ring_hz
+    v_hold, _, t_wake = short_standby(m, bench.short_standby_cycles() + 2)
+    assert m.vcntrl_v - v_hold == pytest.approx(MEASURED_START_V[corner], abs=1e-3)
+
+    m.trace.clear()
+    m.advance_to(t_wake + REF_S)
+    t, f = np.array([(x[0], x[1]) for x in m.trace]).T
+    off = np.nonzero(np.abs(f / f_lock - 1) > 0.005)[0]
+    assert len(off) and off[0] == 0
+    assert t[off[-1]] - t_wake < REF_S / 3
+    assert np.all(np.abs(f[t > t_wake + REF_S / 3] / f_lock - 1) <= 0.005)
 
 
 def test_vi_startup_delays_the_loop():
