@@ -254,3 +254,14 @@ commit that closes this table are in the Results section of the README.
      - The loop bench fails when the closed loop's log shows gmin or source stepping. The held-out
        corner met every loop row (doc/other_corners.md), and so did the nine loop points of the CI
        run of 0e1b9f3
+   * - D21
+     - The short-wake bound rested on a bench that held HOLD through the wake with the OTA on VREF,
+       at 0.2 mV of margin on a sum of large terms, and the model had no stop kick or restart step
+     - medium-high
+     - The droop bench releases HOLD with EN_RING as the sequencer does, puts the OTA's reference on
+       VREF ± 1.8 mV, closes the loop through a stand-in for the FVC and counts the cycles lost after
+       the wake. The bound stays at four cycles. wake_droop read 53.005 mV at ff and is now printed
+       only (F105). The model carries the stop kick, the drift while stopped and the restart step
+     - Rows wake_first_count (at most 9 counts) and wake_recover (at most 30.5 µs) at 125 °C at tt,
+       ss and ff, both signs: at most 1.12 counts and 4.1 µs (doc/droop.md). tests/test_model.py
+       wakes the model from the measured start within 0.5% in under 3 µs at tt, ss and ff

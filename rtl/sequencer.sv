@@ -51,8 +51,8 @@ module sequencer (
 
   // A RUN that arrives within SHORT_STANDBY reference cycles of HOLD's rise wakes with V_CNTRL kept.
   // WAKE_VI and WAKE_AMP follow before HOLD falls, so C_F floats for at most SHORT_STANDBY + 2
-  // cycles. Six floated cycles leave the ring's restart 52.3 mV off its held V_CNTRL at ff 125 C,
-  // inside the 53 mV budget, and seven would not (doc/droop.md).
+  // cycles. After six, the first count in RUN is at most 1.12 counts off its settled value at
+  // 125 C, against the monitor's +/-9 (doc/droop.md).
   localparam int SHORT_STANDBY = 4;
   localparam int STANDBY_WIDTH = $clog2(SHORT_STANDBY + 2);
 

@@ -593,7 +593,7 @@ def bench_gate(pt, args):
 # ---------------------------------------------------------------- DROOP (D17)
 
 DROOP_SEQUENCER = ROOT / "rtl" / "sequencer.sv"
-DROOP_THOLD = 8e-6             # HOLD's rise in benches/ring_standby.sp
+DROOP_THOLD = 8e-6             # HOLD's rise, once the loop has settled from the ring's start
 DROOP_OFFSET = 1.8e-3          # V_os,vi + V_os,ota, the largest of the samples (ff sample 1, doc/supply.md)
 DROOP_RECOVER = 10e-6          # the loop's run after EN_RING
 DROOP_SETTLED = 3e-6           # its last part, against which the cycles are counted
@@ -617,10 +617,10 @@ def wake(pt, vc0, band, kvco, floated, offset):
     point = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"wake_{sign}")
     params = dict(vc0=f"{vc0:.4f}", b0=band & 1, b1=band >> 1, nwake=floated, vos=f"{offset:.4e}",
                   fvc_gain=f"{pt.vdd / 2 * kvco / F_TARGET:.4f}", fvc_tau=f"{T_FVC / math.log(1 / FVC_A):.4e}",
-                  trecover=f"{DROOP_RECOVER:.4e}")
+                  thold=f"{DROOP_THOLD:.4e}", trecover=f"{DROOP_RECOVER:.4e}")
     f = point.run("benches/ring_standby.sp", params,
                   expect=("wake_droop_mv", "stop_kick_mv", "before_wake_mv", "restart_step_mv", "f_hold_mhz",
-                          "standby_drift_mv_per_ms", "ota_out_before_wake_v"),
+                          "standby_drift_mv_per_ms", "ota_out_before_wake_v", "hold_running_mv"),
                   tag=f"standby_n{floated}_{sign}")
     t_wake = DROOP_THOLD + floated * T_REF
     d = np.loadtxt(point.dir / "wake.dat")
@@ -665,10 +665,9 @@ def bench_droop(pt, args):
     print(f"floated_cycles = {floated}")
     print(f"droop_offset_mv = {DROOP_OFFSET * 1e3:.2f}")
     for sign, f in runs.items():
-        for k in ("f_hold_mhz", "stop_kick_mv", "standby_drift_mv_per_ms", "before_wake_mv", "ota_out_before_wake_v",
-                  "release_100ns_mv",
-                  "restart_step_mv", "wake_droop_mv", "first_pct", "recover_us", "lock_shift_pct", "drift_pct",
-                  "cycles", "count_err"):
+        for k in ("f_hold_mhz", "hold_running_mv", "stop_kick_mv", "standby_drift_mv_per_ms", "before_wake_mv",
+                  "ota_out_before_wake_v", "release_100ns_mv", "restart_step_mv", "wake_droop_mv", "first_pct",
+                  "recover_us", "lock_shift_pct", "drift_pct", "cycles", "count_err"):
             unit = next((u for u in ("_mv_per_ms", "_mv", "_v", "_mhz", "_pct", "_us") if k.endswith(u)), "")
             print(f"{k[:len(k) - len(unit)]}_{sign}{unit} = {f[k]:.6g}")
     print(f"wake_droop_abs_mv = {max(abs(f['wake_droop_mv']) for f in runs.values()):.3f}")

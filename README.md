@@ -64,7 +64,9 @@ without which one or two loop points of each CI run stopped on a timestep too sm
 | Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.35% | 0.34% | 0.38% | model | met |
 | Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.03 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
 | CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995 to 100.005% | 99.994 to 100.006% | 99.717 to 100.289% | bench gate, schematic | met |
-| Wake droop after the longest short standby, 125 C (≤ 53 mV, wake_droop) | 18.2 mV | 5.9 mV | 52.8 mV | bench droop, schematic ring and OTA | met, 0.2 mV of margin at ff |
+| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.56 | 0.41 | 1.12 | bench droop, schematic ring and OTA, FVC stand-in; `signoff sim` at c866661 (tt, ss) and 9b2bb04 (ff), not CI | met |
+| Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 3.2 µs | 2.1 µs | 4.1 µs | same | met |
+| Short wake, V_CNTRL at the restart off its held value, printed (53 mV, wake_droop) | 18.7 mV | 6.2 mV | 53.005 mV | same | printed, 5 µV over at ff (F105) |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
 | Area of the analog blocks (reported) | 55,072 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
@@ -92,7 +94,8 @@ The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift wi
 at worst), the V-I converter's start-up from EN at 1.14 V and −40 C (4.58 to 8.48 µs, against one
 reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.94% at worst) and the first after
 a restart (99.95% at worst), the OTA's G_m at its design bias (2.80 to 3.25 µS against 2.2 to 3.8 µS),
-the row that fault_circuit_model is aimed at, and the R_P trim's and the wake droop's rows above.
+the row that fault_circuit_model is aimed at, and the R_P trim's rows above. The short wake's rows
+were run with `signoff sim` after that CI run (doc/droop.md).
 
 Outside CI: the R_P trim's design figures (doc/rp_trim.md), the output gate's time between cut pulses (doc/gate.md), the
 crossings of the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md) and two corners that

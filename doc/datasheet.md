@@ -92,24 +92,32 @@ stay on the outputs and in the registers. STATUS reads standby within two clk_bu
 rise.
 
 The logic counts a standby from HOLD's rise to the arrival of RUN. A RUN that arrives within four
-reference cycles wakes with V_CNTRL kept, because C_F then floats for at most six cycles (183 µs),
-after which the ring restarts at most 52.8 mV off the held V_CNTRL (ff, 125 °C; 18.2 mV at tt and
-5.9 mV at ss; bench droop, row wake_droop, CI run of 006803f, doc/droop.md), inside the 53 mV budget
-and the wake check's ±30%. A host that
+reference cycles wakes with V_CNTRL kept, because C_F then floats for at most six cycles (183 µs).
+The ring then restarts up to 18% slow, the loop is within 0.5% at most 4.1 µs after EN_RING, well
+before EN_OUT, and the first count after the wake is off its settled value by at most 1.12 counts,
+inside the monitor's settle window of ±9 (125 °C, the table below). A host that
 polls STATUS at least every 5 µs and writes RUN within 50 µs of reading standby keeps V_CNTRL at any
 clk_ref phase (integration's standby_and_back). A RUN written 62 µs or more after that read restarts
 through PRESET. A wake whose first count is outside ±30% restarts as off → run.
 
-V_CNTRL drifts by up to 0.25 V/ms at 125 °C with the ring's load on it, so a longer standby wakes through PRESET on the codes it
+V_CNTRL drifts by up to 0.26 V/ms at 125 °C with the ring stopped on it, so a longer standby wakes through PRESET on the codes it
 holds, with no new calibration. The longest standby tested is one second of clk_ref time after the
 production calibration, once at 27 °C and once with the die moved from 27 to 85 °C during it. Every
 code and enable held on every reference cycle of it, and CLK_OUT ran within 0.5% of its final
-frequency from EN_OUT's rise. The figures below come from `scripts/logic_bench.py bench` (RTL and
-model, tt, ss and ff), 2026-12-23.
+frequency from EN_OUT's rise. The one-second figures below come from `scripts/logic_bench.py bench` (RTL and
+model, tt, ss and ff), 2026-12-23. The short-standby figures come from the droop bench on the
+schematic ring and OTA with the loop closed by a stand-in for the FVC, with SENSE 1.8 mV either side
+of VREF (the largest offset of the mismatch samples), the worse sign given: `signoff sim
+signoff/nowvane.toml droop --corner C --samples 0 --at temp=125`, tt and ss at commit c866661, ff at
+9b2bb04, 2026-12-23 and 24 (doc/droop.md). The first count takes every cycle that the ring gains or
+loses after EN_RING, although the monitor's window opens two reference cycles later.
 
 | Wake | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Short standby, RUN write to EN_OUT | V_CNTRL kept, worst clk_ref phase | | | 183.1 | µs |
+| Short standby, V_CNTRL at the restart against its held value | 125 °C, tt, ss, ff, SENSE offset ±1.8 mV | | +18.7 | +53.0 | mV |
+| Short standby, EN_RING to the loop within 0.5% | same | | 3.2 | 4.1 | µs |
+| Short standby, first count off its settled value | same | | 0.56 | 1.12 | counts |
 | One-second standby, RUN write to within 0.5% | 27 °C, worst clk_ref phase | 182.7 | 183.0 | 183.0 | µs |
 | One-second standby, RUN write to within 0.5% | die from 27 to 85 °C during it | 182.7 | 182.9 | 182.9 | µs |
 | Frequency after a one-second standby, against before it | 27 °C | | 0 | | % |
@@ -157,7 +165,7 @@ schematics and their estimated wire loads.
 | Loop bandwidth | tt 27 °C, ss, ff | 173 | 221 | 307 | kHz | model, fitted |
 | Phase margin | same points | 63.9 | 69.4 | 72.6 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
-| V_CNTRL off its held value at a short wake, six floated cycles | 125 °C, tt, ss, ff | | 18.2 | 52.8 | mV | schematic ring and OTA, bench droop |
+| First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.56 | 1.12 | counts | schematic ring and OTA, bench droop (Standby) |
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.48 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 127.4 | | µW | extracted, closed loop |
 | Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 92.7 | | 165.7 | µW | extracted, closed loop |

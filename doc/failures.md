@@ -1406,3 +1406,21 @@ the sign-off, with the same decks.
   8,638. ss −40 °C and ss 27 °C with xmu 0.45 ran past their failures and the C_S step.
   In the CI run of 006803f (`bash .ci/run`, clean clone, empty HOME, nothing beside it, 2026-12-23)
   all nine loop points ran their whole closed loop and met every loop row.
+
+## F105. With HOLD released on the OTA's offset, the short wake's droop passed its 53 mV budget
+- What: with the wake stepped as rtl/sequencer.sv steps it (HOLD falling with EN_RING's rise) and the
+  OTA's reference 1.8 mV above VREF, the longest short wake at ff 125 °C started the loop 53.005 mV
+  above the held V_CNTRL, over the 53 mV of row wake_droop by 5 µV. With the reference 1.8 mV below
+  VREF it read 52.06 mV, and the bench with HOLD held through the wake had read 52.79 mV (CI of
+  006803f).
+- Cause: in WAKE_AMP the offset swings the OTA's isolated output node, to 1.04 V (0.16 V above
+  V_CNTRL) at +1.8 mV and to 0.63 V at −1.8 mV, and its charge joins C_F when HOLD falls. The restart
+  step was −50.1 mV at +1.8 mV against −51.8 mV at −1.8 mV, a release of about ±0.8 mV, on a budget
+  that had 0.2 mV of margin over a sum of +62, +41 and −51 mV.
+- Fix: none in the circuit. The 53 mV budget stood in for the first count after the wake, which the
+  bench now measures with the loop closed by a stand-in for the FVC: at most 1.12 of the monitor's
+  ±9 counts, and within 0.5% 4.1 µs after EN_RING, 26 µs before EN_OUT. Rows wake_first_count and
+  wake_recover hold those, wake_droop stays printed and gates nothing, and SHORT_STANDBY stays at 4
+  (doc/droop.md).
+- Run: `signoff sim signoff/nowvane.toml droop --corner ff --samples 0 --at temp=125`, commit 9b2bb04,
+  2026-12-24, and the same deck once before commit c866661 with the same figures.

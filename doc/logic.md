@@ -76,12 +76,12 @@ cycles. From a write just after a clk_ref edge, EN_VI therefore rises within thr
 The logic counts a standby in reference cycles from HOLD's rise, in DOWN_HOLD, to the cycle in which
 RUN reaches the sequencer. V_CNTRL floats on C_F from HOLD's rise until HOLD falls, which is the
 count plus WAKE_VI and WAKE_AMP. With the ring's load on V_CNTRL, the ring's stop lifts it, the
-pass PMOS's gate current raises it further, and the restart pulls it back down (doc/droop.md). We
-allow the restart 53 mV off the held value, at most 13.3 MHz (21%) at |K_vco| ≤ 250 MHz/V and so
-inside the ±30% of the wake check. A RUN that arrives within SHORT_STANDBY cycles
-(rtl/sequencer.sv, four) takes the short wake, so C_F floats for at most SHORT_STANDBY + 2 cycles
-(six, 183 µs), after which the restart lies 52.3 mV low at ff 125 °C, the worst corner. The numbers
-in this section follow the bound.
+pass PMOS's gate current raises it further, and the restart pulls it back down (doc/droop.md). A
+RUN that arrives within SHORT_STANDBY cycles (rtl/sequencer.sv, four) takes the short wake, so C_F
+floats for at most SHORT_STANDBY + 2 cycles (six, 183 µs). The ring then restarts up to 53 mV off
+the held value at ff 125 °C, the worst corner, and the loop is back within 0.5% 4.1 µs after
+EN_RING. The first count in RUN is at most 1.12 counts off its settled value, inside the monitor's
+±9 and far inside the ±30% of the wake check. The numbers in this section follow the bound.
 
 A CTRL write reaches the sequencer at the third clk_ref edge after it, and STATUS shows standby
 within two clk_bus cycles of HOLD's rise. A host that polls STATUS every 5 µs and writes RUN within
