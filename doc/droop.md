@@ -51,9 +51,10 @@ fails. Every measure of the deck starts from a sentinel and prints "droop check 
 left unset, which fails the run.
 
 The first count takes every cycle gained or lost after EN_RING as its own error, as the loop bench's
-first_count_err_pct does. In the RTL the monitor's window opens later: the first edge in RUN starts
-it, its gate rises at the next reference edge and crosses two CLK_DIV flops, so the recovery is over
-before the window opens and the figure bounds the real count from above.
+first_count_err_pct does. In the RTL the window opens later: RUN begins one reference cycle after
+EN_RING, the monitor's gate rises at the edge after that and then crosses two CLK_DIV flops, so the
+window opens at least 61 µs after EN_RING. The recovery is over by then, and the figure bounds the
+real count from above.
 
 The stand-in leaves out the FVC's sample-and-hold delay within a period, the first sample's kick
 (0.6 to 1.4 mV in the model cases) and the V-I converter's start after EN_VI, which ends within
@@ -69,7 +70,9 @@ inverter, which is why VREF is a stand-in.
 `signoff sim signoff/nowvane.toml droop --corner C --samples 0 --at temp=125`, schematic ota and ring,
 SHORT_STANDBY = 4 (six floated cycles), the two offset signs running at once. tt and ss ran at commit
 c866661 (tt from 2026-12-23 23:58, ss on 2026-12-24), ff at 9b2bb04 on 2026-12-24, whose bench is the
-same. A run at ff before c866661 with the same deck gave the same figures.
+same. A run at ff before c866661, with the same deck less the OTA output's measure, gave the same
+figures, and so did ss at commit 1041aa2 (2026-12-24, 5.16 minutes and 9.33 CPU minutes), which
+prints DOWN_HOLD's rise as well.
 
 | Corner | vos | Band, vc0 | Stop kick | Drift while stopped | Before EN_RING | OTA output before EN_RING | Restart step | Wake droop | First FVC period | Recovery | Cycles | First count |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -80,8 +83,8 @@ same. A run at ff before c866661 with the same deck gave the same figures.
 | ff | +1.8 mV | 2, 0.777 V | +62.1 mV | +256.3 mV/ms | +103.1 mV | 1.040 V | −50.1 mV | −53.00 mV | −18.2% | 4.07 µs | −17.9 | −1.12 |
 | ff | −1.8 mV | 2, 0.777 V | +62.5 mV | +258.1 mV/ms | +103.8 mV | 0.629 V | −51.8 mV | −52.06 mV | −17.9% | 4.04 µs | −17.4 | −1.09 |
 
-Before EN_RING the OTA's output node sits 0.2 to 0.4 V above V_CNTRL with +1.8 mV and as far below
-it with −1.8 mV, so the offset does swing it either way. Its charge is small against C_F: the
+Before EN_RING the OTA's output node sits 0.16 to 0.19 V above V_CNTRL with +1.8 mV and 0.20 to
+0.25 V below it with −1.8 mV, so the offset does swing it either way. Its charge is small against C_F: the
 restart step differs by 1.3 to 1.6 mV between the signs, so the release moves V_CNTRL by about
 ±0.6 to ±0.8 mV. The ring's restart makes nearly all of the step, and it is over within 3 ns of
 EN_RING, as the bucket dumps into VRING. The loop's first sample then finds the ring 8 to 18% slow.
