@@ -83,10 +83,14 @@ def main(argv=None):
         if a.data:
             data = json.loads(Path(a.data).read_text())
         else:
+            import bench
             import blocks
             from spice_run import CORNERS
             c = CORNERS[a.corner]
-            data = blocks.measure_corner(a.corner, c["temp"], c["vdd"], ROOT / "build" / "runs" / f"blocks_{a.corner}")
+            runs = ROOT / "build" / "runs" / f"blocks_{a.corner}"
+            data = blocks.measure_corner(a.corner, c["temp"], c["vdd"], runs)
+            # the short wake's terms at the hot end, where the droop is largest
+            data["standby_wake"] = bench.standby_wake(blocks.Point(a.corner, 125.0, c["vdd"], runs / "wake"))
         if data.get("corner") != a.corner:
             raise ParamError(f"the measured data are of corner {data.get('corner')}, not {a.corner}")
         p = fit(data)
