@@ -5,9 +5,11 @@ This table records the faults that four reviews found in the plan, in the first 
 in the built IP, and what became of each. Findings R1 to R9 come from "Nowvane-Clock: design review
 of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 from the section
 "Review of the first loop on transistors" of the same document, D7 to D14 from its section
-"Review of the built IP" and D15 to D19 from its section "Review after the repairs". Each row gives
-the failing case, its severity, the fix or the reason for none, and the test or run that covers it
-now. D13 and D18 are still open and stand in signoff/pending with the ring's layout.
+"Review of the built IP", D15 to D19 from its section "Review after the repairs", and D20 to D24
+with the held-out points from its section "Review after the supply, R_P and gate work". Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it now. D13 and D18 are still open and stand in signoff/pending with the ring's layout, and
+so do D23 and D24.
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -265,3 +267,36 @@ commit that closes this table are in the Results section of the README.
      - Rows wake_first_count (at most 9 counts) and wake_recover (at most 30.5 µs) at 125 °C at tt,
        ss and ff, both signs: at most 1.12 counts and 4.1 µs (doc/droop.md). tests/test_model.py
        wakes the model from the measured start within 0.5% in under 3 µs at tt, ss and ff
+   * - D22
+     - The sign-off's CPU more than doubled: 101 minutes and 768 core-minutes alone on 8 cores in
+       the CI of 18ec603, 19 minutes from CI's hard limit
+     - high
+     - Every command bench prints bench_minutes and cpu_minutes, and scripts/cost.py tables them by
+       bench. Hot balance runs take 12 periods under the same 20 ppm test, cold runs at R_N 16 start
+       from EN at once, time steps of up to 8 ns, the supply ends start from the trim temperature's
+       run, anchors cannot cycle, and the R_P table runs at steps of up to 100 ns (F105). The bench
+       limits are back at 60 minutes. The 50-minute and 380 core-minute aim is not met (pending row
+       ci_minutes)
+     - The same tt loop and model points before and after, and the ss and ff loop points at 27 °C,
+       in F105: the same codes and figures at tt and ss within their printed resolution, ff one R_N
+       code apart. The CI's minutes, core-minutes and cost table by bench are in the README
+   * - D23
+     - The model's G_m is an in-situ fit that jumped by up to half between the temperatures of one
+       point
+     - medium
+     - Not built. The model's G_m still comes from the balance runs' in-situ fit (pending row
+       review_d23)
+     - None yet
+   * - D24
+     - The model's step reached 19.94% against the row's 20% at sf, −40 °C, 1.26 V, bcs passives,
+       whose anchors cycled between C_S 87 and 88
+     - medium
+     - Anchors cannot cycle (F105). The G_m part waits on D23
+     - The held-out corner was not run again (pending row review_d24)
+   * - Held out
+     - Four loop points at corners the limits don't name and two mismatch samples of seed 67 at tt,
+       ss and ff, on 18ec603
+     - none
+     - Every row was met at every point, so nothing needed a repair. The nearest to a limit was the
+       model's step at sf, −40 °C (D24)
+     - The review's runs, not repeated here
