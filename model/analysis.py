@@ -53,15 +53,14 @@ def loop_gain(params, ki, z):
     return ki * (1 - a) * (phase + (1 - phase) * z) * d / ((z - 1) * (z - a))
 
 
-def dynamics(params, band, rn, cs, temp_c, vdd=None, rp=RP_MID):
-    """K_I, closed-loop -3 dB bandwidth (C_S code to output frequency) and phase margin."""
-    lp = lock_point(params, band, rn, cs, temp_c, vdd, rp)
-    # K_I = (G_m*T/C_F)*K_vco*V_REF/F_bal
-    period = params["n_div"] / lp["f_bal_hz"]
-    ki = lp["gm_s"] * period / params["c_f"] * lp["kvco_hz_per_v"] * lp["v_ref"] / lp["f_bal_hz"]
+def integrator_gain(gm_s, period_s, c_f, kvco_hz_per_v, v_ref, f_hz):
+    """K_I = (G_m*T/C_F)*|K_vco|*V_REF/F, the loop gain per sample."""
+    return gm_s * period_s / c_f * kvco_hz_per_v * v_ref / f_hz
 
-    # bandwidth and phase margin below fs/2
-    fs = 1 / period
+
+def loop_response(params, ki, fs):
+    """Closed-loop -3 dB bandwidth (C_S code to output frequency), phase margin, stability and peaking
+    of the sampled loop at K_I, sampled at fs, below fs/2."""
     f = np.logspace(2, math.log10(fs / 2 * 0.9999), 40000)
     z = np.exp(2j * np.pi * f / fs)
     lg = loop_gain(params, ki, z)
@@ -72,11 +71,17 @@ def dynamics(params, band, rn, cs, temp_c, vdd=None, rp=RP_MID):
         raise AnalysisError(f"the sampled loop at K_I = {ki:.3f} has no bandwidth below fs/2")
 
     # stable with every closed-loop pole inside the unit circle
-    a, phase, delay = params["a"], params["sample_phase"], params["delay"]
-    poles = _closed_loop_poles(ki, a, phase, delay)
-    return dict(ki=ki, bw_hz=float(f[below[0]]), pm_deg=float(180 + math.degrees(np.angle(lg[cross[0]]))),
-                stable=bool(np.all(np.abs(poles) < 1)), peaking_db=float(20 * np.log10(closed.max())),
-                **lp)
+    poles = _closed_loop_poles(ki, params["a"], params["sample_phase"], params["delay"])
+    return dict(bw_hz=float(f[below[0]]), pm_deg=float(180 + math.degrees(np.angle(lg[cross[0]]))),
+                stable=bool(np.all(np.abs(poles) < 1)), peaking_db=float(20 * np.log10(closed.max())))
+
+
+def dynamics(params, band, rn, cs, temp_c, vdd=None, rp=RP_MID):
+    """K_I, closed-loop -3 dB bandwidth (C_S code to output frequency) and phase margin."""
+    lp = lock_point(params, band, rn, cs, temp_c, vdd, rp)
+    period = params["n_div"] / lp["f_bal_hz"]
+    ki = integrator_gain(lp["gm_s"], period, params["c_f"], lp["kvco_hz_per_v"], lp["v_ref"], lp["f_bal_hz"])
+    return dict(ki=ki, **loop_response(params, ki, 1 / period), **lp)
 
 
 def _closed_loop_poles(ki, a, phase, delay):

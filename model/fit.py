@@ -252,6 +252,12 @@ def fit_balance_law(entries, vdd0, t_ref=T_REF):
     return law
 
 
+def delay_of_lag(lag_s, t_fvc):
+    """The model's delay in FVC periods: half a period early on average as V_CNTRL ramps, and late by
+    the ring's lag."""
+    return -0.5 + lag_s / t_fvc
+
+
 def fit(data):
     """Parameter set from the measured data of one corner (scripts/blocks.py)."""
     try:
@@ -271,8 +277,7 @@ def fit(data):
             "c_f": float(data["c_f"]),
             "a": float(data["a"]),
             "sample_phase": float(data.get("sample_phase", SAMPLE_PHASE)),
-            # half a period early on average as V_CNTRL ramps, and late by the ring's lag
-            "delay": float(data.get("delay", -0.5 + lag / t_fvc)),
+            "delay": float(data.get("delay", delay_of_lag(lag, t_fvc))),
             "standby_droop_v_per_s": data["standby_droop_v_per_s"],
             "pre_kick_v": float(data["pre_kick_v"]),
             "vi_startup_s": float(data["vi_startup_s"]),

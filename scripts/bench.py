@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -18,13 +19,15 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
-from blocks import (F_TARGET, N_DIV, RP_TEMPS, TRIM_TEMP, BenchError, Point, balance, measure_corner,  # noqa: E402
-                    measure_ring, ring_lock)
+from blocks import (F_TARGET, N_DIV, OTA_FIGURES, PASS_GATE_C, RP_TEMPS, TRIM_TEMP, BenchError, Point,  # noqa: E402
+                    balance, measure_corner, measure_decay, measure_ring, ota_on_bias, ring_lock)
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError, edges  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
-from model.analysis import AnalysisError, dynamics, lock_point, ramp_drift_pct, step_response, vcntrl_at  # noqa: E402
+from model.analysis import (AnalysisError, dynamics, integrator_gain, lock_point, loop_response,  # noqa: E402
+                            ramp_drift_pct, step_response, vcntrl_at)
+from model.fit import SAMPLE_PHASE, delay_of_lag  # noqa: E402
 from spice_run import CORNERS, SpiceError, extracted_cells, mismatch_sample  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
@@ -622,6 +625,90 @@ def bench_droop(pt, args):
     print(f"droop_minutes = {(time.time() - start) / 60:.2f}")
 
 
+# ---------------------------------------------------------------- OTA AND LOOP GAIN (D20, D23)
+
+GM_TEMPS = (0.0, TRIM_TEMP, 85.0)   # the balance runs' temperatures
+
+
+def cpu_minutes():
+    """CPU minutes of this process and of its waited children so far."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime) / 60, (children.ru_utime + children.ru_stime) / 60
+
+
+def print_cost(name, start):
+    own, children = cpu_minutes()
+    print(f"{name}_minutes = {(time.time() - start) / 60:.2f}")
+    print(f"{name}_cpu_minutes = {own + children:.2f}")
+    print(f"{name}_cpu_own_minutes = {own:.2f}")
+    print(f"{name}_cpu_children_minutes = {children:.2f}")
+
+
+def bench_ota(pt, args):
+    """The OTA on the V-I converter's IOTA and SENSE at the point's temperature, every figure of
+    benches/ota_gm.sp, then G_m alone at the balance runs' temperatures."""
+    start = time.time()
+    temps = [T for T in GM_TEMPS if T != pt.temp]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        full = pool.submit(ota_on_bias, Point(pt.corner, pt.temp, pt.vdd, pt.dir / "point"), pt.temp)
+        others = [pool.submit(ota_on_bias, Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"gm_{T:g}C"), T, False)
+                  for T in temps]
+        f = full.result()
+        gm = {pt.temp: f["gm_us"]}
+        gm.update({T: job.result()["gm_us"] for T, job in zip(temps, others)})
+    for k in OTA_FIGURES + ("gain_db", "vout_max_v", "i_vdd_ua", "i_off_na", "preset_err_mv", "preset_release_mv",
+                            "hold_droop_mv", "hold_release_mv", "gm_over_cf_per_us"):
+        print(f"{k} = {f[k]:.6g}")
+    for T in sorted(gm):
+        print(f"gm_us_{'m' if T < 0 else ''}{abs(T):g}c = {gm[T]:.4f}")
+    values = list(gm.values())
+    print(f"gm_spread_pct = {100 * (max(values) - min(values)) / np.mean(values):.2f}")
+    print_cost("ota", start)
+
+
+def bench_gain(pt, args):
+    """Finding D20: the loop gain's blocks at the point's corner and temperature, K_I at 64 MHz, and
+    the sampled loop's bandwidth and phase margin from them. The ring runs beside the OTA and the
+    FVC core's decay."""
+    start = time.time()
+
+    def ota_and_decay():
+        f = ota_on_bias(Point(pt.corner, pt.temp, pt.vdd, pt.dir / "ota"), pt.temp)
+        return f, measure_decay(Point(pt.corner, pt.temp, pt.vdd, pt.dir / "fvc"), pt.temp)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks_job = pool.submit(ota_and_decay)
+        band, ring = measure_ring(Point(pt.corner, pt.temp, pt.vdd, pt.dir / "ring"))
+        ota, a = blocks_job.result()
+    vcntrl, kvco = ring_lock(ring, band, F_TARGET, pt.temp)
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise BenchError(f"band {band} gives no |K_vco| at 64 MHz and {pt.temp:g} C")
+    gm = ota["gm_us"] * 1e-6
+    c_f = ota["c_f_pf"] * 1e-12 + PASS_GATE_C
+    t_fvc = N_DIV / F_TARGET
+    params = dict(a=a, sample_phase=SAMPLE_PHASE, delay=delay_of_lag(ring["lag_s"], t_fvc))
+    ki = integrator_gain(gm, t_fvc, c_f, kvco, pt.vdd / 2, F_TARGET)
+    loop = loop_response(params, ki, 1 / t_fvc)
+
+    print(f"gain_band = {band}")
+    print(f"vcntrl_lock_v = {vcntrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"gm_us = {gm * 1e6:.4f}")
+    print(f"iota_ua = {ota['iota_ua']:.4f}")
+    print(f"c_f_pf = {c_f * 1e12:.4f}")
+    print(f"a = {a:.4f}")
+    print(f"delay = {params['delay']:.4f}")
+    print(f"k_i = {ki:.4f}")
+    print(f"gain_bw_khz = {loop['bw_hz'] / 1e3:.2f}")
+    print(f"gain_pm_deg = {loop['pm_deg']:.2f}")
+    print(f"gain_stable = {int(loop['stable'])}")
+    print(f"gain_peaking_db = {loop['peaking_db']:.3f}")
+    print_cost("gain", start)
+    if not loop["stable"]:
+        raise BenchError(f"the sampled loop at K_I = {ki:.3f} has a pole outside the unit circle")
+
+
 # ---------------------------------------------------------------- D1
 
 D1_FIGURES = ("band_run", "vcntrl_v", "ota_gain_db", "k_i", "settle_drift_pct", "freq_mhz", "model_err_pct")
@@ -659,8 +746,9 @@ def d1_table(out):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop, stop, gate and droop, and finding D1's loops.")
-    ap.add_argument("bench", choices=["model", "loop", "stop", "gate", "droop", "d1"])
+    ap = argparse.ArgumentParser(description="The sign-off's benches model, loop, stop, gate, droop, ota and gain, and "
+                                             "finding D1's loops.")
+    ap.add_argument("bench", choices=["model", "loop", "stop", "gate", "droop", "ota", "gain", "d1"])
     ap.add_argument("--corner", choices=sorted(CORNERS))
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float)
@@ -686,7 +774,7 @@ def main(argv=None):
     pt = Point(corner, temp, vdd, Path(run_dir).resolve())
     try:
         {"model": bench_model, "loop": bench_loop, "stop": bench_stop, "gate": bench_gate,
-         "droop": bench_droop}[a.bench](pt, a)
+         "droop": bench_droop, "ota": bench_ota, "gain": bench_gain}[a.bench](pt, a)
     except (SpiceError, BenchError, loop_run.LoopError, AnalysisError, ParamError, AreaError) as err:
         print(f"bench {a.bench} failed at {corner} {temp:g} C: {err}", file=sys.stderr)
         print(f"FAILED: {err}")

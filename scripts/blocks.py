@@ -87,6 +87,11 @@ VH_STEP_TOL = 0.25e-3     # V_H step per FVC period (0.04% of F)
 VH_MOVING = 20e-6         # V_H step of a period that still shows G_m
 PAIR_MIN_DV = 0.3e-3      # V_H apart in two settled runs for G_m from their pair (F91)
 RATIO_RANGE = (0.15, 0.7)
+DECAY_MIN_STEP = 0.5e-3   # V_H step of a period that still shows a
+DECAY_PERIODS = 10
+# I_FVC of the decay run against the balance current, so that V_H settles 0.1 to 0.15 V below the
+# preset level and shows five periods of its decay above DECAY_MIN_STEP
+DECAY_RATIO = 0.75
 RATIO_SPREAD = 0.15
 # Nets that the balance deck drives, left out of a continuation's initial conditions
 DRIVEN_NETS = ({"vdd", "en", "en_ring", "zero", "d2s", "d4s", "d8s", "d16s", "vcntrl"}
@@ -260,33 +265,70 @@ def ring_lock(ring, band, f_goal, temp):
 
 # ---------------------------------------------------------------- OTA, STANDBY, V-I
 
-def measure_ota(pt):
-    """Gain against V_CNTRL, offset and C_F from benches/ota_gm.sp.
+OTA_START_US = 40          # us after EN; the V-I converter starts within 30.5 us (row vi_startup)
+OTA_START_FIGURES = ("sense_v", "vref_v", "iota_a")
+OTA_GM_FIGURES = ("gm_us", "iota_ua", "vos_mv", "vi_os_mv")
+OTA_FIGURES = OTA_GM_FIGURES + ("gain_db_0p3", "gain_db_0p6", "gain_db_0p9", "vout_min_v", "c_f_pf")
 
-    The bench biases the OTA ideally, so the loop's G_m is taken from the balance runs instead."""
-    gain_temps, gains, gm_ideal = [], [], []
+
+def bias_chain(node):
+    """The divider's and the V-I converter's nodes, which the C_F run holds at its start."""
+    return node.startswith(("xvi.", "xvref.")) or node in ("vref", "sense")
+
+
+def ota_on_bias(pt, temp, full=True):
+    """The OTA bench on the V-I converter's IOTA and SENSE at temp (benches/ota_gm.sp), G_m, IOTA and
+    the offsets alone unless full.
+
+    Its operating point starts from the state of benches/ota_start.sp, a start from EN rising at the
+    same temperature, because the operating point alone can rest in the converter's stalled state.
+    A nodeset from another temperature's start did not hold it at ss from 125 to -40 C."""
+    tag = f"{temp:g}C"
+    start = pt.run("benches/ota_start.sp", dict(tstop=f"{OTA_START_US}u", tsave=f"{OTA_START_US - 0.1:g}u"),
+                   temp=temp, expect=OTA_START_FIGURES, tag=f"ota_start_{tag}")
+    if abs(start["sense_v"] - start["vref_v"]) > SENSE_TOL:
+        raise BenchError(f"the OTA's bias chain started from EN has SENSE {start['sense_v']:.3f} V against "
+                         f"VREF {start['vref_v']:.3f} V after {OTA_START_US} us at {tag}")
+    # The driven nets keep their nodesets too: without them the sweeps at some temperatures fell
+    # into endless gmin stepping.
+    _, state = last_nodes(pt.dir / "ota_start.dat", OTA_START_FIGURES)
+    os.remove(pt.dir / "ota_start.dat")
+    if not any(bias_chain(c) for c in state):
+        raise BenchError(f"the start of the OTA's bias chain at {tag} holds none of its nodes")
+    seed = pt.dir / f"ota_state_{tag}.spice"
+    seed.write_text("* state of benches/ota_start.sp, written by scripts/blocks.py\n"
+                    + "".join(f".nodeset v({c})={v:.8e}\n" for c, v in state.items())
+                    + "".join(f".ic v({c})={v:.8e}\n" for c, v in state.items() if bias_chain(c)))
+    return pt.run("benches/ota_gm.sp", dict(full=int(full)), temp=temp, includes=[seed],
+                  expect=OTA_FIGURES if full else OTA_GM_FIGURES, tag=f"ota_gm_{tag}" + ("" if full else "_gm"))
+
+
+def measure_ota(pt):
+    """Gain against V_CNTRL, offset and C_F from the OTA bench on the V-I converter's bias.
+
+    The bench's G_m stands in where no balance run at a temperature shows the in-situ G_m."""
+    gain_temps, gains, gm_bench = [], [], []
     c_f = vos = None
     for temp in RING_TEMPS:
-        f = pt.run("benches/ota_gm.sp", {}, temp=temp,
-                   expect=("gm_us", "vos_mv", "gain_db_0p3", "gain_db_0p6", "gain_db_0p9", "vout_min_v",
-                           "c_f_pf"), tag=f"ota_gm_{temp:g}C")
+        f = ota_on_bias(pt, temp)
         points = {0.3: f["gain_db_0p3"], 0.6: f["gain_db_0p6"], 0.9: f["gain_db_0p9"]}
         v40 = round(f["vout_min_v"], 3)
         if 0.3 < v40 < 0.9 and v40 not in points:
             points[v40] = 40.0
         gain_temps.append(temp)
         gains.append(points)
-        gm_ideal.append(f["gm_us"] * 1e-6)
+        gm_bench.append(f["gm_us"] * 1e-6)
         if temp == TRIM_TEMP:
             c_f = f["c_f_pf"] * 1e-12 + PASS_GATE_C
             vos = f["vos_mv"] * 1e-3
         print(f"ota_{temp:g}c_gain_db = " + " ".join(f"{v:g}:{g:.1f}" for v, g in sorted(points.items())))
+        print(f"ota_{temp:g}c_gm_us = {f['gm_us']:.3f}")
     # common V_CNTRL grid
     grid = sorted({v for g in gains for v in g})
     gain_db = [list(np.interp(grid, sorted(g), [g[v] for v in sorted(g)])) for g in gains]
     print(f"c_f_loop_pf = {c_f * 1e12:.3f}")      # the OTA's C_F with the ring's pass gate
     return dict(gain_temps=gain_temps, gain_vcntrl=grid, gain_db=gain_db, vos_v=vos,
-                gm_ideal_temps=gain_temps, gm_ideal_s=gm_ideal), c_f
+                gm_bench_temps=gain_temps, gm_bench_s=gm_bench), c_f
 
 
 def measure_standby(pt, vc0):
@@ -462,6 +504,30 @@ def held_samples(t, vh, f_clk):
     t_fvc = N_DIV * tr
     n = int(t[-1] / t_fvc)
     return np.interp([k * t_fvc + 13.5 * tr for k in range(n)], t, vh)
+
+
+def sample_decay(held, min_step=DECAY_MIN_STEP):
+    """a from the held samples: the median ratio of one period's step to the one before, over steps
+    larger than min_step. The first sample carries PRE's release and is left out."""
+    steps = np.diff(held[1:])
+    decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > min_step]
+    return float(np.median(decay)) if decay else None
+
+
+def measure_decay(pt, temp, cs=CS_MID):
+    """a at C_S code cs from the held V_H of the FVC core and its phases after PRE's release
+    (benches/fvc_decay.sp), with I_FVC DECAY_RATIO of the balance current at 64 MHz."""
+    tr = 1 / F_TARGET
+    t_fvc = N_DIV * tr
+    i_fvc = DECAY_RATIO * pt.vdd / 2 * (CS_BASE + cs * CS_STEP) / t_fvc
+    tstop = DECAY_PERIODS * t_fvc + tr / 2
+    pt.run("benches/fvc_decay.sp", dict(iin=f"{i_fvc:.5e}", tr=f"{tr:.8e}", code=cs, tstop=f"{tstop:.6e}",
+                                        tmax=f"{tr / 50:.4e}"), temp=temp, expect=("vh_end",), tag=f"decay_{temp:g}C")
+    d = np.loadtxt(pt.dir / "decay.dat", skiprows=1)
+    a = sample_decay(held_samples(d[:, 0], d[:, 1], F_TARGET))
+    if a is None or not 0 < a < 1:
+        raise BenchError(f"the held V_H at {temp:g} C gives no decay ratio between 0 and 1 ({a})")
+    return a
 
 
 def in_situ_gm(vh_p, i_p, moving_only=False):
@@ -650,9 +716,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
                     state=state)
         if cold:
             held = held_samples(cold["t"], cold["vh"], cold["f_clk"])
-            steps = np.diff(held[1:])
-            decay = [steps[k + 1] / steps[k] for k in range(len(steps) - 1) if abs(steps[k]) > 0.5e-3]
-            info.update(gm_in_situ=cold["gm"], a=float(np.median(decay)) if decay else None,
+            info.update(gm_in_situ=cold["gm"], a=sample_decay(held),
                         first_sample=float(held[1]), held_last=float(held[-1]))
         return f_bal, info
     raise BenchError(f"balance run at R_N {rn}, C_S {cs}, {temp:g} C not settled after {BAL_TRIES} runs: {last}")
@@ -676,7 +740,7 @@ def balance_guess(process, res, cap, rn, cs, temp):
 
 def bench_gm(ota, temp):
     """OTA bench G_m at temp, the stand-in where a balance run's V_H moved too little to show one."""
-    return float(np.interp(temp, ota["gm_ideal_temps"], ota["gm_ideal_s"]))
+    return float(np.interp(temp, ota["gm_bench_temps"], ota["gm_bench_s"]))
 
 
 def measure_balance(pt, ring, band, ota):
@@ -759,8 +823,8 @@ def measure_corner(corner, temp, vdd, run_dir, states=None, rp_temps=(TRIM_TEMP,
     if states is not None:
         states.extend((e["temp"], e["rn"], r["state"]) for e, r in zip(entries, runs))
 
-    # G_m with the OTA's own bias comes from the balance runs. Where no run at a temperature moved
-    # V_H enough to show it, the bench's G_m with ideal bias stands in.
+    # G_m comes from the balance runs. Where no run at a temperature moved V_H enough to show it, the
+    # OTA bench's G_m on the same bias stands in.
     gm_by_temp, from_bench = {}, []
     for e, r in zip(entries, runs):
         if r["gm_in_situ"]:
@@ -768,7 +832,7 @@ def measure_corner(corner, temp, vdd, run_dir, states=None, rp_temps=(TRIM_TEMP,
     for T in sorted({e["temp"] for e in entries} - set(gm_by_temp)):
         gm_by_temp[T] = [bench_gm(ota, T)]
         from_bench.append(T)
-        log(f"G_m at {T:g} C from the OTA bench's ideal bias: no balance run there settled far enough to show its own")
+        log(f"G_m at {T:g} C from the OTA bench: no balance run there settled far enough to show its own")
     gm_temps = sorted(gm_by_temp)
     if len(gm_temps) < 2:
         raise BenchError("the balance runs gave G_m at fewer than two temperatures")

@@ -80,7 +80,7 @@ def test_an_unknown_passive_corner_has_no_guess():
 
 
 def test_bench_gm_interpolates_the_ota_bench():
-    ota = {"gm_ideal_temps": [-40.0, 27.0, 125.0], "gm_ideal_s": [3.0e-6, 2.9e-6, 2.7e-6]}
+    ota = {"gm_bench_temps": [-40.0, 27.0, 125.0], "gm_bench_s": [3.0e-6, 2.9e-6, 2.7e-6]}
     assert blocks.bench_gm(ota, 27.0) == pytest.approx(2.9e-6)
     assert blocks.bench_gm(ota, 76.0) == pytest.approx(2.8e-6)
 
