@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+from blocks import BenchError, ota_on_bias  # noqa: E402
 from spice_run import SpiceError, extracted_cells, run_deck  # noqa: E402
 
 # CROSSINGS
@@ -56,14 +57,30 @@ def header(c):
     ]) + "\n"
 
 
+class CrossingPoint:
+    """A run folder and header for blocks.py's runs that take a point, at the crossing's temperature."""
+
+    def __init__(self, run_dir, header_text):
+        self.dir, self.header = Path(run_dir), header_text
+
+    def run(self, deck, params=None, temp=None, includes=(), expect=(), tag=None):
+        figs, _ = run_deck(deck, self.dir, header_text=self.header, params=params, extra_includes=includes,
+                           expect=expect, name=tag)
+        return figs
+
+
 def one(crossing, block):
     c = CROSSINGS[crossing]
     deck, params, checks = BLOCKS[block]
     run_dir = ROOT / "build" / "crossings" / f"{crossing}_{block}"
     try:
-        figs, _ = run_deck(deck, run_dir, header_text=header(c), params=params,
-                           expect=[name for name, _, _ in checks])
-    except SpiceError as err:
+        if block == "ota":
+            # started from EN rising, so that the V-I converter's stalled state is not its bias
+            figs = ota_on_bias(CrossingPoint(run_dir, header(c)), c["temp"])
+        else:
+            figs, _ = run_deck(deck, run_dir, header_text=header(c), params=params,
+                               expect=[name for name, _, _ in checks])
+    except (SpiceError, BenchError) as err:
         # Accept a ring too slow for ring_tune's 21 cycles in 1.1 us where only a maximum is
         # checked, because such a ring is below any maximum.
         if deck.endswith("ring_tune.sp") and "out of interval" in str(err) and checks[0][1] is None:

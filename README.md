@@ -91,8 +91,11 @@ doc/plots/phase_noise.png the phase noise by source at tt.
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.052 mV
 at worst), the V-I converter's start-up from EN at 1.14 V and −40 C (4.58 to 8.48 µs, against one
 reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.94% at worst) and the first after
-a restart (99.95% at worst), the OTA's G_m at its design bias (2.80 to 3.25 µS against 2.2 to 3.8 µS),
-the row that fault_circuit_model is aimed at, and the R_P trim's and the wake droop's rows above.
+a restart (99.95% at worst), the OTA's G_m on its ideal bias of then (2.80 to 3.25 µS against 2.2 to
+3.8 µS), and the R_P trim's and the wake droop's rows above. Since finding D20 the OTA bench runs on
+the V-I converter's own IOTA and SENSE, and bench gain reads the loop's bandwidth and phase margin
+from its measured blocks (rows gain_bw and gain_pm, the first of them the row that
+fault_circuit_model is aimed at). No CI run has read these yet.
 
 Outside CI: the R_P trim's design figures (doc/rp_trim.md), the output gate's time between cut pulses (doc/gate.md), the
 crossings of the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md) and two corners that

@@ -1406,3 +1406,54 @@ the sign-off, with the same decks.
   8,638. ss −40 °C and ss 27 °C with xmu 0.45 ran past their failures and the C_S step.
   In the CI run of 006803f (`bash .ci/run`, clean clone, empty HOME, nothing beside it, 2026-12-23)
   all nine loop points ran their whole closed loop and met every loop row.
+
+## F105. The OTA bench on the V-I converter's bias found the converter stalled at its operating point
+- What: with benches/ota_gm.sp fed from vi_conv's IOTA and SENSE (finding D20), the operating point
+  with EN high put SENSE 453 mV below VREF at tt 27 °C, where IOTA is near zero. Nodesets on eight
+  of the converter's nodes (SENSE, RTOP, RJ, VG, X, D1, TL, VPB) did not hold it at tt or ff (228 mV
+  below at ff −40 °C). With every node's nodeset from a start at 125 °C, the sweep at −40 °C of the same
+  ss run fell back into the stalled state.
+- Cause: the stalled solution of F36, which ngspice's operating point finds whatever the nodesets
+  on a few nodes say.
+- Fix: every OTA run starts from benches/ota_start.sp, the divider, the converter and the OTA from
+  EN rising for 40 µs at the same temperature. Its last values are a nodeset on every node and an
+  initial condition on the divider's and the converter's nodes for the C_F run (which otherwise fell
+  into the stalled state at its own operating point and read C_F as 0.86 pF). Without the nodesets on
+  the driven nets, the sweep at 27 °C after those at −40 and 0 °C went into endless gmin stepping. The
+  in-deck sweep over temperature is gone: G_m at 0, 27 and 85 °C comes from a start and a short run at
+  each.
+- Run: `build/venv/bin/python scripts/spice_run.py benches/ota_gm.sp --corner tt` and ff, ss, with
+  and without the nodeset files, 2026-12-24.
+
+## F106. The OTA's gain sweep on the V-I converter's bias took a minute at ff −40 °C
+- What: the whole OTA bench at ff −40 °C took 80 s, 70 of them in the gain sweep over V_CNTRL, where
+  the points from 0.2 to 0.3 V failed Newton and went through dynamic and true gmin stepping (both
+  failed) before source stepping converged, each on the whole V-I converter.
+- Cause: the OTA's output devices change region there; with the ideal bias the same points failed
+  too, but cost little.
+- Fix: `option gminsteps=0`, so that a failed point goes straight to source stepping, and the sweep
+  starts at 0.28 V, which still gives the 0.3 V point. The figures stayed within 0.004 dB. The bench
+  at ff −40 °C now takes 26 s, at tt and ss 13 to 15 s.
+- Run: the bench's deck from its run folder at ff −40 °C, as it was and with each change, 2026-12-24.
+
+## F107. The FVC decay run showed no decay at 0.9 of the balance current
+- What: benches/fvc_decay.sp at tt with I_FVC at 0.9 of the balance current at C_S code 64 held
+  V_H at 0.5859 V from the first sample on, and the bench read no ratio.
+- Cause: C_S at code 64 acted as 1.93 pF in that run (I_FVC·T/V_e), not the 2.095 pF of CS_BASE and
+  CS_STEP, so the run settled 14 mV from the preset level, and PRE's release in PH2 left VCAP near its settled
+  value. The steps after the first were below the 0.5 mV floor.
+- Fix: 0.75 of the balance current, so that V_H settles 0.1 to 0.15 V away and five steps are above
+  the floor. a then read 0.401 on the schematic core and 0.370 on the extracted one at tt, against
+  0.405 from the model's balance runs (tests/cases/model_tt.json).
+- Run: `build/venv/bin/python scripts/bench.py gain --corner tt`, 2026-12-24.
+
+## F108. F92's slip stays inside the bandwidth window, so the model row's fault is a mirror ratio
+- What: with M_B6 back at W/L 0.025 (w 0.15 µm, l 6 µm), the gain bench read G_m 1.91 µS and
+  132.6 kHz at ss and 223.2 kHz at tt, inside 100 to 400 kHz; ota_gm (1.91 against 2.2 µS) catches it.
+  M_B2 at 16 fingers instead of 8 read 399.8 kHz at ff, 313.7 at tt and 256.5 at ss, also inside.
+- Cause: the bench's bandwidth runs from 200 kHz at ss to 322 kHz at ff, and a bias slip that moves
+  G_m by a quarter keeps K_I inside the window at every corner.
+- Fix: fault_circuit_model is M_B5, IOTA's copy, at twice its diode's width. IOTA doubles, G_m rises
+  by about half, and gain_bw reads 416.5 kHz at tt and 501.0 kHz at ff (350.8 kHz at ss).
+- Run: `signoff sim signoff/nowvane.toml gain --corner C --samples 0` on a copy of the clone with each
+  slip applied (54dd22b), 2026-12-24.
