@@ -256,6 +256,18 @@ commit that closes this table are in the Results section of the README.
      - The loop bench fails when the closed loop's log shows gmin or source stepping. The held-out
        corner met every loop row (doc/other_corners.md), and so did the nine loop points of the CI
        run of 0e1b9f3
+   * - D20
+     - No circuit fault moved a row of the model, and the OTA's row could not see the bias chain:
+       the OTA bench fed the OTA from an ideal PTAT source, so F92's slip passed it
+     - high
+     - The OTA bench runs on the V-I converter's IOTA and SENSE, started from EN (F107, F108). Bench
+       gain measures the loop gain's blocks (G_m on the real bias, the ring's K_vco at its lock
+       voltage, C_F, the FVC's decay a) and runs the model's bandwidth and phase margin from them.
+       fault_circuit_model doubles the width of the V-I converter's IOTA mirror (F110), since F92's
+       own slip stays inside the bandwidth window (ota_gm still catches it)
+     - Rows gain_bw (100 to 400 kHz) and gain_pm (at least 45°) at tt, ss and ff, and
+       fault_circuit_model caught by gain_bw at tt and ff (`signoff sim` on a patched copy,
+       2026-12-24); the CI's figures are in the README
    * - D21
      - The short-wake bound rested on a bench that held HOLD through the wake with the OTA on VREF,
        at 0.2 mV of margin on a sum of large terms, and the model had no stop kick or restart step
@@ -279,7 +291,8 @@ commit that closes this table are in the Results section of the README.
        ci_minutes)
      - The same tt loop and model points before and after, and the ss and ff loop points at 27 °C,
        in F105: the same codes and figures at tt and ss within their printed resolution, ff one R_N
-       code apart. The CI's minutes, core-minutes and cost table by bench are in the README
+       code apart. The CI of e57e175 took 75 minutes and 568 core-minutes alone on 8 cores, SIGNOFF
+       PASS; its cost table by bench is in the README
    * - D23
      - The model's G_m is an in-situ fit that jumped by up to half between the temperatures of one
        point

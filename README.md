@@ -28,45 +28,49 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 006803f with an empty HOME, 2026-12-23, on 8
+Figures of `bash .ci/run` on a clean clone of commit e57e175 with an empty HOME, 2026-12-24, on 8
 cores, every point of a bench at once and nothing else running beside it. The nowvane configuration
-gave SIGNOFF PASS: all 38 of its specification items passed and all three faults were caught; fvc_core
-gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn FVC core
-from its extraction and every other cell from its schematic with estimated wire loads. Each loop
-and model point measures its own blocks in its own run folder and uses the codes that the RTL
+gave SIGNOFF PASS: all 41 of its specification items passed and all three faults were caught;
+fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn
+FVC core from its extraction and every other cell from its schematic with estimated wire loads. Each
+loop and model point measures its own blocks in its own run folder and uses the codes that the RTL
 calibration found against the model fitted in that point. A loop point then anchors the model to a
-balance run at those codes and calibrates again (F98): tt band 1, R_N 141, C_S 50, R_P 15; ss band 0,
-R_N 116, C_S 22, R_P 13; ff band 2, R_N 182, C_S 86, R_P 19. The OTA takes the V-I converter's SENSE
-as its reference (doc/supply.md). The closed loop's deck damps the trapezoidal rule (xmu 0.45),
-without which one or two loop points of each CI run stopped on a timestep too small (F103, F104).
+balance run at those codes and calibrates again (F98, F105); every loop point of this run needed one
+anchor: tt band 1, R_N 140, C_S 50, R_P 16; ss band 0, R_N 114, C_S 22, R_P 16; ff band 2, R_N 181,
+C_S 87, R_P 11. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own
+bench runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu
+0.45), without which one or two loop points of each CI run stopped on a timestep too small (F103,
+F104).
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.984 MHz | 64.026 MHz | 63.968 MHz | transistor loop, extracted core | met |
-| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.984 MHz | 64.026 MHz | 63.968 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.768 / 63.738 MHz | 63.684 / 63.803 MHz | 63.679 / 63.555 MHz | transistor loop, extracted core | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.993 MHz | 64.027 MHz | 63.954 MHz | transistor loop, extracted core | met |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.993 MHz | 64.027 MHz | 63.954 MHz | transistor loop, extracted core | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.781 / 63.740 MHz | 63.697 / 63.788 MHz | 63.680 / 63.556 MHz | transistor loop, extracted core | met |
 | V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.546 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −57.7 / −67.6 / −66.1 dBc | −68.4 / −50.9 / −63.8 dBc | −67.4 / −58.7 / −59.8 dBc | transistor loop, extracted core | met |
-| Power (≤ 400 µW at typical) | 127.4 µW at 27 C | 93.9 / 92.7 / 89.8 µW | 166.5 / 165.7 / 162.3 µW | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.8 / 3.7 / 4.3% | 8.0 / 6.1 / 5.3% | 3.0 / 3.5 / 3.7% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.023 / 0.037 / 0.012% | 0.026 / 0.055 / 0.042% | 0.016 / 0.024 / 0.031% |  | met |
-| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 49.9 / 50.7% | 52.2 / 52.7 / 53.1% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.7 ppm/C | 28.7 ppm/C | 41.4 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.1, 23.9, 24.3, 24.3, 23.1, 24.7 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.25 %/V | 0.54 %/V | 0.27 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply figure's resolution (≤ 0.05 %/V) | 0.028 %/V | 0.015 %/V | 0.020 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.40, 0.06 %/V | 0.52, 0.70, 0.23 %/V | 0.37, 0.46, 0.09 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.40, 0.06, 0.24, 0.33, 0.21 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
+| Spur at 4 MHz (≤ −35 dBc) | −56.5 / −65.0 / −70.1 dBc | −59.1 / −52.8 / −61.4 dBc | −64.3 / −62.5 / −59.6 dBc | transistor loop, extracted core | met |
+| Power (≤ 400 µW at typical) | 127.5 µW at 27 C | 93.9 / 92.7 / 89.7 µW | 166.6 / 165.7 / 162.3 µW | transistor loop, extracted core | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.9 / 3.3 / 4.7% | 8.3 / 6.0 / 5.5% | 3.0 / 3.1 / 3.8% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.021 / 0.036 / 0.015% | 0.018 / 0.049 / 0.042% | 0.017 / 0.016 / 0.028% |  | met |
+| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 49.9 / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 24.2 ppm/C | 27.9 ppm/C | 41.1 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.3, 24.4, 25.0, 24.3, 23.5, 25.0 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.26 %/V | 0.55 %/V | 0.29 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply figure's resolution (≤ 0.05 %/V) | 0.013 %/V | 0.019 %/V | 0.017 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.38, 0.06 %/V | 0.54, 0.71, 0.27 %/V | 0.36, 0.41, 0.09 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.38, 0.06, 0.25, 0.35, 0.23 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
 | R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.040%; 1.23%; 0.05 ppm/C | 0.039%; 1.20%; −0.36 ppm/C | 0.042%; 1.26%; 0.35 ppm/C | benches/vi_rp.sp, schematic | met, monotonic at every corner |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 221 kHz; 69.4° | 173 kHz; 72.6° | 307 kHz; 63.9° | fitted model | met |
-| Bandwidth and phase margin, three mismatch samples at ss and ff | | 163, 179, 229 kHz; 75.7, 72.3, 69.2° | 253, 333, 302 kHz; 67.5, 62.3, 64.3° | fitted model | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 221 kHz; 69.4° | 173 kHz; 72.7° | 308 kHz; 63.9° | fitted model | met |
+| Bandwidth and phase margin, three mismatch samples at ss and ff | | 163, 180, 230 kHz; 75.7, 72.2, 69.0° | 253, 332, 302 kHz; 67.5, 62.3, 64.3° | fitted model | met |
+| Bandwidth and phase margin from the loop gain's measured blocks (gain_bw, gain_pm) | 245 kHz; 68.8° | 200 kHz; 71.3° | 322 kHz; 64.7° | bench gain: OTA on the V-I converter's bias, ring, FVC decay, schematic | met |
+| OTA G_m on the V-I converter's IOTA (2.2 to 3.8 µS, ota_gm) | 3.08 µS | 2.59 µS | 3.66 µS | bench ota, schematic | met |
 | Enable to within 0.5% (≤ 200 µs) | 182.8 µs | 183.0 µs | 182.9 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.35% | 0.34% | 0.38% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 7.03 ps at 125 C | 3.16 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995 to 100.005% | 99.994 to 100.006% | 99.717 to 100.289% | bench gate, schematic | met |
-| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.56 | 0.41 | 1.12 | bench droop, schematic ring and OTA, FVC stand-in; `signoff sim` at c866661 (tt, ss) and 9b2bb04 (ff), not CI | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.35% | 0.40% | 0.48% | model | met |
+| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 6.98 ps at 125 C | 3.29 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
+| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995% worst | 99.994% worst | 100.289% worst | bench gate, schematic | met |
+| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.56 | 0.41 | 1.12 | bench droop, schematic ring and OTA, FVC stand-in | met |
 | Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 3.2 µs | 2.1 µs | 4.1 µs | same | met |
-| Short wake, V_CNTRL at the restart off its held value, printed (53 mV, wake_droop) | 18.7 mV | 6.2 mV | 53.005 mV | same | printed, 5 µV over at ff (F106) |
+| Short wake, V_CNTRL at the restart off its held value, stretch (53 mV, wake_droop) | 18.7 mV | 6.2 mV | 53.005 mV | same | printed, 5 µV over at ff (F106) |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
 | Area of the analog blocks (reported) | 55,072 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
@@ -78,9 +82,10 @@ state, and no loop point's log showed gmin or source stepping (F90).
 
 Every balance run, those of the TC trim and the TC sweep included, runs at reltol 1e-5 and must
 agree to 20 ppm with itself four periods earlier; one that has not converged continues from its own
-last state (F86, F91). A hot start holds the FVC's nodes and gives the others as a first guess to the
-operating point, so no hot start found the V-I converter stalled (F93). The supply ends are clocked
-within 0.02% of their own balance, and every supply figure prints its resolution and its terms
+last state (F86, F91). A cold run starts from EN and runs 16 periods, a hot start holds the FVC's
+nodes of another run's end and gives the others as a first guess to the operating point, and runs 12
+(a supply end 16; F93, F105). The supply ends start from the end of the trim temperature's run, are clocked within
+0.02% of their own balance, and every supply figure prints its resolution and its terms
 (doc/supply.md). The mismatch samples do not run the jitter estimate, and those at ss and ff not the
 TC sweep, which no sample row reads there.
 
@@ -93,30 +98,55 @@ doc/plots/phase_noise.png the phase noise by source at tt.
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.052 mV
 at worst), the V-I converter's start-up from EN at 1.14 V and −40 C (4.58 to 8.48 µs, against one
 reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.94% at worst) and the first after
-a restart (99.95% at worst), the OTA's G_m on its ideal bias of then (2.80 to 3.25 µS against 2.2 to
-3.8 µS), and the R_P trim's rows above. Since finding D20 the OTA bench runs on
-the V-I converter's own IOTA and SENSE, and bench gain reads the loop's bandwidth and phase margin
-from its measured blocks (rows gain_bw and gain_pm, the first of them the row that
-fault_circuit_model is aimed at). No CI run has read these yet.
-The short wake's rows were run with `signoff sim` after that CI run (doc/droop.md).
+a restart (99.95% at worst), the OTA's G_m and the bandwidth and phase margin from the loop gain's
+measured blocks above (gain_bw is the row that fault_circuit_model is aimed at, D20), the short
+wake's rows (doc/droop.md) and the R_P trim's rows. The gain bench's bandwidth runs 10 to 16% above
+the fitted model's, because the OTA bench's G_m reads 8% above the balance runs' in-situ fit that
+the model still takes (finding D23, pending).
 
-Outside CI: the R_P trim's design figures (doc/rp_trim.md), the output gate's time between cut pulses (doc/gate.md), the
-crossings of the ranges (doc/crossings.md), finding D1's four loops (doc/d1.md) and two corners that
-the limits don't name (doc/other_corners.md). The last three were run on earlier circuits. The
-parameter sets in tests/cases/model_*.json, which the logic bench runs on, predate F92 and the R_P
-trim, so the logic bench uses the model's default R_P law.
+Outside CI: the R_P trim's design figures (doc/rp_trim.md), the output gate's time between cut
+pulses (doc/gate.md), the crossings of the ranges (doc/crossings.md, run on 59cd6b8), finding D1's
+four loops (doc/d1.md, run on 95ac221) and two corners that the limits don't name
+(doc/other_corners.md). Those three ran on earlier circuits, before F92's bias, the R_P trim and the
+synchronised output buffer, and were not run again for their CPU. The parameter sets in
+tests/cases/model_*.json, which the logic bench runs on, were regenerated by `make cases` on 9349d74
+with the extracted core, the measured R_P table and the short wake's terms, before the OTA bench
+moved onto the V-I converter's bias. doc/plots/lock_transient.png comes from `make plots`' own tt
+loop at 27 C, whose C_S step has 6 µs to settle (aa572e6).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-drawn ring and its band coverage (the locked row ring_cover), review finding D13, the block figures
-missed at the crossings of the ranges, and the CI's minutes and CPU.
+drawn ring and its band coverage (the locked row ring_cover), review findings D13, D23 and D24, the
+block figures missed at the crossings of the ranges, the generated documents that ran on earlier
+circuits, and the CI's minutes and CPU.
 
-The run took 93 minutes against the 30 that the architecture budgets and the 41 of the review, and
-.ci/run exited 0: the specification's rows 89 minutes (5,337 s) and the faults 4.3 (261 s), with
-fvc_core's check beside them. Its CPU was 695 core-minutes by bash's `times` over .ci/run's children
-and 696 by /proc/stat for the whole machine, against 285 at the review and the 240 that a 2-core
-machine's 120 minutes allow. With every point at once the loop points took 22.7 to 39.7 minutes,
-three anchors each at ss and ff (F98), the model points 20.3 to 29.8, and the new droop bench 5.4 to
-5.5 a point.
+### Cost
+
+The run took 75 minutes and .ci/run exited 0: the specification's rows 71 minutes (4,279 s) and the
+faults 3.8 (227 s), with fvc_core's check beside them. Its CPU was 568 core-minutes, by bash's
+`times` over .ci/run's children and by /proc/stat for the whole machine alike, against 101 minutes
+and 768 core-minutes at the review of 18ec603 (F105). That is over the 50 minutes and 380
+core-minutes of the first step of architecture section 4, over the specification's 30 minutes, and
+over the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each
+command bench prints bench_minutes and cpu_minutes, its own CPU and its children's, and
+scripts/cost.py adds them up by bench from the run folder:
+
+| Bench | Points | Minutes a point | Core-minutes |
+|---|---|---|---|
+| loop | 9 | 20.2 to 26.8 | 183.6 |
+| model | 15 | 13.8 to 27.7 | 289.0 |
+| droop | 3 | 5.6 to 6.4 | 28.0 |
+| stop | 3 | 7.5 to 7.7 | 17.1 |
+| gate | 3 | 2.9 to 4.0 | 12.7 |
+| flow | 1 | 7.5 | 10.5 |
+| logic | 1 | 4.7 | 3.4 |
+| gain | 3 | 0.4 to 0.7 | 2.2 |
+| ota | 3 | 0.2 to 0.4 | 1.6 |
+| all command benches | 41 | | 548.0 |
+
+The plain decks (vi_start, fvc), the faults, fvc_core's check and the known-answer tests took the
+other 20 core-minutes. Against the review's run, a loop point took 18.6 to 22.2 core-minutes and one
+anchor, where it took 26.8 to 44.7 minutes and up to three; the droop bench doubled with its two
+offset signs (D21), and the ota and gain benches are new.
 
 ## Commands
 
@@ -128,7 +158,9 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
 
 Other targets: `make layout` (the FVC core's GDS and its picture), `make logic` (the
 logic bench), `make synth` (Yosys on the RTL), `make behavioural` (the loop with every block ideal),
-`make plots` (tuning curves, lock transient and phase noise by source). These run outside CI on the
+`make plots` (tuning curves, a tt loop with a longer step response for the lock transient, and phase
+noise by source). `build/venv/bin/python scripts/cost.py build/signoff/nowvane/spec` prints the cost
+table by bench of the last sign-off run. These run outside CI on the
 FVC core as the sign-off extracts it (`make extract`): `make cases` (the model's parameter sets of
 tt, ss and ff in tests/cases/), `make crossings` (doc/crossings.md), `make d1` (finding D1's four
 loops, doc/d1.md) and `make wake` (the short wake on transistors, finding D9). `make d12` measures
@@ -163,7 +195,8 @@ finding D12 on the ss model point of the last sign-off run.
 | benches/ | plain ngspice decks: one per block, the balance bench, the closed loop, the review cases |
 | rtl/ | the control logic (top nowvane_ctrl); its registers and sequences are in doc/logic.md |
 | model/ | the sampled z-domain model of the loop, its fit and its loop analysis |
-| scripts/bench.py | the sign-off's benches model, loop and stop |
+| scripts/bench.py | the sign-off's command benches: model, loop, stop, gate, droop, ota and gain |
+| scripts/cost.py | the CPU figure every command bench prints, and the cost table by bench of a sign-off run |
 | scripts/blocks.py | block measurements of one corner for the model's fit, with the balance bench's guards |
 | scripts/jitter.py | the period jitter estimate: the ring's ISF from charge kicks, .noise at its bias points |
 | scripts/loop_run.py | the whole transistor deck: settle, measure, then the +8 LSB C_S step |

@@ -146,31 +146,31 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 006803f, 2026-12-23 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit e57e175, 2026-12-24 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
 schematics and their estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after both trims | 27 °C, tt, ss, ff | 63.968 | 63.984 | 64.026 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.555 | | 63.803 | MHz | extracted, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.7 | 41.4 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, mismatch | six samples at tt | 23.1 | | 25.1 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.25 | 0.54 | %/V | extracted, balance bench, resolution 0.015 to 0.028 %/V |
-| Supply sensitivity, mismatch | six samples at tt | 0.06 | | 0.40 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ss | 0.23 | | 0.70 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ff | 0.09 | | 0.46 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −67.6 | −50.9 | dBc | extracted, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.1 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss, ff | 173 | 221 | 307 | kHz | model, fitted |
-| Phase margin | same points | 63.9 | 69.4 | 72.6 | ° | model, fitted |
+| Output frequency after both trims | 27 °C, tt, ss, ff | 63.954 | 63.993 | 64.027 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.556 | | 63.788 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 24.2 | 41.1 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, mismatch | six samples at tt | 23.5 | | 25.3 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.26 | 0.55 | %/V | extracted, balance bench, resolution 0.013 to 0.019 %/V |
+| Supply sensitivity, mismatch | six samples at tt | 0.06 | | 0.38 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss | 0.27 | | 0.71 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ff | 0.09 | | 0.41 | %/V | extracted, balance bench |
+| Spur at 4 MHz | settled loop | | −65.0 | −52.8 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.2 | % | extracted, closed loop |
+| Loop bandwidth | tt 27 °C, ss, ff | 173 | 221 | 308 | kHz | model, fitted |
+| Phase margin | same points | 63.9 | 69.4 | 72.7 | ° | model, fitted |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
 | First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.56 | 1.12 | counts | schematic ring and OTA, bench droop (Standby) |
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.48 | µs | schematic, block bench |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 127.4 | | µW | extracted, closed loop |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 127.5 | | µW | extracted, closed loop |
 | Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 92.7 | | 165.7 | µW | extracted, closed loop |
-| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.16 | 4.31 | 7.03 | ps | schematic ring, ISF and .noise estimate |
-| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.6 | −113.7 | −109.7 | dBc/Hz | schematic ring, ISF and .noise estimate |
+| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.29 | 4.31 | 6.98 | ps | schematic ring, ISF and .noise estimate |
+| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.2 | −113.7 | −109.8 | dBc/Hz | schematic ring, ISF and .noise estimate |
 | Analog area | | | 55,072 | | µm² | FVC core drawn (9,450), others estimated |
 
 The typical column is the tt point at 27 °C where one is given.

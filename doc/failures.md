@@ -1455,6 +1455,15 @@ the sign-off, with the same decks.
   6.14% against 6.1%). ff cycled between R_N 181 and 182 over three anchors (63.962, 63.907 and
   63.986 MHz) and kept the last, R_N 181, C_S 86, R_P 20, where it had kept R_N 182, C_S 86, R_P 19:
   63.974 MHz against 63.968 before, model error 3.33% against 3.5%. Every loop row was met at both.
+- Result: `bash .ci/run` on a clean clone of e57e175, empty HOME, alone on 8 cores, 2026-12-24:
+  SIGNOFF PASS (41 of 41 items, 3 of 3 faults) in 75 minutes and 568 core-minutes, against 101 and
+  768 for 18ec603. That run also carries the new ota and gain benches (3.8 core-minutes), the droop
+  bench's second offset sign (28.0 core-minutes for the bench, which took 5.4 to 5.5 minutes a point
+  with one sign) and the OTA's start from EN inside every point's block runs (not measured apart). Every loop point made one anchor and took 18.6 to 22.2 core-minutes. The 380 core-minutes
+  and 50 minutes of architecture section 4 are not met: this is the fourth attempt on ci_minutes
+  after F44, F91 and F93, and the row stays pending with this figure. What is left is about 4 s of
+  CPU an FVC period in every balance run, 8 to 16 of them a point, and 7 to 8 minutes of closed loop
+  a loop point.
 ## F106. With HOLD released on the OTA's offset, the short wake's droop passed its 53 mV budget
 - What: with the wake stepped as rtl/sequencer.sv steps it (HOLD falling with EN_RING's rise) and the
   OTA's reference 1.8 mV above VREF, the longest short wake at ff 125 °C started the loop 53.005 mV
