@@ -718,8 +718,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         # them, and its V_H swing gave 1.4 to 2.3 uS where cold starts give 2.7 to 2.9 (F93).
         info = dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
                     gm_in_situ=None, tail=s["tail"], a=None, first_sample=None, held_last=None,
-                    vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart, hot=start is not None,
-                    sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
+                    vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart,
+                    hot=start is not None, sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
                     resolution_hz=s["resolution_hz"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"],
                     state=state)
         if cold:
