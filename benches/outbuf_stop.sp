@@ -2,24 +2,26 @@ outbuf_stop: CLK_OUT's last pulse when EN_OUT falls at any phase of the clock, a
 * The enables move as the logic moves them around a standby, with the reference cycle shortened to
 * tref. EN_OUT's rise also moves with toff - 500 ns, so a sweep of toff over one period moves both
 * edges over the clock's phases.
-* With EN low the ring and its latches have several operating points, so the run starts from
-* power-on (uic) with EN_RING low until 5 ns.
-.param toff=507.8125n tref=50n
+* With EN low the ring and its latches have several operating points, so a run from t0 = 0 starts
+* from power-on (uic) with EN_RING low until 5 ns. With t0 > 0 the run takes up at t0 the state that
+* benches/outbuf_stop_start.sp wrote there, every node given as an initial condition, so the
+* operating point is that state; time runs from 0 at t0 and every edge is moved by t0 (F112).
+.param toff=507.8125n tref=50n t0=0
 .param tring_off={toff+tref} tring_on={toff+tref+100n} tout_on={toff+2*tref+100n+(toff-500n)}
-.csparam toff_v={toff}
-.csparam tring_off_v={tring_off}
-.csparam tring_on_v={tring_on}
-.csparam tout_on_v={tout_on}
-VDD vdd 0 {vdd}
+.csparam toff_v={toff-t0}
+.csparam tring_off_v={tring_off-t0}
+.csparam tring_on_v={tring_on-t0}
+.csparam tout_on_v={tout_on-t0}
+.csparam t0_v={t0}
+.if (t0 == 0)
 Ven en_ring 0 PWL(0 0 5n 0 5.1n {vdd} {tring_off} {vdd} {tring_off+0.1n} 0 {tring_on} 0 {tring_on+0.1n} {vdd})
 Veo en_out 0 PWL(0 0 {5n+tref} 0 {5.1n+tref} {vdd} {toff} {vdd} {toff+0.1n} 0 {tout_on} 0 {tout_on+0.1n} {vdd})
-Vvc vc 0 0.632
-Vb0 b0 0 {vdd}
-Vb1 b1 0 0
-Xring vdd 0 en_ring vc b0 b1 ro ring
-Xbuf vdd 0 en_out ro out outbuf
-Cl out 0 100f
 .ic v(vdd)={vdd}
+.else
+Ven en_ring 0 PWL(0 {vdd} {tring_off-t0} {vdd} {tring_off-t0+0.1n} 0 {tring_on-t0} 0 {tring_on-t0+0.1n} {vdd})
+Veo en_out 0 PWL(0 {vdd} {toff-t0} {vdd} {toff-t0+0.1n} 0 {tout_on-t0} 0 {tout_on-t0+0.1n} {vdd})
+.endif
+.include $ROOT/benches/outbuf_stop.inc
 .control
 option method=trap
 let t_off = toff_v
@@ -28,7 +30,11 @@ let t_ring_on = tring_on_v
 let t_out_on = tout_on_v
 * the first pulse comes 1.5 to 2.5 periods after EN_OUT rises, through outbuf's synchroniser
 let t_end = t_out_on + 80n
-tran 0.05n $&t_end 0 0.05n uic
+if t0_v = 0
+  tran 0.05n $&t_end 0 0.05n uic
+else
+  tran 0.05n $&t_end 0 0.05n
+end
 let vh = v(vdd)[0]/2
 * a normal pulse, well before the stop
 let t_ref = t_off - 40n

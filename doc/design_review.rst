@@ -8,8 +8,7 @@ of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 fr
 "Review of the built IP", D15 to D19 from its section "Review after the repairs", and D20 to D24
 with the held-out points from its section "Review after the supply, R_P and gate work". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it now. D13 and D18 are still open and stand in signoff/pending with the ring's layout, and
-so do D23 and D24.
+covers it now. D13 and D18 are still open and stand in signoff/pending with the ring's layout.
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -297,19 +296,27 @@ commit that closes this table are in the Results section of the README.
      - The model's G_m is an in-situ fit that jumped by up to half between the temperatures of one
        point
      - medium
-     - Not built. The model's G_m still comes from the balance runs' in-situ fit (pending row
-       review_d23)
-     - None yet
+     - The model's G_m is the OTA bench's on the V-I converter's bias at −40, 27 and 125 °C. The
+       balance runs' in-situ G_m cross-checks it within 0.6 to 1.5 times, from a pair of settled runs
+       at two clocks where a run has one, else from the cold run's settling; the runs at 0 and 85 °C
+       now start hot (F111)
+     - Every loop and model point prints gm_in_situ_ratio and fails outside that window: 0.91 at tt
+       and 0.88 at ss from the cold run's settling, 1.0003 at the held-out sf corner from a pair
+       where its cold run read 0.47 (F111)
    * - D24
      - The model's step reached 19.94% against the row's 20% at sf, −40 °C, 1.26 V, bcs passives,
        whose anchors cycled between C_S 87 and 88
      - medium
-     - Anchors cannot cycle (F105). The G_m part waits on D23
-     - The held-out corner was not run again (pending row review_d24)
+     - Anchors cannot cycle (F105), and the model takes D23's G_m (F111)
+     - `make heldout` adds the corner to a copy of the configuration (build/heldout.toml) and runs
+       its loop point: model error 7.18% against the 10% of the test, one anchor (codes 2, 167, 88,
+       14), 63.723 MHz, spur −69.4 dBc, 176.5 µW, duty 52.2%, drift 0.017%, in-situ G_m from a pair
+       1.000 times the bench's (2026-12-24, beside two model points). The rows that the limits hold
+       at 27 °C read this −40 °C loop there and are not judged by it
    * - Held out
      - Four loop points at corners the limits don't name and two mismatch samples of seed 67 at tt,
        ss and ff, on 18ec603
      - none
      - Every row was met at every point, so nothing needed a repair. The nearest to a limit was the
        model's step at sf, −40 °C (D24)
-     - The review's runs, not repeated here
+     - The review's runs. Of them, the sf point ran again under D24 and the others did not

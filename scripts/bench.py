@@ -21,7 +21,7 @@ from cost import cpu_minutes  # noqa: E402
 import loop_run  # noqa: E402
 from area import AreaError, areas  # noqa: E402
 from blocks import (F_TARGET, N_DIV, OTA_FIGURES, PASS_GATE_C, RP_TEMPS, TRIM_TEMP, BenchError, Point,  # noqa: E402
-                    balance, measure_corner, measure_decay, measure_ring, ota_on_bias, ring_lock)
+                    balance, last_nodes, measure_corner, measure_decay, measure_ring, ota_on_bias, ring_lock)
 from measure import box_tc_ppm  # noqa: E402
 from measure.frequency import MeasureError, edges  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
@@ -221,32 +221,50 @@ def bench_model(pt, args):
             ends.append(len(points))
             points.append((TRIM_TEMP, v))
 
-    # Each run starts hot from the end of the nearest block run, the FVC held in its state and the
-    # other nodes a first guess for the operating point. From its own operating point a third of the
-    # runs found the V-I converter stalled and started from EN instead (F91), and with the FVC's
-    # state alone 61 of 150 in the CI of 0e1b9f3, each after 16 periods (F93).
-    def run_point(k):
+    # Each run starts hot from another run's end, the FVC held in its state and the other nodes a
+    # first guess for the operating point. From its own operating point a third of the runs found
+    # the V-I converter stalled and started from EN instead (F91), and with the FVC's state alone 61
+    # of 150 in the CI of 0e1b9f3, each after 16 periods (F93). The trim temperature's run starts
+    # from the nearest block run, and each other temperature from the run of the same codes at the
+    # next temperature toward the trim, so that a start moves by one step of the sweep and not by
+    # the codes as well (F111).
+    def run_point(k, prior=None):
         temp, vdd = points[k]
+        start = prior.result()[1]["state"] if prior is not None else nearest_state(states, temp, codes["rn"])
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
-        return balance_at(worker, params, codes, temp, vdd, fine=k in ends,
-                          start=nearest_state(states, temp, codes["rn"]))
+        return balance_at(worker, params, codes, temp, vdd, fine=k in ends, start=start)
 
     # A supply end away from the corner's supply starts from the end of the run at the trim
     # temperature and its balance, the same codes 60 to 120 mV away, so that it needs no clock
     # continuation (F105).
     trim = sweep.index(TRIM_TEMP)
 
-    def run_end(k, first):
+    # The second such end is clocked where the first end's result puts it on a line through the trim
+    # temperature's run (F111).
+    def run_end(k, first, prior=None):
         temp, vdd = points[k]
         f_first, info = first.result()
+        f_clk = f_first
+        if prior is not None:
+            f_prior = prior[1].result()[0]
+            f_clk = f_first + (f_prior - f_first) * (vdd - pt.vdd) / (points[prior[0]][1] - pt.vdd)
         worker = Point(pt.corner, pt.temp, pt.vdd, pt.dir / f"balance_{k}")
-        return balance_at(worker, params, codes, temp, vdd, fine=True, start=info["state"], f_clk=f_first)
+        return balance_at(worker, params, codes, temp, vdd, fine=True, start=info["state"], f_clk=f_clk)
 
-    order = [trim] + [k for k in range(len(sweep)) if k != trim]
+    # the two chains of the sweep from the trim temperature outward, taken in turn
+    below = sorted((k for k in range(len(sweep)) if sweep[k] < TRIM_TEMP), key=lambda k: -sweep[k])
+    above = sorted((k for k in range(len(sweep)) if sweep[k] > TRIM_TEMP), key=lambda k: sweep[k])
     with ThreadPoolExecutor(max_workers=BALANCE_WORKERS) as pool:
-        jobs = {k: pool.submit(run_point, k) for k in order}
+        jobs = {trim: pool.submit(run_point, trim)}
+        for step in range(max(len(below), len(above))):
+            for chain in (below, above):
+                if step < len(chain):
+                    k = chain[step]
+                    jobs[k] = pool.submit(run_point, k, jobs[chain[step - 1]] if step else jobs[trim])
+        prior = None
         for k in range(len(sweep), len(points)):
-            jobs[k] = pool.submit(run_end, k, jobs[trim])
+            jobs[k] = pool.submit(run_end, k, jobs[trim], prior)
+            prior = (k, jobs[k])
         results = [jobs[k].result() for k in range(len(points))]
     f_points = [f for f, _ in results]
 
@@ -376,14 +394,31 @@ def bench_loop(pt, args):
 
 # ---------------------------------------------------------------- STOP
 
+STOP_T0 = 430e-9                    # the stop runs' common start, before the earliest fall of EN_OUT
+STOP_DRIVEN = {"vdd", "en_ring", "en_out", "vc", "b0", "b1"}   # nets that the decks drive
+
+
 def bench_stop(pt, args):
     """Review case 3: EN_OUT falls at 16 phases of one 64 MHz period, EN_RING after it; CLK_OUT's last
     pulse, and its first after a restart (benches/outbuf_stop.sp)."""
+    # The sixteen runs are the same up to the earliest fall of EN_OUT, so each takes up the state of
+    # one run from power-on at STOP_T0 (benches/outbuf_stop_start.sp, F112).
+    f = pt.run("benches/outbuf_stop_start.sp", dict(t0=f"{STOP_T0:.6e}"), temp=pt.temp, expect=("t_last_s",),
+               tag="stop_start")
+    t_last, state = last_nodes(pt.dir / "stop_state.dat", STOP_DRIVEN)
+    if abs(t_last - STOP_T0) > 1e-12 or abs(f["t_last_s"] - STOP_T0) > 1e-12:
+        raise BenchError(f"the stop bench's start ended at {t_last:.6e} s, not at {STOP_T0:.6e} s")
+    if len(state) < 50:
+        raise BenchError(f"the stop bench's start gave only {len(state)} node voltages")
+    os.remove(pt.dir / "stop_state.dat")
+    ic = pt.dir / "stop_ic.spice"
+    ic.write_text("* state of benches/outbuf_stop_start.sp at t0, written by scripts/bench.py\n"
+                  + "".join(f".ic v({c})={v:.8e}\n" for c, v in sorted(state.items())))
     last, first, ro_stop = [], [], []
     for k in range(16):
         toff = 500e-9 + k * 15.625e-9 / 16
-        f = pt.run("benches/outbuf_stop.sp", dict(toff=f"{toff:.6e}"), temp=pt.temp,
-                   expect=("last_pct", "first_pct", "ro_stopped_v"), tag=f"stop_k{k}")
+        f = pt.run("benches/outbuf_stop.sp", dict(toff=f"{toff:.6e}", t0=f"{STOP_T0:.6e}"), temp=pt.temp,
+                   includes=[ic], expect=("last_pct", "first_pct", "ro_stopped_v"), tag=f"stop_k{k}")
         last.append(f["last_pct"])
         first.append(f["first_pct"])
         ro_stop.append(f["ro_stopped_v"])

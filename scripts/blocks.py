@@ -54,7 +54,7 @@ BALANCE_POINTS = [(TRIM_TEMP, RN_LOW, CS_MID), (TRIM_TEMP, 255, CS_MID), (TRIM_T
 
 # BALANCE GUARDS
 BAL_START = 12e-6         # clock start after EN (the V-I converter starts in 6 to 10 us, D6)
-BAL_TRIES = 8
+BAL_TRIES = 12            # runs of one balance in all, four-period continuations among them
 BAL_CHECK = 4
 
 # RESOLUTION (D16)
@@ -65,6 +65,11 @@ BAL_CHECK = 4
 # 1e-5 within 10 ppm (F86), so every run takes 1e-5 (benches/fvc_balance.sp) and 20 ppm: 0.033 %/V
 # for two supply ends, 0.12 ppm/C of box TC and a sixth of an R_N code of the TC trim.
 GM_SPREAD = 0.1
+# The balance runs' in-situ G_m against the OTA bench's at the same temperature (D23). A cold run's
+# fit to its own settling read 0.76 to 1.37 times it at the fifteen model points of e57e175, with
+# SENSE moving under it (F91); a pair of settled runs at the held-out sf corner 1.0003 where that
+# corner's cold run read 0.47 from a clock 1.4% off (F111).
+GM_CHECK = (0.6, 1.5)
 # SENSE may still move by sense_step a period, 17 ppm of VREF.
 STANDARD = dict(periods=16, resolution=20e-6, sense_step=10e-6)
 # A run that has not settled, or whose clock is off, is continued from its own last state at the
@@ -73,8 +78,15 @@ STANDARD = dict(periods=16, resolution=20e-6, sense_step=10e-6)
 WARM_PERIODS = 10
 # A first run that starts hot from another run's end state at the same supply agreed with its
 # 16-period figure within 10 ppm from 12 periods on in 12 of the 13 such runs of the tt points of
-# 18ec603 (F105).
-HOT_PERIODS = 12
+# 18ec603 (F105). With V_H and the OTA's current extrapolated together, 156 of the 190 such runs of
+# e57e175 met the convergence test within 10 periods (F111).
+HOT_PERIODS = 10
+# A run from the operating point or EN, away from the supply ends (F111).
+COLD_PERIODS = 12
+# A run that is still settling at a clock near enough goes on from its last state for BAL_CHECK
+# periods at that clock, judged with the periods before, rather than for WARM_PERIODS at a new one
+# (F111).
+CONTINUE_PERIODS = BAL_CHECK
 # A run is repeated at the balance it gives when its clock is more than 0.5% away. V_H is not quite
 # proportional to the period, and a clock 1.45% off moved the result by 0.39% (F64), one 2.8% off
 # by 1.4% (F67).
@@ -456,21 +468,24 @@ def settle_periods(p, standard):
     if abs(i_p[-1]) > OTA_LINEAR:
         raise Unsettled(f"the OTA's current {i_p[-1] * 1e9:.1f} nA is outside its linear range")
 
-    tail, ratio = geometric_tail(vh_p)
-    return dict(p, vh_inf=vh_p[-1] + tail, tail=tail, ratio=ratio, sense_err=sense_err)
+    tail, ratio, i_tail = geometric_tail(vh_p, i_p)
+    return dict(p, vh_inf=vh_p[-1] + tail, i_inf=i_p[-1] + i_tail, tail=tail, ratio=ratio, sense_err=sense_err)
 
 
-def geometric_tail(vh_p):
+def geometric_tail(vh_p, i_p=None):
     """The rest of a geometric settling after the last period average, none where the steps are in
-    the noise."""
+    the noise. With i_p, the OTA's current, which follows V_H, gets the rest of its settling at the
+    same ratio as a third value."""
     steps = np.diff(vh_p)
     r1 = steps[-1] / steps[-2] if steps[-2] != 0 else 0.0
     r0 = steps[-2] / steps[-3] if steps[-3] != 0 else 0.0
     geometric = (RATIO_RANGE[0] <= r1 <= RATIO_RANGE[1] and RATIO_RANGE[0] <= r0 <= RATIO_RANGE[1]
                  and abs(r1 - r0) <= RATIO_SPREAD)
+    if i_p is None:
+        return (steps[-1] * r1 / (1 - r1), (r0 + r1) / 2) if geometric else (0.0, None)
     if not geometric:
-        return 0.0, None
-    return steps[-1] * r1 / (1 - r1), (r0 + r1) / 2
+        return 0.0, None, 0.0
+    return steps[-1] * r1 / (1 - r1), (r0 + r1) / 2, (i_p[-1] - i_p[-2]) * r1 / (1 - r1)
 
 
 def balance_estimate(p, f_clk, gm, standard=STANDARD):
@@ -484,12 +499,15 @@ def balance_estimate(p, f_clk, gm, standard=STANDARD):
 
     # The given G_m comes first: with the OTA on SENSE the fit to a run's own settling reads low, by
     # 19% at tt against the pair of two settled runs, where the OTA bench's was within 0.3% (F91).
+    # V_H and the OTA's current both take the rest of their settling: with the current of the last
+    # period alone, V_H at balance moved with the part of V_H's step that the given G_m does not
+    # match, and 70 runs of e57e175 needed a continuation for it (F111).
     def estimate(vh_p, i_p):
         g = gm or in_situ_gm(vh_p, i_p, moving_only=True)
         if g is None:
             raise BenchError("V_H settled too little to give G_m, and none was given")
-        tail, _ = geometric_tail(vh_p)
-        vh_bal = vh_p[-1] + i_p[-1] / g
+        tail, _, i_tail = geometric_tail(vh_p, i_p)
+        vh_bal = vh_p[-1] + tail + (i_p[-1] + i_tail) / g
         return f_clk * (vh_p[-1] + tail) / vh_bal, g, vh_bal
 
     f_bal, g, vh_bal = estimate(s["vh_p"], s["i_p"])
@@ -616,6 +634,8 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
     seed = state_ic(pt, start, f"start_rn{rn}_cs{cs}_{temp:g}C", held=fvc_node) if start else None
     cold = None               # G_m, decay and kick of the last run from the operating point or EN
     settled = None            # V_H and the OTA's current of the last settled run
+    carried = None            # period averages of the runs that this one continues at the same clock
+    gm_pair = None            # G_m from two settled runs at different clocks
     for attempt in range(BAL_TRIES):
         tr = 1 / f_clk
         t_fvc = N_DIV * tr
@@ -626,7 +646,12 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
             t_clk = -tr / 2
         else:
             t_clk = np.ceil(BAL_START / t_fvc) * t_fvc if enstart else 0.0
-        periods = (WARM_PERIODS if attempt else hot_periods) if warm else STANDARD["periods"]
+        if carried:
+            periods = CONTINUE_PERIODS
+        elif warm:
+            periods = WARM_PERIODS if attempt else hot_periods
+        else:
+            periods = STANDARD["periods"] if fine else COLD_PERIODS
         t_end = t_clk + periods * t_fvc
         tstop = t_end + tr / 2
         p = dict(fring=f"{f_clk:.8g}", tr=f"{tr:.8e}", vcn=f"{vcn:.4f}", enstart=0 if warm else enstart,
@@ -668,6 +693,9 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         clocked = t >= t_clk
         t, vh, vref, sense, iota = t[clocked] - t_clk, vh[clocked], vref[clocked], sense[clocked], iota[clocked]
         periods_p = run_periods(t, vh, vref, sense, iota, f_clk)
+        if carried:
+            periods_p = {k: np.concatenate([carried[k], v]) for k, v in periods_p.items()}
+        carried = None
         if not warm:
             cold = dict(gm=in_situ_gm(periods_p["vh_p"], periods_p["i_p"]), t=t, vh=vh, f_clk=f_clk)
 
@@ -685,8 +713,12 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
             if abs(i_p[-1]) > OTA_LINEAR:
                 # Move the clock to where V_H would sit at VREF, as V_H is linear in the period.
                 f_clk = f_clk * vh_p[-1] / vref_p[-1]
-            elif err.f_bal:
+            elif err.f_bal and abs(err.f_bal / f_clk - 1) > clock_tol:
                 f_clk = err.f_bal
+            else:
+                # Still settling at a clock near enough: the run goes on at that clock for
+                # CONTINUE_PERIODS and is judged with the periods before (F111).
+                carried = periods_p
             vcn = vcn_of(f_clk) if vcn_of else vcn
             seed = state_ic(pt, state, f"{pt.n:02d}_{tag}")
             continue
@@ -695,11 +727,12 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
 
         # With the OTA on SENSE the in-situ G_m can read half the true one where V_H swings far
         # (F89). Two settled runs at different clocks give it from their DC points instead.
-        here = (s["vh_inf"], s["i_p"][-1])
+        here = (s["vh_inf"], s["i_inf"])
         if settled and abs(here[0] - settled[0]) > PAIR_MIN_DV:
             g_pair = -(here[1] - settled[1]) / (here[0] - settled[0])
             if g_pair > 0:
-                s["gm"], s["vh_bal"] = g_pair, s["vh_p"][-1] + s["i_p"][-1] / g_pair
+                s["gm"], s["vh_bal"] = g_pair, s["vh_inf"] + s["i_inf"] / g_pair
+                gm_pair = g_pair
                 f_bal = f_clk * s["vh_inf"] / s["vh_bal"]
         settled = here
 
@@ -717,7 +750,7 @@ def balance(pt, rn, cs, temp, gm, vcn, f_clk=F_TARGET, vdd=None, vcn_of=None, fi
         # cold, as a continuation starts settled. A hot start begins near balance, so it shows none of
         # them, and its V_H swing gave 1.4 to 2.3 uS where cold starts give 2.7 to 2.9 (F93).
         info = dict(f_clk=f_clk, vh_inf=s["vh_inf"], vh_bal=s["vh_bal"], i_last=s["i_p"][-1], gm=s["gm"],
-                    gm_in_situ=None, tail=s["tail"], a=None, first_sample=None, held_last=None,
+                    gm_in_situ=None, gm_pair=gm_pair, tail=s["tail"], a=None, first_sample=None, held_last=None,
                     vref=float(s["vref_p"][-1]), vcntrl=vcn, periods=periods, runs=attempt + 1, enstart=enstart,
                     hot=start is not None, sense_err=s["sense_err"], sense=float(s["vref_p"][-1] + s["sense_err"]),
                     resolution_hz=s["resolution_hz"], wave=str(wave), vh_v=f["vh_v"], iout_na=f["iout_na"],
@@ -769,12 +802,13 @@ def measure_balance(pt, ring, band, ota):
         return guess, info["vcntrl"], f_bal, info
 
     def hot_start(k):
-        """The end state of the finished trim-temperature run nearest in R_N code, for a point that is
-        not the first at its temperature: it starts there instead of from EN (F93). The first point at each
-        temperature starts cold, for the decay, the first sample's kick and G_m there."""
-        temp, rn, cs = BALANCE_POINTS[k]
-        if k == min(j for j, p in enumerate(BALANCE_POINTS) if p[0] == temp):
+        """The end state of the finished trim-temperature run nearest in R_N code, for every point but
+        the first: it starts there instead of from EN (F93). The first starts cold, for the decay and
+        the first sample's kick. G_m comes from the OTA bench at each temperature (D23), so the first
+        points at 0 and 85 C start hot too, as the TC sweep's do (F111)."""
+        if k == 0:
             return None
+        _, rn, cs = BALANCE_POINTS[k]
         _, j = min((abs(BALANCE_POINTS[j][1] - rn), j) for j in done if BALANCE_POINTS[j][0] == TRIM_TEMP)
         return done[j][3]["state"]
 
@@ -831,23 +865,28 @@ def measure_corner(corner, temp, vdd, run_dir, states=None, rp_temps=(TRIM_TEMP,
     if states is not None:
         states.extend((e["temp"], e["rn"], r["state"]) for e, r in zip(entries, runs))
 
-    # G_m comes from the balance runs. Where no run at a temperature moved V_H enough to show it, the
-    # OTA bench's G_m on the same bias stands in.
-    gm_by_temp, from_bench = {}, []
-    for e, r in zip(entries, runs):
-        if r["gm_in_situ"]:
-            gm_by_temp.setdefault(e["temp"], []).append(r["gm_in_situ"])
-    for T in sorted({e["temp"] for e in entries} - set(gm_by_temp)):
-        gm_by_temp[T] = [bench_gm(ota, T)]
-        from_bench.append(T)
-        log(f"G_m at {T:g} C from the OTA bench: no balance run there settled far enough to show its own")
-    gm_temps = sorted(gm_by_temp)
-    if len(gm_temps) < 2:
-        raise BenchError("the balance runs gave G_m at fewer than two temperatures")
-    ota["temps"] = gm_temps
-    ota["gm_s"] = [float(np.median(gm_by_temp[T])) for T in gm_temps]
-    ota["gm_from_bench_temps"] = from_bench
+    # G_m comes from the OTA bench on the V-I converter's IOTA and SENSE at each of its temperatures
+    # (D23). The balance runs' in-situ G_m is a cross-check: from the DC points of two settled runs
+    # of one balance at different clocks where a run has them, else from the cold run's settling,
+    # which at e57e175 read 0.76 to 1.37 times the bench's at 27 C over the fifteen model points
+    # and jumped by up to half between the temperatures of one point, because the OTA's reference is
+    # SENSE, which moves with V_H's swing (F89, F91).
+    ota["temps"] = list(ota["gm_bench_temps"])
+    ota["gm_s"] = list(ota["gm_bench_s"])
     ota["isat_a"] = None
+    checks = [(e["temp"], e["rn"], e["cs"], "pair" if r["gm_pair"] else "settling", r["gm_pair"] or r["gm_in_situ"])
+              for e, r in zip(entries, runs) if r["gm_pair"] or r["gm_in_situ"]]
+    if not checks:
+        raise BenchError("no balance run gave an in-situ G_m to cross-check the OTA bench's")
+    for T, rn, cs, source, g in checks:
+        ratio = g / bench_gm(ota, T)
+        name = f"rn{rn}_cs{cs}_{T:g}c"
+        print(f"gm_in_situ_{name}_us = {g * 1e6:.3f}")
+        print(f"gm_in_situ_ratio_{name} = {ratio:.3f}")
+        log(f"in-situ G_m at R_N {rn}, C_S {cs}, {T:g} C from its {source}: {ratio:.3f} times the OTA bench's")
+        if not GM_CHECK[0] <= ratio <= GM_CHECK[1]:
+            raise BenchError(f"the in-situ G_m at R_N {rn}, C_S {cs}, {T:g} C from its {source} is {ratio:.2f} "
+                             f"times the OTA bench's, outside {GM_CHECK[0]} to {GM_CHECK[1]}")
 
     # a and the first sample's kick
     decays = [r["a"] for r in runs if r["a"] is not None]

@@ -224,7 +224,8 @@ def test_a_hot_start_whose_operating_point_fails_starts_from_en(tmp_path):
     assert info["enstart"] == 1 and info["runs"] == 2
 
 
-def test_block_runs_after_the_first_at_a_temperature_start_hot(tmp_path, monkeypatch):
+def test_block_runs_after_the_first_start_hot(tmp_path, monkeypatch):
+    # G_m comes from the OTA bench (D23), so only the first run starts cold, for a and the kick (F111).
     starts = {}
 
     def fake_balance(pt, rn, cs, temp, gm, vcn, f_clk=None, vcn_of=None, start=None, **kw):
@@ -239,7 +240,8 @@ def test_block_runs_after_the_first_at_a_temperature_start_hot(tmp_path, monkeyp
     pt = blocks.Point("tt", 27.0, 1.2, tmp_path)
     blocks.measure_balance(pt, ring=None, band=1, ota=None)
     trim, cold, hot = blocks.TRIM_TEMP, blocks.TC_TEMPS[0], blocks.TC_TEMPS[1]
-    assert starts[(trim, 16, 64)] is None and starts[(cold, 16, 64)] is None and starts[(hot, 16, 64)] is None
+    assert starts[(trim, 16, 64)] is None
+    assert starts[(cold, 16, 64)] == f"{trim:g}/16/64" and starts[(hot, 16, 64)] == f"{trim:g}/16/64"
     assert starts[(trim, 255, 64)] == f"{trim:g}/16/64"
     assert starts[(trim, 16, 104)] == f"{trim:g}/16/64"
     assert starts[(cold, 255, 64)] == f"{trim:g}/255/64"

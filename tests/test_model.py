@@ -580,6 +580,24 @@ def test_a_converged_run_gives_its_balance_and_resolution():
         blocks.balance_estimate(short, f_clk, None)
 
 
+def test_the_otas_current_settles_with_v_h_in_the_estimate():
+    # F111: V_H settles geometrically at a ratio of 0.5 and the OTA's current follows it at a G_m
+    # 0.55 of the given one. With the current extrapolated at V_H's ratio, ten periods give the settled
+    # balance and pass the convergence test; with the last period's current the estimate moved.
+    import blocks
+    f_clk, g_given, g_true, vh_bal = 64e6, 3e-6, 1.65e-6, 0.6
+    k = np.arange(10)
+    vh_inf = vh_bal - 0.4e-3
+    vh_p = vh_inf + 2e-3 * 0.5 ** k
+    p = dict(vh_p=vh_p, vref_p=np.full(10, 0.6), sense_p=np.zeros(10), i_p=g_true * (vh_bal - vh_p))
+    settled = f_clk * vh_inf / (vh_inf + g_true * (vh_bal - vh_inf) / g_given)
+    f, info = blocks.balance_estimate(p, f_clk, g_given)
+    assert f == pytest.approx(settled, rel=1e-7)
+    assert info["i_inf"] == pytest.approx(g_true * (vh_bal - vh_inf), rel=1e-6)
+    last = f_clk * vh_inf / (vh_p[-1] + p["i_p"][-1] / g_given)
+    assert abs(last / settled - 1) > 1e-6
+
+
 def test_the_g_m_correction_counts_in_the_resolution():
     import blocks
     p, f_clk = _periods("ss_converged")

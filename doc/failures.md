@@ -1531,3 +1531,82 @@ the sign-off, with the same decks.
   by about half, and gain_bw reads 416.5 kHz at tt and 501.0 kHz at ff (350.8 kHz at ss).
 - Run: `signoff sim signoff/nowvane.toml gain --corner C --samples 0` on a copy of the clone with each
   slip applied (54dd22b), 2026-12-24.
+
+## F111. Balance runs continued for an estimate still moving, and cold starts kept for G_m (D22, D23)
+- What: in the CI of e57e175, 104 balance runs were continuations of another: 70 because the
+  estimate moved 20 to 265 ppm over its last four periods, 31 because the clock was off, 3 because
+  SENSE still moved. They took 1,030 of the 4,960 clocked FVC periods, each continuation 10 periods
+  at a new clock. 72 runs started from EN, three a point, two of them at 0 and 85 °C only for the
+  in-situ G_m, the decay and the kick there. The ss model point took 34.5 core-minutes.
+- Cause: the estimate took V_H's settled value from its geometric tail but the OTA's current of
+  the last period. The current follows V_H at the run's own G_m, about half the given one where
+  SENSE moves with V_H (F91), so V_H at balance carried the unmatched part of V_H's step and
+  settled at V_H's ratio. A run still settling at a clock within 0.5% of its estimate was moved to
+  that estimate anyway, which kicked V_H again.
+- Fix, shown on the same points before and after:
+  - The OTA's current takes the rest of its settling at V_H's ratio, so the estimate's limit is the
+    same and it gets there sooner. Replayed on the waveforms of the CI's run folder by a scratch
+    script (not kept), truncated and judged by the same 20 ppm test, 156 of the 190 hot first runs
+    of e57e175 passed within 10 periods (the old estimate: 45). Over the 214 runs that needed no new
+    clock, the new estimate at its first pass lay -53 to +16 ppm from the accepted figure (median
+    -0.2, tenth to ninetieth percentile -11 to +2), the worst at cold starts at 0 and 85 °C, which
+    no longer exist.
+  - A hot first run takes 10 periods, a cold one 12 (the supply ends keep 16). A run still settling
+    at a clock within its tolerance goes on for 4 periods at that clock and is judged with the
+    periods before; up to 12 runs.
+  - G_m comes from the OTA bench on the V-I converter's bias at -40, 27 and 125 °C (D23), so the runs
+    at 0 and 85 °C start hot from the 27 °C run of their R_N code, as the TC sweep's do. The balance
+    runs' in-situ G_m cross-checks it within 0.6 to 1.5 times: from a pair of settled runs at two
+    clocks where a run has one, else from the cold run's settling. At the held-out sf corner the
+    cold run, clocked 1.4% off, read 0.47 times the bench's, and its pair 1.0003 (3.343 against
+    3.342 uS).
+  - The second supply end is clocked where the first end's result puts it on a line through the
+    trim temperature's run.
+  - The TC sweep goes out from the trim temperature in two chains, each temperature starting from
+    the run of the same codes next to it toward 27 °C. From the nearest block run, at other codes,
+    the ss point's 57.5 °C run found the V-I converter stalled and started again from EN (61
+    periods), and its 125 °C run needed five continuations.
+- Run: `signoff sim signoff/nowvane.toml loop --corner tt --at temp=27`, `... model --corner tt
+  --samples 0` and `... model --corner ss --samples 0` with every change but the TC chains, side by
+  side with each other and the held-out loop point, then `... model --corner ss --samples 0` and
+  `... model --corner ff --samples 0` with the chains, beside each other and the held-out point,
+  2026-12-24, against the same points of the CI of e57e175:
+
+  | Figure | tt loop 27 °C before | after | tt model before | after | ss model before | after, no chains | after | ff model before | after |
+  |---|---|---|---|---|---|---|---|---|---|
+  | codes (band, R_N, C_S, R_P) | 1, 140, 50, 16 | 1, 140, 50, 16 | 1, 140, 50, 19 | 1, 140, 50, 18 | 0, 114, 22, 14 | 0, 114, 22, 14 | 0, 114, 22, 14 | 2, 181, 87, 12 | 2, 181, 87, 13 |
+  | loop frequency (MHz); model error | 63.993; 3.30% | 63.993; 5.29% | | | | | | | |
+  | TC (ppm/°C); its resolution (ppm) | | | 24.212; 125 | 24.137; 112 | 27.948; 114 | 27.641; 161 | 27.682; 173 | 41.108; 241 | 40.208; 207 |
+  | supply (%/V); its resolution | | | 0.2616; 0.0127 | 0.2544; 0.0183 | 0.5495; 0.0191 | 0.5473; 0.0166 | 0.5473; 0.0166 | 0.2853; 0.0172 | 0.2820; 0.0033 |
+  | bandwidth (kHz); phase margin (°) | | | 221.3; 69.4 | 245.4; 67.9 | 173.1; 72.7 | 206.2; 70.0 | 206.2; 70.0 | 307.7; 63.9 | 326.5; 62.7 |
+  | core-minutes | 19.2 | 17.6 | 20.8 | 18.9 | 34.5 | 27.2 | 20.1 | 24.4 | 22.3 |
+
+  The eight balance figures of the fit at tt agree within 1.0 kHz (16 ppm). The loop's window
+  figures are unchanged to their printed digit. The TC moves within its printed resolution (0.9
+  ppm/°C at ff is 150 ppm over the range, against 207 to 241), and so does the supply figure. The
+  bandwidth, the phase margin, K_I, the jitter's high-pass and the model's step error move with
+  D23's G_m, 8% above the in-situ fit at tt and 13% at ss, and the tt and ff model points' R_P
+  codes with them: calibration runs the fitted loop, whose R_P step of 0.04% is within its count's
+  resolution.
+- Not adopted: method=gear in the balance deck (65 s against 48 s on one hot run) and in the closed
+  loop (slower than the trapezoidal rule); chgtol 1e-15 in the closed loop, 10 times the deck's,
+  which took 24% off the ff 125 °C loop's CPU but moved its frequency by 200 ppm and its spur by
+  3.4 dB (the CI's decks of e57e175 rerun by hand, 2026-12-24).
+- Still over the budget (fifth attempt): about 4 s of CPU an FVC period in every balance run, and
+  7 to 8 core-minutes of closed loop a loop point, whose frequency still moves 0.1 to 0.2% between
+  windows at 2 and 3 us, so its window cannot start earlier. The closed loop and the fit's eight
+  runs a point now take most of the CPU.
+
+## F112. The stop bench ran its ring from power-on sixteen times
+- What: the stop bench took 17.1 core-minutes in the CI of e57e175, 5.6 of them at tt, for sixteen
+  runs of benches/outbuf_stop.sp a corner that are the same up to the earliest fall of EN_OUT at
+  500 ns, more than half of each run.
+- Fix: benches/outbuf_stop_start.sp runs the ring and the output buffer from power-on to 430 ns once,
+  and each of the sixteen runs takes up every node's value there as an initial condition, with the
+  enables' edges moved by the same 430 ns. That leaves 40 ns and a period before the earliest fall
+  for the reference pulse that the deck measures. With t0 = 0 the deck still runs from power-on by
+  itself.
+- Run: `signoff sim signoff/nowvane.toml stop --corner tt`, 2026-12-24, beside the make cases run,
+  against the CI of e57e175: last pulse 100.00%, first pulse 100.02 to 100.05%, the stopped ring at
+  2.926 uV at most, the same to the printed digit (one run 100.004% against 100.013%), in 2.92
+  core-minutes against 5.58.
