@@ -4,7 +4,9 @@ CONFIG  := signoff/nowvane.toml
 SIGNOFF_LOG := build/signoff.log
 CORE_CONFIG := signoff/fvc_core.toml
 CORE_LOG := build/signoff_fvc_core.log
-EXTRACTED := NOWVANE_EXTRACTED=fvc_core=build/signoff/nowvane.sim.fvc/netlists/fvc_core.spice
+RING_CONFIG := signoff/ring.toml
+RING_LOG := build/signoff_ring.log
+EXTRACTED := NOWVANE_EXTRACTED=fvc_core=build/extracted/fvc_core.spice,ring=build/extracted/ring.spice
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -17,8 +19,8 @@ $(PY): requirements.txt
 	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $(PY)
 
-# The typical closed loop at 27 C, on the extracted FVC core: block benches, the codes for tt, then
-# the whole transistor deck; signoff prints each row's figure (not a sign-off).
+# The typical closed loop at 27 C, on the extracted FVC core and ring: block benches, the codes for
+# tt, then the whole transistor deck; signoff prints each row's figure (not a sign-off).
 loop: setup layout
 	signoff sim $(CONFIG) loop --corner tt --at temp=27
 
@@ -39,39 +41,42 @@ behavioural: setup layout
 kat: setup
 	$(PY) -m pytest -q
 
-# The sign-off, whole: the drawn FVC core alone, in the background, beside the IP. Each verdict is
-# the last line of its log; OPEN means every miss is listed in signoff/pending.
+# The sign-off, whole: the drawn FVC core and ring alone, in the background, beside the IP. Each
+# verdict is the last line of its log; OPEN means every miss is listed in signoff/pending.
 signoff: setup layout
 	signoff run $(CORE_CONFIG) > $(CORE_LOG) 2>&1 & core=$$!; \
+	signoff run $(RING_CONFIG) > $(RING_LOG) 2>&1 & ring=$$!; \
 	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG); \
-	wait $$core || true
-	@cat $(CORE_LOG)
+	wait $$core || true; wait $$ring || true
+	@cat $(CORE_LOG) $(RING_LOG)
 	@tail -n 1 $(CORE_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "fvc_core sign-off verdict is not PASS or OPEN"; exit 1; }
+	@tail -n 1 $(RING_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "ring sign-off verdict is not PASS or OPEN"; exit 1; }
 	@tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is not PASS or OPEN"; exit 1; }
 
 test: kat signoff
 
-# doc/plots/: the ring's tuning curves (ring bench at tt), the lock transient of a tt loop at 27 C
-# whose step runs 6 us, long enough to settle, on the extracted core, and the phase noise by source
-# of the last `signoff sim signoff/nowvane.toml model --corner tt`
+# doc/plots/: the extracted ring's tuning curves (ring bench at tt), the lock transient of a tt loop
+# at 27 C whose step runs 6 us, long enough to settle, on the extracted FVC core and ring, and the
+# phase noise by source of the last `signoff sim signoff/nowvane.toml model --corner tt`
 plots: extract
-	$(PY) scripts/plots.py tuning
+	$(EXTRACTED) $(PY) scripts/plots.py tuning
 	$(EXTRACTED) $(PY) scripts/bench.py loop --corner tt --t-after-us 6 --dir build/runs/lock_plot
 	$(PY) scripts/plots.py lock build/runs/lock_plot
 	$(PY) scripts/plots.py phase
 
-# The drawn FVC core as the sign-off extracts it (its fvc bench at tt), for the standalone runs below
+# The drawn FVC core and ring as the sign-off extracts them, for the standalone runs below
 extract: setup layout
-	signoff sim $(CONFIG) fvc --corner tt
+	signoff extract $(CONFIG) fvc_core ring --to build/extracted
 
-# tests/cases/model_*.json: block measurements at each corner on the extracted core, fitted by the loop
-# model (6 to 10 minutes a corner)
+# tests/cases/model_*.json: block measurements at each corner on the extracted FVC core and ring,
+# fitted by the loop model (6 to 10 minutes a corner)
 cases: extract
 	$(EXTRACTED) $(PY) scripts/model_cases.py --corner tt
 	$(EXTRACTED) $(PY) scripts/model_cases.py --corner ss
 	$(EXTRACTED) $(PY) scripts/model_cases.py --corner ff
 
-# Block benches at the crossings of the ranges, on the extracted core (doc/crossings.md)
+# Block benches at the crossings of the ranges, on the extracted FVC core and ring
+# (doc/crossings.md)
 crossings: extract
 	$(EXTRACTED) $(PY) scripts/crossings.py
 
@@ -85,15 +90,16 @@ synth:
 	@! grep -Eq '_DLATCH_|[$$]dlatch' build/synth/yosys.log || { echo "latch in nowvane_ctrl"; exit 1; }
 	@grep -E '^ +[0-9]+ +cells$$' build/synth/yosys.log | tail -n 1
 
-# The logic to GDS in build/flow/, timed at the slow and fast corners with 5% derates (NUM_CORES, 3 by default)
+# The logic to GDS in build/flow/, timed at the slow and fast corners with 5% derates (NUM_CORES, 3
+# by default)
 flow:
 	python3 flow/run.py
 
 clean:
 	rm -rf build
 
-# Finding D1: four closed loops at tt, 125 C, one band either side of calibration's, on the extracted
-# core (doc/d1.md)
+# Finding D1: four closed loops at tt, 125 C, one band either side of calibration's, on the
+# extracted FVC core and ring (doc/d1.md)
 d1: extract
 	$(EXTRACTED) $(PY) scripts/bench.py d1
 
@@ -103,12 +109,14 @@ d12: setup
 	$(PY) scripts/tc_order.py --corner ss --model build/signoff/nowvane/spec/model/ss --workers 2
 
 # Finding D9: the short wake on transistors at tt, the loop started 53.4 mV below its lock voltage,
-# the droop of seven reference cycles at 250 mV/ms, on the extracted core
+# the droop of seven reference cycles at 250 mV/ms, on the extracted FVC core and ring
 wake: extract
 	$(EXTRACTED) $(PY) scripts/bench.py loop --corner tt --start-droop-mv 53.4 --dir build/runs/wake_tt
 
-# The drawn FVC core: the kit's PCells placed and wired by a klayout.db script, then a picture of it
+# The drawn FVC core and ring: the kit's PCells placed and wired by a klayout.db script each, then
+# a picture of each
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/fvc_core.py
+	$(KLAYOUT) -r layout/ring.py
 	$(KLAYOUT) -r layout/plot.py

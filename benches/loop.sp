@@ -28,8 +28,9 @@ set wr_vecnames
 * No rshunt. The start from the core's state alone needed 1 or 10 pA a volt (F41, F58, F62).
 * xmu 0.45 damps the trapezoidal rule a little towards backward Euler (0.5 is the undamped rule).
 * Undamped, the closed loop stopped on a timestep too small at a clock edge at one to two points of
-* each CI run after the synchronised output buffer came in (F103, F104).
-option chgtol=1e-16 xmu=0.45
+* each CI run after the synchronised output buffer came in (F103, F104). A run that still stops is
+* run again at 0.40 (F116).
+option chgtol=1e-16 xmu=@xmu@
 stop when time > @t_step@ when v(xdut.ph2) > @vhalf@
 tran @tstep@ @tstop@ 0 @tstep@
 let t_at_step = time[length(time) - 1]

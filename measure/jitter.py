@@ -101,6 +101,46 @@ def loop_highpass(freq, bandwidth):
     return f ** 2 / (f ** 2 + bandwidth ** 2)
 
 
+def held_white(freq, variance, sample_rate):
+    """One-sided density (1/Hz) of a white sequence of the given variance, each sample held for one
+    period of sample_rate: 2*variance/sample_rate*sinc^2(f/sample_rate)."""
+    if variance < 0 or sample_rate <= 0:
+        raise MeasureError("a sampled source needs a variance of zero or more and a positive rate")
+    f = np.asarray(freq, float)
+    return 2 * variance / sample_rate * np.sinc(f / sample_rate) ** 2
+
+
+def sampled_loop(freq, loop_gain, ki, a, sample_rate):
+    """Gains of the locked loop at freq, with loop_gain its sampled L(z) there at z = exp(j 2 pi f/fs).
+
+    Returns the power gains to the output frequency from the ring's own rate and from a rate referred
+    to V_H, and the complex gain of the FVC's sharing pole, (1 - a)/(z - a). The OTA integrates V_H
+    continuously, so a source on V_H reaches the ring through K_I fs/(j 2 pi f). Below fs/2 the loop
+    corrects by 1/(1 + L), and from fs/2 up its correction is left out."""
+    if sample_rate <= 0 or ki <= 0 or not 0 <= a < 1:
+        raise MeasureError("a sampled loop needs a positive rate and K_I, and a pole a in [0, 1)")
+    f = np.asarray(freq, float)
+    lg = np.asarray(loop_gain, complex)
+    if lg.shape != f.shape or not np.all(np.isfinite(lg)):
+        raise MeasureError("the loop gain must be finite at every frequency of the spectrum")
+    correction = np.where(f < sample_rate / 2, 1 / (1 + lg), 1.0)
+    ring = np.abs(correction) ** 2
+    on_vh = np.abs(ki * sample_rate / (2j * np.pi * f) * correction) ** 2
+    pole = (1 - a) / (np.exp(2j * np.pi * f / sample_rate) - a)
+    return ring, on_vh, pole
+
+
+def locked_jitter(freq, sources, period):
+    """Period jitter of independent sources, each already shaped by its path through the loop: the
+    whole, each source's share and the density of the whole."""
+    if not sources:
+        raise MeasureError("the locked loop's jitter needs its sources")
+    shares = {name: period_jitter(freq, s, period) for name, s in sources.items()}
+    whole = float(np.sqrt(sum(v ** 2 for v in shares.values())))
+    density = sum(np.asarray(s, float) for s in sources.values())
+    return whole, shares, density
+
+
 def period_jitter(freq, rate_density, period, bandwidth=None, points=200000):
     """RMS period jitter from the one-sided density of the timing rate dx/dt (1/Hz).
 

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from spice_run import LEAF_CELLS  # noqa: E402
 
-DRAWN = {"fvc_core": ROOT / "build" / "layout" / "fvc_core.json"}
+DRAWN = {cell: ROOT / "build" / "layout" / f"{cell}.json" for cell in ("fvc_core", "ring")}
 WIRING = 2.0          # footprint factor of undrawn cells for spacing, wells and wires
 MOS_PAD = 0.6         # um of diffusion and contact around each finger
 PASSIVE_PAD = 1.2     # um around a MIM plate or resistor body

@@ -27,8 +27,8 @@ from measure.frequency import MeasureError, edges  # noqa: E402
 from measure.step import step_error_pct  # noqa: E402
 from measure.wake import wake_cycles  # noqa: E402
 from model import LoopModel, ParamError, balance_frequency, fit, save_params  # noqa: E402
-from model.analysis import (AnalysisError, dynamics, integrator_gain, lock_point, loop_response,  # noqa: E402
-                            ramp_drift_pct, step_response, vcntrl_at)
+from model.analysis import (AnalysisError, dynamics, integrator_gain, lock_point, loop_gain,  # noqa: E402
+                            loop_response, ramp_drift_pct, step_response, vcntrl_at)
 from model.fit import SAMPLE_PHASE, delay_of_lag  # noqa: E402
 from spice_run import CORNERS, SpiceError, extracted_cells, mismatch_sample  # noqa: E402
 
@@ -197,7 +197,7 @@ def supply_terms(lo, hi):
 
 def bench_model(pt, args):
     t_start = time.time()
-    table = areas()     # fvc_core as drawn, the other cells estimated from their devices
+    table = areas()     # fvc_core and ring as drawn, the other cells estimated from their devices
     states = []
     # The R_P trim's TC shift across its codes is read at the corners, not in the samples.
     params = fitted_model(pt, states, (TRIM_TEMP,) if mismatch_sample() else RP_TEMPS)
@@ -287,13 +287,16 @@ def bench_model(pt, args):
     print(f"pm_deg = {dyn['pm_deg']:.2f}")
     print(f"t_enable_us = {codes['t_enable_us']:.2f}")
 
-    # Period jitter at this corner's lock, an estimate (impulse sensitivity and .noise). The
-    # jitter row holds the corners only, so a mismatch sample leaves it out.
+    # Period jitter at this corner's lock, an estimate (the ring's impulse sensitivity and .noise, and
+    # the in-band sources' .noise, through the fitted loop). The jitter row holds the corners only, so
+    # a mismatch sample leaves it out.
     if mismatch_sample():
         print("# jitter estimate left out: a mismatch sample, which no jitter row reads", file=sys.stderr)
     else:
         lock = lock_point(params, codes["band"], codes["rn"], codes["cs"], pt.temp, rp=codes["rp"])
-        jitter.estimate(pt, codes["band"], lock["vcntrl_v"], dyn["bw_hz"], F_TARGET)
+        loop = dict(gain=lambda z: loop_gain(params, dyn["ki"], z), ki=dyn["ki"], a=params["a"],
+                    fs=dyn["f_bal_hz"] / N_DIV, bw_hz=dyn["bw_hz"])
+        jitter.estimate(pt, codes, lock["vcntrl_v"], loop, F_TARGET)
 
     drift, lag = ramp_drift_pct(params, codes["band"], codes["rn"], codes["cs"], rp=codes["rp"])
     print(f"ramp_drift_pct = {drift:.4f}")

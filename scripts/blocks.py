@@ -294,16 +294,14 @@ def bias_chain(node):
     return node.startswith(("xvi.", "xvref.")) or node in ("vref", "sense")
 
 
-def ota_on_bias(pt, temp, full=True):
-    """The OTA bench on the V-I converter's IOTA and SENSE at temp (benches/ota_gm.sp), G_m, IOTA and
-    the offsets alone unless full.
+def bias_state(pt, temp, tag, codes=None):
+    """Nodesets, and initial conditions on the bias chain, from benches/ota_start.sp, a start from EN
+    rising at temp with the V-I converter's codes (rnc, rnf, rp) if given.
 
-    Its operating point starts from the state of benches/ota_start.sp, a start from EN rising at the
-    same temperature, because the operating point alone can rest in the converter's stalled state.
-    A nodeset from another temperature's start did not hold it at ss from 125 to -40 C."""
-    tag = f"{temp:g}C"
-    start = pt.run("benches/ota_start.sp", dict(tstop=f"{OTA_START_US}u", tsave=f"{OTA_START_US - 0.1:g}u"),
-                   temp=temp, expect=OTA_START_FIGURES, tag=f"ota_start_{tag}")
+    An operating point alone can rest in the converter's stalled state. A nodeset from another
+    temperature's start did not hold it at ss from 125 to -40 C."""
+    params = dict(tstop=f"{OTA_START_US}u", tsave=f"{OTA_START_US - 0.1:g}u", **(codes or {}))
+    start = pt.run("benches/ota_start.sp", params, temp=temp, expect=OTA_START_FIGURES, tag=f"ota_start_{tag}")
     if abs(start["sense_v"] - start["vref_v"]) > SENSE_TOL:
         raise BenchError(f"the OTA's bias chain started from EN has SENSE {start['sense_v']:.3f} V against "
                          f"VREF {start['vref_v']:.3f} V after {OTA_START_US} us at {tag}")
@@ -317,6 +315,14 @@ def ota_on_bias(pt, temp, full=True):
     seed.write_text("* state of benches/ota_start.sp, written by scripts/blocks.py\n"
                     + "".join(f".nodeset v({c})={v:.8e}\n" for c, v in state.items())
                     + "".join(f".ic v({c})={v:.8e}\n" for c, v in state.items() if bias_chain(c)))
+    return seed
+
+
+def ota_on_bias(pt, temp, full=True):
+    """The OTA bench on the V-I converter's IOTA and SENSE at temp (benches/ota_gm.sp), G_m, IOTA and
+    the offsets alone unless full, from the state of a start from EN rising at the same temperature."""
+    tag = f"{temp:g}C"
+    seed = bias_state(pt, temp, tag)
     return pt.run("benches/ota_gm.sp", dict(full=int(full)), temp=temp, includes=[seed],
                   expect=OTA_FIGURES if full else OTA_GM_FIGURES, tag=f"ota_gm_{tag}" + ("" if full else "_gm"))
 

@@ -7,6 +7,7 @@ from measure import duty, edges, frequency, spur_dbc
 from measure.frequency import MeasureError
 from measure.step import period_frequencies
 from blocks import N_DIV, RP_MID, SENSE_TOL, last_nodes
+from spice_run import SpiceError
 
 # nets that the loop deck drives or sets itself, left out of the initial conditions
 PORT_NETS = {"vdd", "en", "lo", "hi", "en_ring", "en_out", "en_ph", "vcntrl", "band0", "band1"} \
@@ -19,6 +20,8 @@ START_US = 40  # us after EN; the V-I converter starts within 30.5 us (row vi_st
 RING_US = 1.0  # us of the clock path: VRING settled (0.8 mV in its last 0.3 us), two whole divider periods
 ACQUIRE_TOL = 0.005           # an FVC period within 0.5% of lock
 MONITOR_WINDOW = 16 / 32768   # the monitor's count, 16 reference cycles
+XMU = 0.45
+XMU_RETRY = 0.40              # the second run's damping after a timestep too small (F116)
 
 
 class LoopError(RuntimeError):
@@ -93,8 +96,18 @@ def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9, 
     for i in range(7):
         params[f"cs{i}_after"] = f"{pt.vdd if (cs_after >> i) & 1 else 0}"
     t0 = time.time()
-    figs = pt.run("benches/loop.sp", params, includes=["spice/nowvane.spice", codes, ic],
-                  expect=("t_step_s",), tag="loop")
+    try:
+        figs = pt.run("benches/loop.sp", dict(params, xmu=XMU), includes=["spice/nowvane.spice", codes, ic],
+                      expect=("t_step_s",), tag="loop")
+        print("loop_xmu = %.2f" % XMU)
+    except SpiceError as err:
+        # A run that stops on a timestep too small runs once more, a little more damped (F116).
+        if "timestep too small" not in str(err).lower():
+            raise
+        print(f"# the closed loop stopped short of its end ({pt.n:02d}_loop.log), so it runs again at xmu {XMU_RETRY}")
+        figs = pt.run("benches/loop.sp", dict(params, xmu=XMU_RETRY), includes=["spice/nowvane.spice", codes, ic],
+                      expect=("t_step_s",), tag="loop_retry")
+        print("loop_xmu = %.2f" % XMU_RETRY)
     # Stepping here means that a node was left out of the initial conditions.
     stepping = [l.strip() for l in pt.last_log.splitlines() if STEPPING.search(l)]
     if stepping:

@@ -4,6 +4,7 @@ import datetime
 import json
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import edges  # noqa: E402
 from measure.jitter import phase_noise_dbc  # noqa: E402
-from spice_run import SpiceError, run_deck  # noqa: E402
+from spice_run import SpiceError, extracted_cells, run_deck  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 
@@ -39,21 +40,24 @@ def save(fig, name, caption):
 
 def tuning(corners=("tt",)):
     vcs = np.round(np.arange(0.25, 0.951, 0.05), 3)
+
+    def point(corner, band, vc):
+        try:
+            run_dir = ROOT / "build" / "runs" / "plot_tuning" / f"{corner}_b{band}_{vc:g}"
+            figs, _ = run_deck("benches/ring_tune.sp", run_dir, corner, params=dict(vc=vc, b0=band & 1, b1=band >> 1),
+                               expect=("f_mhz",), name=f"tune_{corner}_b{band}")
+            return figs["f_mhz"]
+        except SpiceError:
+            # Leave the point off below about 19 MHz, where the bench's 20 cycles do not fit its
+            # window.
+            return np.nan
+
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner in corners:
-        for band in range(4):
-            fs = []
-            for vc in vcs:
-                try:
-                    figs, _ = run_deck("benches/ring_tune.sp", ROOT / "build" / "runs" / "plot_tuning", corner,
-                                       params=dict(vc=vc, b0=band & 1, b1=band >> 1), expect=("f_mhz",),
-                                       name=f"tune_{corner}_b{band}")
-                    fs.append(figs["f_mhz"])
-                except SpiceError:
-                    # Leave the point off below about 19 MHz, where the bench's 20 cycles do not
-                    # fit its window.
-                    fs.append(np.nan)
-            ax.plot(vcs, fs, marker=".", label=f"{corner} band {band}")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        for corner in corners:
+            for band in range(4):
+                fs = list(pool.map(lambda vc: point(corner, band, vc), vcs))
+                ax.plot(vcs, fs, marker=".", label=f"{corner} band {band}")
 
     # axes and caption
     ax.axhline(64, color="k", lw=0.8, ls="--")
@@ -63,7 +67,8 @@ def tuning(corners=("tt",)):
     ax.set_title("Ring tuning per band (shaded: V_CNTRL limits 0.3-0.9 V)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    save(fig, "ring_tuning.png", f"benches/ring_tune.sp at {', '.join(corners)}, {datetime.date.today()}, "
+    ring = "extracted ring" if "ring" in extracted_cells() else "schematic ring"
+    save(fig, "ring_tuning.png", f"benches/ring_tune.sp at {', '.join(corners)}, {ring}, {datetime.date.today()}, "
          f"commit {commit()}; points under ~19 MHz are not drawn")
 
 
@@ -102,25 +107,32 @@ LAST_MODEL = ROOT / "build" / "signoff" / "nowvane.sim.model" / "spec" / "model"
 
 def phase(run_dir):
     d = json.loads((Path(run_dir) / "jitter.json").read_text())
+    if "in_band_groups" not in d:
+        sys.exit(f"{run_dir}/jitter.json is from an estimate without the in-band sources")
     f = np.array(d["freq_hz"])
     f0, bw = d["f_target_hz"], d["bandwidth_hz"]
     show = (f >= 1e3) & (f <= 1e9)
 
+    # every group as the loop passes it, the loop's own sources dashed
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for name, density in d["groups"].items():
-        ax.semilogx(f[show], phase_noise_dbc(f, np.array(density), f0)[show], lw=1, label=name)
-    total = np.array(d["total"])
-    ax.semilogx(f[show], phase_noise_dbc(f, total, f0)[show], "k--", lw=1, label="ring alone, all sources")
-    ax.semilogx(f[show], phase_noise_dbc(f, total, f0, bw)[show], "k", lw=1.6,
-                label=f"in the loop ({bw / 1e3:.0f} kHz)")
+        style = "--" if name in d["in_band_groups"] else "-"
+        ax.semilogx(f[show], phase_noise_dbc(f, np.array(density), f0)[show], style, lw=1, label=name)
+    ax.semilogx(f[show], phase_noise_dbc(f, np.array(d["ring_free_running"]), f0)[show], "k:", lw=1,
+                label="ring free-running, all sources")
+    ax.semilogx(f[show], phase_noise_dbc(f, np.array(d["total"]), f0)[show], "k", lw=1.6,
+                label=f"in the loop ({bw / 1e3:.0f} kHz), all sources")
     ax.set_xlabel("offset from 64 MHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(f"Phase noise by source, estimate: ISF times .noise at {d['corner']}, {d['temp']:g} C, "
-                 f"{d['vdd']:g} V\nperiod jitter {d['jitter_s'] * 1e12:.1f} ps rms in the loop", fontsize=8)
+    ax.set_title(f"Phase noise by source, estimate, at {d['corner']}, {d['temp']:g} C, {d['vdd']:g} V\n"
+                 f"period jitter {d['jitter_s'] * 1e12:.1f} ps rms in the loop, the ring's share "
+                 f"{d['jitter_ring_s'] * 1e12:.1f} ps", fontsize=8)
+    ax.set_ylim(bottom=-180)
     ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=6)
     save(fig, "phase_noise.png", f"scripts/jitter.py via the model bench, {Path(run_dir).name}, "
-         f"{datetime.date.today()}, commit {commit()}; band {d['band']}, V_CNTRL {d['vcntrl_v']:.3f} V")
+         f"{datetime.date.today()}, commit {commit()}; band {d['band']}, V_CNTRL {d['vcntrl_v']:.3f} V; "
+         f"dashed: the loop's own sources")
 
 
 if __name__ == "__main__":

@@ -49,25 +49,34 @@ XP4 n4 n3 VRING VRING sg13_lv_pmos w=13.2u l=0.26u ng=4
 XN4 n4 n3 VSS VSS sg13_lv_nmos w=6.6u l=0.26u ng=2
 XP5 n5 n4 VRING VRING sg13_lv_pmos w=13.2u l=0.26u ng=4
 XN5 n5 n4 VSS VSS sg13_lv_nmos w=6.6u l=0.26u ng=2
-* node loads: 150 fF MIM each, with ~75 fF of devices
-* Band 0 reaches 128 MHz at VCNTRL >= 0.3 V at ss -40 C, which leaves room for a 0.5x layout slow-down.
-XC1 n1 VSS cap_cmim w=10u l=10u
-XC2 n2 VSS cap_cmim w=10u l=10u
-XC3 n3 VSS cap_cmim w=10u l=10u
-XC4 n4 VSS cap_cmim w=10u l=10u
-XC5 n5 VSS cap_cmim w=10u l=10u
+* node loads: ~115 fF MIM each, with ~95 fF of devices and drawn wiring
+* Sized so that band 0 of the extracted ring at VPRE = VDD/2 and 27 C runs 13.7% above 64 MHz at ss
+* (72.8 MHz), with band 3 12.2% below it at ff (D13).
+XC1 n1 VSS cap_cmim w=8.7u l=8.7u
+XC2 n2 VSS cap_cmim w=8.7u l=8.7u
+XC3 n3 VSS cap_cmim w=8.7u l=8.7u
+XC4 n4 VSS cap_cmim w=8.7u l=8.7u
+XC5 n5 VSS cap_cmim w=8.7u l=8.7u
 
 * BANDS
-* Band codes 0 (fastest) to 3 give about 1 : 1.5 : 2.1 : 2.7 of node capacitance. The edge asymmetries
-* that they add cancel at the tapped node n3, so RO's duty moves by less than 1% with band.
-* BAND0: +320 fF on n4 and n5
-XCA4 n4 ba4 cap_cmim w=14.6u l=14.6u
-XCA5 n5 ba5 cap_cmim w=14.6u l=14.6u
-* BAND1: +360 fF on n1, n2, n4 and n5
-XCB1 n1 bb1 cap_cmim w=15.5u l=15.5u
-XCB2 n2 bb2 cap_cmim w=15.5u l=15.5u
-XCB4 n4 bb4 cap_cmim w=15.5u l=15.5u
-XCB5 n5 bb5 cap_cmim w=15.5u l=15.5u
+* Band codes 0 (fastest) to 3 give about 1 : 1.52 : 2.31 : 3.51 of node capacitance, equal steps so that
+* lock lies within about 0.07 V above VPRE in the band that calibration keeps. The drawn wiring
+* narrows the extracted steps to about 1 : 1.48 : 2.22 : 3.30 of frequency at tt. The edge
+* asymmetries that the caps add cancel at the tapped node n3, since each set loads n4 as much as n5
+* and n1 as much as n2.
+* BAND0: +270 fF on n4 and n5
+XCA4 n4 ba4 cap_cmim w=13.4u l=13.4u
+XCA5 n5 ba5 cap_cmim w=13.4u l=13.4u
+* BAND1: +340 fF on n1, n2, n4 and n5
+XCB1 n1 bb1 cap_cmim w=15.1u l=15.1u
+XCB2 n2 bb2 cap_cmim w=15.1u l=15.1u
+XCB4 n4 bb4 cap_cmim w=15.1u l=15.1u
+XCB5 n5 bb5 cap_cmim w=15.1u l=15.1u
+* BAND0 and BAND1: +175 fF on n1, n2, n4 and n5, so that code 3 is a step as large as the others
+XCZ1 n1 bz1 cap_cmim w=10.8u l=10.8u
+XCZ2 n2 bz2 cap_cmim w=10.8u l=10.8u
+XCZ4 n4 bz4 cap_cmim w=10.8u l=10.8u
+XCZ5 n5 bz5 cap_cmim w=10.8u l=10.8u
 * band switches: Ron ~300 ohm, Ron*C ~0.1 ns against a 1.6 ns stage delay
 * Off, the MIM's bottom plate floats on ~3 fF of junction.
 XSA4 ba4 BAND0 VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
@@ -76,6 +85,17 @@ XSB1 bb1 BAND1 VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
 XSB2 bb2 BAND1 VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
 XSB4 bb4 BAND1 VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
 XSB5 bb5 BAND1 VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
+XSZ1 bz1 BZ VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
+XSZ2 bz2 BZ VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
+XSZ4 bz4 BZ VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
+XSZ5 bz5 BZ VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=1
+* BZ = BAND0 and BAND1: NAND2 and inverter at small sizes, since the band changes only at calibration
+XZP0 bzn BAND0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XZP1 bzn BAND1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XZN0 bzn BAND0 zx VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZN1 zx BAND1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZPI BZ bzn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XZNI BZ bzn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * LEVEL RESTORE
 * tap inverter: fast into ~6 fF, so its delay stays a small share of the period as VRING falls
@@ -114,22 +134,4 @@ XIN ENL ENLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * switches within ~0.5 ns of ENL rising. G floats low only during the last RO-high half-cycle.
 XGP G RO ENLB VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XGN G ENL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* ESTIMATED WIRING
-* Undrawn: 3 fF on each ring node (~30 um of metal 2 and the MIM straps), 10 fF on vs and VRING (wide
-* straps), 1 to 5 fF on the other nodes. RO's route to div16 and outbuf is counted in those cells.
-Cw1 n1 VSS 3f
-Cw2 n2 VSS 3f
-Cw3 n3 VSS 3f
-Cw4 n4 VSS 3f
-Cw5 n5 VSS 3f
-Cws vs VSS 10f
-Cwr VRING VSS 10f
-Cwd vd VSS 5f
-Cwe ENL VSS 2f
-Cwg G VSS 2f
-Cwa a VSS 1f
-Cwb b VSS 1f
-Cwt n3b VSS 1f
-Cwo RO VSS 2f
 .ends ring

@@ -1,10 +1,16 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.frequency import MeasureError
-from measure.jitter import kick_phases, kick_shifts, period_jitter, periodic_interp, phase_noise_dbc
+from measure.jitter import (held_white, kick_phases, kick_shifts, locked_jitter, period_jitter, periodic_interp,
+                            phase_noise_dbc, sampled_loop)
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import jitter  # noqa: E402
 
 PERIOD = 1 / 64e6
 FREQ = np.geomspace(1e3, 1e10, 141)
@@ -45,6 +51,77 @@ def test_phase_noise_of_white_rate():
     pn = phase_noise_dbc(FREQ, np.full_like(FREQ, s), f0)
     k = np.argmin(abs(FREQ - 1e6))
     assert pn[k] == pytest.approx(10 * math.log10((f0 / FREQ[k]) ** 2 * s / 2), abs=0.01)
+
+
+# SOURCES INSIDE THE LOOP
+FS = 4e6
+
+
+def integrator_loop(ki, freq):
+    """L of a bare integrator on the continuous axis, with no sampling or sharing pole"""
+    return ki * FS / (2j * np.pi * np.asarray(freq))
+
+
+def test_loop_gains_of_a_bare_integrator():
+    # L purely imaginary: the ring's and V_H's power gains add to one below fs/2
+    ki = 0.22
+    below = FREQ[FREQ < FS / 2]
+    ring, on_vh, pole = sampled_loop(below, integrator_loop(ki, below), ki, 0.0, FS)
+    assert ring + on_vh == pytest.approx(np.ones_like(below))
+    k = np.argmin(abs(below - ki * FS / (2 * np.pi)))
+    assert ring[k] == pytest.approx(0.5, rel=0.05) and on_vh[k] == pytest.approx(0.5, rel=0.05)
+    # a = 0 leaves the pole a period's delay
+    assert np.abs(pole) == pytest.approx(np.ones_like(below))
+
+
+def test_loop_gains_in_band_and_above_half_the_rate():
+    ki, a = 0.22, 0.4
+    ring, on_vh, pole = sampled_loop(FREQ, integrator_loop(ki, FREQ), ki, a, FS)
+    # in band the loop removes the ring's own noise and passes the sources on V_H
+    assert ring[0] == pytest.approx(0, abs=1e-3) and on_vh[0] == pytest.approx(1, abs=1e-3)
+    assert abs(pole[0] - 1) < 0.01
+    half = np.argmin(abs(FREQ - FS / 2))
+    assert abs(pole[half]) == pytest.approx((1 - a) / (1 + a), rel=0.01)
+    # from fs/2 up the loop no longer corrects, and V_H's sources see the OTA's integrator alone
+    above = FREQ >= FS / 2
+    assert ring[above] == pytest.approx(np.ones(above.sum()))
+    assert on_vh[above] == pytest.approx((ki * FS / (2 * np.pi * FREQ[above])) ** 2)
+
+
+def test_loop_gains_refuse_a_bad_loop():
+    with pytest.raises(MeasureError):
+        sampled_loop(FREQ, np.full(len(FREQ), np.nan), 0.2, 0.4, FS)
+    with pytest.raises(MeasureError):
+        sampled_loop(FREQ, np.ones(3), 0.2, 0.4, FS)
+    with pytest.raises(MeasureError):
+        sampled_loop(FREQ, integrator_loop(0.2, FREQ), 0.2, 1.0, FS)
+
+
+def test_held_white_through_the_loop():
+    # a held white fractional frequency of variance v at rate fs, passed up to b << fs:
+    # sigma_T^2 = T^2 v pi b / fs
+    v, b = 1e-8, 20e3
+    ki = 2 * np.pi * b / FS
+    _, on_vh, _ = sampled_loop(FREQ, integrator_loop(ki, FREQ), ki, 0.0, FS)
+    density = held_white(FREQ, v, FS)
+    assert density[0] * FS / 2 == pytest.approx(v, rel=1e-6)
+    assert held_white([FS, 2 * FS], v, FS) == pytest.approx([0.0, 0.0], abs=1e-30)
+    got = period_jitter(FREQ, density * on_vh, PERIOD)
+    assert got == pytest.approx(PERIOD * math.sqrt(v * math.pi * b / FS), rel=0.01)
+    with pytest.raises(MeasureError):
+        held_white(FREQ, v, 0)
+
+
+def test_locked_sum_of_independent_sources():
+    ring = 1e-15 * (1e6 / FREQ) + 1e-17
+    ota, vi = np.full_like(FREQ, 4e-14), 1e-13 * (1e4 / FREQ)
+    whole, shares, density = locked_jitter(FREQ, {"ring": ring, "OTA": ota, "V-I": vi}, PERIOD)
+    assert shares["OTA"] == pytest.approx(period_jitter(FREQ, ota, PERIOD))
+    assert whole ** 2 == pytest.approx(sum(v ** 2 for v in shares.values()))
+    assert density == pytest.approx(ring + ota + vi)
+    assert period_jitter(FREQ, density, PERIOD) == pytest.approx(whole, rel=0.01)
+    with pytest.raises(MeasureError):
+        locked_jitter(FREQ, {}, PERIOD)
 
 
 @pytest.mark.parametrize("bad", ["negative", "nan", "short", "falling", "mismatch"])
@@ -115,3 +192,20 @@ def test_missing_crossings_fail():
 
 def test_periodic_interp_wraps():
     assert periodic_interp([0.1, 0.5, 0.9], [1.0, 3.0, 2.0], [0.0, 0.3, 0.95]) == pytest.approx([1.5, 2.0, 1.75])
+
+
+# IN-BAND DEVICES
+
+def test_in_band_devices_by_group(tmp_path):
+    one = np.ones(4)
+    columns = {"frequency": np.geomspace(1e3, 1e6, 4), "onoise_spectrum": np.sqrt(3) * one,
+               "onoise_n.xota.xmi1l.nsg13_lv_nmos": one, "onoise_n.xota.xmi1l.nsg13_lv_nmos_flicker": one,
+               "onoise_n.xvi.xmo.nsg13_lv_pmos": one, "onoise_n.xvi.xrp.nr1": one,
+               "onoise_n.xvi.xrp.nr1_body thermal noise": one}
+    devices, total = jitter.device_densities(columns, path=slice(1, 3))
+    assert sorted(devices) == ["xota.xmi1l", "xvi.xmo", "xvi.xrp"]
+    assert [jitter.in_band_group(d) for d in sorted(devices)] == ["OTA", "V-I converter", "V-I converter"]
+    with pytest.raises(jitter.BenchError):
+        jitter.in_band_group("xring.xp1")
+    with pytest.raises(jitter.BenchError):
+        jitter.read_raw(tmp_path / "inband_noise.raw")

@@ -6,8 +6,10 @@ level. A switched-capacitor frequency-to-voltage converter (FVC) sets the output
 F = N/(R_REF·C_S), with N = 16 and R_REF·C_S = 250 ns. The loop compares the charge that C_S takes
 each FVC period with a current V_REF/R_REF and trims the ring until they balance, so V_REF divides out.
 R_REF is rppd in series with an 8-bit share of rhigh, whose temperature coefficients cancel, and a
-5-bit fine trim of about 0.04% a step at the foot of R_P (doc/rp_trim.md). C_S is a 7-bit MIM bank. The FVC's switch-and-capacitor core is drawn (layout/fvc_core.py), signed off
-alone on its extraction, and simulated from that extraction in every loop and model row.
+5-bit fine trim of about 0.04% a step at the foot of R_P (doc/rp_trim.md). C_S is a 7-bit MIM bank.
+The FVC's switch-and-capacitor core and the ring oscillator are drawn (layout/fvc_core.py,
+layout/ring.py), each signed off alone on its extraction, and every loop and model row simulates
+both extractions.
 Control logic in SystemVerilog starts, calibrates and watches the loop, and a sampled model of the
 loop, fitted to the block benches at each corner, serves integrators and the logic's own bench.
 doc/datasheet.md is the integrator's datasheet, and integration/nowvane_sequences.py holds the
@@ -98,7 +100,9 @@ TC sweep, which no sample row reads there.
 The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
 ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
 sensitivity, then runs `.noise` at 20 bias points of the cycle with each node's injected noise
-weighted by that sensitivity. The datasheet gives the method and what it leaves out, and
+weighted by that sensitivity. The loop's own sources come from `.noise` of the OTA and the V-I
+converter at lock and from C_S's kT/C, and every source reaches the output through the fitted
+sampled loop (finding D18). The datasheet gives the method and what it leaves out, and
 doc/plots/phase_noise.png the phase noise by source at tt.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.052 mV
@@ -158,15 +162,15 @@ offset signs (D21), and the ota and gain benches are new.
 Two commands do all the set-up (a Python virtual environment in `build/venv` from
 `requirements.txt`, with cocotb for the logic bench) and the work, on a machine with the tools below:
 
-    make loop     # the typical closed loop at 27 C on transistors and the extracted FVC core: fit, RTL calibration, the loop and its step; prints its figures
-    make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core and of the IP, whole
+    make loop     # the typical closed loop at 27 C on transistors, the FVC core and ring extracted: fit, RTL calibration, the loop and its step; prints its figures
+    make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core, the ring and the IP, whole
 
-Other targets: `make layout` (the FVC core's GDS and its picture), `make logic` (the
+Other targets: `make layout` (the FVC core's and the ring's GDS and their pictures), `make logic` (the
 logic bench), `make synth` (Yosys on the RTL), `make behavioural` (the loop with every block ideal),
 `make plots` (tuning curves, a tt loop with a longer step response for the lock transient, and phase
 noise by source). `build/venv/bin/python scripts/cost.py build/signoff/nowvane/spec` prints the cost
 table by bench of the last sign-off run. These run outside CI on the
-FVC core as the sign-off extracts it (`make extract`): `make cases` (the model's parameter sets of
+FVC core and ring as the sign-off extracts them (`make extract`): `make cases` (the model's parameter sets of
 tt, ss and ff in tests/cases/), `make crossings` (doc/crossings.md), `make d1` (finding D1's four
 loops, doc/d1.md) and `make wake` (the short wake on transistors, finding D9). `make d12` measures
 finding D12 on the ss model point of the last sign-off run, and `make heldout` the loop at the
@@ -178,14 +182,14 @@ held-out corner of finding D24 (sf, −40 C, 1.26 V, bcs passives) from a copy o
   and OSDI files the decks load (`spice/spiceinit` becomes each run's `.spiceinit`).
 - Icarus Verilog 13 and Yosys with read_slang.
 - KLayout 0.30 with its Python module (`klayout -zz`), and the kit's KLayout technology, for the
-  drawn FVC core.
+  drawn FVC core and ring.
 - OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) with its ihp-sg13g2 platform, for the
   logic's flow (flow/run.py).
 - Python 3 with venv (the Makefile installs numpy, scipy, matplotlib, pytest and cocotb).
 - `signoff`, the project's sign-off: `signoff run signoff/nowvane.toml` runs the benches at the three
   corners of the locked limits and holds each figure to the specification, and `signoff run
-  signoff/fvc_core.toml` checks the drawn FVC core alone (DRC, LVS with Magic and Netgen, and its
-  C_S steps on the extraction). Its last line is its verdict, and only **SIGNOFF PASS** is signed
+  signoff/fvc_core.toml` and `signoff run signoff/ring.toml` check the drawn FVC core and ring alone
+  (DRC, LVS with Magic and Netgen, the C_S steps and the bands' cover of 64 MHz on the extraction). Its last line is its verdict, and only **SIGNOFF PASS** is signed
   off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), so
   the design is not signed off while it says OPEN. `make test` accepts PASS or OPEN, and fails
   otherwise.
@@ -195,7 +199,7 @@ held-out corner of finding D24 (sf, −40 C, 1.26 V, bcs passives) from a copy o
 | Path | What |
 |---|---|
 | spice/ | the eight leaf cells and the top level (instances only) |
-| layout/ | the FVC core drawn by a klayout.db script, and its picture |
+| layout/ | the FVC core and the ring, each drawn by a klayout.db script, and their pictures |
 | flow/ | the logic through the stock OpenROAD flow: config, constraints and the script that runs and times it |
 | integration/ | the register sequences for integrators (cold start, production calibration, standby, off, STATUS) |
 | benches/ | plain ngspice decks: one per block, the balance bench, the closed loop, the review cases |
@@ -204,13 +208,13 @@ held-out corner of finding D24 (sf, −40 C, 1.26 V, bcs passives) from a copy o
 | scripts/bench.py | the sign-off's command benches: model, loop, stop, gate, droop, ota and gain |
 | scripts/cost.py | the CPU figure every command bench prints, and the cost table by bench of a sign-off run |
 | scripts/blocks.py | block measurements of one corner for the model's fit, with the balance bench's guards |
-| scripts/jitter.py | the period jitter estimate: the ring's ISF from charge kicks, .noise at its bias points |
+| scripts/jitter.py | the period jitter estimate: the ring's ISF from charge kicks, .noise at its bias points, and the loop's own sources' .noise at lock |
 | scripts/loop_run.py | the whole transistor deck: settle, measure, then the +8 LSB C_S step |
 | scripts/logic_bench.py | the logic bench (reset test and cocotb cases) and the RTL calibration for the benches |
 | scripts/model_cases.py | writes tests/cases/model_CORNER.json |
-| scripts/area.py | the analog blocks' area: the drawn core's, the others' estimated from their devices |
+| scripts/area.py | the analog blocks' area: the drawn core's and ring's, the others' estimated from their devices |
 | scripts/crossings.py | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
 | scripts/balance_case.py | writes tests/cases/balance_ss_periods.json from recorded balance runs |
 | measure/ | frequency, duty, box-method TC, spur, step comparison and period jitter, with known-answer tests in tests/ |
-| signoff/ | the configurations (nowvane.toml, fvc_core.toml), the locked limits and the pending list |
+| signoff/ | the configurations (nowvane.toml, fvc_core.toml, ring.toml), the locked limits and the pending list |
 | doc/ | datasheet.md, design_review.rst, failures.md, logic.md, supply.md, crossings.md, d1.md, other_corners.md, plots/ |

@@ -169,8 +169,9 @@ schematics and their estimated wire loads.
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.48 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 127.5 | | µW | extracted, closed loop |
 | Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 92.7 | | 165.7 | µW | extracted, closed loop |
-| Period jitter, rms | tt 27 °C, ss 125 °C, ff −40 °C | 3.29 | 4.31 | 6.98 | ps | schematic ring, ISF and .noise estimate |
-| Phase noise at 1 MHz offset | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | −116.2 | −113.7 | −109.8 | dBc/Hz | schematic ring, ISF and .noise estimate |
+| Period jitter, rms, all sources | tt 27 °C, in the loop | | 9.75 | | ps | ISF and .noise estimate, model bench at tt (Jitter and phase noise) |
+| Phase noise at 100 kHz offset | same | | −72.6 | | dBc/Hz | same |
+| Phase noise at 1 MHz offset | same | | −97.9 | | dBc/Hz | same |
 | Analog area | | | 55,072 | | µm² | FVC core drawn (9,450), others estimated |
 
 The typical column is the tt point at 27 °C where one is given.
@@ -195,8 +196,8 @@ the table above.
 ## Jitter and phase noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and
-phase noise here are estimates. The model bench builds them at each corner from two simulations of
-the ring at the calibrated band and the model's lock voltage:
+phase noise here are estimates. The model bench builds them at each corner at the calibrated codes
+and the model's lock voltage, from the ring's own noise and from the loop's own sources:
 
 - The impulse sensitivity function (ISF) of each ring node and of VRING comes from 30 charge kicks of
   1 fC in one transient at 200 steps a cycle. Each kick's time shift is read against a run without
@@ -204,17 +205,49 @@ the ring at the calibrated band and the model's lock voltage:
 - `.noise` at 20 bias points of one cycle holds the five ring nodes and VRING at their voltages there.
   Each holder's current is the noise that the devices inject into that node, and the output weights
   it by the node's ISF, so it is the timing rate dx/dt. The cycle's average of its density gives the
-  phase noise, and each device's share gives the breakdown by source.
+  ring's phase noise, and each device's share gives the breakdown by source.
+- `.noise` of the OTA and the V-I converter with the V_REF divider (benches/inband_noise.sp) at the
+  lock's R_N and R_P codes, with V_CNTRL held at the lock voltage and V_H at the OTA's balance. The
+  output is the fractional frequency error that the loop settles to, I_FVC's share less the OTA's
+  output current over G_m·V_H. I_FVC first passes the FVC's own response (the period's average, the
+  sharing with C_L at the fitted pole a, and the hold), built from delay lines, so noise that moves
+  I_FVC and SENSE together (V_REF, the converter's amplifier and its bias) cancels only as far as
+  that response allows.
+- C_S's kT/C. The reset leaves kT/C_S on C_S, and the sample gate leaves kT(1/C_S + 1/C_VH) between
+  C_S and V_H as it opens, where C_VH is the capacitance on V_H between samples (benches/fvc_hold.sp
+  with the OTA's input). Each reaches F over V_H as a sequence held at the FVC's rate. The PH1
+  switch's kT/C only moves charge between C_L and C_S, and the next samples return it.
 
-Period jitter is the integral of that density times sin²(πfT)/(πf)², with the loop's first-order
-high-pass at its fitted bandwidth. Averaging over the cycle counts flicker with the ISF's rms value in
-place of its mean, which overstates the upconverted flicker. The loop's own blocks (FVC, OTA, V-I
-converter and V_REF) act below the loop's bandwidth and are left out, as are the level restore and
-the output buffer, which add edge noise after the ring.
+Each source reaches the output through the fitted sampled loop at the point's K_I. The ring's own
+noise is corrected by 1/(1 + L(z)), and a source referred to V_H passes the OTA's integrator over
+1 + L(z), which is a low-pass at the loop's bandwidth. Above half the FVC's rate the loop's correction
+is left out. The sources are independent, so their densities and jitter variances add. Period
+jitter is the integral of the density of fractional frequency times sin²(πfT)/(πf)² from 1 kHz up,
+and slower wander counts as frequency drift. Averaging over the cycle counts the ring's flicker with
+the ISF's rms value in place of its mean, which overstates the upconverted flicker. The level restore
+and the output buffer, which add edge noise after the ring, are left out.
+
+At tt, 27 °C the estimate gives the figures below, at band 1, V_CNTRL 0.669 V, K_I 0.285 and a
+bandwidth of 299 kHz (`signoff sim signoff/nowvane.toml model --corner tt --samples 0`, 2026-12-24,
+with the ring of finding D13). Inside the bandwidth the loop's own sources set the phase noise,
+about 20 dB above the ring's at 100 kHz, and they carry 72% of the jitter's variance. Most of it is
+the V-I converter's. Below 100 kHz that is the flicker of its current mirror (M_R and M_O, both of
+which reach I_FVC). From 0.1 to 1 MHz it is mostly its bias (M_B4 and R_B of the IOTA multiplier,
+through the amplifier's load M7) moving VG, because SENSE reaches the OTA at once and I_FVC only
+through the FVC's lagging response, so the two no longer cancel.
+
+| Source | Period jitter (ps rms) | L(100 kHz) (dBc/Hz) |
+|---|---|---|
+| Ring, every device | 5.20 | −93.4 |
+| V-I converter with the V_REF divider | 7.87 | −73.7 |
+| OTA | 2.02 | −80.9 |
+| C_S kT/C | 1.39 | −83.9 |
+| All sources | 9.75 | −72.6 |
 
 ## Plots
 
 - doc/plots/ring_tuning.png: the ring's tuning curves per band at tt.
 - doc/plots/lock_transient.png: V_CNTRL and the frequency of the closed loop at tt.
-- doc/plots/phase_noise.png: the phase noise by source at tt, 27 °C, an estimate as above.
+- doc/plots/phase_noise.png: the phase noise by source at tt, 27 °C, each source as the loop passes
+  it, an estimate as above.
 - doc/plots/fvc_core_layout.png: the drawn FVC core.

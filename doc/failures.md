@@ -1610,3 +1610,80 @@ the sign-off, with the same decks.
   against the CI of e57e175: last pulse 100.00%, first pulse 100.02 to 100.05%, the stopped ring at
   2.926 uV at most, the same to the printed digit (one run 100.004% against 100.013%), in 2.92
   core-minutes against 5.58.
+
+## F113. The ring's bands straddled 64 MHz by 5.6% at ss and 1.8% at ff (D13)
+- What: calibration counts each band at VPRE = VDD/2 and 27 °C and keeps the slowest band that
+  reaches 64 MHz. On the schematic at the review, band 0 at ss (1.14 V, wcs) reached only 67.6 MHz
+  and band 3 at ff (1.26 V, bcs) 62.9 MHz, and the drawn ring was still to lose speed to its wiring.
+- Cause: two band bits in binary steps spanned 1 : 2.75 of frequency at tt, while process, supply
+  and passives move a band by 0.62 to 1.59 of its tt frequency at VPRE. Covering both ends with 10%
+  to spare needs a span of about 3.1.
+- Fix: the node MIMs go from 10 to 8.7 µm, BAND0's pair from 14.6 to 13.4 µm and BAND1's four from
+  15.5 to 15.1 µm, and a third set of four 10.8 µm MIMs on n1, n2, n4 and n5 is switched by
+  BZ = BAND0 and BAND1, so that code 3 is a step as large as the others. The band code, its search
+  and the model are unchanged. The ring is drawn (layout/ring.py), and its estimated wire loads
+  left the schematic.
+- Run: `signoff sim signoff/ring.toml ring --corner tt,ss,ff` on the extracted ring, 2026-12-24:
+
+  | Corner | Band 0 to 3 at VPRE (MHz) | ring_cover | Band kept | V_CNTRL at 64 MHz | K_vco at 64 MHz, magnitude | Ring current |
+  |---|---|---|---|---|---|---|
+  | tt | 116.5, 78.9, 52.4, 35.3 | 44.9% | 1 | 0.659 V | 257 MHz/V | 65.7 µA |
+  | ss | 72.8, 48.2, 31.6, 21.0 | 13.7% | 0 | 0.598 V | 318 MHz/V | 49.2 µA |
+  | ff | 175.8, 122.1, 82.4, 56.2 | 12.2% | 2 | 0.720 V | 210 MHz/V | 87.2 µA |
+
+  The extraction runs at 0.90 of the schematic without wire loads at all three corners (tt band 0
+  129.7 MHz, `--schematic`), far less slow-down than a bare ring shows, because the MIMs dominate
+  each node. With 8.9 µm node MIMs the extraction gave 10.9% at ss and 12.8% at ff, too little
+  margin at ss, so the node MIMs went to 8.7 µm.
+
+## F114. |K_vco| at lock is above R1's window at ss and tt (first attempt)
+- What: architecture section 2 keeps |K_vco| at lock within 160 to 250 MHz/V. The extracted ring
+  gives 318 MHz/V at ss and 257 at tt (210 at ff); the ring before F113 gave 293 at ss on its
+  schematic with estimated wire loads.
+- Cause: K_vco/F is about 1/(I·R_S + n·V_T) for the degenerated pass PMOS. Band 0 at ss locks at the
+  lowest current (49 µA), where R_S's drop is smallest.
+- Attempt 1: R_S from 26 to 36 µm long (2.0 to 2.8 kΩ) on the schematic without wire loads
+  (`signoff sim signoff/ring.toml ring --corner tt,ss,ff --schematic`, 2026-12-24) lowered K_vco by
+  21% (tt 276 to 217, ss 353 to 280, ff 221 to 172 MHz/V), but slowed every band at VPRE by 18%, so
+  band 0 at ss fell to 66.8 MHz (cover 4.5%). Lighter node MIMs to restore it lower the lock current
+  and raise K_vco again, and the ss-to-ff ratio stays at 1.6 against the window's 1.56. Not adopted.
+- Standing: the loop's rows judge the bandwidth and phase margin that K_vco sets, on the extracted
+  ring at every corner. In a sign-off run of the working tree (2026-12-24) the fitted model gave 202
+  to 358 kHz over the corners and mismatch samples (K_I 0.274 at tt and 0.332 at ff against the
+  architecture's centre of 0.19), with 10% left below the 400 kHz limit at ff. A larger C_F would
+  centre it, and was left for the next change of the loop with every row run again. The window stays
+  open in signoff/pending (ring_kvco_window).
+
+## F115. The jitter estimate left out the loop's own sources (D18)
+- What: the model bench's jitter covered the ring's own noise alone, with V_CNTRL from an ideal
+  source, and the datasheet left out the FVC, the OTA and the V-I converter because they act below
+  the loop's bandwidth. That is where the loop passes their noise whole.
+- Cause: the estimate was built for the ring, and the loop's own sources were never simulated.
+- Fix: benches/inband_noise.sp runs `.noise` of the OTA and the V-I converter at the lock's codes,
+  V_CNTRL and OTA balance, with I_FVC through the FVC's response (average, sharing pole, hold) built
+  from delay lines. C_S's kT/C comes from C_S and the capacitance on V_H (benches/fvc_hold.sp).
+  Every source, the ring's too, reaches the output through the fitted sampled loop
+  (measure.jitter.sampled_loop), and jitter_ps is their root sum of squares.
+- Dropped on the way: the first try's first-order low-pass at the bandwidth, which passes about
+  twice the sampled loop's gain from 0.5 to 2 MHz where the converter's noise peaks, with I_FVC's
+  period average taken as a real gain against SENSE. Standalone at tt (band 1, V_CNTRL 0.632 V,
+  K_I 0.22, schematic FVC core) it gave 8.87 ps against 7.98 ps of the method kept. Combining
+  I_FVC's and SENSE's separate `.noise` runs under the FVC's complex response needs the cross
+  spectrum's sign, which `.noise` does not give, so the response went into the deck.
+- Run: `signoff sim signoff/nowvane.toml model --corner tt --samples 0 -j 1`, 2026-12-24, with the
+  ring of D13: 9.75 ps against 5.20 ps of the ring alone (V-I converter 7.87, OTA 2.02, kT/C 1.39),
+  L(100 kHz) -72.6 dBc/Hz against -93.4, in 11.4 minutes and 18.6 core-minutes.
+
+## F116. The closed loop at ss −40 °C stopped on a timestep too small with the ring extracted
+- What: with the ring's extraction in the loop deck, the ss −40 °C loop point's closed loop stopped at
+  1.41 µs on a timestep too small at the V-I converter's amplifier tail (xdut.xvi.s6), in a
+  sign-off run of the working tree on 2026-12-24 (band 0, R_N 113, C_S 22, R_P 18). The eight other
+  points ran through.
+- Cause: the same stiff step at a clock edge as F103 and F104, now at another point of time, because
+  the extracted ring moves every edge. The damping of xmu 0.45 does not remove it at every point.
+- Fix: a closed loop that stops on a timestep too small runs once more from the same initial
+  conditions at xmu 0.40, and the bench prints loop_xmu for the run that it measured. Any other
+  failure, or a second stop, still fails the point.
+- Run: `signoff sim signoff/nowvane.toml loop --corner ss --at temp=-40 --samples 0`, 2026-12-24:
+  the first run stopped at the same 1.41 µs and the second measured 63.668 MHz, in 21.2
+  core-minutes (against 13.7 for the stopped point).
