@@ -8,7 +8,7 @@ of the architecture", cases 1 to 4 from a second review of the plan, D1 to D6 fr
 "Review of the built IP", D15 to D19 from its section "Review after the repairs", and D20 to D24
 with the held-out points from its section "Review after the supply, R_P and gate work". Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it now. D13 and D18 are still open and stand in signoff/pending with the ring's layout.
+covers it now.
 
 CI is ``bash .ci/run``, which runs ``signoff run signoff/nowvane.toml`` whole. Its figures for the
 commit that closes this table are in the Results section of the README.
@@ -199,6 +199,17 @@ commit that closes this table are in the Results section of the README.
        R_N 114, C_S 22), balance runs of 24 periods clocked within 0.01% of balance, 2026-12-22.
        Runs of the bench's usual 10 periods gave +5.2 ppm/°C, because SENSE still moved there. Every
        balance run is now held to the same 20 ppm (D16)
+   * - D13
+     - The ring's bands straddled 64 MHz at VPRE by only 5.6% at ss and 1.8% at ff on the
+       schematic, before the drawn ring's wiring
+     - medium
+     - Lighter node MIMs, trimmed band sets and a third set switched by BAND0 and BAND1, so the four
+       codes step evenly over 1 : 3.3 of frequency. The ring is drawn (layout/ring.py) and every
+       loop and model row runs its extraction (F113). The magnitude of K_vco at lock stays above
+       R1's window at ss and tt (F114, pending row ring_kvco_window)
+     - Locked row ring_cover in signoff/ring.toml, bench ring on the extraction at tt, ss and ff, with
+       DRC, LVS and the planted layout fault fault_layout_ring. The figures of the final CI run are
+       in the README
    * - D14
      - The supply row failed under mismatch at ss and ff (1.31 and 1.27 %/V in samples of another
        draw), because each amplifier's offset costs 0.14 %/V a millivolt with VREF = VDD/2
@@ -245,6 +256,16 @@ commit that closes this table are in the Results section of the README.
        wake_droop (at most 53 mV) run it at the bound in every sign-off at 125 °C at tt, ss and ff;
        the figures of the final CI run are in the README. Logic case standby_bound at the bound's
        edge, and register_sequences on either side of it, at tt, ss and ff
+   * - D18
+     - The jitter estimate left out the sources inside the loop's bandwidth, and the datasheet gave a
+       wrong reason
+     - medium
+     - The OTA's and the V-I converter's noise from .noise at lock (benches/inband_noise.sp, with the
+       FVC's response in the deck) and C_S's kT/C, each through the fitted sampled loop, join the
+       ring's. The V-I converter's share is the largest (F115)
+     - Bench model prints jitter_ps with every source and each source's share at tt, ss and ff (row
+       jitter_period); doc/plots/phase_noise.png by source. The figures of the final CI run are in
+       the README
    * - D19
      - The closed loop's operating point rested on gmin and source stepping, and failed at ss, 27 C,
        1.26 V with bcs passives

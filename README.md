@@ -30,52 +30,60 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit e57e175 with an empty HOME, 2026-12-24, on 8
-cores, every point of a bench at once and nothing else running beside it. The nowvane configuration
-gave SIGNOFF PASS: all 41 of its specification items passed and all three faults were caught;
-fvc_core gave SIGNOFF PASS with its layout fault caught. The loop and model rows simulate the drawn
-FVC core from its extraction and every other cell from its schematic with estimated wire loads. Each
-loop and model point measures its own blocks in its own run folder and uses the codes that the RTL
-calibration found against the model fitted in that point. A loop point then anchors the model to a
-balance run at those codes and calibrates again (F98, F105); every loop point of this run needed one
-anchor: tt band 1, R_N 140, C_S 50, R_P 16; ss band 0, R_N 114, C_S 22, R_P 16; ff band 2, R_N 181,
-C_S 87, R_P 11. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own
-bench runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu
-0.45), without which one or two loop points of each CI run stopped on a timestep too small (F103,
-F104).
+Figures of `bash .ci/run` on a clean clone of commit d488d97 with an empty HOME, 2026-12-24, on 8
+cores, every point of a bench at once and nothing else running beside it. **The run failed**: the
+nowvane configuration gave SIGNOFF FAIL, with 40 of its 41 specification items met and all three
+faults caught, because model_match read 128.19% at tt −40 °C, where CLK_OUT dropped one whole pulse
+after the C_S step (F117). The ring's configuration gave SIGNOFF PASS with its layout fault caught,
+and so did fvc_core's. The loop and model rows simulate the drawn FVC core and ring from their
+extractions and every other cell from its schematic with estimated wire loads. Each loop and model
+point measures its own blocks in its own run folder and uses the codes that the RTL calibration
+found against the model fitted in that point. A loop point then anchors the model to a balance run
+at those codes and calibrates again (F98, F105); every loop point of this run needed one anchor:
+tt band 1, R_N 140, C_S 50, R_P 17; ss band 0, R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87,
+R_P 12. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
+runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45),
+and a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104, F116),
+which the ss −40 °C point did.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.993 MHz | 64.027 MHz | 63.954 MHz | transistor loop, extracted core | met |
-| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.993 MHz | 64.027 MHz | 63.954 MHz | transistor loop, extracted core | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.781 / 63.740 MHz | 63.697 / 63.788 MHz | 63.680 / 63.556 MHz | transistor loop, extracted core | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.597 / 0.631 / 0.711 V | 0.546 / 0.582 / 0.664 V | 0.668 / 0.701 / 0.780 V | transistor loop, extracted core | met |
-| Spur at 4 MHz (≤ −35 dBc) | −56.5 / −65.0 / −70.1 dBc | −59.1 / −52.8 / −61.4 dBc | −64.3 / −62.5 / −59.6 dBc | transistor loop, extracted core | met |
-| Power (≤ 400 µW at typical) | 127.5 µW at 27 C | 93.9 / 92.7 / 89.7 µW | 166.6 / 165.7 / 162.3 µW | transistor loop, extracted core | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 3.9 / 3.3 / 4.7% | 8.3 / 6.0 / 5.5% | 3.0 / 3.1 / 3.8% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.021 / 0.036 / 0.015% | 0.018 / 0.049 / 0.042% | 0.017 / 0.016 / 0.028% |  | met |
-| Duty cycle, stretch (45 to 55%) | 51.1 / 51.9 / 52.4% | 48.4 / 49.9 / 50.7% | 52.2 / 52.7 / 53.2% | transistor loop, extracted core | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 24.2 ppm/C | 27.9 ppm/C | 41.1 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.3, 24.4, 25.0, 24.3, 23.5, 25.0 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.26 %/V | 0.55 %/V | 0.29 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply figure's resolution (≤ 0.05 %/V) | 0.013 %/V | 0.019 %/V | 0.017 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.38, 0.06 %/V | 0.54, 0.71, 0.27 %/V | 0.36, 0.41, 0.09 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.38, 0.06, 0.25, 0.35, 0.23 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
-| R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.040%; 1.23%; 0.05 ppm/C | 0.039%; 1.20%; −0.36 ppm/C | 0.042%; 1.26%; 0.35 ppm/C | benches/vi_rp.sp, schematic | met, monotonic at every corner |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 221 kHz; 69.4° | 173 kHz; 72.7° | 308 kHz; 63.9° | fitted model | met |
-| Bandwidth and phase margin, three mismatch samples at ss and ff | | 163, 180, 230 kHz; 75.7, 72.2, 69.0° | 253, 332, 302 kHz; 67.5, 62.3, 64.3° | fitted model | met |
-| Bandwidth and phase margin from the loop gain's measured blocks (gain_bw, gain_pm) | 245 kHz; 68.8° | 200 kHz; 71.3° | 322 kHz; 64.7° | bench gain: OTA on the V-I converter's bias, ring, FVC decay, schematic | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.984 MHz | 64.035 MHz | 63.988 MHz | transistor loop, extracted core and ring | met |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.984 MHz | 64.035 MHz | 63.988 MHz | transistor loop, extracted core and ring | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.774 / 63.744 MHz | 63.668 / 63.798 MHz | 63.713 / 63.565 MHz | transistor loop, extracted core and ring | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.623 / 0.659 / 0.741 V | 0.561 / 0.598 / 0.680 V | 0.685 / 0.720 / 0.800 V | transistor loop, extracted core and ring | met |
+| Spur at 4 MHz (≤ −35 dBc) | −70.2 / −65.4 / −60.0 dBc | −61.4 / −55.3 / −60.2 dBc | −64.0 / −69.1 / −60.1 dBc | transistor loop, extracted core and ring | met |
+| Power (≤ 400 µW at typical) | 119.5 µW at 27 C | 90.8 / 89.9 / 87.0 µW | 160.9 / 159.8 / 156.6 µW | transistor loop, extracted core and ring | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | **128.2** / 6.0 / 6.8% | 10.3 / 7.4 / 8.7% | 3.3 / 4.7 / 5.2% | model and transistor loop | **missed at tt −40 C** (F117) |
+| Settling: drift within the measured window (≤ 0.1%) | 0.027 / 0.042 / 0.024% | 0.015 / 0.040 / 0.036% | 0.011 / 0.009 / 0.022% |  | met |
+| Duty cycle, stretch (45 to 55%) | 49.5 / 51.0 / 51.9% | 46.4 / 48.6 / 50.1% | 51.7 / 52.6 / 53.3% | transistor loop, extracted core and ring | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.3 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 24.0, 23.7, 24.4, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.22 %/V | 0.52 %/V | 0.27 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply figure's resolution (≤ 0.05 %/V) | 0.017 %/V | 0.005 %/V | 0.001 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.39, 0.02 %/V | 0.52, 0.67, 0.25 %/V | 0.35, 0.41, 0.09 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.39, 0.02, 0.21, 0.32, 0.15 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
+| R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.039 to 0.042%; 1.20 to 1.26%; −0.36 to 0.35 ppm/C over tt, ss and ff | | | benches/vi_rp.sp, schematic | met, monotonic at every corner |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 284 kHz; 65.4° | 226 kHz; 68.8° | 352 kHz; 61.3° | fitted model, extracted ring | met |
+| Bandwidth and phase margin, three mismatch samples at ss and ff | | 202, 226, 231 kHz; 73.5, 69.4, 69.1° | 337, 358, 355 kHz; 62.3, 60.6, 61.0° | fitted model | met |
+| Bandwidth and phase margin from the loop gain's measured blocks (gain_bw, gain_pm) | 285 kHz; 66.5° | 220 kHz; 70.1° | 350 kHz; 63.2° | bench gain, extracted ring and core | met |
 | OTA G_m on the V-I converter's IOTA (2.2 to 3.8 µS, ota_gm) | 3.08 µS | 2.59 µS | 3.66 µS | bench ota, schematic | met |
-| Enable to within 0.5% (≤ 200 µs) | 182.8 µs | 183.0 µs | 182.9 µs | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.35% | 0.40% | 0.48% | model | met |
-| Period jitter, rms (≤ 60 ps at the slow corner), estimate | 4.31 ps at 27 C | 6.98 ps at 125 C | 3.29 ps at −40 C | ring ISF from charge kicks and .noise, schematic ring | met |
-| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 99.995% worst | 99.994% worst | 100.289% worst | bench gate, schematic | met |
-| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.56 | 0.41 | 1.12 | bench droop, schematic ring and OTA, FVC stand-in | met |
-| Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 3.2 µs | 2.1 µs | 4.1 µs | same | met |
-| Short wake, V_CNTRL at the restart off its held value, stretch (53 mV, wake_droop) | 18.7 mV | 6.2 mV | 53.005 mV | same | printed, 5 µV over at ff (F106) |
+| Enable to within 0.5% (≤ 200 µs) | 182.8 to 183.0 µs over tt, ss and ff | | | RTL and model under cocotb | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.36% | 0.41% | 0.47% | model | met |
+| Period jitter, rms, every source (≤ 60 ps), estimate | 9.37 ps at 27 C | 11.67 ps at 125 C | 7.70 ps at −40 C | ring ISF and .noise on the extracted ring, the loop's own sources by .noise (D18) | met |
+| CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 100.006% worst | 99.996% worst | 99.984% worst | bench gate, extracted ring | met |
+| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.49 | 0.43 | 0.93 | bench droop, extracted ring, schematic OTA, FVC stand-in | met |
+| Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 2.7 µs | 2.1 µs | 3.8 µs | same | met |
+| Short wake, V_CNTRL at the restart off its held value, stretch (53 mV, wake_droop) | 14.3 mV | 5.3 mV | 42.7 mV | same | met |
+| Ring bands at VPRE, 27 C: cover of 64 MHz (≥ 10%, ring_cover) | 44.8% (band 0 116.5, band 3 35.3 MHz) | 13.7% (band 0 72.8 MHz) | 12.2% (band 3 56.2 MHz) | bench ring, extracted ring (signoff/ring.toml) | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
-| Area of the analog blocks (reported) | 55,072 µm² | | | fvc_core drawn (9,450 µm²), the others estimated from their devices | printed |
+| Area of the analog blocks (reported) | 53,338 µm² | | | fvc_core (9,450 µm²) and ring (13,221 µm²) drawn, the others estimated from their devices | printed |
+
+The magnitude of K_vco at the 64 MHz lock is 257 MHz/V at tt, 318 at ss and 210 at ff on the
+extracted ring (bench ring), above architecture section 2's window of 160 to 250 MHz/V at tt and
+ss, so the loop runs at K_I 0.23 to 0.33 against the architecture's centre of 0.19 and its fitted
+bandwidth sits 10% under the 400 kHz limit at ff (F114, pending row ring_kvco_window).
 
 Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
 microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
@@ -100,15 +108,16 @@ TC sweep, which no sample row reads there.
 The jitter is an estimate, because ngspice has no periodic noise analysis. The model bench kicks each
 ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycle to get its impulse
 sensitivity, then runs `.noise` at 20 bias points of the cycle with each node's injected noise
-weighted by that sensitivity. The loop's own sources come from `.noise` of the OTA and the V-I
-converter at lock and from C_S's kT/C, and every source reaches the output through the fitted
-sampled loop (finding D18). The datasheet gives the method and what it leaves out, and
-doc/plots/phase_noise.png the phase noise by source at tt.
+weighted by that sensitivity, on the extracted ring. The loop's own sources come from `.noise` of
+the OTA and the V-I converter at lock and from C_S's kT/C, and every source reaches the output
+through the fitted sampled loop (finding D18). They carry most of the jitter: at tt 7.99 of the
+9.37 ps (the ring alone 4.91 ps), and the V-I converter's is the largest share. The datasheet gives
+the method and what it leaves out, and doc/plots/phase_noise.png the phase noise by source at tt.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.052 mV
 at worst), the V-I converter's start-up from EN at 1.14 V and −40 C (4.58 to 8.48 µs, against one
-reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.94% at worst) and the first after
-a restart (99.95% at worst), the OTA's G_m and the bandwidth and phase margin from the loop gain's
+reference cycle, 30.5 µs), the last CLK_OUT pulse before a stop (99.89% at worst) and the first after
+a restart (99.89% at worst), the OTA's G_m and the bandwidth and phase margin from the loop gain's
 measured blocks above (gain_bw is the row that fault_circuit_model is aimed at, D20), the short
 wake's rows (doc/droop.md) and the R_P trim's rows. The gain bench and the fitted model now take
 the same G_m (finding D23).
@@ -118,44 +127,51 @@ pulses (doc/gate.md), the crossings of the ranges (doc/crossings.md, run on 59cd
 four loops (doc/d1.md, run on 95ac221) and two corners that the limits don't name
 (doc/other_corners.md). Those three ran on earlier circuits, before F92's bias, the R_P trim and the
 synchronised output buffer, and were not run again for their CPU. The parameter sets in
-tests/cases/model_*.json, which the logic bench runs on, were regenerated by `make cases` with the
-OTA bench on the V-I converter's bias and D23's G_m (2026-12-24), and the held-out corner of D24 by
-`make heldout`. doc/plots/lock_transient.png comes from `make plots`' own tt loop at 27 C, whose C_S
-step has 6 µs to settle (aa572e6), before D23's G_m.
+tests/cases/model_*.json, which the logic bench runs on, were regenerated by `make cases` on the
+extracted FVC core and ring and committed in 8377218, and the held-out corner of D24 was run by `make heldout`
+before the ring was drawn. doc/plots/lock_transient.png comes from `make plots`' own tt loop at
+27 C, whose C_S step has 6 µs to settle (aa572e6), before D23's G_m and the drawn ring, and
+doc/droop.md's figures from the schematic ring; the CI's own figures are in the table above.
+doc/plots/ring_tuning.png is the extracted ring's (d488d97).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-drawn ring and its band coverage (the locked row ring_cover), review finding D13, the
-block figures missed at the crossings of the ranges, the generated documents that ran on earlier
-circuits, and the CI's minutes and CPU.
+ring's K_vco above its window, the block figures missed at the crossings of the ranges, the
+generated documents that ran on earlier circuits, and the CI's minutes and CPU. The model_match
+miss at tt −40 °C is not on that list: it is a locked row once met, so it fails CI until the output
+buffer's dropped pulse is repaired (F117).
 
 ### Cost
 
-The run took 75 minutes and .ci/run exited 0: the specification's rows 71 minutes (4,279 s) and the
-faults 3.8 (227 s), with fvc_core's check beside them. Its CPU was 568 core-minutes, by bash's
-`times` over .ci/run's children and by /proc/stat for the whole machine alike, against 101 minutes
-and 768 core-minutes at the review of 18ec603 (F105). That is over the 50 minutes and 380
-core-minutes of the first step of architecture section 4, over the specification's 30 minutes, and
-over the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each
+The run took 77 minutes and .ci/run exited 2 (the failed row above): the specification's rows 74
+minutes (4,415 s) and the faults 3.3 (198 s), with fvc_core's and the ring's checks beside them.
+Its CPU was 570 core-minutes, by bash's `times` over .ci/run's children and by /proc/stat for the
+whole machine alike, against 75 minutes and 568 core-minutes in the CI of e57e175 before the ring
+was drawn, and 101 minutes and 768 core-minutes at the review of 18ec603 (F105). That is over the
+60 minutes and 450 core-minutes of the ring's step, over the specification's 30 minutes, and over
+the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each
 command bench prints bench_minutes and cpu_minutes, its own CPU and its children's, and
 scripts/cost.py adds them up by bench from the run folder:
 
-| Bench | Points | Minutes a point | Core-minutes |
-|---|---|---|---|
-| loop | 9 | 20.2 to 26.8 | 183.6 |
-| model | 15 | 13.8 to 27.7 | 289.0 |
-| droop | 3 | 5.6 to 6.4 | 28.0 |
-| stop | 3 | 7.5 to 7.7 | 17.1 |
-| gate | 3 | 2.9 to 4.0 | 12.7 |
-| flow | 1 | 7.5 | 10.5 |
-| logic | 1 | 4.7 | 3.4 |
-| gain | 3 | 0.4 to 0.7 | 2.2 |
-| ota | 3 | 0.2 to 0.4 | 1.6 |
-| all command benches | 41 | | 548.0 |
+| Bench | Points | Minutes a point | Core-minutes | Core-minutes in the CI of e57e175 |
+|---|---|---|---|---|
+| model | 15 | 12.7 to 23.5 | 262.2 | 289.0 |
+| loop | 9 | 19.9 to 25.9 | 172.6 | 183.6 |
+| droop | 3 | 10.0 to 12.1 | 60.3 | 28.0 |
+| stop | 3 | 6.3 | 14.4 | 17.1 |
+| gate | 3 | 3.1 to 4.2 | 13.6 | 12.7 |
+| flow | 1 | 6.8 | 9.4 | 10.5 |
+| gain | 3 | 0.8 to 1.1 | 3.6 | 2.2 |
+| logic | 1 | 4.2 | 3.3 | 3.4 |
+| ota | 3 | 0.2 to 0.4 | 1.5 | 1.6 |
+| all command benches | 41 | | 541.0 | 548.0 |
 
-The plain decks (vi_start, fvc), the faults, fvc_core's check and the known-answer tests took the
-other 20 core-minutes. Against the review's run, a loop point took 18.6 to 22.2 core-minutes and one
-anchor, where it took 26.8 to 44.7 minutes and up to three; the droop bench doubled with its two
-offset signs (D21), and the ota and gain benches are new.
+The plain decks (vi_start, fvc, ring), the faults, fvc_core's and the ring's checks and the
+known-answer tests took the other 29 core-minutes; the ring bench's three runs took 7.1 to 7.6
+minutes of analysis each. The cuts of F111 and F112 took 38 core-minutes off the model, loop and
+stop benches, and the extracted ring gave most of it back: its 132 devices and 269 wiring capacitors
+against the schematic's 66 devices doubled the droop bench, whose runs are mostly the ring, and the
+model bench's jitter estimate gained the in-band sources' `.noise` (D18). The ss −40 °C loop point
+ran its closed loop twice (F116).
 
 ## Commands
 

@@ -7,8 +7,8 @@ every 16 ring cycles, and an OTA integrates the difference between the held samp
 to give the ring's control voltage. The input current is V_REF/R_REF from a self-biased V-I converter,
 so V_REF divides out. R_REF is rppd in series with an 8-bit share of rhigh, whose temperature
 coefficients cancel at one R_N code, and C_S is a 7-bit MIM bank. The FVC core (switches, C_S with its
-bank, C_L and C_H) is drawn, and the loop's figures simulate its extraction with the other cells'
-schematics and their estimated wire loads.
+bank, C_L and C_H) and the ring oscillator are drawn, and the loop's figures simulate their
+extractions with the other cells' schematics and their estimated wire loads.
 
 The control logic starts the analog blocks in order, runs the production calibration (ring band, a
 two-temperature TC trim of R_N, a C_S search and an R_P fine trim at 27 °C), and watches the loop
@@ -146,33 +146,35 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit e57e175, 2026-12-24 (the README gives every point), except
-where a note says otherwise. Extracted means the drawn FVC core's extraction with the other cells'
-schematics and their estimated wire loads.
+`bash .ci/run` on a clean clone of commit d488d97, 2026-12-24 (the README gives every point), except
+where a note says otherwise. Extracted means the drawn FVC core's and ring's extractions with the
+other cells' schematics and their estimated wire loads. That run failed one row, the model's step
+response at tt −40 °C, where CLK_OUT dropped one pulse after the C_S step (Known issues).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after both trims | 27 °C, tt, ss, ff | 63.954 | 63.993 | 64.027 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.556 | | 63.788 | MHz | extracted, closed loop |
-| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 24.2 | 41.1 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, mismatch | six samples at tt | 23.5 | | 25.3 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.26 | 0.55 | %/V | extracted, balance bench, resolution 0.013 to 0.019 %/V |
-| Supply sensitivity, mismatch | six samples at tt | 0.06 | | 0.38 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ss | 0.27 | | 0.71 | %/V | extracted, balance bench |
+| Output frequency after both trims | 27 °C, tt, ss, ff | 63.984 | 63.984 | 64.035 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.565 | | 63.798 | MHz | extracted, closed loop |
+| Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.6 | 40.2 | ppm/°C | extracted, balance bench |
+| Temperature coefficient, mismatch | six samples at tt | 23.0 | | 25.2 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.001 to 0.017 %/V |
+| Supply sensitivity, mismatch | six samples at tt | 0.02 | | 0.39 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss | 0.25 | | 0.67 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ff | 0.09 | | 0.41 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −65.0 | −52.8 | dBc | extracted, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 48.4 | 51.9 | 53.2 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss, ff | 173 | 221 | 308 | kHz | model, fitted |
-| Phase margin | same points | 63.9 | 69.4 | 72.7 | ° | model, fitted |
+| Spur at 4 MHz | settled loop | | −65.4 | −55.3 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 46.4 | 51.0 | 53.3 | % | extracted, closed loop |
+| Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 226 | 284 | 352 | kHz | model, fitted on the extractions |
+| Phase margin | same points | 61.3 | 65.4 | 68.8 | ° | model, fitted on the extractions |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
-| First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.56 | 1.12 | counts | schematic ring and OTA, bench droop (Standby) |
-| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | | 5.44 | 8.48 | µs | schematic, block bench |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 127.5 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 92.7 | | 165.7 | µW | extracted, closed loop |
-| Period jitter, rms, all sources | tt 27 °C, in the loop | | 9.75 | | ps | ISF and .noise estimate, model bench at tt (Jitter and phase noise) |
-| Phase noise at 100 kHz offset | same | | −72.6 | | dBc/Hz | same |
-| Phase noise at 1 MHz offset | same | | −97.9 | | dBc/Hz | same |
-| Analog area | | | 55,072 | | µm² | FVC core drawn (9,450), others estimated |
+| First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.49 | 0.93 | counts | extracted ring, schematic OTA, bench droop (Standby) |
+| V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | 4.58 | | 8.48 | µs | schematic, block bench |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 119.5 | | µW | extracted, closed loop |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 89.9 | | 159.8 | µW | extracted, closed loop |
+| Period jitter, rms, all sources | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | 7.70 | 9.37 | 11.67 | ps | ISF and .noise estimate, model bench (Jitter and phase noise) |
+| Phase noise at 100 kHz offset | same | −73.7 | −72.6 | −71.4 | dBc/Hz | same |
+| Phase noise at 1 MHz offset | same | −99.6 | −98.2 | −98.2 | dBc/Hz | same |
+| Ring band at VPRE, cover of 64 MHz either side | 27 °C, tt, ss, ff | 12.2 | 44.8 | | % | extracted ring, bench ring |
+| Analog area | | | 53,338 | | µm² | FVC core (9,450) and ring (13,221) drawn, others estimated |
 
 The typical column is the tt point at 27 °C where one is given.
 
@@ -227,27 +229,38 @@ and slower wander counts as frequency drift. Averaging over the cycle counts the
 the ISF's rms value in place of its mean, which overstates the upconverted flicker. The level restore
 and the output buffer, which add edge noise after the ring, are left out.
 
-At tt, 27 °C the estimate gives the figures below, at band 1, V_CNTRL 0.669 V, K_I 0.285 and a
-bandwidth of 299 kHz (`signoff sim signoff/nowvane.toml model --corner tt --samples 0`, 2026-12-24,
-with the ring of finding D13). Inside the bandwidth the loop's own sources set the phase noise,
-about 20 dB above the ring's at 100 kHz, and they carry 72% of the jitter's variance. Most of it is
-the V-I converter's. Below 100 kHz that is the flicker of its current mirror (M_R and M_O, both of
-which reach I_FVC). From 0.1 to 1 MHz it is mostly its bias (M_B4 and R_B of the IOTA multiplier,
-through the amplifier's load M7) moving VG, because SENSE reaches the OTA at once and I_FVC only
-through the FVC's lagging response, so the two no longer cancel.
+The table gives the estimate of the CI run of d488d97 (2026-12-24) at each corner's own point, on
+the extracted ring: tt 27 °C (band 1, K_I 0.274, 284 kHz), ss 125 °C (band 0, K_I 0.229, 226 kHz)
+and ff −40 °C (band 2, K_I 0.332, 352 kHz). Inside the bandwidth the loop's own sources set the
+phase noise, about 20 dB above the ring's at 100 kHz at tt, and they carry 57 to 80% of the jitter's
+variance. Most of it is the V-I converter's. Below 100 kHz that is the flicker of its current mirror
+(M_R and M_O, both of which reach I_FVC). From 0.1 to 1 MHz it is mostly its bias (M_B4 and R_B of
+the IOTA multiplier, through the amplifier's load M7) moving VG, because SENSE reaches the OTA at
+once and I_FVC only through the FVC's lagging response, so the two no longer cancel.
 
-| Source | Period jitter (ps rms) | L(100 kHz) (dBc/Hz) |
-|---|---|---|
-| Ring, every device | 5.20 | −93.4 |
-| V-I converter with the V_REF divider | 7.87 | −73.7 |
-| OTA | 2.02 | −80.9 |
-| C_S kT/C | 1.39 | −83.9 |
-| All sources | 9.75 | −72.6 |
+| Source, period jitter (ps rms) | tt 27 °C | ss 125 °C | ff −40 °C |
+|---|---|---|---|
+| Ring, every device | 4.91 | 7.69 | 3.44 |
+| V-I converter with the V_REF divider | 7.62 | 8.31 | 6.55 |
+| OTA | 1.97 | 2.38 | 1.68 |
+| C_S kT/C | 1.36 | 1.46 | 1.30 |
+| All sources | 9.37 | 11.67 | 7.70 |
+| L(100 kHz), ring alone; all sources (dBc/Hz) | −93.3; −72.6 | −89.3; −71.4 | −98.6; −73.7 |
+
+## Known issues
+
+- In the closed loop at tt, −40 °C, CLK_OUT dropped one whole pulse about 1.2 µs after a +8 LSB C_S
+  step, with EN_OUT held high: the divider counted 16 ring cycles in that FVC period and CLK_OUT 15
+  (CI run of d488d97, loop point tt −40 °C). The other eight loop points, the gate bench and the stop
+  bench showed no such pulse. Until the output buffer is repaired, the model's step-response row
+  fails there and the IP is not signed off (doc/failures.md, F117).
+- The ring's K_vco at lock is above its design window at tt and ss, so the loop bandwidth runs
+  from 202 to 358 kHz over the corners and mismatch samples (F114).
 
 ## Plots
 
-- doc/plots/ring_tuning.png: the ring's tuning curves per band at tt.
+- doc/plots/ring_tuning.png: the extracted ring's tuning curves per band at tt.
 - doc/plots/lock_transient.png: V_CNTRL and the frequency of the closed loop at tt.
 - doc/plots/phase_noise.png: the phase noise by source at tt, 27 °C, each source as the loop passes
   it, an estimate as above.
-- doc/plots/fvc_core_layout.png: the drawn FVC core.
+- doc/plots/fvc_core_layout.png and ring_layout.png: the drawn FVC core and ring.

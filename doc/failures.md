@@ -1687,3 +1687,25 @@ the sign-off, with the same decks.
 - Run: `signoff sim signoff/nowvane.toml loop --corner ss --at temp=-40 --samples 0`, 2026-12-24:
   the first run stopped at the same 1.41 µs and the second measured 63.668 MHz, in 21.2
   core-minutes (against 13.7 for the stopped point).
+
+## F117. CLK_OUT dropped one pulse at tt −40 °C with EN_OUT held high
+- What: in the CI run of d488d97 (2026-12-24) the tt −40 °C loop point read model_match 128.19%,
+  against 20%, because one FVC period after the C_S step counted 58.28 MHz where its neighbours read
+  62.5 and 61.4. The divider counted 16 ring cycles in that period and CLK_OUT 15: CLK_OUT stayed low
+  for 32.3 ns at 5.184 µs while RO ran on at 16.2 ns a period. The other eight loop points, the
+  gate bench and the stop bench showed no such pulse. The same point failed the same way in an
+  earlier sign-off run of the working tree, where an error at ss −40 °C (F116) hid it.
+- Seen: the point's closed loop rerun by hand from its own deck (`ngspice -b` on a copy of
+  03_loop.sp that also writes outbuf's nodes, 2026-12-24) shows, with EN high throughout, the first
+  flop's output q1 falling from VDD to 0 at RO's rise at 5.1847 µs, where the first flop's slave
+  should be closing on a held 1. The second flop takes q1 at RO's next fall, s2 rises and ENO falls,
+  so the gate shuts for one pulse. At the next rise q1 returns to VDD and the gate opens again one
+  cycle later.
+- Cause: not established. The slave of the first flop (s1, minimum-width devices) is written only
+  through XS1TN while ck and ckb overlap at IN's rise, so a kick from the clock edge on s1 can meet
+  its feedback before that feedback is on. That would depend on RO's edge, which the extracted ring
+  moved. A numerical cause at that edge is not ruled out either.
+- Next: the same rerun with m1, m1b and s1 written and at xmu 0.40, to tell a circuit race from the
+  solver; outbuf alone with IN replayed from this run's RO at tt, ss and ff at −40 °C; then a slave
+  that holds through the clock overlap (feedback on before the pass gate opens). Until then the
+  model_match row fails CI at tt −40 °C and the IP is not signed off.
