@@ -137,8 +137,9 @@ doc/plots/ring_tuning.png is the extracted ring's (d488d97).
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
 ring's K_vco above its window, the block figures missed at the crossings of the ranges, the
 generated documents that ran on earlier circuits, and the CI's minutes and CPU. The model_match
-miss at tt −40 °C is not on that list: it is a locked row once met, so it fails CI until the output
-buffer's dropped pulse is repaired (F117).
+miss at tt −40 °C is not on that list: it is a locked row once met, so it fails CI until the dropped
+pulse is settled. A rerun of that deck at xmu 0.40 keeps every pulse, which points to the solver's
+steps across the output buffer's edges rather than to the buffer (F117).
 
 ### Cost
 

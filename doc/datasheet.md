@@ -252,8 +252,9 @@ once and I_FVC only through the FVC's lagging response, so the two no longer can
 - In the closed loop at tt, −40 °C, CLK_OUT dropped one whole pulse about 1.2 µs after a +8 LSB C_S
   step, with EN_OUT held high: the divider counted 16 ring cycles in that FVC period and CLK_OUT 15
   (CI run of d488d97, loop point tt −40 °C). The other eight loop points, the gate bench and the stop
-  bench showed no such pulse. Until the output buffer is repaired, the model's step-response row
-  fails there and the IP is not signed off (doc/failures.md, F117).
+  bench showed no such pulse, and the same deck run at a more damped integration (xmu 0.40) keeps
+  every pulse, which points to the simulation rather than the buffer. Until that is settled, the
+  model's step-response row fails there and the IP is not signed off (doc/failures.md, F117).
 - The ring's K_vco at lock is above its design window at tt and ss, so the loop bandwidth runs
   from 202 to 358 kHz over the corners and mismatch samples (F114).
 

@@ -1701,11 +1701,14 @@ the sign-off, with the same decks.
   should be closing on a held 1. The second flop takes q1 at RO's next fall, s2 rises and ENO falls,
   so the gate shuts for one pulse. At the next rise q1 returns to VDD and the gate opens again one
   cycle later.
-- Cause: not established. The slave of the first flop (s1, minimum-width devices) is written only
-  through XS1TN while ck and ckb overlap at IN's rise, so a kick from the clock edge on s1 can meet
-  its feedback before that feedback is on. That would depend on RO's edge, which the extracted ring
-  moved. A numerical cause at that edge is not ruled out either.
-- Next: the same rerun with m1, m1b and s1 written and at xmu 0.40, to tell a circuit race from the
-  solver; outbuf alone with IN replayed from this run's RO at tt, ss and ff at −40 °C; then a slave
-  that holds through the clock overlap (feedback on before the pass gate opens). Until then the
-  model_match row fails CI at tt −40 °C and the IP is not signed off.
+- Cause, as far as it was run: most likely the solver, not the circuit. The same rerun writing the
+  first flop's master (m1, m1b) and slave (s1) shows m1, the master held at VDD by its own feedback
+  while RO is low, falling to 0.34 V in a single time step of 256 ps (5.18414 to 5.18440 µs), while
+  ck had risen only to 0.27 V. The steps across RO's rise were 250 to 290 ps against outbuf's
+  internal edges of about 30 ps, and no mechanism of a held master explains that step. The same deck
+  at xmu 0.40 keeps every pulse (16.19 ns at most between CLK_OUT's rises), two runs at once on
+  2026-12-24 (/work/runs/probe_0.45 and probe_0.40, 5.25 µs each).
+- Next: the rerun at xmu 0.45 with a maximum step near outbuf's edges (or a breakpoint at each RO
+  edge) to confirm it, then either the loop deck's step bounded so that the output buffer's edges
+  are resolved, or xmu 0.40 for every loop point with the nine points' figures compared before and
+  after. Until then the model_match row fails CI at tt −40 °C and the IP is not signed off.
