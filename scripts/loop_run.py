@@ -22,6 +22,10 @@ ACQUIRE_TOL = 0.005           # an FVC period within 0.5% of lock
 MONITOR_WINDOW = 16 / 32768   # the monitor's count, 16 reference cycles
 XMU = 0.45
 XMU_RETRY = 0.40              # the second run's damping after a timestep too small (F116)
+RING_TMAX = 0.3e-9            # the clock path's start: 52 steps a cycle at 64 MHz, for its state only
+# The closed loop's largest step, 156 a cycle. At 0.3 ns a step across RO's edge flipped the output
+# buffer's held master and CLK_OUT lost a pulse at tt -40 C; at 0.1 ns every pulse stays (F117).
+LOOP_TMAX = 0.1e-9
 
 
 class LoopError(RuntimeError):
@@ -87,9 +91,9 @@ def running_clock(pt, codes, vc0, tstep):
     return state
 
 
-def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=0.3e-9, rp=RP_MID):
+def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=LOOP_TMAX, rp=RP_MID):
     """Transistor loop from vc0, measured from t_meas to a C_S step, then through the step."""
-    ic = initial_conditions(pt, band, rn, cs, vc0, tstep, rp)
+    ic = initial_conditions(pt, band, rn, cs, vc0, RING_TMAX, rp)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, rp=rp, name="loop")
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
                   t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}")

@@ -1653,6 +1653,19 @@ the sign-off, with the same decks.
   architecture's centre of 0.19), with 10% left below the 400 kHz limit at ff. A larger C_F would
   centre it, and was left for the next change of the loop with every row run again. The window stays
   open in signoff/pending (ring_kvco_window).
+- Attempt 2: the pass PMOS XMP twice as wide (540 µm, ng 60), to lower its V_SG and leave more of
+  VDD − V_CNTRL across R_S. On the schematic without wire loads (`signoff sim signoff/ring.toml ring
+  --corner tt,ss,ff --schematic -j 3` on a copy of the tree, 2026-12-24) it did the opposite: K_vco
+  rose to 289.6, 370.1 and 231.6 MHz/V at tt, ss and ff (276, 353 and 221 before), and every band at
+  VPRE ran faster, so band 3 at ff read 62.9 MHz (cover 1.6%). The lock current is set by the
+  frequency, not by the device: 59 µA at tt in both, so I·R_S at lock did not move, and the wider
+  device sits nearer weak inversion, where its g_m per µA is higher. Not adopted.
+- What this leaves: at a given lock current, K_vco/F falls only with a larger I·R_S, and the bands
+  at VPRE then slow with it (attempt 1). Within one band the lock current runs over the band step of
+  about 1.5, and the window's ratio is 1.56, so with four bands the window holds only where every
+  corner locks at the same place in its band. The remaining route is finer bands (a third band bit,
+  eight bands at about 1.22 a step), which changes the RTL's band search, the model and the ring's
+  layout; it was not started in this stop.
 
 ## F115. The jitter estimate left out the loop's own sources (D18)
 - What: the model bench's jitter covered the ring's own noise alone, with V_CNTRL from an ideal
@@ -1708,7 +1721,23 @@ the sign-off, with the same decks.
   internal edges of about 30 ps, and no mechanism of a held master explains that step. The same deck
   at xmu 0.40 keeps every pulse (16.19 ns at most between CLK_OUT's rises), two runs at once on
   2026-12-24 (/work/runs/probe_0.45 and probe_0.40, 5.25 µs each).
-- Next: the rerun at xmu 0.45 with a maximum step near outbuf's edges (or a breakpoint at each RO
-  edge) to confirm it, then either the loop deck's step bounded so that the output buffer's edges
-  are resolved, or xmu 0.40 for every loop point with the nine points' figures compared before and
-  after. Until then the model_match row fails CI at tt −40 °C and the IP is not signed off.
+- Confirmed: the same deck at xmu 0.45 with its largest step bounded at 0.1 ns in place of 0.3 ns
+  keeps every pulse (16.19 ns at most between CLK_OUT's rises, 270 rises after 1 µs as RO's 270),
+  in 457 s of analysis against 411 s, because it rejected 8,988 time points where the 0.3 ns run
+  rejected 14,618. The same deck at 0.3 ns with trtol 1 in place of 7 took 920 s. Both ran at once
+  beside nothing else on 2026-12-24 (/work/runs/f117, each `ngspice -b` on a copy of 03_loop.sp).
+  So the cause is the step: at 0.3 ns (52 steps a cycle) the trapezoidal rule stepped over the flop's
+  30 ps edges, and a held latch was solved into its other state. The gate and stop benches, which
+  judge the same buffer, already step at 0.05 to 0.1 ns.
+- Fix: the closed loop's largest step is 0.1 ns (scripts/loop_run.py, LOOP_TMAX, 156 steps a cycle);
+  the clock path's short start (benches/loop_ring.sp), which gives only the initial state, keeps
+  0.3 ns. xmu stays 0.45, with the retry at 0.40 of F116.
+- Run: `signoff sim signoff/nowvane.toml loop --corner tt -j 3` on the working tree, 2026-12-24, its
+  three points at once with one ring bench of three points beside it. Before (CI of d488d97, 0.3 ns)
+  and after (0.1 ns), at -40, 27 and 125 °C: model_match 128.19 / 5.98 / 6.75% to 5.92 / 5.46 / 7.15%;
+  freq_mhz 63.774 / 63.984 / 63.744 to 63.786 / 63.994 / 63.737 (at most 0.019% apart); V_CNTRL within
+  0.11 mV; power within 0.24 µW; duty within 0.13 points; settle drift 0.0273 / 0.0421 / 0.0235 to
+  0.0275 / 0.0343 / 0.0277%; the 4 MHz spur -70.2 / -65.4 / -60.0 to -64.1 / -64.2 / -56.3 dBc, a
+  figure that far below its -35 dBc limit reads the solver's step as much as the circuit. The closed
+  loop took 8.0 to 8.5 minutes a point (8.0 to 9.1 in CI with nine points at once); the other six
+  points are compared in the next CI run.
