@@ -312,7 +312,8 @@ commit that closes this table are in the Results section of the README.
      - The same tt loop and model points before and after, and the ss and ff loop points at 27 °C,
        in F105: the same codes and figures at tt and ss within their printed resolution, ff one R_N
        code apart. The CI of e57e175 took 75 minutes and 568 core-minutes alone on 8 cores, SIGNOFF
-       PASS; its cost table by bench is in the README
+       PASS; the CI of 6c25c60, with both blocks drawn, 78 minutes and 575 core-minutes, SIGNOFF
+       PASS, and its cost table by bench is in the README
    * - D23
      - The model's G_m is an in-situ fit that jumped by up to half between the temperatures of one
        point

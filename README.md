@@ -30,33 +30,32 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit d488d97 with an empty HOME, 2026-12-24, on 8
-cores, every point of a bench at once and nothing else running beside it. **The run failed**: the
-nowvane configuration gave SIGNOFF FAIL, with 40 of its 41 specification items met and all three
-faults caught, because model_match read 128.19% at tt −40 °C, where CLK_OUT dropped one whole pulse
-after the C_S step (F117). The ring's configuration gave SIGNOFF PASS with its layout fault caught,
-and so did fvc_core's. The loop and model rows simulate the drawn FVC core and ring from their
+Figures of `bash .ci/run` on a clean clone of commit 6c25c60 with an empty HOME, 2026-12-24, on 8
+cores, every point of a bench at once and nothing else running beside it. It exited 0: the nowvane
+configuration gave SIGNOFF PASS, with its 41 specification items met and its three faults caught,
+and the ring's and fvc_core's configurations gave SIGNOFF PASS with their layout faults caught. The loop and model rows simulate the drawn FVC core and ring from their
 extractions and every other cell from its schematic with estimated wire loads. Each loop and model
 point measures its own blocks in its own run folder and uses the codes that the RTL calibration
 found against the model fitted in that point. A loop point then anchors the model to a balance run
 at those codes and calibrates again (F98, F105); every loop point of this run needed one anchor:
 tt band 1, R_N 140, C_S 50, R_P 17; ss band 0, R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87,
 R_P 12. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
-runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45),
-and a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104, F116),
-which the ss −40 °C point did.
+runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45)
+and steps at 0.1 ns at most, 156 steps a cycle, so that the output buffer's flops are resolved
+(F117); a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104,
+F116), which no point of this run needed.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.984 MHz | 64.035 MHz | 63.988 MHz | transistor loop, extracted core and ring | met |
-| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.984 MHz | 64.035 MHz | 63.988 MHz | transistor loop, extracted core and ring | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.774 / 63.744 MHz | 63.668 / 63.798 MHz | 63.713 / 63.565 MHz | transistor loop, extracted core and ring | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.994 MHz | 64.039 MHz | 63.981 MHz | transistor loop, extracted core and ring | met |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.994 MHz | 64.039 MHz | 63.981 MHz | transistor loop, extracted core and ring | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.786 / 63.737 MHz | 63.677 / 63.807 MHz | 63.719 / 63.568 MHz | transistor loop, extracted core and ring | met |
 | V_CNTRL at lock (0.3 to 0.9 V) | 0.623 / 0.659 / 0.741 V | 0.561 / 0.598 / 0.680 V | 0.685 / 0.720 / 0.800 V | transistor loop, extracted core and ring | met |
-| Spur at 4 MHz (≤ −35 dBc) | −70.2 / −65.4 / −60.0 dBc | −61.4 / −55.3 / −60.2 dBc | −64.0 / −69.1 / −60.1 dBc | transistor loop, extracted core and ring | met |
-| Power (≤ 400 µW at typical) | 119.5 µW at 27 C | 90.8 / 89.9 / 87.0 µW | 160.9 / 159.8 / 156.6 µW | transistor loop, extracted core and ring | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | **128.2** / 6.0 / 6.8% | 10.3 / 7.4 / 8.7% | 3.3 / 4.7 / 5.2% | model and transistor loop | **missed at tt −40 C** (F117) |
-| Settling: drift within the measured window (≤ 0.1%) | 0.027 / 0.042 / 0.024% | 0.015 / 0.040 / 0.036% | 0.011 / 0.009 / 0.022% |  | met |
-| Duty cycle, stretch (45 to 55%) | 49.5 / 51.0 / 51.9% | 46.4 / 48.6 / 50.1% | 51.7 / 52.6 / 53.3% | transistor loop, extracted core and ring | met |
+| Spur at 4 MHz (≤ −35 dBc) | −64.1 / −64.2 / −56.3 dBc | −65.1 / −53.5 / −58.8 dBc | −63.9 / −62.1 / −58.6 dBc | transistor loop, extracted core and ring | met |
+| Power (≤ 400 µW at typical) | 119.4 µW at 27 C | 91.3 / 89.9 / 87.0 µW | 160.9 / 159.7 / 156.1 µW | transistor loop, extracted core and ring | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.9 / 5.5 / 7.2% | 10.6 / 7.7 / 8.3% | 3.1 / 4.8 / 5.1% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.028 / 0.034 / 0.028% | 0.019 / 0.045 / 0.029% | 0.012 / 0.013 / 0.019% |  | met |
+| Duty cycle, stretch (45 to 55%) | 49.4 / 50.9 / 51.8% | 46.0 / 48.5 / 49.9% | 51.7 / 52.5 / 53.2% | transistor loop, extracted core and ring | met |
 | TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.3 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
 | TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 24.0, 23.7, 24.4, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
 | Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.22 %/V | 0.52 %/V | 0.27 %/V | balance bench, extracted core, reltol 1e-5 | met |
@@ -136,43 +135,48 @@ doc/plots/ring_tuning.png is the extracted ring's (d488d97).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
 ring's K_vco above its window, the block figures missed at the crossings of the ranges, the
-generated documents that ran on earlier circuits, and the CI's minutes and CPU. The model_match
-miss at tt −40 °C is not on that list: it is a locked row once met, so it fails CI until the dropped
-pulse is settled. A rerun of that deck at xmu 0.40 keeps every pulse, which points to the solver's
-steps across the output buffer's edges rather than to the buffer (F117).
+generated documents that ran on earlier circuits, and the CI's minutes and CPU. In the CI of
+d488d97 before it, CLK_OUT lost one pulse in the closed loop at tt −40 °C and model_match read
+128.19% there; the 0.3 ns step of that deck stepped over the output buffer's flop edges, and
+bounded at 0.1 ns the same deck keeps every pulse (F117).
 
 ### Cost
 
-The run took 77 minutes and .ci/run exited 2 (the failed row above): the specification's rows 74
-minutes (4,415 s) and the faults 3.3 (198 s), with fvc_core's and the ring's checks beside them.
-Its CPU was 570 core-minutes, by bash's `times` over .ci/run's children and by /proc/stat for the
-whole machine alike, against 75 minutes and 568 core-minutes in the CI of e57e175 before the ring
-was drawn, and 101 minutes and 768 core-minutes at the review of 18ec603 (F105). That is over the
-60 minutes and 450 core-minutes of the ring's step, over the specification's 30 minutes, and over
-the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each
-command bench prints bench_minutes and cpu_minutes, its own CPU and its children's, and
+The run took 78 minutes and .ci/run exited 0: the specification's rows 74 minutes (4,433 s) and
+the faults 4.5 (267 s), with fvc_core's and the ring's checks beside them. Its CPU was 575
+core-minutes, by bash's `times` over .ci/run's children (575.1) and by /proc/stat for the whole
+machine alike, against 77 minutes and 570 core-minutes in the CI of d488d97, 75 and 568 in the CI
+of e57e175 before the ring was drawn, and 101 and 768 at the review of 18ec603 (F105). That is
+over the 60 minutes and 450 core-minutes of the ring's step, over the specification's 30 minutes,
+and over the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes).
+Each command bench prints bench_minutes and cpu_minutes, its own CPU and its children's, and
 scripts/cost.py adds them up by bench from the run folder:
 
-| Bench | Points | Minutes a point | Core-minutes | Core-minutes in the CI of e57e175 |
-|---|---|---|---|---|
-| model | 15 | 12.7 to 23.5 | 262.2 | 289.0 |
-| loop | 9 | 19.9 to 25.9 | 172.6 | 183.6 |
-| droop | 3 | 10.0 to 12.1 | 60.3 | 28.0 |
-| stop | 3 | 6.3 | 14.4 | 17.1 |
-| gate | 3 | 3.1 to 4.2 | 13.6 | 12.7 |
-| flow | 1 | 6.8 | 9.4 | 10.5 |
-| gain | 3 | 0.8 to 1.1 | 3.6 | 2.2 |
-| logic | 1 | 4.2 | 3.3 | 3.4 |
-| ota | 3 | 0.2 to 0.4 | 1.5 | 1.6 |
-| all command benches | 41 | | 541.0 | 548.0 |
+| Bench | Points | Minutes a point | Core-minutes | CI of d488d97 | CI of e57e175 |
+|---|---|---|---|---|---|
+| model | 15 | 12.7 to 22.4 | 259.9 | 262.2 | 289.0 |
+| loop | 9 | 18.8 to 30.5 | 162.3 | 172.6 | 183.6 |
+| droop | 3 | 11.8 to 13.2 | 71.0 | 60.3 | 28.0 |
+| stop | 3 | 7.1 to 7.2 | 16.1 | 14.4 | 17.1 |
+| gate | 3 | 3.3 to 4.5 | 15.0 | 13.6 | 12.7 |
+| flow | 1 | 8.2 | 11.1 | 9.4 | 10.5 |
+| gain | 3 | 1.0 to 1.4 | 4.4 | 3.6 | 2.2 |
+| logic | 1 | 5.3 | 4.0 | 3.3 | 3.4 |
+| ota | 3 | 0.3 to 0.6 | 1.6 | 1.5 | 1.6 |
+| all command benches | 41 | | 545.5 | 541.0 | 548.0 |
 
 The plain decks (vi_start, fvc, ring), the faults, fvc_core's and the ring's checks and the
-known-answer tests took the other 29 core-minutes; the ring bench's three runs took 7.1 to 7.6
+known-answer tests took the other 30 core-minutes; the ring bench's three runs took 6.1 to 6.8
 minutes of analysis each. The cuts of F111 and F112 took 38 core-minutes off the model, loop and
 stop benches, and the extracted ring gave most of it back: its 132 devices and 269 wiring capacitors
 against the schematic's 66 devices doubled the droop bench, whose runs are mostly the ring, and the
-model bench's jitter estimate gained the in-band sources' `.noise` (D18). The ss −40 °C loop point
-ran its closed loop twice (F116).
+model bench's jitter estimate gained the in-band sources' `.noise` (D18). The loop bench took 10 core-minutes
+less than in d488d97 with the closed loop's step bounded at 0.1 ns in place of 0.3 ns (F117): its
+runs rejected 7,911 to 10,220 time points each, where the tt −40 °C deck at 0.3 ns rejected 14,618.
+The ff 125 °C point's closed loop took 19 minutes for about the same number of steps as its
+neighbours' 9. The droop, stop, gate, flow,
+gain and logic benches ran the same decks as in the CI of d488d97, and took 1 to 11 core-minutes
+more each.
 
 ## Commands
 

@@ -146,30 +146,29 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit d488d97, 2026-12-24 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 6c25c60, 2026-12-24 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's and ring's extractions with the
-other cells' schematics and their estimated wire loads. That run failed one row, the model's step
-response at tt −40 °C, where CLK_OUT dropped one pulse after the C_S step (Known issues).
+other cells' schematics and their estimated wire loads. That run gave SIGNOFF PASS.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after both trims | 27 °C, tt, ss, ff | 63.984 | 63.984 | 64.035 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.565 | | 63.798 | MHz | extracted, closed loop |
+| Output frequency after both trims | 27 °C, tt, ss, ff | 63.981 | 63.994 | 64.039 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.568 | | 63.807 | MHz | extracted, closed loop |
 | Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.6 | 40.2 | ppm/°C | extracted, balance bench |
 | Temperature coefficient, mismatch | six samples at tt | 23.0 | | 25.2 | ppm/°C | extracted, balance bench |
 | Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.001 to 0.017 %/V |
 | Supply sensitivity, mismatch | six samples at tt | 0.02 | | 0.39 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ss | 0.25 | | 0.67 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ff | 0.09 | | 0.41 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −65.4 | −55.3 | dBc | extracted, closed loop |
-| Duty cycle | CLK_OUT into 100 fF | 46.4 | 51.0 | 53.3 | % | extracted, closed loop |
+| Spur at 4 MHz | settled loop | | −64.2 | −53.5 | dBc | extracted, closed loop |
+| Duty cycle | CLK_OUT into 100 fF | 46.0 | 50.9 | 53.2 | % | extracted, closed loop |
 | Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 226 | 284 | 352 | kHz | model, fitted on the extractions |
 | Phase margin | same points | 61.3 | 65.4 | 68.8 | ° | model, fitted on the extractions |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
 | First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.49 | 0.93 | counts | extracted ring, schematic OTA, bench droop (Standby) |
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | 4.58 | | 8.48 | µs | schematic, block bench |
-| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 119.5 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 89.9 | | 159.8 | µW | extracted, closed loop |
+| Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 119.4 | | µW | extracted, closed loop |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 89.9 | | 159.7 | µW | extracted, closed loop |
 | Period jitter, rms, all sources | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | 7.70 | 9.37 | 11.67 | ps | ISF and .noise estimate, model bench (Jitter and phase noise) |
 | Phase noise at 100 kHz offset | same | −73.7 | −72.6 | −71.4 | dBc/Hz | same |
 | Phase noise at 1 MHz offset | same | −99.6 | −98.2 | −98.2 | dBc/Hz | same |
@@ -229,7 +228,7 @@ and slower wander counts as frequency drift. Averaging over the cycle counts the
 the ISF's rms value in place of its mean, which overstates the upconverted flicker. The level restore
 and the output buffer, which add edge noise after the ring, are left out.
 
-The table gives the estimate of the CI run of d488d97 (2026-12-24) at each corner's own point, on
+The table gives the estimate of the CI run of 6c25c60 (2026-12-24; the same figures as d488d97's) at each corner's own point, on
 the extracted ring: tt 27 °C (band 1, K_I 0.274, 284 kHz), ss 125 °C (band 0, K_I 0.229, 226 kHz)
 and ff −40 °C (band 2, K_I 0.332, 352 kHz). Inside the bandwidth the loop's own sources set the
 phase noise, about 20 dB above the ring's at 100 kHz at tt, and they carry 57 to 80% of the jitter's
@@ -249,12 +248,6 @@ once and I_FVC only through the FVC's lagging response, so the two no longer can
 
 ## Known issues
 
-- In the closed loop at tt, −40 °C, CLK_OUT dropped one whole pulse about 1.2 µs after a +8 LSB C_S
-  step, with EN_OUT held high: the divider counted 16 ring cycles in that FVC period and CLK_OUT 15
-  (CI run of d488d97, loop point tt −40 °C). The other eight loop points, the gate bench and the stop
-  bench showed no such pulse, and the same deck run at a more damped integration (xmu 0.40) keeps
-  every pulse, which points to the simulation rather than the buffer. Until that is settled, the
-  model's step-response row fails there and the IP is not signed off (doc/failures.md, F117).
 - The ring's K_vco at lock is above its design window at tt and ss, so the loop bandwidth runs
   from 202 to 358 kHz over the corners and mismatch samples (F114).
 

@@ -1739,5 +1739,12 @@ the sign-off, with the same decks.
   0.11 mV; power within 0.24 µW; duty within 0.13 points; settle drift 0.0273 / 0.0421 / 0.0235 to
   0.0275 / 0.0343 / 0.0277%; the 4 MHz spur -70.2 / -65.4 / -60.0 to -64.1 / -64.2 / -56.3 dBc, a
   figure that far below its -35 dBc limit reads the solver's step as much as the circuit. The closed
-  loop took 8.0 to 8.5 minutes a point (8.0 to 9.1 in CI with nine points at once); the other six
-  points are compared in the next CI run.
+  loop took 8.0 to 8.5 minutes a point (8.0 to 9.1 in CI with nine points at once).
+- Run: CI of 6c25c60 (`bash .ci/run` on a clean clone, empty HOME, alone on 8 cores, 2026-12-24),
+  SIGNOFF PASS. The tt points gave the figures above again. Against the CI of d488d97 at ss and ff,
+  -40, 27 and 125 °C: model_match 10.3 / 7.4 / 8.7% to 10.6 / 7.7 / 8.3% at ss and 3.3 / 4.7 / 5.2%
+  to 3.1 / 4.8 / 5.1% at ff; freq_mhz 63.668 / 64.035 / 63.798 to 63.677 / 64.039 / 63.807 at ss and
+  63.713 / 63.988 / 63.565 to 63.719 / 63.981 / 63.568 at ff (at most 0.014% apart); every point's
+  codes the same. The ss −40 °C point, which stopped on a timestep too small at 0.3 ns (F116), ran
+  through at xmu 0.45, and no point needed the retry. The loop bench took 162.3 core-minutes against
+  172.6.
