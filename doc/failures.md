@@ -1748,3 +1748,18 @@ the sign-off, with the same decks.
   codes the same. The ss −40 °C point, which stopped on a timestep too small at 0.3 ns (F116), ran
   through at xmu 0.45, and no point needed the retry. The loop bench took 162.3 core-minutes against
   172.6.
+
+## F118. The droop bench's HOLD at 5 µs in place of 8 µs moved its held frequency (CPU attempt)
+- What: a cut of the droop bench's CPU (issue 27, row ci_minutes) that starts the standby earlier.
+  The bench runs the ring from its start for DROOP_THOLD before HOLD rises, and the extracted ring
+  doubled the bench (F113).
+- Run: `signoff sim signoff/nowvane.toml droop --corner tt` on two copies of the tree at 900b2d1,
+  DROOP_THOLD 8 µs and 5 µs, both at once with nothing else running, 2026-12-24. At 5 µs the
+  frequency at HOLD's rise read 63.697 and 64.084 MHz against 63.520 and 63.906 (both signs,
+  +0.28%), and the wake's lock shift −0.31% and −0.29% against −0.004% and −0.012%: the stand-in
+  loop has not settled from the ring's start by 5 µs. The rows moved little (wake_first_count 0.478
+  against 0.491 counts, wake_droop 14.42 against 14.29 mV), but the held state is not the one the
+  bench means to hold. The point took 21.7 core-minutes against 22.9, so the 3 µs of running ring
+  cost only 5% of it.
+- Not adopted. Most of the point's CPU is elsewhere than the ring's settled run before HOLD; the
+  next look is at where the two wake runs and the six tuning decks spend their time.
