@@ -1761,5 +1761,10 @@ the sign-off, with the same decks.
   against 0.491 counts, wake_droop 14.42 against 14.29 mV), but the held state is not the one the
   bench means to hold. The point took 21.7 core-minutes against 22.9, so the 3 µs of running ring
   cost only 5% of it.
-- Not adopted. Most of the point's CPU is elsewhere than the ring's settled run before HOLD; the
-  next look is at where the two wake runs and the six tuning decks spend their time.
+- Not adopted. Most of the point's CPU is elsewhere than the ring's settled run before HOLD.
+- Where it goes, from one `ngspice -b` each of that tt point's decks with `rusage all` and
+  /usr/bin/time, alone beside nothing else, 2026-12-24: a tuning deck (01_ring_b0_27C.sp) 11.6 s,
+  so the six take about 1.2 minutes; one wake run (the positive offset's) 674 s, with 167,245
+  accepted and 86,908 rejected time points, 92% of it in the devices' load. The two wake runs are
+  the bench, and a third of their solver's steps are thrown away, which is where the next cut is
+  to be looked for.
