@@ -32,7 +32,7 @@ class LoopError(RuntimeError):
     pass
 
 
-def initial_conditions(pt, band, rn, cs, vc0, tstep, rp):
+def initial_conditions(pt, band, rn, cs, vc0, rp):
     """Initial conditions for every node of the loop deck (D19).
 
     The analog core's come from a start from EN rising (benches/loop_start.sp), the clock path's from
@@ -41,7 +41,7 @@ def initial_conditions(pt, band, rn, cs, vc0, tstep, rp):
     deck's own operating point is the state given."""
     codes = pt.codes_file(band=band, rn=rn, cs=cs, rp=rp, name="start")
     values = started_core(pt, codes, vc0)
-    for name, value in running_clock(pt, codes, vc0, tstep).items():
+    for name, value in running_clock(pt, codes, vc0).items():
         if name in values:
             raise LoopError(f"node {name} is in both the analog core and the clock path")
         values[name] = value
@@ -75,11 +75,11 @@ def started_core(pt, codes, vc0):
     return state
 
 
-def running_clock(pt, codes, vc0, tstep):
+def running_clock(pt, codes, vc0):
     """Every node of the ring, divider, phases and output buffer after RING_US at vc0
     (benches/loop_ring.sp), once the divider counts 16 ring cycles a period."""
     figures = ("vring_v",)
-    pt.run("benches/loop_ring.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{RING_US}u", tstep=f"{tstep:.3e}"),
+    pt.run("benches/loop_ring.sp", dict(vc0=f"{vc0:.4f}", tstop=f"{RING_US}u", tstep=f"{RING_TMAX:.3e}"),
            includes=[codes], expect=figures, tag="loop_ring")
     state = last_state(pt.dir / "ring.dat", figures)
     d = np.loadtxt(pt.dir / "ring_edges.dat", skiprows=1)
@@ -93,7 +93,7 @@ def running_clock(pt, codes, vc0, tstep):
 
 def run(pt, band, rn, cs, vc0, cs_after, t_meas, t_step, t_after, tstep=LOOP_TMAX, rp=RP_MID):
     """Transistor loop from vc0, measured from t_meas to a C_S step, then through the step."""
-    ic = initial_conditions(pt, band, rn, cs, vc0, RING_TMAX, rp)
+    ic = initial_conditions(pt, band, rn, cs, vc0, rp)
     codes = pt.codes_file(band=band, rn=rn, cs=cs, rp=rp, name="loop")
     params = dict(vc0=f"{vc0:.4f}", tstop=f"{t_step + t_after:.4e}", tstep=f"{tstep:.3e}",
                   t_step=f"{t_step:.4e}", vhalf=f"{pt.vdd / 2:.4f}")
