@@ -54,7 +54,7 @@ TT_DATA = {
             "gain_vcntrl": [0.3, 0.45, 0.52, 0.6, 0.9], "gain_db": [0.0, 20.0, 40.0, 46.4, 47.4],
             "vos_v": 1.16e-3},
     "balance": _balance_entries(),
-    "c_f": 6.12e-12 + 0.6e-12,
+    "c_f": 7.39e-12 + 0.6e-12,
     "a": 0.41,
     "standby_droop_v_per_s": {"temps": [-40.0, 27.0, 125.0], "rate": [-0.4, -27.6, -250.0]},
     "pre_kick_v": 0.061,

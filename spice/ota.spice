@@ -51,11 +51,13 @@ XMPR2 npre   PRESET VPRE VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMPU npre   PRESET VDD  VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * C_F
-* 6.12 pF as the bench's two drives see it (G_m/C_F = 0.474 /us at tt). The ring's pass PMOS adds ~0.6 pF
-* seen from VCNTRL, so C_F ~ 6.7 pF and K_I ~ 0.22 at tt with |K_vco| ~ 230 MHz/V at lock. The MIM
-* corner (+-9%) and the band's |K_vco| (267 MHz/V at ss, 207 at ff) nearly cancel in K_I, so its
-* spread over the corners is G_m's, which follows R_B of the V-I converter's bias.
+* 7.39 pF as the bench's two drives see it at tt (G_m/C_F = 0.417 /us). The ring's pass PMOS adds
+* ~0.6 pF seen from VCNTRL. |K_vco| at lock runs 257 MHz/V at tt and 318 at ss on the extracted ring,
+* above the 160 to 250 that the architecture plans for, so C_F is 20% above that plan's 6.12 pF to
+* keep K_I within 0.12 to 0.30 at every corner and sample (F119). The MIM corner (+-9%) and the
+* band's |K_vco| nearly cancel in K_I, so its spread over the corners is G_m's, which follows R_B of
+* the V-I converter's bias.
 * The bottom plate is on VDD, the quiet reference of the pass PMOS.
-XCF1 VCNTRL VDD cap_cmim w=45u l=45u
-XCF2 VCNTRL VDD cap_cmim w=45u l=45u
+XCF1 VCNTRL VDD cap_cmim w=49.5u l=49.5u
+XCF2 VCNTRL VDD cap_cmim w=49.5u l=49.5u
 .ends ota

@@ -377,10 +377,11 @@ def test_the_wake_terms_are_the_mean_of_both_offset_signs(monkeypatch, tmp_path)
     assert wake["restart_step_v"] == [pytest.approx(-0.020)]
 
 
-# The droop bench at 125 C on the extracted ring, mean of its two offset signs: V_CNTRL at the
-# loop's first sample after the longest short wake, against its value at HOLD's rise (wake_droop_pos_mv
-# and wake_droop_neg_mv of a sign-off run of the tree that regenerated tests/cases/, 2026-12-24)
-MEASURED_START_V = {"tt": 0.01379, "ss": 0.00482, "ff": 0.04217}
+# The droop bench's decks at 125 C on the extracted ring, mean of their two offset signs: V_CNTRL at
+# the loop's first sample after the longest short wake, against its value at HOLD's rise
+# (wake_droop_mv of the wake runs of `make cases` that regenerated tests/cases/ with C_F at 7.39 pF,
+# 2026-12-24; the ss pair is the same as `signoff sim signoff/nowvane.toml droop --corner ss` gave)
+MEASURED_START_V = {"tt": 0.01223, "ss": 0.00419, "ff": 0.03811}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

@@ -1768,3 +1768,33 @@ the sign-off, with the same decks.
   accepted and 86,908 rejected time points, 92% of it in the devices' load. The two wake runs are
   the bench, and a third of their solver's steps are thrown away, which is where the next cut is
   to be looked for.
+
+## F119. K_I above the architecture's 0.30 at ff with |K_vco| over its window (ring_kvco_window, attempt 3)
+- What: with |K_vco| at lock at 257 MHz/V at tt and 318 at ss on the extracted ring (F114), the
+  fitted model gave K_I 0.222 to 0.338 over the fifteen model points of the CI run of 6c25c60, and
+  0.229 to 0.332 over its loop points. Architecture section 2 centres K_I at 0.19 within ×/÷1.55,
+  0.12 to 0.30, so ff and its samples ran up to 13% over the top.
+- Cause: the window on |K_vco| is the architecture's means of holding K_I, and attempts 1 and 2 of
+  F114 showed it out of reach with four bands. C_F was still sized for |K_vco| about 230 MHz/V.
+- Attempt 3: C_F from two 45 by 45 µm MIMs to two of 49.5 by 49.5 µm (spice/ota.spice), 6.12 to
+  7.39 pF as the OTA bench reads it at tt. K_I falls by 16%, so the points of the CI run of 6c25c60
+  scale to 0.187 to 0.284. Runs on a copy of the tree with the change, 2026-12-24, in four
+  streams at once beside a logic helper's simulations:
+  - `signoff sim signoff/nowvane.toml ota --corner tt,ss,ff`: c_f_pf 7.392, 8.121 and 6.659,
+    G_m/C_F 0.417, 0.319 and 0.549 /µs.
+  - `signoff sim signoff/nowvane.toml model --corner ff --samples 0`: K_I 0.2792 against 0.3317,
+    bandwidth 288.4 against 352.3 kHz, phase margin 65.3 against 61.3°, the same codes (band 2, R_N
+    180, C_S 87, R_P 14), TC 40.249 against 40.245 ppm/°C, jitter 6.96 against 7.70 ps, ramp drift
+    0.4746% as before.
+  - `signoff sim signoff/nowvane.toml loop --corner ff --at temp=-40`: K_I 0.2793 against 0.3315,
+    63.670 against 63.719 MHz (R_P 13 against 12 after the anchor), model_match 3.47 against 3.12%,
+    settle drift 0.016 against 0.012%, spur −70.9 against −63.9 dBc, the closed loop's 73,867
+    accepted time points against 73,873.
+  - `signoff sim signoff/nowvane.toml loop --corner ss --at temp=125`: K_I 0.1924 against 0.2292,
+    63.787 against 63.807 MHz with the same codes (band 0, R_N 113, C_S 22, R_P 18, after two
+    anchors that cycled), model_match 7.44 against 8.32%, settle drift 0.0296 against 0.0288%.
+  - `signoff sim signoff/nowvane.toml droop --corner ss`: wake_droop 4.60 against 5.30 mV,
+    wake_first_count 0.428 against 0.429 counts.
+- Adopted. K_I now lies inside 0.12 to 0.30, but |K_vco| itself is unchanged and still above 160 to
+  250 MHz/V, so ring_kvco_window stays in signoff/pending with its figures. Finer bands (a third
+  band bit) remain the route to the window itself.
