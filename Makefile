@@ -11,7 +11,7 @@ EXTRACTED := NOWVANE_EXTRACTED=fvc_core=build/extracted/fvc_core.spice,ring=buil
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup loop test kat signoff behavioural plots logic synth flow extract cases d1 d12 wake crossings clean layout heldout
+.PHONY: setup loop test kat signoff behavioural plots logic synth flow extract cases d1 d12 wake crossings clean layout heldout sv sv-params
 
 setup: $(PY)
 $(PY): requirements.txt
@@ -74,6 +74,15 @@ cases: extract
 	$(EXTRACTED) $(PY) scripts/model_cases.py --corner tt
 	$(EXTRACTED) $(PY) scripts/model_cases.py --corner ss
 	$(EXTRACTED) $(PY) scripts/model_cases.py --corner ff
+	$(PY) scripts/sv_params.py
+
+# The IP's SystemVerilog model around the RTL against the Python model, under Icarus and Verilator
+sv: setup
+	$(PY) tests/sv/run.py
+
+# rtl/model/nowvane_params.svh from tests/cases/model_*.json
+sv-params: setup
+	$(PY) scripts/sv_params.py
 
 # Block benches at the crossings of the ranges, on the extracted FVC core and ring
 # (doc/crossings.md)

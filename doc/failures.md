@@ -1798,3 +1798,17 @@ the sign-off, with the same decks.
 - Adopted. K_I now lies inside 0.12 to 0.30, but |K_vco| itself is unchanged and still above 160 to
   250 MHz/V, so ring_kvco_window stays in signoff/pending with its figures. Finer bands (a third
   band bit) remain the route to the window itself.
+
+## F120. The SV model's calibration at ss ends one R_N code from the Python model's
+- What: tests/sv/run.py replays the production calibration on the SystemVerilog model of the IP
+  (rtl/model/) and on the cocotb bench around the Python model, with the same RTL and the same
+  parameter set. At ss both simulators end on band 0, R_N 113, C_S 22, R_P 16, and the Python model
+  on R_N 114, R_P 14, with the mean CLK_OUT period 0.0175% apart and the same flags. The other 52
+  comparisons at tt, ss and ff agree (`build/venv/bin/python tests/sv/run.py`, 2026-12-24, on the
+  parameter sets that `make cases` wrote with C_F at 7.39 pF). On the parameter sets before that
+  change the ss codes agreed (0, 113, 22, 16 on both sides).
+- Cause, not yet shown by a run: the TC trim's count difference is nearly flat in R_N at ss, so the
+  search can end either side. The SV model gives CLK_DIV an edge every FVC period at the frequency of
+  that period, while the cocotb bench sets CLK_DIV's frequency once every 6.1 µs.
+- Standing: the two cases stay in the bench as listed misses (tests/sv/listed_misses.txt), counted
+  apart from sv_failures, and pending sv_model_ss_codes holds them open.
