@@ -206,7 +206,8 @@ commit that closes this table are in the Results section of the README.
      - Lighter node MIMs, trimmed band sets and a third set switched by BAND0 and BAND1, so the four
        codes step evenly over 1 : 3.3 of frequency. The ring is drawn (layout/ring.py) and every
        loop and model row runs its extraction (F113). The magnitude of K_vco at lock stays above
-       R1's window at ss and tt (F114, pending row ring_kvco_window)
+       R1's window at ss and tt (F114, pending row ring_kvco_window). C_F is 20% larger, so K_I
+       stays within 0.12 to 0.30 at every corner and sample (F119)
      - Locked row ring_cover in signoff/ring.toml, bench ring on the extraction at tt, ss and ff, with
        DRC, LVS and the planted layout fault fault_layout_ring. The figures of the final CI run are
        in the README

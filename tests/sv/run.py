@@ -4,7 +4,6 @@ import argparse
 import hashlib
 import json
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from integration import nowvane_sequences as sequences  # noqa: E402
+from scripts.cost import cpu_minutes  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL_RTL = [ROOT / "rtl" / "model" / "nowvane_analog.sv", ROOT / "rtl" / "model" / "nowvane_ip.sv"]
@@ -376,12 +376,10 @@ def main():
         print(f"cannot run: {error}")
         return 2
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"sv_failures = {failures}")
     print(f"sv_listed_misses = {held}")
-    print(f"cpu_s = {cpu:.1f} (wall {time.time() - start:.0f} s, this process and its children)")
+    print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -187,7 +187,8 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
     make test     # what CI runs: the known-answer tests, the layout, then `signoff run` of the FVC core, the ring and the IP, whole
 
 Other targets: `make layout` (the FVC core's and the ring's GDS and their pictures), `make logic` (the
-logic bench), `make synth` (Yosys on the RTL), `make behavioural` (the loop with every block ideal),
+logic bench), `make sv` (the SystemVerilog model against the Python model), `make sv-params` (its
+parameter header from tests/cases/), `make synth` (Yosys on the RTL), `make behavioural` (the loop with every block ideal),
 `make plots` (tuning curves, a tt loop with a longer step response for the lock transient, and phase
 noise by source). `build/venv/bin/python scripts/cost.py build/signoff/nowvane/spec` prints the cost
 table by bench of the last sign-off run. These run outside CI on the
@@ -201,7 +202,8 @@ held-out corner of finding D24 (sf, −40 C, 1.26 V, bcs passives) from a copy o
 
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), whose ngspice models
   and OSDI files the decks load (`spice/spiceinit` becomes each run's `.spiceinit`).
-- Icarus Verilog 13 and Yosys with read_slang.
+- Icarus Verilog 13, Verilator (`--binary --timing`, for the SystemVerilog model's bench) and Yosys
+  with read_slang.
 - KLayout 0.30 with its Python module (`klayout -zz`), and the kit's KLayout technology, for the
   drawn FVC core and ring.
 - OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`) with its ihp-sg13g2 platform, for the
@@ -225,6 +227,7 @@ held-out corner of finding D24 (sf, −40 C, 1.26 V, bcs passives) from a copy o
 | integration/ | the register sequences for integrators (cold start, production calibration, standby, off, STATUS) |
 | benches/ | plain ngspice decks: one per block, the balance bench, the closed loop, the review cases |
 | rtl/ | the control logic (top nowvane_ctrl); its registers and sequences are in doc/logic.md |
+| rtl/model/ | the IP for SoC simulation, nowvane_ip: the control logic around a real-valued model of the analog macro (doc/sv_model.md) |
 | model/ | the sampled z-domain model of the loop, its fit and its loop analysis |
 | scripts/bench.py | the sign-off's command benches: model, loop, stop, gate, droop, ota and gain |
 | scripts/cost.py | the CPU figure every command bench prints, and the cost table by bench of a sign-off run |
@@ -233,6 +236,8 @@ held-out corner of finding D24 (sf, −40 C, 1.26 V, bcs passives) from a copy o
 | scripts/loop_run.py | the whole transistor deck: settle, measure, then the +8 LSB C_S step |
 | scripts/logic_bench.py | the logic bench (reset test and cocotb cases) and the RTL calibration for the benches |
 | scripts/model_cases.py | writes tests/cases/model_CORNER.json |
+| scripts/sv_params.py | writes rtl/model/nowvane_params.svh from tests/cases/model_CORNER.json |
+| tests/sv/ | the SystemVerilog model's testbench and its driver against the Python model, under Icarus and Verilator |
 | scripts/area.py | the analog blocks' area: the drawn core's and ring's, the others' estimated from their devices |
 | scripts/crossings.py | each block's shortest bench at the crossings of the ranges (doc/crossings.md), outside CI |
 | scripts/balance_case.py | writes tests/cases/balance_ss_periods.json from recorded balance runs |

@@ -246,6 +246,19 @@ once and I_FVC only through the FVC's lagging response, so the two no longer can
 | All sources | 9.37 | 11.67 | 7.70 |
 | L(100 kHz), ring alone; all sources (dBc/Hz) | −93.3; −72.6 | −89.3; −71.4 | −98.6; −73.7 |
 
+## Simulation model
+
+The IP is delivered with a SystemVerilog model for SoC simulation, `nowvane_ip` (rtl/model/), which
+places the control logic as it is around a real-valued model of the analog macro. The macro's model
+follows the sampled loop of model/loop.py with the parameter sets fitted at tt, ss and ff, and takes
+the die temperature and the supply as real variables that a testbench may move. It models the
+frequency law in the codes, the loop's FVC-rate update, PRESET, HOLD, the V-I converter's start,
+the standby drift and EN_OUT's gate, and it leaves out phase noise (a seeded white period jitter at
+the estimate above can be switched on) and supply ripple. It runs under Icarus and under Verilator
+(`--timing`). tests/sv/run.py replays the register sequences of integration/ on it and on the
+Python model and compares the codes, the mean period, the enable time and the flags. The ports,
+parameters, cases, the listed misses and the simulation speed are in doc/sv_model.md.
+
 ## Known issues
 
 - The ring's K_vco at lock is above its design window at tt and ss, so the loop bandwidth runs
