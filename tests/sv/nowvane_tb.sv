@@ -1,7 +1,10 @@
 // Testbench of nowvane_ip that replays a register script given by +script=FILE.
 `timescale 1ns/1fs
 
-module nowvane_tb;
+module nowvane_tb #(
+  parameter bit JITTER      = 1'b0,
+  parameter int JITTER_SEED = 1
+);
 
   logic        clk_bus = 1'b0;
   logic        clk_ref = 1'b0;
@@ -13,7 +16,7 @@ module nowvane_tb;
   wire  [15:0] rdata;
   wire         clk_out;
 
-  nowvane_ip dut (
+  nowvane_ip #(.JITTER(JITTER), .JITTER_SEED(JITTER_SEED)) dut (
     .clk_bus(clk_bus), .clk_ref(clk_ref), .rst_n(rst_n),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata), .CLK_OUT(clk_out)
   );
@@ -78,6 +81,17 @@ module nowvane_tb;
     period = (count < 2) ? 0.0 : (edges[edges.size() - 1] - edges[first]) / (count - 1);
   endtask
 
+  // Rms deviation of the recorded CLK_OUT periods from their mean
+  task automatic period_spread(input real mean, output real rms);
+    real deviation, sum;
+    sum = 0.0;
+    for (int k = 1; k < edges.size(); k++) begin
+      deviation = edges[k] - edges[k - 1] - mean;
+      sum += deviation * deviation;
+    end
+    rms = (edges.size() < 2) ? 0.0 : $sqrt(sum / (edges.size() - 1));
+  endtask
+
   // From the CTRL write to the first CLK_OUT edge after which every period is within 0.5% of the
   // mean period of the last 30 us
   task automatic report_enable();
@@ -101,7 +115,7 @@ module nowvane_tb;
   initial begin : replay
     string path, op, name;
     int    file, items, address, mask, value, word, checks, count;
-    real   number, timeout_us, interval_us, waited;
+    real   number, timeout_us, interval_us, waited, spread;
 
     if (!$value$plusargs("script=%s", path))
       $fatal(1, "nowvane_tb: no +script=FILE");
@@ -168,8 +182,11 @@ module nowvane_tb;
         mean_period(0.0, number, count);
         if (count < 2)
           $display("figure period_ns none edges %0d", count);
-        else
+        else begin
           $display("figure period_ns %.9f edges %0d", number, count);
+          period_spread(number, spread);
+          $display("figure period_rms_ps %.6f", spread * 1e3);
+        end
       end else
         $fatal(1, "nowvane_tb: unknown step '%s' in %s", op, path);
     end

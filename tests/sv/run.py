@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from integration import nowvane_sequences as sequences  # noqa: E402
 from scripts.cost import cpu_minutes  # noqa: E402
+from scripts.sv_params import JITTER_PS  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL_RTL = [ROOT / "rtl" / "model" / "nowvane_analog.sv", ROOT / "rtl" / "model" / "nowvane_ip.sv"]
@@ -26,11 +27,21 @@ CORNERS = ("tt", "ss", "ff")
 SIMULATORS = ("icarus", "verilator")
 
 # LIMITS
+# An rms over N white periods has a relative standard error of about 1/sqrt(2N), 1.3% at 3000, so
+# JITTER_TOLERANCE is about four of them.
 PERIOD_TOLERANCE = 5e-4                 # mean CLK_OUT period, relative
 ENABLE_TOLERANCE_US = 30.5              # one reference cycle
 FLAGS = 0x1FF                           # STATUS state, flags and busy
+JITTER_PERIODS = 3000                   # least CLK_OUT periods in the jitter case's window
+JITTER_TOLERANCE = 0.05                 # rms period deviation against the datasheet's, relative
+QUIET_SPREAD_PS = 0.001                 # rms period deviation with JITTER off, one time step
 SIM_TIMEOUT_S = 1800
 LISTED = BENCH / "listed_misses.txt"
+
+# JITTER CASE
+JITTER_WINDOW_US = 50                   # about 3,200 periods after SETTLED
+JITTER_SEED = 5
+QUIET_CASE = "cold_start"               # the case whose spread is checked with JITTER off
 
 
 def listed_misses():
@@ -114,6 +125,7 @@ def case_scripts(codes):
         "rp_beyond_range": ["start 1"] + script_lines(sequences.cold_start(rp_start))[:4] + run
                            + script_lines(sequences.command(sequences.CMD_RP, 45000))
                            + [f"store {sequences.RP} rp"] + tail(),
+        "jitter": ["start 1"] + cold + [f"period {JITTER_WINDOW_US}"],
     }
 
 
@@ -122,7 +134,7 @@ def calibration_script():
 
 
 # BUILDS
-def build_icarus(work, model_dir):
+def build_icarus(work, model_dir, jitter=False):
     need_tool("iverilog")
     need_tool("vvp")
     work.mkdir(parents=True, exist_ok=True)
@@ -130,19 +142,22 @@ def build_icarus(work, model_dir):
     commands.write_text("+timescale+1ns/1fs\n")
     image = work / "nowvane_tb.vvp"
     sources = [model_dir / p.name for p in MODEL_RTL] + RTL + [BENCH / "nowvane_tb.sv"]
+    top = ["-Pnowvane_tb.JITTER=1", f"-Pnowvane_tb.JITTER_SEED={JITTER_SEED}"] if jitter else []
     if run(["iverilog", "-g2012", "-c", str(commands), "-I", str(model_dir), "-s", "nowvane_tb", "-o", str(image)]
-           + [str(p) for p in sources], work / "build.log") != 0:
+           + top + [str(p) for p in sources], work / "build.log") != 0:
         raise CannotRun(f"Icarus build failed (log {work / 'build.log'})")
     return ["vvp", "-n", str(image)]
 
 
-def build_verilator(work, model_dir):
+def build_verilator(work, model_dir, jitter=False):
     need_tool("verilator")
     work.mkdir(parents=True, exist_ok=True)
     sources = [model_dir / p.name for p in MODEL_RTL] + RTL + [BENCH / "nowvane_tb.sv"]
     command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "-Wno-ZERODLY", "--timescale", "1ns/1fs", f"-I{model_dir}", "--top-module", "nowvane_tb",
                "-Mdir", str(work / "obj"), "-o", "nowvane_tb"] + [str(p) for p in sources]
+    if jitter:
+        command += ["-GJITTER=1", f"-GJITTER_SEED={JITTER_SEED}"]
     if run(command, work / "build.log") != 0:
         raise CannotRun(f"Verilator build failed (log {work / 'build.log'})")
     return [str(work / "obj" / "nowvane_tb")]
@@ -185,23 +200,28 @@ def source_digest(paths):
 
 # RUNS
 class Runner:
-    def __init__(self, out, model_dir, simulators):
+    def __init__(self, out, model_dir, simulators, jitter):
         self.out = out
         self.model_dir = model_dir
         self.simulators = simulators
+        self.jitter = jitter
         self.commands = {}
         self.reference_key = source_digest(RTL + [LOGIC / "harness.sv", LOGIC / "harness_bench.py",
                                                   BENCH / "reference.py"] + sorted((ROOT / "model").glob("*.py")))
 
     def build(self):
         builders = {"icarus": build_icarus, "verilator": build_verilator}
+        variants = [(sim, False) for sim in self.simulators]
+        if self.jitter:
+            variants += [(sim, True) for sim in self.simulators]
         with ThreadPoolExecutor(2) as pool:
-            jobs = {sim: pool.submit(builders[sim], self.out / sim, self.model_dir) for sim in self.simulators}
-            jobs["python"] = pool.submit(build_reference, self.out / "reference")
-            for sim, job in jobs.items():
-                result = job.result()
-                if sim != "python":
-                    self.commands[sim] = result
+            jobs = {(sim, jitter): pool.submit(builders[sim], self.out / (sim + "_jitter" if jitter else sim),
+                                               self.model_dir, jitter)
+                    for sim, jitter in variants}
+            python = pool.submit(build_reference, self.out / "reference")
+            for variant, job in jobs.items():
+                self.commands[variant] = job.result()
+            python.result()
 
     def write_script(self, corner, case, lines):
         path = self.out / "scripts" / f"{corner}_{case}.txt"
@@ -224,7 +244,8 @@ class Runner:
 
     def sv(self, sim, corner, case, script):
         log = self.out / sim / f"{corner}_{case}.log"
-        code = run(self.commands[sim] + [f"+script={script}", f"+nowvane_corner={corner}"], log)
+        command = self.commands[sim, case == "jitter"]
+        code = run(command + [f"+script={script}", f"+nowvane_corner={corner}"], log)
         text = log.read_text(errors="replace")
         if code != 0 or "done at" not in text:
             fatal = [line for line in text.splitlines() if "atal" in line or "rror" in line]
@@ -245,6 +266,8 @@ def parse(text, what):
                 result["stored"][words[1]] = int(words[2])
             elif words[0] == "figure":
                 result["figures"][words[1]] = None if words[2] == "none" else float(words[2])
+                if words[3:4] == ["edges"]:
+                    result["figures"]["edges"] = int(words[4])
             elif words[0] == "done":
                 result["done"] = True
         except (IndexError, ValueError):
@@ -302,6 +325,21 @@ def compare(case, sv, python):
     return misses, figures
 
 
+def spread(corner, case, sv):
+    """The jitter case's rms period deviation against the corner's jitter, and QUIET_CASE's without it."""
+    if case not in ("jitter", QUIET_CASE):
+        return [], []
+    rms = sv["figures"].get("period_rms_ps")
+    shown = "none" if rms is None else f"{rms:.3f}"
+    if case == QUIET_CASE:
+        return ([] if rms is not None and rms <= QUIET_SPREAD_PS else ["spread"]), [f"rms {shown} ps (JITTER off)"]
+    periods = int(sv["figures"].get("edges", 1)) - 1
+    misses = [] if periods >= JITTER_PERIODS else ["periods"]
+    if rms is None or abs(rms / JITTER_PS[corner] - 1) > JITTER_TOLERANCE:
+        misses.append("jitter")
+    return misses, [f"rms {shown} ps over {periods} periods (datasheet {JITTER_PS[corner]})"]
+
+
 def params_current(out):
     """The committed parameter header against a fresh one from the JSON files."""
     fresh = out / "nowvane_params.svh"
@@ -347,7 +385,7 @@ def main():
         if not params_current(out):
             print("params_current miss: rtl/model/nowvane_params.svh differs from scripts/sv_params.py's output")
             failures += 1
-        runner = Runner(out, model_dir, args.simulators)
+        runner = Runner(out, model_dir, args.simulators, not args.cases or "jitter" in args.cases)
         runner.build()
 
         for corner in args.corners:
@@ -364,7 +402,11 @@ def main():
                         for case, script in jobs for sim in args.simulators}
                 for case, script in jobs:
                     for sim in args.simulators:
-                        misses, figures = compare(case, runs[case, sim].result(), references[case].result())
+                        sv = runs[case, sim].result()
+                        misses, figures = compare(case, sv, references[case].result())
+                        more_misses, more_figures = spread(corner, case, sv)
+                        misses += more_misses
+                        figures += more_figures
                         verdict = "pass" if not misses else "miss (" + ", ".join(misses) + ")"
                         if misses and (corner, case, sim) in listed:
                             held += 1
