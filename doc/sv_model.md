@@ -61,12 +61,13 @@ output.
 | Case | Also compared |
 |---|---|
 | calibration (production calibration) | band, R_N, C_S and R_P codes |
-| cold_start (RUN written at the worst clk_ref phase) | enable time, within one reference cycle |
+| cold_start (RUN written at the worst clk_ref phase) | enable time, within one reference cycle, and an rms period deviation of at most 1 fs |
 | standby_short, standby_restart | |
 | standby_27_to_85 (temperature moved during standby) | |
 | off | no CLK_OUT |
 | ref_absent | err_ref |
 | cs_search_band_3, rp_beyond_range | the searched code and the flags |
+| jitter (JITTER on, seed 5, 50 µs from SETTLED) | rms period deviation, within 5% of the corner's jitter over at least 3,000 periods |
 
 In `signoff sim signoff/nowvane.toml sv_model --corner tt` on the tree of commit e18d13a,
 2026-12-24, 52 of the 54 comparisons agreed and sv_failures read 0. The two others are the ss
@@ -74,6 +75,30 @@ calibration under both simulators, which ends on R_N 113 and R_P 16 against the 
 and 14 with periods 0.0175% apart. They are listed misses (tests/sv/listed_misses.txt, F120),
 counted apart and open in signoff/pending. The fault fault_sv_model turns the sign of the OTA's
 input in the V_CNTRL update, and on a copy with it the bench read 16 failures at tt.
+
+The jitter case runs a second build of the testbench, with JITTER and JITTER_SEED set on
+`nowvane_tb`, which passes them to the top. Its 50 µs window holds about 3,200 CLK_OUT periods.
+The rms of N white periods has a relative standard error near 1/√(2N), 1.3% at 3,000, so the limit
+is about four of them. The Python model has no jitter, and the mean period is compared with it as
+in the other cases. With JITTER off the model's ring period changes only at FVC steps, so once the
+loop has settled the spread in `cold_start` is below the 1 fs time step.
+
+In `build/venv/bin/python tests/sv/run.py` on commit 1908605, 2026-12-24, 58 of the 60 comparisons
+agreed, the two others being the same listed ss calibrations, and sv_failures read 0. The bench took
+7.17 CPU minutes on its 2 threads, against 6.11 on commit 8a6d2eb before the case, both from an
+empty build folder. Most of the difference is the second Verilator build (19 s) and the three
+reference runs. The jitter case read:
+
+| Corner | Datasheet (ps) | Icarus (ps) | Verilator (ps) | Mean period against Python (Icarus, Verilator) |
+|---|---|---|---|---|
+| tt | 9.37 | 9.600 | 9.655 | −0.0004%, −0.0021% |
+| ss | 11.67 | 11.957 | 12.026 | −0.0005%, −0.0026% |
+| ff | 7.70 | 7.888 | 7.939 | −0.0003%, −0.0017% |
+
+Every corner reads 2.5% high under Icarus and 3.0% under Verilator because the seed gives the same
+normal draws at each corner, scaled by its jitter, so the three rows are one sample. Seeds 1 and 2
+gave 9.386 and 9.452 ps at tt under Icarus. The spread in `cold_start` read 0.000 ps at every
+corner under both simulators.
 
 The enable time of `cold_start` as the sequence writes it is 274 µs on both sides, because the code
 writes come just before RUN. The datasheet's 183 µs is taken with the codes written earlier.
@@ -88,5 +113,14 @@ fault's simulations, 2026-12-24:
 |---|---|
 | Icarus (`vvp -n`) | 0.40 s |
 | Verilator (`--binary --timing`) | 0.11 s, after an 11 s build |
+| cocotb bench around the Python model (Icarus) | 0.06 s, with no CLK_OUT edges |
 
-The cocotb bench's time for the same sequence was not measured.
+The cocotb bench was timed at tt on the reference side of tests/sv/run.py as of commit 8a6d2eb
+(`run.py --reference-one` on the script of a cold start with the tt codes, with and without
+`wait 10000`), 2026-12-24. Other Icarus and Verilator simulations used up to two other cores at the
+time. The cold start alone took 5.9 to 7.2 s over seven runs, a spread larger than the 10 ms of run,
+so the seven differences (−0.28 to 1.07 s, mean 0.39 s) do not give the rate. The row comes from
+three runs with `wait 100000`, which took 5.4 to 7.6 s (mean 6.4 s) more than the cold start of the
+same round. The bench makes no CLK_OUT edges. Its Python model steps five times a reference cycle
+and the harness makes CLK_DIV from the model's frequency, so its speed says nothing about a 64 MHz
+clock in a SoC testbench.
