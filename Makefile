@@ -56,13 +56,15 @@ signoff: setup layout
 test: kat signoff
 
 # doc/plots/: the extracted ring's tuning curves (ring bench at tt), the lock transient of a tt loop
-# at 27 C whose step runs 6 us, long enough to settle, on the extracted FVC core and ring, and the
-# phase noise by source of the last `signoff sim signoff/nowvane.toml model --corner tt`
+# at 27 C whose step runs 6 us, long enough to settle, on the extracted FVC core and ring, the
+# phase noise by source of the last `signoff sim signoff/nowvane.toml model --corner tt`, and the
+# first start and cold start of the SystemVerilog model at tt, ss and ff under Verilator
 plots: extract
 	$(EXTRACTED) $(PY) scripts/plots.py tuning
 	$(EXTRACTED) $(PY) scripts/bench.py loop --corner tt --t-after-us 6 --dir build/runs/lock_plot
 	$(PY) scripts/plots.py lock build/runs/lock_plot
 	$(PY) scripts/plots.py phase
+	$(PY) scripts/plots.py cold_start
 
 # The drawn FVC core and ring as the sign-off extracts them, for the standalone runs below
 extract: setup layout

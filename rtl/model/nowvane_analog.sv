@@ -459,17 +459,33 @@ module nowvane_analog #(
     f_div_hz  = f / n_div;
   endtask
 
+  // TRACE
+  // +nowvane_trace=FILE writes a line a step: time (us), ring frequency (Hz), V_CNTRL (V),
+  // temperature, EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, band, R_N, C_S and R_P.
+  int trace_file = 0;
+
+  task automatic trace_step(input real now_s);
+    if (trace_file != 0)
+      $fwrite(trace_file, "%.4f %.6e %.6f %.2f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", now_s * 1e6, f_ring_hz,
+              vcntrl_v, temp_c, en_vi, en_amp, preset, hold, en_ring, EN_OUT === 1'b1, band, rn, cs, rp);
+  endtask
+
   // LOOP
   // Inputs and temperature are taken at the start of each step. With the ring and the OTA both
   // idle, V_CNTRL moves at a fixed rate, so the model sleeps until an input or the environment
   // changes and then takes the whole interval in one step.
   initial begin : loop
-    string corner;
+    string corner, trace_path;
     real   now_s, t_idle, f, period;
 
     corner = CORNER;
     if ($value$plusargs("nowvane_corner=%s", corner))
       $display("nowvane_analog: corner %s from the plusarg", corner);
+    if ($value$plusargs("nowvane_trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0)
+        $fatal(1, "nowvane_analog: cannot open %s", trace_path);
+    end
     load_corner(corner);
     vdd_v   = vdd_nominal;
     CLK_DIV = 1'b0;
@@ -484,6 +500,7 @@ module nowvane_analog #(
       f = ring_runs() ? f_ring(vcntrl_v) : 0.0;
       if (ring_runs() && f >= div_min_hz) begin
         step_running(f, now_s, period);
+        trace_step(now_s);
         CLK_DIV = 1'b1;
         #(0.5e9 * period);
         CLK_DIV = 1'b0;
@@ -492,12 +509,14 @@ module nowvane_analog #(
         f_ring_hz = 0.0;
         f_div_hz  = 0.0;
         t_idle    = now_s;
+        trace_step(now_s);
         @(EN_VI, EN_AMP, PRESET, HOLD, EN_RING, BAND, RNC, RNF, CS, RP, temp_c, vdd_v);
         // Let every output of the clk_ref edge settle before they are taken.
         #(SAMPLE_DELAY_NS);
         step_stopped($realtime * 1e-9 - t_idle, t_idle);
       end else begin
         step_stopped(stopped_step_s, now_s);
+        trace_step(now_s);
         #(1e9 * stopped_step_s);
       end
     end

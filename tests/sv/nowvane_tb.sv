@@ -40,6 +40,47 @@ module nowvane_tb;
     if (recording)
       edges.push_back($realtime);
 
+  // SEQUENCER LOG
+  // +state_log=FILE logs every register write, each change of the sequencer's state, of SETTLED or
+  // of the monitor's gate, and every count with its window in reference cycles, at the clk_ref edge
+  // that made it. The log waits 1 ns after the edge so that every flop has taken its value.
+  int   state_log = 0;
+  logic [2:0] state_seen = 3'd0;
+  logic       settled_seen = 1'b0;
+  logic       gate_seen = 1'b0;
+
+  initial begin : open_log
+    string log_path;
+    if ($value$plusargs("state_log=%s", log_path)) begin
+      state_log = $fopen(log_path, "w");
+      if (state_log == 0)
+        $fatal(1, "nowvane_tb: cannot open %s", log_path);
+    end
+  end
+
+  always @(posedge clk_ref)
+    if (state_log != 0) begin
+      int cycles;
+      #1;
+      if (dut.ctrl.state_code != state_seen || dut.ctrl.settled != settled_seen)
+        $fwrite(state_log, "state %.4f %0d %0d\n", ($realtime - 1.0) * 1e-3, dut.ctrl.state_code,
+                dut.ctrl.settled);
+      if (dut.ctrl.mon_gate != gate_seen)
+        $fwrite(state_log, "gate %.4f %0d\n", ($realtime - 1.0) * 1e-3, dut.ctrl.mon_gate);
+      if (dut.ctrl.mon_done) begin
+        case (dut.ctrl.window.length_q)
+          2'd1:    cycles = 32;
+          2'd2:    cycles = 256;
+          2'd3:    cycles = 128;
+          default: cycles = 16;
+        endcase
+        $fwrite(state_log, "count %.4f %0d %0d\n", ($realtime - 1.0) * 1e-3, dut.ctrl.mon_count, cycles);
+      end
+      state_seen   = dut.ctrl.state_code;
+      settled_seen = dut.ctrl.settled;
+      gate_seen    = dut.ctrl.mon_gate;
+    end
+
   // HOST PORT
   real t_write;
 
@@ -50,6 +91,8 @@ module nowvane_tb;
     we    = 1'b1;
     @(posedge clk_bus);
     t_write = $realtime;
+    if (state_log != 0)
+      $fwrite(state_log, "write %.4f %0d %0d\n", t_write * 1e-3, address, data);
     @(negedge clk_bus);
     we = 1'b0;
   endtask
