@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Replay the register sequences on nowvane_ip under Icarus and Verilator, against the Python model."""
 import argparse
-import hashlib
 import json
 import re
 import shutil
@@ -191,13 +190,6 @@ def reference_one(work, script, params, output):
                               log_file=Path(work) / f"{name}.log")
 
 
-def source_digest(paths):
-    digest = hashlib.sha256()
-    for path in paths:
-        digest.update(Path(path).read_bytes())
-    return digest.hexdigest()[:16]
-
-
 # RUNS
 class Runner:
     def __init__(self, out, model_dir, simulators, jitter):
@@ -206,8 +198,6 @@ class Runner:
         self.simulators = simulators
         self.jitter = jitter
         self.commands = {}
-        self.reference_key = source_digest(RTL + [LOGIC / "harness.sv", LOGIC / "harness_bench.py",
-                                                  BENCH / "reference.py"] + sorted((ROOT / "model").glob("*.py")))
 
     def build(self):
         builders = {"icarus": build_icarus, "verilator": build_verilator}
@@ -230,16 +220,15 @@ class Runner:
         return path
 
     def python(self, corner, case, script):
-        """The case on the Python model, kept under a key of its script and every source it runs."""
+        """The case on the Python model, run afresh every time."""
         params = CASES / f"model_{corner}.json"
-        key = hashlib.sha256((self.reference_key + script.read_text() + params.read_text()).encode()).hexdigest()[:16]
-        output = self.out / "reference" / f"{corner}_{case}_{key}.txt"
-        if not output.exists():
-            log = self.out / "reference" / f"{corner}_{case}.driver.log"
-            command = [sys.executable, str(Path(__file__).resolve()), "--reference-one",
-                       str(self.out / "reference"), str(script), str(params), str(output)]
-            if run(command, log) != 0 or not output.exists():
-                raise CannotRun(f"Python model run {corner} {case} failed (log {log})")
+        output = self.out / "reference" / f"{corner}_{case}.txt"
+        output.unlink(missing_ok=True)
+        log = self.out / "reference" / f"{corner}_{case}.driver.log"
+        command = [sys.executable, str(Path(__file__).resolve()), "--reference-one",
+                   str(self.out / "reference"), str(script), str(params), str(output)]
+        if run(command, log) != 0 or not output.exists():
+            raise CannotRun(f"Python model run {corner} {case} failed (log {log})")
         return parse(output.read_text(), f"python {corner} {case}")
 
     def sv(self, sim, corner, case, script):

@@ -189,8 +189,8 @@ Two commands do all the set-up (a Python virtual environment in `build/venv` fro
 Other targets: `make layout` (the FVC core's and the ring's GDS and their pictures), `make logic` (the
 logic bench), `make sv` (the SystemVerilog model against the Python model), `make sv-params` (its
 parameter header from tests/cases/), `make synth` (Yosys on the RTL), `make behavioural` (the loop with every block ideal),
-`make plots` (tuning curves, a tt loop with a longer step response for the lock transient, and phase
-noise by source). `build/venv/bin/python scripts/cost.py build/signoff/nowvane/spec` prints the cost
+`make plots` (tuning curves, a tt loop with a longer step response for the lock transient, phase
+noise by source, and the cold start of the SystemVerilog model at tt, ss and ff). `build/venv/bin/python scripts/cost.py build/signoff/nowvane/spec` prints the cost
 table by bench of the last sign-off run. These run outside CI on the
 FVC core and ring as the sign-off extracts them (`make extract`): `make cases` (the model's parameter sets of
 tt, ss and ff in tests/cases/), `make crossings` (doc/crossings.md), `make d1` (finding D1's four

@@ -57,6 +57,11 @@ clearing the flags, for aborts and for writes during a command.
 
 Each step takes one reference cycle (30.5 µs). A CTRL write reaches the sequencer after two
 synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) after the write.
+That holds when the logic has been out of reset for a few reference cycles and no earlier write is
+still crossing to clk_ref. In the SystemVerilog model at tt (Verilator, 2026-12-24, commit d84e0d6),
+EN_OUT rose 182.9 µs after a RUN written alone, 243.9 µs after one written 12 µs behind the code
+writes, 213.3 µs after one written 13.6 µs out of reset and 274.3 µs with both, so the codes should
+be written at least two reference cycles ahead of RUN.
 
 | Change | Steps | Time to CLK_OUT |
 |---|---|---|

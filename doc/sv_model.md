@@ -100,8 +100,23 @@ normal draws at each corner, scaled by its jitter, so the three rows are one sam
 gave 9.386 and 9.452 ps at tt under Icarus. The spread in `cold_start` read 0.000 ps at every
 corner under both simulators.
 
-The enable time of `cold_start` as the sequence writes it is 274 µs on both sides, because the code
-writes come just before RUN. The datasheet's 183 µs is taken with the codes written earlier.
+The enable time of `cold_start` as the sequence writes it is 274 µs on both sides. Its code writes
+come just after reset and just before RUN, and the crossings of both add three reference cycles to
+the datasheet's 183 µs, which is taken with the codes written earlier (section "Modes and
+sequences" of the datasheet).
+
+## Cold-start plot
+
+doc/plots/cold_start.png shows the IP's model started from reset at tt, ss and ff. It was drawn by
+`build/venv/bin/python scripts/plots.py cold_start` on commit d84e0d6, 2026-12-24, under Verilator,
+with the model's `+nowvane_trace=FILE` and the testbench's `+state_log=FILE`, both off by default.
+In the first start, the production calibration of tests/sv/run.py runs the band search, TC at 0
+and 85 °C, C_S and R_P, and EN_OUT rises for the last time 180.45, 181.15 and 179.72 ms after the
+RUN write at tt, ss and ff. The calibration ends on band 1, R_N 140, C_S 50, R_P 19 at tt, on 0,
+113, 22, 16 at ss and on 2, 180, 87, 14 at ff, and the settle count then reads 1953 at 181.09,
+181.79 and 180.36 ms. On those codes the bench's cold_start case raises EN_OUT 274.3 µs after the
+RUN write at every corner, and the 16-cycle window that follows reads 1953 and sets SETTLED
+915.2 µs after the write.
 
 ## Speed
 
