@@ -1812,3 +1812,16 @@ the sign-off, with the same decks.
   that period, while the cocotb bench sets CLK_DIV's frequency once every 6.1 µs.
 - Standing: the two cases stay in the bench as listed misses (tests/sv/listed_misses.txt), counted
   apart from sv_failures, and pending sv_model_ss_codes holds them open.
+
+## F121. The enable time of six reference cycles held only with the codes written well ahead of RUN
+- What: the datasheet gave EN_OUT at most six reference cycles (183.1 µs) after the RUN write. The
+  SystemVerilog model's cold start at tt (Verilator, `scripts/plots.py cold_start` and three more
+  scripts on the same build, commit d84e0d6, 2026-12-24) raised EN_OUT 243.9 µs after a RUN written
+  12 µs behind the code writes, 213.3 µs after one written 13.6 µs out of reset and 274.3 µs with
+  both, against 182.9 µs for a RUN written alone.
+- Cause: a CTRL write waits while an earlier register write is still crossing to clk_ref, and the
+  clk_ref side leaves reset through its own synchroniser, each adding one or two reference cycles
+  before the six steps of the sequence start.
+- Fix: the datasheet's section "Modes and sequences" gives the condition and the figures, and says
+  to write the codes at least two reference cycles ahead of RUN. The logic is unchanged, and the
+  row enable_time, measured with the codes written earlier, was not affected.
