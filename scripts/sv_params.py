@@ -22,8 +22,8 @@ MAX_POINTS = 8                          # array size of every table in nowvane_a
 TEMP_RANGE_C = (-40.0, 125.0)
 VDD_RANGE_V = (1.14, 1.26)
 
-# Period jitter, all sources, at each corner's own point (datasheet, "Jitter and phase noise")
-JITTER_PS = {"tt": 9.37, "ss": 11.67, "ff": 7.70}
+# Period jitter, all sources, at each corner's own point (datasheet, "Jitter and phase noise", CI of 83075d8)
+JITTER_PS = {"tt": 8.49, "ss": 10.79, "ff": 6.96}
 
 
 def number(x):

@@ -30,16 +30,16 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 6c25c60 with an empty HOME, 2026-12-24, on 8
+Figures of `bash .ci/run` on a clean clone of commit 83075d8 with an empty HOME, 2026-12-24, on 8
 cores, every point of a bench at once and nothing else running beside it. It exited 0: the nowvane
-configuration gave SIGNOFF PASS, with its 41 specification items met and its three faults caught,
+configuration gave SIGNOFF PASS, with its 42 specification items met and its four faults caught,
 and the ring's and fvc_core's configurations gave SIGNOFF PASS with their layout faults caught. The loop and model rows simulate the drawn FVC core and ring from their
 extractions and every other cell from its schematic with estimated wire loads. Each loop and model
 point measures its own blocks in its own run folder and uses the codes that the RTL calibration
 found against the model fitted in that point. A loop point then anchors the model to a balance run
-at those codes and calibrates again (F98, F105); every loop point of this run needed one anchor:
-tt band 1, R_N 140, C_S 50, R_P 17; ss band 0, R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87,
-R_P 12. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
+at those codes and calibrates again (F98, F105). The tt and ff points needed one anchor and the ss
+points two, whose codes cycled and kept the first: tt band 1, R_N 140, C_S 50, R_P 17; ss band 0,
+R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87, R_P 13. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
 runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45)
 and steps at 0.1 ns at most, 156 steps a cycle, so that the output buffer's flops are resolved
 (F117); a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104,
@@ -47,42 +47,45 @@ F116), which no point of this run needed.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.994 MHz | 64.039 MHz | 63.981 MHz | transistor loop, extracted core and ring | met |
-| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.994 MHz | 64.039 MHz | 63.981 MHz | transistor loop, extracted core and ring | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.786 / 63.737 MHz | 63.677 / 63.807 MHz | 63.719 / 63.568 MHz | transistor loop, extracted core and ring | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.623 / 0.659 / 0.741 V | 0.561 / 0.598 / 0.680 V | 0.685 / 0.720 / 0.800 V | transistor loop, extracted core and ring | met |
-| Spur at 4 MHz (≤ −35 dBc) | −64.1 / −64.2 / −56.3 dBc | −65.1 / −53.5 / −58.8 dBc | −63.9 / −62.1 / −58.6 dBc | transistor loop, extracted core and ring | met |
-| Power (≤ 400 µW at typical) | 119.4 µW at 27 C | 91.3 / 89.9 / 87.0 µW | 160.9 / 159.7 / 156.1 µW | transistor loop, extracted core and ring | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.9 / 5.5 / 7.2% | 10.6 / 7.7 / 8.3% | 3.1 / 4.8 / 5.1% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.028 / 0.034 / 0.028% | 0.019 / 0.045 / 0.029% | 0.012 / 0.013 / 0.019% |  | met |
-| Duty cycle, stretch (45 to 55%) | 49.4 / 50.9 / 51.8% | 46.0 / 48.5 / 49.9% | 51.7 / 52.5 / 53.2% | transistor loop, extracted core and ring | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.3 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 24.0, 23.7, 24.4, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
-| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.22 %/V | 0.52 %/V | 0.27 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.981 MHz | 63.996 MHz | 63.941 MHz | transistor loop, extracted core and ring | met |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.981 MHz | 63.996 MHz | 63.941 MHz | transistor loop, extracted core and ring | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.761 / 63.733 MHz | 63.713 / 63.787 MHz | 63.670 / 63.534 MHz | transistor loop, extracted core and ring | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.623 / 0.659 / 0.741 V | 0.561 / 0.598 / 0.680 V | 0.686 / 0.720 / 0.800 V | transistor loop, extracted core and ring | met |
+| Spur at 4 MHz (≤ −35 dBc) | −66.6 / −65.2 / −61.4 dBc | −56.7 / −51.7 / −58.6 dBc | −70.9 / −63.3 / −58.2 dBc | transistor loop, extracted core and ring | met |
+| Power (≤ 400 µW at typical) | 119.4 µW at 27 C | 91.4 / 89.9 / 87.0 µW | 160.7 / 159.6 / 156.0 µW | transistor loop, extracted core and ring | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.8 / 4.8 / 6.1% | 7.4 / 7.4 / 7.4% | 3.5 / 4.4 / 4.4% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.037 / 0.027 / 0.019% | 0.045 / 0.056 / 0.030% | 0.016 / 0.022 / 0.022% |  | met |
+| Duty cycle, stretch (45 to 55%) | 49.4 / 50.9 / 51.8% | 46.0 / 48.5 / 49.9% | 51.6 / 52.5 / 53.2% | transistor loop, extracted core and ring | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.4 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 23.9, 23.9, 24.4, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
+| Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.22 %/V | 0.52 %/V | 0.26 %/V | balance bench, extracted core, reltol 1e-5 | met |
 | Supply figure's resolution (≤ 0.05 %/V) | 0.017 %/V | 0.005 %/V | 0.001 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.39, 0.02 %/V | 0.52, 0.67, 0.25 %/V | 0.35, 0.41, 0.09 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.39, 0.02, 0.21, 0.32, 0.15 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.39, 0.03 %/V | 0.52, 0.67, 0.22 %/V | 0.35, 0.40, 0.08 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.39, 0.03, 0.19, 0.31, 0.17 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
 | R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.039 to 0.042%; 1.20 to 1.26%; −0.36 to 0.35 ppm/C over tt, ss and ff | | | benches/vi_rp.sp, schematic | met, monotonic at every corner |
-| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 284 kHz; 65.4° | 226 kHz; 68.8° | 352 kHz; 61.3° | fitted model, extracted ring | met |
-| Bandwidth and phase margin, three mismatch samples at ss and ff | | 202, 226, 231 kHz; 73.5, 69.4, 69.1° | 337, 358, 355 kHz; 62.3, 60.6, 61.0° | fitted model | met |
-| Bandwidth and phase margin from the loop gain's measured blocks (gain_bw, gain_pm) | 285 kHz; 66.5° | 220 kHz; 70.1° | 350 kHz; 63.2° | bench gain, extracted ring and core | met |
+| Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 227 kHz; 69.0° | 179 kHz; 72.0° | 288 kHz; 65.3° | fitted model, extracted ring | met |
+| Bandwidth and phase margin, three mismatch samples at ss and ff | | 159, 178, 182 kHz; 76.1, 72.5, 72.2° | 274, 295, 291 kHz; 66.2, 64.7, 65.0° | fitted model | met |
+| Bandwidth and phase margin from the loop gain's measured blocks (gain_bw, gain_pm) | 226 kHz; 69.9° | 173 kHz; 73.2° | 282 kHz; 67.0° | bench gain, extracted ring and core | met |
 | OTA G_m on the V-I converter's IOTA (2.2 to 3.8 µS, ota_gm) | 3.08 µS | 2.59 µS | 3.66 µS | bench ota, schematic | met |
 | Enable to within 0.5% (≤ 200 µs) | 182.8 to 183.0 µs over tt, ss and ff | | | RTL and model under cocotb | met |
 | Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.36% | 0.41% | 0.47% | model | met |
-| Period jitter, rms, every source (≤ 60 ps), estimate | 9.37 ps at 27 C | 11.67 ps at 125 C | 7.70 ps at −40 C | ring ISF and .noise on the extracted ring, the loop's own sources by .noise (D18) | met |
+| Period jitter, rms, every source (≤ 60 ps), estimate | 8.49 ps at 27 C | 10.79 ps at 125 C | 6.96 ps at −40 C | ring ISF and .noise on the extracted ring, the loop's own sources by .noise (D18) | met |
 | CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 100.006% worst | 99.996% worst | 99.984% worst | bench gate, extracted ring | met |
-| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.49 | 0.43 | 0.93 | bench droop, extracted ring, schematic OTA, FVC stand-in | met |
-| Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 2.7 µs | 2.1 µs | 3.8 µs | same | met |
-| Short wake, V_CNTRL at the restart off its held value, stretch (53 mV, wake_droop) | 14.3 mV | 5.3 mV | 42.7 mV | same | met |
+| First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.49 | 0.43 | 0.95 | bench droop, extracted ring, schematic OTA, FVC stand-in | met |
+| Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 3.2 µs | 2.1 µs | 4.3 µs | same | met |
+| Short wake, V_CNTRL at the restart off its held value, stretch (53 mV, wake_droop) | 12.7 mV | 4.6 mV | 38.6 mV | same | met |
 | Ring bands at VPRE, 27 C: cover of 64 MHz (≥ 10%, ring_cover) | 44.8% (band 0 116.5, band 3 35.3 MHz) | 13.7% (band 0 72.8 MHz) | 12.2% (band 3 56.2 MHz) | bench ring, extracted ring (signoff/ring.toml) | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
+| SystemVerilog model against the Python model: cases that miss, Icarus and Verilator, tt, ss and ff (0, sv_model_failures) | 0 (2 listed misses, ss calibration) | | | bench sv_model, tests/sv/run.py | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
-| Area of the analog blocks (reported) | 53,338 µm² | | | fvc_core (9,450 µm²) and ring (13,221 µm²) drawn, the others estimated from their devices | printed |
+| Area of the analog blocks (reported) | 55,083 µm² | | | fvc_core (9,450 µm²) and ring (13,221 µm²) drawn, the others estimated from their devices | printed |
 
 The magnitude of K_vco at the 64 MHz lock is 257 MHz/V at tt, 318 at ss and 210 at ff on the
 extracted ring (bench ring), above architecture section 2's window of 160 to 250 MHz/V at tt and
-ss, so the loop runs at K_I 0.23 to 0.33 against the architecture's centre of 0.19 and its fitted
-bandwidth sits 10% under the 400 kHz limit at ff (F114, pending row ring_kvco_window).
+ss (F114, pending row ring_kvco_window). C_F was made 20% larger to match (F119), so the loop
+points run at K_I 0.19 to 0.28 (0.230, 0.193 and 0.279 in the model at tt, ss and ff) against the
+architecture's centre of 0.19, and the fitted bandwidth at ff is 288 kHz, 28% under the 400 kHz
+limit, where it was 352 kHz before.
 
 Each loop point settles for 3 µs from a start 1% fast of lock and measures over the next
 microsecond; the window may move on by 1 µs twice while the drift between its halves is over 0.1%,
@@ -109,8 +112,9 @@ ring node and VRING with 30 charges of 1 fC in one transient at 200 steps a cycl
 sensitivity, then runs `.noise` at 20 bias points of the cycle with each node's injected noise
 weighted by that sensitivity, on the extracted ring. The loop's own sources come from `.noise` of
 the OTA and the V-I converter at lock and from C_S's kT/C, and every source reaches the output
-through the fitted sampled loop (finding D18). They carry most of the jitter: at tt 7.99 of the
-9.37 ps (the ring alone 4.91 ps), and the V-I converter's is the largest share. The datasheet gives
+through the fitted sampled loop (finding D18). They carry most of the jitter: at tt 6.93 of the
+8.49 ps (the ring alone 4.91 ps), and the V-I converter's is the largest share (6.59 ps). The larger
+C_F of F119 narrows the loop and took 0.7 to 0.9 ps off each corner's estimate. The datasheet gives
 the method and what it leaves out, and doc/plots/phase_noise.png the phase noise by source at tt.
 
 The project's own rows, met at tt, ss and ff in the same run: R3's VREF shift with PRE (−0.052 mV
@@ -126,57 +130,60 @@ pulses (doc/gate.md), the crossings of the ranges (doc/crossings.md, run on 59cd
 four loops (doc/d1.md, run on 95ac221) and two corners that the limits don't name
 (doc/other_corners.md). Those three ran on earlier circuits, before F92's bias, the R_P trim and the
 synchronised output buffer, and were not run again for their CPU. The parameter sets in
-tests/cases/model_*.json, which the logic bench runs on, were regenerated by `make cases` on the
-extracted FVC core and ring and committed in 8377218, and the held-out corner of D24 was run by `make heldout`
+tests/cases/model_*.json, which the logic and SystemVerilog benches run on, were regenerated by
+`make cases` on the extracted FVC core and ring with C_F at 7.39 pF and committed in 3e3893a, and
+the held-out corner of D24 was run by `make heldout`
 before the ring was drawn. doc/plots/lock_transient.png comes from `make plots`' own tt loop at
 27 C, whose C_S step has 6 µs to settle (aa572e6), before D23's G_m and the drawn ring, and
 doc/droop.md's figures from the schematic ring; the CI's own figures are in the table above.
-doc/plots/ring_tuning.png is the extracted ring's (d488d97).
+doc/plots/ring_tuning.png is the extracted ring's (d488d97), doc/plots/phase_noise.png was drawn by
+`scripts/plots.py phase` from the tt model point of the CI run above, and doc/plots/cold_start.png
+comes from the SystemVerilog model (doc/sv_model.md).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
 ring's K_vco above its window, the block figures missed at the crossings of the ranges, the
-generated documents that ran on earlier circuits, and the CI's minutes and CPU. In the CI of
+generated documents that ran on earlier circuits, the SystemVerilog model's ss calibration one
+R_N code from the Python model's (F120), and the CI's minutes and CPU. In the CI of
 d488d97 before it, CLK_OUT lost one pulse in the closed loop at tt −40 °C and model_match read
 128.19% there; the 0.3 ns step of that deck stepped over the output buffer's flop edges, and
 bounded at 0.1 ns the same deck keeps every pulse (F117).
 
 ### Cost
 
-The run took 78 minutes and .ci/run exited 0: the specification's rows 74 minutes (4,433 s) and
-the faults 4.5 (267 s), with fvc_core's and the ring's checks beside them. Its CPU was 575
-core-minutes, by bash's `times` over .ci/run's children (575.1) and by /proc/stat for the whole
-machine alike, against 77 minutes and 570 core-minutes in the CI of d488d97, 75 and 568 in the CI
-of e57e175 before the ring was drawn, and 101 and 768 at the review of 18ec603 (F105). That is
-over the 60 minutes and 450 core-minutes of the ring's step, over the specification's 30 minutes,
-and over the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes).
-Each command bench prints bench_minutes and cpu_minutes, its own CPU and its children's, and
-scripts/cost.py adds them up by bench from the run folder:
+The run took 72 minutes and .ci/run exited 0: the specification's rows 67 minutes (4,011 s) and
+the faults 5.5 (330 s), with fvc_core's and the ring's checks beside them. Its CPU was 533
+core-minutes by bash's `times` over .ci/run's children (532.9) and 534 by /proc/stat for the whole
+machine, against 78 minutes and 575 core-minutes in the CI of 6c25c60, 77 and 570 in the CI of
+d488d97, and 101 and 768 at the review of 18ec603 (F105). That is over the 60 minutes and 450
+core-minutes of the ring's step, over the specification's 30 minutes, and over the 240
+core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each command bench
+prints bench_minutes and cpu_minutes, its own CPU and its children's, and scripts/cost.py adds them
+up by bench from the run folder:
 
-| Bench | Points | Minutes a point | Core-minutes | CI of d488d97 | CI of e57e175 |
+| Bench | Points | Minutes a point | Core-minutes | CI of 6c25c60 | CI of d488d97 |
 |---|---|---|---|---|---|
-| model | 15 | 12.7 to 22.4 | 259.9 | 262.2 | 289.0 |
-| loop | 9 | 18.8 to 30.5 | 162.3 | 172.6 | 183.6 |
-| droop | 3 | 11.8 to 13.2 | 71.0 | 60.3 | 28.0 |
-| stop | 3 | 7.1 to 7.2 | 16.1 | 14.4 | 17.1 |
-| gate | 3 | 3.3 to 4.5 | 15.0 | 13.6 | 12.7 |
-| flow | 1 | 8.2 | 11.1 | 9.4 | 10.5 |
-| gain | 3 | 1.0 to 1.4 | 4.4 | 3.6 | 2.2 |
-| logic | 1 | 5.3 | 4.0 | 3.3 | 3.4 |
-| ota | 3 | 0.3 to 0.6 | 1.6 | 1.5 | 1.6 |
-| all command benches | 41 | | 545.5 | 541.0 | 548.0 |
+| model | 15 | 9.3 to 19.7 | 224.7 | 259.9 | 262.2 |
+| loop | 9 | 21.1 to 29.5 | 177.9 | 162.3 | 172.6 |
+| droop | 3 | 8.0 to 8.8 | 46.8 | 71.0 | 60.3 |
+| stop | 3 | 5.5 to 5.9 | 12.4 | 16.1 | 14.4 |
+| gate | 3 | 2.8 to 3.5 | 11.2 | 15.0 | 13.6 |
+| flow | 1 | 7.4 | 10.3 | 11.1 | 9.4 |
+| sv_model | 1 | 4.5 | 6.7 | | |
+| gain | 3 | 0.9 to 1.1 | 3.5 | 4.4 | 3.6 |
+| logic | 1 | 4.2 | 3.2 | 4.0 | 3.3 |
+| ota | 3 | 0.2 to 0.4 | 1.4 | 1.6 | 1.5 |
+| all command benches | 42 | | 498.1 | 545.5 | 541.0 |
 
 The plain decks (vi_start, fvc, ring), the faults, fvc_core's and the ring's checks and the
-known-answer tests took the other 30 core-minutes; the ring bench's three runs took 6.1 to 6.8
-minutes of analysis each. The cuts of F111 and F112 took 38 core-minutes off the model, loop and
-stop benches, and the extracted ring gave most of it back: its 132 devices and 269 wiring capacitors
-against the schematic's 66 devices doubled the droop bench, whose runs are mostly the ring, and the
-model bench's jitter estimate gained the in-band sources' `.noise` (D18). The loop bench took 10 core-minutes
-less than in d488d97 with the closed loop's step bounded at 0.1 ns in place of 0.3 ns (F117): its
-runs rejected 7,911 to 10,220 time points each, where the tt −40 °C deck at 0.3 ns rejected 14,618.
-The ff 125 °C point's closed loop took 19 minutes for about the same number of steps as its
-neighbours' 9. The droop, stop, gate, flow,
-gain and logic benches ran the same decks as in the CI of d488d97, and took 1 to 11 core-minutes
-more each.
+known-answer tests took the other 35 core-minutes. Between the CI of 6c25c60 and this one the
+circuits changed only in C_F, 20% larger (F119), and the decks are otherwise the same. The droop
+bench, whose wake runs hold the OTA and C_F, took 24 core-minutes less and the model bench 35 less,
+and we have not traced which of their runs account for that. The loop bench took 16 core-minutes
+more, spread over its nine points (19.0 to 21.3 each, the ss points with their second anchor no
+dearer than the others), and that was not traced either. The stop, gate, flow, gain
+and logic benches, whose decks did not change, took 0.8 to 3.8 core-minutes less each, so part of
+every difference is the spread between runs of the machine. The SystemVerilog model's bench
+(sv_model) added 6.7 core-minutes on its two threads.
 
 ## Commands
 

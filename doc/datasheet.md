@@ -111,18 +111,18 @@ production calibration, once at 27 °C and once with the die moved from 27 to 85
 code and enable held on every reference cycle of it, and CLK_OUT ran within 0.5% of its final
 frequency from EN_OUT's rise. The one-second figures below come from `scripts/logic_bench.py bench` (RTL and
 model, tt, ss and ff), 2026-12-23. The short-standby figures come from the droop bench on the
-schematic ring and OTA with the loop closed by a stand-in for the FVC, with SENSE 1.8 mV either side
-of VREF (the largest offset of the mismatch samples), the worse sign given: `signoff sim
-signoff/nowvane.toml droop --corner C --samples 0 --at temp=125`, tt and ss at commit c866661, ff at
-9b2bb04, 2026-12-23 and 24 (doc/droop.md). The first count takes every cycle that the ring gains or
+extracted ring and the schematic OTA with the loop closed by a stand-in for the FVC, with SENSE
+1.8 mV either side of VREF (the largest offset of the mismatch samples), the worse sign given, in
+the CI run of 83075d8, 2026-12-24 (rows wake_droop, wake_recover and wake_first_count; doc/droop.md
+gives the bench). The first count takes every cycle that the ring gains or
 loses after EN_RING, although the monitor's window opens two reference cycles later.
 
 | Wake | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Short standby, RUN write to EN_OUT | V_CNTRL kept, worst clk_ref phase | | | 183.1 | µs |
-| Short standby, V_CNTRL at the restart against its held value | 125 °C, tt, ss, ff, SENSE offset ±1.8 mV | | +18.7 | +53.0 | mV |
-| Short standby, EN_RING to the loop within 0.5% | same | | 3.2 | 4.1 | µs |
-| Short standby, first count off its settled value | same | | 0.56 | 1.12 | counts |
+| Short standby, V_CNTRL at the restart against its held value | 125 °C, tt, ss, ff, SENSE offset ±1.8 mV | | 12.7 | 38.6 | mV |
+| Short standby, EN_RING to the loop within 0.5% | same | | 3.2 | 4.3 | µs |
+| Short standby, first count off its settled value | same | | 0.49 | 0.95 | counts |
 | One-second standby, RUN write to within 0.5% | 27 °C, worst clk_ref phase | 182.7 | 183.0 | 183.0 | µs |
 | One-second standby, RUN write to within 0.5% | die from 27 to 85 °C during it | 182.7 | 182.9 | 182.9 | µs |
 | Frequency after a one-second standby, against before it | 27 °C | | 0 | | % |
@@ -151,34 +151,34 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 6c25c60, 2026-12-24 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 83075d8, 2026-12-24 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's and ring's extractions with the
 other cells' schematics and their estimated wire loads. That run gave SIGNOFF PASS.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after both trims | 27 °C, tt, ss, ff | 63.981 | 63.994 | 64.039 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.568 | | 63.807 | MHz | extracted, closed loop |
+| Output frequency after both trims | 27 °C, tt, ss, ff | 63.941 | 63.981 | 63.996 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.534 | | 63.787 | MHz | extracted, closed loop |
 | Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.6 | 40.2 | ppm/°C | extracted, balance bench |
 | Temperature coefficient, mismatch | six samples at tt | 23.0 | | 25.2 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.001 to 0.017 %/V |
-| Supply sensitivity, mismatch | six samples at tt | 0.02 | | 0.39 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ss | 0.25 | | 0.67 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ff | 0.09 | | 0.41 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −64.2 | −53.5 | dBc | extracted, closed loop |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.004 to 0.018 %/V |
+| Supply sensitivity, mismatch | six samples at tt | 0.03 | | 0.39 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss | 0.22 | | 0.67 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ff | 0.08 | | 0.40 | %/V | extracted, balance bench |
+| Spur at 4 MHz | settled loop | | −65.2 | −51.7 | dBc | extracted, closed loop |
 | Duty cycle | CLK_OUT into 100 fF | 46.0 | 50.9 | 53.2 | % | extracted, closed loop |
-| Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 226 | 284 | 352 | kHz | model, fitted on the extractions |
-| Phase margin | same points | 61.3 | 65.4 | 68.8 | ° | model, fitted on the extractions |
+| Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 179 | 227 | 288 | kHz | model, fitted on the extractions |
+| Phase margin | same points | 65.3 | 69.0 | 72.0 | ° | model, fitted on the extractions |
 | Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
-| First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.49 | 0.93 | counts | extracted ring, schematic OTA, bench droop (Standby) |
+| First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.49 | 0.95 | counts | extracted ring, schematic OTA, bench droop (Standby) |
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | 4.58 | | 8.48 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 119.4 | | µW | extracted, closed loop |
-| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 89.9 | | 159.7 | µW | extracted, closed loop |
-| Period jitter, rms, all sources | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | 7.70 | 9.37 | 11.67 | ps | ISF and .noise estimate, model bench (Jitter and phase noise) |
-| Phase noise at 100 kHz offset | same | −73.7 | −72.6 | −71.4 | dBc/Hz | same |
-| Phase noise at 1 MHz offset | same | −99.6 | −98.2 | −98.2 | dBc/Hz | same |
+| Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 89.9 | | 159.6 | µW | extracted, closed loop |
+| Period jitter, rms, all sources | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | 6.96 | 8.49 | 10.79 | ps | ISF and .noise estimate, model bench (Jitter and phase noise) |
+| Phase noise at 100 kHz offset | same | −73.9 | −73.0 | −71.9 | dBc/Hz | same |
+| Phase noise at 1 MHz offset | same | −101.2 | −99.7 | −99.7 | dBc/Hz | same |
 | Ring band at VPRE, cover of 64 MHz either side | 27 °C, tt, ss, ff | 12.2 | 44.8 | | % | extracted ring, bench ring |
-| Analog area | | | 53,338 | | µm² | FVC core (9,450) and ring (13,221) drawn, others estimated |
+| Analog area | | | 55,083 | | µm² | FVC core (9,450) and ring (13,221) drawn, others estimated |
 
 The typical column is the tt point at 27 °C where one is given.
 
@@ -233,11 +233,11 @@ and slower wander counts as frequency drift. Averaging over the cycle counts the
 the ISF's rms value in place of its mean, which overstates the upconverted flicker. The level restore
 and the output buffer, which add edge noise after the ring, are left out.
 
-The table gives the estimate of the CI run of 6c25c60 (2026-12-24; the same figures as d488d97's) at each corner's own point, on
-the extracted ring: tt 27 °C (band 1, K_I 0.274, 284 kHz), ss 125 °C (band 0, K_I 0.229, 226 kHz)
-and ff −40 °C (band 2, K_I 0.332, 352 kHz). Inside the bandwidth the loop's own sources set the
-phase noise, about 20 dB above the ring's at 100 kHz at tt, and they carry 57 to 80% of the jitter's
-variance. Most of it is the V-I converter's. Below 100 kHz that is the flicker of its current mirror
+The table gives the estimate of the CI run of 83075d8 (2026-12-24) at each corner's own point, on
+the extracted ring with C_F at 7.39 pF: tt 27 °C (band 1, K_I 0.230, 227 kHz), ss 125 °C (band 0,
+K_I 0.193, 179 kHz) and ff −40 °C (band 2, K_I 0.279, 288 kHz). Inside the bandwidth the loop's own
+sources set the phase noise, about 19 dB above the ring's at 100 kHz at tt, and they carry 49 to 76%
+of the jitter's variance. Most of it is the V-I converter's. Below 100 kHz that is the flicker of its current mirror
 (M_R and M_O, both of which reach I_FVC). From 0.1 to 1 MHz it is mostly its bias (M_B4 and R_B of
 the IOTA multiplier, through the amplifier's load M7) moving VG, because SENSE reaches the OTA at
 once and I_FVC only through the FVC's lagging response, so the two no longer cancel.
@@ -245,11 +245,11 @@ once and I_FVC only through the FVC's lagging response, so the two no longer can
 | Source, period jitter (ps rms) | tt 27 °C | ss 125 °C | ff −40 °C |
 |---|---|---|---|
 | Ring, every device | 4.91 | 7.69 | 3.44 |
-| V-I converter with the V_REF divider | 7.62 | 8.31 | 6.55 |
-| OTA | 1.97 | 2.38 | 1.68 |
-| C_S kT/C | 1.36 | 1.46 | 1.30 |
-| All sources | 9.37 | 11.67 | 7.70 |
-| L(100 kHz), ring alone; all sources (dBc/Hz) | −93.3; −72.6 | −89.3; −71.4 | −98.6; −73.7 |
+| V-I converter with the V_REF divider | 6.59 | 7.15 | 5.75 |
+| OTA | 1.76 | 2.14 | 1.50 |
+| C_S kT/C | 1.21 | 1.30 | 1.16 |
+| All sources | 8.49 | 10.79 | 6.96 |
+| L(100 kHz), ring alone; all sources (dBc/Hz) | −92.1; −73.0 | −88.2; −71.9 | −97.4; −73.9 |
 
 ## Simulation model
 
@@ -266,8 +266,9 @@ parameters, cases, the listed misses and the simulation speed are in doc/sv_mode
 
 ## Known issues
 
-- The ring's K_vco at lock is above its design window at tt and ss, so the loop bandwidth runs
-  from 202 to 358 kHz over the corners and mismatch samples (F114).
+- The ring's K_vco at lock is above its design window at tt and ss (F114). C_F was made 20% larger
+  to hold K_I within 0.12 to 0.30 (F119), and the loop bandwidth runs from 159 to 295 kHz over the
+  corners and mismatch samples.
 
 ## Plots
 
