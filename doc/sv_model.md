@@ -69,12 +69,14 @@ output.
 | cs_search_band_3, rp_beyond_range | the searched code and the flags |
 | jitter (JITTER on, seed 5, 50 µs from SETTLED) | rms period deviation, within 5% of the corner's jitter over at least 3,000 periods |
 
-In `signoff sim signoff/nowvane.toml sv_model --corner tt` on the tree of commit e18d13a,
-2026-12-24, 52 of the 54 comparisons agreed and sv_failures read 0. The two others are the ss
-calibration under both simulators, which ends on R_N 113 and R_P 16 against the Python model's 114
-and 14 with periods 0.0175% apart. They are listed misses (tests/sv/listed_misses.txt, F120),
-counted apart and open in signoff/pending. The fault fault_sv_model turns the sign of the OTA's
-input in the V_CNTRL update, and on a copy with it the bench read 16 failures at tt.
+In `signoff sim signoff/nowvane.toml sv_model --corner tt` on the tree of commit dddb7a9,
+2026-12-24, with nothing else running, 58 of the 60 comparisons agreed and sv_failures read 0, in
+3.8 minutes and 6.2 CPU minutes. The two others are the ss calibration under both simulators, which
+ends on R_N 113 and R_P 16 against the Python model's 114 and 14 with periods 0.0175% apart. They
+are listed misses (tests/sv/listed_misses.txt, F120), counted apart and open in signoff/pending. The
+fault fault_sv_model turns the sign of the OTA's input in the V_CNTRL update, and in the CI run of
+83075d8 the bench read 52 failures on a copy with it. In that run the bench took 4.5 minutes and
+6.7 CPU minutes beside the other benches.
 
 The jitter case runs a second build of the testbench, with JITTER and JITTER_SEED set on
 `nowvane_tb`, which passes them to the top. Its 50 µs window holds about 3,200 CLK_OUT periods.
@@ -83,22 +85,21 @@ is about four of them. The Python model has no jitter, and the mean period is co
 in the other cases. With JITTER off the model's ring period changes only at FVC steps, so once the
 loop has settled the spread in `cold_start` is below the 1 fs time step.
 
-In `build/venv/bin/python tests/sv/run.py` on commit 1908605, 2026-12-24, 58 of the 60 comparisons
-agreed, the two others being the same listed ss calibrations, and sv_failures read 0. The bench took
-7.17 CPU minutes on its 2 threads, against 6.11 on commit 8a6d2eb before the case, both from an
-empty build folder. Most of the difference is the second Verilator build (19 s) and the three
-reference runs. The jitter case read:
+The case added 1.1 CPU minutes to the bench (`build/venv/bin/python tests/sv/run.py` from an empty
+build folder, 7.17 on commit 1908605 against 6.11 on 8a6d2eb), most of it the second Verilator
+build (19 s) and the three reference runs. In the run of dddb7a9 above, with the jitter of the CI
+run of 83075d8, the jitter case read:
 
 | Corner | Datasheet (ps) | Icarus (ps) | Verilator (ps) | Mean period against Python (Icarus, Verilator) |
 |---|---|---|---|---|
-| tt | 9.37 | 9.600 | 9.655 | −0.0004%, −0.0021% |
-| ss | 11.67 | 11.957 | 12.026 | −0.0005%, −0.0026% |
-| ff | 7.70 | 7.888 | 7.939 | −0.0003%, −0.0017% |
+| tt | 8.49 | 8.699 | 8.748 | −0.0003%, −0.0019% |
+| ss | 10.79 | 11.055 | 11.120 | −0.0004%, −0.0024% |
+| ff | 6.96 | 7.130 | 7.176 | −0.0003%, −0.0015% |
 
 Every corner reads 2.5% high under Icarus and 3.0% under Verilator because the seed gives the same
 normal draws at each corner, scaled by its jitter, so the three rows are one sample. Seeds 1 and 2
-gave 9.386 and 9.452 ps at tt under Icarus. The spread in `cold_start` read 0.000 ps at every
-corner under both simulators.
+gave 9.386 and 9.452 ps at tt under Icarus against 9.37 ps, on commit 1908605 before the jitter
+was updated. The spread in `cold_start` read 0.000 ps at every corner under both simulators.
 
 The enable time of `cold_start` as the sequence writes it is 274 µs on both sides. Its code writes
 come just after reset and just before RUN, and the crossings of both add three reference cycles to
