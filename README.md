@@ -37,9 +37,10 @@ and the ring's and fvc_core's configurations gave SIGNOFF PASS with their layout
 extractions and every other cell from its schematic with estimated wire loads. Each loop and model
 point measures its own blocks in its own run folder and uses the codes that the RTL calibration
 found against the model fitted in that point. A loop point then anchors the model to a balance run
-at those codes and calibrates again (F98, F105). The tt and ff points needed one anchor and the ss
-points two, whose codes cycled and kept the first: tt band 1, R_N 140, C_S 50, R_P 17; ss band 0,
-R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87, R_P 13. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
+at those codes and calibrates again (F98, F105). The tt and ff points needed one anchor. The ss
+points needed two, after which the search returned to R_N 113, so the anchored codes whose balance
+lay nearer 64 MHz were kept (64.023 against 64.086 MHz). The loops ran on tt band 1, R_N 140, C_S
+50, R_P 17; ss band 0, R_N 114, C_S 22, R_P 17; ff band 2, R_N 180, C_S 87, R_P 13. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
 runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45)
 and steps at 0.1 ns at most, 156 steps a cycle, so that the output buffer's flops are resolved
 (F117); a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104,
