@@ -1791,8 +1791,9 @@ the sign-off, with the same decks.
     settle drift 0.016 against 0.012%, spur −70.9 against −63.9 dBc, the closed loop's 73,867
     accepted time points against 73,873.
   - `signoff sim signoff/nowvane.toml loop --corner ss --at temp=125`: K_I 0.1924 against 0.2292,
-    63.787 against 63.807 MHz with the same codes (band 0, R_N 113, C_S 22, R_P 18, after two
-    anchors that cycled), model_match 7.44 against 8.32%, settle drift 0.0296 against 0.0288%.
+    63.787 against 63.807 MHz with the same codes (two anchors that cycled, the search ending on
+    band 0, R_N 113, C_S 22, R_P 18, and the loop running on the kept anchor's codes, which the CI
+    run of 83075d8 printed as R_N 114, R_P 17), model_match 7.44 against 8.32%, settle drift 0.0296 against 0.0288%.
   - `signoff sim signoff/nowvane.toml droop --corner ss`: wake_droop 4.60 against 5.30 mV,
     wake_first_count 0.428 against 0.429 counts.
 - Adopted. K_I now lies inside 0.12 to 0.30, but |K_vco| itself is unchanged and still above 160 to
