@@ -1826,3 +1826,16 @@ the sign-off, with the same decks.
 - Fix: the datasheet's section "Modes and sequences" gives the condition and the figures, and says
   to write the codes at least two reference cycles ahead of RUN. The logic is unchanged, and the
   row enable_time, measured with the codes written earlier, was not affected.
+
+## F122. Where a balance run's time goes, and a looser trtol (CPU attempt, not adopted)
+- What: a CPU attempt on the balance runs, which every loop and model point makes by the dozen
+  (issues of the CPU budget, pending row ci_minutes). One tt balance run of benches/fvc_balance.sp,
+  run alone with `ngspice -b` and `rusage all` on the tree of 2026-12-24 (between f08e670 and
+  e18d13a), took 42 to 47 s of CPU, 92% of it in the devices' load, with 7,332 accepted and 1,292
+  rejected time points. 64% of the time points fall in the first 0.5 ns of each ring cycle, at the
+  divider's ripple edges and fvc_phases' switching. Eight copies run at once took the same CPU each.
+- Tried: trtol 60, 100 and 200 in place of 30. They took 3, 19 and 29% off the run, but moved the
+  OTA's current by 0.07 nA (about 40 ppm of the balance) or V_H by 130 µV, more than the 20 ppm to
+  which every balance run is held (D16).
+- Not adopted. The time is in the edges that the balance itself is made of, so a cut must come from
+  fewer runs or fewer periods a run rather than from a coarser step.
