@@ -98,10 +98,11 @@ commit that closes this table are in the Results section of the README.
      - The band rule can put lock below the OTA's range of full gain
      - high
      - Calibration keeps the slowest band whose count at VPRE is at least 1,953
-     - ``make d1`` ("Finding D1: lock one band either side of calibration's"). At tt and 125 C, one
-       band slower than calibration's locks at 0.51 V with 27.8 dB of OTA gain and K_I 0.107 at
-       1.14 V, which is the case the rule avoids. One band faster locks at 0.76 to 0.88 V with K_I
-       0.25 to 0.30. Calibration's own band is in the loop rows
+     - ``make d1`` ("Finding D1: lock one band either side of calibration's"), run on bacc640 with
+       both blocks drawn. At tt and 125 C, one band slower than calibration's locks at 0.54 V with
+       33.8 dB of OTA gain and K_I 0.123 at 1.14 V, which is the case the rule avoids. One band
+       faster locks at 0.77 to 0.89 V with K_I 0.29 to 0.32. Calibration's own band is in the loop
+       rows
    * - D2
      - The balance bench held V_CNTRL at VDD/2, not at the lock voltage
      - high
