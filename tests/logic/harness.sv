@@ -15,6 +15,7 @@ module harness;
   logic        bus_on   = 1'b1;        // clk_bus running, stopped by a host asleep
   logic        div_stop = 1'b0;        // CLK_DIV stopped whatever the model says
   real         div_half_ns = 0.0;      // half period of CLK_DIV from the model, 0 while stopped
+  real         div_rise_ns = 0.0;      // start of the model's next FVC step, a rising edge
 
   wire  [15:0] rdata;
   wire         en_vi, en_amp, preset, hold, en_ring, en_out;
@@ -49,11 +50,28 @@ module harness;
     end
   end
 
+  // CLK_DIV rises at div_rise_ns and whole periods either side, so that a window counts the model's
+  // own FVC periods. On a new grid the toggle goes to the edge of its kind nearest half a period
+  // ahead, so that the model's update makes no runt pulse.
+  real div_grid_ns = -1.0;             // div_rise_ns that the last toggle was placed on
+  real div_first_ns;
+  real div_toggle_ns;
+
   always begin
-    if (div_half_ns > 0.0 && !div_stop)
-      #(div_half_ns) clk_div = ~clk_div;
-    else
+    if (div_half_ns > 0.0 && !div_stop) begin
+      if (div_rise_ns != div_grid_ns) begin
+        div_grid_ns   = div_rise_ns;
+        div_first_ns  = clk_div ? div_rise_ns + div_half_ns : div_rise_ns;
+        div_toggle_ns = div_first_ns + 2.0 * div_half_ns
+                        * $floor(($realtime + div_half_ns - div_first_ns) / (2.0 * div_half_ns) + 0.5);
+        #((div_toggle_ns > $realtime) ? div_toggle_ns - $realtime : 0.0);
+      end else
+        #(div_half_ns);
+      clk_div = ~clk_div;
+    end else begin
+      div_grid_ns = -1.0;
       @(div_half_ns or div_stop);
+    end
   end
 
   // HELD OUTPUTS

@@ -162,6 +162,7 @@ class Bench:
         dut.ref_on.value = 1 if ref_on else 0
         dut.div_stop.value = 0
         dut.div_half_ns.value = 0.0
+        dut.div_rise_ns.value = 0.0
         dut.we.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
@@ -239,7 +240,10 @@ class Bench:
                     self.history.append((self.cycle, t, dict(outputs)))
                 self.cycle += 1
 
+            # CLK_DIV on the grid of the model's steps, the next one starting at model.t
             f_div = self.model.f_div_hz
+            if f_div > 0:
+                dut.div_rise_ns.value = self.t0 * 1e-6 + self.model.t * 1e9
             dut.div_half_ns.value = 0.5e9 / f_div if f_div > 0 else 0.0
 
             if self._gated() and substep % SUBSTEPS == 0:
