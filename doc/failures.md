@@ -1799,7 +1799,7 @@ the sign-off, with the same decks.
   250 MHz/V, so ring_kvco_window stays in signoff/pending with its figures. Finer bands (a third
   band bit) remain the route to the window itself.
 
-## F120. The SV model's calibration at ss ends one R_N code from the Python model's
+## F120. The SV model's calibration at ss ended one R_N code from the Python model's
 - What: tests/sv/run.py replays the production calibration on the SystemVerilog model of the IP
   (rtl/model/) and on the cocotb bench around the Python model, with the same RTL and the same
   parameter set. At ss both simulators end on band 0, R_N 113, C_S 22, R_P 16, and the Python model
@@ -1807,11 +1807,36 @@ the sign-off, with the same decks.
   comparisons at tt, ss and ff agree (`build/venv/bin/python tests/sv/run.py`, 2026-12-24, on the
   parameter sets that `make cases` wrote with C_F at 7.39 pF). On the parameter sets before that
   change the ss codes agreed (0, 113, 22, 16 on both sides).
-- Cause, not yet shown by a run: the TC trim's count difference is nearly flat in R_N at ss, so the
-  search can end either side. The SV model gives CLK_DIV an edge every FVC period at the frequency of
-  that period, while the cocotb bench sets CLK_DIV's frequency once every 6.1 µs.
-- Standing: the two cases stay in the bench as listed misses (tests/sv/listed_misses.txt), counted
-  apart from sv_failures, and pending sv_model_ss_codes holds them open.
+- Cause: the cocotb harness's CLK_DIV, not the SV model. The harness set CLK_DIV's half period
+  from the model's last FVC step once every 6.1 µs and let its phase run free, so a window read the
+  model's periods one count high or low at random. The SV model raises CLK_DIV at the start of every
+  step, so a window reads exactly the steps that start inside it. We logged every count on both
+  sides in the ss calibration of `tests/sv/run.py --corners ss --cases calibration` on dddb7a9,
+  2026-12-24 (the testbench's `+state_log=FILE` and a copy of tests/sv/reference.py that printed
+  the counts and the model's steps). In all 40 windows the SV count was the number of the SV model's
+  steps starting inside the window, and up to the end of the TC trim the two models held the same
+  periods a window within 0.003. The harness read 10 of the 40 off the Python model's own steps,
+  nine by one count and one by three. The one that decided the trim was R_N 109 at 0 °C, where the
+  harness read 24,474 and the Python model's trajectory holds 24,473.16 periods. With 24,461 at
+  85 °C the slopes at R_N 109 and 146 read −13 and +87 on the harness and −12 and +87 on the SV
+  model, and the interpolated zero moved from R_N 113.48 to 113.81, across the half code. The TC slope is thus not flat, but this zero lies near a half code at ss. The
+  logic bench on the same commit, whose calibration case writes its commands at other times,
+  already ended on R_N 113 and R_P 16 at ss with the old harness.
+- Fix: the harness's CLK_DIV rises on the grid of the model's steps (tests/logic/harness.sv). Each
+  model update gives it the start of the model's next step with the half period, and on a new grid
+  the next toggle goes to the edge of its kind nearest half a period ahead, so that no runt pulse is
+  made. In the same logged run on the fixed harness, 39 of the 40 harness counts were exact and the
+  calibration ended on band 0, R_N 113, C_S 22, R_P 16 on both sides. The one left is a run-mode
+  window across the script's step from 85 to 27 °C, which reads 1,522 against 1,525, because the
+  harness holds the last period for up to 6.1 µs through the model's 3 µs transient. The
+  calibration's windows follow three settling cycles and are not affected.
+- Runs of the fix, commit 0b94938, 2026-12-24: `build/venv/bin/python tests/sv/run.py` agreed on
+  all 60 comparisons with sv_failures 0 and sv_listed_misses 0 (4.22 minutes, 8.10 CPU minutes on
+  2 threads), so the two listed misses are gone from tests/sv/listed_misses.txt. The logic bench
+  (`scripts/logic_bench.py bench`) passed its 73 cases in 2.90 CPU minutes against 2.84 for
+  dddb7a9 run beside it, and in 2.90 against 2.76 in a second such pair. Between model updates the
+  harness toggles every half period as before, because placing every edge on the grid cost the
+  logic bench 7 to 12% more CPU in two such pairs.
 
 ## F121. The enable time of six reference cycles held only with the codes written well ahead of RUN
 - What: the datasheet gave EN_OUT at most six reference cycles (183.1 µs) after the RUN write. The

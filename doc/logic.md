@@ -152,8 +152,10 @@ in standby whichever step the write found.
 
 `scripts/logic_bench.py bench` runs the reset test (tests/logic/reset_test.sv) and then the cocotb
 cases of tests/logic/ at tt, ss and ff. Each case closes the loop around the sampled model. cocotb
-reads the outputs of the logic once a reference cycle and steps the model every 6.1 µs, and it sets
-the period of a CLK_DIV that Icarus generates in tests/logic/harness.sv.
+reads the outputs of the logic once a reference cycle and steps the model every 6.1 µs. With each
+step it gives tests/logic/harness.sv the period of the model's last FVC step and the start of its
+next one, and Icarus raises CLK_DIV on that grid, so that a window counts the model's own FVC
+periods (F120).
 
 A long standby is made cheap in three ways:
 
