@@ -144,9 +144,8 @@ doc/plots/ring_tuning.png is the extracted ring's (d488d97), doc/plots/phase_noi
 comes from the SystemVerilog model (doc/sv_model.md).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
-ring's K_vco above its window, the block figures missed at the crossings of the ranges, the
-SystemVerilog model's ss calibration one R_N code from the Python model's (F120), and the CI's
-minutes and CPU. In the CI of d488d97 before it, CLK_OUT lost one pulse in the closed loop at tt −40 °C and model_match read
+ring's K_vco above its window, the block figures missed at the crossings of the ranges, and the
+CI's minutes and CPU. In the CI of d488d97 before it, CLK_OUT lost one pulse in the closed loop at tt −40 °C and model_match read
 128.19% there; the 0.3 ns step of that deck stepped over the output buffer's flop edges, and
 bounded at 0.1 ns the same deck keeps every pulse (F117).
 

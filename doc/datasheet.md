@@ -262,7 +262,7 @@ the standby drift and EN_OUT's gate, and it leaves out phase noise (a seeded whi
 the estimate above can be switched on) and supply ripple. It runs under Icarus and under Verilator
 (`--timing`). tests/sv/run.py replays the register sequences of integration/ on it and on the
 Python model and compares the codes, the mean period, the enable time and the flags. The ports,
-parameters, cases, the listed misses and the simulation speed are in doc/sv_model.md.
+parameters, cases and the simulation speed are in doc/sv_model.md.
 
 ## Known issues
 

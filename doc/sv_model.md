@@ -69,14 +69,13 @@ output.
 | cs_search_band_3, rp_beyond_range | the searched code and the flags |
 | jitter (JITTER on, seed 5, 50 µs from SETTLED) | rms period deviation, within 5% of the corner's jitter over at least 3,000 periods |
 
-In `signoff sim signoff/nowvane.toml sv_model --corner tt` on the tree of commit dddb7a9,
-2026-12-24, with nothing else running, 58 of the 60 comparisons agreed and sv_failures read 0, in
-3.8 minutes and 6.2 CPU minutes. The two others are the ss calibration under both simulators, which
-ends on R_N 113 and R_P 16 against the Python model's 114 and 14 with periods 0.0175% apart. They
-are listed misses (tests/sv/listed_misses.txt, F120), counted apart and open in signoff/pending. The
-fault fault_sv_model turns the sign of the OTA's input in the V_CNTRL update, and in the CI run of
-83075d8 the bench read 52 failures on a copy with it. In that run the bench took 4.5 minutes and
-6.7 CPU minutes beside the other benches.
+In `build/venv/bin/python tests/sv/run.py` on commit 0b94938, 2026-12-24, all 60 comparisons
+agreed, with sv_failures 0 and no listed miss (4.2 minutes and 8.1 CPU minutes on its 2 threads,
+with other simulations beside it). The ss calibration ends on band 0, R_N 113, C_S 22, R_P 16 on
+both sides. Before that commit the cocotb bench's CLK_DIV counted the Python model's periods one
+count off in some windows and its ss calibration ended on R_N 114 and R_P 14 (F120). The fault
+fault_sv_model turns the sign of the OTA's input in the V_CNTRL update, and in the CI run of
+83075d8 the bench read 52 failures on a copy with it.
 
 The jitter case runs a second build of the testbench, with JITTER and JITTER_SEED set on
 `nowvane_tb`, which passes them to the top. Its 50 µs window holds about 3,200 CLK_OUT periods.
@@ -87,8 +86,9 @@ loop has settled the spread in `cold_start` is below the 1 fs time step.
 
 The case added 1.1 CPU minutes to the bench (`build/venv/bin/python tests/sv/run.py` from an empty
 build folder, 7.17 on commit 1908605 against 6.11 on 8a6d2eb), most of it the second Verilator
-build (19 s) and the three reference runs. In the run of dddb7a9 above, with the jitter of the CI
-run of 83075d8, the jitter case read:
+build (19 s) and the three reference runs. In `signoff sim signoff/nowvane.toml sv_model --corner
+tt` on dddb7a9, with the jitter of the CI run of 83075d8 and nothing else running, the jitter case
+read:
 
 | Corner | Datasheet (ps) | Icarus (ps) | Verilator (ps) | Mean period against Python (Icarus, Verilator) |
 |---|---|---|---|---|
