@@ -30,17 +30,19 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 83075d8 with an empty HOME, 2026-12-24, on 8
+Figures of `bash .ci/run` on a clean clone of commit 7160647 with an empty HOME, 2026-12-25, on 8
 cores, every point of a bench at once and nothing else running beside it. It exited 0: the nowvane
 configuration gave SIGNOFF PASS, with its 42 specification items met and its four faults caught,
 and the ring's and fvc_core's configurations gave SIGNOFF PASS with their layout faults caught. The loop and model rows simulate the drawn FVC core and ring from their
 extractions and every other cell from its schematic with estimated wire loads. Each loop and model
 point measures its own blocks in its own run folder and uses the codes that the RTL calibration
 found against the model fitted in that point. A loop point then anchors the model to a balance run
-at those codes and calibrates again (F98, F105). The tt and ff points needed one anchor. The ss
-points needed two, after which the search returned to R_N 113, so the anchored codes whose balance
-lay nearer 64 MHz were kept (64.023 against 64.086 MHz). The loops ran on tt band 1, R_N 140, C_S
-50, R_P 17; ss band 0, R_N 114, C_S 22, R_P 17; ff band 2, R_N 180, C_S 87, R_P 13. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
+at those codes and calibrates again (F98, F105). The ss and ff points needed one anchor and the tt
+points two, the first moving R_N by one code. The loops ran on tt band 1, R_N 139, C_S 50, R_P 18;
+ss band 0, R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87, R_P 12. The logic harness that
+runs the RTL calibration in each point now gives CLK_DIV the model's own FVC periods (F120), and in
+the CI run of 83075d8 before it the tt points ran on R_N 140, R_P 17, the ss points on R_N 114,
+R_P 17 and the ff points on R_P 13. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
 runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45)
 and steps at 0.1 ns at most, 156 steps a cycle, so that the output buffer's flops are resolved
 (F117); a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104,
@@ -48,21 +50,21 @@ F116), which no point of this run needed.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
-| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.981 MHz | 63.996 MHz | 63.941 MHz | transistor loop, extracted core and ring | met |
-| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.981 MHz | 63.996 MHz | 63.941 MHz | transistor loop, extracted core and ring | met |
-| Frequency at −40 and 125 C (±1.5%) | 63.761 / 63.733 MHz | 63.713 / 63.787 MHz | 63.670 / 63.534 MHz | transistor loop, extracted core and ring | met |
-| V_CNTRL at lock (0.3 to 0.9 V) | 0.623 / 0.659 / 0.741 V | 0.561 / 0.598 / 0.680 V | 0.686 / 0.720 / 0.800 V | transistor loop, extracted core and ring | met |
-| Spur at 4 MHz (≤ −35 dBc) | −66.6 / −65.2 / −61.4 dBc | −56.7 / −51.7 / −58.6 dBc | −70.9 / −63.3 / −58.2 dBc | transistor loop, extracted core and ring | met |
-| Power (≤ 400 µW at typical) | 119.4 µW at 27 C | 91.4 / 89.9 / 87.0 µW | 160.7 / 159.6 / 156.0 µW | transistor loop, extracted core and ring | met |
-| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.8 / 4.8 / 6.1% | 7.4 / 7.4 / 7.4% | 3.5 / 4.4 / 4.4% | model and transistor loop | met |
-| Settling: drift within the measured window (≤ 0.1%) | 0.037 / 0.027 / 0.019% | 0.045 / 0.056 / 0.030% | 0.016 / 0.022 / 0.022% |  | met |
-| Duty cycle, stretch (45 to 55%) | 49.4 / 50.9 / 51.8% | 46.0 / 48.5 / 49.9% | 51.6 / 52.5 / 53.2% | transistor loop, extracted core and ring | met |
+| Frequency after trim, 27 C (64 MHz ±0.5%) | 63.991 MHz | 64.009 MHz | 63.964 MHz | transistor loop, extracted core and ring | met |
+| Frequency after both trims, 27 C (64 MHz ±0.1%, freq_fine_27c) | 63.991 MHz | 64.009 MHz | 63.964 MHz | transistor loop, extracted core and ring | met |
+| Frequency at −40 and 125 C (±1.5%) | 63.775 / 63.735 MHz | 63.733 / 63.792 MHz | 63.697 / 63.560 MHz | transistor loop, extracted core and ring | met |
+| V_CNTRL at lock (0.3 to 0.9 V) | 0.623 / 0.659 / 0.741 V | 0.561 / 0.598 / 0.680 V | 0.685 / 0.720 / 0.800 V | transistor loop, extracted core and ring | met |
+| Spur at 4 MHz (≤ −35 dBc) | −63.8 / −66.5 / −59.5 dBc | −56.1 / −51.7 / −58.7 dBc | −66.9 / −60.0 / −58.9 dBc | transistor loop, extracted core and ring | met |
+| Power (≤ 400 µW at typical) | 119.4 µW at 27 C | 91.4 / 89.9 / 87.0 µW | 160.4 / 159.6 / 156.1 µW | transistor loop, extracted core and ring | met |
+| Model against transistors, +8 LSB C_S step (≤ 20%) | 5.8 / 4.8 / 6.2% | 7.3 / 7.3 / 7.4% | 3.1 / 4.4 / 4.5% | model and transistor loop | met |
+| Settling: drift within the measured window (≤ 0.1%) | 0.038 / 0.028 / 0.018% | 0.046 / 0.055 / 0.029% | 0.024 / 0.019 / 0.017% |  | met |
+| Duty cycle, stretch (45 to 55%) | 49.4 / 50.9 / 51.8% | 46.0 / 48.5 / 49.9% | 51.7 / 52.5 / 53.2% | transistor loop, extracted core and ring | met |
 | TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.4 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 23.9, 23.9, 24.4, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 23.9, 23.7, 23.9, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
 | Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.22 %/V | 0.52 %/V | 0.26 %/V | balance bench, extracted core, reltol 1e-5 | met |
 | Supply figure's resolution (≤ 0.05 %/V) | 0.017 %/V | 0.005 %/V | 0.001 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.39, 0.03 %/V | 0.52, 0.67, 0.22 %/V | 0.35, 0.40, 0.08 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.39, 0.03, 0.19, 0.31, 0.17 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.38, 0.02 %/V | 0.52, 0.67, 0.22 %/V | 0.35, 0.40, 0.08 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.38, 0.02, 0.20, 0.31, 0.17 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
 | R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.039 to 0.042%; 1.20 to 1.26%; −0.36 to 0.35 ppm/C over tt, ss and ff | | | benches/vi_rp.sp, schematic | met, monotonic at every corner |
 | Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 227 kHz; 69.0° | 179 kHz; 72.0° | 288 kHz; 65.3° | fitted model, extracted ring | met |
 | Bandwidth and phase margin, three mismatch samples at ss and ff | | 159, 178, 182 kHz; 76.1, 72.5, 72.2° | 274, 295, 291 kHz; 66.2, 64.7, 65.0° | fitted model | met |
@@ -77,7 +79,7 @@ F116), which no point of this run needed.
 | Short wake, V_CNTRL at the restart off its held value, stretch (53 mV, wake_droop) | 12.7 mV | 4.6 mV | 38.6 mV | same | met |
 | Ring bands at VPRE, 27 C: cover of 64 MHz (≥ 10%, ring_cover) | 44.8% (band 0 116.5, band 3 35.3 MHz) | 13.7% (band 0 72.8 MHz) | 12.2% (band 3 56.2 MHz) | bench ring, extracted ring (signoff/ring.toml) | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
-| SystemVerilog model against the Python model: cases that miss, Icarus and Verilator, tt, ss and ff (0, sv_model_failures) | 0 (2 listed misses, ss calibration) | | | bench sv_model, tests/sv/run.py | met |
+| SystemVerilog model against the Python model: cases that miss, Icarus and Verilator, tt, ss and ff (0, sv_model_failures) | 0 of 60, no listed miss | | | bench sv_model, tests/sv/run.py | met |
 | OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
 | Area of the analog blocks (reported) | 55,083 µm² | | | fvc_core (9,450 µm²) and ring (13,221 µm²) drawn, the others estimated from their devices | printed |
 
@@ -151,40 +153,40 @@ bounded at 0.1 ns the same deck keeps every pulse (F117).
 
 ### Cost
 
-The run took 72 minutes and .ci/run exited 0: the specification's rows 67 minutes (4,011 s) and
-the faults 5.5 (330 s), with fvc_core's and the ring's checks beside them. Its CPU was 533
-core-minutes by bash's `times` over .ci/run's children (532.9) and 534 by /proc/stat for the whole
-machine, against 78 minutes and 575 core-minutes in the CI of 6c25c60, 77 and 570 in the CI of
-d488d97, and 101 and 768 at the review of 18ec603 (F105). That is over the 60 minutes and 450
-core-minutes of the ring's step, over the specification's 30 minutes, and over the 240
+The run took 75 minutes and .ci/run exited 0: the specification's rows 70 minutes (4,220 s) and
+the faults 5.2 (309 s), with fvc_core's and the ring's checks beside them. Its CPU was 560
+core-minutes by bash's `times` over .ci/run's children (560.1) and 561 by /proc/stat for the whole
+machine, against 72 minutes and 533 core-minutes in the CI of 83075d8 the same day, 78 and 575 in
+the CI of 6c25c60, and 101 and 768 at the review of 18ec603 (F105). That is over the 60 minutes and
+450 core-minutes of the ring's step, over the specification's 30 minutes, and over the 240
 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each command bench
 prints bench_minutes and cpu_minutes, its own CPU and its children's, and scripts/cost.py adds them
 up by bench from the run folder:
 
-| Bench | Points | Minutes a point | Core-minutes | CI of 6c25c60 | CI of d488d97 |
+| Bench | Points | Minutes a point | Core-minutes | CI of 83075d8 | CI of 6c25c60 |
 |---|---|---|---|---|---|
-| model | 15 | 9.3 to 19.7 | 224.7 | 259.9 | 262.2 |
-| loop | 9 | 21.1 to 29.5 | 177.9 | 162.3 | 172.6 |
-| droop | 3 | 8.0 to 8.8 | 46.8 | 71.0 | 60.3 |
-| stop | 3 | 5.5 to 5.9 | 12.4 | 16.1 | 14.4 |
-| gate | 3 | 2.8 to 3.5 | 11.2 | 15.0 | 13.6 |
-| flow | 1 | 7.4 | 10.3 | 11.1 | 9.4 |
-| sv_model | 1 | 4.5 | 6.7 | | |
-| gain | 3 | 0.9 to 1.1 | 3.5 | 4.4 | 3.6 |
-| logic | 1 | 4.2 | 3.2 | 4.0 | 3.3 |
-| ota | 3 | 0.2 to 0.4 | 1.4 | 1.6 | 1.5 |
-| all command benches | 42 | | 498.1 | 545.5 | 541.0 |
+| model | 15 | 10.7 to 21.5 | 237.9 | 224.7 | 259.9 |
+| loop | 9 | 20.9 to 30.4 | 182.3 | 177.9 | 162.3 |
+| droop | 3 | 8.9 to 10.0 | 53.1 | 46.8 | 71.0 |
+| stop | 3 | 6.2 to 6.3 | 13.7 | 12.4 | 16.1 |
+| gate | 3 | 2.8 to 4.0 | 12.4 | 11.2 | 15.0 |
+| flow | 1 | 7.5 | 10.0 | 10.3 | 11.1 |
+| sv_model | 1 | 4.5 | 6.7 | 6.7 | |
+| gain | 3 | 0.8 to 1.3 | 3.7 | 3.5 | 4.4 |
+| logic | 1 | 3.8 | 3.0 | 3.2 | 4.0 |
+| ota | 3 | 0.2 to 0.3 | 1.2 | 1.4 | 1.6 |
+| all command benches | 42 | | 523.9 | 498.1 | 545.5 |
 
 The plain decks (vi_start, fvc, ring), the faults, fvc_core's and the ring's checks and the
-known-answer tests took the other 35 core-minutes. Between the CI of 6c25c60 and this one the
-circuits changed only in C_F, 20% larger (F119), and the decks are otherwise the same. The droop
-bench, whose wake runs hold the OTA and C_F, took 24 core-minutes less and the model bench 35 less,
-and we have not traced which of their runs account for that. The loop bench took 16 core-minutes
-more, spread over its nine points (19.0 to 21.3 each, the ss points with their second anchor no
-dearer than the others), and that was not traced either. The stop, gate, flow, gain
-and logic benches, whose decks did not change, took 0.8 to 3.8 core-minutes less each, so part of
-every difference is the spread between runs of the machine. The SystemVerilog model's bench
-(sv_model) added 6.7 core-minutes on its two threads.
+known-answer tests took the other 36 core-minutes. Between the CI of 6c25c60 and that of 83075d8
+the circuits changed only in C_F, 20% larger (F119), and between 83075d8 and this run only the logic
+harness that runs each point's RTL calibration (F120), which moved the loop points' R_N by one
+code at tt and ss and their R_P by one code at every corner, and three tt mismatch samples' TC. The same benches read 498 core-minutes in the one run and 524 in the
+other, and the droop, stop, gate and flow benches, whose decks did not change at all, moved by −3
+to +13% between them, so the spread between runs of this machine is several percent a bench. We
+have not traced which runs of the model and droop benches account for their larger moves against
+the CI of 6c25c60 (35 and 24 core-minutes less in 83075d8's). The SystemVerilog model's bench
+(sv_model) adds 6.7 core-minutes on its two threads.
 
 ## Commands
 

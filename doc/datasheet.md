@@ -113,7 +113,7 @@ frequency from EN_OUT's rise. The one-second figures below come from `scripts/lo
 model, tt, ss and ff), 2026-12-23. The short-standby figures come from the droop bench on the
 extracted ring and the schematic OTA with the loop closed by a stand-in for the FVC, with SENSE
 1.8 mV either side of VREF (the largest offset of the mismatch samples), the worse sign given, in
-the CI run of 83075d8, 2026-12-24 (rows wake_droop, wake_recover and wake_first_count; doc/droop.md
+the CI runs of 83075d8 and 7160647, 2026-12-24 and 25, which read the same (rows wake_droop, wake_recover and wake_first_count; doc/droop.md
 gives the bench). The first count takes every cycle that the ring gains or
 loses after EN_RING, although the monitor's window opens two reference cycles later.
 
@@ -151,21 +151,21 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 83075d8, 2026-12-24 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 7160647, 2026-12-25 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's and ring's extractions with the
 other cells' schematics and their estimated wire loads. That run gave SIGNOFF PASS.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output frequency after both trims | 27 °C, tt, ss, ff | 63.941 | 63.981 | 63.996 | MHz | extracted, closed loop |
-| Output frequency | −40 and 125 °C, tt, ss, ff | 63.534 | | 63.787 | MHz | extracted, closed loop |
+| Output frequency after both trims | 27 °C, tt, ss, ff | 63.964 | 63.991 | 64.009 | MHz | extracted, closed loop |
+| Output frequency | −40 and 125 °C, tt, ss, ff | 63.560 | | 63.792 | MHz | extracted, closed loop |
 | Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.6 | 40.2 | ppm/°C | extracted, balance bench |
 | Temperature coefficient, mismatch | six samples at tt | 23.0 | | 25.2 | ppm/°C | extracted, balance bench |
 | Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.004 to 0.018 %/V |
-| Supply sensitivity, mismatch | six samples at tt | 0.03 | | 0.39 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | six samples at tt | 0.02 | | 0.38 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ss | 0.22 | | 0.67 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ff | 0.08 | | 0.40 | %/V | extracted, balance bench |
-| Spur at 4 MHz | settled loop | | −65.2 | −51.7 | dBc | extracted, closed loop |
+| Spur at 4 MHz | settled loop | | −66.5 | −51.7 | dBc | extracted, closed loop |
 | Duty cycle | CLK_OUT into 100 fF | 46.0 | 50.9 | 53.2 | % | extracted, closed loop |
 | Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 179 | 227 | 288 | kHz | model, fitted on the extractions |
 | Phase margin | same points | 65.3 | 69.0 | 72.0 | ° | model, fitted on the extractions |
@@ -233,7 +233,7 @@ and slower wander counts as frequency drift. Averaging over the cycle counts the
 the ISF's rms value in place of its mean, which overstates the upconverted flicker. The level restore
 and the output buffer, which add edge noise after the ring, are left out.
 
-The table gives the estimate of the CI run of 83075d8 (2026-12-24) at each corner's own point, on
+The table gives the estimate of the CI runs of 83075d8 and 7160647 (the same figures) at each corner's own point, on
 the extracted ring with C_F at 7.39 pF: tt 27 °C (band 1, K_I 0.230, 227 kHz), ss 125 °C (band 0,
 K_I 0.193, 179 kHz) and ff −40 °C (band 2, K_I 0.279, 288 kHz). Inside the bandwidth the loop's own
 sources set the phase noise, about 19 dB above the ring's at 100 kHz at tt, and they carry 49 to 76%

@@ -1838,6 +1838,11 @@ the sign-off, with the same decks.
   dddb7a9 run beside it, and in 2.90 against 2.76 in a second such pair. Between model updates the
   harness toggles every half period as before, because placing every edge on the grid cost the
   logic bench 7 to 12% more CPU in two such pairs.
+- The same harness runs the RTL calibration of every loop and model point of the sign-off. In the
+  CI run of 7160647 (2026-12-25) the loop points ran on tt R_N 139, R_P 18, ss R_N 113, R_P 18 and
+  ff R_P 12, against R_N 140, R_P 17, R_N 114, R_P 17 and R_P 13 in the CI run of 83075d8, and the ss
+  points no longer made an anchor that cycled. Every row stayed met (SIGNOFF PASS, freq_fine_27c
+  63.964 to 64.009 MHz).
 
 ## F121. The enable time of six reference cycles held only with the codes written well ahead of RUN
 - What: the datasheet gave EN_OUT at most six reference cycles (183.1 µs) after the RUN write. The

@@ -75,7 +75,8 @@ with other simulations beside it). The ss calibration ends on band 0, R_N 113, C
 both sides. Before that commit the cocotb bench's CLK_DIV counted the Python model's periods one
 count off in some windows and its ss calibration ended on R_N 114 and R_P 14 (F120). The fault
 fault_sv_model turns the sign of the OTA's input in the V_CNTRL update, and in the CI run of
-83075d8 the bench read 52 failures on a copy with it.
+7160647 the bench read 54 failures on a copy with it. In that run the bench itself read 0 failures
+and no listed miss, in 4.5 minutes and 6.7 CPU minutes beside the other benches.
 
 The jitter case runs a second build of the testbench, with JITTER and JITTER_SEED set on
 `nowvane_tb`, which passes them to the top. Its 50 µs window holds about 3,200 CLK_OUT periods.
