@@ -277,3 +277,5 @@ parameters, cases and the simulation speed are in doc/sv_model.md.
 - doc/plots/phase_noise.png: the phase noise by source at tt, 27 °C, each source as the loop passes
   it, an estimate as above.
 - doc/plots/fvc_core_layout.png and ring_layout.png: the drawn FVC core and ring.
+- doc/plots/cold_start.png: the SystemVerilog model from reset through the production calibration
+  and a cold start on its codes at tt, ss and ff (doc/sv_model.md).
