@@ -77,7 +77,8 @@ def calibrate(pt, params_file="model_params.json", name="calibration"):
         raise BenchError(f"the RTL calibration did not run (exit {proc.returncode}); "
                          f"see {pt.dir / f'{name}.log'}")
     codes = json.loads(out.read_text())
-    for key in ("band", "rn", "cs", "rp", "t_enable_us", "err_range", "err_ref", "err_div"):
+    for key in ("band", "rn", "cs", "rp", "t_enable_us", "t_run_alone_us", "t_cold_start_us",
+                "t_cold_start_after_reset_us", "err_range", "err_ref", "err_div"):
         if key not in codes:
             raise BenchError(f"the RTL calibration gave no {key}")
     flags = [k for k in ("err_range", "err_ref", "err_div") if codes[k]]
@@ -286,6 +287,8 @@ def bench_model(pt, args):
     print(f"bw_khz = {dyn['bw_hz'] / 1e3:.2f}")
     print(f"pm_deg = {dyn['pm_deg']:.2f}")
     print(f"t_enable_us = {codes['t_enable_us']:.2f}")
+    for key in ("t_run_alone_us", "t_cold_start_us", "t_cold_start_after_reset_us"):
+        print(f"{key} = {codes[key]:.2f}")
 
     # Period jitter at this corner's lock, an estimate (the ring's impulse sensitivity and .noise, and
     # the in-band sources' .noise, through the fitted loop). The jitter row holds the corners only, so

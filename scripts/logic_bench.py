@@ -22,7 +22,7 @@ CORNERS = ("tt", "ss", "ff")
 CASE_NAMES = ("cold_start", "calibration", "cs_beyond_range", "tc_beyond_reach", "ref_absent",
               "ref_stops_in_calibration", "ring_dead", "div_stops", "standby_short", "standby_long",
               "wake_restart", "off", "cs_code_edge", "no_clk_out_before_en_out", "enable_time_from_write",
-              "register_sequences", "stop_during_start", "codes_after_abort", "tc_second_repeated",
+              "cold_start_enable", "register_sequences", "stop_during_start", "codes_after_abort", "tc_second_repeated",
               "standby_from_port", "standby_bound", "rp_beyond_range", "standby_retention",
               "standby_in_calibration")
 
@@ -138,6 +138,7 @@ def bench():
     unknown = reset_test()
     sim, build_dir = runner(RUN_DIR)
     failures = []
+    cold_start_us = {}
     cases = 1                           # the reset test
     if unknown:
         failures.append(("reset_test", f"{unknown} output bits unknown after reset"))
@@ -169,10 +170,16 @@ def bench():
                 failures.append((f"{name}[{corner}]", verdicts[name]))
 
             figures = entry["figures"] if entry else {}
+            if name == "cold_start_enable" and "t_cold_start_us" in figures:
+                cold_start_us[corner] = figures["t_cold_start_us"]
             shown = ", ".join(f"{k} {v}" for k, v in figures.items())
             print(f"# {corner} {name}: {'pass' if entry and entry['passed'] else 'FAIL'}"
                   + (f" ({shown})" if shown else ""))
 
+    missing = [corner for corner in CORNERS if corner not in cold_start_us]
+    if missing:
+        raise BenchError(f"no cold-start enable time at {', '.join(missing)}")
+    print(f"cold_start_enable_us = {max(cold_start_us.values()):.1f}")
     print(f"failures = {len(failures)}")
     print(f"cases = {cases}")
     for name, reason in failures:

@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness_bench import (CMD_BAND, CMD_CS, CMD_RP, CMD_TC_FIRST, CMD_TC_SECOND, CODES, COUNT, F_FINE,
-                           F_TARGET, OFF, REF_HZ, REF_S, RP, RUN, SETTLED, STANDBY, TARGET, Bench,
+                           F_TARGET, OFF, REF_HZ, REF_S, RP, RP_MID, RUN, SETTLED, STANDBY, TARGET, Bench,
                            CaseFailure, check, describe, enables, lock_frequency, reference_codes,
                            relative_error)
 from integration import nowvane_sequences as sequences
@@ -25,6 +25,9 @@ RETENTION_S = 1.0
 BUS_AWAKE_S = 5e-3                      # bus clock at each end of the retention standby
 TC_LIMIT = 60e-6                        # per degree, box method
 CASE_TIMEOUT_MS = 400
+RESET_CODES = {"band": 1, "rn": 128, "cs": 64, "rp": RP_MID}
+PHASES = 8                              # clk_ref phases an eighth of a cycle apart
+RESET_TO_REPLAY_S = 2e-6                # from rst_n's rise to the first write of the replay
 RETENTION_TIMEOUT_MS = 2800
 
 
@@ -494,6 +497,63 @@ async def enable_time_from_write(dut, figures):
     await bench.set_codes(_references.get("calibrated") or references())
     t_enable = await measure_enable(bench, figures)
     check(t_enable <= ENABLE_LIMIT_S, f"enable time {t_enable * 1e6:.1f} us over 200 us")
+
+
+async def replay_cold_start(bench, codes):
+    """cold_start(codes) replayed as shipped, and the enable time from its CTRL write."""
+    bench.first_en_out_s = None
+    bench.keep_trace = True
+    bench.model.trace.clear()
+    await replay_on_bench(sequences.cold_start(codes), bench)
+    t_write = bench.last_write_s
+    await bench.wait(max(0.0, t_write + 400e-6 - bench.time_s()))
+    t_enable, _ = enable_time(bench, t_write, bench.time_s())
+    bench.keep_trace = False
+    return t_enable
+
+
+async def cold_start_phases(bench, codes, after_reset):
+    """The cold start begun at PHASES clk_ref phases from off, each time over the reset codes. Long
+    after reset the replay begins at the phase; otherwise rst_n rises there and the replay begins
+    RESET_TO_REPLAY_S later. Returns the enable time of each phase in microseconds."""
+    dut = bench.dut
+    times = []
+    for phase in range(PHASES):
+        await bench.ctrl(OFF)
+        await bench.wait_status(lambda s: s["state"] == 0, 0.001, "off")
+        if after_reset:
+            dut.rst_n.value = 0
+            await bench.wait(2e-6)
+        else:
+            await bench.set_codes(RESET_CODES)
+        await RisingEdge(dut.clk_ref)
+        await bench.wait(phase * REF_S / PHASES)
+        if after_reset:
+            dut.rst_n.value = 1
+            await bench.wait(RESET_TO_REPLAY_S)
+        times.append(round(await replay_cold_start(bench, codes) * 1e6, 1))
+    return times
+
+
+async def measure_cold_start_enable(bench, codes, figures):
+    """The worst enable time of the shipped cold start, long after reset and just after it."""
+    long_after = await cold_start_phases(bench, codes, after_reset=False)
+    after_reset = await cold_start_phases(bench, codes, after_reset=True)
+    figures["cold_start_us"] = long_after
+    figures["cold_start_after_reset_us"] = after_reset
+    figures["t_cold_start_us"] = max(long_after + after_reset)
+    return figures["t_cold_start_us"] * 1e-6
+
+
+@case
+async def cold_start_enable(dut, figures):
+    bench = Bench(dut, PARAMS)
+    await bench.start()
+    t_enable = await measure_cold_start_enable(bench, _references.get("calibrated") or references(), figures)
+    check(t_enable <= ENABLE_LIMIT_S, f"cold start replayed: enable time {t_enable * 1e6:.1f} us over 200 us "
+                                      f"(long after reset {figures['cold_start_us']}, "
+                                      f"after reset {figures['cold_start_after_reset_us']})")
+    check(not bench.violations, "; ".join(bench.violations[:3]))
 
 
 async def replay_on_bench(steps, bench):
@@ -1006,6 +1066,9 @@ async def calibrate(dut):
     await bench.start()
     codes, status = await calibrate_all(bench, figures)
     await measure_enable(bench, figures)
+    t_run_alone = figures["t_enable_us"]
+    await measure_cold_start_enable(bench, codes, figures)
+    figures["t_enable_us"] = max(t_run_alone, figures["t_cold_start_us"])
     out = {"band": codes["band"], "rn": codes["rn"], "cs": codes["cs"], "rp": codes["rp"],
            "settled": status["settled"], "out_of_range": status["out_of_range"],
            "err_ref": status["err_ref"], "err_range": status["err_range"], "err_div": status["err_div"],
@@ -1013,6 +1076,8 @@ async def calibrate(dut):
            "count_band": figures["count_band"], "count_tc": figures["count_tc"],
            "count_rp": figures["count_rp"],
            "f_mhz": round(bench.ring_frequency() / 1e6, 4), "t_enable_us": figures["t_enable_us"],
-           "t_en_out_us": figures["t_en_out_us"]}
+           "t_run_alone_us": t_run_alone, "t_en_out_us": figures["t_en_out_us"],
+           "t_cold_start_us": max(figures["cold_start_us"]),
+           "t_cold_start_after_reset_us": max(figures["cold_start_after_reset_us"])}
     with open(CODES_OUT, "w") as handle:
         json.dump(out, handle, indent=1)
