@@ -91,8 +91,8 @@ def standby_and_back(standby_us):
     """Run to standby and back, with standby_us between the read of STATUS that shows standby and
     the RUN write.
 
-    STATUS is polled every 5 us. Up to 50 us, RUN reaches the logic within four reference cycles of
-    HOLD's rise at any clk_ref phase, and the wake keeps V_CNTRL. From 62 us on, the wake always
+    STATUS is polled every 5 us. Up to 95 us, RUN reaches the logic within four reference cycles of
+    HOLD's rise at any clk_ref phase, and the wake keeps V_CNTRL. From 107 us on, the wake always
     starts again through PRESET, and between the two the clk_ref phase decides. SETTLED is awaited
     for up to 4 ms after the wake.
     """

@@ -243,7 +243,7 @@ module sequencer (
 
   // DOWN_HOLD reports standby already. The status crossing can take three cycles to carry it, so
   // the register port reads standby from the standby flop instead, two clk_bus cycles after HOLD's
-  // rise, and a RUN written at once arrives at the third edge after that rise.
+  // rise, and a RUN written at once arrives at the next edge.
   always_comb begin
     case (state)
       OFF:                          state_code = 3'd0;

@@ -125,8 +125,9 @@ async def settled_frequency(bench, what, tolerance=0.005):
 
 
 async def write_at_worst_phase(bench, mode):
-    """The CTRL write lands just after a clk_ref edge, so the synchroniser waits a whole cycle."""
-    await RisingEdge(bench.dut.clk_ref)
+    """The CTRL write lands just after a falling clk_ref edge, so the synchroniser's first flop,
+    which runs on that edge, waits a whole cycle."""
+    await FallingEdge(bench.dut.clk_ref)
     await bench.ctrl(mode)
     return bench.last_write_s
 
@@ -342,9 +343,7 @@ async def standby_short(dut, figures):
     await bench.set_codes(references())
     await bench.cold_start()
     t_write = bench.time_s()
-    await bench.ctrl(STANDBY)
-    await bench.ctrl(RUN)
-    await bench.wait_outputs(lambda o: o["hold"], 0.001, "HOLD")
+    await standby_then_run(bench)
     await bench.wait_outputs(lambda o: o["en_out"], 0.001, "EN_OUT after the wake")
     status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after wake")
     check_clean(status, "short standby")
@@ -394,8 +393,7 @@ async def wake_restart(dut, figures):
 
     cocotb.start_soon(stop_divider_with_ring())
     t_write = bench.time_s()
-    await bench.ctrl(STANDBY)
-    await bench.ctrl(RUN)
+    await standby_then_run(bench)
     await bench.wait_outputs(lambda o: o["preset"], 0.004, "restart through PRESET")
     dut.div_stop.value = 0
     status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after restart")
@@ -587,9 +585,10 @@ async def register_sequences(dut, figures):
     await replay_on_bench(sequences.off(), bench)
     await replay_on_bench(sequences.cold_start(codes), bench)
     figures["f_mhz"] = round(await settled_frequency(bench, "cold start with the stored codes") / 1e6, 4)
-    # A RUN written before the (bound - 2)th edge after HOLD's rise keeps V_CNTRL. STATUS shows
-    # standby within a bus cycle or two of that rise, and a poll and a write take 6 us more.
-    last_keep_us = (short_standby(dut) - 2) * REF_S * 1e6
+    # A RUN written before the falling edge ahead of the bound's edge after HOLD's rise keeps
+    # V_CNTRL. STATUS shows standby within a bus cycle or two of that rise, and a poll and a write
+    # take 6 us more.
+    last_keep_us = (short_standby(dut) - 0.5) * REF_S * 1e6
     keep_us, restart_us = int((last_keep_us - 8) // 10 * 10), math.ceil(last_keep_us)
     figures.update(keep_us=keep_us, restart_us=restart_us)
     for standby_us, restart in ((0, False), (10, False), (keep_us, False), (restart_us, True), (1000, True)):
@@ -641,6 +640,14 @@ async def wait_level(bench, name, value):
             return
 
 
+async def standby_then_run(bench):
+    """STANDBY, then RUN written just after HOLD's rise. A RUN written right after STANDBY would
+    reach the sequencer in STOP_OUT and return it to run without a standby."""
+    await bench.ctrl(STANDBY)
+    await wait_level(bench, "hold", 1)
+    await bench.ctrl(RUN)
+
+
 async def stop_after_write(bench, what, t_write, expected, state):
     """Sixteen reference cycles after a stop, the enables must have passed through the expected sets
     without EN_OUT, and STATUS must show the state the mode asks for."""
@@ -655,7 +662,8 @@ async def stop_after_write(bench, what, t_write, expected, state):
 
 async def restart_cut_short(bench, mode, cycles_after_stop):
     """A wake that finds no count restarts through PRESET, and the mode is written so that it
-    reaches the sequencer in UP_VI, or a chosen number of cycles later."""
+    reaches the sequencer in UP_VI, or a chosen number of cycles later. Returns the time from which
+    the enables are compared, cycles_after_stop edges after EN_OUT's fall."""
     dut = bench.dut
     await bench.cold_start()
 
@@ -664,25 +672,37 @@ async def restart_cut_short(bench, mode, cycles_after_stop):
         dut.div_stop.value = 1
 
     cocotb.start_soon(stop_divider_with_ring())
-    await bench.ctrl(STANDBY)
-    await bench.ctrl(RUN)
-    await bench.wait_outputs(lambda o: o["hold"], 0.001, "HOLD")
+    await standby_then_run(bench)
     await bench.wait_outputs(lambda o: o["en_out"], 0.001, "EN_OUT after the wake")
     await wait_level(bench, "en_out", 0)
     for _ in range(cycles_after_stop):
         await RisingEdge(dut.clk_ref)
+    await Timer(1, "us")
+    t_from = bench.time_s()
+
+    # The restart passes OFF and enters UP_VI on the second edge, and a write just after an edge
+    # reaches the sequencer at the next one.
+    for _ in range(2):
+        await RisingEdge(dut.clk_ref)
     await bench.ctrl(mode)
-    return bench.last_write_s
+    return t_from
 
 
 async def wake_then(bench, mode):
-    """Run to a short standby and back, then the given mode. A CTRL write made while the one before
-    is still crossing waits for its handshake, so each write here reaches the sequencer three
-    reference cycles after the one before, and the last one finds the wake in WAKE_RING."""
-    await bench.ctrl(STANDBY)
+    """Run to a short standby and back, then the given mode. WAKE_VI follows at the second edge
+    after HOLD's rise and WAKE_RING at the fourth, so the mode, written just after the fourth,
+    reaches the sequencer in WAKE_RING."""
+    await standby_then_run(bench)
+    for _ in range(4):
+        await RisingEdge(bench.dut.clk_ref)
+    await bench.ctrl(mode)
+
+
+async def start_then(bench, mode):
     await bench.ctrl(RUN)
-    await wait_level(bench, "en_out", 0)
-    await RisingEdge(bench.dut.clk_ref)
+    await wait_level(bench, "en_vi", 1)
+    for _ in range(2):
+        await RisingEdge(bench.dut.clk_ref)
     await bench.ctrl(mode)
 
 
@@ -693,16 +713,14 @@ async def stop_during_start(dut, figures):
     await bench.set_codes(references())
     vi, amp, ring = ("en_vi", "preset"), ("en_vi", "en_amp", "preset"), ("en_vi", "en_amp", "en_ring")
 
-    # The second CTRL write waits for the first one's handshake, so it reaches the sequencer three
-    # reference cycles later, in UP_RING.
+    # OFF and STANDBY written just after the second edge from EN_VI's rise reach the sequencer at
+    # the next edge, in UP_RING.
     t_write = bench.time_s()
-    await bench.ctrl(RUN)
-    await bench.ctrl(OFF)
+    await start_then(bench, OFF)
     await stop_after_write(bench, "off during a start", t_write, [vi, amp, ring, ("preset",)], 0)
 
     t_write = bench.time_s()
-    await bench.ctrl(RUN)
-    await bench.ctrl(STANDBY)
+    await start_then(bench, STANDBY)
     await stop_after_write(bench, "standby during a start", t_write,
                            [vi, amp, ring, ring + ("hold",), ("hold",)], 4)
 
@@ -856,7 +874,7 @@ async def wake_at(bench, arrival):
     t_write = bench.time_s()
     await bench.ctrl(STANDBY)
     await wait_level(bench, "hold", 1)
-    for _ in range(arrival - 3):
+    for _ in range(arrival - 1):
         await RisingEdge(bench.dut.clk_ref)
     await bench.ctrl(RUN)
     status = await bench.wait_status(lambda s: s["state"] == 2 and s["settled"], 0.004, "settled after the wake")

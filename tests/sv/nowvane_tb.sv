@@ -181,11 +181,11 @@ module nowvane_tb #(
         items = $fscanf(file, "%d %d", address, value);
         bus_write(address, value);
       end else if (op == "write_worst") begin
-        // just after a clk_ref edge, so the synchroniser waits a whole cycle
+        // just after a falling clk_ref edge, so the synchroniser's first flop waits a whole cycle
         items = $fscanf(file, "%d %d", address, value);
         edges.delete();
         recording = 1'b1;
-        @(posedge clk_ref);
+        @(negedge clk_ref);
         bus_write(address, value);
       end else if (op == "poll") begin
         items = $fscanf(file, "%d %d %d %f %f", address, mask, value, timeout_us, interval_us);

@@ -1,7 +1,7 @@
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import FallingEdge
 
 from harness_bench import Bench
 from model import load_params
@@ -53,7 +53,7 @@ async def replay(dut):
             bench.first_en_out_s = None
             bench.keep_trace = True
             bench.model.trace.clear()
-            await RisingEdge(dut.clk_ref)
+            await FallingEdge(dut.clk_ref)
             await bench.write(int(args[0]), int(args[1]))
             t_write = bench.last_write_s
         elif op in ("poll", "expect"):

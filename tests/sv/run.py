@@ -88,7 +88,8 @@ def script_lines(steps):
 
 
 def with_worst_phase_run(lines):
-    """The RUN write of a cold start placed just after a clk_ref edge, and the enable time taken."""
+    """The RUN write of a cold start placed just after a falling clk_ref edge, and the enable time
+    taken."""
     run_write = f"write {sequences.CTRL} {sequences.ctrl(sequences.RUN)}"
     index = lines.index(run_write)
     return lines[:index] + ["write_worst" + run_write[len("write"):]] + lines[index + 1:index + 2] \
