@@ -86,7 +86,7 @@ module nowvane_ctrl (
   logic [CTRL_WIDTH-1:0] ctrl_ref_next;
   logic                  ctrl_update;
 
-  cdc_to_ref #(.WIDTH(CTRL_WIDTH), .RESET(CTRL_RESET)) ctrl_crossing (
+  cdc_bundle #(.WIDTH(CTRL_WIDTH), .RESET(CTRL_RESET), .TO_REF(1)) ctrl_crossing (
     .src_clk(clk_bus), .src_rst_n(rst_bus_n),
     .src_data({bus_code_toggle, bus_rp, bus_cs, bus_rn, bus_band, bus_command_toggle, bus_command, bus_mode}),
     .dst_clk(clk_ref), .dst_rst_n(rst_ref_n),
