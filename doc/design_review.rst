@@ -347,3 +347,8 @@ commit that closes this table are in the Results section of the README.
      - Every row was met at every point, so nothing needed a repair. The nearest to a limit was the
        model's step at sf, −40 °C (D24)
      - The review's runs. Of them, the sf point ran again under D24 and the others did not
+   * - Cold start
+     - Shipped cold start: RUN waited behind the code writes' crossing and the reset, up to 332 µs
+     - high
+     - The crossing into clk_ref takes requests on the falling edge and waits out the reset (F123)
+     - Row cold_start_enable, 178.9 µs

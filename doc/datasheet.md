@@ -21,7 +21,7 @@ against a 32.768 kHz reference. The host sees it as seven 16-bit registers.
 | VDD, VSS | supply | | 1.2 V ± 5% |
 | CLK_OUT | output | VDD | 64 MHz clock, gated by EN_OUT through a two-flop synchroniser on the ring (whole pulses only) |
 | clk_bus | input | logic | host port clock, 2 to 50 MHz |
-| clk_ref | input | logic | 32.768 kHz reference |
+| clk_ref | input | logic | 32.768 kHz reference, both edges used |
 | rst_n | input | logic | asynchronous reset, released on each clock |
 | addr[3:0], wdata[15:0], we | input | clk_bus | register write |
 | rdata[15:0] | output | clk_bus | register read, combinational from addr |
@@ -55,19 +55,22 @@ clearing the flags, for aborts and for writes during a command.
 
 ## Modes and sequences
 
-Each step takes one reference cycle (30.5 µs). A CTRL write reaches the sequencer after two
-synchroniser cycles, so EN_OUT rises at most six reference cycles (183.1 µs) after the write.
-That holds when the logic has been out of reset for a few reference cycles and no earlier write is
-still crossing to clk_ref. In the SystemVerilog model at tt (Verilator, 2026-12-24, commit d84e0d6),
-EN_OUT rose 182.9 µs after a RUN written alone, 243.9 µs after one written 12 µs behind the code
-writes, 213.3 µs after one written 13.6 µs out of reset and 274.3 µs with both, so the codes should
-be written at least two reference cycles ahead of RUN.
+Each step takes one reference cycle (30.5 µs). A CTRL write reaches the sequencer at the first
+rising clk_ref edge after the falling edge that follows it, so EN_OUT rises at most four and a half
+reference cycles (137.3 µs) after a RUN written alone. A write made while an earlier one is still
+crossing to clk_ref follows it one reference cycle later, so the RUN of the cold start, written
+back to back after the codes, raises EN_OUT within five and a half cycles (167.8 µs). Writes made
+within two reference cycles of rst_n's rise cross together once the clk_ref side has left reset,
+and EN_OUT rises within six cycles (183.1 µs) of rst_n's rise. Codes written ahead of RUN reach the
+outputs no later than RUN, at any spacing, so the start runs on them. The loop is within 0.5% of its
+final frequency when EN_OUT rises, so these bounds are the enable times, and the table of
+characteristics gives the measured ones.
 
 | Change | Steps | Time to CLK_OUT |
 |---|---|---|
-| off → run | EN_VI with PRESET; EN_AMP; EN_RING with PRESET released; EN_OUT | 183 µs from the write, worst clk_ref phase |
+| off → run | EN_VI with PRESET; EN_AMP; EN_RING with PRESET released; EN_OUT | 137 µs from RUN written alone, 168 µs with the codes just before it, worst clk_ref phase |
 | run → standby | EN_OUT low; HOLD; EN_RING, EN_AMP and EN_VI low | |
-| standby → run, RUN arriving within four reference cycles of HOLD's rise | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 183 µs from the write, V_CNTRL kept |
+| standby → run, RUN arriving within four reference cycles of HOLD's rise | EN_VI; EN_AMP; EN_RING with HOLD released; EN_OUT | 137 µs from the write, V_CNTRL kept |
 | standby → run, RUN arriving later | as off → run | as off → run |
 | any → off | EN_OUT low; everything low with PRESET high | |
 
@@ -101,16 +104,16 @@ reference cycles wakes with V_CNTRL kept, because C_F then floats for at most si
 The ring then restarts up to 18% slow, the loop is within 0.5% at most 4.1 µs after EN_RING, well
 before EN_OUT, and the first count after the wake is off its settled value by at most 1.12 counts,
 inside the monitor's settle window of ±9 (125 °C, the table below). A host that
-polls STATUS at least every 5 µs and writes RUN within 50 µs of reading standby keeps V_CNTRL at any
-clk_ref phase (integration's standby_and_back). A RUN written 62 µs or more after that read restarts
+polls STATUS at least every 5 µs and writes RUN within 95 µs of reading standby keeps V_CNTRL at any
+clk_ref phase (integration's standby_and_back). A RUN written 107 µs or more after that read restarts
 through PRESET. A wake whose first count is outside ±30% restarts as off → run.
 
 V_CNTRL drifts by up to 0.26 V/ms at 125 °C with the ring stopped on it, so a longer standby wakes through PRESET on the codes it
 holds, with no new calibration. The longest standby tested is one second of clk_ref time after the
 production calibration, once at 27 °C and once with the die moved from 27 to 85 °C during it. Every
 code and enable held on every reference cycle of it, and CLK_OUT ran within 0.5% of its final
-frequency from EN_OUT's rise. The one-second figures below come from `scripts/logic_bench.py bench` (RTL and
-model, tt, ss and ff), 2026-12-23. The short-standby figures come from the droop bench on the
+frequency from EN_OUT's rise. The one-second figures below come from the logic bench (`signoff sim
+signoff/nowvane.toml logic --corner tt`, RTL and model, tt, ss and ff) on commit baa21fb, 2026-12-25. The short-standby figures come from the droop bench on the
 extracted ring and the schematic OTA with the loop closed by a stand-in for the FVC, with SENSE
 1.8 mV either side of VREF (the largest offset of the mismatch samples), the worse sign given, in
 the CI runs of 83075d8 and 7160647, 2026-12-24 and 25, which read the same (rows wake_droop, wake_recover and wake_first_count; doc/droop.md
@@ -119,14 +122,14 @@ loses after EN_RING, although the monitor's window opens two reference cycles la
 
 | Wake | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Short standby, RUN write to EN_OUT | V_CNTRL kept, worst clk_ref phase | | | 183.1 | µs |
+| Short standby, RUN write to EN_OUT | V_CNTRL kept, worst clk_ref phase | | | 137.3 | µs |
 | Short standby, V_CNTRL at the restart against its held value | 125 °C, tt, ss, ff, SENSE offset ±1.8 mV | | 12.7 | 38.6 | mV |
 | Short standby, EN_RING to the loop within 0.5% | same | | 3.2 | 4.3 | µs |
 | Short standby, first count off its settled value | same | | 0.49 | 0.95 | counts |
-| One-second standby, RUN write to within 0.5% | 27 °C, worst clk_ref phase | 182.7 | 183.0 | 183.0 | µs |
-| One-second standby, RUN write to within 0.5% | die from 27 to 85 °C during it | 182.7 | 182.9 | 182.9 | µs |
+| One-second standby, RUN write to within 0.5% | 27 °C, worst clk_ref phase | 137.0 | 137.0 | 137.2 | µs |
+| One-second standby, RUN write to within 0.5% | die from 27 to 85 °C during it | 137.0 | 137.1 | 137.1 | µs |
 | Frequency after a one-second standby, against before it | 27 °C | | 0 | | % |
-| Frequency after a one-second standby, against before it | die from 27 to 85 °C | −0.106 | −0.097 | −0.073 | % |
+| Frequency after a one-second standby, against before it | die from 27 to 85 °C | −0.102 | −0.088 | −0.088 | % |
 
 ## Calibration
 
@@ -139,10 +142,10 @@ than about 0.6% off, and the command then sets err_range and leaves RP as it was
 
 | Command | Time from the CTRL write to BUSY clear |
 |---|---|
-| Band | 1.7 to 3.1 ms |
-| TC trim, each half | 64.5 to 65.9 ms |
+| Band | 1.6 to 3.0 ms |
+| TC trim, each half | 64.4 to 65.8 ms |
 | C_S | 7.5 ms |
-| R_P | 36.9 ms |
+| R_P | 36.8 ms |
 
 The times come from the same logic bench run, polling STATUS once a reference cycle.
 integration/nowvane_sequences.py holds these sequences as data that a host can replay, and the
@@ -169,7 +172,9 @@ other cells' schematics and their estimated wire loads. That run gave SIGNOFF PA
 | Duty cycle | CLK_OUT into 100 fF | 46.0 | 50.9 | 53.2 | % | extracted, closed loop |
 | Loop bandwidth | tt 27 °C, ss 125 °C, ff −40 °C | 179 | 227 | 288 | kHz | model, fitted on the extractions |
 | Phase margin | same points | 65.3 | 69.0 | 72.0 | ° | model, fitted on the extractions |
-| Enable time, CTRL write to within 0.5% | worst clk_ref phase | | 182.8 | 183.0 | µs | RTL and model |
+| Enable time, RUN write to within 0.5%, RUN written alone | worst clk_ref phase, tt, ss, ff | 137.0 | | 137.2 | µs | RTL and model, logic bench |
+| Enable time, cold start as shipped (codes and RUN back to back) | eight clk_ref phases, tt, ss, ff | 138.8 | | 165.6 | µs | RTL and model, logic bench |
+| Enable time, cold start begun 2 µs after rst_n rises | eight phases of rst_n's rise, tt, ss, ff | 152.0 | | 178.9 | µs | RTL and model, logic bench |
 | First count after a short wake, off its settled value, six floated cycles | 125 °C, tt, ss, ff, SENSE ±1.8 mV | | 0.49 | 0.95 | counts | extracted ring, schematic OTA, bench droop (Standby) |
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | 4.58 | | 8.48 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 119.4 | | µW | extracted, closed loop |

@@ -1869,3 +1869,37 @@ the sign-off, with the same decks.
   which every balance run is held (D16).
 - Not adopted. The time is in the edges that the balance itself is made of, so a cut must come from
   fewer runs or fewer periods a run rather than from a coarser step.
+
+## F123. The shipped cold start missed the enable time by up to two thirds
+- What: replayed as shipped, cold_start of integration/nowvane_sequences.py (BAND, RN, CS, RP and
+  CTRL back to back on the host port) raised the loop to within 0.5% 245.6 to 272.5 µs after its
+  RUN write long after reset, and 304.6 to 331.6 µs with its first write 2 µs after rst_n's rise,
+  at eight clk_ref phases each, tt, ss and ff, against the specification's 200 µs. Row
+  cold_start_enable of the logic bench, `signoff sim signoff/nowvane.toml logic --corner tt` on
+  87216df, 2026-12-25: 331.6 µs. The project's case enable_time_from_write had passed because it
+  wrote RUN alone, five reference cycles after the codes and long after reset, and F121 had only
+  given a condition in the datasheet.
+- Cause: the CTRL crossing carried the codes and the mode in one toggle-handshake bundle and loaded
+  a new bundle only when no transfer was open. The BAND write opened a transfer, and RUN waited for
+  its acknowledge, three reference cycles (two synchroniser flops and the loading flop), before
+  crossing in three more. After reset the first transfer also waited for the clk_ref side to leave
+  reset. One crossing and the sequence's steps take six reference cycles (183.1 µs), which left
+  17 µs for all of that.
+- Fix (rtl/cdc_bundle.sv, with TO_REF set for the CTRL crossing of nowvane_ctrl): the request's first
+  synchroniser flop runs on the falling edge of clk_ref, with half a cycle to settle, and the rising
+  edge that loads the bundle is its second, so a transfer lands within one and a half reference
+  cycles and the next one a cycle after it. The source sends nothing while the clk_ref side is in
+  reset, so writes made just after reset cross as one bundle. The status crossing and the sequencer
+  are unchanged. The bench's timings that assumed three cycles a write follow the logic: wake_at,
+  start_then, restart_cut_short, the short standby's keep window in register_sequences, the worst
+  write phase (now just after a falling edge), and the short-standby cases, which write RUN once
+  HOLD has risen, because a RUN written right after STANDBY now reaches the sequencer in STOP_OUT
+  and returns it to run.
+- Runs of the fix on baa21fb, 2026-12-25, each with the two others beside it: `signoff sim
+  signoff/nowvane.toml logic --corner tt` passed its 76 cases, with row cold_start_enable 178.9 µs,
+  RUN alone 137.0 to 137.2 µs, the cold start long after reset 138.8 to 165.6 µs and 2 µs after
+  reset 152.0 to 178.9 µs over the phases, tt, ss and ff. The flow bench gave no violation and setup
+  and hold slack of 9.12 and 0.25 ns slow, 10.70 and 0.08 ns fast. The sv_model bench agreed on all
+  60 comparisons. The commands' windows moved against the model's FVC steps, and the ss calibration
+  of the logic and SystemVerilog benches now ends on R_N 114 and R_P 14 instead of 113 and 16, with
+  its R_P count 11 counts (0.035%) under 31,250.

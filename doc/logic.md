@@ -9,7 +9,10 @@ against the reference. Its top module is nowvane_ctrl in rtl/, and it runs on th
 - CLK_DIV, the ring divided by 16 (about 4 MHz), runs only the window counter.
 
 Each crossing is a two-flop synchroniser or a toggle handshake that carries a bundle of levels.
-rst_n resets all domains asynchronously and is released on the clock of each domain.
+The handshake from the register port into clk_ref (cdc_bundle with TO_REF set) takes its request
+on the falling edge of clk_ref, which gives that flop half a reference cycle to settle, and loads
+the bundle on the next rising edge. It sends nothing while the clk_ref side is in reset. rst_n
+resets all domains asynchronously and is released on the clock of each domain.
 
 All analog-side outputs (EN_VI, EN_AMP, PRESET, HOLD, EN_RING, EN_OUT, BAND, RNC, RNF, CS, RP) come
 from clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] and RNF[j].
@@ -19,7 +22,7 @@ from clk_ref flops. We decode R_N one-hot, and code RN = 16k + j asserts RNC[k] 
 | Port | Direction | Clock | Function |
 |---|---|---|---|
 | clk_bus | input | | host bus clock |
-| clk_ref | input | | 32.768 kHz reference |
+| clk_ref | input | | 32.768 kHz reference, both edges used |
 | clk_div | input | | CLK_DIV from the ring |
 | rst_n | input | | asynchronous reset, active low |
 | addr[3:0] | input | clk_bus | register address |
@@ -57,13 +60,23 @@ the start-up has finished.
 
 STATUS takes its state from the status bundle, except that standby comes from a synchroniser of its
 own and shows within two clk_bus cycles of HOLD's rise. The bundle can take three reference cycles to
-carry a new state, which is as long as the short wake leaves the host.
+carry a new state, nearly as long as the short wake leaves the host.
 
 ## Sequences
 
-Each step takes one reference cycle. A CTRL write reaches the sequencer after two synchroniser
-cycles. From a write just after a clk_ref edge, EN_VI therefore rises within three reference cycles
-(91.6 µs) and EN_OUT within six (183.1 µs).
+Each step takes one reference cycle. A CTRL write reaches the sequencer at the first rising
+clk_ref edge after the falling edge that follows it. From a write just after a falling edge, EN_VI
+therefore rises within one and a half reference cycles (45.8 µs) and EN_OUT within four and a half
+(137.3 µs).
+
+A write made while an earlier one is still crossing waits for that one's handshake, and then
+reaches the sequencer one reference cycle after it. The cold start of integration/nowvane_sequences.py
+writes BAND, RN, CS, RP and CTRL back to back, so its RUN crosses with the last three codes, and
+EN_OUT rises within five and a half reference cycles (167.8 µs) of the RUN write. Writes made while
+the clk_ref side is still in reset are held and cross together once it has left reset, on the
+second rising clk_ref edge after rst_n rises. EN_OUT then rises within six reference cycles
+(183.1 µs) of rst_n's rise, whenever in that time RUN was written. The codes always reach the
+outputs no later than RUN, so the sequence starts on them.
 
 | Mode change | Steps, one each reference cycle |
 |---|---|
@@ -83,10 +96,13 @@ the held value at ff 125 °C, the worst corner, and the loop is back within 0.5%
 EN_RING. The first count in RUN is at most 1.12 counts off its settled value, inside the monitor's
 ±9 and far inside the ±30% of the wake check. The numbers in this section follow the bound.
 
-A CTRL write reaches the sequencer at the third clk_ref edge after it, and STATUS shows standby
-within two clk_bus cycles of HOLD's rise. A host that polls STATUS every 5 µs and writes RUN within
-50 µs of reading standby therefore keeps V_CNTRL at any clk_ref phase. A RUN written 62 µs or more
-after that read always restarts through PRESET, and between the two the clk_ref phase decides.
+A RUN reaches the sequencer in time for the short wake if it is written before the falling edge
+three and a half reference cycles after HOLD's rise, and STATUS shows standby within two clk_bus
+cycles of that rise. A host that polls STATUS every 5 µs and writes RUN within 95 µs of reading
+standby therefore keeps V_CNTRL at any clk_ref phase. A RUN written 107 µs or more after that read
+always restarts through PRESET, and between the two the clk_ref phase decides. A RUN that reaches
+the sequencer in STOP_OUT, as one written just after STANDBY does, returns it to run without a
+standby.
 
 After a short standby we check the first 16-cycle window. If it returns no count, or a count beyond
 ±30% (586 counts), the logic drops EN_OUT and starts again as off to run. A wake from off or from a
@@ -180,8 +196,15 @@ phase. The case checks the following:
 - the first count after the wake is settled at 27 °C, and at 85 °C the frequency and the count lie
   within the TC limit of 60 ppm/°C (0.35%) of those before the standby
 
+The enable cases write RUN at the worst clk_ref phase, just after a falling edge. The case
+cold_start_enable replays cold_start of integration/nowvane_sequences.py as shipped, over the reset
+codes, at eight clk_ref phases an eighth of a cycle apart, and again with rst_n rising at each of
+those phases and the first write 2 µs later. Its worst enable time over tt, ss and ff is the
+figure of row cold_start_enable, and each case fails above 200 µs.
+
 `scripts/logic_bench.py calibrate` runs the calibration alone with one parameter set and writes the
-codes it finds. The planted logic fault is tests/cases/fault_logic.patch.
+codes it finds, with the worst enable time of RUN written alone and of the two cold starts. That
+worst is the model bench's t_enable_us. The planted logic fault is tests/cases/fault_logic.patch.
 
 ## Register sequences for integrators
 

@@ -69,11 +69,12 @@ output.
 | cs_search_band_3, rp_beyond_range | the searched code and the flags |
 | jitter (JITTER on, seed 5, 50 µs from SETTLED) | rms period deviation, within 5% of the corner's jitter over at least 3,000 periods |
 
-In `build/venv/bin/python tests/sv/run.py` on commit 0b94938, 2026-12-24, all 60 comparisons
-agreed, with sv_failures 0 and no listed miss (4.2 minutes and 8.1 CPU minutes on its 2 threads,
-with other simulations beside it). The ss calibration ends on band 0, R_N 113, C_S 22, R_P 16 on
-both sides. Before that commit the cocotb bench's CLK_DIV counted the Python model's periods one
-count off in some windows and its ss calibration ended on R_N 114 and R_P 14 (F120). The fault
+In `signoff sim signoff/nowvane.toml sv_model --corner tt` on commit d7b145a, 2026-12-25, all 60
+comparisons agreed, with sv_failures 0 and no listed miss (7.4 minutes and 12.3 CPU minutes on its
+2 threads, beside the logic bench and the flow). The calibration ends on band 1, R_N 140, C_S 50,
+R_P 19 at tt, on 0, 114, 22, 14 at ss and on 2, 180, 87, 14 at ff on both sides. At ss the faster
+CTRL crossing of F123 moved the commands' windows against the model's FVC steps, and R_N and R_P
+from 113 and 16 by one and two codes, each within its search's tolerance. The fault
 fault_sv_model turns the sign of the OTA's input in the V_CNTRL update, and in the CI run of
 7160647 the bench read 54 failures on a copy with it. In that run the bench itself read 0 failures
 and no listed miss, in 4.5 minutes and 6.7 CPU minutes beside the other benches.
@@ -102,23 +103,25 @@ normal draws at each corner, scaled by its jitter, so the three rows are one sam
 gave 9.386 and 9.452 ps at tt under Icarus against 9.37 ps, on commit 1908605 before the jitter
 was updated. The spread in `cold_start` read 0.000 ps at every corner under both simulators.
 
-The enable time of `cold_start` as the sequence writes it is 274 µs on both sides. Its code writes
-come just after reset and just before RUN, and the crossings of both add three reference cycles to
-the datasheet's 183 µs, which is taken with the codes written earlier (section "Modes and
-sequences" of the datasheet).
+The `cold_start` case writes the codes just after reset and RUN just after the next falling clk_ref
+edge, so they cross together once the clk_ref side leaves reset. Its enable time read 137.003 µs
+under both simulators and 136.973 µs in the Python model at tt, ss and ff, within the four and a
+half reference cycles (137.3 µs) of a RUN that crosses alone. The cold start as the sequence writes
+it, with RUN back to back after the codes, is timed at every clk_ref phase by the logic bench's row
+cold_start_enable (doc/logic.md).
 
 ## Cold-start plot
 
 doc/plots/cold_start.png shows the IP's model started from reset at tt, ss and ff. It was drawn by
-`build/venv/bin/python scripts/plots.py cold_start` on commit d84e0d6, 2026-12-24, under Verilator,
+`build/venv/bin/python scripts/plots.py cold_start` on commit d7b145a, 2026-12-25, under Verilator,
 with the model's `+nowvane_trace=FILE` and the testbench's `+state_log=FILE`, both off by default.
 In the first start, the production calibration of tests/sv/run.py runs the band search, TC at 0
-and 85 °C, C_S and R_P, and EN_OUT rises for the last time 180.45, 181.15 and 179.72 ms after the
+and 85 °C, C_S and R_P, and EN_OUT rises for the last time 180.02, 180.76 and 179.29 ms after the
 RUN write at tt, ss and ff. The calibration ends on band 1, R_N 140, C_S 50, R_P 19 at tt, on 0,
-113, 22, 16 at ss and on 2, 180, 87, 14 at ff, and the settle count then reads 1953 at 181.09,
-181.79 and 180.36 ms. On those codes the bench's cold_start case raises EN_OUT 274.3 µs after the
-RUN write at every corner, and the 16-cycle window that follows reads 1953 and sets SETTLED
-915.2 µs after the write.
+114, 22, 14 at ss and on 2, 180, 87, 14 at ff, and the settle count then reads 1953, 1954 and 1953
+at 180.66, 181.40 and 179.93 ms. On those codes the bench's cold_start case raises EN_OUT 137.0 µs
+after the RUN write at every corner, and the 16-cycle window that follows reads 1953 (1954 at ss)
+and sets SETTLED 777.8 µs after the write.
 
 ## Speed
 
