@@ -58,13 +58,13 @@ clearing the flags, for aborts and for writes during a command.
 Each step takes one reference cycle (30.5 µs). A CTRL write reaches the sequencer at the first
 rising clk_ref edge after the falling edge that follows it, so EN_OUT rises at most four and a half
 reference cycles (137.3 µs) after a RUN written alone. A write made while an earlier one is still
-crossing to clk_ref follows it one reference cycle later, so the RUN of the cold start, written
-back to back after the codes, raises EN_OUT within five and a half cycles (167.8 µs). Writes made
-within two reference cycles of rst_n's rise cross together once the clk_ref side has left reset,
-and EN_OUT rises within six cycles (183.1 µs) of rst_n's rise. Codes written ahead of RUN reach the
-outputs no later than RUN, at any spacing, so the start runs on them. The loop is within 0.5% of its
-final frequency when EN_OUT rises, so these bounds are the enable times, and the table of
-characteristics gives the measured ones.
+crossing to clk_ref follows it one reference cycle later, so the RUN of the cold start, written back
+to back after the codes, raises EN_OUT within five and a half cycles (167.8 µs). The clk_ref side
+leaves reset on the second rising clk_ref edge after rst_n rises. Writes made before then cross
+together once it has, and a RUN among them raises EN_OUT within six cycles (183.1 µs) of rst_n's
+rise. Codes written ahead of RUN reach the outputs no later than RUN, at any spacing, so the start
+runs on them. The loop is within 0.5% of its final frequency when EN_OUT rises, so these bounds are
+the enable times, and the table of characteristics gives the measured ones.
 
 | Change | Steps | Time to CLK_OUT |
 |---|---|---|

@@ -1903,3 +1903,16 @@ the sign-off, with the same decks.
   60 comparisons. The commands' windows moved against the model's FVC steps, and the ss calibration
   of the logic and SystemVerilog benches now ends on R_N 114 and R_P 14 instead of 113 and 16, with
   its R_P count 11 counts (0.035%) under 31,250.
+
+## F124. The droop bench ran past its 15 minutes in CI
+- What: in `bash .ci/run` on a clean clone of c16add3 (2026-12-25, alone on 8 cores), the droop
+  bench's tt and ff points were stopped at the bench's limit of 15 minutes, so rows wake_recover
+  and wake_first_count had no value there and the sign-off ended in SIGNOFF FAIL. The ss point took
+  14.3 minutes and 25.1 CPU minutes, against 8.9 to 10.0 minutes and 17.7 CPU minutes a point in
+  the CI of 7160647. Every other row was met and the four faults were caught.
+- Cause: the machine. The stop and gate benches, whose decks did not change, took 40 to 50% more
+  CPU a point than in the CI of 7160647 (stop 6.6 to 7.3 CPU minutes against 4.6, gate 5.3 to 6.8
+  against 4.1), and the whole run took 97 minutes and 666 core-minutes against 75 and 560. The
+  droop points started 72 minutes into the run, beside the last model points.
+- Fix: the droop bench's limit is 25 minutes (signoff/nowvane.toml). Its decks and rows are as
+  they were.
