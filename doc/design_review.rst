@@ -209,7 +209,7 @@ commit that closes this table are in the Results section of the README.
        loop and model row runs its extraction (F113). The magnitude of K_vco at lock stays above
        R1's window at ss and tt (F114, pending row ring_kvco_window). C_F is 20% larger, so K_I
        stays within 0.12 to 0.30 at every corner and sample (F119), 0.19 to 0.28 at the loop points
-       of the CI runs of 83075d8 and 7160647
+       of the CI runs of 83075d8, 7160647 and 8b0febf
      - Locked row ring_cover in signoff/ring.toml, bench ring on the extraction at tt, ss and ff, with
        DRC, LVS and the planted layout fault fault_layout_ring. The figures of the final CI run are
        in the README
@@ -317,8 +317,9 @@ commit that closes this table are in the Results section of the README.
        code apart. The CI of e57e175 took 75 minutes and 568 core-minutes alone on 8 cores, SIGNOFF
        PASS; the CI of 6c25c60, with both blocks drawn, 78 minutes and 575 core-minutes; the CI of
        83075d8, with the SystemVerilog model's bench, 72 minutes and 533 core-minutes; the CI of
-       7160647, 75 minutes and 560 core-minutes, SIGNOFF PASS,
-       and its cost table by bench is in the README
+       7160647, 75 minutes and 560 core-minutes, SIGNOFF PASS; the CI of 8b0febf, on a slower
+       machine, 120 minutes and 899 core-minutes, SIGNOFF PASS, and its cost table by bench is in the
+       README
    * - D23
      - The model's G_m is an in-situ fit that jumped by up to half between the temperatures of one
        point

@@ -30,23 +30,22 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 7160647 with an empty HOME, 2026-12-25, on 8
+Figures of `bash .ci/run` on a clean clone of commit 8b0febf with an empty HOME, 2026-12-25, on 8
 cores, every point of a bench at once and nothing else running beside it. It exited 0: the nowvane
-configuration gave SIGNOFF PASS, with its 42 specification items met and its four faults caught,
+configuration gave SIGNOFF PASS, with its 43 specification items met and its four faults caught,
 and the ring's and fvc_core's configurations gave SIGNOFF PASS with their layout faults caught. The loop and model rows simulate the drawn FVC core and ring from their
 extractions and every other cell from its schematic with estimated wire loads. Each loop and model
 point measures its own blocks in its own run folder and uses the codes that the RTL calibration
 found against the model fitted in that point. A loop point then anchors the model to a balance run
-at those codes and calibrates again (F98, F105). The ss and ff points needed one anchor and the tt
-points two, the first moving R_N by one code. The loops ran on tt band 1, R_N 139, C_S 50, R_P 18;
-ss band 0, R_N 113, C_S 22, R_P 18; ff band 2, R_N 180, C_S 87, R_P 12. The logic harness that
-runs the RTL calibration in each point now gives CLK_DIV the model's own FVC periods (F120), and in
-the CI run of 83075d8 before it the tt points ran on R_N 140, R_P 17, the ss points on R_N 114,
-R_P 17 and the ff points on R_P 13. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
+at those codes and calibrates again (F98, F105). The ff points needed one anchor and the tt and ss
+points two. The loops ran on tt band 1, R_N 140, C_S 50, R_P 17; ss band 0, R_N 114, C_S 22,
+R_P 17; ff band 2, R_N 180, C_S 87, R_P 12. The CTRL crossing of F123 lands the calibration
+commands sooner, which moves their windows against the model's FVC steps, and against the CI run
+of 7160647 the tt and ss loops' R_N moved up by one code and their R_P down by one. The OTA takes the V-I converter's SENSE as its reference (doc/supply.md), and its own bench
 runs it on the converter's IOTA (D20). The closed loop's deck damps the trapezoidal rule (xmu 0.45)
 and steps at 0.1 ns at most, 156 steps a cycle, so that the output buffer's flops are resolved
 (F117); a closed loop that stops on a timestep too small runs once more at 0.40 (F103, F104,
-F116), which no point of this run needed.
+F116), which the ff −40 C point of this run needed, as it did in the CI run of c16add3.
 
 | Row (limit) | tt −40 / 27 / 125 C | ss −40 / 27 / 125 C | ff −40 / 27 / 125 C | Source | Status |
 |---|---|---|---|---|---|
@@ -59,20 +58,21 @@ F116), which no point of this run needed.
 | Model against transistors, +8 LSB C_S step (≤ 20%) | 5.8 / 4.8 / 6.2% | 7.3 / 7.3 / 7.4% | 3.1 / 4.4 / 4.5% | model and transistor loop | met |
 | Settling: drift within the measured window (≤ 0.1%) | 0.038 / 0.028 / 0.018% | 0.046 / 0.055 / 0.029% | 0.024 / 0.019 / 0.017% |  | met |
 | Duty cycle, stretch (45 to 55%) | 49.4 / 50.9 / 51.8% | 46.0 / 48.5 / 49.9% | 51.7 / 52.5 / 53.2% | transistor loop, extracted core and ring | met |
-| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.4 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
-| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.2, 23.9, 23.7, 23.9, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
+| TC by the box method, −40 to 125 C, after trim (≤ 60 ppm/C) | 23.6 ppm/C | 27.9 ppm/C | 40.2 ppm/C | balance bench, extracted core, 7 temperatures | met |
+| TC, six mismatch samples at tt (≤ 60 ppm/C) | 25.0, 23.9, 23.7, 23.9, 23.0, 24.4 ppm/C |  |  | balance bench, extracted core, 7 temperatures | met |
 | Supply sensitivity after trim, 27 C (≤ 1 %/V) | 0.22 %/V | 0.52 %/V | 0.26 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply figure's resolution (≤ 0.05 %/V) | 0.017 %/V | 0.005 %/V | 0.001 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.36, 0.38, 0.02 %/V | 0.52, 0.67, 0.22 %/V | 0.35, 0.40, 0.08 %/V | balance bench, extracted core, reltol 1e-5 | met |
-| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.36, 0.38, 0.02, 0.20, 0.31, 0.17 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
+| Supply figure's resolution (≤ 0.05 %/V) | 0.018 %/V | 0.007 %/V | 0.008 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, three mismatch samples at tt, ss and ff (≤ 1 %/V) | 0.33, 0.39, 0.02 %/V | 0.52, 0.67, 0.23 %/V | 0.35, 0.40, 0.08 %/V | balance bench, extracted core, reltol 1e-5 | met |
+| Supply sensitivity, six mismatch samples at tt (≤ 1 %/V) | 0.33, 0.39, 0.02, 0.20, 0.31, 0.17 %/V |  |  | balance bench, extracted core, reltol 1e-5 | met |
 | R_P fine trim: largest step (≤ 0.05%); range (≥ 1%); TC shift across codes (±2 ppm/C) | 0.039 to 0.042%; 1.20 to 1.26%; −0.36 to 0.35 ppm/C over tt, ss and ff | | | benches/vi_rp.sp, schematic | met, monotonic at every corner |
 | Loop bandwidth (100 to 400 kHz); phase margin (≥ 45°) | 227 kHz; 69.0° | 179 kHz; 72.0° | 288 kHz; 65.3° | fitted model, extracted ring | met |
 | Bandwidth and phase margin, three mismatch samples at ss and ff | | 159, 178, 182 kHz; 76.1, 72.5, 72.2° | 274, 295, 291 kHz; 66.2, 64.7, 65.0° | fitted model | met |
 | Bandwidth and phase margin from the loop gain's measured blocks (gain_bw, gain_pm) | 226 kHz; 69.9° | 173 kHz; 73.2° | 282 kHz; 67.0° | bench gain, extracted ring and core | met |
 | OTA G_m on the V-I converter's IOTA (2.2 to 3.8 µS, ota_gm) | 3.08 µS | 2.59 µS | 3.66 µS | bench ota, schematic | met |
-| Enable to within 0.5% (≤ 200 µs) | 182.8 to 183.0 µs over tt, ss and ff | | | RTL and model under cocotb | met |
-| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.36% | 0.41% | 0.47% | model | met |
-| Period jitter, rms, every source (≤ 60 ps), estimate | 8.49 ps at 27 C | 10.79 ps at 125 C | 6.96 ps at −40 C | ring ISF and .noise on the extracted ring, the loop's own sources by .noise (D18) | met |
+| Enable to within 0.5% (≤ 200 µs): the worst of RUN alone and the cold start long after and 2 µs after reset, each at its worst clk_ref phase | 178.8 µs | 178.8 µs | 178.8 µs | RTL calibration and model under cocotb, model bench | met |
+| Enable of the cold start replayed as shipped, eight clk_ref phases, long after and 2 µs after reset (≤ 200 µs, cold_start_enable) | 178.9 µs worst over tt, ss and ff (165.6 long after reset, 137.2 for RUN alone) | | | logic bench, RTL and model | met |
+| Ramp drift at 10 C/s, stretch (≤ 0.5%) | 0.36% | 0.40% | 0.47% | model | met |
+| Period jitter, rms, every source (≤ 60 ps), estimate | 8.49 ps at 27 C | 10.75 ps at 125 C | 6.96 ps at −40 C | ring ISF and .noise on the extracted ring, the loop's own sources by .noise (D18) | met |
 | CLK_OUT pulse while EN_OUT sweeps ±10 ps of the sampling edges (98 to 102%) | 100.006% worst | 99.996% worst | 99.984% worst | bench gate, extracted ring | met |
 | First count after the longest short wake, 125 C, SENSE ±1.8 mV (≤ 9 counts, wake_first_count) | 0.49 | 0.43 | 0.95 | bench droop, extracted ring, schematic OTA, FVC stand-in | met |
 | Short wake, EN_RING to within 0.5% (≤ 30.5 µs, wake_recover) | 3.2 µs | 2.1 µs | 4.3 µs | same | met |
@@ -80,7 +80,7 @@ F116), which no point of this run needed.
 | Ring bands at VPRE, 27 C: cover of 64 MHz (≥ 10%, ring_cover) | 44.8% (band 0 116.5, band 3 35.3 MHz) | 13.7% (band 0 72.8 MHz) | 12.2% (band 3 56.2 MHz) | bench ring, extracted ring (signoff/ring.toml) | met |
 | Logic bench failures; unknown outputs after reset (0; 0) | 0; 0 | | | RTL in Icarus | met |
 | SystemVerilog model against the Python model: cases that miss, Icarus and Verilator, tt, ss and ff (0, sv_model_failures) | 0 of 60, no listed miss | | | bench sv_model, tests/sv/run.py | met |
-| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.14 / 0.30 ns slow, 10.71 / 0.10 ns fast | | | flow/run.py | met |
+| OpenROAD flow: route violations; setup and hold slack, slow and fast, 5% derate | 0; 9.12 / 0.25 ns slow, 10.70 / 0.08 ns fast | | | flow/run.py | met |
 | Area of the analog blocks (reported) | 55,083 µm² | | | fvc_core (9,450 µm²) and ring (13,221 µm²) drawn, the others estimated from their devices | printed |
 
 The magnitude of K_vco at the 64 MHz lock is 257 MHz/V at tt, 318 at ss and 210 at ff on the
@@ -142,7 +142,8 @@ before the ring was drawn. doc/plots/lock_transient.png comes from `make plots`'
 27 C, whose C_S step has 6 µs to settle (aa572e6), before D23's G_m and the drawn ring, and
 doc/droop.md's figures from the schematic ring; the CI's own figures are in the table above.
 doc/plots/ring_tuning.png is the extracted ring's (d488d97), doc/plots/phase_noise.png was drawn by
-`scripts/plots.py phase` from the tt model point of the CI run above, and doc/plots/cold_start.png
+`scripts/plots.py phase` from the tt model point of the CI run of 7160647, whose tt model figures
+the run above repeated, and doc/plots/cold_start.png
 comes from the SystemVerilog model (doc/sv_model.md).
 
 What is not built or not met yet stands in signoff/pending, which CI prints whole at its end: the
@@ -153,40 +154,41 @@ bounded at 0.1 ns the same deck keeps every pulse (F117).
 
 ### Cost
 
-The run took 75 minutes and .ci/run exited 0: the specification's rows 70 minutes (4,220 s) and
-the faults 5.2 (309 s), with fvc_core's and the ring's checks beside them. Its CPU was 560
-core-minutes by bash's `times` over .ci/run's children (560.1) and 561 by /proc/stat for the whole
-machine, against 72 minutes and 533 core-minutes in the CI of 83075d8 the same day, 78 and 575 in
-the CI of 6c25c60, and 101 and 768 at the review of 18ec603 (F105). That is over the 60 minutes and
-450 core-minutes of the ring's step, over the specification's 30 minutes, and over the 240
-core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each command bench
-prints bench_minutes and cpu_minutes, its own CPU and its children's, and scripts/cost.py adds them
-up by bench from the run folder:
+The run took 120 minutes: the specification's rows 112 minutes (6,718 s) and the faults 7.9
+(476 s), with fvc_core's and the ring's checks beside them. Its CPU was 899 core-minutes by bash's
+`times` over .ci/run's children and 900 by /proc/stat for the whole machine. That is at CI's limit
+of 120 minutes, and the machine was the cause: the CI of c16add3 on the same machine a few hours
+earlier, with the same benches, took 97 minutes and 666 core-minutes (the droop bench's tt and ff
+points stopped at 15 minutes, F124), and the CI of 7160647 in the session before took 75
+and 560. The same loop point took 22.5 CPU minutes in c16add3's run and 35.1 in this one, while the
+unchanged stop and gate decks took the same CPU in both runs (21.0 and 18.7 core-minutes here),
+about 1.5 times their CPU of 7160647's run. All of these are over the 60 minutes and 450
+core-minutes of the ring's step, the specification's 30 minutes and the 240 core-minutes that a
+2-core machine's 120 minutes allow (pending row ci_minutes). Each command bench prints
+bench_minutes and cpu_minutes, its own CPU and its children's, and scripts/cost.py adds them up by
+bench from the run folder:
 
-| Bench | Points | Minutes a point | Core-minutes | CI of 83075d8 | CI of 6c25c60 |
+| Bench | Points | Minutes a point | Core-minutes | CI of c16add3 | CI of 7160647 |
 |---|---|---|---|---|---|
-| model | 15 | 10.7 to 21.5 | 237.9 | 224.7 | 259.9 |
-| loop | 9 | 20.9 to 30.4 | 182.3 | 177.9 | 162.3 |
-| droop | 3 | 8.9 to 10.0 | 53.1 | 46.8 | 71.0 |
-| stop | 3 | 6.2 to 6.3 | 13.7 | 12.4 | 16.1 |
-| gate | 3 | 2.8 to 4.0 | 12.4 | 11.2 | 15.0 |
-| flow | 1 | 7.5 | 10.0 | 10.3 | 11.1 |
-| sv_model | 1 | 4.5 | 6.7 | 6.7 | |
-| gain | 3 | 0.8 to 1.3 | 3.7 | 3.5 | 4.4 |
-| logic | 1 | 3.8 | 3.0 | 3.2 | 4.0 |
-| ota | 3 | 0.2 to 0.3 | 1.2 | 1.4 | 1.6 |
-| all command benches | 42 | | 523.9 | 498.1 | 545.5 |
+| model | 15 | 16.3 to 29.8 | 357.6 | 302.1 | 237.9 |
+| loop | 9 | 37.5 to 45.9 | 322.0 | 207.2 | 182.3 |
+| droop | 3 | 14.8 to 16.0 | 83.2 | 25.1 (ss only, tt and ff stopped at 15 minutes) | 53.1 |
+| stop | 3 | 9.5 to 9.9 | 21.0 | 20.8 | 13.7 |
+| gate | 3 | 4.3 to 5.9 | 18.7 | 18.0 | 12.4 |
+| flow | 1 | 10.7 | 14.8 | 14.6 | 10.0 |
+| sv_model | 1 | 6.9 | 9.2 | 9.4 | 6.7 |
+| gain | 3 | 1.7 to 2.2 | 5.8 | 5.2 | 3.7 |
+| logic | 1 | 6.6 | 5.0 | 4.6 | 3.0 |
+| ota | 3 | 0.3 to 0.7 | 1.9 | 2.1 | 1.2 |
+| all command benches | 42 | | 839.3 | | 523.9 |
 
 The plain decks (vi_start, fvc, ring), the faults, fvc_core's and the ring's checks and the
-known-answer tests took the other 36 core-minutes. Between the CI of 6c25c60 and that of 83075d8
-the circuits changed only in C_F, 20% larger (F119), and between 83075d8 and this run only the logic
-harness that runs each point's RTL calibration (F120), which moved the loop points' R_N by one
-code at tt and ss and their R_P by one code at every corner, and three tt mismatch samples' TC. The same benches read 498 core-minutes in the one run and 524 in the
-other, and the droop, stop, gate and flow benches, whose decks did not change at all, moved by −3
-to +13% between them, so the spread between runs of this machine is several percent a bench. We
-have not traced which runs of the model and droop benches account for their larger moves against
-the CI of 6c25c60 (35 and 24 core-minutes less in 83075d8's). The SystemVerilog model's bench
-(sv_model) adds 6.7 core-minutes on its two threads.
+known-answer tests took the other 60 core-minutes. Between 7160647 and this run only the logic
+changed (F123), with its new case cold_start_enable (about 2 CPU seconds a corner in the logic
+bench) and the same 16 replayed cold starts in each RTL calibration of the model and loop benches.
+The RTL calibration's codes moved at ss, and with them the ss model point's TC, supply resolution,
+jitter and ramp drift, and the first tt mismatch samples' supply and TC figures in the table
+above.
 
 ## Commands
 

@@ -116,7 +116,7 @@ frequency from EN_OUT's rise. The one-second figures below come from the logic b
 signoff/nowvane.toml logic --corner tt`, RTL and model, tt, ss and ff) on commit baa21fb, 2026-12-25. The short-standby figures come from the droop bench on the
 extracted ring and the schematic OTA with the loop closed by a stand-in for the FVC, with SENSE
 1.8 mV either side of VREF (the largest offset of the mismatch samples), the worse sign given, in
-the CI runs of 83075d8 and 7160647, 2026-12-24 and 25, which read the same (rows wake_droop, wake_recover and wake_first_count; doc/droop.md
+the CI runs of 83075d8, 7160647 and 8b0febf, 2026-12-24 and 25, which read the same (rows wake_droop, wake_recover and wake_first_count; doc/droop.md
 gives the bench). The first count takes every cycle that the ring gains or
 loses after EN_RING, although the monitor's window opens two reference cycles later.
 
@@ -154,7 +154,7 @@ logic bench replays them at tt, ss and ff.
 ## Electrical characteristics
 
 Conditions: VDD 1.14 to 1.26 V, −40 to 125 °C, after the production calibration. Figures come from
-`bash .ci/run` on a clean clone of commit 7160647, 2026-12-25 (the README gives every point), except
+`bash .ci/run` on a clean clone of commit 8b0febf, 2026-12-25 (the README gives every point), except
 where a note says otherwise. Extracted means the drawn FVC core's and ring's extractions with the
 other cells' schematics and their estimated wire loads. That run gave SIGNOFF PASS.
 
@@ -163,10 +163,10 @@ other cells' schematics and their estimated wire loads. That run gave SIGNOFF PA
 | Output frequency after both trims | 27 °C, tt, ss, ff | 63.964 | 63.991 | 64.009 | MHz | extracted, closed loop |
 | Output frequency | −40 and 125 °C, tt, ss, ff | 63.560 | | 63.792 | MHz | extracted, closed loop |
 | Temperature coefficient, box method | −40 to 125 °C, tt, ss, ff | | 23.6 | 40.2 | ppm/°C | extracted, balance bench |
-| Temperature coefficient, mismatch | six samples at tt | 23.0 | | 25.2 | ppm/°C | extracted, balance bench |
-| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.004 to 0.018 %/V |
-| Supply sensitivity, mismatch | six samples at tt | 0.02 | | 0.38 | %/V | extracted, balance bench |
-| Supply sensitivity, mismatch | three samples at ss | 0.22 | | 0.67 | %/V | extracted, balance bench |
+| Temperature coefficient, mismatch | six samples at tt | 23.0 | | 25.0 | ppm/°C | extracted, balance bench |
+| Supply sensitivity | 1.14 to 1.26 V, 27 °C, tt, ss, ff | | 0.22 | 0.52 | %/V | extracted, balance bench, resolution 0.007 to 0.018 %/V |
+| Supply sensitivity, mismatch | six samples at tt | 0.02 | | 0.39 | %/V | extracted, balance bench |
+| Supply sensitivity, mismatch | three samples at ss | 0.23 | | 0.67 | %/V | extracted, balance bench |
 | Supply sensitivity, mismatch | three samples at ff | 0.08 | | 0.40 | %/V | extracted, balance bench |
 | Spur at 4 MHz | settled loop | | −66.5 | −51.7 | dBc | extracted, closed loop |
 | Duty cycle | CLK_OUT into 100 fF | 46.0 | 50.9 | 53.2 | % | extracted, closed loop |
@@ -179,7 +179,7 @@ other cells' schematics and their estimated wire loads. That run gave SIGNOFF PA
 | V-I converter start, EN to I_FVC within 1% of its settled value, SENSE within 20 mV of VREF | 1.14 V, −40 °C, tt, ss, ff | 4.58 | | 8.48 | µs | schematic, block bench |
 | Supply power | tt, 27 °C, 1.2 V, 100 fF load | | 119.4 | | µW | extracted, closed loop |
 | Supply power | ss 27 °C 1.14 V; ff 27 °C 1.26 V | 89.9 | | 159.6 | µW | extracted, closed loop |
-| Period jitter, rms, all sources | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | 6.96 | 8.49 | 10.79 | ps | ISF and .noise estimate, model bench (Jitter and phase noise) |
+| Period jitter, rms, all sources | tt 27 °C, ss 125 °C, ff −40 °C, in the loop | 6.96 | 8.49 | 10.75 | ps | ISF and .noise estimate, model bench (Jitter and phase noise) |
 | Phase noise at 100 kHz offset | same | −73.9 | −73.0 | −71.9 | dBc/Hz | same |
 | Phase noise at 1 MHz offset | same | −101.2 | −99.7 | −99.7 | dBc/Hz | same |
 | Ring band at VPRE, cover of 64 MHz either side | 27 °C, tt, ss, ff | 12.2 | 44.8 | | % | extracted ring, bench ring |
@@ -238,7 +238,7 @@ and slower wander counts as frequency drift. Averaging over the cycle counts the
 the ISF's rms value in place of its mean, which overstates the upconverted flicker. The level restore
 and the output buffer, which add edge noise after the ring, are left out.
 
-The table gives the estimate of the CI runs of 83075d8 and 7160647 (the same figures) at each corner's own point, on
+The table gives the estimate of the CI run of 8b0febf at each corner's own point, on
 the extracted ring with C_F at 7.39 pF: tt 27 °C (band 1, K_I 0.230, 227 kHz), ss 125 °C (band 0,
 K_I 0.193, 179 kHz) and ff −40 °C (band 2, K_I 0.279, 288 kHz). Inside the bandwidth the loop's own
 sources set the phase noise, about 19 dB above the ring's at 100 kHz at tt, and they carry 49 to 76%
@@ -249,12 +249,12 @@ once and I_FVC only through the FVC's lagging response, so the two no longer can
 
 | Source, period jitter (ps rms) | tt 27 °C | ss 125 °C | ff −40 °C |
 |---|---|---|---|
-| Ring, every device | 4.91 | 7.69 | 3.44 |
-| V-I converter with the V_REF divider | 6.59 | 7.15 | 5.75 |
+| Ring, every device | 4.91 | 7.70 | 3.44 |
+| V-I converter with the V_REF divider | 6.59 | 7.07 | 5.75 |
 | OTA | 1.76 | 2.14 | 1.50 |
 | C_S kT/C | 1.21 | 1.30 | 1.16 |
-| All sources | 8.49 | 10.79 | 6.96 |
-| L(100 kHz), ring alone; all sources (dBc/Hz) | −92.1; −73.0 | −88.2; −71.9 | −97.4; −73.9 |
+| All sources | 8.49 | 10.75 | 6.96 |
+| L(100 kHz), ring alone; all sources (dBc/Hz) | −92.1; −73.0 | −88.3; −71.9 | −97.4; −73.9 |
 
 ## Simulation model
 

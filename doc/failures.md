@@ -1916,3 +1916,9 @@ the sign-off, with the same decks.
   droop points started 72 minutes into the run, beside the last model points.
 - Fix: the droop bench's limit is 25 minutes (signoff/nowvane.toml). Its decks and rows are as
   they were.
+- Run of the fix: `bash .ci/run` on a clean clone of 8b0febf, alone on the same 8 cores
+  (2026-12-25, 14:29 on): SIGNOFF PASS, every one of the 43 items met, the droop points 14.8 to 16.0
+  minutes with the same figures as the CI of 7160647. The run took 120 minutes and 899
+  core-minutes, because the machine ran the loop and model points with 1.2 to 1.6 times the CPU of
+  the run of c16add3 (loop tt 27 °C: 35.1 CPU minutes against 22.5), while the stop and gate benches
+  read as there.
