@@ -30,6 +30,7 @@ from model import LoopModel, ParamError, balance_frequency, fit, save_params  # 
 from model.analysis import (AnalysisError, dynamics, integrator_gain, lock_point, loop_gain,  # noqa: E402
                             loop_response, ramp_drift_pct, step_response, vcntrl_at)
 from model.fit import SAMPLE_PHASE, delay_of_lag  # noqa: E402
+import spice_run  # noqa: E402
 from spice_run import CORNERS, SpiceError, extracted_cells, mismatch_sample  # noqa: E402
 
 TC_SWEEP = (-40.0, -12.5, 15.0, 27.0, 57.5, 90.0, 125.0)
@@ -917,6 +918,7 @@ def main(argv=None):
         print(f"FAILED: {err}")
         return 1
     finally:
+        print(f"spice_wait_minutes = {spice_run.slot_wait_s / 60:.2f}")
         print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
         print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Run one bench deck standalone or under the sign-off and print its figures."""
 import argparse
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +34,45 @@ FAILED = re.compile(r"(measure.*failed|failed.*measure|Error|error:|singular mat
 
 class SpiceError(RuntimeError):
     """A failed simulation, measure or file, which must fail the caller's run."""
+
+
+# CORE SLOTS
+# One ngspice run a core on the whole machine (F125). The sign-off runs eight points at once and a
+# point runs up to three decks of its own, 15 to 25 runs on 8 cores, and a balance run took 57 s of
+# CPU with 24 copies at once against 47 s with 8. Every run of the benches takes one of as many
+# lock files as the machine has cores and holds it until ngspice exits; the kernel frees a lock
+# whose process dies. The slots hold no results: they decide only when a run starts.
+SLOTS_DIR = ROOT / "build" / "spice_slots"
+SLOT_POLL_S = 0.2
+slot_wait_s = 0.0  # time that this process's runs spent waiting for a slot
+_slot_wait_lock = threading.Lock()
+
+
+@contextmanager
+def core_slot():
+    """Hold one of the machine's core slots while the body runs."""
+    global slot_wait_s
+    cores = len(os.sched_getaffinity(0))
+    SLOTS_DIR.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    first = os.getpid() + threading.get_ident()
+    while True:
+        for k in range(cores):
+            f = open(SLOTS_DIR / f"core_{(first + k) % cores}.lock", "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            with _slot_wait_lock:
+                slot_wait_s += time.time() - t0
+            try:
+                yield
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+                f.close()
+            return
+        time.sleep(SLOT_POLL_S)
 
 
 def corner_header(corner, temp=None, vdd=None):
@@ -195,8 +238,9 @@ def run_deck(deck, run_dir, corner="tt", temp=None, vdd=None, params=None, expec
     run_deck_path = run_dir / f"{name}.sp"
     run_deck_path.write_text(text)
     try:
-        proc = subprocess.run(["ngspice", "-b", run_deck_path.name], cwd=run_dir,
-                              capture_output=True, text=True, timeout=timeout_s)
+        with core_slot():
+            proc = subprocess.run(["ngspice", "-b", run_deck_path.name], cwd=run_dir,
+                                  capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{name}: ngspice timed out after {timeout_s} s")
     log = proc.stdout + proc.stderr

@@ -246,3 +246,38 @@ def test_block_runs_after_the_first_start_hot(tmp_path, monkeypatch):
     assert starts[(trim, 16, 104)] == f"{trim:g}/16/64"
     assert starts[(cold, 255, 64)] == f"{trim:g}/255/64"
     assert starts[(hot, 255, 64)] == f"{trim:g}/255/64"
+
+
+def test_spice_runs_wait_for_a_free_core_slot(tmp_path, monkeypatch):
+    """With two cores, a third run waits until one of the two running ends (F125)."""
+    import threading
+    import time
+    monkeypatch.setattr(spice_run, "SLOTS_DIR", tmp_path)
+    monkeypatch.setattr(spice_run, "SLOT_POLL_S", 0.01)
+    monkeypatch.setattr(spice_run.os, "sched_getaffinity", lambda pid: {0, 1})
+    release, held, order = threading.Event(), threading.Barrier(3), []
+
+    def hold(tag):
+        with spice_run.core_slot():
+            order.append(tag)
+            held.wait()
+            release.wait()
+
+    runs = [threading.Thread(target=hold, args=(k,)) for k in range(2)]
+    for t in runs:
+        t.start()
+    held.wait()
+
+    def third():
+        with spice_run.core_slot():
+            order.append("third")
+
+    late = threading.Thread(target=third)
+    late.start()
+    time.sleep(0.2)
+    assert order == [0, 1] or order == [1, 0]
+    release.set()
+    late.join(5)
+    for t in runs:
+        t.join(5)
+    assert order[-1] == "third"
