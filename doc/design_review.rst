@@ -309,8 +309,9 @@ commit that closes this table are in the Results section of the README.
      - Every command bench prints bench_minutes and cpu_minutes, and scripts/cost.py tables them by
        bench. Hot balance runs take 12 periods under the same 20 ppm test, cold runs at R_N 16 start
        from EN at once, time steps of up to 8 ns, the supply ends start from the trim temperature's
-       run, anchors cannot cycle, and the R_P table runs at steps of up to 100 ns (F105). The bench
-       limits are back at 60 minutes. The 50-minute and 380 core-minute aim is not met (pending row
+       run, anchors cannot cycle, and the R_P table runs at steps of up to 100 ns (F105). Every bench
+       deck holds one of the machine's core slots while it runs, and the droop bench is queued
+       before the short benches (F125). The bench limits are back at 60 minutes. The 50-minute and 380 core-minute aim is not met (pending row
        ci_minutes)
      - The same tt loop and model points before and after, and the ss and ff loop points at 27 °C,
        in F105: the same codes and figures at tt and ss within their printed resolution, ff one R_N
@@ -318,8 +319,9 @@ commit that closes this table are in the Results section of the README.
        PASS; the CI of 6c25c60, with both blocks drawn, 78 minutes and 575 core-minutes; the CI of
        83075d8, with the SystemVerilog model's bench, 72 minutes and 533 core-minutes; the CI of
        7160647, 75 minutes and 560 core-minutes, SIGNOFF PASS; the CI of 8b0febf, on a slower
-       machine, 120 minutes and 899 core-minutes, SIGNOFF PASS, and its cost table by bench is in the
-       README
+       machine, 120 minutes and 899 core-minutes, SIGNOFF PASS. With one bench deck a core (F125):
+       the CI of d060589, 90 minutes and 655 core-minutes, and the CI of 3ad35a4, 98 minutes and 751
+       core-minutes, both SIGNOFF PASS; the latter's cost table by bench is in the README
    * - D23
      - The model's G_m is an in-situ fit that jumped by up to half between the temperatures of one
        point

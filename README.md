@@ -30,8 +30,9 @@ register sequences to replay on the host port.
 
 ## Results
 
-Figures of `bash .ci/run` on a clean clone of commit 8b0febf with an empty HOME, 2026-12-25, on 8
-cores, every point of a bench at once and nothing else running beside it. It exited 0: the nowvane
+Figures of `bash .ci/run` on a clean clone of commit 3ad35a4 with an empty HOME, 2026-12-25, on 8
+cores, every point of a bench at once and nothing else running beside it; the CIs of d060589 and
+8b0febf the same day gave every figure below alike. It exited 0: the nowvane
 configuration gave SIGNOFF PASS, with its 43 specification items met and its four faults caught,
 and the ring's and fvc_core's configurations gave SIGNOFF PASS with their layout faults caught. The loop and model rows simulate the drawn FVC core and ring from their
 extractions and every other cell from its schematic with estimated wire loads. Each loop and model
@@ -154,41 +155,42 @@ bounded at 0.1 ns the same deck keeps every pulse (F117).
 
 ### Cost
 
-The run took 120 minutes: the specification's rows 112 minutes (6,718 s) and the faults 7.9
-(476 s), with fvc_core's and the ring's checks beside them. Its CPU was 899 core-minutes by bash's
-`times` over .ci/run's children and 900 by /proc/stat for the whole machine. That is at CI's limit
-of 120 minutes, and the machine was the cause: the CI of c16add3 on the same machine a few hours
-earlier, with the same benches, took 97 minutes and 666 core-minutes (the droop bench's tt and ff
-points stopped at 15 minutes, F124), and the CI of 7160647 in the session before took 75
-and 560. The same loop point took 22.5 CPU minutes in c16add3's run and 35.1 in this one, while the
-unchanged stop and gate decks took the same CPU in both runs (21.0 and 18.7 core-minutes here),
-about 1.5 times their CPU of 7160647's run. All of these are over the 60 minutes and 450
-core-minutes of the ring's step, the specification's 30 minutes and the 240 core-minutes that a
-2-core machine's 120 minutes allow (pending row ci_minutes). Each command bench prints
-bench_minutes and cpu_minutes, its own CPU and its children's, and scripts/cost.py adds them up by
-bench from the run folder:
+The run took 98 minutes: the specification's rows 93 minutes (5,566 s) and the faults 5.3
+(319 s), with fvc_core's and the ring's checks beside them. Its CPU was 751 core-minutes by bash's
+`times` over .ci/run's children and by /proc/stat for the whole machine. Every deck of the
+project's benches now holds one of as many core slots as the machine has cores while ngspice
+runs, where eight points with their own workers had put 15 to 25 runs on 8 cores, and the droop
+bench's points are queued before the short benches (F125). The same benches took 90 minutes and
+655 core-minutes in the CI of d060589 two hours earlier, and 120 minutes and 899 core-minutes
+without the slots in the CI of 8b0febf; the CI of the submission of 0366a9d, with the same
+benches, did not finish within CI's 120 minutes. The host moves these figures most: one balance deck alone on the idle machine took
+42.0 s of CPU at 18:50 and 61.0 to 75.1 s at 20:47 to 20:49 the same day (F125). All of these are
+over the 50 minutes and 380 core-minutes of architecture section 4, the 60 minutes and 450
+core-minutes of the ring's step, the specification's 30 minutes
+and the 240 core-minutes that a 2-core machine's 120 minutes allow (pending row ci_minutes). Each
+command bench prints bench_minutes and cpu_minutes, its own CPU and its children's, and
+spice_wait_minutes, its runs' wait for a slot; scripts/cost.py adds them up by bench from the run
+folder:
 
-| Bench | Points | Minutes a point | Core-minutes | CI of c16add3 | CI of 7160647 |
+| Bench | Points | Minutes a point | Core-minutes | CI of d060589 | CI of 8b0febf |
 |---|---|---|---|---|---|
-| model | 15 | 16.3 to 29.8 | 357.6 | 302.1 | 237.9 |
-| loop | 9 | 37.5 to 45.9 | 322.0 | 207.2 | 182.3 |
-| droop | 3 | 14.8 to 16.0 | 83.2 | 25.1 (ss only, tt and ff stopped at 15 minutes) | 53.1 |
-| stop | 3 | 9.5 to 9.9 | 21.0 | 20.8 | 13.7 |
-| gate | 3 | 4.3 to 5.9 | 18.7 | 18.0 | 12.4 |
-| flow | 1 | 10.7 | 14.8 | 14.6 | 10.0 |
-| sv_model | 1 | 6.9 | 9.2 | 9.4 | 6.7 |
-| gain | 3 | 1.7 to 2.2 | 5.8 | 5.2 | 3.7 |
-| logic | 1 | 6.6 | 5.0 | 4.6 | 3.0 |
-| ota | 3 | 0.3 to 0.7 | 1.9 | 2.1 | 1.2 |
-| all command benches | 42 | | 839.3 | | 523.9 |
+| loop | 9 | 27.3 to 42.9 | 311.2 | 224.3 | 322.0 |
+| model | 15 | 10.8 to 27.4 | 273.8 | 257.5 | 357.6 |
+| droop | 3 | 11.3 to 14.8 | 60.3 | 64.8 | 83.2 |
+| stop | 3 | 5.6 to 12.5 | 14.1 | 14.3 | 21.0 |
+| gate | 3 | 5.1 to 9.7 | 13.5 | 12.9 | 18.7 |
+| flow | 1 | 7.3 | 10.2 | 10.5 | 14.8 |
+| sv_model | 1 | 5.4 | 7.0 | 6.8 | 9.2 |
+| gain | 3 | 1.4 to 1.9 | 3.8 | 3.8 | 5.8 |
+| logic | 1 | 4.0 | 3.4 | 3.4 | 5.0 |
+| ota | 3 | 0.7 to 1.7 | 1.5 | 1.4 | 1.9 |
+| all command benches | 42 | | 699.0 | 599.8 | 839.3 |
 
 The plain decks (vi_start, fvc, ring), the faults, fvc_core's and the ring's checks and the
-known-answer tests took the other 60 core-minutes. Between 7160647 and this run only the logic
-changed (F123), with its new case cold_start_enable (about 2 CPU seconds a corner in the logic
-bench) and the same 16 replayed cold starts in each RTL calibration of the model and loop benches.
-The RTL calibration's codes moved at ss, and with them the ss model point's TC, supply resolution,
-jitter and ramp drift, and the first tt mismatch samples' supply and TC figures in the table
-above.
+known-answer tests took the other 52 core-minutes. The loop points ran first, in the host's slow
+hours: 27.0 to 39.0 CPU minutes a point against 23.6 to 26.6 in the CI of d060589. By ngspice's
+own analysis times in the CI of d060589, the balance runs of the fits, anchors, TC sweeps and
+supply ends took 280 of its 655 core-minutes and the closed loops 112.
 
 ## Commands
 

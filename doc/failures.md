@@ -1922,3 +1922,46 @@ the sign-off, with the same decks.
   core-minutes, because the machine ran the loop and model points with 1.2 to 1.6 times the CPU of
   the run of c16add3 (loop tt 27 °C: 35.1 CPU minutes against 22.5), while the stop and gate benches
   read as there.
+
+## F125. The CI of 0366a9d's submission passed CI's 120 minutes
+- What: the submission of 0366a9d (issue 36) did not land: its CI did not finish within 7,200 s.
+  The CI of 8b0febf, with the same benches, had taken 120 minutes and 899 core-minutes alone on
+  8 cores the same afternoon (F124).
+- Cause: the sign-off's CPU, the host's speed, and oversubscription on top of both. The sign-off
+  runs eight points at once, and each point runs up to three decks of its own (three balance
+  workers, the R_P table beside the first balance run, three jitter workers), 15 to 25 ngspice
+  runs on 8 cores. One balance run of the tt model point (01_bal_rn140_cs50_rp19_27C.sp from the
+  run folder of the CI of 8b0febf, `ngspice -b` under /usr/bin/time, 2026-12-25) took 42.0 s of CPU
+  alone at 18:50, 43.9 to 50.4 s a copy with 8 copies at once, and 57.1 s a copy on average with 24
+  copies at once. The same deck alone on the idle machine took 75.1 s at 20:47 and 61.0 s at
+  20:49: the host runs the same work at speeds up to 1.8 times apart within hours, which no run
+  here can change.
+- Fix, two parts:
+  - d060589 (scripts/spice_run.py): every deck of the project's benches holds one of as many lock
+    files in build/spice_slots as the process may use cores while its ngspice runs, so the machine
+    runs at most one bench deck a core. The locks decide only when a run starts; they hold no
+    result, and the kernel frees the lock of a process that dies. A point's own workers still run
+    in parallel where cores are free. bench.py prints spice_wait_minutes, the time its runs waited.
+    The decks that signoff runs itself (vi_start, fvc and the two blocks' own checks) take no slot.
+  - 3ad35a4 (signoff/nowvane.toml): signoff queues the command benches in the order of their
+    first row. The droop bench's rows, then the stop, gate and sv_model rows, now lead the
+    project's rows, so that the droop points, the longest after the loop and model points, start
+    as the last model points run. In the CI of d060589 they started 66 to 69 minutes into the
+    specification's 82 and ran 11 to 14 minutes with little beside them.
+- Runs: `bash .ci/run` on clean clones, empty HOME, shared/ beside them, alone on 8 cores,
+  2026-12-25. Both exited 0 with SIGNOFF PASS (43 of 43 items, 4 of 4 faults) and fvc_core and
+  ring SIGNOFF PASS, and every figure equal to the CI of 8b0febf's:
+  - d060589, 19:00 to 20:31: 90 minutes (the specification's rows 82, the faults 7.4) and 655
+    core-minutes (bash's `times` and /proc/stat agree). Loop points 23.6 to 26.6 CPU minutes,
+    model points 11.8 to 26.3, against 33.6 to 40.4 and 17.8 to 33.9 in the CI of 8b0febf.
+  - 3ad35a4, 20:50 to 22:29, the slow hours of the deck above: 98 minutes (rows 93, faults 5.3)
+    and 751 core-minutes. Loop points 27.0 to 39.0 CPU minutes and model points 11.6 to 29.0; the
+    droop points started 76 to 77 minutes in and ended by 92, with the stop and gate points.
+- How much of the fall from 8b0febf's 899 core-minutes is the slots and how much the host is not
+  separated: the flow, sv_model and logic benches, which run no bench deck, also took 0.68 to 0.74
+  times their CPU of that run in the CI of d060589. The 380 core-minutes and 50 minutes of
+  architecture section 4 are not met (pending row ci_minutes, its eighth attempt). On a host as
+  slow as the one of 8b0febf's run for the whole CI, the run may again come near 120 minutes.
+- Next, not tried: the TC sweep's and supply ends' balance runs take 16 periods where the fit's
+  take 10 or 12 (91 runs and about 78 core-minutes in the CI of d060589); a replay of their
+  waveforms truncated to fewer periods would show what a shorter run costs in ppm.
