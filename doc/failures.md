@@ -1962,6 +1962,9 @@ the sign-off, with the same decks.
   times their CPU of that run in the CI of d060589. The 380 core-minutes and 50 minutes of
   architecture section 4 are not met (pending row ci_minutes, its eighth attempt). On a host as
   slow as the one of 8b0febf's run for the whole CI, the run may again come near 120 minutes.
-- Next, not tried: the TC sweep's and supply ends' balance runs take 16 periods where the fit's
-  take 10 or 12 (91 runs and about 78 core-minutes in the CI of d060589); a replay of their
-  waveforms truncated to fewer periods would show what a shorter run costs in ppm.
+- Looked at, not adopted: each model point's trim-temperature run and first supply end take 16
+  periods, every other balance run 10 or 12. A scratch script (not kept) replayed those 30 runs'
+  waveforms from the CI of d060589 truncated to fewer periods, with G_m taken as 3.0 uS for all:
+  of the 28 that passed the 20 ppm test at 16 periods, 22 passed at 12, within 6.7 ppm of their
+  16-period figure, and 15 at 10, within 10.3 ppm. The 30 runs took 34 core-minutes of that CI, so
+  12 periods would save about 7, a hundredth of the CI.
